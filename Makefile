@@ -1,0 +1,34 @@
+# majclk: the project's commands. signoff is the sign-off tool (on PATH); ngspice runs the decks.
+#   make sim                    the main job: the transistor loop at the typical corner
+#   make sim BENCH=bands CORNER=slow
+#   make test                   the project's own tests (tests/)
+#   make signoff                the whole sign-off run (every bench, every corner, the faults)
+#   make behav                  the behavioural reference loop (benches/behav_loop.sp)
+#   make plots                  the PNGs in docs/ from the runs that make them
+BENCH  ?= loop
+CORNER ?= typ
+PYTHON ?= python3
+
+.PHONY: sim test signoff behav plots dr8 clean
+
+sim:
+	signoff sim signoff/majclk.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/majclk.toml
+
+behav:
+	mkdir -p build/behav && cd build/behav && ngspice -b ../../benches/behav_loop.sp > behav_loop.log 2>&1 && grep -E "^(sp_ps|vint_end|dvint_mv) =" behav_loop.log
+
+# design-review DR-8: the bands bench's wire-load sensitivity run, at typ (recorded in docs/review.md)
+dr8:
+	MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner typ
+
+plots:
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,80 @@
+# majclk blocks: ports, levels and first-cut targets
+
+This page is the contract between the cells in `cells/`. Ports follow the architecture's table, in
+its order, with `vdd vss` last. Buses are written out MSB first, without brackets:
+`band[3:0]` is `band3 band2 band1 band0`, `trim[4:0]` is `trim4 .. trim0`, `ib[7:0]` is
+`ib7 .. ib0`, `psel[1:0]` is `psel1 psel0`, `n[4:0]` is `n4 .. n0`.
+
+**One addition to the table: `ib`.** The architecture gives the beta-multiplier legs `ib[7:0]` of
+`bias` to the amplifiers, d2s and comparators, but names no input for them on those blocks. A
+block that holds an amplifier therefore takes one leg on a port `ib`, placed just before
+`vdd vss`. A leg is 10 uA (typical) sourced by a PMOS mirror in `bias` into a diode-connected
+NMOS in the receiving block; it biases amplifiers only and never sets a frequency or a loop gain.
+
+**One addition from the second review (case 2): `fast` on ring_ctrl.** A sequencer-driven switch
+that bypasses the bank gate reference's filter resistor until the reference has settled; it comes
+just before `ib`.
+
+| cell | ports (then `ib` where marked, then `vdd vss`) | ib leg |
+|---|---|---|
+| bias | en ib7..ib0 rdy vlo vmid vhi vcm vr | (source) |
+| pfd | ref fb en up upb dn dnb lkd | — |
+| cp_int | up upb dn dnb vr trim4..trim0 preset psel1 psel0 vlo vmid vhi vint ib | ib0 |
+| cp_prop | up upb dn dnb vr trim4..trim0 hold vcm vpp vpn ib | ib1 |
+| ring_ctrl | vint vmid vpp vpn band3..band0 vr vbn fast ib | ib2 |
+| ring_core | vbn vsw o0p o0n o1p o1n o2p o2n ib | ib3 |
+| d2s | inp inn clk_out clk_div ib | ib4 |
+| presc45 | clk mc clk4 | — |
+| divctl | clk4 n4..n0 rst_n mc fb clk4_out | — |
+
+ib5 to ib7 are spare legs (later comparators); `pll` leaves them open: a PMOS leg into an open node carries no current.
+
+## Levels
+
+- Logic signals swing rail to rail (0 / vdd); a logic 1 is vdd.
+- Ladder (bias): vr = vdd/6, vlo = vdd/3, vmid = vdd/2, vcm = vdd/2 (its own tap), vhi = 2vdd/3.
+  Ladder outputs drive gates and high-impedance inputs only; vcm is decoupled in cp_prop.
+- Loop polarity: `up` raises frequency. cp_int sources into vint on up and sinks on dn; higher
+  vint is a higher frequency. cp_prop on up drives vpp above vcm and vpn below it; a higher
+  vpp − vpn is a higher frequency.
+- psel selects the preset: 0 vlo, 1 vmid, 2 vhi, 3 vmid. preset = 1 closes the switch.
+- hold = 1 shorts vpp and vpn to vcm. en = 0 holds both PFD flops reset. fast = 1 bypasses the
+  bank reference filter. rst_n = 0 holds divctl reset.
+- presc45: mc = 1 divides by 5, mc = 0 by 4. divctl: P = 3 for N 12..15, 4 for N 16..19,
+  S = N mod 4; the prescaler divides by 5 for S of each P clk4 cycles; fb has one rising edge
+  each N ring cycles.
+- PFD: rising-edge triggered; lkd is a flop output, updated once a reference cycle, high when at
+  ref + 1 ns either up or dn is still high, or when a copy of dn delayed by 1 ns was high at the
+  ref edge (second review, case 3: fb early).
+
+## First-cut loop numbers (typical, 800 MHz, N = 16, trim code 16)
+
+| quantity | target | where |
+|---|---|---|
+| Kvi | about 270 MHz/V, near constant over bands | ring_ctrl + ring_core |
+| Kvp | about Kvi, per volt of vpp − vpn | ring_ctrl + ring_core |
+| Ii0 | 8 uA = vr/R at code 16 | cp_int |
+| C_int | about 10 pF cap_cmim | cp_int |
+| Ip0 | 10 uA = vr/R' at code 16, R' the same rppd as Rp | cp_prop |
+| Rp, Cp | about 24 kOhm and 0.7 pF each side (2·Kvp·Ip0·Rp ≈ 130 MHz; fp ≈ 7 fc) | cp_prop |
+| trim | one code scales both pumps, about 4% a step, k(16) = 1, range ≥ 2.7× | both pumps |
+| compliance | vint range where up and dn currents stay within 10% of their value at vmid: at least 0.30 V to vdd − 0.30 V | cp_int |
+
+These set fc ≈ 1.3 MHz, fz ≈ fc/5 and fp ≈ 7 fc; the behavioural loop (`benches/behav_loop.sp`)
+redoes them from the measured gains.
+
+## Band plan (typical; every corner moves about ±20% with R·C)
+
+16 bands from a binary V/R tail bank, linear steps. Band 0 at vint = 0.30 V at most 450 MHz; band 15
+at vint = 0.90 V at least 1300 MHz; each band's span S (vint from 0.30 to 0.90 V) at least 12% of
+its frequency; pitch at most S/2. The saturating V-to-I pairs bound the top.
+
+## Wire loads
+
+Every net that will be wired carries a capacitor set by a `cw_*` subcircuit parameter. The ring's
+put it at about 0.6 of its bare schematic's frequency.
+
+## Power budgets (typical, 800 MHz)
+
+bias 0.2 mW, pfd 0.2, cp_int 0.1, cp_prop 0.3, ring_ctrl 0.6, ring_core 4, d2s 3 (with load),
+presc45 1, divctl 0.5: 9.9 mW of blocks, against a 20 mW limit with the logic.
