@@ -15,12 +15,13 @@ xpfd ref fb en_pfd up upb dn dnb lkd vdd vss pfd
 xcpi up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 vlo vmid vhi vint ib0
 + vdd vss cp_int
 xcpp up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 hold vcm vpp vpn ib1 vdd vss cp_prop
-* oscillator: V-to-I and band bank, then the ring; the swing reference is a ladder tap
+* oscillator: V-to-I and band bank, then the ring; its swing reference (vsw) is the ladder's
+* vmid = vdd/2 (cells/ring_core.spice says why not vlo)
 xctl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib2 vdd vss ring_ctrl
-xring vbn vsw o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core
-vsw vsw vmid 0
-* output buffer: clk_out to the serializer, clk_div to the prescaler
-xd2s o2p o2n clk_out clk_div ib4 vdd vss d2s
+xring vbn vmid o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core
+* output buffer: clk_out to the serializer, clk_div to the prescaler; clk_out's own wire only
+* (cw_out), since the serializer's 150 fF of wire is in sload
+xd2s o2p o2n clk_out clk_div ib4 vdd vss d2s cw_out=5f
 * divider: prescaler 4/5, then P and S counters
 xpre clk_div mc clk4 vdd vss presc45
 xdiv clk4 n4 n3 n2 n1 n0 rst_n mc fb clk4_out vdd vss divctl

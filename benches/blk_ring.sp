@@ -1,0 +1,90 @@
+blk_ring: ring_ctrl driving ring_core; band ends, gains, bounded top, power and swing
+* Ideal sources stand for bias (vr, vmid, vsw, ib legs), cp_int (vint), cp_prop (vpp, vpn) and the
+* logic (band bits, fast). fast = 1 for the first 45 ns settles the bank reference quickly; each
+* pass measures 8 periods after 70 ns. o2p/o2n carry the d2s input (10 fF each).
+* Passes (band, vint, vpp - vpn): b0 0.3 / b0 0.9 / b15 0.3 / b15 0.9 / b8 0.6 / b8 0.5 and 0.7
+* (Kvi) / b8 0.6 at -0.1 and +0.1 (Kvp) / b15 vdd +0.6 (bounded top) / b1 0.6 for power_mw,
+* swing_v and f_pwr_mhz (about 0.9 GHz at typ with this centring; band 0 at vmid is about
+* 0.8 GHz). vsw = vmid (vdd/2), the tap the pll top uses. Time step 10 ps: 50 a cycle at 2 GHz.
+
+.param b3=1 b2=0 b1=0 b0=0 vintv=0.6 vpd=0
+
+Vddr vddr 0 {vdd}
+Vddc vddc 0 {vdd}
+Vvr vr 0 {vdd/6}
+Vmid vmid 0 {vdd/2}
+Vsw vsw 0 {vdd/2}
+Vint vint 0 {vintv}
+Vpp vpp 0 {vdd/2 + vpd/2}
+Vpn vpn 0 {vdd/2 - vpd/2}
+Vb3 band3 0 {b3*vdd}
+Vb2 band2 0 {b2*vdd}
+Vb1 band1 0 {b1*vdd}
+Vb0 band0 0 {b0*vdd}
+Vfast fast 0 pwl(0 {vdd} 45n {vdd} 46n 0)
+Iibr vddr ibr 10u
+Iibc vddc ibc 10u
+
+Xctrl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ibr vddr 0 ring_ctrl
+Xcore vbn vsw o0p o0n o1p o1n o2p o2n ibc vddc 0 ring_core
+Cd2sp o2p 0 10f
+Cd2sn o2n 0 10f
+
+.ic v(o0p)=1.1 v(o0n)=0.5
+
+.control
+set num_threads=1
+option method=trap
+* case: name band vint vpd
+let nc = 11
+compose cb   values 0   0   15  15  8   8   8   8    8   15  1
+compose cv   values 0.3 0.9 0.3 0.9 0.6 0.5 0.7 0.6  0.6 1.2 0.6
+compose cp   values 0   0   0   0   0   0   0   (-0.1) 0.1 0.6 0
+let fres = vector(11)
+let pw = 0
+let sw = 0
+let k = 0
+while k < nc
+  let bb = cb[k]
+  let x3 = floor(bb/8)
+  let x2 = floor((bb - 8*x3)/4)
+  let x1 = floor((bb - 8*x3 - 4*x2)/2)
+  let x0 = bb - 8*x3 - 4*x2 - 2*x1
+  let vv = cv[k]
+  let pp = cp[k]
+  alterparam b3=$&x3
+  alterparam b2=$&x2
+  alterparam b1=$&x1
+  alterparam b0=$&x0
+  alterparam vintv=$&vv
+  alterparam vpd=$&pp
+  reset
+  tran 10p 100n 0 10p
+  meas tran ta when v(o0p)=v(o0n) rise=1 td=70n
+  meas tran tb when v(o0p)=v(o0n) rise=9 td=70n
+  let fres[k] = 8/(tb - ta)
+  if k = 10
+    meas tran ir avg i(Vddr) from=70n to=100n
+    meas tran ic avg i(Vddc) from=70n to=100n
+    meas tran omax max v(o0p) from=70n to=100n
+    meas tran omin min v(o0p) from=70n to=100n
+    let vsup = v(vddr)
+    let pw = -(ir + ic)*vsup[0]*1e3
+    let sw = omax - omin
+  end
+  let k = k + 1
+end
+let f_b0_lo = fres[0]/1e6
+let f_b0_hi = fres[1]/1e6
+let f_b15_lo = fres[2]/1e6
+let f_b15_hi = fres[3]/1e6
+let f_b8_mid = fres[4]/1e6
+let kvi_mhz_v = (fres[6] - fres[5])/0.2/1e6
+let kvp_mhz_v = (fres[8] - fres[7])/0.2/1e6
+let f_top_mhz = fres[9]/1e6
+let power_mw = pw
+let f_pwr_mhz = fres[10]/1e6
+let swing_v = sw
+print f_b0_lo f_b0_hi f_b15_lo f_b15_hi f_b8_mid kvi_mhz_v kvp_mhz_v f_top_mhz power_mw f_pwr_mhz swing_v
+.endc
+.end
