@@ -255,9 +255,10 @@ def main():
     target = FTARGET / 1e6
 
     # band curves: the bank is linear, so the line through bands 0 and 15 names the band
+    # (outside bands 0..15 at vmid, the end band is taken and vint moves off vmid)
     f = {0: ring_point(0, vmid, cpin), 15: ring_point(15, vmid, cpin)}
-    if not f[0] < target < f[15]:
-        fail(f"800 MHz lies outside bands 0..15 at vmid ({f[0]:.0f} to {f[15]:.0f} MHz)")
+    if f[15] <= f[0]:
+        fail(f"band 15 ({f[15]:.0f} MHz) is not above band 0 ({f[0]:.0f} MHz) at vmid")
     guess = min(15, max(0, int(round(15 * (target - f[0]) / (f[15] - f[0])))))
     if guess not in f:
         f[guess] = ring_point(guess, vmid, cpin)

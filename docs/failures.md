@@ -1,0 +1,66 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix. Newest last within each block. "Scratch" means a
+private sweep deck outside the repository; every other figure names its bench.
+
+## bias
+
+- **rdy rose at 88% of the settled current, not 80%.** Cause: the rdy comparator's replica
+  resistor was set to R/√0.8 from the square law, but in moderate inversion the core current
+  goes as about R^−1.3 (a DC sweep of R). Fix: the replica resistor at 1.19 R; rdy now rises at
+  80 to 85% of the settled leg current (scratch transients at typ, slow, fast).
+- **The core started by itself at 125 C with the start-up device removed** (slow after 1.1 µs,
+  fast_hot after 0.2 µs), so a missing start-up device would go unseen at the hot corners.
+  Cause: the loop gain of the beta multiplier is about 4 in weak inversion, and hot leakage is
+  enough to start it. Fix: a current-limited hold (an NMOS with its gate at vlo, on only while
+  the start-up node is high) keeps the zero state dead without the start-up device at all five
+  corners, and lets go once the start-up device has kicked the core.
+- **The first hold latched the core at 1.4 to 2.9 µA** at typ, fast and slow_cold. Cause: a
+  resistive hold (24 µS) gated by the analog start-up node fought the kick and settled in a
+  partial state. Fix: the current-limited hold above.
+
+## d2s
+
+- **Duty-cycle σ of 0.62% under mismatch** (scratch, 20 seeds, slow, 950 MHz). Cause: the offset
+  of a 3u/0.13u input pair and 1u first inverters. Fix: the pair at 4u/0.2u and the first
+  inverters at 2u: σ 0.40%.
+- **The first blk_d2s run was void.** Cause: the falling crossing was counted from the wrong
+  start, so one measure failed and voided the run. Fix: each fall is counted from its rise, and
+  a failed crossing sets its figure to −1 rather than keeping an old value.
+
+## ring_core and ring_ctrl
+
+- **The ring was dead, with the bank reference at 0.15 V.** Cause: the filter PMOS and the
+  `fast` bypass NMOS had their terminals in the wrong order, so the bypass grounded the
+  reference. Fix: the order corrected (found by printing node voltages).
+- **blk_ring read Kvi 56 and Kvp 149 MHz/V, then stopped on a vector one short.** Cause: in
+  `compose cp values … 0 -0.1 …` ngspice reads "0 -0.1" as a subtraction. Fix: `(-0.1)`.
+- **Bands not monotonic and narrow with vsw = vdd/3** (534 to 1027 MHz at typ, and frequency
+  rising as the current fell below the tuning range). Cause: at a fixed swing of 0.8 V the
+  symmetric load carries a narrow range of current; below it the swing collapses. Fix: vsw on
+  vmid (swing vdd/2), and band 0 kept above the limit by the bank's base leg.
+- **A first stage ran at 3 to 5 GHz bare at 600 µA.** Cause: loads at l = 0.26 µm were too fast
+  for a 0.6-of-bare wire load at the power budget. Fix: l = 0.5 µm loads.
+- **No oscillation at low current.** Cause: an 8 µm input pair gave a stage gain below 1. Fix:
+  a 40 µm pair in weak inversion.
+- **The band plan is not met** (open: see signoff/pending and docs/attempts/bands.md). Cause:
+  with its swing held fixed, the symmetric load tunes only between the diode alone and the bias
+  PMOS fully on, about 2:1 to 3:1 in current, and the frequency rises less than linearly with
+  the current near the top; a fixed V-to-I then gives Kvi that falls about 6× from band 0 to
+  band 15 (blk_ring at typ: band 0 spans 551 to 1051 MHz, band 15 1305 to 1392 MHz).
+
+## presc45 and divctl
+
+- **A three-flop divide-by-4/5 could not be built from these inverting TSPC flops with merged
+  gates alone.** Cause: each flop inverts, and a gate merged into a flop's first stage cannot
+  invert its inputs (an exhaustive search of the gate choices found none). Fix: one static
+  inverter (bn) on b feeds the first flop's merged gate.
+- **The first blk_div bench took over 20 minutes and 1 GB for one pass.** Cause: a 2 ps print
+  step also set ngspice's largest time step, and every vector was saved. Fix: a 10 ps step (60
+  a cycle at the top rate), only the needed vectors saved, three fb edges a pass.
+- **mc_slack_ps was not printed at typ.** Cause: values set with `let` before a `tran` are lost
+  when the next run starts. Fix: carried in shell variables and computed after the run.
+- **Open: presc45 divides by 4 with mc = 1 at 500 MHz at the fast corner** (blk_div at fast:
+  fmin_ok = 0, N = 19 divides by 16; at 800 MHz and 2.2 GHz it is exact, and at typ and slow
+  500 MHz is exact). Cause not found; a dynamic node disturbed through the long clock-high
+  phase at −40 C is a guess, not a finding. Listed in signoff/pending.
