@@ -1,0 +1,96 @@
+* pfd: tri-state phase-frequency detector for majclk.
+* Two dynamic (TSPC-type) resettable flops with D = 1, rising-edge clocked by ref (up) and
+* fb (dn), cleared by rst = (up AND dn delayed) OR NOT en. Each flop output is split into
+* complementary up/upb (dn/dnb) by an inverter against an always-on transmission gate and
+* driven out by equal inverters, so the current-steering pumps see edges aligned to ~15 ps.
+* lkd: flop output clocked by ref delayed ~1 ns; D = (up OR dn) OR q_early, where q_early is
+* dn delayed ~1 ns sampled on the ref edge (fb early, second review case 3).
+* Sizes: from the delay sweep of this cell's bench (blk_pfd, typ): the reset path sets the
+* aligned up/dn pulse to 100-250 ps; minimum-length logic, since the PFD runs at 50 MHz only.
+.subckt pfd ref fb en up upb dn dnb lkd vdd vss
++ cw_ref=5f cw_fb=5f cw_en=3f cw_up=8f cw_upb=8f cw_dn=8f cw_dnb=8f cw_lkd=5f
+
+* ---- wire loads on the ports that will be wired
+Cwref ref vss {cw_ref}
+Cwfb  fb  vss {cw_fb}
+Cwen  en  vss {cw_en}
+Cwup  up  vss {cw_up}
+Cwupb upb vss {cw_upb}
+Cwdn  dn  vss {cw_dn}
+Cwdnb dnb vss {cw_dnb}
+Cwlkd lkd vss {cw_lkd}
+
+* ---- up flop (clock ref). xu: precharged high while ref low and rst low; yu: falls on ref rise.
+XMu1 nu1 ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ precharge of xu: charges ~3 fF well within half a period
+XMu2 xu  rst nu1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ series with Mu1, blocks precharge during reset
+XMu3 xu  rst vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ reset discharge of xu: sets part of the reset pulse
+XMu4 yu  xu  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ restores yu when xu falls (reset)
+XMu5 yu  ref nu2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ evaluates yu on the ref edge: 2u settles yu well inside the reset pulse (delay sweep)
+XMu6 nu2 xu  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ series with Mu5, same width: symmetric stack
+XMu7 u1  yu  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ inverter: u1 is the up level inside the cell
+XMu8 u1  yu  vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ PMOS twice the NMOS: balanced edges
+* split into aligned complements: inverter against an always-on transmission gate (no latch:
+* a cross-coupled pair was tried and widened the up-dn transfer by 5 ps at 20 ps offset)
+XMu21 ur yu vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ separate tap for reset and lkd: keeps the NAND's state-dependent
+XMu22 ur yu vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ (Miller) load off u1, which set 5-9 ps of up/dn asymmetry
+XMu9  ub2 u1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ inverter branch (upb level)
+XMu10 ub2 u1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ half the TG's width: matches the TG delay (sweep)
+XMu11 ut2 vss u1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ always-on transmission gate (up level)
+XMu12 ut2 vdd u1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMu17 up  ub2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ output drivers: 4 switch gates plus wire (~20 fF) in ~20 ps
+XMu18 up  ub2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMu19 upb ut2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ same as the up driver: equal edges
+XMu20 upb ut2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+
+* ---- dn flop (clock fb): a copy of the up flop
+XMd1 nd1 fb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu1
+XMd2 xd  rst nd1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu2
+XMd3 xd  rst vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ as Mu3
+XMd4 yd  xd  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ as Mu4
+XMd5 yd  fb  nd2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ as Mu5
+XMd6 nd2 xd  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ as Mu6
+XMd7 d1  yd  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ as Mu7
+XMd8 d1  yd  vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ as Mu8
+XMd21 dr yd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as Mu21/Mu22
+XMd22 dr yd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMd9  db2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu9
+XMd10 db2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ as Mu10
+XMd11 dt2 vss d1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu11
+XMd12 dt2 vdd d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd17 dn  db2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ as Mu17..20
+XMd18 dn  db2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMd19 dnb dt2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMd20 dnb dt2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+
+* ---- reset: rst = NAND(NAND(ur,dr), en). The loop ur/dr -> NAND -> NAND -> xu/xd -> yu/yd -> ur/dr
+* is the reset delay: without extra inverters it gives the aligned pulse of blk_pfd (reset_ps).
+XMr1 na  ur vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ NAND(ur,dr): its delay is part of the reset pulse
+XMr2 na  dr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMr3 na  ur nr1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMr4 nr1 dr vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMr9  rst na vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ NAND(na,en) drives 4 flop gates: rst = reset
+XMr10 rst en vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMr11 rst na nr2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMr12 nr2 en vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+
+* ---- lock-detect flag
+* ref delayed ~1 ns and dn delayed ~1 ns: inverter, rppd-MIM RC (0.69 R C ~ 0.9 ns), inverter
+XMl1 ra  ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ drives the RC
+XMl2 ra  ref vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XRl1 ra rb vss rppd w=0.5u l=20u b=0                    $ 40 squares, ~10.4 kOhm typ
+XCl1 rb vss cap_cmim w=9u l=9u                           $ ~122 fF: 0.69 R C ~ 0.9 ns
+XMl3 refd rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ restores the edge (ref level again) and drives the lkd flop clock
+XMl4 refd rb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMl7 da  dr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    $ same delay for dn
+XMl8 da  dr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XRl2 da db vss rppd w=0.5u l=20u b=0
+XCl2 db vss cap_cmim w=9u l=9u
+XMl9  dnd db vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ restores the edge (dn level again)
+XMl10 dnd db vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMl11 ud ur vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ dummy: loads ur as Ml7/Ml8 load dr (up/dn symmetry)
+XMl12 ud ur vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xqe qe qe_n ref dnd en vdd vss sg13g2_dfrbp_1           $ kit flop: dn delayed 1 ns, sampled on the ref edge
+Xor lko ur dr qe vdd vss sg13g2_or3_1                    $ kit gate: (up or dn) or fb-early
+Xlk lkd lkd_n refd lko en vdd vss sg13g2_dfrbp_1        $ kit flop: lkd, updated at ref + ~1 ns
+.ends pfd
+

@@ -64,3 +64,24 @@ private sweep deck outside the repository; every other figure names its bench.
   fmin_ok = 0, N = 19 divides by 16; at 800 MHz and 2.2 GHz it is exact, and at typ and slow
   500 MHz is exact). Cause not found; a dynamic node disturbed through the long clock-high
   phase at −40 C is a guess, not a finding. Listed in signoff/pending.
+
+## pfd, cp_int and cp_prop
+
+- **lkd's delayed copies came out inverted.** Cause: the delay chains had three inversions
+  (inverter, RC, two inverters). Fix: inverter, RC, one inverter.
+- **The PFD's transfer had excess gain near zero** (blk_pfd: 34 ps of up − dn at a 20 ps offset,
+  539 ps at 500 ps). Causes: the reset NAND loaded the output nodes with a load that depends on
+  the other input's state, which delayed the later flop; a cross-coupled latch on the outputs
+  had memory; the evaluate devices were slow. Fix: a separate small inverter feeds the reset
+  and lkd logic, no latch, 2 µm evaluate devices: 22.0 ps and 503.8 ps (blk_pfd at typ).
+- **cp_int up/dn mismatch of 11.7%** over 0.3 to 0.9 V with plain L = 2 µm mirrors. Cause: the
+  mirrors' output resistance against the swing of vint. Fix: cascoded mirrors self-biased by a
+  resistor, with wide cascodes: 0.85% at typ (blk_cp_int); half-width cascodes gave 2.2%.
+- **Bench mistakes.** In `.control`, `vdd` is the node's vector, not the parameter, so measures
+  with `val=vh` failed; a `let` made after an `op` is lost when the next analysis opens a new
+  plot; `>` inside `.control` is an output redirect (use `gt`). The first PFD bench (7
+  instances, 110 ns at a 2 ps step) ran over 11 minutes; it is now 47 ns at a 5 ps step.
+- **Open: the PFD's reset pulse is 262 ps at slow** (blk_pfd), over the 100 to 250 ps budget
+  (191 ps at typ). Listed in signoff/pending.
+- **Open: cp_int's up/dn match at slow is 5.8% over 0.3 to 0.9 V** (blk_cp_int), from 0.84 to
+  0.9 V, which lies above that corner's vdd − 0.3 V; 1.9% from 0.3 V to vdd − 0.3 V. Listed.
