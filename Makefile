@@ -1,7 +1,7 @@
 # majclk: the project's commands. signoff is the sign-off tool (on PATH); ngspice runs the decks.
 #   make sim                    the main job: the transistor loop at the typical corner
 #   make sim BENCH=bands CORNER=slow
-#   make test                   the project's own tests (tests/)
+#   make test                   the project's own tests (tests/); installs pytest first
 #   make signoff                the whole sign-off run (every bench, every corner, the faults)
 #   make behav                  the behavioural reference loop (benches/behav_loop.sp)
 #   make plots                  the PNGs in docs/ from the runs that make them
@@ -15,6 +15,7 @@ sim:
 	signoff sim signoff/majclk.toml $(BENCH) --corner $(CORNER)
 
 test:
+	$(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -24,12 +24,13 @@ reference, N = 16 (800 MHz), trim code 16.
    no reading, and the bench fails).
 5. power pass (typical corner only): 200 ns from the locked start with the 16 real flops;
    mean supply power over the last 100 ns.
-With MAJCLK_DR1 set (a design-review run, by hand): the pll deck with the loop open and vint
-preset to vlo, then vhi, gives the oscillator gain the calibration sees (DR-1).
+With MAJCLK_DR1 set (a design-review run, by hand, in place of steps 3 to 5): the pll deck with
+the loop open and vint preset to vlo, then vhi, gives the oscillator gain the calibration sees,
+against the oscillator alone at the same band and vint (DR-1).
 
 Figures: static_phase_ps (|mean|), static_phase_signed_ps, static_phase_h1_ps,
 static_phase_h2_ps, power_mw (typ), band, vint_lock_v, kvi_local_mhz_v, cpin_ff; with
-MAJCLK_DR1, dr1_kvi_mhz_v, dr1_f_vlo_mhz, dr1_f_vhi_mhz.
+MAJCLK_DR1, dr1_kvi_mhz_v, dr1_kvi_osc_mhz_v, dr1_diff_pct, dr1_f_vlo_mhz, dr1_f_vhi_mhz.
 step_error_pct is not printed: the model it compares with is not built yet (signoff/pending).
 """
 import os
@@ -45,9 +46,8 @@ SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.5"))  # from the measure
 WINDOW_CYCLES = 50        # reference cycles averaged for the static phase
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
 TSTEP_MAX = 20e-12        # 62 steps a cycle at 800 MHz (tool notes: 50 for frequency)
-T_FAST = 40e-9            # ring_ctrl's bank reference filter bypassed until then
 T_RST = 30e-9             # divctl out of reset
-RING_T0 = 60e-9           # band curves: periods counted from here ...
+RING_T0 = 15e-9           # band curves: periods counted from here (the kicked ring settles in 5 ns)
 RING_PERIODS = 16         # ... over this many clk_out periods
 OPTIONS = "method=trap reltol=2e-3"   # frequency within 0.02% of reltol 1e-3, 1.6x faster
 CORNERS = os.environ.get("MAJCLK_LOOP_CORNERS", "typ").split(",")   # see docs/review.md, DR-9
@@ -136,7 +136,9 @@ BAND_SOURCES = """vband3 band3 0 {b3}
 vband2 band2 0 {b2}
 vband1 band1 0 {b1}
 vband0 band0 0 {b0}
-vfast fast 0 pwl(0 {vdd} {tfast} {vdd} {tfast_r} 0)
+* fast = 0 throughout: the bank reference filter starts at its operating point, and
+* releasing the bypass would inject charge onto it (a 0.1 to 0.25% drift for microseconds)
+vfast fast 0 0
 """
 
 RING_DECK = """* loop bench: band curve point, band {band}, vint {vint:.4f}
@@ -214,8 +216,7 @@ run
 
 def band_sources(band):
     b3, b2, b1, b0 = [x * VDD for x in bits(band, 4)]
-    return BAND_SOURCES.format(b3=b3, b2=b2, b1=b1, b0=b0, vdd=VDD, tfast=T_FAST,
-                               tfast_r=T_FAST + 20e-12)
+    return BAND_SOURCES.format(b3=b3, b2=b2, b1=b1, b0=b0)
 
 
 def ring_point(band, vint, cpin):
@@ -244,16 +245,10 @@ def pll_deck(title, band, vint, tstop, en=False, preset=None, tref=5e-9, ten=Non
         vcm=VDD / 2, vkick=VDD * 0.6, tstop=tstop, tmax=TSTEP_MAX, measures=measures)
 
 
-def main():
-    t_start = time.time()
-    if CORNER not in CORNERS and "all" not in CORNERS:
-        fail(f"the loop deck runs at {', '.join(CORNERS)} in this stage, not at {CORNER}: "
-             "about an hour a corner here (docs/review.md, DR-9); signoff/pending lists it")
-    cpin = run_deck("cpin", CPIN_DECK.format(header=HEADER, netlist=NETLIST, vdd=VDD),
-                    ["cpin_ff"])["cpin_ff"]
+def band_and_vint(cpin):
+    """The band nearest 800 MHz and the vint of 800 MHz in it, from the band curves."""
     vmid = VDD / 2
     target = FTARGET / 1e6
-
     # band curves: the bank is linear, so the line through bands 0 and 15 names the band
     # (outside bands 0..15 at vmid, the end band is taken and vint moves off vmid)
     f = {0: ring_point(0, vmid, cpin), 15: ring_point(15, vmid, cpin)}
@@ -277,26 +272,62 @@ def main():
     kvi_local = (fb_ - fa) / (vb - va)
     vlock = va + (target - fa) / kvi_local
 
+    return band, vlock, kvi_local
+
+
+def cycle_record(tref, ncyc):
+    """.control lines that echo, for each reference cycle from tref, vint at its start and the
+    up - dn pulse-width difference over it (ps): the lock transient's record."""
+    return f"""let ud = (v(xpll.up) - v(xpll.dn)) / {VDD}
+let k = 0
+while k < {ncyc}
+  let ta = {tref - 5e-9} + k * {1 / FREF}
+  let tb = ta + {1 / FREF}
+  meas tran qk integ ud from=$&ta to=$&tb
+  meas tran vk find v(xpll.vint) at=$&ta
+  let qps = qk * 1e12
+  echo CYC $&k $&ta $&vk $&qps
+  let k = k + 1
+end
+"""
+
+
+def main():
+    t_start = time.time()
+    if CORNER not in CORNERS and "all" not in CORNERS:
+        fail(f"the loop deck runs at {', '.join(CORNERS)} in this stage, not at {CORNER}: "
+             "about an hour a corner here (docs/review.md, DR-9); signoff/pending lists it")
+    cpin = run_deck("cpin", CPIN_DECK.format(header=HEADER, netlist=NETLIST, vdd=VDD),
+                    ["cpin_ff"])["cpin_ff"]
+    target = FTARGET / 1e6
+    band, vlock, kvi_local = band_and_vint(cpin)
+
     figures = {"band": band, "vint_lock_v": vlock, "kvi_local_mhz_v": kvi_local,
                "cpin_ff": cpin}
 
     if os.environ.get("MAJCLK_DR1"):
-        # DR-1: the calibration's view, vint preset to vlo then vhi with the loop open
+        # DR-1: the calibration's view, vint preset to vlo then vhi with the loop open, against
+        # the oscillator alone at the same band and the same two vint
         meas = f"""meas tran tfa when v(xpll.fb)={HALF} rise=2
 meas tran tfb when v(xpll.fb)={HALF} rise=6
 let f_mhz = {N} * 4 / (tfb - tfa) / 1e6
 echo RES f_mhz $&f_mhz
 """
-        tstop = T_RST + 7 * N / (target * 1e6) * 1.3 + 10e-9
-        fr = {}
-        for p in ("vlo", "vhi"):
-            v = VDD / 3 if p == "vlo" else 2 * VDD / 3
+        tstop = T_RST + 7 * N / FTARGET * 1.3 + 10e-9
+        fr, fo = {}, {}
+        for p, v in (("vlo", VDD / 3), ("vhi", 2 * VDD / 3)):
             fr[p] = run_deck(f"dr1_{p}", pll_deck(f"open loop, vint preset to {p}", band, v,
                                                    tstop, preset=p, cpin=cpin, measures=meas),
                              ["f_mhz"])["f_mhz"]
-        figures["dr1_f_vlo_mhz"] = fr["vlo"]
-        figures["dr1_f_vhi_mhz"] = fr["vhi"]
-        figures["dr1_kvi_mhz_v"] = (fr["vhi"] - fr["vlo"]) / (VDD / 3)
+            fo[p] = ring_point(band, v, cpin)
+        kvi_pll = (fr["vhi"] - fr["vlo"]) / (VDD / 3)
+        kvi_osc = (fo["vhi"] - fo["vlo"]) / (VDD / 3)
+        figures.update({"dr1_f_vlo_mhz": fr["vlo"], "dr1_f_vhi_mhz": fr["vhi"],
+                        "dr1_kvi_mhz_v": kvi_pll, "dr1_kvi_osc_mhz_v": kvi_osc,
+                        "dr1_diff_pct": (kvi_pll - kvi_osc) / kvi_osc * 100})
+        for k, v in figures.items():
+            print(f"{k} = {v:.6g}")
+        return
 
     # start passes: the loop open at that band and vint; fb's frequency over two periods
     # corrects vint once (the oscillator in the pll against the band-curve deck), and the
@@ -332,18 +363,8 @@ echo RES h1_ps $&h1_ps
 echo RES h2_ps $&h2_ps
 meas tran vint_end find v(xpll.vint) at={t_end}
 echo RES vint_end $&vint_end
-* each reference cycle: vint at its start and up - dn over it (the lock transient's record)
-let k = 0
-while k < {ncyc}
-  let ta = {tref - 5e-9} + k * {1 / FREF}
-  let tb = ta + {1 / FREF}
-  meas tran qk integ ud from=$&ta to=$&tb
-  meas tran vk find v(xpll.vint) at=$&ta
-  let qps = qk * 1e12
-  echo CYC $&k $&ta $&vk $&qps
-  let k = k + 1
-end
 """
+    loop_meas += cycle_record(tref, ncyc)
     loop_job = start_deck("loop", pll_deck("closed loop, locked start", band, vlock, t_end,
                                            en=True, tref=tref, ten=ten, cpin=cpin,
                                            measures=loop_meas))

@@ -1,0 +1,484 @@
+#!/usr/bin/env python3
+"""bands: the oscillator's band plan at one corner, measured in transistors.
+
+Run by signoff once per corner (bench `bands` in signoff/majclk.toml) from the repository's root,
+with SIGNOFF_HEADER (corner models, .temp, .param vdd), SIGNOFF_NETLIST (bias, cp_int, ring_ctrl,
+ring_core), SIGNOFF_DIR (the run folder), SIGNOFF_VDD and SIGNOFF_TEMP set. It writes plain ngspice
+decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its figures on stdout as
+`name = number`; it exits non-zero when a simulation fails or a value cannot be read.
+
+1. Compliance (deck comp.sp): bias and cp_int, vint forced by a source and swept 0..vdd with the
+   pump's up current on, then its dn current on (trim code 16, preset open). Each edge is the first
+   point, searching outward from vmid, where either current leaves +-10 % of its value at vmid
+   (linear interpolation between the 5 mV points); a current that stays within 10 % to the sweep's
+   end puts the edge there.
+2. Bands (decks probe.sp, bands.sp): bias (en = 1), ring_ctrl and ring_core as in the PLL: ladder
+   and legs from bias, vsw on the ladder tap ring_core names, band bits and vint from ideal sources,
+   vpp = vpn = vcm (proportional path at rest), a 10 fF d2s input on o2p and o2n, fast = 0 with the
+   bank filter at its operating point (settled), a 0.3 ns current kick to start the ring. Frequency
+   = N_PER periods of v(o2p) - v(o2n) after T_MEAS. Bands 0 and 15 run first with a fixed 10 ps
+   step; each other point's step (>= 50 a cycle) and stop time follow from an estimate that
+   interpolates those four over the band code, and a point that then has fewer than 50 steps a
+   cycle fails the bench.
+3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges):
+   kvi from vint = vmid -+ 0.1 V; DR-6, its frequency at vmid at -40 C and at 125 C (`option temp`
+   after the pass's reset) against the corner's own temperature, as a share of its span S; DR-10,
+   band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency 320 ns after the step
+   against band 8 from its own operating point.
+4. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand at typ): ring_core's cw_*
+   parameters scaled together until the ring (band nearest 800 MHz at vmid) runs at 0.45/0.6 and at
+   0.8/0.6 of the first cut, and at each the ring_ctrl unit current that puts band 15 (high edge)
+   on 1050/0.8 MHz (`_top`) and band 0 (low edge) on 540/1.2 MHz (`_bot`); dr8_iunitXX is the
+   geometric middle of that range when it exists, else the `_top` value.
+
+Figures: low_mhz, high_mhz, overlap_pct, span_min_pct, pitch_max_pct, kvi_mhz_v, dr6_tm40_pct,
+dr6_t125_pct, dr10_settle_pct; for the record comp_lo_v, comp_hi_v, iup_ua, idn_ua (at vmid), band_800,
+f800_mid_mhz and the tuning curve f_bK_lo_mhz, f_bK_hi_mhz; dr8_* with MAJCLK_DR8. A band whose
+frequency does not rise across the compliance range leaves overlap and pitch (shares of a span)
+undefined: the bench prints the rest and exits non-zero.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+# ---- what the bench reads from the cells (names as their authors wrote them) ----------------------
+IUNIT = "iunit"          # ring_ctrl: the bank's unit current (DR-8 re-centring knob)
+CW_PREFIX = "cw_"        # ring_core: wire-load parameters, scaled together in DR-8
+VSW_TAP = "vmid"         # ring_core's vsw: the tap cells/pll.spice wires (swing vdd/2)
+
+# ---- measurement settings ---------------------------------------------------------------------------
+T_MEAS = 6e-9            # first rising crossing counted after this (the kicked ring is settled to
+                         # 0.01 % by 5 ns: 50-cycle record of band 8 at typ)
+N_PER = 6                # periods averaged for one frequency
+T_MAX_PROBE = 10e-12     # largest time step where the frequency is not known yet: 50 a cycle to 2 GHz
+F_MIN_PROBE = 250e6      # ... and its stop time: 7 periods at 250 MHz
+MARGIN = 1.3             # elsewhere, step and stop from an estimate f_est known within this factor
+T_MAX_OF = {}            # the largest time step of each pass of the deck being run
+T_STEP = 5e-9            # DR-10: band 7 -> 8 at this time
+T_AFTER = 320e-9         # DR-10: frequency read this long after the step
+N_PER_STEP = 4           # DR-10: periods read from there
+DV_KVI = 0.1             # kvi: vint = vmid -+ this
+LOAD_D2S = "10f"         # d2s input on o2p, o2n
+SWEEP_STEP = 0.005       # compliance sweep step in volts
+
+BAND_PRINT = re.compile(r"^bandpt_([a-z0-9]+)_([a-z]+) = (\S+)\s*$", re.M)
+
+
+def fail(message):
+    print(f"bands: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set")
+    return value
+
+
+HEADER = env("SIGNOFF_HEADER")
+NETLIST = env("SIGNOFF_NETLIST")
+RUN = env("SIGNOFF_DIR")
+VDD = float(env("SIGNOFF_VDD"))
+
+# ---- the cells' parameters, read from the netlist signoff gives -----------------------------------
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SUFFIX.get(match[2] or "", 1.0)
+
+
+def subckt_params(name):
+    """{parameter: default} of a subcircuit in the netlist (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", open(NETLIST).read())
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    if not match:
+        fail(f"the netlist has no subcircuit {name}")
+    line = match[1].split(";")[0].split("$")[0]
+    line = re.sub(r"(?i)\bparams:", " ", line)
+    return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+
+
+# ---- running ngspice --------------------------------------------------------------------------------
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|failed!|^Too (few|many) parameters", re.M)
+
+
+def ngspice(name, body):
+    """Write deck NAME.sp (header, netlist, body) in the run folder, run it, return its log."""
+    deck = os.path.join(RUN, f"{name}.sp")
+    log = os.path.join(RUN, f"{name}.log")
+    with open(deck, "w") as out:
+        out.write(f"* bands: {name}\n.include {HEADER}\n.include {NETLIST}\n{body}\n.end\n")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT, cwd=RUN)
+    text = open(log).read()
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        why = found[0] if found else f"exit code {done.returncode}"
+        fail(f"ngspice failed on {name}.sp: {why.strip()} (see {log})")
+    return text
+
+
+def points(text):
+    """{(tag, key): value} from the bandpt_TAG_KEY lines a deck prints; every value must be a number."""
+    found = {}
+    for tag, key, value in BAND_PRINT.findall(text):
+        try:
+            found[(tag, key)] = float(value)
+        except ValueError:
+            fail(f"unreadable value {value!r} for {tag} {key}")
+        if key == "f" and found[(tag, key)] * T_MAX_OF[tag] * 50 > 1:
+            fail(f"{tag}: {found[(tag, key)] / 1e6:.0f} MHz has fewer than 50 time steps a cycle (estimate too low)")
+    return found
+
+
+# ---- the decks' texts -------------------------------------------------------------------------------
+def bias_block(used):
+    """The bias cell with en = 1; legs not in `used` stay open, as in cells/pll.spice."""
+    return "Xbias vdd ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd vss bias\n"
+
+
+COMP_DECK = """\
+* cp_int compliance: vint forced and swept, up on then dn on; trim code 16, preset open
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{bias}\
+Xcp up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 vlo vmid vhi vint ib0 vdd vss cp_int
+Vup up 0 {{vdd}}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vt4 trim4 0 {{vdd}}
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Vpre preset 0 0
+Vps1 psel1 0 0
+Vps0 psel0 0 {{vdd}}
+Vvint vint 0 {vmid}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+op
+let bandpt_vmid_v = v(vmid)
+print bandpt_vmid_v
+dc Vvint 0 {vdd} {step}
+wrdata comp_up.txt i(Vvint)
+alter Vup dc=0
+alter Vupb dc={vdd}
+alter Vdn dc={vdd}
+alter Vdnb dc=0
+dc Vvint 0 {vdd} {step}
+wrdata comp_dn.txt i(Vvint)
+.endc
+"""
+
+RING_DECK = """\
+* ring as in the pll: bias ladder and legs, ring_ctrl, ring_core, ideal band bits and vint
+.param vi={vmid} b3a=0 b2a=0 b1a=0 b0a=0 b3b=0 b2b=0 b1b=0 b0b=0 {extra_params}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{bias}\
+Xctl vint vmid vcm vcm band3 band2 band1 band0 vr vbn fast ib2 vdd vss ring_ctrl {ctl_params}
+Xring vbn {vsw} o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core {ring_params}
+Cvcm vcm vss 2p          $ vcm decoupling as in cp_prop; vpp = vpn = vcm (proportional path at rest)
+Cl2p o2p vss {load}       $ d2s input
+Cl2n o2n vss {load}       $ d2s input
+Vvint vint 0 {{vi}}
+* band bits: level a until t_step, then level b (a = b except in the DR-10 step)
+Vb3 band3 0 PWL(0 {{b3a*vdd}} {tstep} {{b3a*vdd}} {tstep2} {{b3b*vdd}})
+Vb2 band2 0 PWL(0 {{b2a*vdd}} {tstep} {{b2a*vdd}} {tstep2} {{b2b*vdd}})
+Vb1 band1 0 PWL(0 {{b1a*vdd}} {tstep} {{b1a*vdd}} {tstep2} {{b1b*vdd}})
+Vb0 band0 0 PWL(0 {{b0a*vdd}} {tstep} {{b0a*vdd}} {tstep2} {{b0b*vdd}})
+* fast = 0 throughout: the operating point is the bank filter's settled state (a fast = 1 -> 0
+* release injects charge onto the filter and moves the frequency about 0.1 % for microseconds)
+Vfast fast 0 0
+* a 0.3 ns kick so the ring leaves its balanced operating point at once
+Ikick o0p vss PULSE(0 50u 0.5n 50p 50p 0.3n 1)
+.control
+set num_threads=1
+option numdgt=10
+{passes}
+.endc
+"""
+
+
+def pass_text(tag, band_a, band_b, vint, f_est=None, t_meas=T_MEAS, periods=N_PER, temp=None, extra=(), margin=MARGIN):
+    """One .control pass: parameters, reset, a transient, and the frequency printed as bandpt_TAG_f.
+    f_est: the frequency expected within MARGIN, which sets the largest step (>= 50 a cycle) and the
+    stop time; None where nothing is known yet (probe settings)."""
+    if f_est is None:
+        t_max, t_stop = T_MAX_PROBE, t_meas + (periods + 1) / F_MIN_PROBE
+    else:
+        t_max, t_stop = 1 / (55 * margin * f_est), t_meas + (periods + 1) * margin / f_est
+    T_MAX_OF[tag] = t_max
+    lines = [f"* pass {tag}"]
+    bits_a = [(band_a >> i) & 1 for i in (3, 2, 1, 0)]
+    bits_b = [(band_b >> i) & 1 for i in (3, 2, 1, 0)]
+    for name, value in zip(("b3a", "b2a", "b1a", "b0a", "b3b", "b2b", "b1b", "b0b"), bits_a + bits_b):
+        lines.append(f"alterparam {name}={value}")
+    lines.append(f"alterparam vi={vint:.6f}")
+    lines += [f"alterparam {name}={value}" for name, value in extra]
+    lines.append("reset")
+    if temp is not None:  # after reset, which restores the deck's .temp
+        lines.append(f"option temp={temp:g}")
+    lines += [f"tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}", "let vd = v(o2p) - v(o2n)",
+              f"meas tran ta_{tag} when vd=0 rise=1 td={t_meas:g}",
+              f"meas tran tb_{tag} when vd=0 rise={periods + 1} td={t_meas:g}",
+              f"let bandpt_{tag}_f = {periods}/(tb_{tag} - ta_{tag})",
+              f"print bandpt_{tag}_f", "destroy all"]
+    return "\n".join(lines)
+
+
+def ring_deck(passes, extra_params="", ctl_params="", ring_params=""):
+    return RING_DECK.format(
+        vmid=VDD / 2, extra_params=extra_params, bias=bias_block({"ib2", "ib3"}), ctl_params=ctl_params,
+        ring_params=ring_params, vsw=VSW_TAP, load=LOAD_D2S, tstep=f"{T_STEP:g}", tstep2=f"{T_STEP + 50e-12:g}",
+        passes="\n".join(passes))
+
+
+# ---- 1. compliance ----------------------------------------------------------------------------------
+def read_sweep(path):
+    rows = []
+    for line in open(path).read().split("\n")[1:]:
+        words = line.split()
+        if len(words) >= 2:
+            rows.append((float(words[0]), float(words[1])))
+    if len(rows) < 10:
+        fail(f"{path} holds {len(rows)} points")
+    return rows
+
+
+def edges(rows, mid, sign):
+    """(low edge, high edge): the first points outward from mid where |i/i(mid) - 1| > 0.1."""
+    volts = [v for v, _ in rows]
+    amps = [sign * i for _, i in rows]
+    k = max(j for j in range(len(volts) - 1) if volts[j] <= mid)
+    i_mid = amps[k] + (amps[k + 1] - amps[k]) * (mid - volts[k]) / (volts[k + 1] - volts[k])
+    if not i_mid > 0:
+        fail(f"pump current at vmid is {i_mid:g} A: not a source of the expected sign")
+
+    def out(j):
+        return abs(amps[j] / i_mid - 1) - 0.1
+
+    def cross(j0, j1):  # out(j0) <= 0 < out(j1): interpolate
+        a, b = out(j0), out(j1)
+        return volts[j0] + (volts[j1] - volts[j0]) * (-a) / (b - a)
+
+    low = volts[0]
+    for j in range(k, 0, -1):
+        if out(j - 1) > 0:
+            low = cross(j, j - 1)
+            break
+    high = volts[-1]
+    for j in range(k, len(volts) - 1):
+        if out(j + 1) > 0:
+            high = cross(j, j + 1)
+            break
+    return low, high, i_mid
+
+
+def compliance():
+    text = ngspice("comp", COMP_DECK.format(bias=bias_block({"ib0"}), vmid=VDD / 2, vdd=VDD, step=SWEEP_STEP))
+    vmid = points(text).get(("vmid", "v"))
+    if vmid is None:
+        fail("comp.sp printed no v(vmid)")
+    lo_up, hi_up, i_up = edges(read_sweep(os.path.join(RUN, "comp_up.txt")), vmid, +1)
+    lo_dn, hi_dn, i_dn = edges(read_sweep(os.path.join(RUN, "comp_dn.txt")), vmid, -1)
+    return max(lo_up, lo_dn), min(hi_up, hi_dn), vmid, i_up, i_dn
+
+
+# ---- 2. bands ---------------------------------------------------------------------------------------
+def run_points(name, specs, ctl_params="", ring_params=""):
+    """Run one ring deck of passes; specs: (tag, band before the step, band after, vint, f_est, options).
+    Returns {tag: frequency in MHz}; a pass without a frequency fails the bench."""
+    T_MAX_OF.clear()
+    passes = [pass_text(tag, band_a, band_b, vint, f_est, **options) for tag, band_a, band_b, vint, f_est, options in specs]
+    found = points(ngspice(name, ring_deck(passes, ctl_params=ctl_params, ring_params=ring_params)))
+    freq = {}
+    for tag, *_ in specs:
+        value = found.get((tag, "f"))
+        if value is None or not value > 0:
+            fail(f"{name}.sp: no frequency for pass {tag}")
+        freq[tag] = value / 1e6
+    return freq
+
+
+def band_sweep(lo, hi):
+    """{(band, "lo"|"hi"): MHz}. Bands 0 and 15 first with probe settings; the others' step and stop
+    times follow from those four by linear interpolation over the band code."""
+    edges = (("lo", lo), ("hi", hi))
+    probe = run_points("probe", [(f"b{k}{e}", k, k, v, None, {}) for k in (0, 15) for e, v in edges])
+    rest = [(f"b{k}{e}", k, k, v, 1e6 * (probe[f"b0{e}"] + (probe[f"b15{e}"] - probe[f"b0{e}"]) * k / 15), {})
+            for k in range(1, 15) for e, v in edges]
+    found = probe | run_points("bands", rest)
+    return {(k, e): found[f"b{k}{e}"] for k in range(16) for e, _ in edges}
+
+
+def plan(freq):
+    """overlap_pct, span_min_pct, pitch_max_pct and the spans. Overlap and pitch are shares of a span:
+    where a band's frequency does not rise from the low edge to the high edge they are undefined
+    (None), and the bench prints its other figures and fails."""
+    spans = [freq[k, "hi"] - freq[k, "lo"] for k in range(16)]
+    span_min = min(spans[k] / ((freq[k, "hi"] + freq[k, "lo"]) / 2) * 100 for k in range(16))
+    if min(spans) <= 0:
+        return None, span_min, None, spans
+    overlap = min((freq[k, "hi"] - freq[k + 1, "lo"]) / spans[k] * 100 for k in range(15))
+    # pitch: the step between adjacent bands' midpoints, as a share of the lower band's span
+    pitch_max = max(((freq[k + 1, "hi"] + freq[k + 1, "lo"]) - (freq[k, "hi"] + freq[k, "lo"])) / 2 / spans[k] * 100
+                    for k in range(15))
+    return overlap, span_min, pitch_max, spans
+
+
+# ---- 3. review runs ---------------------------------------------------------------------------------
+def review(band, vmid, freq):
+    """Kvi, DR-6 and DR-10 passes at the band nearest 800 MHz (and bands 7, 8): {tag: MHz}."""
+    f_mid = 1e6 * (freq[band, "lo"] + freq[band, "hi"]) / 2
+    f_b8 = 1e6 * (freq[8, "lo"] + freq[8, "hi"]) / 2
+    late = {"t_meas": T_STEP + T_AFTER, "periods": N_PER_STEP, "margin": 1.1}   # f_est from band 8's own edges
+    return run_points("review", [
+        ("kvm", band, band, vmid - DV_KVI, f_mid, {}),
+        ("kvp", band, band, vmid + DV_KVI, f_mid, {}),
+        ("mid", band, band, vmid, f_mid, {}),
+        ("step", 7, 8, vmid, f_b8, late),          # DR-10: band 7 -> 8 at T_STEP, read T_AFTER later
+        ("b8", 8, 8, vmid, f_b8, {}),              # DR-10: band 8 from its operating point (settled)
+        ("tm40", band, band, vmid, None, {"temp": -40}),   # DR-6: the corner's process at -40 C
+        ("t125", band, band, vmid, None, {"temp": 125})])  # DR-6: and at 125 C
+
+
+
+# ---- 4. DR-8 ----------------------------------------------------------------------------------------
+def dr8(lo, hi, band, vmid):
+    ctl = subckt_params("ring_ctrl")
+    ring = subckt_params("ring_core")
+    if IUNIT not in ctl:
+        fail(f"ring_ctrl has no parameter {IUNIT}: DR-8 cannot re-centre the bands")
+    cws = {key: number(value) for key, value in ring.items() if key.startswith(CW_PREFIX)}
+    if not cws:
+        fail(f"ring_core has no {CW_PREFIX}* parameters: DR-8 cannot scale its wire loads")
+    iunit0 = number(ctl[IUNIT])
+
+    def ring_params(scale):
+        return " ".join(f"{key}={value * scale:.6g}" for key, value in sorted(cws.items()))
+
+    runs, memo = [0], {}
+
+    def freq_at(scale, iunit, tags, f_est):
+        """Frequencies (MHz) of the (band, vint) points in tags at one wire-load scale and unit current;
+        f_est (MHz): the frequency the search aims at, known within a factor 2."""
+        key = (round(scale, 9), round(iunit * 1e12), tuple(tags))
+        if key not in memo:
+            memo[key] = simulate(scale, iunit, tags, f_est)
+        return memo[key]
+
+    def simulate(scale, iunit, tags, f_est):
+        runs[0] += 1
+        found = run_points(f"dr8_{runs[0]:02d}", [(f"p{n}", b, b, v, f_est * 1e6, {"margin": 2.0})
+                                                  for n, (b, v) in enumerate(tags)],
+                           ctl_params=f"{IUNIT}={iunit:.6g}", ring_params=ring_params(scale))
+        return [found[f"p{n}"] for n in range(len(tags))]
+
+    f_ref = freq_at(1.0, iunit0, [(band, vmid)], 800)[0]
+
+    def solve(what, fun, target, x0, x1, count=8, tol=0.003):
+        """Secant search in log x of fun(x) = target, at most count steps of at most 2x each; a search
+        that stalls (a saturated frequency) or does not converge says what it reached and gives None."""
+        u0, u1 = math.log(x0), math.log(x1)
+        g0, g1 = math.log(fun(x0) / target), math.log(fun(x1) / target)
+        for _ in range(count):
+            if abs(g1) < tol:
+                return math.exp(u1)
+            if abs(g1 - g0) < 0.002:  # under 0.2 % of change for a step: saturated
+                break
+            u2 = u1 - g1 * (u1 - u0) / (g1 - g0)
+            u2 = max(min(u2, u1 + 0.7), u1 - 0.7)   # at most 2x a step
+            u0, g0 = u1, g1
+            u1, g1 = u2, math.log(fun(math.exp(u2)) / target)
+        if abs(g1) < tol:
+            return math.exp(u1)
+        print(f"bands: DR-8 {what}: {target:.1f} MHz not reached; {target * math.exp(g1):.1f} MHz at {math.exp(u1):.4g}",
+              file=sys.stderr)
+        return None
+
+    results = {}
+    for label, ratio in (("045", 0.45 / 0.6), ("08", 0.8 / 0.6)):
+        f_aim = ratio * f_ref
+        scale = solve(f"{label} wire-load scale", lambda x: freq_at(x, iunit0, [(band, vmid)], f_aim)[0], f_aim,
+                      1.0, 1.0 / ratio ** 2 if ratio < 1 else 0.4)
+        if scale is None:
+            results[label] = (None, None, None, None)
+            continue
+        f_ratio = freq_at(scale, iunit0, [(band, vmid)], f_aim)[0] / f_ref
+        # iunit that puts band 15 at the high edge on 1050/0.8 MHz and band 0 at the low edge on 540/1.2 MHz
+        i_top = solve(f"{label} {IUNIT} for band 15", lambda i: freq_at(scale, i, [(15, hi)], 1050 / 0.8)[0],
+                      1050 / 0.8, iunit0, iunit0 / ratio)
+        i_bot = solve(f"{label} {IUNIT} for band 0", lambda i: freq_at(scale, i, [(0, lo)], 540 / 1.2)[0],
+                      540 / 1.2, iunit0, iunit0 / ratio)
+        results[label] = (scale, f_ratio, i_top, i_bot)
+    return iunit0, results
+
+
+# ---- main -------------------------------------------------------------------------------------------
+def main():
+    start = time.time()
+    lo, hi, vmid, i_up, i_dn = compliance()
+    freq = band_sweep(lo, hi)
+    overlap, span_min, pitch_max, spans = plan(freq)
+    band = min(range(16), key=lambda k: abs((freq[k, "lo"] + freq[k, "hi"]) / 2 - 800))
+    rev = review(band, vmid, freq)
+    figures = [
+        ("comp_lo_v", lo), ("comp_hi_v", hi), ("iup_ua", i_up * 1e6), ("idn_ua", i_dn * 1e6),
+        ("low_mhz", freq[0, "lo"]), ("high_mhz", freq[15, "hi"]), ("overlap_pct", overlap),
+        ("span_min_pct", span_min), ("pitch_max_pct", pitch_max),
+        ("band_800", band), ("f800_mid_mhz", rev["mid"]),
+        ("kvi_mhz_v", (rev["kvp"] - rev["kvm"]) / (2 * DV_KVI)),
+        ("dr6_tm40_pct", (rev["tm40"] - rev["mid"]) / spans[band] * 100 if spans[band] > 0 else None),
+        ("dr6_t125_pct", (rev["t125"] - rev["mid"]) / spans[band] * 100 if spans[band] > 0 else None),
+        ("dr10_settle_pct", abs(rev["step"] - rev["b8"]) / rev["b8"] * 100),
+    ]
+    for k in range(16):
+        figures += [(f"f_b{k}_lo_mhz", freq[k, "lo"]), (f"f_b{k}_hi_mhz", freq[k, "hi"])]
+    report(figures)
+    print(f"bands: {time.time() - start:.0f} s at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
+    if undefined := [name for name, value in figures if value is None]:
+        fail(f"{', '.join(undefined)} undefined: band(s) {[k for k in range(16) if spans[k] <= 0]} do not rise "
+             "with vint across the compliance range")
+    if os.environ.get("MAJCLK_DR8"):
+        iunit0, res = dr8(lo, hi, band, vmid)
+        figures = [("dr8_iunit_first_cut", iunit0)]
+        for label, (scale, f_ratio, i_top, i_bot) in res.items():
+            figures += [(f"dr8_f{label}_ratio", f_ratio), (f"dr8_cw{label}_scale", scale),
+                        (f"dr8_iunit{label}", None if None in (i_top, i_bot) else
+                         math.sqrt(i_top * i_bot) if i_top <= i_bot else i_top),
+                        (f"dr8_iunit{label}_top", i_top), (f"dr8_iunit{label}_bot", i_bot)]
+        report(figures)
+        print(f"bands: {time.time() - start:.0f} s with DR-8", file=sys.stderr)
+        if undefined := [name for name, value in figures if value is None]:
+            fail(f"DR-8 gave no value for {', '.join(undefined)} (see the lines above)")
+
+
+def report(figures):
+    """Print each figure as name = number; None (undefined, see plan) is left out for main to fail on."""
+    for name, value in figures:
+        if value is not None and not math.isfinite(value):
+            fail(f"{name} is not a number")
+    for name, value in figures:
+        if value is not None:
+            print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

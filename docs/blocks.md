@@ -78,3 +78,21 @@ put it at about 0.6 of its bare schematic's frequency.
 
 bias 0.2 mW, pfd 0.2, cp_int 0.1, cp_prop 0.3, ring_ctrl 0.6, ring_core 4, d2s 3 (with load),
 presc45 1, divctl 0.5: 9.9 mW of blocks, against a 20 mW limit with the logic.
+
+## Rules for the logic and the model (second review, cases 1, 2 and 4)
+
+These bind the logic (`rtl/`) and the model (`model/`) when they are built; they are listed in
+`signoff/pending` until then.
+
+- **clk4 is f·P/N, not f/4** (case 1). With the prescaler swallowing S of every P clk4 cycles,
+  clk4 averages f·P/N (at N = 15, P = 3: f/5). The gain windows therefore use
+  k = K0·4P/Δcount4, the reach target is 256·P counts, the model generates clk4 as f·P/N, and
+  Δcount4 stays at least 50 with clk4 at f/5.
+- **The bank filter settles before the search** (case 2). The sequencer drives ring_ctrl's
+  `fast` high from enable until the gate reference has settled, releases it before the band
+  search with time for the release step (the bypass switch's charge moves the frequency 0.1 to
+  0.25% for microseconds at typ), and the time model holds the filter and that step.
+- **Nearest band by clk4** (case 4). Between the two candidate bands the logic counts clk4 over
+  64 reference cycles for each, against 64·P, and keeps the nearer (about 84 cycles more).
+- **lkd cases** (case 3): the cocotb bench drives fb 3 ns early and the ring 1% fast with vint at
+  its limit, and expects loss of lock.
