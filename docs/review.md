@@ -9,20 +9,20 @@ the finding's test needs a part not built yet, and its key in `signoff/pending` 
 
 | finding | test or run | where | state |
 |---|---|---|---|
-| DR-1 proportional path holds the count in calibration | the `pll` deck with the loop open (pfd `en` low, cp_prop `hold` high), vint preset to vlo then vhi by cp_int's preset switch: the fb frequencies give the oscillator gain, against the oscillator alone at the same band and vint | `benches/loop.py` with `MAJCLK_DR1=1` | DR1_RESULT |
+| DR-1 proportional path holds the count in calibration | the `pll` deck with the loop open (pfd `en` low, cp_prop `hold` high), vint preset to vlo then vhi by cp_int's preset switch: the fb frequencies give the oscillator gain, against the oscillator alone at the same band and vint | `benches/loop.py` with `MAJCLK_DR1=1` | done here. Run: `loop.py` with `MAJCLK_DR1=1` at typ, on the header and netlist that `signoff sim` writes for the loop bench (a scratch folder; the command is `MAJCLK_DR1=1 signoff sim signoff/majclk.toml loop --corner typ`). Band 0: the pll with the loop open reads 639.6 MHz at vlo and 973.3 MHz at vhi, Kvi 834.3 MHz/V; the oscillator alone at the same band and vint reads 826.1 MHz/V: **+1.0%, within 2%**. The proportional path is held (hold high) and the count follows vint alone |
 | DR-1 (logic part) | cocotb: pfd `en` and `hold` held through calibration | logic stage | pending (`DR-1.cocotb`) |
 | DR-2 search ends beside the target; reach too narrow | time model and cocotb sweep of the target across every band pair; bring-up case between two bands | logic and model stage | pending (`DR-2`) |
 | DR-3 start shorter than bias settling | bias `rdy` is built (blk_bias at typ: rdy 0.085 µs after en; scratch runs by the bias helper: 0.061 to 0.132 µs over the five corners). The transistor start-up run from `en` at slow and slow_cold with the first search count | corners stage | partly built; pending (`DR-3`) |
 | DR-4 fb counts too coarse for the trim | the model and cocotb trim with quantised clk4 counts | logic and model stage | pending (`DR-4`) |
 | DR-5 lock detection blind to dead clocks | cocotb ref stopped, runt ref, fb stopped, 10⁴ locked windows; gate-level run | logic stage | pending (`DR-5`) |
-| DR-6 a fixed band drifts with the bias law | `bands` prints one band's frequency at −40 C and 125 C at the corner's process, as a share of the band's span (`dr6_tm40_pct`, `dr6_t125_pct`); the time model's temperature ramp comes later | `benches/bands.py` (every corner); model stage | DR6_RESULT |
+| DR-6 a fixed band drifts with the bias law | `bands` prints one band's frequency at −40 C and 125 C at the corner's process, as a share of the band's span (`dr6_tm40_pct`, `dr6_t125_pct`); the time model's temperature ramp comes later | `benches/bands.py` (every corner); model stage | done here for the bench's part. Runs: `signoff sim signoff/majclk.toml bands --corner C`, one a corner. The band nearest 800 MHz at vmid moves, as a share of its span, at −40 C / 125 C against the corner's own temperature: typ +15.3 / −20.6%; slow +25.0 / (own); slow_cold (own) / −24.6%; fast (own) / −12.5%; fast_hot +27.8 / (own). Over −40 to 125 C a band moves 12.5% (fast) to 35.9% (typ) of its span: more than the S/4 (25%) reserve that the plan keeps for it at typ and fast_hot, about equal to it at slow and slow_cold; the time model's ramp is pending (`DR-6.model`) |
 | DR-7 ring outruns its divider | a transistor run per corner, band 15 at its clamp into presc45 and divctl at N = 12 and 19 | corners stage; blk_div checks the top rate now | partly built; pending (`DR-7`) |
-| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at typ: the ring's wire loads scaled to 0.45/0.6 and 0.8/0.6 of the first cut, and the bank unit each end needs | `make dr8` | DR8_RESULT |
+| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at typ: the ring's wire loads scaled to 0.45/0.6 and 0.8/0.6 of the first cut, and the bank unit each end needs | `make dr8` | done here. Run: `make dr8` (`MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner typ`). Wire loads × 1.75 put the ring at 0.751 of the first cut (the 0.45/0.6 end): band 0 at the low edge needs the bank unit at 4.14 µA or less for 450 MHz, but **no unit brings band 15 to 1312.5 MHz** (1210 MHz at 19.5 µA), so re-centring alone does not recover that end. Wire loads × 0.43 (1.333 of the first cut, the 0.8/0.6 end): the unit between 1.41 µA (band 15) and 2.59 µA (band 0), 1.91 µA in the geometric middle, against the first cut's 3.6 µA. The bench exits non-zero for the missing value, as a check that can't give its figure must |
 | DR-8 (extracted) | the bands bench on the extracted ring at all five corners | layout stage | pending (`DR-8.extracted`) |
 | DR-9 loop bench cannot run in its time | the typ loop deck timed; its wall time in the README and each bench's `minutes` set from it | `benches/loop.py`, README "Run times" | DR9_RESULT |
 | DR-9 (step window) | one long run outside CI: the short window moves step_error_pct by less than 2 points | model stage (step_error_pct needs the model) | pending (`DR-9.step`) |
 | DR-10 jitter budget books the tail path in the wrong place | jitter bench with each source in ps and L(1 MHz) at slow | jitter stage | pending (`DR-10.jitter`) |
-| DR-10 (band step) | `bands`: frequency within 0.2% 320 ns after a band step (`dr10_settle_pct`) | `benches/bands.py` (every corner) | DR10_RESULT |
+| DR-10 (band step) | `bands`: frequency within 0.2% 320 ns after a band step (`dr10_settle_pct`) | `benches/bands.py` (every corner) | run here and **missed**. Runs: `bands` by hand at each corner: 0.218% at typ, 0.339% slow, 0.349% slow_cold, 0.435% fast, 0.558% fast_hot against 0.2%. Pending (`DR-10.bandstep`) |
 
 ## Second review (cases read from the plan)
 
