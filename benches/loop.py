@@ -14,14 +14,16 @@ reference, N = 16 (800 MHz), trim code 16.
    proportional port at rest) with vint from a source: band 0 and band 15 at vmid, the band
    that the line through them puts nearest 800 MHz and its neighbour, then a second vint in
    the chosen band; the secant gives the vint of 800 MHz.
-3. start pass: the pll deck with the loop open (pfd en low, cp_prop hold high, vint on C_int
-   by an .ic) at that band and vint; it gives the first fb edge, and the reference is placed
-   on it, so the loop starts locked in phase and frequency.
+3. start passes: the pll deck with the loop open (pfd en low, cp_prop hold high, vint on
+   C_int by an .ic) at that band and vint. The first measures fb over two periods and corrects
+   vint once by the local gain; the second gives the first fb edge, and the reference is
+   placed on it, so the loop starts locked in phase and frequency (800.05 MHz at typ).
 4. loop pass: from that state, pfd en and hold released 2 ns before the first aligned
    reference edge; settle SETTLE_US, then the static phase error is the mean up - dn
    pulse-width difference over the last 50 reference cycles, read as two halves of 25 that
-   must agree within HALF_AGREE_PS (second review, case 5: a reading that is still moving is
-   no reading, and the bench fails).
+   must agree within HALF_AGREE_PS: a reading that is still moving is no reading, and the
+   bench fails (second review, case 5; the locked start is what lets 0.5 us of settling
+   stand for the 2.5 us the case asks, and a run with 2.5 us checks it: docs/review.md).
 5. power pass (typical corner only): 200 ns from the locked start with the 16 real flops;
    mean supply power over the last 100 ns.
 With MAJCLK_DR1 set (a design-review run, by hand, in place of steps 3 to 5): the pll deck with

@@ -63,4 +63,16 @@ leg on each block that holds an amplifier, and `fast` on ring_ctrl (the bank fil
 
 ## Run times
 
-RUN_TIMES
+Measured on this project's 8-core machine (design review DR-9):
+
+| what | wall time | run |
+|---|---|---|
+| `loop` at typ (5 band-curve points, 2 open-loop start passes, 1.5 µs closed loop, the 200 ns power deck beside it) | 60 minutes, with seven other simulations running | loop.py on the header and netlist of `signoff sim … loop --corner typ`, scratch folder |
+| `bands`, one corner | 5 to 6 minutes (9 with DR-8) | `signoff sim signoff/majclk.toml bands --corner C` |
+| `make test` | 34 minutes (blk_div 12 to 14 of them) | `make test`, beside other simulations |
+
+The whole pll deck runs at about 2.6 s of wall time a simulated nanosecond (about 630 PSP
+devices), so the loop bench starts the closed loop from the measured locked state, settles
+0.5 µs and reads 50 cycles, and runs only at typ in this stage (`signoff/pending`). The bench's
+`minutes` in `signoff/majclk.toml` are set from these runs. `.ci/run` runs `make test` beside the
+sign-off run, so the typ loop deck is CI's long pole.

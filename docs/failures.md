@@ -85,3 +85,40 @@ private sweep deck outside the repository; every other figure names its bench.
   (191 ps at typ). Listed in signoff/pending.
 - **Open: cp_int's up/dn match at slow is 5.8% over 0.3 to 0.9 V** (blk_cp_int), from 0.84 to
   0.9 V, which lies above that corner's vdd − 0.3 V; 1.9% from 0.3 V to vdd − 0.3 V. Listed.
+
+## bands bench (benches/bands.py)
+
+- **`echo $&x` printed only 6 significant digits.** Fix: `print` with `numdgt=10`.
+- **DR-6 read exactly 0 on stand-in cells.** Cause: `option temp` set before `reset` was undone
+  by the reset. Fix: set after the reset; the log's "Doing analysis at TEMP" lines confirm it.
+- **Band 8 ran 0.1 to 0.25% high and drifted for microseconds after `fast` fell** (typ, scratch).
+  Cause, most likely: charge from ring_ctrl's bypass switch onto the 1 pF bank filter. Fix in
+  the benches: `fast` = 0 throughout, the filter at its operating point. The switch itself is
+  listed (second review, case 2, in signoff/pending).
+- **The first version took 750 s a corner.** Cause: a fixed 10 ps step and 40 ns of settling.
+  Fix: the kicked ring settles in 5 ns, and each point's step follows from the probe results:
+  about 5.5 minutes a corner.
+- **A band that did not rise killed the run with no figures.** Fix: every figure that exists is
+  printed, the search says what it reached, and the bench then exits non-zero.
+- **The bench measured the ring with vsw on vlo while the pll wires vmid.** Cause: the ring's
+  swing reference moved to vmid after the bench was written. Fix: the bench's tap is vmid, as in
+  cells/pll.spice, and unused bias legs stay open as there.
+
+## loop bench and integration (benches/loop.py, cells/pll.spice)
+
+- **One open-loop pass of the whole pll (280 ns) ran over 8 minutes.** Cause: about 630 PSP
+  devices at 3.4 s of wall time a simulated ns (a 30 ns deck: 2774 time points, 11 k Newton
+  iterations, 88% of the time in device evaluation). A binary band search on the pll and a
+  3.5 µs closed loop would take hours a corner (DR-9). Fix: the band curves on the oscillator
+  alone (0.25 s/ns), two short open-loop start passes on the pll, reltol 2e-3 (0 rejected
+  points against 20%, the frequency within 0.02% of reltol 1e-3), and the closed loop started
+  from the measured locked state: the start pass measures fb over two periods and corrects
+  vint once (800.05 MHz at typ), and the reference goes onto the next fb edge.
+- **800 MHz lay below band 0 at vmid at typ** (band 0 at vmid: 837 MHz on the oscillator
+  deck), and the first loop bench stopped there. Fix: outside bands 0..15 the end band is taken
+  and vint moves off vmid (0.568 V at typ).
+- **serializer wire counted twice.** Cause: d2s carries the serializer's 150 fF as its own
+  `cw_out` by default, and sload adds the same wire. Fix: the pll gives d2s `cw_out=5f`.
+- **The block tests read figures from signoff's one-line summary,** which shortens a long list
+  ("and 17 more"), so present figures read as missing. Fix: the figures come from the deck's
+  own log.
