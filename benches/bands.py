@@ -143,9 +143,8 @@ def points(text):
 
 
 # ---- the decks' texts -------------------------------------------------------------------------------
-def bias_block(used):
-    """The bias cell with en = 1; legs not in `used` stay open, as in cells/pll.spice."""
-    return "Xbias vdd ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd vss bias\n"
+# the bias cell with en = 1; the legs a deck does not use stay open, as in cells/pll.spice
+BIAS = "Xbias vdd ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd vss bias\n"
 
 
 COMP_DECK = """\
@@ -245,7 +244,7 @@ def pass_text(tag, band_a, band_b, vint, f_est=None, t_meas=T_MEAS, periods=N_PE
 
 def ring_deck(passes, extra_params="", ctl_params="", ring_params=""):
     return RING_DECK.format(
-        vmid=VDD / 2, extra_params=extra_params, bias=bias_block({"ib2", "ib3"}), ctl_params=ctl_params,
+        vmid=VDD / 2, extra_params=extra_params, bias=BIAS, ctl_params=ctl_params,
         ring_params=ring_params, vsw=VSW_TAP, load=LOAD_D2S, tstep=f"{T_STEP:g}", tstep2=f"{T_STEP + 50e-12:g}",
         passes="\n".join(passes))
 
@@ -292,7 +291,7 @@ def edges(rows, mid, sign):
 
 
 def compliance():
-    text = ngspice("comp", COMP_DECK.format(bias=bias_block({"ib0"}), vmid=VDD / 2, vdd=VDD, step=SWEEP_STEP))
+    text = ngspice("comp", COMP_DECK.format(bias=BIAS, vmid=VDD / 2, vdd=VDD, step=SWEEP_STEP))
     vmid = points(text).get(("vmid", "v"))
     if vmid is None:
         fail("comp.sp printed no v(vmid)")
