@@ -30,7 +30,51 @@ come next; `signoff/pending` lists every row and part that is not met or not bui
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/majclk.toml` on a clean clone (`.ci/run`, 2026-12-21; signoff's
+`spec/table.md`, verdict SIGNOFF OPEN). "Where" is the corner of the worst figure; every figure
+is a transistor schematic with wire-load capacitors, not yet an extraction.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 633.91 | MHz | slow_cold | 472.53 | 633.91 | missed on the schematic |
+| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 965.1 | MHz | slow | 965.1 | 1955.6 | met on the schematic |
+| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 77.328 | % | slow | 77.328 | 91.123 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 |  | MHz |  |  |  | not measured |
+| phase margin after trim, every N from 12 to 19 | at least 55 |  | deg |  |  |  | not measured |
+| enable to lock, band search and trim included, every N from 12 to 19 | at most 40 |  | us |  |  |  | not measured |
+| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 |  | ps |  |  |  | not measured |
+| integrated random jitter, stretch limit | at most 7 |  | ps |  |  |  | not measured (stretch) |
+| oscillator figure of merit at 1 MHz offset | at most -140 |  | dB |  |  |  | not measured (stretch) |
+| reference spur, PFD and pumps with the measured oscillator gain | at most -32 |  | dBc |  |  |  | not measured |
+| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 |  | ps |  |  |  | not measured |
+| largest difference of transistor and model phase-step responses, share of the step | at most 20 |  | % |  |  |  | not measured |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 4.0671 | mW | typ | 4.0671 | 4.0671 | met on the schematic |
+| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 |  | % |  |  |  | not measured |
+| sideband reading error on phase-modulated carriers of known index | at most 0.1 |  | dB |  |  |  | not measured |
+| failed cocotb tests of the logic against the loop model | at most 0 |  |  |  |  |  | not measured |
+| cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 |  |  |  |  |  | not measured |
+| worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
+| DRC, antenna, routing and slew, capacitance or fanout violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| layout-versus-schematic mismatches of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 |  |  |  |  |  | not measured |
+
+The static-phase row reads "not measured" because its bench runs only at typ in this stage; at
+typ the same run read **24.4 ps** (halves of the 50-cycle window 23.2 and 25.6 ps; limit 100),
+with power **4.07 mW** (limit 20), from the loop started locked at band 0, vint 0.568 V. The
+bands rows are met at four corners and band_low misses at slow_cold (634 MHz). Every unmet row
+is on `signoff/pending` with its reason.
+
+Other runs of this stage (docs/review.md names each):
+- the transistor loop pulls in from 4% slow (vint 40 mV low) and settles within 100 ps of phase
+  in 1.60 µs at typ (`signoff sim signoff/majclk.toml acquire --corner typ`, `docs/lock_typ.png`);
+- the band plan at typ (`bands`, `docs/tuning_typ.png`): band 0 from 508 to 1102 MHz across the
+  pump's compliance (0.15 to 1.02 V), band 15 from 1300 to 1407 MHz; 800 MHz falls in band 0;
+- the behavioural reference loop (`make behav`, `docs/behav_lock.png`): Kvi = Kvp = 270 MHz/V,
+  Ii0 = 8 µA, C_int = 10 pF, Ip0 = 10 µA, Rp = 24 kΩ and Cp = 0.7 pF each side give fc 1.34 MHz,
+  PM 66° and a 2.02 MHz closed-loop bandwidth; the first-cut ring's measured Kvi at 800 MHz is
+  830 MHz/V, three times that, so the loop runs wider until the trim and the band plan are
+  redone (signoff/pending, `ring.kv_spread`).
 
 ## Set-up and use
 
@@ -69,7 +113,9 @@ Measured on this project's 8-core machine (design review DR-9):
 |---|---|---|
 | `loop` at typ (5 band-curve points, 2 open-loop start passes, 1.5 µs closed loop, the 200 ns power deck beside it) | 60 minutes, with seven other simulations running | loop.py on the header and netlist of `signoff sim … loop --corner typ`, scratch folder |
 | `bands`, one corner | 5 to 6 minutes (9 with DR-8) | `signoff sim signoff/majclk.toml bands --corner C` |
-| `make test` | 34 minutes (blk_div 12 to 14 of them) | `make test`, beside other simulations |
+| `make test` | 34 to 39 minutes (blk_div 12 to 14 of them) | `make test`, beside other simulations; and in `.ci/run` |
+| `loop` at typ inside the sign-off run | 65.6 minutes (its `wall_minutes`) | `.ci/run` on a clean clone, `make test` and other runs beside it |
+| the whole `.ci/run` | 72 minutes | a clean clone, 2026-12-21, 21:35 to 22:47 |
 
 The whole pll deck runs at about 2.6 s of wall time a simulated nanosecond (about 630 PSP
 devices), so the loop bench starts the closed loop from the measured locked state, settles
