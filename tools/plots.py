@@ -30,6 +30,15 @@ def figures(log):
     return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
 
 
+def save(fig, ax, title, xlabel, ylabel, out):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    fig.axes[0].set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def tuning(log, out):
     f = figures(log)
     lo, hi = f["comp_lo_v"], f["comp_hi_v"]
@@ -38,12 +47,8 @@ def tuning(log, out):
         ax.plot([lo, hi], [f[f"f_b{b}_lo_mhz"], f[f"f_b{b}_hi_mhz"]], lw=1,
                 color=plt.cm.viridis(b / 15))
     ax.axhspan(600, 950, color="0.9", zorder=0)
-    ax.set_xlabel("vint (V), integral pump's compliance edges")
-    ax.set_ylabel("frequency (MHz)")
-    ax.set_title("bands 0 (dark) to 15, typ: bands bench", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out)
-    plt.close(fig)
+    save(fig, ax, "bands 0 (dark) to 15, typ: bands bench",
+         "vint (V), integral pump's compliance edges", "frequency (MHz)", out)
 
 
 def lock(log, out):
@@ -56,12 +61,8 @@ def lock(log, out):
     a1.set_ylabel("vint (V)")
     a2.plot(t, [r[3] for r in rows], lw=1)
     a2.axhspan(-100, 100, color="0.9", zorder=0)
-    a2.set_ylabel("up − dn per cycle (ps)")
-    a2.set_xlabel("time from closing the loop (µs)")
-    a1.set_title("transistor loop pulling in, 800 MHz, typ: acquire bench", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out)
-    plt.close(fig)
+    save(fig, a2, "transistor loop pulling in, 800 MHz, typ: acquire bench",
+         "time from closing the loop (µs)", "up − dn per cycle (ps)", out)
 
 
 def behav(dat, out):
@@ -70,12 +71,8 @@ def behav(dat, out):
     rows = rows[::max(1, len(rows) // 2000)]
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     ax.plot([r[0] * 1e6 for r in rows], [r[1] for r in rows], lw=1)
-    ax.set_xlabel("time (µs)")
-    ax.set_ylabel("vint (V)")
-    ax.set_title("behavioural reference loop, 1% slow start: make behav", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out)
-    plt.close(fig)
+    save(fig, ax, "behavioural reference loop, 1% slow start: make behav", "time (µs)",
+         "vint (V)", out)
 
 
 def main():
