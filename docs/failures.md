@@ -43,7 +43,7 @@ private sweep deck outside the repository; every other figure names its bench.
   for a 0.6-of-bare wire load at the power budget. Fix: l = 0.5 µm loads.
 - **No oscillation at low current.** Cause: an 8 µm input pair gave a stage gain below 1. Fix:
   a 40 µm pair in weak inversion.
-- **The band plan is not met** (open: see signoff/pending and docs/attempts/bands.md). Cause:
+- **The band plan is not met** (open: signoff/pending, `blk_ring.f_b0_lo`, `ring.kv_spread`, `majclk:spec:band_low`). Cause:
   with its swing held fixed, the symmetric load tunes only between the diode alone and the bias
   PMOS fully on, about 2:1 to 3:1 in current, and the frequency rises less than linearly with
   the current near the top; a fixed V-to-I then gives Kvi that falls about 6× from band 0 to
