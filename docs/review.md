@@ -32,4 +32,4 @@ the finding's test needs a part not built yet, and its key in `signoff/pending` 
 | 2 the 30 kHz bank filter still settling in the search | ring_ctrl has `fast`, a bypass of the filter resistor driven by the sequencer. The bypass injects charge when released (`bands` helper, scratch: 0.1 to 0.25% for microseconds at typ), so the release must come before the search with time to settle, and the time model must hold it | switch built; release step and time model pending (`case-2`) |
 | 3 lkd blind to an early fb | pfd samples a 1 ns copy of dn at each ref edge and ORs it into lkd: blk_pfd at typ, `lkd_m3000` = 1 (fb 3 ns early), `lkd_0` = 0 | fixed in pfd; cocotb cases pending (`case-3`) |
 | 4 nearest band too coarse for the S/4 reserve | rule for the logic: choose between the two candidate bands by counting clk4 over 64 cycles against 64·P | not built yet (logic); pending (`case-4`) |
-| 5 the static-phase window averages the settling | The acquire bench shows the case's point: pulling in from 4% slow, up − dn is still 60 ps a cycle 2 µs after closing the loop (`docs/lock_typ.png`). The loop bench therefore starts **locked**: the open-loop start pass measures fb over two periods and corrects vint (800.05 MHz at typ), the reference goes onto an fb edge; it settles 0.5 µs and **fails unless the two halves of its 50-cycle window agree within 5 ps** (typ, `.ci/run`: 23.2 and 25.6 ps, reading 24.4 ps). The locked start stands in for the case's 2.5 µs, which at 2.6 s a simulated ns would not fit CI. | fixed in the measurement |
+| 5 the static-phase window averages the settling | The acquire bench shows the case's point: pulling in from 4% slow, up − dn is still 60 ps a cycle 2 µs after closing the loop (`docs/lock_typ.png`). The loop bench therefore starts **locked**: the open-loop start pass measures fb over two periods and corrects vint (800.05 MHz at typ), the reference goes onto an fb edge; it settles 0.5 µs and **fails unless the two halves of its 50-cycle window agree within 5 ps** (typ, `.ci/run`: 23.2 and 25.6 ps, reading 24.4 ps). The locked start stands in for the case's 2.5 µs, which at 2.6 s a simulated ns would not fit CI; **a run with 2.5 µs of settling** (loop.py with `MAJCLK_SETTLE_US=2.5` on the same header and netlist, scratch folder, 133 minutes) reads **27.1 ps** (halves 27.05 and 27.10 ps): the 0.5 µs bench reads 2.7 ps low, inside its 5 ps halves bound and far inside the 100 ps limit | fixed in the measurement |
