@@ -66,6 +66,8 @@ bands rows are met at four corners and band_low misses at slow_cold (634 MHz). E
 is on `signoff/pending` with its reason.
 
 Other runs of this stage (docs/review.md names each):
+- the static phase with 2.5 µs of settling in place of the bench's 0.5 µs reads 27.1 ps at typ
+  (halves 27.05 and 27.10 ps): the bench reads 2.7 ps low (docs/review.md, second review, case 5);
 - the transistor loop pulls in from 4% slow (vint 40 mV low) and settles within 100 ps of phase
   in 1.60 µs at typ (`signoff sim signoff/majclk.toml acquire --corner typ`, `docs/lock_typ.png`);
 - the band plan at typ (`bands`, `docs/tuning_typ.png`): band 0 from 508 to 1102 MHz across the
