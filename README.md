@@ -86,6 +86,11 @@ the PATH), two commands do all the set-up and the work:
     make sim      # the main job: the transistor loop at the typical corner, 800 MHz
     make test     # installs pytest, then runs the project's tests
 
+`make sim` prints the loop's figures and the state of each row it judges; it exits non-zero
+while one of them is open, and in this stage step_agreement is (it needs the model). Tried on a
+clean clone on 2026-12-21: 63 minutes, static phase 24.4 ps and power 4.07 mW met at typ,
+step_agreement not measured, exit 2 from make.
+
 Other commands: `make sim BENCH=bands CORNER=slow`, `make signoff` (the whole sign-off run),
 `make behav` (the behavioural reference loop), `make dr8` (the DR-8 sensitivity run).
 
