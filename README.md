@@ -61,8 +61,8 @@ is a transistor schematic with wire-load capacitors, not yet an extraction.
 
 The static-phase row reads "not measured" because its bench runs only at typ in this stage; at
 typ the same run read **24.4 ps** (halves of the 50-cycle window 23.2 and 25.6 ps; limit 100),
-with power **4.07 mW** (limit 20), from the loop started locked at band 0, vint 0.568 V. The
-bands rows are met at four corners and band_low misses at slow_cold (634 MHz). Every unmet row
+with power **4.07 mW** (limit 20), from the loop started locked at band 0, vint 0.568 V. band_high and band_overlap
+are met at all five corners, band_low at four: it misses at slow_cold (634 MHz). Every unmet row
 is on `signoff/pending` with its reason.
 
 Other runs of this stage (docs/review.md names each):
