@@ -47,9 +47,9 @@ XMb2 pb  pb  vdd vdd sg13_lv_pmos w=4u l=2u ng=1       $ PMOS bias diode, 5 uA
 * ---- V/R: amplifier A1 forces vr across Rr; Mr carries Iu into the PMOS diode Mpd
 XMa1t a1t pb  vdd vdd sg13_lv_pmos w=2u l=2u ng=1      $ A1 tail, 2.5 uA
 XMa1p a1d vr  a1t vdd sg13_lv_pmos w=4u l=1u ng=1      $ A1 input pair, weak inversion (gm/ID ~ 15 at 1.25 uA)
-XMa1n a1o rs  a1t vdd sg13_lv_pmos w=4u l=1u ng=1
+XMa1n a1o rs  a1t vdd sg13_lv_pmos w=4u l=1u ng=1  $ A1 input pair, feedback side (rs): matches Ma1p
 XMa1l a1d a1d vss vss sg13_lv_nmos w=1u l=2u ng=1      $ A1 mirror load
-XMa1m a1o a1d vss vss sg13_lv_nmos w=1u l=2u ng=1
+XMa1m a1o a1d vss vss sg13_lv_nmos w=1u l=2u ng=1  $ A1 mirror load, output side: matches Ma1l
 XCa1 a1o vss cap_cmim w=8u l=8u                         $ ~100 fF: dominant pole of the V/R loop
 XMr  pd  a1o rs  vss sg13_lv_nmos w=4u l=1u ng=1       $ pass device of the V/R loop, 8 uA
 XRr  rs  vss vss rppd w=1u l=94.6u b=0                    $ Rr = vr/Iu = 0.2 V / 8 uA = 25 kOhm (length set from the typ bench)
@@ -57,15 +57,15 @@ XMpd pd  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=30   $ reference diode: 30 un
 * ---- trim DAC: units as Mpd, each segment through a PMOS switch (on for trim bit = 1)
 XMs0 ds  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=14   $ base: 14 units, always on
 XMs4 s4  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=16   $ trim4: 16 units
-XMs3 s3  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=8
-XMs2 s2  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4
-XMs1 s1  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=2
-XMs00 s0 pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
+XMs3 s3  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=8  $ trim3: 8 units (~2.1 uA), unit as Mpd for matching
+XMs2 s2  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4  $ trim2: 4 units (~1.1 uA), unit as Mpd for matching
+XMs1 s1  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=2  $ trim1: 2 units (~0.53 uA), unit as Mpd for matching
+XMs00 s0 pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1  $ trim0: 1 unit, the LSB (Iu/30 ~ 0.27 uA), unit as Mpd
 XMw4 ds t4b s4 vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ segment switches: wide, a few mV drop
-XMw3 ds t3b s3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMw2 ds t2b s2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMw1 ds t1b s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMw0 ds t0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMw3 ds t3b s3 vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ segment switch, W scaled with its 8 units for the same small drop
+XMw2 ds t2b s2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ segment switch, W scaled with its 4 units for the same small drop
+XMw1 ds t1b s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ segment switch, 0.3u (the logic PMOS width) instead of scaling further, estimate
+XMw0 ds t0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ segment switch, 0.3u (the logic PMOS width) instead of scaling further, estimate
 XMws ds vss dsa vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ always-on switch into the NMOS reference (matches the segment switches)
 * Cascoded mirrors, self-biased by a resistor: the reference current k*Iu through Rcn (Rcp) puts
 * the cascode gate 0.12 V above the mirror gate, so every mirror device sits at Vds ~ 0.12 V plus
@@ -91,36 +91,36 @@ XMsd2 dm   dnb sd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ dn from dummy
 * ---- unity-gain amplifier A2: dm follows vint (NMOS input, works from vint ~ 0.45 V up)
 XMa2t a2t ib  vss vss sg13_lv_nmos w=2u l=2u ng=1      $ A2 tail: 10 uA, covers the steered 8 uA at code 16
 XMa2p a2d vint a2t vss sg13_lv_nmos w=8u l=1u ng=1     $ A2 input pair, weak inversion
-XMa2n dm  dm   a2t vss sg13_lv_nmos w=8u l=1u ng=1
+XMa2n dm  dm   a2t vss sg13_lv_nmos w=8u l=1u ng=1  $ A2 input pair, feedback side (gate on dm: unity gain), matches Ma2p
 XMa2l a2d a2d vdd vdd sg13_lv_pmos w=4u l=1u ng=1      $ A2 mirror load
-XMa2m dm  a2d vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMa2m dm  a2d vdd vdd sg13_lv_pmos w=4u l=1u ng=1  $ A2 mirror load, output side, drives dm: matches Ma2l
 XCdm dm vss cap_cmim w=18u l=18u                        $ ~0.5 pF: holds dm through a steering edge
 * ---- trim and preset logic inverters
 XMi4p t4b trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size
-XMi4n t4b trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMi3p t3b trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMi3n t3b trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMi2p t2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMi2n t2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMi1p t1b trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMi1n t1b trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMi0p t0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMi0n t0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMipp prb preset vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMipn prb preset vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMi1pp p1b psel1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMi1pn p1b psel1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMi0pp p0b psel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMi0pn p0b psel0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMi4n t4b trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
+XMi3p t3b trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
+XMi3n t3b trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
+XMi2p t2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
+XMi2n t2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
+XMi1p t1b trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
+XMi1n t1b trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
+XMi0p t0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
+XMi0n t0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
+XMipp prb preset vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
+XMipn prb preset vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
+XMi1pp p1b psel1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
+XMi1pn p1b psel1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
+XMi0pp p0b psel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
+XMi0pn p0b psel0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
 * ---- preset mux: pa = psel1 ? vhi : vlo; pm = psel0 ? vmid : pa; vint <- pm when preset = 1
 XMx1n pa p1b   vlo vss sg13_lv_nmos w=1u l=0.13u ng=1   $ transmission gates ~2 kOhm each:
 XMx1p pa psel1 vlo vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ 3 in series x 10 pF ~ 60 ns, inside 16 cycles
-XMx2n pa psel1 vhi vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMx2p pa p1b   vhi vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMx3n pm p0b   pa  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMx3p pm psel0 pa  vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMx4n pm psel0 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMx4p pm p0b   vmid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMx2n pa psel1 vhi vss sg13_lv_nmos w=1u l=0.13u ng=1  $ TG vhi to pa, NMOS half: as Mx1n (~2 kOhm gate, minimum L)
+XMx2p pa p1b   vhi vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ TG vhi to pa, PMOS half: 2x the NMOS width for mobility, estimate
+XMx3n pm p0b   pa  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ TG pa to pm, NMOS half: as Mx1n (~2 kOhm gate, minimum L)
+XMx3p pm psel0 pa  vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ TG pa to pm, PMOS half: 2x the NMOS width for mobility, estimate
+XMx4n pm psel0 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1  $ TG vmid to pm, NMOS half: as Mx1n (~2 kOhm gate, minimum L)
+XMx4p pm p0b   vmid vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ TG vmid to pm, PMOS half: 2x the NMOS width for mobility, estimate
 XMx5n vint preset pm vss sg13_lv_nmos w=1u l=0.5u ng=1 $ preset switch: L = 0.5u keeps its off leak well under 1 nA
-XMx5p vint prb    pm vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMx5p vint prb    pm vdd sg13_lv_pmos w=2u l=0.5u ng=1  $ preset switch, PMOS half: L = 0.5u for low off leak, 2x the NMOS width
 .ends cp_int

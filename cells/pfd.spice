@@ -36,11 +36,11 @@ XMu22 ur yu vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ (Miller) load off u1, w
 XMu9  ub2 u1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ inverter branch (upb level)
 XMu10 ub2 u1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ half the TG's width: matches the TG delay (sweep)
 XMu11 ut2 vss u1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ always-on transmission gate (up level)
-XMu12 ut2 vdd u1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMu12 ut2 vdd u1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ TG nmos, gate at vdd: half of Mu11 like the logic nmos, minimum L for speed
 XMu17 up  ub2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ output drivers: 4 switch gates plus wire (~20 fF) in ~20 ps
-XMu18 up  ub2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMu18 up  ub2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ driver nmos, half the pmos: balanced edges into the switch gates (estimate)
 XMu19 upb ut2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ same as the up driver: equal edges
-XMu20 upb ut2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMu20 upb ut2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu18: upb driver equal to the up driver
 
 * ---- dn flop (clock fb): a copy of the up flop
 XMd1 nd1 fb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu1
@@ -52,43 +52,43 @@ XMd6 nd2 xd  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ as Mu6
 XMd7 d1  yd  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ as Mu7
 XMd8 d1  yd  vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ as Mu8
 XMd21 dr yd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as Mu21/Mu22
-XMd22 dr yd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMd22 dr yd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ as Mu22
 XMd9  db2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu9
 XMd10 db2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ as Mu10
 XMd11 dt2 vss d1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu11
-XMd12 dt2 vdd d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd12 dt2 vdd d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ as Mu12
 XMd17 dn  db2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ as Mu17..20
-XMd18 dn  db2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-XMd19 dnb dt2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
-XMd20 dnb dt2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMd18 dn  db2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu18
+XMd19 dnb dt2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ as Mu19
+XMd20 dnb dt2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu20
 
 * ---- reset: rst = NAND(NAND(ur,dr), en). The loop ur/dr -> NAND -> NAND -> xu/xd -> yu/yd -> ur/dr
 * is the reset delay: without extra inverters it gives the aligned pulse of blk_pfd (reset_ps).
 XMr1 na  ur vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ NAND(ur,dr): its delay is part of the reset pulse
-XMr2 na  dr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMr3 na  ur nr1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-XMr4 nr1 dr vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMr2 na  dr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ NAND pmos on dr, equal to Mr1: same delay from ur and from dr
+XMr3 na  ur nr1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1    $ series nmos, 2x the pmos for the two-high stack: balanced edges (estimate)
+XMr4 nr1 dr vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1    $ series with Mr3, same width: symmetric stack
 XMr9  rst na vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ NAND(na,en) drives 4 flop gates: rst = reset
-XMr10 rst en vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
-XMr11 rst na nr2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-XMr12 nr2 en vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMr10 rst en vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ NAND pmos on en, equal to Mr9: en low forces the reset as fast
+XMr11 rst na nr2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ stack nmos: rst falling only ends the reset, not critical at 50 MHz (estimate)
+XMr12 nr2 en vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ series with Mr11, same width: symmetric stack
 
 * ---- lock-detect flag
 * ref delayed ~1 ns and dn delayed ~1 ns: inverter, rppd-MIM RC (0.69 R C ~ 0.9 ns), inverter
 XMl1 ra  ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ drives the RC
-XMl2 ra  ref vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMl2 ra  ref vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ half the pmos, minimum width: it only drives the ~10 kOhm RC
 XRl1 ra rb vss rppd w=0.5u l=20u b=0                    $ 40 squares, ~10.4 kOhm typ
 XCl1 rb vss cap_cmim w=9u l=9u                           $ ~122 fF: 0.69 R C ~ 0.9 ns
 XMl3 refd rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ restores the edge (ref level again) and drives the lkd flop clock
-XMl4 refd rb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMl4 refd rb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ half the pmos: balanced edges on the lkd flop clock (estimate)
 XMl7 da  dr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    $ same delay for dn
-XMl8 da  dr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMl8 da  dr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ as Ml2: same RC driver, same delay for dn
 XRl2 da db vss rppd w=0.5u l=20u b=0
 XCl2 db vss cap_cmim w=9u l=9u
 XMl9  dnd db vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ restores the edge (dn level again)
-XMl10 dnd db vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMl10 dnd db vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ half the pmos, minimum width: drives only the qe flop D input
 XMl11 ud ur vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ dummy: loads ur as Ml7/Ml8 load dr (up/dn symmetry)
-XMl12 ud ur vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMl12 ud ur vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as Ml8: dummy load on ur
 Xqe qe qe_n ref dnd en vdd vss sg13g2_dfrbp_1           $ kit flop: dn delayed 1 ns, sampled on the ref edge
 Xor lko ur dr qe vdd vss sg13g2_or3_1                    $ kit gate: (up or dn) or fb-early
 Xlk lkd lkd_n refd lko en vdd vss sg13g2_dfrbp_1        $ kit flop: lkd, updated at ref + ~1 ns

@@ -42,7 +42,7 @@ XMib ib ib vss vss sg13_lv_nmos w=2u l=1u               $ ib diode: 10 uA at vgs
 XMf1 vdd rep fr vss sg13_lv_nmos w=8u l=0.26u           $ follower, weak inversion: shift ~0.35 V
 XMs1 fr ib vss vss sg13_lv_nmos w=2u l=1u               $ its 10 uA sink
 XMf2 vdd vsw fs vss sg13_lv_nmos w=8u l=0.26u           $ matched follower for vsw
-XMs2 fs ib vss vss sg13_lv_nmos w=2u l=1u
+XMs2 fs ib vss vss sg13_lv_nmos w=2u l=1u               $ fs's 10 uA sink, as Ms1: same shift for vsw as for rep
 XMim pb ib vss vss sg13_lv_nmos w=2u l=1u               $ 1:1 copy into the pmos diode
 XMpd pb pb vdd vdd sg13_lv_pmos w=6u l=1u               $ pmos diode, |vgs| ~ 0.6 V at 10 uA
 XMpt at pb vdd vdd sg13_lv_pmos w=6u l=1u               $ OTA tail 10 uA
@@ -62,8 +62,8 @@ XMb op in t vss sg13_lv_nmos w=40u l=0.26u ng=8   $ twice the minimum length: fl
 XMt t vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail, 10x the ring_ctrl diode; l=0.5u for tail flicker and mirror accuracy
 XLa on on vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  $ diode load, l=0.5u (flicker); w set so the top band keeps vbp > 0 at typ (sweep above)
 XLb on vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ bias load, equal to the diode (symmetric load)
-XLc op op vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XLd op vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XLc op op vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  $ diode load of the other side, as XLa
+XLd op vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ bias load of the other side, as XLb
 Cwp op vss {cw}                                     $ wire load (estimate until drawn)
 Cwn on vss {cw}
 .ends ring_stage

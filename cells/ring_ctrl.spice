@@ -15,7 +15,8 @@
 *        (corner ~16 kHz, below 30 kHz); fast = 1 shorts that resistor for a quick start.
 * Mirror to ring_core: diode w=1.6u l=0.5u against w=16u l=0.5u tails: ratio 1:10.
 * Pairs are nmos, wide and in weak inversion: with vmid = 0.6 V a pmos pair's sources sit near
-* 1.05 V and its tail has no headroom at vdd = 1.14 V. DC check at typ (iunit 2.9u, Rd 24k):
+* 1.05 V and its tail has no headroom at vdd = 1.14 V. DC check at typ on an earlier cut (iunit 2.9u, Rd 24k;
+* the cell now has iunit 3.6u, Rd 19k, not rechecked):
 * Gm 31.6 uA/V at vmid, 28 uA/V from 0.3 to 0.4 V, saturating above 1.0 V; the vpp/vpn pair
 * gives the same curve.
 
@@ -32,9 +33,9 @@ XMim pb ib vss vss sg13_lv_nmos w=2u l=1u               $ 1:1 into the pmos diod
 XMpd pb pb vdd vdd sg13_lv_pmos w=6u l=1u               $ pmos diode
 XMpt at pb vdd vdd sg13_lv_pmos w=6u l=1u               $ OTA tail 10 uA
 XMa1 a1 vr at vdd sg13_lv_pmos w=8u l=0.5u ng=2         $ input pair, weak inversion
-XMa2 ga vx at vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMa2 ga vx at vdd sg13_lv_pmos w=8u l=0.5u ng=2         $ matched to Ma1 (vx input); l=0.5u for offset, weak inversion at 5 uA (estimate)
 XMl1 a1 a1 vss vss sg13_lv_nmos w=2u l=1u               $ mirror load
-XMl2 ga a1 vss vss sg13_lv_nmos w=2u l=1u
+XMl2 ga a1 vss vss sg13_lv_nmos w=2u l=1u               $ mirror load, as Ml1: l=1u for offset and output resistance (estimate)
 XCa ga vss cap_cmim w=10u l=10u                         $ 150 fF: dominant pole of the Iref loop
 
 * ---- filter of the bank's gate reference
@@ -50,26 +51,26 @@ XMb2 d2 preff vdd vdd sg13_lv_pmos w=3u l=1u m=4        $ band2: 4 units
 XMb3 d3 preff vdd vdd sg13_lv_pmos w=3u l=1u m=8        $ band3: 8 units
 XMbb db preff vdd vdd sg13_lv_pmos w=3u l=1u m=3        $ base leg: 3 units, 10.8 uA; band 0 at vint = 0.3 V then totals ~25 uA, above the load's ~19 uA limit
 XSw0 vbn band0 d0 vss sg13_lv_nmos w=1u l=0.13u m=1     $ drain switches, sized with their legs
-XSw1 vbn band1 d1 vss sg13_lv_nmos w=1u l=0.13u m=2
-XSw2 vbn band2 d2 vss sg13_lv_nmos w=1u l=0.13u m=4
-XSw3 vbn band3 d3 vss sg13_lv_nmos w=1u l=0.13u m=8
+XSw1 vbn band1 d1 vss sg13_lv_nmos w=1u l=0.13u m=2     $ drain switch of the 2-unit leg, 2 copies of XSw0
+XSw2 vbn band2 d2 vss sg13_lv_nmos w=1u l=0.13u m=4     $ drain switch of the 4-unit leg, 4 copies of XSw0
+XSw3 vbn band3 d3 vss sg13_lv_nmos w=1u l=0.13u m=8     $ drain switch of the 8-unit leg, 8 copies of XSw0
 XSwb vbn vdd db vss sg13_lv_nmos w=1u l=0.13u m=3       $ always-on copy: same drain drop as the legs
 
 * ---- tails of both pairs: It = 8 units through an nmos diode, split in halves
 XMtp tn preff vdd vdd sg13_lv_pmos w=3u l=1u m=16       $ 16 units: both pairs' tails (2 x It)
 XMtn tn tn vss vss sg13_lv_nmos w=2u l=1u m=16          $ nmos diode for 16 units (unit w=2u l=1u, vdsat ~0.1 V)
 XMt1 s1 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ It/2 = 4 units
-XMt2 s2 tn vss vss sg13_lv_nmos w=2u l=1u m=4
-XMt3 s3 tn vss vss sg13_lv_nmos w=2u l=1u m=4
-XMt4 s4 tn vss vss sg13_lv_nmos w=2u l=1u m=4
+XMt2 s2 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ It/2 = 4 units, as Mt1 (integral pair, vmid side)
+XMt3 s3 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ It/2 = 4 units for the proportional pair, as Mt1
+XMt4 s4 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ as Mt3
 
 * ---- integral pair: vint against vmid (weak inversion, wide: low vgs for headroom)
 XMi1 dsum vint s1 vss sg13_lv_nmos w=16u l=0.26u ng=2   $ gm ~ 350 uS at 14.4 uA, weak inversion; l = 2x min
-XMi2 vdd vmid s2 vss sg13_lv_nmos w=16u l=0.26u ng=2
+XMi2 vdd vmid s2 vss sg13_lv_nmos w=16u l=0.26u ng=2    $ as Mi1, matched half on vmid; drain to vdd, only dsum is used
 XRdi s1 s2 vss rppd w=0.5u l={0.5e-6*19e3/260} b=0         $ Rd 19k: Gm = 1/(Rd + 2/gm) ~ 38 uA/V
 * ---- proportional pair: vpp against vpn, the same (a = 1)
-XMp1 dsum vpp s3 vss sg13_lv_nmos w=16u l=0.26u ng=2
-XMp2 vdd vpn s4 vss sg13_lv_nmos w=16u l=0.26u ng=2
+XMp1 dsum vpp s3 vss sg13_lv_nmos w=16u l=0.26u ng=2    $ copy of Mi1 (a = 1): same size gives Kvp = Kvi
+XMp2 vdd vpn s4 vss sg13_lv_nmos w=16u l=0.26u ng=2     $ copy of Mi2: vpn half, drain to vdd
 XRdp s3 s4 vss rppd w=0.5u l={0.5e-6*19e3/260} b=0
 
 * ---- both pairs' output currents, mirrored 1:1 into the vbn diode
