@@ -1,0 +1,143 @@
+"""One corner's fitted loop parameters (model/fit.py fills them from block benches).
+
+Units: Hz, V, A, F, Ohm, s. The oscillator is a table f(band, vint) at a few vint points with the
+proportional port at rest (vpp = vpn = vcm), plus Kvp per band (Hz per volt of vpp - vpn, at
+vint = vmid). Between vint points the model uses a monotone cubic (Fritsch-Carlson); outside
+them the end segments' slopes.
+"""
+import json
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+
+@dataclass
+class Params:
+    corner: str
+    vdd: float
+    temp: float                 # C, the corner's temperature
+    vint_pts: list              # V, ascending
+    f_table: list               # [band][i]: Hz at vint_pts[i], vpp = vpn
+    kvp: list                   # [band]: Hz/V of vpp - vpn at vmid
+    ii: list                    # [code]: integral pump current (mean of up and dn), A
+    ip: list                    # [code]: proportional pump current of one source, A
+    c_int: float                # F, the capacitance at vint (C_int and what hangs on it)
+    rp: float                   # Ohm, each side of cp_prop to vcm (vpp - vpn sees 2 Rp)
+    cp: float                   # F, each side
+    comp_lo: float              # V, compliance edges of cp_int
+    comp_hi: float
+    vlo: float
+    vmid: float
+    vhi: float
+    fref: float = 50e6
+    # time-model parameters (first-cut values unless the fit says otherwise; provenance tells)
+    t_rdy: float = 2e-6         # bias rdy after bias_en
+    tau_bank: float = 10e-6     # bank gate-reference filter (fast = 0)
+    release_step: float = 1e-3  # relative frequency step when fast falls (decays with tau_bank)
+    tau_preset: float = 50e-9   # vint preset settle
+    drift_per_k: float = 0.0    # relative frequency drift per kelvin at fixed band and vint (DR-6)
+    provenance: dict = field(default_factory=dict)
+
+    # ---- oscillator ----
+    def _pchip(self, band):
+        key = ("_pc", band)
+        cache = self.__dict__.setdefault("_cache", {})
+        if key not in cache:
+            x = np.asarray(self.vint_pts, float)
+            y = np.asarray(self.f_table[band], float)
+            h = np.diff(x)
+            dl = np.diff(y) / h
+            d = np.zeros_like(y)
+            if len(x) == 2:
+                d[:] = dl[0]
+            else:
+                for i in range(1, len(x) - 1):
+                    if dl[i - 1] * dl[i] > 0:
+                        w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
+                        d[i] = (w1 + w2) / (w1 / dl[i - 1] + w2 / dl[i])
+                d[0], d[-1] = dl[0], dl[-1]
+            cache[key] = (x, y, d, dl)
+        return cache[key]
+
+    def f(self, band, vint, vdiff=0.0):
+        """Oscillator frequency (Hz) at band, vint and vpp - vpn = vdiff."""
+        return self.f_osc(band, vint) + self.kvp[band] * vdiff
+
+    def f_osc(self, band, vint):
+        x, y, d, dl = self._pchip(band)
+        if vint <= x[0]:
+            return y[0] + dl[0] * (vint - x[0])
+        if vint >= x[-1]:
+            return y[-1] + dl[-1] * (vint - x[-1])
+        i = min(int(np.searchsorted(x, vint)) - 1, len(x) - 2)
+        h = x[i + 1] - x[i]
+        t = (vint - x[i]) / h
+        h00, h10 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t
+        h01, h11 = -2 * t**3 + 3 * t**2, t**3 - t**2
+        return h00 * y[i] + h10 * h * d[i] + h01 * y[i + 1] + h11 * h * d[i + 1]
+
+    def kvi(self, band, vint, dv=1e-3):
+        """Integral-port gain (Hz/V) at band and vint: the local slope of the table."""
+        return (self.f_osc(band, vint + dv) - self.f_osc(band, vint - dv)) / (2 * dv)
+
+    def vint_for(self, band, f_target, vdiff=0.0):
+        """vint at which band runs at f_target (bisection on the monotone table; may lie outside
+        compliance: the caller checks)."""
+        lo, hi = -0.5, self.vdd + 0.5
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            if self.f(band, mid, vdiff) < f_target:
+                lo = mid
+            else:
+                hi = mid
+        return (lo + hi) / 2
+
+    # ---- JSON ----
+    def to_dict(self):
+        d = asdict(self)
+        d.pop("_cache", None)
+        return d
+
+    def to_json(self, path=None, generated_by=None):
+        d = self.to_dict()
+        if generated_by is not None:
+            d = {"generated_by": generated_by, **d}
+        text = json.dumps(d, indent=1)
+        if path:
+            with open(path, "w") as out:
+                out.write(text + "\n")
+        return text
+
+    @classmethod
+    def from_json(cls, text_or_path):
+        text = text_or_path
+        if not text.lstrip().startswith("{"):
+            text = open(text_or_path).read()
+        d = json.loads(text)
+        d.pop("generated_by", None)
+        d.pop("k0", None)
+        known = set(cls.__dataclass_fields__)
+        return cls(**{k: v for k, v in d.items() if k in known})
+
+
+def nominal():
+    """An architecture-number stand-in for unit tests, not a fit: docs/blocks.md's first-cut loop
+    numbers (Kvi = Kvp = 270 MHz/V at 800 MHz, going as f; Ii0 8 uA; C_int 10 pF; Ip0 10 uA; Rp
+    24 kOhm, Cp 0.7 pF each side), bands 520 + 50*b MHz at vmid, compliance 0.30 to 0.90 V, trim
+    law (14 + code)/30. No simulation stands behind these numbers."""
+    vdd = 1.2
+    vmid = vdd / 2
+    pts = [0.3, 0.4, 0.6, 0.8, 0.9]
+    table, kvp = [], []
+    for b in range(16):
+        f_mid = 520e6 + 50e6 * b
+        g = 0.3375 * f_mid                       # 270 MHz/V at 800 MHz
+        # a slight compression towards the top, as the saturating V-to-I pairs give
+        table.append([f_mid + g * (v - vmid) - 0.1 * g * (v - vmid) ** 2 for v in pts])
+        kvp.append(g)
+    codes = range(32)
+    return Params(corner="nominal", vdd=vdd, temp=27.0, vint_pts=pts, f_table=table, kvp=kvp,
+                  ii=[8e-6 * (14 + c) / 30 for c in codes], ip=[10e-6 * (14 + c) / 30 for c in codes],
+                  c_int=10e-12, rp=24e3, cp=0.7e-12, comp_lo=0.30, comp_hi=0.90,
+                  vlo=vdd / 3, vmid=vmid, vhi=2 * vdd / 3, drift_per_k=-2e-4,
+                  provenance={"source": "params.nominal(): architecture numbers, no simulation"})
