@@ -1,24 +1,27 @@
 # majclk: the project's commands. signoff is the sign-off tool (on PATH); ngspice runs the decks.
 #   make sim                    the main job: the transistor loop at the typical corner
 #   make sim BENCH=bands CORNER=slow
-#   make test                   the project's own tests (tests/); installs pytest first
+#   make test                   the project's own tests (tests/); installs its Python packages first
 #   make signoff                the whole sign-off run (every bench, every corner, the faults)
 #   make behav                  the behavioural reference loop (benches/behav_loop.sp)
-#   make plots                  the PNGs in docs/ from the runs that make them
+#   make plots                  the PNGs in docs/ from the runs that make them (installs matplotlib)
 BENCH  ?= loop
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: sim test signoff behav plots dr8 clean
+.PHONY: deps sim test signoff behav plots dr8 clean
 
-sim:
+sim: deps
 	signoff sim signoff/majclk.toml $(BENCH) --corner $(CORNER)
 
-test:
-	$(PYTHON) -m pip install -q pytest
+# the Python packages the project imports (PyPI): the tests, the cocotb bench and the plots
+deps:
+	$(PYTHON) -m pip install -q pytest cocotb numpy matplotlib
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: deps
 	signoff run signoff/majclk.toml
 
 behav:
@@ -28,7 +31,7 @@ behav:
 dr8:
 	MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner typ
 
-plots:
+plots: deps
 	$(PYTHON) tools/plots.py
 
 clean:
