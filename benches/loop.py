@@ -1,39 +1,47 @@
 #!/usr/bin/env python3
-"""loop: the whole transistor PLL at one corner (signoff command bench).
+"""loop: the whole transistor PLL at one corner, after the model's calibration (signoff bench `loop`).
 
-signoff runs this once a corner from the project's root, with SIGNOFF_HEADER (the corner's
-models, .temp, .param vdd), SIGNOFF_NETLIST (the nine leaf cells and the kit cells they use),
-SIGNOFF_DIR (this run's folder) and SIGNOFF_CORNER set. It prints figures as `name = number`
-and nothing else on stdout; it exits non-zero when a simulation fails or a figure can't be read.
+signoff runs the loop bench once a corner from the project's root as `python3 benches/model.py
+--loop`: the model bench's script fits the model at this corner and runs its calibration at N = 16
+(band, trim code, vint at lock, the predicted phase-step response), then calls `transistor_loop()`
+below, which goes on to the corner's whole transistor deck. SIGNOFF_HEADER (the corner's models,
+.temp, .param vdd), SIGNOFF_NETLIST (the nine leaf cells and the kit cells they use), SIGNOFF_DIR
+(this run's folder) and SIGNOFF_VDD are set by signoff. Figures go to stdout as `name = number`;
+a simulation that fails or a figure that can't be read exits non-zero.
 
-The decks are the `pll` top of cells/pll.spice with ideal control inputs and an ideal 50 MHz
-reference, N = 16 (800 MHz), trim code 16.
+The decks are the `pll` top of cells/pll.spice with ideal control inputs, as majclk_ctrl sets them
+after its calibration, and an ideal 50 MHz reference; N = 16 (800 MHz).
 
 1. cpin: the serializer flop's clock-pin capacitance at this corner (charge over swing).
-2. band curves: the oscillator as in the pll (bias, ring_ctrl, ring_core, d2s, presc45, the
-   proportional port at rest) with vint from a source: band 0 and band 15 at vmid, the band
-   that the line through them puts nearest 800 MHz and its neighbour, then a second vint in
-   the chosen band; the secant gives the vint of 800 MHz.
-3. start passes: the pll deck with the loop open (pfd en low, cp_prop hold high, vint on
-   C_int by an .ic) at that band and vint. The first measures fb over two periods and corrects
-   vint once by the local gain; the second gives the first fb edge, and the reference is
-   placed on it, so the loop starts locked in phase and frequency (800.05 MHz at typ).
-4. loop pass: from that state, pfd en and hold released 2 ns before the first aligned
-   reference edge; settle SETTLE_US, then the static phase error is the mean up - dn
-   pulse-width difference over the last 50 reference cycles, read as two halves of 25 that
-   must agree within HALF_AGREE_PS: a reading that is still moving is no reading, and the
-   bench fails (second review, case 5; the locked start is what lets 0.5 us of settling
-   stand for the 2.5 us the case asks, and a run with 2.5 us checks it: docs/review.md).
-5. power pass (typical corner only): 200 ns from the locked start with the 16 real flops;
-   mean supply power over the last 100 ns.
-With MAJCLK_DR1 set (a design-review run, by hand, in place of steps 3 to 5): the pll deck with
-the loop open and vint preset to vlo, then vhi, gives the oscillator gain the calibration sees,
-against the oscillator alone at the same band and vint (DR-1).
+2. start passes: the pll deck with the loop open (pfd en low, cp_prop hold high, vint on C_int by
+   an .ic) at the calibration's band and trim and the model's vint of 800 MHz. The first measures
+   fb over two periods and corrects vint once by the model's local gain; the second gives the first
+   fb edge, and the reference is placed on it, so the loop starts locked in phase and frequency.
+3. one closed-loop run (RV-6): pfd en and hold released 2 ns before the first aligned reference
+   edge; SETTLE_US of settling; the static phase over the next WINDOW_CYCLES reference cycles;
+   then the reference steps STEP_PS later (its edges from a second source, switched while both are
+   low), and STEP_CYCLES cycles of the step response are recorded. The run writes v(ref), v(fb),
+   v(up), v(dn) (wrdata) and the script reads edges and pulse widths from them:
+   - static phase (RV-5), two readings over the window, each as two halves that must agree within
+     HALF_AGREE_PS (a reading that still moves is no reading, and the bench fails): the mean
+     fb - ref rising-edge time at the PFD's inputs (`static_phase_ps`, the row's figure) and the
+     mean up - dn pulse-width difference (`static_phase_updn_ps`);
+   - the step response: the fb edge's shift against its static position after each shifted
+     reference edge, compared with the model's response at the same corner, band and trim code:
+     `step_error_pct` is the largest difference of the two, as a share of the step.
+4. power pass (typical corner only): 200 ns from the locked start with the 16 real flops; mean
+   supply power over the last 100 ns. It runs beside the closed-loop run.
 
-Figures: static_phase_ps (|mean|), static_phase_signed_ps, static_phase_h1_ps,
-static_phase_h2_ps, power_mw (typ), band, vint_lock_v, kvi_local_mhz_v, cpin_ff; with
-MAJCLK_DR1, dr1_kvi_mhz_v, dr1_kvi_osc_mhz_v, dr1_diff_pct, dr1_f_vlo_mhz, dr1_f_vhi_mhz.
-step_error_pct is not printed: the model it compares with is not built yet (signoff/pending).
+MAJCLK_SETTLE_US, MAJCLK_STEP_CYCLES and MAJCLK_LOOP_OPTIONS change the settling, the step record
+and the simulator options for the design-review runs done by hand (RV-5's reltol 1e-4 with a 5 ps
+step cap, DR-9's long step record; docs/review.md); signoff's runs use the defaults.
+
+With MAJCLK_DR1 set (a design-review run, by hand): the pll deck with the loop open and vint preset
+to vlo, then vhi, gives the oscillator gain the calibration sees, against the oscillator alone at
+the same band and vint (DR-1).
+
+The band curves (`band_and_vint`) find a band and vint from the oscillator alone, without the model;
+benches/acquire.py uses them.
 """
 import os
 import re
@@ -44,15 +52,18 @@ import time
 FREF = 50e6
 N = 16
 FTARGET = N * FREF
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.5"))  # from the measured locked state
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.5"))   # from the measured locked state
 WINDOW_CYCLES = 50        # reference cycles averaged for the static phase
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
-TSTEP_MAX = 20e-12        # 62 steps a cycle at 800 MHz (tool notes: 50 for frequency)
+STEP_PS = 500.0           # the reference phase step (architecture, "Model, benches and rows")
+STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "50"))  # 1 us of step response
+TSTEP_MAX = 25e-12        # 50 steps a cycle at 800 MHz (RV-6; tool notes: 50 for frequency)
 T_RST = 30e-9             # divctl out of reset
 RING_T0 = 15e-9           # band curves: periods counted from here (the kicked ring settles in 5 ns)
 RING_PERIODS = 16         # ... over this many clk_out periods
-OPTIONS = "method=trap reltol=2e-3"   # frequency within 0.02% of reltol 1e-3, 1.6x faster
-CORNERS = os.environ.get("MAJCLK_LOOP_CORNERS", "typ").split(",")   # see docs/review.md, DR-9
+# reltol 2e-3: the frequency within 0.02% of reltol 1e-3 and 1.6x faster (first cut); RV-5's
+# comparison run at reltol 1e-4 with a 5 ps cap is in docs/review.md
+OPTIONS = os.environ.get("MAJCLK_LOOP_OPTIONS", "method=trap reltol=2e-3")
 
 ROOT = os.getcwd()
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -138,8 +149,8 @@ BAND_SOURCES = """vband3 band3 0 {b3}
 vband2 band2 0 {b2}
 vband1 band1 0 {b1}
 vband0 band0 0 {b0}
-* fast = 0 throughout: the bank reference filter starts at its operating point, and
-* releasing the bypass would inject charge onto it (a 0.1 to 0.25% drift for microseconds)
+* fast = 0 throughout: the bank reference filter starts at its operating point (the logic
+* releases the bypass and lets its step settle before the first count)
 vfast fast 0 0
 """
 
@@ -180,21 +191,16 @@ PLL_DECK = """* loop bench: {title}
 .include {root}/cells/pll.spice
 .options {options}
 vdd vdd 0 {vdd}
-* reference: 50 MHz, 20 ps edges, first rising edge at tref
-vref ref 0 pulse(0 {vdd} {tref} 20p 20p 9.98n 20n)
-* calibration and control inputs, as majclk_ctrl would set them
+* reference: 50 MHz, 20 ps edges, first rising edge at tref; {ref_note}
+{ref_sources}
+* calibration and control inputs, as majclk_ctrl sets them after its calibration
 vbias_en bias_en 0 {vdd}
 ven en_pfd 0 pwl(0 0 {ten} 0 {ten_r} {en_hi})
 vhold hold 0 pwl(0 {vdd} {ten} {vdd} {ten_r} {hold_lo})
 vpreset preset 0 {preset}
 vpsel1 psel1 0 {psel1}
 vpsel0 psel0 0 {psel0}
-{band_sources}vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vn4 n4 0 {n4}
+{band_sources}{trim_sources}vn4 n4 0 {n4}
 vn3 n3 0 {n3}
 vn2 n2 0 {n2}
 vn1 n1 0 {n1}
@@ -206,6 +212,7 @@ xload clk_out vdd 0 sload flops={flops} cpin={cpin}f
 cclk4 clk4_out 0 20f
 * start: vint on C_int, the proportional port at rest, the ring kicked off balance
 .ic v(xpll.vint)={vint} v(xpll.vpp)={vcm} v(xpll.vpn)={vcm} v(xpll.o0p)={vdd} v(xpll.o0n)={vkick}
+{saves}
 .tran 2p {tstop} 0 {tmax}
 .control
 set num_threads=1
@@ -215,10 +222,22 @@ run
 .end
 """
 
+REF_PLAIN = "vref ref 0 pulse(0 {vdd} {tref} 20p 20p 9.98n 20n)"
+# the phase step: a second source STEP_PS later; the B source takes it from tsw on, a time at which
+# both are low (mid low phase), so the switch itself moves no edge
+REF_STEP = """vr1 r1 0 pulse(0 {vdd} {tref} 20p 20p 9.98n 20n)
+vr2 r2 0 pulse(0 {vdd} {tref2} 20p 20p 9.98n 20n)
+bref ref 0 v = time < {tsw} ? v(r1) : v(r2)"""
+
 
 def band_sources(band):
     b3, b2, b1, b0 = [x * VDD for x in bits(band, 4)]
     return BAND_SOURCES.format(b3=b3, b2=b2, b1=b1, b0=b0)
+
+
+def trim_sources(code):
+    names = ("trim4", "trim3", "trim2", "trim1", "trim0")
+    return "".join(f"v{nm} {nm} 0 {b * VDD}\n" for nm, b in zip(names, bits(code, 5)))
 
 
 def ring_point(band, vint, cpin):
@@ -233,26 +252,34 @@ def ring_point(band, vint, cpin):
 
 
 def pll_deck(title, band, vint, tstop, en=False, preset=None, tref=5e-9, ten=None,
-             flops=0, cpin=2.0, measures=""):
+             flops=0, cpin=2.0, measures="", trim=16, step_at=None, saves=""):
+    """The pll deck. step_at: the time from which the reference's edges come STEP_PS later."""
     n4, n3, n2, n1, n0 = [x * VDD for x in bits(N, 5)]
     psel = {"vlo": (0, 0), "vmid": (0, 1), "vhi": (1, 0)}.get(preset, (0, 1))
     if ten is None:
         ten = tstop * 2          # never released: the loop stays open
+    if step_at is None:
+        ref, note = REF_PLAIN.format(vdd=VDD, tref=tref), "no phase step"
+    else:
+        ref = REF_STEP.format(vdd=VDD, tref=tref, tref2=tref + STEP_PS * 1e-12, tsw=step_at)
+        note = f"its edges {STEP_PS:.0f} ps later from {step_at:.6g} s on (the phase step)"
     return PLL_DECK.format(
         title=title, header=HEADER, netlist=NETLIST, root=ROOT, options=OPTIONS, vdd=VDD,
-        tref=tref, ten=ten, ten_r=ten + 20e-12, en_hi=VDD if en else 0,
+        ref_sources=ref, ref_note=note, ten=ten, ten_r=ten + 20e-12, en_hi=VDD if en else 0,
         hold_lo=0 if en else VDD, preset=VDD if preset else 0, psel1=psel[0] * VDD,
-        psel0=psel[1] * VDD, band_sources=band_sources(band), n4=n4, n3=n3, n2=n2, n1=n1,
-        n0=n0, trst=T_RST, trst_r=T_RST + 20e-12, flops=flops, cpin=cpin, vint=vint,
-        vcm=VDD / 2, vkick=VDD * 0.6, tstop=tstop, tmax=TSTEP_MAX, measures=measures)
+        psel0=psel[1] * VDD, band_sources=band_sources(band), trim_sources=trim_sources(trim),
+        n4=n4, n3=n3, n2=n2, n1=n1, n0=n0, trst=T_RST, trst_r=T_RST + 20e-12, flops=flops,
+        cpin=cpin, vint=vint, vcm=VDD / 2, vkick=VDD * 0.6, tstop=tstop, tmax=TSTEP_MAX,
+        measures=measures, saves=saves)
 
 
 def band_and_vint(cpin):
-    """The band nearest 800 MHz and the vint of 800 MHz in it, from the band curves."""
+    """The band nearest 800 MHz and the vint of 800 MHz in it, from the band curves of the
+    oscillator alone (no model): (band, vint, local Kvi in MHz/V)."""
     vmid = VDD / 2
     target = FTARGET / 1e6
-    # band curves: the bank is linear, so the line through bands 0 and 15 names the band
-    # (outside bands 0..15 at vmid, the end band is taken and vint moves off vmid)
+    # the bank is linear, so the line through bands 0 and 15 names the band (outside bands 0..15
+    # at vmid, the end band is taken and vint moves off vmid)
     f = {0: ring_point(0, vmid, cpin), 15: ring_point(15, vmid, cpin)}
     if f[15] <= f[0]:
         fail(f"band 15 ({f[15]:.0f} MHz) is not above band 0 ({f[0]:.0f} MHz) at vmid")
@@ -263,8 +290,6 @@ def band_and_vint(cpin):
     if 0 <= nb <= 15 and nb not in f:
         f[nb] = ring_point(nb, vmid, cpin)
     band = min((b for b in (guess, nb) if b in f), key=lambda b: abs(f[b] - target))
-
-    # vint of 800 MHz in that band: the secant through vmid and a point on the target's side
     va, fa = vmid, f[band]
     vb = vmid + (0.05 if fa < target else -0.05)
     fb_ = ring_point(band, vb, cpin)
@@ -272,14 +297,12 @@ def band_and_vint(cpin):
         fail(f"band {band}: frequency does not rise with vint ({fa:.1f} MHz at {va:.3f} V, "
              f"{fb_:.1f} MHz at {vb:.3f} V)")
     kvi_local = (fb_ - fa) / (vb - va)
-    vlock = va + (target - fa) / kvi_local
-
-    return band, vlock, kvi_local
+    return band, va + (target - fa) / kvi_local, kvi_local
 
 
 def cycle_record(tref, ncyc):
     """.control lines that echo, for each reference cycle from tref, vint at its start and the
-    up - dn pulse-width difference over it (ps): the lock transient's record."""
+    up - dn pulse-width difference over it (ps): benches/acquire.py's lock transient record."""
     return f"""let ud = (v(xpll.up) - v(xpll.dn)) / {VDD}
 let k = 0
 while k < {ncyc}
@@ -294,46 +317,82 @@ end
 """
 
 
-def main():
+# ---- reading the closed-loop run's waveforms --------------------------------------------------------
+def read_wave(path):
+    """Columns of a wrdata file written with wr_singlescale: time then one column a vector."""
+    rows = []
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if not words or not re.match(r"^[-+0-9.]", words[0]):
+                continue
+            rows.append([float(w) for w in words])
+    if len(rows) < 1000:
+        fail(f"{path} holds {len(rows)} points")
+    return [list(col) for col in zip(*rows)]
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level, linearly interpolated."""
+    out = []
+    for k in range(1, len(t)):
+        if v[k - 1] < level <= v[k]:
+            out.append(t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+    return out
+
+
+def integral(t, y, a, b):
+    """Trapezoidal integral of y over [a, b] on the simulator's own grid."""
+    acc = 0.0
+    for k in range(1, len(t)):
+        lo, hi = max(t[k - 1], a), min(t[k], b)
+        if hi <= lo:
+            continue
+        span = t[k] - t[k - 1]
+        ya = y[k - 1] + (y[k] - y[k - 1]) * (lo - t[k - 1]) / span
+        yb = y[k - 1] + (y[k] - y[k - 1]) * (hi - t[k - 1]) / span
+        acc += (ya + yb) / 2 * (hi - lo)
+    return acc
+
+
+def edge_pairs(ref, fb, t_from, t_to):
+    """(ref edge, fb - ref in s) for each reference edge in [t_from, t_to): fb's nearest rising edge."""
+    pairs = []
+    for r in ref:
+        if t_from <= r < t_to:
+            near = min(fb, key=lambda x: abs(x - r))
+            if abs(near - r) > 5e-9:
+                fail(f"no fb edge within 5 ns of the reference edge at {r:.6g} s: the loop is not locked")
+            pairs.append((r, near - r))
+    return pairs
+
+
+def halves(values, what):
+    n = len(values) // 2
+    h1, h2 = sum(values[:n]) / n, sum(values[n:2 * n]) / n
+    if abs(h1 - h2) > HALF_AGREE_PS:
+        fail(f"{what} still moving: {h1:.1f} ps then {h2:.1f} ps over the two halves of the "
+             f"last {2 * n} cycles after {SETTLE_US} us")
+    return h1, h2
+
+
+# ---- the bench ----------------------------------------------------------------------------------
+def transistor_loop(band, vint, kvi_hz_v, trim, model_step=None):
+    """The corner's transistor loop at the calibration's band and trim code (module docstring,
+    steps 1 to 4). vint: the model's vint of 800 MHz; kvi_hz_v: the model's local gain there.
+    model_step(times) -> the model's fb shift in ps at those times after the step (None: the
+    step is recorded but not compared). Returns the figures as a dict."""
     t_start = time.time()
-    if CORNER not in CORNERS and "all" not in CORNERS:
-        fail(f"the loop deck runs at {', '.join(CORNERS)} in this stage, not at {CORNER}: "
-             "about an hour a corner here (docs/review.md, DR-9); signoff/pending lists it")
     cpin = run_deck("cpin", CPIN_DECK.format(header=HEADER, netlist=NETLIST, vdd=VDD),
                     ["cpin_ff"])["cpin_ff"]
-    target = FTARGET / 1e6
-    band, vlock, kvi_local = band_and_vint(cpin)
-
-    figures = {"band": band, "vint_lock_v": vlock, "kvi_local_mhz_v": kvi_local,
-               "cpin_ff": cpin}
+    figures = {"band": band, "trim": trim, "cpin_ff": cpin}
 
     if os.environ.get("MAJCLK_DR1"):
-        # DR-1: the calibration's view, vint preset to vlo then vhi with the loop open, against
-        # the oscillator alone at the same band and the same two vint
-        meas = f"""meas tran tfa when v(xpll.fb)={HALF} rise=2
-meas tran tfb when v(xpll.fb)={HALF} rise=6
-let f_mhz = {N} * 4 / (tfb - tfa) / 1e6
-echo RES f_mhz $&f_mhz
-"""
-        tstop = T_RST + 7 * N / FTARGET * 1.3 + 10e-9
-        fr, fo = {}, {}
-        for p, v in (("vlo", VDD / 3), ("vhi", 2 * VDD / 3)):
-            fr[p] = run_deck(f"dr1_{p}", pll_deck(f"open loop, vint preset to {p}", band, v,
-                                                   tstop, preset=p, cpin=cpin, measures=meas),
-                             ["f_mhz"])["f_mhz"]
-            fo[p] = ring_point(band, v, cpin)
-        kvi_pll = (fr["vhi"] - fr["vlo"]) / (VDD / 3)
-        kvi_osc = (fo["vhi"] - fo["vlo"]) / (VDD / 3)
-        figures.update({"dr1_f_vlo_mhz": fr["vlo"], "dr1_f_vhi_mhz": fr["vhi"],
-                        "dr1_kvi_mhz_v": kvi_pll, "dr1_kvi_osc_mhz_v": kvi_osc,
-                        "dr1_diff_pct": (kvi_pll - kvi_osc) / kvi_osc * 100})
-        for k, v in figures.items():
-            print(f"{k} = {v:.6g}")
-        return
+        return dr1(band, vint, trim, cpin, figures)
 
-    # start passes: the loop open at that band and vint; fb's frequency over two periods
-    # corrects vint once (the oscillator in the pll against the band-curve deck), and the
-    # corrected pass's first fb edge is where the reference goes
+    # start passes: the loop open at that band, trim and vint; fb over two periods corrects vint
+    # once by the model's local gain, and the corrected pass's first fb edge is where the
+    # reference goes
     meas = f"""meas tran tfb1 when v(xpll.fb)={HALF} rise=1
 meas tran tfb3 when v(xpll.fb)={HALF} rise=3
 let f_mhz = {N} * 2 / (tfb3 - tfb1) / 1e6
@@ -341,64 +400,118 @@ echo RES tfb1 $&tfb1
 echo RES f_mhz $&f_mhz
 """
     tstop = T_RST + 3.3 * N / FTARGET + 10e-9
+    f_first = None
     for k in (1, 2):
-        st = run_deck(f"start{k}", pll_deck(f"open loop, start pass {k}", band, vlock, tstop,
-                                            cpin=cpin, measures=meas), ["tfb1", "f_mhz"])
+        st = run_deck(f"start{k}", pll_deck(f"open loop, start pass {k}", band, vint, tstop,
+                                            cpin=cpin, trim=trim, measures=meas), ["tfb1", "f_mhz"])
         if k == 1:
-            vlock += (target - st["f_mhz"]) / kvi_local
-    figures["vint_lock_v"] = vlock
-    figures["f_start_mhz"] = st["f_mhz"]
+            f_first = st["f_mhz"]
+            vint += (FTARGET - st["f_mhz"] * 1e6) / kvi_hz_v
+    figures.update({"vint_lock_v": vint, "f_start1_mhz": f_first, "f_start_mhz": st["f_mhz"]})
     tref = st["tfb1"]
     ten = tref - 2e-9                       # pfd en and hold released 2 ns before it
 
-    # loop pass; windows start 5 ns before a reference edge, so each holds whole pulses
-    w0 = tref + SETTLE_US * 1e-6 - 5e-9
-    wm = w0 + WINDOW_CYCLES / FREF / 2
-    t_end = w0 + WINDOW_CYCLES / FREF
-    ncyc = int(round((t_end - tref) * FREF))
-    loop_meas = f"""let ud = (v(xpll.up) - v(xpll.dn)) / {VDD}
-meas tran q1 integ ud from={w0} to={wm}
-meas tran q2 integ ud from={wm} to={t_end}
-let h1_ps = q1 / {WINDOW_CYCLES / 2} * 1e12
-let h2_ps = q2 / {WINDOW_CYCLES / 2} * 1e12
-echo RES h1_ps $&h1_ps
-echo RES h2_ps $&h2_ps
-meas tran vint_end find v(xpll.vint) at={t_end}
+    # one closed-loop run: settle, the static-phase window, then the phase step and its record
+    w0 = tref + round(SETTLE_US * 1e-6 * FREF) / FREF - 5e-9      # windows start 5 ns before an edge
+    w1 = w0 + WINDOW_CYCLES / FREF
+    t_sw = w1 + 20e-9                          # 15 ns after a reference edge: both sources low
+    t_end = t_sw + (STEP_CYCLES + 0.75) / FREF   # the last recorded edge's fb lies inside the run
+    wave = os.path.join(RUNDIR, "loop_wave.txt")
+    saves = ".save v(ref) v(xpll.fb) v(xpll.up) v(xpll.dn) v(xpll.vint)"
+    loop_meas = f"""set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {wave} v(ref) v(xpll.fb) v(xpll.up) v(xpll.dn) v(xpll.vint)
+meas tran vint_end find v(xpll.vint) at={w1}
 echo RES vint_end $&vint_end
 """
-    loop_meas += cycle_record(tref, ncyc)
-    loop_job = start_deck("loop", pll_deck("closed loop, locked start", band, vlock, t_end,
-                                           en=True, tref=tref, ten=ten, cpin=cpin,
-                                           measures=loop_meas))
-    # power, at the typical corner only (the row's corner), with the real flops; it runs
-    # beside the loop pass
+    loop_job = start_deck("loop", pll_deck("closed loop, locked start, then the phase step", band,
+                                           vint, t_end, en=True, tref=tref, ten=ten, cpin=cpin,
+                                           trim=trim, measures=loop_meas, step_at=t_sw, saves=saves))
     power_job = None
-    if CORNER == "typ":
-        t0 = tref + 100e-9
-        t1 = tref + 200e-9
+    if CORNER == "typ":      # the power row's corner, with the real flops, beside the loop run
+        t0, t1 = tref + 100e-9, tref + 200e-9
         pw_meas = f"""meas tran iavg avg i(vdd) from={t0} to={t1}
 let power_mw = -iavg * {VDD} * 1000
 echo RES power_mw $&power_mw
 """
-        power_job = start_deck("power", pll_deck("power, real serializer flops", band, vlock,
-                                                 t1, en=True, tref=tref, ten=ten, flops=1,
-                                                 cpin=cpin, measures=pw_meas))
-    lp = finish_deck(loop_job, ["h1_ps", "h2_ps", "vint_end"])
+        power_job = start_deck("power", pll_deck("power, real serializer flops", band, vint, t1,
+                                                 en=True, tref=tref, ten=ten, flops=1, cpin=cpin,
+                                                 trim=trim, measures=pw_meas))
+    lp = finish_deck(loop_job, ["vint_end"])
     if power_job:
         figures["power_mw"] = finish_deck(power_job, ["power_mw"])["power_mw"]
-    h1, h2 = lp["h1_ps"], lp["h2_ps"]
-    if abs(h1 - h2) > HALF_AGREE_PS:
-        fail(f"static phase still moving: {h1:.1f} ps then {h2:.1f} ps over the two halves "
-             f"of the last {WINDOW_CYCLES} cycles after {SETTLE_US} us")
-    sp = (h1 + h2) / 2
-    figures.update({"static_phase_ps": abs(sp), "static_phase_signed_ps": sp,
-                    "static_phase_h1_ps": h1, "static_phase_h2_ps": h2,
-                    "vint_end_v": lp["vint_end"]})
 
+    t, vref, vfb, vup, vdn, _ = read_wave(wave)
+    ref_edges = rising_edges(t, vref, HALF)
+    fb_edges = rising_edges(t, vfb, HALF)
+
+    # static phase: fb - ref edges and up - dn widths over the window's cycles
+    win = edge_pairs(ref_edges, fb_edges, w0, w1)
+    if len(win) != WINDOW_CYCLES:
+        fail(f"{len(win)} reference edges in the static-phase window, not {WINDOW_CYCLES}")
+    e_ps = [d * 1e12 for _, d in win]
+    ud = [(a - b) / VDD for a, b in zip(vup, vdn)]
+    ud_ps = [integral(t, ud, r - 5e-9, r + 15e-9) * 1e12 for r, _ in win]
+    e1, e2 = halves(e_ps, "fb - ref")
+    u1, u2 = halves(ud_ps, "up - dn")
+    e_static = (e1 + e2) / 2
+    figures.update({"static_phase_ps": abs(e_static), "static_phase_signed_ps": e_static,
+                    "static_phase_h1_ps": e1, "static_phase_h2_ps": e2,
+                    "static_phase_updn_ps": abs((u1 + u2) / 2),
+                    "static_phase_updn_signed_ps": (u1 + u2) / 2, "vint_end_v": lp["vint_end"]})
+
+    # the step: t_sw lies 15 ns after a reference edge, so the shifted edges come at
+    # t_sw + 5 ns + STEP_PS + k/FREF. fb - ref there is e_static - STEP_PS + (fb's shift): the
+    # shift goes from 0 to STEP_PS as the loop follows
+    rec = edge_pairs(ref_edges, fb_edges, t_sw, t_sw + STEP_CYCLES / FREF)
+    if len(rec) != STEP_CYCLES:
+        fail(f"{len(rec)} reference edges in the step record, not {STEP_CYCLES}")
+    after = [r - (t_sw + 5e-9 + STEP_PS * 1e-12) for r, _ in rec]       # 0, 20 ns, 40 ns, ...
+    shift_ps = [d * 1e12 - e_static + STEP_PS for _, d in rec]
+    figures["step_overshoot_ps"] = max(shift_ps) - STEP_PS
+    with open(os.path.join(RUNDIR, "step_record.txt"), "w") as f:
+        f.write("# t_after_step_s fb_shift_transistor_ps fb_shift_model_ps\n")
+        model = model_step(after) if model_step else [float("nan")] * len(after)
+        for a, s, m in zip(after, shift_ps, model):
+            f.write(f"{a:.6e} {s:.3f} {m:.3f}\n")
+    if model_step:
+        figures["step_error_pct"] = max(abs(s - m) for s, m in zip(shift_ps, model)) / STEP_PS * 100
     figures["wall_minutes"] = (time.time() - t_start) / 60
+    return figures
+
+
+def dr1(band, vint, trim, cpin, figures):
+    """DR-1: the calibration's view, vint preset to vlo then vhi with the loop open, against the
+    oscillator alone at the same band and the same two vint."""
+    meas = f"""meas tran tfa when v(xpll.fb)={HALF} rise=2
+meas tran tfb when v(xpll.fb)={HALF} rise=6
+let f_mhz = {N} * 4 / (tfb - tfa) / 1e6
+echo RES f_mhz $&f_mhz
+"""
+    tstop = T_RST + 7 * N / FTARGET * 1.3 + 10e-9
+    fr, fo = {}, {}
+    for p, v in (("vlo", VDD / 3), ("vhi", 2 * VDD / 3)):
+        fr[p] = run_deck(f"dr1_{p}", pll_deck(f"open loop, vint preset to {p}", band, v, tstop,
+                                               preset=p, cpin=cpin, trim=trim, measures=meas),
+                         ["f_mhz"])["f_mhz"]
+        fo[p] = ring_point(band, v, cpin)
+    kvi_pll = (fr["vhi"] - fr["vlo"]) / (VDD / 3)
+    kvi_osc = (fo["vhi"] - fo["vlo"]) / (VDD / 3)
+    figures.update({"dr1_f_vlo_mhz": fr["vlo"], "dr1_f_vhi_mhz": fr["vhi"],
+                    "dr1_kvi_mhz_v": kvi_pll, "dr1_kvi_osc_mhz_v": kvi_osc,
+                    "dr1_diff_pct": (kvi_pll - kvi_osc) / kvi_osc * 100})
+    return figures
+
+
+def report(figures):
+    for k, v in figures.items():
+        if v != v or v in (float("inf"), float("-inf")):
+            fail(f"{k} is not a number")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    fail("the loop bench runs as `python3 benches/model.py --loop`: the model's calibration "
+         "gives its band, trim code and step response")
