@@ -5,10 +5,9 @@ proportional port at rest (vpp = vpn = vcm), plus Kvp per band (Hz per volt of v
 vint = vmid). Between vint points the model uses a monotone cubic (Fritsch-Carlson); outside
 them the end segments' slopes.
 """
+import bisect
 import json
 from dataclasses import asdict, dataclass, field
-
-import numpy as np
 
 
 @dataclass
@@ -36,26 +35,24 @@ class Params:
     release_step: float = 1e-3  # relative frequency step when fast falls (decays with tau_bank)
     tau_preset: float = 50e-9   # vint preset settle
     drift_per_k: float = 0.0    # relative frequency drift per kelvin at fixed band and vint (DR-6)
+    drift_pts: list = field(default_factory=list)  # [(temp C, f/f(temp) - 1)], measured; else drift_per_k
     provenance: dict = field(default_factory=dict)
 
     # ---- oscillator ----
     def _pchip(self, band):
-        key = ("_pc", band)
         cache = self.__dict__.setdefault("_cache", {})
+        key = ("pc", band)
         if key not in cache:
-            x = np.asarray(self.vint_pts, float)
-            y = np.asarray(self.f_table[band], float)
-            h = np.diff(x)
-            dl = np.diff(y) / h
-            d = np.zeros_like(y)
-            if len(x) == 2:
-                d[:] = dl[0]
-            else:
-                for i in range(1, len(x) - 1):
-                    if dl[i - 1] * dl[i] > 0:
-                        w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
-                        d[i] = (w1 + w2) / (w1 / dl[i - 1] + w2 / dl[i])
-                d[0], d[-1] = dl[0], dl[-1]
+            x = [float(v) for v in self.vint_pts]
+            y = [float(v) for v in self.f_table[band]]
+            h = [x[i + 1] - x[i] for i in range(len(x) - 1)]
+            dl = [(y[i + 1] - y[i]) / h[i] for i in range(len(h))]
+            d = [0.0] * len(x)
+            for i in range(1, len(x) - 1):
+                if dl[i - 1] * dl[i] > 0:
+                    w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
+                    d[i] = (w1 + w2) / (w1 / dl[i - 1] + w2 / dl[i])
+            d[0], d[-1] = dl[0], dl[-1]
             cache[key] = (x, y, d, dl)
         return cache[key]
 
@@ -64,21 +61,42 @@ class Params:
         return self.f_osc(band, vint) + self.kvp[band] * vdiff
 
     def f_osc(self, band, vint):
+        return self.f_and_kvi(band, vint)[0]
+
+    def f_and_kvi(self, band, vint):
+        """(frequency Hz, dF/dvint Hz/V) of the table at band and vint (vpp = vpn)."""
         x, y, d, dl = self._pchip(band)
         if vint <= x[0]:
-            return y[0] + dl[0] * (vint - x[0])
+            return y[0] + dl[0] * (vint - x[0]), dl[0]
         if vint >= x[-1]:
-            return y[-1] + dl[-1] * (vint - x[-1])
-        i = min(int(np.searchsorted(x, vint)) - 1, len(x) - 2)
-        h = x[i + 1] - x[i]
-        t = (vint - x[i]) / h
-        h00, h10 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t
-        h01, h11 = -2 * t**3 + 3 * t**2, t**3 - t**2
-        return h00 * y[i] + h10 * h * d[i] + h01 * y[i + 1] + h11 * h * d[i + 1]
+            return y[-1] + dl[-1] * (vint - x[-1]), dl[-1]
+        i = bisect.bisect_right(x, vint) - 1
+        hi = x[i + 1] - x[i]
+        t = (vint - x[i]) / hi
+        t2, t3 = t * t, t * t * t
+        f = ((2 * t3 - 3 * t2 + 1) * y[i] + (t3 - 2 * t2 + t) * hi * d[i]
+             + (-2 * t3 + 3 * t2) * y[i + 1] + (t3 - t2) * hi * d[i + 1])
+        g = ((6 * t2 - 6 * t) * y[i] / hi + (3 * t2 - 4 * t + 1) * d[i]
+             + (-6 * t2 + 6 * t) * y[i + 1] / hi + (3 * t2 - 2 * t) * d[i + 1])
+        return f, g
 
-    def kvi(self, band, vint, dv=1e-3):
+    def drift(self, temp):
+        """Relative frequency change at temperature temp (C) against the corner's temperature."""
+        if self.drift_pts:
+            pts = sorted((float(t), float(r)) for t, r in self.drift_pts)
+            if temp <= pts[0][0]:
+                (t0, r0), (t1, r1) = pts[0], pts[1]
+            elif temp >= pts[-1][0]:
+                (t0, r0), (t1, r1) = pts[-2], pts[-1]
+            else:
+                j = max(i for i in range(len(pts) - 1) if pts[i][0] <= temp)
+                (t0, r0), (t1, r1) = pts[j], pts[j + 1]
+            return r0 + (r1 - r0) * (temp - t0) / (t1 - t0) if t1 != t0 else r0
+        return self.drift_per_k * (temp - self.temp)
+
+    def kvi(self, band, vint):
         """Integral-port gain (Hz/V) at band and vint: the local slope of the table."""
-        return (self.f_osc(band, vint + dv) - self.f_osc(band, vint - dv)) / (2 * dv)
+        return self.f_and_kvi(band, vint)[1]
 
     def vint_for(self, band, f_target, vdiff=0.0):
         """vint at which band runs at f_target (bisection on the monotone table; may lie outside

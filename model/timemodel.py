@@ -23,15 +23,22 @@ What it holds (each from params, see model/params.py):
   vpp-vpn  hold = 1: 0; else each side Rp||Cp driven by +-Ip.
   ring     f = f_table(band, vint)*(1 + bank)*(1 + drift_per_k*(T - temp)) + Kvp*(vpp - vpn),
            integrated in closed form between events (vint linearised over a segment).
-  divider  fb rises each N ring cycles counted from the divider's release (div_rst_n low holds
-           it and clk4 still: no edges in that period); clk4 rises at the cycle counts 0, d0,
-           d0+d1 ... of each fb period, d = 5 for the first S and 4 for the other P - S (so clk4
-           averages f*P/N). Phases run on across windows, so counts are quantised with the
-           window's phase; the seed sets the initial ring and divider phase.
+  divider  fb rises each N ring cycles; clk4 rises at the cycle counts 0, d0, d0+d1 ... of each
+           fb period, d = 5 for the first S and 4 for the other P - S (so clk4 averages f*P/N).
+           div_rst_n = 0 holds both (no edges in that period); on release the clk4 edge that
+           takes rst_n in comes DIV_SYNC ring cycles after the reference edge and the first fb
+           edge N ring cycles after that (cells/divctl.spice). Phases run on across windows, so
+           counts are quantised with the window's phase; the seed sets the initial phase.
   PFD      tri-state, event by event: ref sets up, fb sets dn, both reset; so cycle slips come
            out as they do in the circuit (a late fb keeps up on through the next ref edge).
-           en_pfd = 0 holds it reset. lkd: up still on 1 ns after the ref edge, or dn set more
-           than 1 ns before it.
+           The logic's flops change en_pfd just after a reference edge, so the edge at the start
+           of a period is seen with the previous period's en_pfd; en_pfd = 0 holds the PFD reset.
+           lkd: up still on 1 ns after the ref edge, or dn set more than 1 ns before it.
+
+With edges=False, cycle() skips solving for the edge times (fb_edges and clk4_edges stay empty)
+and gives only the counts n_fb and n_clk4 of the period; the state evolves the same way. The
+model's own sequencer uses it for the open-loop windows (model/seq.py); the cocotb bench uses
+the edges.
   temp     temp_ramp(t) -> C (None: the corner's temperature).
 """
 import math
@@ -39,6 +46,9 @@ import random
 from dataclasses import dataclass, field
 
 LKD_WINDOW = 1e-9
+
+
+DIV_SYNC = 2.0         # ring cycles from the releasing reference edge to the clk4 edge that takes rst_n in
 
 
 @dataclass
@@ -50,13 +60,16 @@ class Cycle:
     vint: float = 0.0
     phase_err: float = 0.0
     f_osc: float = 0.0
+    n_fb: int = 0
+    n_clk4: int = 0
 
 
 class Analog:
     def __init__(self, params, n, *, seed=0, temp_ramp=None, ref_period=None, fref_scale=1.0):
         """params: model.params.Params; n: divide ratio 12..19; seed: initial ring and divider
-        phase; temp_ramp: function of time (s) -> temperature (C) or None; ref_period: the nominal
-        reference period (default 1/params.fref); fref_scale stretches the target (DR-2)."""
+        phase; temp_ramp: function of time (s) -> temperature (C), or None for the corner's own;
+        ref_period: the nominal reference period (default 1/params.fref); fref_scale: the
+        reference runs at fref*fref_scale (the DR-2 sweep's stand-in for the target)."""
         self.p = params
         self.n = n
         self.P, self.S = n >> 2, n & 3
@@ -66,57 +79,58 @@ class Analog:
         self.temp_ramp = temp_ramp
         rng = random.Random(seed)
         self.t = 0.0                     # time of the current reference edge
-        self.theta = rng.random() * n    # ring cycles since the divider's release
+        self.theta = rng.random() * n    # ring cycles counted by the divider
         self.vint = params.vmid
         self.vd = 0.0                    # vpp - vpn
         self.bank = 0.0                  # relative frequency error of the bank filter
         self.fast_prev = 1
+        self.en_prev = 0
+        self.div_prev = 1
         self.t_bias = None               # when bias_en rose
         self.pfd = 0                     # +1 up on, -1 dn on, 0 both off
         self.pfd_since = 0.0             # time (absolute) the present pfd state began
         self.last_err = 0.0
+        self.tau_p = params.rp * params.cp
 
     # ---- pieces ----
     def _mult(self, t):
-        drift = 0.0
-        if self.temp_ramp is not None:
-            drift = self.p.drift_per_k * (self.temp_ramp(t) - self.p.temp)
+        drift = self.p.drift(self.temp_ramp(t)) if self.temp_ramp is not None else 0.0
         return (1 + self.bank) * (1 + drift)
 
     def _segment(self, dt, s, ctl, v0, vd0, m, band, code):
-        """Closed form of one segment of length dt with pump state s. Returns a function
-        theta_inc(t) for 0 <= t <= dt, and (vint, vd) at dt."""
+        """Closed form of one segment of length dt with pump state s: (theta increment as a
+        function of t, frequency as a function of t, vint at dt, vd at dt)."""
         p = self.p
-        f0 = p.f_osc(band, v0)
-        kvi = p.kvi(band, v0)
+        f0, kvi = p.f_and_kvi(band, v0)
         kvp = p.kvp[band]
-        tau = p.rp * p.cp
+        tau, tp = self.tau_p, p.tau_preset
         if ctl["preset"]:
             target = (p.vlo, p.vmid, p.vhi, p.vmid)[ctl["psel"] & 3]
-            pe, slope, tp = target - v0, 0.0, p.tau_preset
+            pe, slope = target - v0, 0.0
         else:
-            pe, tp = 0.0, p.tau_preset
+            pe = 0.0
             slope = s * p.ii[code] / p.c_int if ctl["en_pfd"] else 0.0
             if (v0 >= p.comp_hi and slope > 0) or (v0 <= p.comp_lo and slope < 0):
                 slope = 0.0
         if ctl["hold"]:
-            vd0 = 0.0
-            vd_inf = 0.0
+            vd0 = vd_inf = 0.0
         else:
             vd_inf = 2 * s * p.ip[code] * p.rp if ctl["en_pfd"] else 0.0
+        a0, a1 = m * f0, m * kvi
 
         def inc(t):
-            iv = slope * t * t / 2 + pe * (t - tp * (1 - math.exp(-t / tp)))
-            idd = vd_inf * t + (vd0 - vd_inf) * tau * (1 - math.exp(-t / tau))
-            return m * (f0 * t + kvi * iv) + kvp * idd
+            ep = math.exp(-t / tp) if pe else 1.0
+            ed = math.exp(-t / tau)
+            return (a0 * t + a1 * (slope * t * t / 2 + pe * (t - tp * (1 - ep)))
+                    + kvp * (vd_inf * t + (vd0 - vd_inf) * tau * (1 - ed)))
 
         def freq(t):
-            v = slope * t + pe * (1 - math.exp(-t / tp))
-            d = vd_inf + (vd0 - vd_inf) * math.exp(-t / tau)
-            return m * (f0 + kvi * v) + kvp * d
+            ep = math.exp(-t / tp) if pe else 1.0
+            return a0 + a1 * (slope * t + pe * (1 - ep)) + kvp * (vd_inf + (vd0 - vd_inf) * math.exp(-t / tau))
 
-        v1 = v0 + slope * dt + pe * (1 - math.exp(-dt / tp))
-        v1 = min(max(v1, p.comp_lo), p.comp_hi) if not ctl["preset"] else v1
+        v1 = v0 + slope * dt + (pe * (1 - math.exp(-dt / tp)) if pe else 0.0)
+        if not ctl["preset"]:
+            v1 = min(max(v1, min(v0, p.comp_lo)), max(v0, p.comp_hi))
         vd1 = vd_inf + (vd0 - vd_inf) * math.exp(-dt / tau)
         return inc, freq, v1, vd1
 
@@ -125,27 +139,36 @@ class Analog:
         """Time t in [0, dt] where inc(t) = target (inc rising), or None."""
         if target > inc(dt):
             return None
-        t = target / max(freq(0.0), 1.0)
-        t = min(max(t, 0.0), dt)
-        for _ in range(30):
-            g = inc(t) - target
+        t = min(max(target / max(freq(0.0), 1.0), 0.0), dt)
+        for _ in range(40):
             fr = freq(t)
             if fr <= 0:
                 break
-            step = g / fr
+            step = (inc(t) - target) / fr
             t = min(max(t - step, 0.0), dt)
-            if abs(step) < 1e-16:
+            if abs(step) < 1e-17:
                 break
         return t
 
+    def _g_fb(self, th):
+        return max(math.floor(th / self.n + 1e-12), 0)
+
+    def _g_clk4(self, th):
+        if th < -1e-12:
+            return 0
+        m = math.floor(th / self.n + 1e-12)
+        r = th - m * self.n
+        return m * self.P + sum(1 for c in self.clk4_pos if c <= r + 1e-12)
+
     # ---- one reference period ----
-    def cycle(self, ctl, ref_edge=True, period=None):
+    def cycle(self, ctl, ref_edge=True, period=None, edges=True):
         p = self.p
         ctl = {"bias_en": 0, "fast": 0, "preset": 0, "psel": 1, "band": 8, "trim": 16, "en_pfd": 0,
                "hold": 1, "div_rst_n": 1, **ctl}
         T = self.T if period is None else period
         out = Cycle()
         band, code = int(ctl["band"]) & 15, int(ctl["trim"]) & 31
+        en = bool(ctl["en_pfd"])
         # bias
         if ctl["bias_en"]:
             if self.t_bias is None:
@@ -154,18 +177,22 @@ class Analog:
             self.t_bias = None
         rdy = self.t_bias is not None and self.t - self.t_bias >= p.t_rdy - 1e-15
         out.rdy = int(rdy)
-        # bank filter: fast falling leaves a step that decays
+        # bank filter: fast falling leaves a step that decays with tau_bank
         if ctl["fast"]:
             self.bank = 0.0
         elif self.fast_prev:
             self.bank = p.release_step
         self.fast_prev = int(ctl["fast"])
         m = self._mult(self.t)
-        # PFD at the reference edge
+        # divider reset and release
+        hold_div = not ctl["div_rst_n"]
+        if hold_div:
+            self.theta = -DIV_SYNC
+        # the PFD at the reference edge (seen with the previous period's en_pfd)
         lkd = 0
-        if not ctl["en_pfd"]:
+        if not en:
             self.pfd = 0
-        elif ref_edge:
+        elif ref_edge and self.en_prev:
             if self.pfd == -1:
                 self.last_err = self.pfd_since - self.t          # fb came first: negative
                 if self.t - self.pfd_since > LKD_WINDOW:
@@ -174,75 +201,81 @@ class Analog:
             elif self.pfd == 0:
                 self.pfd, self.pfd_since = 1, self.t
             # pfd == +1: up stays on (fb missing: the error runs on past a period)
+        self.en_prev = int(en)
+        up_at_start = self.pfd == 1
         if not rdy:
-            # no ring: nothing moves but vint's preset and the pumps' idle state
-            self.vint = self._settle_only(ctl, T)
-            self.vd = 0.0 if ctl["hold"] else self.vd * math.exp(-T / (p.rp * p.cp))
-            self.t += T
-            out.vint, out.lkd = self.vint, 0
+            if ctl["preset"]:
+                target = (p.vlo, p.vmid, p.vhi, p.vmid)[ctl["psel"] & 3]
+                self.vint = target + (self.vint - target) * math.exp(-T / p.tau_preset)
+            self.vd = 0.0 if ctl["hold"] else self.vd * math.exp(-T / self.tau_p)
+            self._end(T)
+            out.vint = self.vint
             return out
-        if not ctl["div_rst_n"]:
-            hold_div = True
-            self.theta = 0.0
-        else:
-            hold_div = False
-        # events inside the period
+        if not edges and not en:
+            inc, freq, v1, vd1 = self._segment(T, 0, ctl, self.vint, self.vd, m, band, code)
+            if not hold_div:
+                th1 = self.theta + inc(T)
+                out.n_fb = self._g_fb(th1) - self._g_fb(self.theta)
+                out.n_clk4 = self._g_clk4(th1) - self._g_clk4(self.theta)
+                self.theta = th1
+            self.vint, self.vd = v1, vd1
+            self._end(T)
+            out.vint = self.vint
+            out.f_osc = p.f(band, self.vint, self.vd) * self._mult(self.t)
+            return out
         t_cur = 0.0
         fb_edges, clk4_edges = [], []
-        while t_cur < T - 1e-18:
-            s = self.pfd if ctl["en_pfd"] else 0
+        first_fb = None
+        while t_cur < T:
+            s = self.pfd if en else 0
             dt = T - t_cur
             inc, freq, v1, vd1 = self._segment(dt, s, ctl, self.vint, self.vd, m, band, code)
-            t_evt = None
-            if not hold_div:
-                # next fb edge, and the clk4 edges before it
-                k_fb = math.floor(self.theta / self.n + 1e-12) + 1
-                t_evt = self._cross(inc, freq, k_fb * self.n - self.theta, dt)
-            seg_end = t_evt if t_evt is not None else dt
-            if not hold_div:
-                base = math.floor(self.theta / self.n + 1e-12) * self.n
-                for j in range(1, self.P):
-                    pos = base + self.clk4_pos[j]
-                    if pos > self.theta + 1e-12:
-                        tc = self._cross(inc, freq, pos - self.theta, seg_end)
-                        if tc is not None and (t_evt is None or tc < t_evt):
-                            clk4_edges.append(t_cur + tc)
-            if t_evt is None:
-                self.theta = self.theta + inc(dt) if not hold_div else 0.0
+            if hold_div:
                 self.vint, self.vd = v1, vd1
-                t_cur = T
                 break
-            # advance to the fb edge
+            k_fb = self._g_fb(self.theta) + 1
+            t_evt = self._cross(inc, freq, k_fb * self.n - self.theta, dt)
+            seg_end = t_evt if t_evt is not None else dt
+            base = self._g_fb(self.theta) * self.n
+            for j, c in enumerate(self.clk4_pos):
+                pos = base + c
+                if pos > self.theta + 1e-12 or (self.theta < 0 and j == 0 and pos >= self.theta):
+                    tc = self._cross(inc, freq, pos - self.theta, seg_end)
+                    if tc is not None and (t_evt is None or tc < t_evt):
+                        clk4_edges.append(t_cur + tc)
+            if t_evt is None:
+                self.theta += inc(dt)
+                self.vint, self.vd = v1, vd1
+                break
             _, _, v1e, vd1e = self._segment(t_evt, s, ctl, self.vint, self.vd, m, band, code)
             self.theta = k_fb * self.n
             self.vint, self.vd = v1e, vd1e
             t_cur += t_evt
             fb_edges.append(t_cur)
             clk4_edges.append(t_cur)             # clk4 rises with fb (count 0 of the period)
-            if ctl["en_pfd"]:
+            if first_fb is None:
+                first_fb = t_cur
+            if en:
                 t_abs = self.t + t_cur
                 if self.pfd == 1:
                     self.last_err = t_abs - self.pfd_since
-                    if t_abs - self.pfd_since > LKD_WINDOW and self.pfd_since <= self.t:
-                        lkd = 1
                     self.pfd = 0
                 elif self.pfd == 0:
                     self.pfd, self.pfd_since = -1, t_abs
-            if t_cur >= T:
+            if t_evt <= 0.0 and dt <= 0.0:
                 break
-        if ctl["en_pfd"] and self.pfd == 1 and self.t + T - self.pfd_since > LKD_WINDOW:
+        if en and up_at_start and (first_fb is None or first_fb > LKD_WINDOW):
             lkd = 1                              # up still on 1 ns after the ref edge
-        self.t += T
         out.fb_edges, out.clk4_edges = fb_edges, sorted(clk4_edges)
+        out.n_fb, out.n_clk4 = len(fb_edges), len(clk4_edges)
         out.lkd = lkd
+        out.phase_err = (self.t + T - self.pfd_since) if self.pfd == 1 else self.last_err
+        self._end(T)
         out.vint = self.vint
-        out.phase_err = self.last_err
         out.f_osc = p.f(band, self.vint, self.vd) * self._mult(self.t)
         return out
 
-    def _settle_only(self, ctl, T):
-        p = self.p
-        if ctl["preset"]:
-            target = (p.vlo, p.vmid, p.vhi, p.vmid)[ctl["psel"] & 3]
-            return target + (self.vint - target) * math.exp(-T / p.tau_preset)
-        return self.vint
+    def _end(self, T):
+        self.t += T
+        if self.bank:
+            self.bank *= math.exp(-T / self.p.tau_bank)
