@@ -12,15 +12,15 @@ module band_search (
   input  logic [11:0] c4_win,
   input  logic [2:0]  p,          // program count P = N >> 2 (3 or 4)
   output logic [3:0]  band,       // the trial band, then the candidate, then the result
-  output logic        srch_end,   // the four search steps are done (the result is in `band`)
-  output logic        retreat,    // with srch_end: result 15 and its last fb count below 32 (DR-7)
+  output logic        last_step,  // the search step under way is the last (bit 0)
+  output logic        retreat_nx, // with fb_done of the last step: the result is 15 and its count
+                                  // below 32 (DR-7)
   output logic        near_end    // the nearest band is chosen (in `band`)
 );
   typedef enum logic [1:0] {PH_SRCH, PH_NEAR0, PH_NEAR1, PH_DONE} ph_t;
   ph_t        ph;
   logic [3:0] found, bitmask;
   logic [1:0] bitn;
-  logic       last_low;           // last search count below 32
   logic [11:0] d0;                // |count - 64P| of the search result b
   logic [11:0] target, dev;
 
@@ -39,20 +39,17 @@ module band_search (
       ph       <= PH_DONE;
       found    <= 4'd0;
       bitn     <= 2'd3;
-      last_low <= 1'b0;
       d0       <= 12'd0;
       pick_nbr <= 1'b0;
     end else if (start) begin
       ph       <= PH_SRCH;
       found    <= 4'd0;
       bitn     <= 2'd3;
-      last_low <= 1'b0;
       pick_nbr <= 1'b0;
     end else begin
       case (ph)
         PH_SRCH: if (fb_done) begin
           if (fb_win < 10'd64) found <= found | bitmask;   // trial still too slow: keep the bit
-          last_low <= (fb_win < 10'd32);
           if (bitn == 2'd0) ph <= PH_NEAR0;
           else bitn <= bitn - 2'd1;
         end
@@ -78,7 +75,7 @@ module band_search (
     endcase
   end
 
-  assign srch_end = (ph == PH_NEAR0);
-  assign retreat  = (found == 4'd15) && last_low;
+  assign last_step  = (ph == PH_SRCH) && (bitn == 2'd0);
+  assign retreat_nx = last_step && ((found | bitmask) == 4'd15) && (fb_win < 10'd32);
   assign near_end = (ph == PH_DONE);
 endmodule

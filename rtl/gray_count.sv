@@ -30,11 +30,14 @@ module gray_count #(
   end
 
   // ref domain: two synchroniser flops on the Gray word, then Gray to binary, registered
-  logic [W-1:0] s1, s2, b;
-  always_comb begin
-    b[W-1] = s2[W-1];
-    for (int i = W - 2; i >= 0; i--) b[i] = b[i+1] ^ s2[i];
-  end
+  function automatic logic [W-1:0] gray2bin(input logic [W-1:0] g);
+    logic [W-1:0] r;
+    r[W-1] = g[W-1];
+    for (int i = W - 2; i >= 0; i--) r[i] = r[i+1] ^ g[i];
+    return r;
+  endfunction
+
+  logic [W-1:0] s1, s2;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -44,7 +47,7 @@ module gray_count #(
     end else begin
       s1    <= gray_q;
       s2    <= s1;
-      count <= b;
+      count <= gray2bin(s2);
     end
   end
 endmodule

@@ -77,7 +77,7 @@ module seq
   assign win_zero  = c4_src ? (win_c4 == 12'd0) : (win_fb == 10'd0);
 
   // ---- sub-blocks ------------------------------------------------------------------------------
-  logic       bs_start, bs_fb_done, bs_c4_done, srch_end, retreat, near_end;
+  logic       bs_start, bs_fb_done, bs_c4_done, last_step, retreat_nx, near_end;
   logic [3:0] bs_band;
   logic [2:0] p;
   assign p = n_q[4:2];            // P = N >> 2: 3 for N 12..15, 4 for 16..19
@@ -85,7 +85,7 @@ module seq
   band_search u_bs (
     .clk(clk), .rst_n(rst_n), .start(bs_start),
     .fb_done(bs_fb_done), .fb_win(win_fb), .c4_done(bs_c4_done), .c4_win(win_c4), .p(p),
-    .band(bs_band), .srch_end(srch_end), .retreat(retreat), .near_end(near_end)
+    .band(bs_band), .last_step(last_step), .retreat_nx(retreat_nx), .near_end(near_end)
   );
 
   logic        gt_clr, lo_done, hi_done, trim_go, reach_ok, trim_done;
@@ -168,19 +168,21 @@ module seq
           end
         end
         S_SEARCH: begin
-          if (srch_end) begin
-            ntc = 16'd0;
-            if (retreat && retreated) begin
-              set_unreach = 1'b1;
-              nstate      = S_ERROR;
-            end else if (retreat) nstate = S_RETREAT;
-            else nstate = S_NEAREST;
-          end else if (step_end) begin
+          if (step_end) begin
             ntc = 16'd0;
             if (win_zero) begin
               set_fb_dead = 1'b1;
               nstate      = S_ERROR;
-            end else bs_fb_done = 1'b1;
+            end else begin
+              bs_fb_done = 1'b1;
+              if (last_step) begin
+                if (retreat_nx && retreated) begin     // a second far-slow result at band 15
+                  set_unreach = 1'b1;
+                  nstate      = S_ERROR;
+                end else if (retreat_nx) nstate = S_RETREAT;
+                else nstate = S_NEAREST;
+              end
+            end
           end
         end
         S_RETREAT: begin
