@@ -74,10 +74,11 @@ def deck(name, body, title=None, log=None):
     with open(path, "w") as out:
         out.write(f"* {title or name}\n.include {header()}\n.include {netlist()}\n{body}\n.end\n")
     t0 = time.time()
-    with open(logp, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=run)
-    text = open(logp).read()
-    found = ERRORS.search(text)
+    errp = os.path.join(run, f"{name}.err")
+    with open(logp, "w") as out, open(errp, "w") as err:
+        done = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=err, cwd=run)
+    text = open(logp).read()     # stdout alone, so ngspice's notes on stderr can't split a value line
+    found = ERRORS.search(text) or ERRORS.search(open(errp).read())
     if done.returncode != 0 or found:
         why = found[0].strip() if found else f"exit code {done.returncode}"
         raise SpiceError(f"ngspice failed on {name}.sp: {why} (see {logp})")

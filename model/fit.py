@@ -8,7 +8,8 @@ in $SIGNOFF_DIR; any simulation failure raises SpiceError (the bench exits non-z
    current on. Each compliance edge is the first point, outward from vmid, where either current
    leaves +-10 % of its value at vmid (as benches/bands.py reads it).
 2. pump currents (deck fit_pumps.sp): bias, cp_int and cp_prop, vint held at vmid and vpp, vpn
-   held at vcm by 0 V sources; a DC op per trim code 0..31 with up on, then dn on. Ii(code) is
+   at vcm by ideal sources at the ladder's values from step 1 (not tied to the taps, which are
+   high-impedance and would carry the pump current); a DC op per trim code 0..31 with up on, then dn on. Ii(code) is
    the mean of the up and dn currents into vint; Ip(code) the mean of the four source currents
    of cp_prop (into vpp and out of vpn on up, the reverse on dn).
 3. loop-filter elements (deck fit_ac.sp), measured, not read from the subcircuit parameters: bias,
@@ -34,7 +35,7 @@ import os
 import sys
 import time
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+sys.path.append(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import spice  # noqa: E402
 
 from .params import Params  # noqa: E402
@@ -151,7 +152,7 @@ wrdata {os.path.join(run, 'fit_comp_dn.txt')} i(Vvint)
 
 
 # ---- 2. pump currents per trim code ------------------------------------------------------------------
-def pump_currents(vdd):
+def pump_currents(vdd, lad):
     lines = ["set num_threads=1", "option numdgt=8"]
     for code in range(32):
         lines.append(alter_trim(code, vdd))
@@ -163,7 +164,7 @@ def pump_currents(vdd):
                       f"print pi_{tag}{code} pp_{tag}{code} pn_{tag}{code}"]
     body = (SUPPLY + BIAS + CPI + CPP + steer(1, 0, vdd) + trim_sources(0, vdd)
             + f"Vpre preset 0 0\nVps1 psel1 0 0\nVps0 psel0 0 {vdd}\nVhold hold 0 0\n"
-            + "Vvint vint vmid 0\nVvpp vpp vcm 0\nVvpn vpn vcm 0\n"
+            + f"Vvint vint 0 {lad['lad_vmid']:.6f}\nVvpp vpp 0 {lad['lad_vcm']:.6f}\nVvpn vpn 0 {lad['lad_vcm']:.6f}\n"
             + "Cvcm vcm vss 2p\n.control\n" + "\n".join(lines) + "\n.endc\n")
     text = spice.deck("fit_pumps", body, "model fit: pump currents per trim code", log=_log)
     names = [f"{p}_{t}{c}" for c in range(32) for t in "ud" for p in ("pi", "pp", "pn")]
@@ -299,7 +300,7 @@ def fit():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     lad, comp_lo, comp_hi = ladder_and_compliance(vdd)
-    ii, ip, mismatch = pump_currents(vdd)
+    ii, ip, mismatch = pump_currents(vdd, lad)
     c_int, rp, cp = loop_filter(vdd)
     pts, table, kvp, drift, b800 = oscillator(lad, comp_lo, comp_hi, vdd, temp)
     for b in range(16):

@@ -28,23 +28,27 @@ import numpy as np
 F_MIN = 1e3      # frequency grid for the searches (Hz); the upper end is fref/2 (z) or 5*fref (ct)
 
 
-def gains(params, n, band, vint, code):
-    """(Ki [1/s^2], Kp [1/s], tau [s], T [s]) of the loop at band, vint and trim code."""
+def gains(params, n, band, vint, code, k=None):
+    """(Ki [1/s^2], Kp [1/s], tau [s], T [s]) of the loop at band, vint and trim code; k, when
+    given, replaces the code: both pumps at k times their code-16 currents (a continuous trim,
+    for finding K0)."""
     kvi = params.kvi(band, vint)
-    ki = kvi * params.ii[code] / (params.c_int * n)
-    kp = 2 * params.kvp[band] * params.ip[code] * params.rp / n
+    ii = params.ii[code] if k is None else params.ii[16] * k
+    ip = params.ip[code] if k is None else params.ip[16] * k
+    ki = kvi * ii / (params.c_int * n)
+    kp = 2 * params.kvp[band] * ip * params.rp / n
     return ki, kp, params.rp * params.cp, 1 / params.fref
 
 
-def open_loop_z(params, n, band, vint, code, freq):
-    ki, kp, tau, T = gains(params, n, band, vint, code)
+def open_loop_z(params, n, band, vint, code, freq, k=None):
+    ki, kp, tau, T = gains(params, n, band, vint, code, k)
     a = math.exp(-T / tau)
     zi = np.exp(-1j * 2 * np.pi * np.asarray(freq, float) * T)   # z^-1
     return ki * T**2 * zi / (1 - zi) ** 2 + kp * T * (zi / (1 - zi) - a * zi / (1 - a * zi))
 
 
-def open_loop_ct(params, n, band, vint, code, freq):
-    ki, kp, tau, T = gains(params, n, band, vint, code)
+def open_loop_ct(params, n, band, vint, code, freq, k=None):
+    ki, kp, tau, T = gains(params, n, band, vint, code, k)
     s = 1j * 2 * np.pi * np.asarray(freq, float)
     return (ki / s + kp / (1 + s * tau)) / s * np.exp(-s * T / 2)
 
@@ -90,15 +94,28 @@ def _bw_pm(h_of, f_max):
     return math.sqrt(lo * hi), pm, fc, peak_db
 
 
-def bw_pm(params, n, band, vint, code):
+def bw_pm(params, n, band, vint, code, k=None):
     """The sampled loop: (bandwidth Hz, phase margin deg, crossover Hz, peaking dB)."""
-    return _bw_pm(lambda f: open_loop_z(params, n, band, vint, code, f), params.fref / 2 * 0.999)
+    return _bw_pm(lambda f: open_loop_z(params, n, band, vint, code, f, k), params.fref / 2 * 0.999)
 
 
-def ct_check(params, n, band, vint, code):
+def ct_check(params, n, band, vint, code, k=None):
     """The continuous-time loop from the same parameters: (bandwidth Hz, PM deg, crossover Hz,
     peaking dB)."""
-    return _bw_pm(lambda f: open_loop_ct(params, n, band, vint, code, f), params.fref * 5)
+    return _bw_pm(lambda f: open_loop_ct(params, n, band, vint, code, f, k), params.fref * 5)
+
+
+def k_for_bw(params, n, band, vint, bw_target, count=60):
+    """The continuous trim k (both pumps at k times code 16) that puts the sampled loop's
+    bandwidth on bw_target (Hz): bisection in log k over 0.05 .. 20, bounded by count."""
+    lo, hi = math.log(0.05), math.log(20.0)
+    for _ in range(count):
+        mid = (lo + hi) / 2
+        if bw_pm(params, n, band, vint, 16, math.exp(mid))[0] < bw_target:
+            lo = mid
+        else:
+            hi = mid
+    return math.exp((lo + hi) / 2)
 
 
 def step_response(params, n, band, vint, code, t, step=0.5e-9):
