@@ -55,7 +55,7 @@ class Bench:
         self.rtl = dut.dut
         self.an = None
         self.cycle = 0                 # ref cycles (ticks) since the last reset
-        self.ref_edge = True           # the coming tick is a ref edge
+        self.ref_plan = None           # function(cycle) -> the tick of that cycle is a ref edge
         self.runt = False              # the coming period holds a runt ref pulse at its middle
         self.fb_dead = False           # deliver no fb and clk4 edges
         self.fb_delay = 0.0            # s added to every fb and clk4 edge (case 3: T - 3 ns)
@@ -66,7 +66,7 @@ class Bench:
         self.bus = None                # (addr, wdata, we) to apply this cycle
         self.rdata = 0
         self.rec = {}
-        self.tick_times = []           # sim time (s) of each tick, when timing is kept
+        self.tick_times = {}           # cycle -> sim time (s) of its tick, when timing is kept
         self.fb_times = []             # delivered fb edges (s), when timing is kept
         self.c4_times = []
         self.keep_times = False
@@ -92,11 +92,11 @@ class Bench:
         d.por_n.value = 0
         d.ref_half_fs.value = int(round(self.T / 2 / FS))
         self.cycle = 0
-        self.ref_edge, self.runt, self.fb_dead = True, False, False
+        self.ref_plan, self.runt, self.fb_dead = None, False, False
         self.fb_delay, self.lkd_early, self.lkd_force, self.edge_filter = 0.0, False, None, None
         self.on_cycle = []
         self.bus = None
-        self.tick_times, self.fb_times, self.c4_times = [], [], []
+        self.tick_times, self.fb_times, self.c4_times = {}, [], []
         self.windows, self.ld_windows = [], []
         await RisingEdge(d.tick)
         await RisingEdge(d.tick)
@@ -124,12 +124,12 @@ class Bench:
             self.ld_windows.append((self.cycle, rec["state"], int(ld.c.value),
                                     int(ld.nlkd_nx.value)))
         if self.keep_times:
-            self.tick_times.append(self.now())
+            self.tick_times[self.cycle] = self.now()
         self.rec = rec
         for cb in self.on_cycle:
             cb(self, rec)
         # the model's period
-        edge = self.ref_edge
+        edge = True if self.ref_plan is None else bool(self.ref_plan(self.cycle))
         if self.runt and edge:
             # a runt ref pulse at the period's middle: two half periods, the same controls
             c1 = self.an.cycle(ctl, ref_edge=True, period=self.T / 2)
@@ -159,6 +159,7 @@ class Bench:
                 lkd = f
         await Timer(1, unit="fs")
         self._edges(fb, c4)
+        d.ref_en.value = 1 if self.ref_plan is None else int(bool(self.ref_plan(self.cycle + 1)))
         d.rdy.value = int(c.rdy)
         d.lkd.value = lkd
         if self.runt and edge:

@@ -34,13 +34,14 @@ module tb_top;
   logic        we = 1'b0;
 
   // ---- reference ----
-  logic tick = 1'b0, runt = 1'b0;
+  logic tick = 1'b0, runt = 1'b0, ref_en_q = 1'b1;
   always #(ref_half_fs / 1000.0) tick = ~tick;
+  always @(negedge tick) ref_en_q <= ref_en;      // Python writes ref_en after a rising tick
   always @(runt_go) begin
     runt <= #((runt_at_fs - 1) / 1000.0) 1'b1;
     runt <= #((runt_at_fs - 1 + runt_w_fs) / 1000.0) 1'b0;
   end
-  wire ref_clk = (tick & ref_en) | runt;
+  wire ref_clk = (tick & ref_en_q) | runt;
 
   // ---- fb and clk4 from Python's edge lists (Python writes 1 fs after the tick) ----
   logic fb_py = 1'b0, c4_py = 1'b0;
