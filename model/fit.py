@@ -23,7 +23,7 @@ in $SIGNOFF_DIR; any simulation failure raises SpiceError (the bench exits non-z
    point, a 0.3 ns kick), band bits and vint from sources, vpp = vcm + vd/2 and vpn = vcm - vd/2.
    f(band, vint) at vint = comp_lo, vlo, vmid, vhi, comp_hi with vd = 0, for bands 0..15; Kvp
    from vd = +-0.05 V at vmid for each band; drift (DR-6) from the band nearest 800 MHz at vmid at
-   -40 C and 125 C (`option temp` after reset) against the corner's own temperature. Frequency =
+   -40 C and 125 C (`option temp` after reset, probe settings) against the corner's own temperature. Frequency =
    N_PER periods of v(o2p) - v(o2n) after T_MEAS; each pass's time step is >= 50 a cycle of an
    estimate from the probe deck (bands 0 and 15 at comp_lo and comp_hi); a pass whose frequency
    came out above its estimate's margin is run again with its own frequency as the estimate.
@@ -44,7 +44,8 @@ T_MEAS = 6e-9            # first rising crossing counted after this (benches/ban
 N_PER = 6                # periods averaged for one frequency
 T_MAX_PROBE = 10e-12     # probe passes: largest step (50 a cycle to 2 GHz) ...
 F_MIN_PROBE = 250e6      # ... and stop time, 7 periods at 250 MHz
-MARGIN = 1.4             # estimate known within this factor
+MARGIN = 1.4             # estimate known within this factor (time step) ...
+STOP_MARGIN = 1.8        # ... and the stop time's allowance for a slower ring (a cheap tail)
 DV_KVP = 0.05            # vpp - vpn = +-this for Kvp
 SWEEP_STEP = 0.005       # compliance sweep step (V)
 LOAD_D2S = "10f"
@@ -228,7 +229,7 @@ def ring_pass(tag, band, vint, vdp, f_est, temp=None):
     if f_est is None:
         t_max, t_stop = T_MAX_PROBE, T_MEAS + (N_PER + 1) / F_MIN_PROBE
     else:
-        t_max, t_stop = 1 / (55 * MARGIN * f_est), T_MEAS + (N_PER + 1) * MARGIN / f_est
+        t_max, t_stop = 1 / (55 * MARGIN * f_est), T_MEAS + (N_PER + 1) * STOP_MARGIN / f_est
     lines = [f"* pass {tag}"]
     lines += [f"alterparam b{i}={(band >> i) & 1}" for i in (3, 2, 1, 0)]
     lines += [f"alterparam vi={vint:.6f}", f"alterparam vdp={vdp:.6f}", "reset"]
@@ -286,7 +287,8 @@ def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner):
     table = [[found[f"b{b}_v{i}"] for i in range(5)] for b in range(16)]
     kvp = [(found[f"b{b}_kp"] - found[f"b{b}_km"]) / (2 * DV_KVP) for b in range(16)]
     b800 = min(range(16), key=lambda b: abs(table[b][2] - 800e6))
-    temps = ring_points("fit_temp", [(f"t{i}", b800, vm, 0.0, table[b800][2], t) for i, t in enumerate(TEMPS)], vm)
+    # probe settings at the other temperatures (as benches/bands.py): the ring starts later there
+    temps = ring_points("fit_temp", [(f"t{i}", b800, vm, 0.0, None, t) for i, t in enumerate(TEMPS)], vm)
     f0 = table[b800][2]
     drift = sorted([(t, temps[f"t{i}"] / f0 - 1) for i, t in enumerate(TEMPS)] + [(temp_corner, 0.0)])
     return pts, table, kvp, drift, b800
