@@ -48,7 +48,11 @@ module gain_trim (
   logic [26:0] t120, acc, err, best_err;
   logic [4:0]  i;
   logic        busy;
-  assign t120 = (p == 3'd4) ? ({11'd0, k0} * 27'd480) : ({11'd0, k0} * 27'd360);
+  logic [26:0] k0w;
+  assign k0w  = {11'd0, k0};
+  // 480 = 512 - 32 (P = 4); 360 = 256 + 64 + 32 + 8 (P = 3): shifts and adds, no multiplier
+  assign t120 = (p == 3'd4) ? ((k0w << 9) - (k0w << 5))
+                            : ((k0w << 8) + (k0w << 6) + (k0w << 5) + (k0w << 3));
   assign err  = (acc >= t120) ? (acc - t120) : (t120 - acc);
 
   logic [26:0] d16;                  // 16*D (D > 0 here; the sign bits are dropped)
@@ -67,7 +71,7 @@ module gain_trim (
       trim_done <= 1'b0;
       code      <= 5'd16;
     end else if (trim_go) begin
-      acc       <= d16 * 27'd14;       // code 0: 16*D*14
+      acc       <= (d16 << 4) - (d16 << 1);   // code 0: 16*D*14
       i         <= 5'd0;
       busy      <= 1'b1;
       trim_done <= 1'b0;
