@@ -76,8 +76,11 @@ class Bench:
         self.last_cycle = None
 
     # ---- reset and the model ----
-    async def reset(self, params, n, seed=1, fref_scale=1.0, temp_ramp=None):
+    async def reset(self, params, n, seed=1, fref_scale=1.0, temp_ramp=None, k0=None):
+        """Reset the logic and start a new time model. k0: the K0 that calibrate() writes (default:
+        k0_for(params), the K0 that gives trim code 16 at N = 16 with these parameters)."""
         d = self.dut
+        self.k0 = k0 if k0 is not None else k0_for(params)
         self.an = Analog(params, n, seed=seed, fref_scale=fref_scale, temp_ramp=temp_ramp)
         self.params = params
         self.n = n
@@ -237,7 +240,7 @@ class Bench:
         trace = []
         self.on_cycle.append(lambda b, rec: trace.append(rec))
         c0 = self.cycle
-        await self.enable(n, k0=k0, extra=extra)
+        await self.enable(n, k0=self.k0 if k0 is None else k0, extra=extra)
         t_en = self.cycle - 1
         got = await self.run_until(lambda rec: rec["locked"] == 1 or rec["state"] == ST["ERROR"],
                                    limit)
@@ -269,6 +272,14 @@ def ideal_delta4(params, band, n, fref_scale=1.0):
     P = n >> 2
     fref = params.fref * fref_scale
     return 256 * P / (n * fref) * (params.f_osc(band, params.vhi) - params.f_osc(band, params.vlo))
+
+
+def k0_for(params, n=16):
+    """K0 = 16*D/(4P) (trim code 16 at the ideal D4 of the band nearest n*fref): the K0 a set of
+    parameters calls for when no fit gives one (nominal parameters). The register's reset value
+    (tools/regmap.py) is the typ fit's."""
+    band = nearest_band_true(params, n * params.fref)
+    return int(round(16 * ideal_delta4(params, band, n) / (4 * (n >> 2))))
 
 
 def nearest_band_true(params, f_target):

@@ -11,11 +11,10 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (CAL_STATES, CORNERS, SN, ST, Bench, calib, corner_params, ideal_delta4,
+from harness import (CORNERS, SN, ST, Bench, calib, corner_params, ideal_delta4, k0_for,
                      nearest_band_true, nominal_params, regmap, state_runs)
 
 A = regmap.ADDR
-K0_RESET = regmap.K0_RESET
 LOCK_LIMIT_US = 40.0
 
 
@@ -248,7 +247,7 @@ async def test_trim(dut):
     for n in range(12, 20):
         band = nearest_band_true(p, n * p.fref)
         for ph in (0, 3, 7):
-            out = await trim_run(b, p, n, band, K0_RESET, 11, phase=ph)
+            out = await trim_run(b, p, n, band, k0_for(p), 11, phase=ph)
             check_trim(out)
             worst = max(worst, abs(out["k_err_pct"]))
             dut._log.info("N %d band %d phase %d: c_lo %d c_hi %d D %d code %d (py %d) k err %.2f%%",
@@ -467,7 +466,8 @@ def dr2_targets(p, per_pair):
 
 async def dr2(dut, corner, per_pair):
     if corner == "nominal":
-        p, k0 = nominal_params(), K0_RESET
+        p = nominal_params()
+        k0 = k0_for(p)
     else:
         p, k0 = corner_params(corner)
     b = Bench(dut)

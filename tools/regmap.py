@@ -159,10 +159,10 @@ def emit_c():
     o = [f"/* {HEAD}. */", "#ifndef MAJCLK_REGS_H", "#define MAJCLK_REGS_H", ""]
     for name, addr, _, fields in REGISTERS:
         o.append(f"#define MAJCLK_{name}_ADDR {addr}u")
-        o.append(f"#define MAJCLK_{name}_RESET 0x{reset_value(fields):04xu}")
+        o.append(f"#define MAJCLK_{name}_RESET 0x{reset_value(fields):04x}u")
         for f, lsb, w, _, _, doc in fields:
             o.append(f"#define MAJCLK_{name}_{f.upper()}_LSB {lsb}u  /* {doc} */")
-            o.append(f"#define MAJCLK_{name}_{f.upper()}_MASK 0x{((1 << w) - 1) << lsb:04xu}")
+            o.append(f"#define MAJCLK_{name}_{f.upper()}_MASK 0x{((1 << w) - 1) << lsb:04x}u")
     for s, v in STATES:
         o.append(f"#define MAJCLK_STATE_{s} {v}u")
     for c, v in CONSTANTS:
