@@ -9,6 +9,7 @@ Everything is seeded: the time model's seed sets the ring's and the divider's in
 """
 import json
 import math
+import os
 import pathlib
 import sys
 
@@ -40,12 +41,13 @@ def nominal_params():
 
 def corner_params(corner):
     """(Params, k0) of a corner's fit; a missing fit fails the case that needs it, loudly."""
-    path = ROOT / "model" / "fits" / f"{corner}.json"
+    fits = pathlib.Path(os.environ.get("MAJCLK_FITS_DIR") or ROOT / "model" / "fits")
+    path = fits / f"{corner}.json"
     if not path.exists():
-        raise AssertionError(f"model/fits/{corner}.json is missing: the case at {corner} cannot run")
+        raise AssertionError(f"{path} is missing: the case at {corner} cannot run")
     k0 = json.loads(path.read_text()).get("k0")
     if k0 is None:
-        raise AssertionError(f"model/fits/{corner}.json has no k0")
+        raise AssertionError(f"{path} has no k0")
     return mparams.Params.from_json(str(path)), int(round(k0))
 
 

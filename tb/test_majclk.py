@@ -518,11 +518,11 @@ async def test_dr2_nominal(dut):
 
 def _dr2_test(corner):
     async def t(dut):
-        await dr2(dut, corner, 5)
+        await dr2(dut, corner, 8)
     t.__name__ = f"test_dr2_{corner}"
     t.__qualname__ = t.__name__
     t.__doc__ = (f"DR-2 at the {corner} fit (model/fits/{corner}.json and its k0): every adjacent "
-                 "band pair, 5 points of the 0.1% grid and the 3 beside the flip point")
+                 "band pair, 8 points of the 0.1% grid and the 3 beside the flip point")
     return cocotb.test()(t)
 
 
