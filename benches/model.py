@@ -30,7 +30,8 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
 6. DR-6: calibrate at -40 C, lock, ramp to 125 C over 1 ms and back over 1 ms (drift from the
    fit's -40 C and 125 C ring points): dr6_stays_locked (1/0 over every N), dr6_vint_margin_mv.
 
---write-fit PATH writes the fitted parameters as JSON (first key "generated_by") with k0.
+--write-fit PATH writes the fitted parameters as JSON (first key "generated_by") with k0 (the design
+K0 from this corner's fit) and k0_reset (the register table's value the run calibrated with).
 --loop goes on to the corner's transistor loop (benches/loop.py) at N = 16's calibration.
 """
 import argparse
@@ -216,6 +217,9 @@ def main():
         k0d, kd = k0_design(p, res16, v16)
         out("k0_design", k0d)
         out("k_design", kd)
+        zbw, zpm, zfc, _ = zloop.bw_pm(p, 16, res16.band, v16, res16.trim)
+        out("bw_mhz_n16", zbw / 1e6)
+        out("pm_deg_n16", zpm)
         cbw, cpm, cfc, _ = zloop.ct_check(p, 16, res16.band, v16, res16.trim)
         out("ct_bw_mhz_n16", cbw / 1e6)
         out("ct_pm_deg_n16", cpm)
@@ -250,7 +254,9 @@ def main():
         d = p.to_dict()
         import json
         with open(args.write_fit, "w") as f:
-            json.dump({"generated_by": gen, **d, "k0": k0d}, f, indent=1)
+            # k0: the K0 that gives the design bandwidth from this corner's fit (the register's reset
+            # value is the typ one); k0_reset: the register table's value this run calibrated with
+            json.dump({"generated_by": gen, **d, "k0": k0d, "k0_reset": k0}, f, indent=1)
             f.write("\n")
     log(f"total {time.time() - t0:.0f} s at {corner}")
     if failures:
