@@ -264,4 +264,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SpiceError, RuntimeError, ValueError) as e:
+        fail(f"{type(e).__name__}: {e}")
