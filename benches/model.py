@@ -28,7 +28,9 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
    over code 16's) against k_ideal = (K0/16)*4P/D_ideal with D_ideal the unquantised Dcount4 of
    the fitted table: dr4_k_err_max_pct.
 6. DR-6: calibrate at -40 C, lock, ramp to 125 C over 1 ms and back over 1 ms (drift from the
-   fit's -40 C and 125 C ring points): dr6_stays_locked (1/0 over every N), dr6_vint_margin_mv.
+   fit's -40 C and 125 C ring points): dr6_stays_locked (1/0 over every N), dr6_vint_margin_mv
+   (vint against the compliance edges, worst over the run after lock), dr6_lost_windows (lock
+   windows that read a loss of lock, summed over N).
 
 --write-fit PATH writes the fitted parameters as JSON (first key "generated_by") with k0 (the design
 K0 from this corner's fit) and k0_reset (the register table's value the run calibrated with).
@@ -157,15 +159,16 @@ def dr6(p, k0):
             return -40.0
         u = (t - DR6_T0) / DR6_RAMP
         return -40.0 + 165.0 * (u if u <= 1 else max(0.0, 2 - u))
-    stays, margin = 1, float("inf")
+    stays, margin, lost = 1, float("inf"), 0
     for n in NS:
         res = seq.run(p, n, k0, seed=n, temp_ramp=temp, run_cycles=cycles)
         if not res.locked or res.lost or res.lock_cycle * (1 / p.fref) > DR6_T0:
             stays = 0
             log(f"DR-6: N = {n}: locked {res.locked}, lock at {res.lock_cycle} cycles, {res.lost} losses")
+        lost += res.lost
         if res.locked:
             margin = min(margin, res.vint_min - p.comp_lo, p.comp_hi - res.vint_max)
-    return stays, margin * 1e3
+    return stays, margin * 1e3, lost
 
 
 def main():
@@ -244,8 +247,9 @@ def main():
         failures.append(str(e))
     log(f"DR-4: {time.time() - t1:.0f} s")
     t1 = time.time()
-    stays, m6 = dr6(p, k0)
+    stays, m6, lost6 = dr6(p, k0)
     out("dr6_stays_locked", stays)
+    out("dr6_lost_windows", lost6)
     if math.isfinite(m6):
         out("dr6_vint_margin_mv", m6)
     log(f"DR-6: {time.time() - t1:.0f} s")
