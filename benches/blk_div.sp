@@ -1,17 +1,20 @@
 majclk blk_div: presc45 and divctl wired as in the PLL, driven by an ideal CMOS clock
 * Ideal clock (20 ps edges) into presc45.clk; presc45.mc from divctl.mc, divctl.clk4 from
 * presc45.clk4; clk4_out into 20 fF (the logic's clock load); fb into 15 fF (pfd, logic).
+* The block figures only: the whole range through d2s at every corner is benches/div_sweep.py.
 * Passes (alterparam + reset), each from rst_n low, released at trel:
 *   800 MHz, N = 12 15 16 19: div_nNN = input cycles between fb rising edges 2 and 3
 *       (div1_nNN between 1 and 2), first_nNN = input cycles from the clk edge after
 *       rst_n rises to the first fb edge; N = 16 also gives power_mw (presc45 + divctl,
 *       between fb edges 2 and 3), fb_delay_ps (input clk rising edge to fb rising edge) and
 *       cin_ff (charge drawn from the clock source on a rising edge / vdd).
-*   top rate, N = 19 and 12: ftop_ok = 1 if both divide exactly. The rate follows the
-*       corner's supply: 1.5 GHz at 1.14 V (slow, slow_cold), 2.2 GHz at 1.26 V (fast,
-*       fast_hot), 2.0 GHz at 1.2 V (typ). mc_slack_ps: time from mc settling to the
-*       falling clk edge before the prescaler's modulus decision, worst of mc rise and fall.
-*   500 MHz, N = 19: fmin_ok = 1 if it divides exactly (TSPC dynamic nodes hold).
+*   top rate, N = 19 and 12: ftop_ok = 1 if both divide exactly over two fb periods. The rate
+*       is 2.25 GHz at every corner: 1.15 x the ring's top after the band-plan repair (about
+*       1.95 GHz; DR-7, RV-3). mc_slack_ps: time from mc settling to the falling clk edge before
+*       the prescaler's modulus decision, worst of mc rise and fall.
+*   450 MHz (0.9 x the lowest band-0 edge), N = 19: fmin_ok = 1 if two fb periods are exact
+*       (the TSPC dynamic nodes hold through the longest clock phases; RV-3).
+* Every meas name is used once (a failed meas keeps its old value).
 * Signoff adds the corner's models, .param vdd, .temp and the cells.
 .param fin=800e6 nval=16 trel=3n tr=20p t0=1n
 .param per={1/fin}
@@ -28,10 +31,12 @@ Xp clk mc clk4 vddp 0 presc45
 Xd clk4 n4 n3 n2 n1 n0 rst_n mc fb clk4_out vddd 0 divctl
 Cfb fb 0 15f
 Cout clk4_out 0 20f
-.options method=trap
+* rshunt: 1 TOhm from every node to ground; the TSPC nodes that float while clk is low leave the
+* operating point without a DC path at slow_cold otherwise (benches/div_sweep.py, same option)
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
-* the supply (thresholds, the corner's top rate) from a first short run; results that
+* the supply (the thresholds) from a first short run; results that
 * cross passes are kept in shell variables, since each tran opens a new plot
 save v(vddp)
 tran 10p 0.1n
@@ -39,13 +44,7 @@ meas tran vsup find v(vddp) at=0.05n
 let vh = vsup/2
 set vs = "$&vsup"
 set vhs = "$&vh"
-let ftop = 2.0e9
-if vsup < 1.17
-  let ftop = 1.5e9
-end
-if vsup > 1.23
-  let ftop = 2.2e9
-end
+let ftop = 2.25e9
 set ftops = "$&ftop"
 * ---------------- 800 MHz, four N ----------------
 foreach nn 12 15 16 19
@@ -131,20 +130,25 @@ foreach nn 19 12
   end
 end
 echo "ftop_ok = $okt"
-* ---------------- 500 MHz, N = 19 ----------------
-alterparam fin=500e6
+* ---------------- 450 MHz, N = 19 ----------------
+alterparam fin=450e6
 alterparam nval=19
 reset
 save v(fb)
-tran 20p 136n
-meas tran ua when v(fb)=$vhs rise=2
-meas tran ub when v(fb)=$vhs rise=3
-let du = (ub - ua)*500e6
+tran 20p 141n
+meas tran ua when v(fb)=$vhs rise=1
+meas tran ub when v(fb)=$vhs rise=2
+meas tran uc when v(fb)=$vhs rise=3
+let du1 = (ub - ua)*450e6
+let du = (uc - ub)*450e6
 let okm = 0
 if abs(du - 19) < 0.05
-  let okm = 1
+  if abs(du1 - 19) < 0.05
+    let okm = 1
+  end
 end
 echo "fmin_n19 = $&du"
+echo "fmin1_n19 = $&du1"
 echo "fmin_ok = $&okm"
 .endc
 .end

@@ -10,20 +10,38 @@
 * edge of a that clocks divctl (clk4 = a buffered), so divctl has four input periods,
 * less its own clock-to-mc delay, to settle mc.
 *
+* Each flop: stage 1 (transparent while clk is low) x = not D, a static gate whose pull-up
+* reaches x through the clk pmos last; stage 2 precharges y while clk is low and pulls it
+* down on the rising edge if x is high; stage 3 gives the output = not y while clk is high
+* and holds it while clk is low.
+*
+* RV-3 (the fault of the first cut, found at fast, ff 1.26 V -40 C): the clk pmos of each
+* stage 1 sat at vdd, the input pmos at x. Entering the swallowed state 010, c falls while
+* clk is high; the pmos on c then joined x1 (low, with no pull-down left once c is 0) to the
+* stack node above it, which clk and bn had held at vdd through the low phase. The shared
+* charge lifted x1 to about 0.5 V, above the nmos threshold at ff, and stage 2's evaluate
+* nmos slowly discharged the precharged y1: in a long clk high phase (500 MHz at fast; up to
+* 1 GHz at fast_hot) a rose late in the same phase, 010 became 110, the swallow was lost and
+* N = 19 divided by 16. Not the bench's step: a 2 ps cap gave the same 16. Fix: the
+* clk pmos is now next to x in all three flops, so no stack node reaches x while clk is
+* high (presc45 alone, mc held at 0 and 1, 20 ps edges: exact at 450 MHz and 2.25 GHz at
+* all five corners; fails first at 3 GHz at slow and slow_cold).
+*
 * Sizing (one delay sweep, a common scale on the TSPC widths, divide-exact check at the
 * slow corner ss 1.14 V 125 C, mc = 0 and 1, 25 fF on clk4): scale 1 divided at
-* 2.6 GHz, scale 0.5 (the values below) at 2.2 GHz against the 1.5 GHz requirement;
-* scale 0.5 keeps the clk input near 8 fF of gate against the 15 fF budgeted in d2s.
-* Stage 1 pull-ups are three in series (clk, bn, c|mc) and must rise within the low half
+* 2.6 GHz, scale 0.5 (the values below) at 2.2 GHz in the first cut; with the RV-3 order
+* the same widths divide at 2.25 GHz at every corner (1.15 x the ring's top, DR-7).
+* Scale 0.5 keeps the clk input near 8 fF of gate against the 15 fF budgeted in d2s.
+* Stage 1 pull-ups are three in series (bn, c|mc, clk) and must rise within the low half
 * of clk, so they are twice the nmos width; stage 2/3 nmos stacks are two in series.
 *
 .subckt presc45 clk mc clk4 vdd vss cw_clk=2f cw_x=0.5f cw_q=1f cw_clk4=4f
 * ---- FF1: modulus flop, a' = not(bn or (c and mc)) ----
 * stage 1 (p-latch, transparent while clk is low): AOI21 with clk in the pull-up
-XP1a s1a clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ 3-high pull-up: 2x nmos width (sweep)
-XP1b s1b bn s1a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ same as XP1a, series stack
-XP1c x1 c s1b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     $ same, parallel pair with XP1d
-XP1d x1 mc s1b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ same
+XP1b s1b bn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ 3-high pull-up: 2x nmos width (sweep)
+XP1c s1a c s1b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ same, parallel pair with XP1d
+XP1d s1a mc s1b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ same
+XP1a x1 clk s1a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ clk next to x1 (RV-3): cuts x1 off the stack while clk is high
 XN1a x1 bn vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1   $ single nmos pull-down (sweep scale 0.5)
 XN1b x1 c s1c vss sg13_lv_nmos w=0.25u l=0.13u ng=1    $ c and mc stack: decided at one edge only
 XN1c s1c mc vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1  $ same
@@ -36,8 +54,8 @@ XP3 a y1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1      $ drives FF2, clk4 buffer
 XN3a a y1 s3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1      $ 2-high pull-down (sweep)
 XN3b s3 clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   $ same
 * ---- FF2: b' = not a ----
-XP4a s4 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ 2-high pull-up, kept as FF1 (sweep)
-XP4b x2 a s4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      $ same
+XP4b s4 a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      $ 2-high pull-up, kept as FF1 (sweep)
+XP4a x2 clk s4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ clk next to x2, as XP1a
 XN4 x2 a vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1     $ as FF1 stage 1
 XP5 y2 clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1   $ as XP2
 XN5a y2 x2 s5 vss sg13_lv_nmos w=0.4u l=0.13u ng=1     $ as XN2a
@@ -46,8 +64,8 @@ XP6 b y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1      $ as XP3 (drives FF3 and 
 XN6a b y2 s6 vss sg13_lv_nmos w=0.4u l=0.13u ng=1      $ as XN3a
 XN6b s6 clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   $ as XN3b
 * ---- FF3: c' = not b ----
-XP7a s7 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ as XP4a
-XP7b x3 b s7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      $ as XP4b
+XP7b s7 b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      $ as XP4b
+XP7a x3 clk s7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ as XP4a
 XN7 x3 b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1     $ as XN4
 XP8 y3 clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1   $ as XP2
 XN8a y3 x3 s8 vss sg13_lv_nmos w=0.4u l=0.13u ng=1     $ as XN2a
