@@ -8,7 +8,6 @@ to tb_top, which schedules the pulses. Bus accesses ride on the same cycle loop.
 Everything is seeded: the time model's seed sets the ring's and the divider's initial phase.
 """
 import json
-import math
 import os
 import pathlib
 import sys
@@ -19,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import calib, regmap                     # noqa: E402
+from model import calib, regmap  # noqa: E402,F401  (calib: used by the tests through this module)
 from model import params as mparams                 # noqa: E402
 from model.timemodel import Analog                  # noqa: E402
 
@@ -39,16 +38,29 @@ def nominal_params():
     return mparams.nominal()
 
 
-def corner_params(corner):
-    """(Params, k0) of a corner's fit; a missing fit fails the case that needs it, loudly."""
+def _fit_path(corner):
     fits = pathlib.Path(os.environ.get("MAJCLK_FITS_DIR") or ROOT / "model" / "fits")
     path = fits / f"{corner}.json"
     if not path.exists():
         raise AssertionError(f"{path} is missing: the case at {corner} cannot run")
+    return path
+
+
+def design_k0():
+    """The design K0: the typ fit's k0 (model/fits/typ.json), the value the K0 register is to hold
+    at reset. One K0 serves every corner, as on the chip (the trim takes the corner out)."""
+    path = _fit_path("typ")
     k0 = json.loads(path.read_text()).get("k0")
     if k0 is None:
         raise AssertionError(f"{path} has no k0")
-    return mparams.Params.from_json(str(path)), int(round(k0))
+    return int(round(k0))
+
+
+def corner_params(corner):
+    """(Params, K0) of a corner: its fit, and the design K0 (the typ fit's) written into the
+    K0 register; a missing fit fails the case that needs it, loudly."""
+    path = _fit_path(corner)
+    return mparams.Params.from_json(str(path)), design_k0()
 
 
 class Bench:

@@ -276,7 +276,8 @@ async def dr4_corner(dut, corner):
 
 @cocotb.test()
 async def test_dr4(dut):
-    """DR-4 at each corner's fit (model/fits/*.json, its k0): N = 12..19, two window phases each,
+    """DR-4 at each corner's fit (model/fits/*.json) with the design K0 (the typ fit's k0, the K0
+    register's value): N = 12..19, two window phases each,
     trim bit-exact against model/calib.py and k within 6% of ideal. A missing fit fails."""
     missing = []
     for corner in CORNERS:
@@ -498,10 +499,11 @@ async def dr2(dut, corner, per_pair):
         if margin < 0:
             fails.append((bnd, round(f_t / 1e6, 2), f"vint {v:.3f} V"))
         worst_margin = min(worst_margin, margin)
-    dut._log.info("DR-2 %s: %d targets (%d a pair of the 0.1%% grid), %d lock within 40 us, "
-                  "%d false unreachable, %d no lock; worst lock %.1f us; worst vint margin to "
-                  "compliance %.1f mV; misses %s", corner, len(targets), per_pair + 3, n_lock40,
-                  n_false_unreach, n_fail, worst_lock, worst_margin * 1e3, fails[:10])
+    dut._log.info("DR-2 %s: K0 %d (register reset value %d); %d targets (%d a pair of the 0.1%% "
+                  "grid), %d lock within 40 us, %d false unreachable, %d no lock; worst lock "
+                  "%.1f us; worst vint margin to compliance %.1f mV; misses %s", corner, k0,
+                  regmap.K0_RESET, len(targets), per_pair + 3, n_lock40, n_false_unreach, n_fail,
+                  worst_lock, worst_margin * 1e3, fails[:10])
     figure(f"dr2_{corner}_cases", len(targets))
     figure(f"dr2_{corner}_lock40", n_lock40)
     figure(f"dr2_{corner}_false_unreachable", n_false_unreach)
@@ -521,7 +523,7 @@ def _dr2_test(corner):
         await dr2(dut, corner, 8)
     t.__name__ = f"test_dr2_{corner}"
     t.__qualname__ = t.__name__
-    t.__doc__ = (f"DR-2 at the {corner} fit (model/fits/{corner}.json and its k0): every adjacent "
+    t.__doc__ = (f"DR-2 at the {corner} fit (model/fits/{corner}.json), design K0: every adjacent "
                  "band pair, 8 points of the 0.1% grid and the 3 beside the flip point")
     return cocotb.test()(t)
 
