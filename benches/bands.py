@@ -16,26 +16,40 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    and legs from bias, vsw on the ladder tap ring_core names, band bits and vint from ideal sources,
    vpp = vpn = vcm (proportional path at rest), a 10 fF d2s input on o2p and o2n, fast = 0 with the
    bank filter at its operating point (settled), a 0.3 ns current kick to start the ring. Frequency
-   = N_PER periods of v(o2p) - v(o2n) after T_MEAS. Bands 0 and 15 run first with a fixed 10 ps
-   step; each other point's step (>= 50 a cycle) and stop time follow from an estimate that
-   interpolates those four over the band code, and a point that then has fewer than 50 steps a
-   cycle fails the bench.
+   = N_PER periods of v(o2p) - v(o2n) after T_MEAS. Bands 0 and 15 run first with a fixed 8 ps
+   step (50 a cycle to 2.5 GHz); each other point's step (>= 50 a cycle) and stop time follow from
+   an estimate that interpolates those four over the band code, and a point that then has fewer
+   than 50 steps a cycle fails the bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
+   window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the bench fails (a
+   first cut of a swing-tracking core read plausible "frequencies" from a decaying kick).
 3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges):
    kvi from vint = vmid -+ 0.1 V; DR-6, its frequency at vmid at -40 C and at 125 C (`option temp`
    after the pass's reset) against the corner's own temperature, as a share of its span S; DR-10,
    band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency 320 ns after the step
-   against band 8 from its own operating point.
-4. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand at typ): ring_core's cw_*
+   against band 8 from its own operating point, read at the same time and with the same time step
+   (the kicked ring's replica loop is still settling at T_MEAS: band 8 read there was 0.8 % off its
+   own value 320 ns later at slow, which the first cut booked as band-step error).
+   Kv/f of every band (RV-1) from its two compliance edges, without more passes:
+   kvif_bK = (f_hi - f_lo) / (comp_hi - comp_lo) / ((f_hi + f_lo) / 2), in 1/V.
+4. Fast release (decks release.sp, release_f.sp), at the band nearest 800 MHz and vint = vmid:
+   ring_ctrl alone (vbn loaded by C_VBN for ring_core's gates), fast = 1 from the operating point and
+   falling at T_REL; vbn read 2 us and 5 us later, and settled (the operating point with fast = 0).
+   ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL periods, one
+   time step for all three), and fast_release_pct_2us, _5us are the frequency's departures from the
+   settled one in %. The frequency follows vbn alone (ring_ctrl feeds ring_core only through vbn).
+5. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand): ring_core's cw_*
    parameters scaled together until the ring (band nearest 800 MHz at vmid) runs at 0.45/0.6 and at
    0.8/0.6 of the first cut, and at each the ring_ctrl unit current that puts band 15 (high edge)
    on 1050/0.8 MHz (`_top`) and band 0 (low edge) on 540/1.2 MHz (`_bot`); dr8_iunitXX is the
    geometric middle of that range when it exists, else the `_top` value.
 
-Figures: low_mhz, high_mhz, overlap_pct, span_min_pct, pitch_max_pct, kvi_mhz_v, dr6_tm40_pct,
-dr6_t125_pct, dr10_settle_pct; for the record comp_lo_v, comp_hi_v, iup_ua, idn_ua (at vmid), band_800,
-f800_mid_mhz and the tuning curve f_bK_lo_mhz, f_bK_hi_mhz; dr8_* with MAJCLK_DR8. A band whose
-frequency does not rise across the compliance range leaves overlap and pitch (shares of a span)
-undefined: the bench prints the rest and exits non-zero.
+Figures: low_mhz, high_mhz, overlap_pct, span_min_pct, span_max_pct, pitch_max_pct, kvif_mean,
+kvif_spread_pct (max/min - 1 over the 16 bands, %), kvi_mhz_v, dr6_tm40_pct, dr6_t125_pct,
+dr10_settle_pct, fast_release_pct_2us, fast_release_pct_5us; for the record comp_lo_v, comp_hi_v,
+iup_ua, idn_ua (at vmid), band_800, f800_mid_mhz, rel_vbn_*_v and the tuning curve f_bK_lo_mhz,
+f_bK_hi_mhz with kvif_bK; dr8_* with MAJCLK_DR8. A band whose frequency does not rise across the
+compliance range leaves overlap and pitch (shares of a span) undefined: the bench prints the rest
+and exits non-zero.
 """
 
 import math
@@ -51,10 +65,12 @@ CW_PREFIX = "cw_"        # ring_core: wire-load parameters, scaled together in D
 VSW_TAP = "vmid"         # ring_core's vsw: the tap cells/pll.spice wires (swing vdd/2)
 
 # ---- measurement settings ---------------------------------------------------------------------------
-T_MEAS = 6e-9            # first rising crossing counted after this (the kicked ring is settled to
-                         # 0.01 % by 5 ns: 50-cycle record of band 8 at typ)
+T_MEAS = 6e-9            # first rising crossing counted after this. The first cut's kicked ring was settled to
+                         # 0.01 % by 5 ns (50-cycle record of band 8 at typ); the present ring_core's replica loop
+                         # still moves it after that: band 8 at slow read 578.8 MHz here and 574.1 MHz 325 ns
+                         # later (0.8 %). The band edges and kvi carry that error; DR-10 reads both its points late.
 N_PER = 6                # periods averaged for one frequency
-T_MAX_PROBE = 10e-12     # largest time step where the frequency is not known yet: 50 a cycle to 2 GHz
+T_MAX_PROBE = 8e-12      # largest time step where the frequency is not known yet: 50 a cycle to 2.5 GHz (band 15 at fast ~2.1 GHz)
 F_MIN_PROBE = 250e6      # ... and its stop time: 7 periods at 250 MHz
 MARGIN = 1.3             # elsewhere, step and stop from an estimate f_est known within this factor
 T_MAX_OF = {}            # the largest time step of each pass of the deck being run
@@ -64,6 +80,11 @@ N_PER_STEP = 4           # DR-10: periods read from there
 DV_KVI = 0.1             # kvi: vint = vmid -+ this
 LOAD_D2S = "10f"         # d2s input on o2p, o2n
 SWEEP_STEP = 0.005       # compliance sweep step in volts
+T_REL = 0.2e-6           # fast release: fast falls at this time (ring_ctrl alone, band nearest 800 MHz, vmid)
+C_VBN = "0.25p"          # ... vbn loaded by a capacitor standing for ring_core's tail and sref gates
+N_PER_REL = 12           # ... periods read at each of the three vbn levels
+AMP_MIN = 0.05           # least peak of v(o2p) - v(o2n) over a pass's window: below it the kicked ring is
+                         # ringing down, not oscillating, and its "frequency" is not a band point
 
 BAND_PRINT = re.compile(r"^bandpt_([a-z0-9]+)_([a-z]+) = (\S+)\s*$", re.M)
 
@@ -137,6 +158,8 @@ def points(text):
             found[(tag, key)] = float(value)
         except ValueError:
             fail(f"unreadable value {value!r} for {tag} {key}")
+        if key == "amp" and found[(tag, key)] < AMP_MIN:
+            fail(f"{tag}: the ring is not oscillating (peak v(o2p) - v(o2n) {found[(tag, key)]:.3g} V < {AMP_MIN} V)")
         if key == "f" and found[(tag, key)] * T_MAX_OF[tag] * 50 > 1:
             fail(f"{tag}: {found[(tag, key)] / 1e6:.0f} MHz has fewer than 50 time steps a cycle (estimate too low)")
     return found
@@ -215,6 +238,71 @@ option numdgt=10
 """
 
 
+RELEASE_DECK = """\
+* fast release: ring_ctrl alone (vbn loaded by C_VBN), fast = 1 from the operating point, falling at t_rel;
+* settled: the operating point with fast = 0 (gate leakage leaves the filtered node a little off the
+* reference's, so the state before the release is not the settled one)
+.param fl=0
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{bias}\
+Xctl vint vmid vcm vcm band3 band2 band1 band0 vr vbn fast ib2 vdd vss ring_ctrl
+Cvcm vcm vss 2p
+Cvbn vbn vss {cvbn}
+Vvint vint 0 {vint:.6f}
+Vb3 band3 0 {b3}
+Vb2 band2 0 {b2}
+Vb1 band1 0 {b1}
+Vb0 band0 0 {b0}
+Vfast fast 0 PWL(0 {{fl*vdd}} {t_rel:g} {{fl*vdd}} {t_rel2:g} 0)
+.control
+set num_threads=1
+option numdgt=10
+op
+let bandpt_relset_v = v(vbn)
+print bandpt_relset_v
+destroy all
+alterparam fl=1
+reset
+tran 5n {t_end:g} 0 20n
+meas tran bandpt_rel2_v find v(vbn) at={t2:g}
+meas tran bandpt_rel5_v find v(vbn) at={t5:g}
+print bandpt_rel2_v bandpt_rel5_v
+.endc
+"""
+
+VBN_DECK = """\
+* ring_core alone, vbn forced: the frequency at the vbn levels the release deck read
+.param vb=0.5
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{bias}\
+Xring vbn {vsw} o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core
+Cl2p o2p vss {load}
+Cl2n o2n vss {load}
+Vvbn vbn 0 {{vb}}
+Ikick o0p vss PULSE(0 50u 0.5n 50p 50p 0.3n 1)
+.control
+set num_threads=1
+option numdgt=10
+{passes}
+.endc
+"""
+
+
+def vbn_pass(tag, vb, f_est):
+    """One pass of VBN_DECK: vbn at vb, N_PER_REL periods after T_MEAS, the same step for every pass."""
+    t_max, t_stop = 1 / (55 * MARGIN * f_est), T_MEAS + (N_PER_REL + 1) * MARGIN / f_est
+    T_MAX_OF[tag] = t_max
+    return "\n".join([f"* pass {tag}", f"alterparam vb={vb:.9f}", "reset",
+                      f"tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}", "let vd = v(o2p) - v(o2n)",
+                      f"meas tran ta_{tag} when vd=0 rise=1 td={T_MEAS:g}",
+                      f"meas tran tb_{tag} when vd=0 rise={N_PER_REL + 1} td={T_MEAS:g}",
+                      f"let bandpt_{tag}_f = {N_PER_REL}/(tb_{tag} - ta_{tag})",
+                      f"meas tran bandpt_{tag}_amp max vd from={T_MEAS:g} to={t_stop:.4g}",
+                      f"print bandpt_{tag}_f bandpt_{tag}_amp", "destroy all"])
+
+
 def pass_text(tag, band_a, band_b, vint, f_est=None, t_meas=T_MEAS, periods=N_PER, temp=None, extra=(), margin=MARGIN):
     """One .control pass: parameters, reset, a transient, and the frequency printed as bandpt_TAG_f.
     f_est: the frequency expected within MARGIN, which sets the largest step (>= 50 a cycle) and the
@@ -238,7 +326,8 @@ def pass_text(tag, band_a, band_b, vint, f_est=None, t_meas=T_MEAS, periods=N_PE
               f"meas tran ta_{tag} when vd=0 rise=1 td={t_meas:g}",
               f"meas tran tb_{tag} when vd=0 rise={periods + 1} td={t_meas:g}",
               f"let bandpt_{tag}_f = {periods}/(tb_{tag} - ta_{tag})",
-              f"print bandpt_{tag}_f", "destroy all"]
+              f"meas tran bandpt_{tag}_amp max vd from={t_meas:g} to={t_stop:.4g}",
+              f"print bandpt_{tag}_f bandpt_{tag}_amp", "destroy all"]
     return "\n".join(lines)
 
 
@@ -353,10 +442,41 @@ def review(band, vmid, freq):
         ("kvp", band, band, vmid + DV_KVI, f_mid, {}),
         ("mid", band, band, vmid, f_mid, {}),
         ("step", 7, 8, vmid, f_b8, late),          # DR-10: band 7 -> 8 at T_STEP, read T_AFTER later
-        ("b8", 8, 8, vmid, f_b8, {}),              # DR-10: band 8 from its operating point (settled)
+        ("b8", 8, 8, vmid, f_b8, late),            # DR-10: band 8 from its operating point, read at the same time
+                                                   # with the same step (read at T_MEAS, the ring's own start-up,
+                                                   # vbp still settling, differed by 0.8 % at slow)
         ("tm40", band, band, vmid, None, {"temp": -40}),   # DR-6: the corner's process at -40 C
         ("t125", band, band, vmid, None, {"temp": 125})])  # DR-6: and at 125 C
 
+
+
+# ---- fast release ---------------------------------------------------------------------------------
+def release(band, vmid, f_mid):
+    """The bank filter's bypass released (fast 1 -> 0) at T_REL: vbn 2 us and 5 us later and settled
+    (the operating point with fast = 0), then the ring's frequency at those three vbn levels. Returns (pct at 2 us, pct at
+    5 us), each the frequency's departure from the settled one in %."""
+    T_MAX_OF.clear()
+    bits = {f"b{i}": f"{{{(band >> i) & 1}*vdd}}" for i in range(4)}
+    text = ngspice("release", RELEASE_DECK.format(
+        bias=BIAS, cvbn=C_VBN, vint=vmid, t_rel=T_REL, t_rel2=T_REL + 1e-9, t2=T_REL + 2e-6, t5=T_REL + 5e-6,
+        t_end=T_REL + 5.2e-6, **bits))
+    levels = {}
+    for key in ("rel2", "rel5", "relset"):
+        match = re.search(rf"^bandpt_{key}_v = (\S+)\s*$", text, re.M)
+        if not match:
+            fail(f"release.sp printed no bandpt_{key}_v")
+        levels[key] = float(match[1])
+    T_MAX_OF.clear()
+    passes = [vbn_pass(key, levels[key], f_mid) for key in ("rel2", "rel5", "relset")]
+    found = points(ngspice("release_f", VBN_DECK.format(bias=BIAS, vsw=VSW_TAP, load=LOAD_D2S, passes="\n".join(passes))))
+    freq = {}
+    for key in ("rel2", "rel5", "relset"):
+        value = found.get((key, "f"))
+        if value is None or not value > 0:
+            fail(f"release_f.sp: no frequency for pass {key}")
+        freq[key] = value
+    return ((freq["rel2"] - freq["relset"]) / freq["relset"] * 100,
+            (freq["rel5"] - freq["relset"]) / freq["relset"] * 100, levels)
 
 
 # ---- 4. DR-8 ----------------------------------------------------------------------------------------
@@ -438,18 +558,26 @@ def main():
     overlap, span_min, pitch_max, spans = plan(freq)
     band = min(range(16), key=lambda k: abs((freq[k, "lo"] + freq[k, "hi"]) / 2 - 800))
     rev = review(band, vmid, freq)
+    rel2, rel5, levels = release(band, vmid, 1e6 * rev["mid"])
+    # Kv/f at each band's centre from its two compliance edges: (f_hi - f_lo) / (hi - lo) / f_centre
+    kvif = [(freq[k, "hi"] - freq[k, "lo"]) / (hi - lo) / ((freq[k, "hi"] + freq[k, "lo"]) / 2) for k in range(16)]
+    spans_pct = [(freq[k, "hi"] - freq[k, "lo"]) / ((freq[k, "hi"] + freq[k, "lo"]) / 2) * 100 for k in range(16)]
     figures = [
         ("comp_lo_v", lo), ("comp_hi_v", hi), ("iup_ua", i_up * 1e6), ("idn_ua", i_dn * 1e6),
         ("low_mhz", freq[0, "lo"]), ("high_mhz", freq[15, "hi"]), ("overlap_pct", overlap),
-        ("span_min_pct", span_min), ("pitch_max_pct", pitch_max),
+        ("span_min_pct", span_min), ("span_max_pct", max(spans_pct)), ("pitch_max_pct", pitch_max),
+        ("kvif_mean", sum(kvif) / 16),
+        ("kvif_spread_pct", (max(kvif) / min(kvif) - 1) * 100 if min(kvif) > 0 else None),
         ("band_800", band), ("f800_mid_mhz", rev["mid"]),
         ("kvi_mhz_v", (rev["kvp"] - rev["kvm"]) / (2 * DV_KVI)),
         ("dr6_tm40_pct", (rev["tm40"] - rev["mid"]) / spans[band] * 100 if spans[band] > 0 else None),
         ("dr6_t125_pct", (rev["t125"] - rev["mid"]) / spans[band] * 100 if spans[band] > 0 else None),
         ("dr10_settle_pct", abs(rev["step"] - rev["b8"]) / rev["b8"] * 100),
+        ("fast_release_pct_2us", rel2), ("fast_release_pct_5us", rel5),
+        ("rel_vbn_2us_v", levels["rel2"]), ("rel_vbn_5us_v", levels["rel5"]), ("rel_vbn_settled_v", levels["relset"]),
     ]
     for k in range(16):
-        figures += [(f"f_b{k}_lo_mhz", freq[k, "lo"]), (f"f_b{k}_hi_mhz", freq[k, "hi"])]
+        figures += [(f"f_b{k}_lo_mhz", freq[k, "lo"]), (f"f_b{k}_hi_mhz", freq[k, "hi"]), (f"kvif_b{k}", kvif[k])]
     report(figures)
     print(f"bands: {time.time() - start:.0f} s at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
     if undefined := [name for name, value in figures if value is None]:
