@@ -98,7 +98,9 @@ XTx2 f2 band2 dmy vdd sg13_lv_pmos w=1u l=0.13u m=1
 
 * ---- dummy node held at vbn's voltage by a follower, so a steered leg's drain does not move at a
 *      band step (a plain nmos diode there moved dmy 0.45 -> 0.61 V at band 7 -> 8, typ, and the
-*      legs' drain capacitance put 0.24 mV on preff: 1.0 % of frequency 320 ns later)
+*      legs' drain capacitance put 0.24 mV on preff; with the follower preff ends 0.03 mV off, slow,
+*      ring_ctrl alone). Bands bench, band 7 -> 8, 320 ns: 0.01 to 0.09 % over the five corners;
+*      the plain diode was not rerun on the corrected bench, so its share is not measured.
 XMxs dmy gx vss vss sg13_lv_nmos w=2u l=1u              $ sink for the steered-off legs (4 .. 11 units, up to ~60 uA); off at gx ~0.25 V (the pair's tail node)
 XMdm dmy dmy vss vss sg13_lv_nmos w=0.3u l=4u           $ weak diode beside the sink: sets dmy while the sink is off; above vbn at the keep-alive current alone
 XMxt xt ib vss vss sg13_lv_nmos w=2u l=1u               $ follower amplifier's tail: 10 uA from the ib diode
