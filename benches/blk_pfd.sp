@@ -7,7 +7,10 @@
 .param tr=20p per=20n t0=5n
 Vdd  vdd  0 {vdd}
 Vdd0 vdd0 0 {vdd}
-Ven  en   0 {vdd}
+* en starts low (both flops held reset, as the sequencer starts them) and rises at 1 ns: with en
+* high from t = 0 the operating point of the dynamic flops had no unique solution and failed at
+* slow_cold (gmin and source stepping) once the reset NAND was widened
+Ven  en   0 PWL(0 0 1n 0 1.02n {vdd})
 Vref ref  0 PULSE(0 {vdd} {t0} {tr} {tr} {per/2-tr} {per})
 Vfp5 fbp5  0 PULSE(0 {vdd} {t0+500p} {tr} {tr} {per/2-tr} {per})
 Vfm5 fbm5  0 PULSE(0 {vdd} {t0-500p} {tr} {tr} {per/2-tr} {per})

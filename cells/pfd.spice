@@ -7,6 +7,9 @@
 * dn delayed ~1 ns sampled on the ref edge (fb early, second review case 3).
 * Sizes: from the delay sweep of this cell's bench (blk_pfd, typ): the reset path sets the
 * aligned up/dn pulse to 100-250 ps; minimum-length logic, since the PFD runs at 50 MHz only.
+* The reset NAND's series NMOS (Mr3/Mr4) and the yu restore (Mu4/Md4) were widened after the
+* first cut's pulse read 262 ps at slow and 141 ps at fast: a scratch sweep of the aligned pulse
+* (build/pump/pfd_sweep, slow and fast) gave 224.5 and 121.0 ps with 3u/3u.
 .subckt pfd ref fb en up upb dn dnb lkd vdd vss
 + cw_ref=5f cw_fb=5f cw_en=3f cw_up=8f cw_upb=8f cw_dn=8f cw_dnb=8f cw_lkd=5f
 
@@ -24,7 +27,7 @@ Cwlkd lkd vss {cw_lkd}
 XMu1 nu1 ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ precharge of xu: charges ~3 fF well within half a period
 XMu2 xu  rst nu1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ series with Mu1, blocks precharge during reset
 XMu3 xu  rst vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ reset discharge of xu: sets part of the reset pulse
-XMu4 yu  xu  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ restores yu when xu falls (reset)
+XMu4 yu  xu  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1   $ restores yu when xu falls (reset): 3u (was 2u) shortens the reset pulse at slow
 XMu5 yu  ref nu2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ evaluates yu on the ref edge: 2u settles yu well inside the reset pulse (delay sweep)
 XMu6 nu2 xu  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ series with Mu5, same width: symmetric stack
 XMu7 u1  yu  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ inverter: u1 is the up level inside the cell
@@ -46,7 +49,7 @@ XMu20 upb ut2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu18: upb driver eq
 XMd1 nd1 fb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu1
 XMd2 xd  rst nd1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu2
 XMd3 xd  rst vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ as Mu3
-XMd4 yd  xd  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ as Mu4
+XMd4 yd  xd  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1   $ as Mu4
 XMd5 yd  fb  nd2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ as Mu5
 XMd6 nd2 xd  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ as Mu6
 XMd7 d1  yd  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ as Mu7
@@ -66,8 +69,8 @@ XMd20 dnb dt2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu20
 * is the reset delay: without extra inverters it gives the aligned pulse of blk_pfd (reset_ps).
 XMr1 na  ur vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ NAND(ur,dr): its delay is part of the reset pulse
 XMr2 na  dr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ NAND pmos on dr, equal to Mr1: same delay from ur and from dr
-XMr3 na  ur nr1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1    $ series nmos, 2x the pmos for the two-high stack: balanced edges (estimate)
-XMr4 nr1 dr vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1    $ series with Mr3, same width: symmetric stack
+XMr3 na  ur nr1 vss sg13_lv_nmos w=3.0u l=0.13u ng=1    $ series nmos of the reset NAND: its fall is the slowest step of the reset loop; 3u (was 1u) brings the slow-corner pulse inside 250 ps
+XMr4 nr1 dr vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1    $ series with Mr3, same width: symmetric stack
 XMr9  rst na vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ NAND(na,en) drives 4 flop gates: rst = reset
 XMr10 rst en vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ NAND pmos on en, equal to Mr9: en low forces the reset as fast
 XMr11 rst na nr2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ stack nmos: rst falling only ends the reset, not critical at 50 MHz (estimate)
