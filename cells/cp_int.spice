@@ -1,18 +1,26 @@
 * cp_int: integral charge pump of majclk, onto C_int.
 * Current steering: the up source (PMOS) and dn source (NMOS) always conduct; up/upb and dn/dnb
-* steer them to vint or to the dummy node dm, which a unity-gain amplifier holds at vint, so
-* each source sees the same drain voltage whichever way it is steered (no charge sharing) and
-* the off switches to vint see no drain-source voltage (no leak).
+* steer them to vint or to the dummy node dm, which a unity-gain amplifier (A2) holds at vint, so
+* each source sees nearly the same drain voltage whichever way it is steered and the off switches
+* to vint see almost no drain-source voltage (no leak). What A2 does not cancel: its systematic
+* offset dm - vint (about +7 mV at 0.2 V, -5 mV at vdd/2, -8 mV at 0.9 V, typ; a five-transistor
+* follower's gain is only ~30 here) times the capacitance of the source node whose switch is in
+* triode (sd at low vint, su at high vint) is charge into vint at each steering edge pair:
+* q_fc_* in blk_cp_int.
 * Unit current Iu = vr/R: an amplifier (PMOS input, for vr = vdd/6) forces vr across rppd Rr.
 * Trim DAC (PMOS mirror of Iu, base 14 units plus binary 16/8/4/2/1 units; 30 units = Iu):
 *   Ii = Iu * (14 + code)/30,  k(code) = (14 + code)/30
 *   code  0: 0.467   4: 0.600   8: 0.733  12: 0.867  16: 1.000  20: 1.133
 *   code 24: 1.267  28: 1.400  31: 1.500          range k31/k0 = 3.21; step 3.3% at code 16
-*   (blk_cp_int, typ: k(0) = 0.479, k(31) = 1.489 measured, range 3.11)
+*   (blk_cp_int, typ: k(0) = 0.473, k(31) = 1.492 measured, range 3.15)
+* Preset: the mux picks vlo, vmid or vhi (pm); A3, a unity-gain transconductor enabled only
+* while preset = 1, drives vint to pm through the preset switch within 16 reference cycles.
 * Sizes: gm/ID table of sg13_lv (scratch sweep, |VDS| = 0.5 V, typ): the current sources at
 * gm/ID ~ 9 to 10 with L = 2u, cascoded by wide L = 0.5u devices (gm/ID ~ 15, Vdsat ~ 0.1 V) so
 * that the compliance reaches 0.15 V to 1.0 V; switches minimum length; amplifier inputs in
-* weak inversion (gm/ID ~ 15).
+* weak inversion (gm/ID ~ 15). The cascode resistors, the NMOS cascodes and the switch widths
+* were set by a DC sweep of the up/dn match at all five corners (scratch deck, the bench's DC
+* part): <= 2% from 0.30 V to vdd - 0.30 V at each corner's vdd.
 .subckt cp_int up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 preset psel1 psel0
 + vlo vmid vhi vint ib vdd vss
 + cint=10p cw_up=5f cw_upb=5f cw_dn=5f cw_dnb=5f cw_vr=5f cw_trim=3f cw_preset=3f cw_psel=3f
@@ -68,33 +76,41 @@ XMw1 ds t1b s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ segment switch, 0.3u (the
 XMw0 ds t0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ segment switch, 0.3u (the logic PMOS width) instead of scaling further, estimate
 XMws ds vss dsa vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ always-on switch into the NMOS reference (matches the segment switches)
 * Cascoded mirrors, self-biased by a resistor: the reference current k*Iu through Rcn (Rcp) puts
-* the cascode gate 0.12 V above the mirror gate, so every mirror device sits at Vds ~ 0.12 V plus
+* the cascode gate ~0.1 V above the mirror gate, so every mirror device sits at Vds ~ 0.1 V plus
 * the cascode's Vgs difference, in the reference and in the outputs alike (the 2% up/dn match
 * over vint needs this: the plain L = 2u mirrors of the first cut gave 11.7%).
-XRcn dsa dsb vss rppd w=1u l=57.7u b=0                  $ 15 kOhm: k*Iu*Rcn = 0.12 V at code 16
-XMndc dsb dsa dsc vss sg13_lv_nmos w=8u l=0.5u ng=1     $ reference cascode
+XRcn dsa dsb vss rppd w=1u l=46u b=0                    $ 12 kOhm: k*Iu*Rcn ~ 0.1 V at code 16 (15 kOhm left the dn side 2.3% low at 0.3 V, fast_hot)
+XMndc dsb dsa dsc vss sg13_lv_nmos w=16u l=0.5u ng=1  $ reference cascode: 16u (was 8u), lower Vdsat: the dn side holds its current down to 0.3 V at fast_hot
 XMnd dsc dsb vss vss sg13_lv_nmos w=4u l=2u ng=1        $ NMOS reference: k*Iu (gm/ID ~ 10)
 XMn2 n2c dsb vss vss sg13_lv_nmos w=4u l=2u ng=1        $ copy to the up-side PMOS reference
-XMn2c pua dsa n2c vss sg13_lv_nmos w=8u l=0.5u ng=1     $ its cascode
-XRcp pub pua vss rppd w=1u l=57.7u b=0                  $ 15 kOhm: PMOS cascode gate 0.12 V below the mirror gate
+XMn2c pua dsa n2c vss sg13_lv_nmos w=16u l=0.5u ng=1  $ its cascode, as Mndc
+XRcp pub pua vss rppd w=1u l=46u b=0                    $ 12 kOhm: PMOS cascode gate ~0.1 V below the mirror gate (15 kOhm left the up side 2.5% low at vdd - 0.3 V, fast_hot)
 XMpuc pub pua puc vdd sg13_lv_pmos w=16u l=0.5u ng=1     $ PMOS reference cascode
 XMpu puc pub vdd vdd sg13_lv_pmos w=8u l=2u ng=1        $ PMOS reference: k*Iu (gm/ID ~ 9)
 * ---- output sources (cascoded) and steering switches
 XMup sua pub vdd vdd sg13_lv_pmos w=8u l=2u ng=1       $ up source: copy of Mpu
 XMupc su pua sua vdd sg13_lv_pmos w=16u l=0.5u ng=1     $ its cascode
 XMdn sda dsb vss vss sg13_lv_nmos w=4u l=2u ng=1       $ dn source: copy of Mnd
-XMdnc sd dsa sda vss sg13_lv_nmos w=8u l=0.5u ng=1     $ its cascode
-XMsu1 vint upb su vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ up to vint: minimum length, little charge injection
-XMsu2 dm   up  su vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ up to dummy
-XMsd1 vint dn  sd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ dn from vint
-XMsd2 dm   dnb sd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ dn from dummy
-* ---- unity-gain amplifier A2: dm follows vint (NMOS input, works from vint ~ 0.45 V up)
-XMa2t a2t ib  vss vss sg13_lv_nmos w=2u l=2u ng=1      $ A2 tail: 10 uA, covers the steered 8 uA at code 16
-XMa2p a2d vint a2t vss sg13_lv_nmos w=8u l=1u ng=1     $ A2 input pair, weak inversion
-XMa2n dm  dm   a2t vss sg13_lv_nmos w=8u l=1u ng=1  $ A2 input pair, feedback side (gate on dm: unity gain), matches Ma2p
-XMa2l a2d a2d vdd vdd sg13_lv_pmos w=4u l=1u ng=1      $ A2 mirror load
-XMa2m dm  a2d vdd vdd sg13_lv_pmos w=4u l=1u ng=1  $ A2 mirror load, output side, drives dm: matches Ma2l
-XCdm dm vss cap_cmim w=18u l=18u                        $ ~0.5 pF: holds dm through a steering edge
+XMdnc sd dsa sda vss sg13_lv_nmos w=16u l=0.5u ng=1  $ its cascode, as Mndc (16u)
+XMsu1 vint upb su vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ up to vint: minimum length; 2u (was 1u) halves the drop that ate the compliance at fast_hot
+XMsu2 dm   up  su vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ up to dummy, as Msu1
+XMsd1 vint dn  sd vss sg13_lv_nmos w=0.75u l=0.13u ng=1  $ dn from vint: 0.75u (was 0.5u) for the drop at 0.3 V, fast_hot; 1u doubled the charge shared at 0.2 V (blk_cp_int, typ)
+XMsd2 dm   dnb sd vss sg13_lv_nmos w=0.75u l=0.13u ng=1  $ dn from dummy, as Msd1
+* ---- unity-gain amplifier A2: dm follows vint over the whole compliance range (design review
+* RV-4). Two five-transistor OTAs in parallel, both in unity gain onto dm: the NMOS-input half
+* works from vint ~ 0.5 V up to vdd - 0.15 V, the PMOS-input half from 0 V up to ~ vdd - 0.6 V, so
+* one of them holds dm at every vint the loop can reach (the NMOS half alone stopped at ~0.45 V).
+XMa2t a2t ib  vss vss sg13_lv_nmos w=2u l=2u ng=1      $ A2 NMOS tail: 10 uA, a copy of the ib diode
+XMa2p a2d vint a2t vss sg13_lv_nmos w=8u l=1u ng=1     $ A2 NMOS input pair, weak inversion
+XMa2n dm  dm   a2t vss sg13_lv_nmos w=8u l=1u ng=1  $ A2 NMOS input pair, feedback side (gate on dm: unity gain), matches Ma2p
+XMa2l a2d a2d vdd vdd sg13_lv_pmos w=16u l=1u ng=1     $ A2 mirror load: wide (low Vsg), so the NMOS half balances nearer vdd - 0.3 V (offset sweep)
+XMa2m dm  a2d vdd vdd sg13_lv_pmos w=16u l=1u ng=1 $ A2 mirror load, output side, drives dm: matches Ma2l
+XMa3t a3t pb  vdd vdd sg13_lv_pmos w=8u l=2u ng=1      $ A2 PMOS tail: 10 uA, twice the 5 uA pb diode (4u/2u)
+XMa3p a3d vint a3t a3t sg13_lv_pmos w=16u l=1u ng=1    $ A2 PMOS input pair, weak inversion, 2x the NMOS width; own n-well on its source (no body effect: reaches higher)
+XMa3n dm  dm   a3t a3t sg13_lv_pmos w=16u l=1u ng=1    $ A2 PMOS input pair, feedback side (gate on dm), matches Ma3p
+XMa3l a3d a3d vss vss sg13_lv_nmos w=16u l=1u ng=1     $ A2 NMOS mirror load: wide (low Vgs, ~0.3 V), so the PMOS half balances nearer 0.2 V
+XMa3m dm  a3d vss vss sg13_lv_nmos w=16u l=1u ng=1     $ A2 NMOS mirror load, output side, sinks from dm: matches Ma3l
+XCdm dm vss cap_cmim w=18u l=18u                        $ ~0.5 pF: holds dm through a steering edge; dominant pole of A2
 * ---- trim and preset logic inverters
 XMi4p t4b trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size
 XMi4n t4b trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
@@ -112,15 +128,36 @@ XMi1pp p1b psel1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minim
 XMi1pn p1b psel1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
 XMi0pp p0b psel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size, PMOS 2x wide
 XMi0pn p0b psel0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
-* ---- preset mux: pa = psel1 ? vhi : vlo; pm = psel0 ? vmid : pa; vint <- pm when preset = 1
-XMx1n pa p1b   vlo vss sg13_lv_nmos w=1u l=0.13u ng=1   $ transmission gates ~2 kOhm each:
-XMx1p pa psel1 vlo vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ 3 in series x 10 pF ~ 60 ns, inside 16 cycles
+* ---- preset mux: pa = psel1 ? vhi : vlo; pm = psel0 ? vmid : pa. pm drives only A3's gate, so
+* the ladder's ~30 kOhm taps charge no more than a few tens of fF.
+XMx1n pa p1b   vlo vss sg13_lv_nmos w=1u l=0.13u ng=1   $ transmission gates ~2 kOhm each: pm settles in
+XMx1p pa psel1 vlo vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ about a ns behind the ladder tap
 XMx2n pa psel1 vhi vss sg13_lv_nmos w=1u l=0.13u ng=1  $ TG vhi to pa, NMOS half: as Mx1n (~2 kOhm gate, minimum L)
 XMx2p pa p1b   vhi vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ TG vhi to pa, PMOS half: 2x the NMOS width for mobility, estimate
 XMx3n pm p0b   pa  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ TG pa to pm, NMOS half: as Mx1n (~2 kOhm gate, minimum L)
 XMx3p pm psel0 pa  vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ TG pa to pm, PMOS half: 2x the NMOS width for mobility, estimate
 XMx4n pm psel0 vmid vss sg13_lv_nmos w=1u l=0.13u ng=1  $ TG vmid to pm, NMOS half: as Mx1n (~2 kOhm gate, minimum L)
 XMx4p pm p0b   vmid vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ TG vmid to pm, PMOS half: 2x the NMOS width for mobility, estimate
-XMx5n vint preset pm vss sg13_lv_nmos w=1u l=0.5u ng=1 $ preset switch: L = 0.5u keeps its off leak well under 1 nA
-XMx5p vint prb    pm vdd sg13_lv_pmos w=2u l=0.5u ng=1  $ preset switch, PMOS half: L = 0.5u for low off leak, 2x the NMOS width
+* ---- preset buffer A3: vint <- pm in 16 reference cycles. The ladder taps (~30 kOhm) alone gave
+* tau ~ 0.3 us on C_int. A3 is a transconductor in unity gain (feedback from vint itself, so the
+* switch's resistance is outside the settling): two five-transistor OTAs in parallel, NMOS and
+* PMOS input, since pm spans vdd/3 to 2vdd/3 at every corner. Each tail is 40 uA (slew ~80 uA
+* on 10 pF, 0.4 V in ~50 ns), gm ~ 0.3 mS (tau ~ 35 ns on 10 pF). Enabled only with preset = 1:
+* the tail gates are switched from the bias nodes to the rails, so A3 draws nothing in lock.
+XMg1 tn3 preset ib  vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ passes the ib diode's gate to A3's NMOS tail when preset = 1
+XMg2 tn3 prb    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ holds A3's NMOS tail off when preset = 0
+XMg3 tp3 prb    pb  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ passes the pb diode's gate to A3's PMOS tail when preset = 1
+XMg4 tp3 preset vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ holds A3's PMOS tail off when preset = 0
+XMa4t a4t tn3 vss vss sg13_lv_nmos w=4u l=1u ng=1      $ A3 NMOS tail: ~40 uA (W/L 4x the ib diode's)
+XMa4p a4d pm   a4t vss sg13_lv_nmos w=8u l=0.5u ng=1   $ A3 NMOS input pair on pm, moderate inversion
+XMa4n po  vint a4t vss sg13_lv_nmos w=8u l=0.5u ng=1   $ A3 NMOS input pair, feedback side on vint: matches Ma4p
+XMa4l a4d a4d vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1    $ A3 PMOS mirror load, 20 uA a side
+XMa4m po  a4d vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1    $ A3 PMOS mirror load, output side: sources into po
+XMa5t a5t tp3 vdd vdd sg13_lv_pmos w=16u l=1u ng=1     $ A3 PMOS tail: ~40 uA (W/L 8x the 5 uA pb diode's)
+XMa5p a5d pm   a5t a5t sg13_lv_pmos w=16u l=0.5u ng=1  $ A3 PMOS input pair on pm, 2x the NMOS width; own n-well on its source
+XMa5n po  vint a5t a5t sg13_lv_pmos w=16u l=0.5u ng=1  $ A3 PMOS input pair, feedback side on vint: matches Ma5p
+XMa5l a5d a5d vss vss sg13_lv_nmos w=4u l=0.5u ng=1    $ A3 NMOS mirror load, 20 uA a side
+XMa5m po  a5d vss vss sg13_lv_nmos w=4u l=0.5u ng=1    $ A3 NMOS mirror load, output side: sinks from po
+XMx5n vint preset po vss sg13_lv_nmos w=1u l=0.5u ng=1 $ preset switch: L = 0.5u keeps its off leak well under 1 nA
+XMx5p vint prb    po vdd sg13_lv_pmos w=2u l=0.5u ng=1  $ preset switch, PMOS half: L = 0.5u for low off leak, 2x the NMOS width
 .ends cp_int
