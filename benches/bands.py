@@ -497,7 +497,8 @@ def dr8(lo, hi, band, vmid):
 
     def freq_at(scale, iunit, tags, f_est):
         """Frequencies (MHz) of the (band, vint) points in tags at one wire-load scale and unit current;
-        f_est (MHz): the frequency the search aims at, known within a factor 2."""
+        f_est (MHz): the frequency the search aims at, known within a factor 3 (band 0's low edge at
+        slow with the 0.45/0.6 loads sat at ~210 MHz against a 450 MHz aim: a factor 2 window missed it)."""
         key = (round(scale, 9), round(iunit * 1e12), tuple(tags))
         if key not in memo:
             memo[key] = simulate(scale, iunit, tags, f_est)
@@ -505,7 +506,7 @@ def dr8(lo, hi, band, vmid):
 
     def simulate(scale, iunit, tags, f_est):
         runs[0] += 1
-        found = run_points(f"dr8_{runs[0]:02d}", [(f"p{n}", b, b, v, f_est * 1e6, {"margin": 2.0})
+        found = run_points(f"dr8_{runs[0]:02d}", [(f"p{n}", b, b, v, f_est * 1e6, {"margin": 3.0})
                                                   for n, (b, v) in enumerate(tags)],
                            ctl_params=f"{IUNIT}={iunit:.6g}", ring_params=ring_params(scale))
         return [found[f"p{n}"] for n in range(len(tags))]

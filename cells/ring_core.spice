@@ -19,7 +19,9 @@
 *
 * Loads w=24u (was 20u): at slow the bias pmos runs out (vbp -> 0) near 100 uA in the 1.6u diode;
 * band 15's high edge at slow (bands bench: 1096 MHz) needs ~75 uA there, where the core sweep
-* reads vbp ~0.12 V (RV-2: >= 1050 MHz with vbp above 0).
+* reads vbp ~0.12 V (RV-2: >= 1050 MHz with vbp above 0). Not enough for DR-8: at slow with the
+* 0.45/0.6 wire loads (cw_o 253 fF) band 15's high edge tops out at ~870 MHz for any iunit (2.4 to
+* 9.7 uA tried, `MAJCLK_DR8=1` bands at slow): the loads run out before 950 MHz.
 
 .subckt ring_core vbn vsw o0p o0n o1p o1n o2p o2n ib vdd vss cw_o=140f
 
