@@ -51,8 +51,9 @@ BUDGETS = {
         ("power_mw", None, 0.3),
     ],
     "blk_ring": [
-        ("f_b0_lo", None, 450),         # band plan: band 0 at vint 0.3 V <= 450 MHz
-        ("f_b15_hi", 1300, None),       # band 15 at vint 0.9 V >= 1300 MHz
+        ("f_b0_lo", None, 540),         # band plan: band 0's low edge <= 540 MHz (architecture's coverage margin)
+        ("f_b15_hi", 1050, None),       # band 15's high edge >= 1050 MHz (RV-2)
+        ("amp_min_v", 0.05, None),      # the ring oscillates at every point it measures
         ("power_mw", None, 4.6),        # ring_core 4 mW + ring_ctrl 0.6 mW
     ],
     "blk_d2s": [

@@ -63,11 +63,19 @@ ib5 to ib7 are spare legs (later comparators); `pll` leaves them open: a PMOS le
 These set fc ≈ 1.3 MHz, fz ≈ fc/5 and fp ≈ 7 fc; the behavioural loop (`benches/behav_loop.sp`)
 redoes them from the measured gains.
 
-## Band plan (typical; every corner moves about ±20% with R·C)
+## Band plan (every corner; revised after the review of the first cut, RV-1 and RV-2)
 
-16 bands from a binary V/R tail bank, linear steps. Band 0 at vint = 0.30 V at most 450 MHz; band 15
-at vint = 0.90 V at least 1300 MHz; each band's span S (vint from 0.30 to 0.90 V) at least 12% of
-its frequency; pitch at most S/2. The saturating V-to-I pairs bound the top.
+16 bands from a binary V/R tail bank: each band's current is (8 + band[2:0]) units, with band3
+doubling ring_core's mirror ratio, so a step is at most 1/8 of a band. The V-to-I pairs' output is
+mirrored by a second bank of the same leg weights, so the fine-tune current is a fixed share of
+the band's current (±14% of it from 0.3 to 0.9 V) and Kvi, Kvp follow the band (RV-1). Targets at
+every corner: band 0's low edge at most 540 MHz and band 15's high edge at least 1050 MHz within
+the integral pump's compliance (RV-2); each band's span S 15 to 25% of its frequency; pitch at most
+S/2; Kvi/f within ±15% over the bands. The bands bench prints each (`benches/bands.py`).
+
+**ring_core's swing** no longer comes from `vsw`: an internal pmos diode carrying a copy of the ib
+leg sets it, so the swing follows the loads' threshold over the corners (cells/ring_core.spice says
+why). The port stays on the list, and the `pll` top still wires it to vmid; nothing inside uses it.
 
 ## Wire loads
 
