@@ -13,6 +13,7 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
    (model/zloop.py) at that band, trim code and the vint where the band runs at N*fref:
    bw_mhz, pm_deg; lock_us from the time model (enable to locked and the PFD's phase error
    within +-100 ps from then on). For the record: band_nNN, trim_nNN, dcount4_nNN, vint_nNN_v.
+   fit_falling_bands: bands whose measured f(vint) falls somewhere across compliance (model/fit.py).
 3. k0: the K0 that gives 2.0 MHz at N = 16 from this corner's fit (the design value at typ):
    the continuous trim k of both pumps that gives 2.0 MHz in the sampled loop, K0 = 4*D*k/P
    with D the calibration's Dcount4 at N = 16. ct_bw_mhz_n16, ct_pm_deg_n16: the continuous-time
@@ -184,6 +185,7 @@ def main():
         fail(f"fit: {e}")
     log(f"fit at {corner}: {time.time() - t0:.0f} s")
     k0 = k0_reset()
+    out_falling = len(p.provenance.get("falling_bands", []))
 
     if args.loop:
         import loop
@@ -215,6 +217,7 @@ def main():
     for name, value in figures:
         out(name, value)
     out("k0", k0)
+    out("fit_falling_bands", out_falling)    # bands whose f(vint) falls somewhere in compliance
     if 16 in results and results[16][0].state == "LOCKED":
         res16, v16 = results[16]
         k0d, kd = k0_design(p, res16, v16)

@@ -27,6 +27,9 @@ in $SIGNOFF_DIR; any simulation failure raises SpiceError (the bench exits non-z
    N_PER periods of v(o2p) - v(o2n) after T_MEAS; each pass's time step is >= 50 a cycle of an
    estimate from the probe deck (bands 0 and 15 at comp_lo and comp_hi); a pass whose frequency
    came out above its estimate's margin is run again with its own frequency as the estimate.
+A band that does not rise from vlo to vhi fails the fit (the calibration's gain windows need it); a
+band that falls elsewhere across compliance is kept as measured and named (provenance
+"falling_bands", the bench's fit_falling_bands).
 Not measured here (first-cut values, said so in provenance): the bias's rdy delay, the bank
 filter's time constant and release step, the preset's settling time.
 """
@@ -305,10 +308,18 @@ def fit():
     ii, ip, mismatch = pump_currents(vdd, lad)
     c_int, rp, cp = loop_filter(vdd)
     pts, table, kvp, drift, b800 = oscillator(lad, comp_lo, comp_hi, vdd, temp)
+    # the calibration's gain windows need every band to rise from vlo to vhi; a fall elsewhere in
+    # compliance (a band's edge) stays in the table as measured (negative Kvi there), is named on
+    # stderr and counted in provenance: the loop model then shows what the loop would do there
+    falling = []
     for b in range(16):
-        if not all(table[b][i + 1] > table[b][i] for i in range(4)):
-            raise spice.SpiceError(f"band {b}: the frequency does not rise with vint: "
+        if not table[b][3] > table[b][1]:
+            raise spice.SpiceError(f"band {b}: the frequency does not rise from vlo to vhi: "
                                    f"{[round(x / 1e6, 1) for x in table[b]]} MHz")
+        if not all(table[b][i + 1] > table[b][i] for i in range(4)):
+            falling.append(b)
+            _log(f"band {b} falls somewhere across compliance: {[round(x / 1e6, 1) for x in table[b]]} MHz "
+                 f"at {[round(v, 3) for v in pts]} V")
     # drift per kelvin: the two-sided slope, for the record; the time model uses the table
     (ta, ra), (tb, rb) = drift[0], drift[-1]
     p = Params(corner=corner, vdd=vdd, temp=temp, vint_pts=pts, f_table=table, kvp=kvp, ii=ii, ip=ip,
@@ -322,5 +333,6 @@ def fit():
                                f"drift at -40 C and 125 C (band {b800}, vmid)",
                    "not_measured": "t_rdy, tau_bank, release_step, tau_preset: first-cut values",
                    "cp_int_up_dn_mismatch_max": mismatch,
+                   "falling_bands": falling,
                    "seconds": round(time.time() - t0, 1)})
     return p
