@@ -40,8 +40,16 @@
 * power are. The one race is the TSPC hold race: a flop output that turns a stage-1 pull-down
 * on must arrive after the destination's stage 2 has evaluated; it is widest for h0, whose
 * input g1b comes from g1 falling (one stage after the edge) through an inverter, which is
-* therefore kept minimum. The benches that check it: benches/div_sweep.py (450 MHz to
-* 2.25 GHz into d2s, every N, one corner a run) and benches/blk_div.sp.
+* therefore kept minimum.
+* Runs (signoff sim, 2026-12-22): blk_div at all five corners, ideal clock: exact at 800 MHz
+* (N 12 15 16 19), 2.25 GHz (N 12 19) and 450 MHz (N 19); divctl 0.017 mW at typ, 800 MHz,
+* N = 16; mc settles 738 ps (slow) to 1148 ps (fast) before the falling clk edge ahead of the
+* modulus decision at 2.25 GHz. div_sweep, through d2s, 450/700/1000/1500/2250 MHz x N 12..19:
+* all 40 points exact at typ, fast and fast_hot; at slow (2.25 GHz) and slow_cold (1.5 and
+* 2.25 GHz) d2s's clk_div itself misses input cycles, every other point is exact.
+* rst_n checked by hand at typ (200 MHz ideal clk4, N = 19): cleared within 0.25 ns of rst_n
+* falling with clk4 held low or high, released on the next clk4 edge, first fb edge 4 clk4
+* edges later.
 *
 .subckt divctl clk4 n4 n3 n2 n1 n0 rst_n mc fb clk4_out vdd vss cw_clk4=6f cw_n=1f cw_mc=5f cw_fb=5f cw_out=2f cw_int=0.5f
 * ---- rsync: rr = 1 at once while rst_n = 0, falls on the first clk4 edge after rst_n rises ----

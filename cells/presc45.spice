@@ -25,7 +25,8 @@
 * N = 19 divided by 16. Not the bench's step: a 2 ps cap gave the same 16. Fix: the
 * clk pmos is now next to x in all three flops, so no stack node reaches x while clk is
 * high (presc45 alone, mc held at 0 and 1, 20 ps edges: exact at 450 MHz and 2.25 GHz at
-* all five corners; fails first at 3 GHz at slow and slow_cold).
+* all five corners, not at 3 GHz at slow and slow_cold; with divctl, blk_div and div_sweep at
+* all five corners, see cells/divctl.spice). 0.024 mW at typ, 800 MHz (blk_div).
 *
 * Sizing (one delay sweep, a common scale on the TSPC widths, divide-exact check at the
 * slow corner ss 1.14 V 125 C, mc = 0 and 1, 25 fF on clk4): scale 1 divided at
