@@ -23,6 +23,8 @@
 *                        700 ns (680 ns after the step); preset_err_mv_320 its error at 320 ns
 *   preset_final_mv      that final value minus vhi (A3's offset), mV; preset_lo_mv: vint3
 *                        minus vlo before the step (psel = 0 since the start), mV
+*   dm_mv_LEV            A2's offset dm - vint at level LEV, mV, at 24 ns of the lock transient
+*                        (idle, both sources steered to dm, just before the first pulses)
 * match_pct_LEV is not the DC current match: each pulse alone also carries the charge shared at
 * its steering edges, A2's offset dm - vint times the capacitance of the source node whose switch
 * is in triode, about 2.5% of a pulse's charge per mV. In lock both pulses come together and
@@ -278,6 +280,31 @@ echo "q_fc_vtop = $&q_fc_vtop"
 echo "qup_fc_vtop = $&qup_fc_vtop"
 echo "qdn_fc_vtop = $&qdn_fc_vtop"
 echo "match_pct_vtop = $&match_pct_vtop"
+* A2's offset dm - vint at each level, idle (both sources steered to dm), just before the pulses
+meas tran dmx_v015 find v(xl_v015.x1.dm) at=24n
+meas tran vix_v015 find v(xl_v015.vi) at=24n
+let dm_mv_v015 = 1e3*(dmx_v015 - vix_v015)
+echo "dm_mv_v015 = $&dm_mv_v015"
+meas tran dmx_v020 find v(xl_v020.x1.dm) at=24n
+meas tran vix_v020 find v(xl_v020.vi) at=24n
+let dm_mv_v020 = 1e3*(dmx_v020 - vix_v020)
+echo "dm_mv_v020 = $&dm_mv_v020"
+meas tran dmx_v030 find v(xl_v030.x1.dm) at=24n
+meas tran vix_v030 find v(xl_v030.vi) at=24n
+let dm_mv_v030 = 1e3*(dmx_v030 - vix_v030)
+echo "dm_mv_v030 = $&dm_mv_v030"
+meas tran dmx_v045 find v(xl_v045.x1.dm) at=24n
+meas tran vix_v045 find v(xl_v045.vi) at=24n
+let dm_mv_v045 = 1e3*(dmx_v045 - vix_v045)
+echo "dm_mv_v045 = $&dm_mv_v045"
+meas tran dmx_vmid find v(xl_vmid.x1.dm) at=24n
+meas tran vix_vmid find v(xl_vmid.vi) at=24n
+let dm_mv_vmid = 1e3*(dmx_vmid - vix_vmid)
+echo "dm_mv_vmid = $&dm_mv_vmid"
+meas tran dmx_vtop find v(xl_vtop.x1.dm) at=24n
+meas tran vix_vtop find v(xl_vtop.vi) at=24n
+let dm_mv_vtop = 1e3*(dmx_vtop - vix_vtop)
+echo "dm_mv_vtop = $&dm_mv_vtop"
 let dv_per_cycle_uv = 1e6*qb_vmid/10e-12
 let sp_ps = 1e12*qb_vmid/$iu0s
 echo "dv_per_cycle_uv = $&dv_per_cycle_uv"

@@ -2,11 +2,12 @@
 * Current steering: the up source (PMOS) and dn source (NMOS) always conduct; up/upb and dn/dnb
 * steer them to vint or to the dummy node dm, which a unity-gain amplifier (A2) holds at vint, so
 * each source sees nearly the same drain voltage whichever way it is steered and the off switches
-* to vint see almost no drain-source voltage (no leak). What A2 does not cancel: its systematic
-* offset dm - vint (about +7 mV at 0.2 V, -5 mV at vdd/2, -8 mV at 0.9 V, typ; a five-transistor
-* follower's gain is only ~30 here) times the capacitance of the source node whose switch is in
-* triode (sd at low vint, su at high vint) is charge into vint at each steering edge pair:
-* q_fc_* in blk_cp_int.
+* to vint see almost no drain-source voltage (no leak). What A2 does not cancel: its offset
+* dm - vint (two-stage, blk_cp_int dm_mv_*: +0.4 mV at 0.2 V, -0.2 mV at vdd/2, -0.9 mV at
+* vdd - 0.3 V, typ; within -1.4 .. +1.3 mV over 0.2 V .. vdd - 0.3 V at all five corners; the
+* single-stage first cut was off by 7 to 19 mV) times the capacitance of the source node whose
+* switch is in triode (sd at low vint, su at high vint) is charge into vint at each steering edge
+* pair: q_fc_* in blk_cp_int.
 * Unit current Iu = vr/R: an amplifier (PMOS input, for vr = vdd/6) forces vr across rppd Rr.
 * Trim DAC (PMOS mirror of Iu, base 14 units plus binary 16/8/4/2/1 units; 30 units = Iu):
 *   Ii = Iu * (14 + code)/30,  k(code) = (14 + code)/30
@@ -97,20 +98,37 @@ XMsu2 dm   up  su vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ up to dummy, as Msu1
 XMsd1 vint dn  sd vss sg13_lv_nmos w=0.75u l=0.13u ng=1  $ dn from vint: 0.75u (was 0.5u) for the drop at 0.3 V, fast_hot; 1u doubled the charge shared at 0.2 V (blk_cp_int, typ)
 XMsd2 dm   dnb sd vss sg13_lv_nmos w=0.75u l=0.13u ng=1  $ dn from dummy, as Msd1
 * ---- unity-gain amplifier A2: dm follows vint over the whole compliance range (design review
-* RV-4). Two five-transistor OTAs in parallel, both in unity gain onto dm: the NMOS-input half
-* works from vint ~ 0.5 V up to vdd - 0.15 V, the PMOS-input half from 0 V up to ~ vdd - 0.6 V, so
-* one of them holds dm at every vint the loop can reach (the NMOS half alone stopped at ~0.45 V).
-XMa2t a2t ib  vss vss sg13_lv_nmos w=2u l=2u ng=1      $ A2 NMOS tail: 10 uA, a copy of the ib diode
-XMa2p a2d vint a2t vss sg13_lv_nmos w=8u l=1u ng=1     $ A2 NMOS input pair, weak inversion
-XMa2n dm  dm   a2t vss sg13_lv_nmos w=8u l=1u ng=1  $ A2 NMOS input pair, feedback side (gate on dm: unity gain), matches Ma2p
-XMa2l a2d a2d vdd vdd sg13_lv_pmos w=16u l=1u ng=1     $ A2 mirror load: wide (low Vsg), so the NMOS half balances nearer vdd - 0.3 V (offset sweep)
-XMa2m dm  a2d vdd vdd sg13_lv_pmos w=16u l=1u ng=1 $ A2 mirror load, output side, drives dm: matches Ma2l
-XMa3t a3t pb  vdd vdd sg13_lv_pmos w=8u l=2u ng=1      $ A2 PMOS tail: 10 uA, twice the 5 uA pb diode (4u/2u)
-XMa3p a3d vint a3t a3t sg13_lv_pmos w=16u l=1u ng=1    $ A2 PMOS input pair, weak inversion, 2x the NMOS width; own n-well on its source (no body effect: reaches higher)
-XMa3n dm  dm   a3t a3t sg13_lv_pmos w=16u l=1u ng=1    $ A2 PMOS input pair, feedback side (gate on dm), matches Ma3p
-XMa3l a3d a3d vss vss sg13_lv_nmos w=16u l=1u ng=1     $ A2 NMOS mirror load: wide (low Vgs, ~0.3 V), so the PMOS half balances nearer 0.2 V
-XMa3m dm  a3d vss vss sg13_lv_nmos w=16u l=1u ng=1     $ A2 NMOS mirror load, output side, sinks from dm: matches Ma3l
-XCdm dm vss cap_cmim w=18u l=18u                        $ ~0.5 pF: holds dm through a steering edge; dominant pole of A2
+* RV-4). Two two-stage Miller amplifiers in parallel onto dm: the NMOS-input half works from vint
+* ~ 0.5 V up to vdd - 0.15 V, the PMOS-input half from 0 V up to ~ vdd - 0.6 V. A five-transistor
+* first stage (gain ~30 to 60) drives a common-source second stage whose load is a copy of the
+* half's own first-stage current: a half that runs out of headroom takes its second stage and its
+* load down together, so it leaves no error current for the other half to absorb (a plain
+* push-pull second stage left +2.6 to 5.9 mV at vdd - 0.3 V: scratch DC sweep, typ and slow).
+* Single fingers are kept at W <= 16u: a 32u sg13_lv_pmos finger carried half the current of a
+* 16u one (scratch op, typ), so the wide devices use m.
+XMa2t a2t ib  vss vss sg13_lv_nmos w=1u l=2u ng=1      $ A2 NMOS tail: 5 uA, half the ib diode (2u/2u at 10 uA)
+XMa2p n1  vint a2t vss sg13_lv_nmos w=8u l=2u ng=1     $ A2 NMOS input pair, weak inversion; L = 2u for first-stage gain
+XMa2n a2d dm   a2t vss sg13_lv_nmos w=8u l=2u ng=1     $ A2 NMOS input pair, feedback side (gate on dm), matches Ma2p
+XMa2l a2d a2d vdd vdd sg13_lv_pmos w=16u l=2u ng=1     $ A2 mirror load, diode on the dm side: wide, low Vsg, 2.5 uA
+XMa2m n1  a2d vdd vdd sg13_lv_pmos w=16u l=2u ng=1     $ A2 mirror load, output side n1: matches Ma2l
+XMo2p dm  n1  vdd vdd sg13_lv_pmos w=16u l=2u ng=1 m=2     $ NMOS half's second stage: PMOS common source, 2x Ma2l (5 uA at balance)
+XMk2p k2d a2d vdd vdd sg13_lv_pmos w=16u l=2u ng=1     $ copy of the half's load current (2.5 uA), as Ma2l
+XMk2d k2d k2d vss vss sg13_lv_nmos w=2u l=2u ng=1      $ its NMOS diode
+XMk2s dm  k2d vss vss sg13_lv_nmos w=4u l=2u ng=1      $ Mo2p's load: sinks 2x the copy (5 uA), tracks the half's current
+XCc2n n1 z2n cap_cmim w=26u l=26u                       $ Miller cap ~1 pF: GBW ~ gm1/Cc ~ 75 Mrad/s a half
+XRz2n z2n dm vss rppd w=1u l=38u b=0                    $ ~10 kOhm ~ 1.5/gm2: moves the Miller zero into the left half plane
+XMa3t a3t pb  vdd vdd sg13_lv_pmos w=4u l=2u ng=1      $ A2 PMOS tail: 5 uA, a copy of the 5 uA pb diode (4u/2u)
+XMa3p p1  vint a3t a3t sg13_lv_pmos w=16u l=2u ng=1    $ A2 PMOS input pair, weak inversion; own n-well on its source; L = 2u for gain
+XMa3n a3d dm   a3t a3t sg13_lv_pmos w=16u l=2u ng=1    $ A2 PMOS input pair, feedback side (gate on dm), matches Ma3p
+XMa3l a3d a3d vss vss sg13_lv_nmos w=16u l=2u ng=1     $ A2 NMOS mirror load, diode on the dm side: wide, low Vgs, 2.5 uA
+XMa3m p1  a3d vss vss sg13_lv_nmos w=16u l=2u ng=1     $ A2 NMOS mirror load, output side p1: matches Ma3l
+XMo2n dm  p1  vss vss sg13_lv_nmos w=16u l=2u ng=1 m=2     $ PMOS half's second stage: NMOS common source, 2x Ma3l (5 uA at balance)
+XMk3n k3d a3d vss vss sg13_lv_nmos w=16u l=2u ng=1     $ copy of the half's load current (2.5 uA), as Ma3l
+XMk3d k3d k3d vdd vdd sg13_lv_pmos w=4u l=2u ng=1      $ its PMOS diode
+XMk3s dm  k3d vdd vdd sg13_lv_pmos w=8u l=2u ng=1      $ Mo2n's load: sources 2x the copy (5 uA), tracks the half's current
+XCc2p p1 z2p cap_cmim w=26u l=26u                       $ Miller cap ~1 pF, as Cc2n
+XRz2p z2p dm vss rppd w=1u l=38u b=0                    $ ~10 kOhm, as Rz2n
+XCdm dm vss cap_cmim w=18u l=18u                        $ ~0.5 pF: holds dm through a steering edge; with Cc2*, sets A2's second pole (gm2/C)
 * ---- trim and preset logic inverters
 XMi4p t4b trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static logic: minimum size
 XMi4n t4b trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ static logic: minimum size
