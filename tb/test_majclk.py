@@ -473,17 +473,24 @@ async def dr2(dut, corner, per_pair):
         p, k0 = corner_params(corner)
     b = Bench(dut)
     targets = dr2_targets(p, per_pair)
-    n_lock40, n_false_unreach, n_fail = 0, 0, 0
+    n_lock40, n_false_unreach, n_fail, n_truly_out = 0, 0, 0, 0
     worst_margin, worst_lock = 1.0, 0.0
     fails = []
     for i, (bnd, f_t) in enumerate(targets):
+        # truth from the fitted table: some band reaches f_t with vint inside compliance
+        reach = any(p.f_osc(k, p.comp_lo) <= f_t <= p.f_osc(k, p.comp_hi) for k in range(16))
         n, s = target_setup(p, f_t)
         await b.reset(p, n, seed=1000 + i, fref_scale=s)
         res = await b.calibrate(n, k0=k0, limit=3500)
+        unreach = sticky(b, "unreachable")
+        if not reach:
+            n_truly_out += 1
+            if res["ok"] or not unreach:
+                fails.append((bnd, round(f_t / 1e6, 2), "out of reach, not flagged"))
+            continue
         if not res["ok"]:
             n_fail += 1
-            if sticky(b, "unreachable"):
-                n_false_unreach += 1     # every target between two band centres is reachable
+            n_false_unreach += unreach
             fails.append((bnd, round(f_t / 1e6, 2), SN[res["state"]]))
             continue
         t, _ = await lock_time(b, res)
@@ -500,10 +507,12 @@ async def dr2(dut, corner, per_pair):
             fails.append((bnd, round(f_t / 1e6, 2), f"vint {v:.3f} V"))
         worst_margin = min(worst_margin, margin)
     dut._log.info("DR-2 %s: K0 %d (register reset value %d); %d targets (%d a pair of the 0.1%% "
-                  "grid), %d lock within 40 us, %d false unreachable, %d no lock; worst lock "
-                  "%.1f us; worst vint margin to compliance %.1f mV; misses %s", corner, k0,
-                  regmap.K0_RESET, len(targets), per_pair + 3, n_lock40, n_false_unreach, n_fail,
-                  worst_lock, worst_margin * 1e3, fails[:10])
+                  "grid), %d out of every band's reach by the fitted table; %d lock within "
+                  "40 us, %d false unreachable, %d no lock; worst lock %.1f us; worst vint margin "
+                  "to compliance %.1f mV; misses %s", corner, k0, regmap.K0_RESET, len(targets),
+                  per_pair + 3, n_truly_out, n_lock40, n_false_unreach, n_fail, worst_lock,
+                  worst_margin * 1e3, fails[:10])
+    figure(f"dr2_{corner}_out_of_reach", n_truly_out)
     figure(f"dr2_{corner}_cases", len(targets))
     figure(f"dr2_{corner}_lock40", n_lock40)
     figure(f"dr2_{corner}_false_unreachable", n_false_unreach)
