@@ -63,7 +63,9 @@ RING_T0 = 15e-9           # band curves: periods counted from here (the kicked r
 RING_PERIODS = 16         # ... over this many clk_out periods
 # reltol 2e-3: the frequency within 0.02% of reltol 1e-3 and 1.6x faster (first cut); RV-5's
 # comparison run at reltol 1e-4 with a 5 ps cap is in docs/review.md
-OPTIONS = os.environ.get("MAJCLK_LOOP_OPTIONS", "method=trap reltol=2e-3")
+# rshunt: the divider's TSPC nodes have no DC path while their clock is low, and at slow_cold
+# their leakage is too small for the operating point (docs/failures.md, presc45 and divctl)
+OPTIONS = os.environ.get("MAJCLK_LOOP_OPTIONS", "method=trap reltol=2e-3") + " rshunt=1e12"
 
 ROOT = os.getcwd()
 HEADER = os.environ.get("SIGNOFF_HEADER")

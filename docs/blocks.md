@@ -43,6 +43,9 @@ ib5 to ib7 are spare legs (later comparators); `pll` leaves them open: a PMOS le
 - presc45: mc = 1 divides by 5, mc = 0 by 4. divctl: P = 3 for N 12..15, 4 for N 16..19,
   S = N mod 4; the prescaler divides by 5 for S of each P clk4 cycles; fb has one rising edge
   each N ring cycles.
+- divctl is hand TSPC flops and static gates in sg13_lv transistors (85 devices; RV-6: the kit's
+  reset flops cost 388 devices and most of the loop deck's time). It reads P from n2 alone (n2 = 1:
+  P = 3), exact for N 12..19; n4 and n3 carry only their wire loads.
 - PFD: rising-edge triggered; lkd is a flop output, updated once a reference cycle, high when at
   ref + 1 ns either up or dn is still high, or when a copy of dn delayed by 1 ns was high at the
   ref edge (second review, case 3: fb early).

@@ -49,6 +49,42 @@ private sweep deck outside the repository; every other figure names its bench.
   the current near the top; a fixed V-to-I then gives Kvi that falls about 6× from band 0 to
   band 15 (blk_ring at typ: band 0 spans 551 to 1051 MHz, band 15 1305 to 1392 MHz).
 
+- **The fine-tune range was fixed in current, so the loop gain moved about 11× (RV-1).** Cause:
+  the V-to-I tails were a fixed 8 units against a bank of 3 to 18. Fix: the pairs' output goes
+  into a diode (`dsum`), and a second, unfiltered bank copies it with the main bank's leg weights
+  at 1/15.4 of a unit: each band's fine current is then ±14% of its own current (DC check at typ),
+  and the degeneration resistors scale as 1/iunit like Rref, so iunit still re-centres all.
+  Still open (`ring.kv_spread`): Kvi/f spreads 72% (fast_hot) to 212% (slow) over the bands
+  against ±15%, and the span S runs 13 to 62% of f against 15 to 25% (bands at each corner):
+  the core's f(I) is steep near its lower limit and compressed near the top.
+- **Band 15 topped out at 965 MHz at slow and band 0 sat at 634 MHz at slow_cold (RV-2).** Cause:
+  at a fixed swing of vdd/2 the load's window sat at different currents at each corner. Fix:
+  loads 24 µm (20), band3 doubling the mirror ratio (the bank runs 8 to 30 units), and the swing
+  from a pmos diode carrying a copy of the ib leg, so it follows the loads' threshold: band 0's low
+  edge 279 to 500 MHz and band 15's high edge 1096 to 2121 MHz over the five corners (bands).
+  The cost, open (`DR-6.drift`): a band now moves with temperature by more than its span (the
+  pmos |vgs| at fixed current moves with the threshold).
+- **Intermediate designs dropped.** A swing that scaled with the ring current sat near the
+  threshold, the loop gain fell below 1, and the bench read a decaying kick as a frequency (the
+  bands bench now checks the amplitude of every pass and fails a ringing-down ring). A narrow
+  diode load beside a wide bias load settled at its balanced point at slow. NMOS steering
+  switches stopped conducting with vbn near 0.8 V at band 15 (620 MHz at slow): PMOS switches.
+- **The band step moved the shared bank reference (DR-10).** Fix: each leg is steered by a PMOS
+  pair between vbn and a dummy node, which a two-stage follower holds at vbn's voltage, so no leg
+  ever turns off: 0.010 to 0.095% 320 ns after a band step (bands, five corners). The follower
+  first rang (±5 mV at 20 ns) with a plain 150 fF to ground between two high-impedance nodes;
+  a Miller capacitor across its sink fixed it.
+- **The first cut's DR-10 figure was mostly a measurement error.** Cause: the band-8 reference
+  point was read 6 ns after start-up, while ring_core's replica loop was still settling (0.8% at
+  slow by itself). Fix: both points are read late with the same step. The other band points are
+  still read at 6 ns and may be off by up to about 0.8% (slow, band 8); the first cut's
+  0.22 to 0.56% was not rerun.
+- **The bypass release still moves the frequency 0.20 to 0.63%** 2 to 5 µs after `fast` falls
+  (bands, `fast_release_pct_*`), though a half-size dummy switch takes back the bypass switch's
+  charge and the filter is 2 pF (4 pF changed neither). Cause: gate leakage through the 10 MΩ
+  filter resistor (the filtered node sits 0.47 mV from the reference at typ). Open
+  (`case-2.release`): the logic waits SETTLE cycles for it.
+
 ## presc45 and divctl
 
 - **A three-flop divide-by-4/5 could not be built from these inverting TSPC flops with merged
@@ -60,10 +96,29 @@ private sweep deck outside the repository; every other figure names its bench.
   a cycle at the top rate), only the needed vectors saved, three fb edges a pass.
 - **mc_slack_ps was not printed at typ.** Cause: values set with `let` before a `tran` are lost
   when the next run starts. Fix: carried in shell variables and computed after the run.
-- **Open: presc45 divides by 4 with mc = 1 at 500 MHz at the fast corner** (blk_div at fast:
-  fmin_ok = 0, N = 19 divides by 16; at 800 MHz and 2.2 GHz it is exact, and at typ and slow
-  500 MHz is exact). Cause not found; a dynamic node disturbed through the long clock-high
-  phase at −40 C is a guess, not a finding. Listed in signoff/pending.
+- **presc45 divided by 4 with mc = 1 at 500 MHz at the fast corner (RV-3)** (blk_div at fast:
+  fmin_ok = 0, N = 19 divided by 16). The 20 ps step was ruled out first: the old cell's pass
+  with a 2 ps cap still read 16, and presc45 alone with mc held at 1 divided by 4. Cause: in each
+  flop's first stage the clock pmos sat at vdd and the input pmos at the output node x; on the
+  edge into the swallowed state 010, c falls while clk is high, the pmos on c joins x1 to the
+  stack node above it (held at vdd through the low phase), the shared charge lifts x1 to about
+  0.5 V, above the nmos threshold at ff, the second stage slowly discharges its precharged node,
+  and through a long clk-high phase 010 becomes 110. The fault was wider than reported: 450 to
+  500 MHz at fast and every frequency up to 1 GHz at fast_hot. Fix: the clock pmos next to x in
+  all three flops, same widths and devices: exact at 450 MHz and 2.25 GHz with mc 0 and 1 at all
+  five corners (blk_div at each corner).
+- **divctl in kit reset flops cost 388 devices (RV-6).** Fix: four TSPC flops (reset synchroniser,
+  2-bit counter, fb flop) and a few static gates, 85 sg13_lv devices; the function is unchanged
+  and reset clears within 0.25 ns without a clock edge (by hand at typ).
+- **The divider benches' operating point failed at slow_cold.** Cause: TSPC outputs and
+  precharged nodes have no DC path while clk is low, and at ss −40 C their leakage is too small.
+  Fix: `.options rshunt=1e12` in both divider benches and in the loop and startup decks.
+- **A failing simulation in the first div_sweep did not stop the bench.** Cause: the error exit
+  ran in a worker thread. Fix: it raises, cancels the remaining decks and exits 1.
+- **Open: d2s's clk_div drops input cycles at the top of the range** (div_sweep through d2s,
+  0.3 V peak-to-peak input: above 1.8 GHz at slow, above 1.4 GHz at slow_cold; exact at typ, fast
+  and fast_hot from 450 MHz to 2.25 GHz). The divider itself divides at 2.25 GHz there from an
+  ideal clock. Listed (`d2s.top_rate`).
 
 ## pfd, cp_int and cp_prop
 
@@ -81,10 +136,36 @@ private sweep deck outside the repository; every other figure names its bench.
   with `val=vh` failed; a `let` made after an `op` is lost when the next analysis opens a new
   plot; `>` inside `.control` is an output redirect (use `gt`). The first PFD bench (7
   instances, 110 ns at a 2 ps step) ran over 11 minutes; it is now 47 ns at a 5 ps step.
-- **Open: the PFD's reset pulse is 262 ps at slow** (blk_pfd), over the 100 to 250 ps budget
-  (191 ps at typ). Listed in signoff/pending.
-- **Open: cp_int's up/dn match at slow is 5.8% over 0.3 to 0.9 V** (blk_cp_int), from 0.84 to
-  0.9 V, which lies above that corner's vdd − 0.3 V; 1.9% from 0.3 V to vdd − 0.3 V. Listed.
+- **The PFD's reset pulse was 262 ps at slow** (blk_pfd), over the 100 to 250 ps budget (191 ps
+  at typ). Cause: the reset NAND's 1 µm two-high NMOS stack and the 2 µm yu restore device set
+  the reset loop's delay. Fix: both at 3 µm: 224.6 ps at slow, 214.6 at slow_cold, 164.5 at typ,
+  121.0 at fast, 129.9 at fast_hot (blk_pfd at each corner); the 20 ps offset now reads 24.5 ps
+  at slow against 15 to 25.
+- **blk_pfd's operating point then failed at slow_cold.** Cause: with `en` high from t = 0 the
+  dynamic flops have several DC solutions, and gmin and source stepping both failed. Fix: `en`
+  starts low and rises at 1 ns, as the logic drives it.
+- **cp_int's up/dn match read 5.8% at slow.** Cause: the bench judged 0.3 to 0.9 V, above slow's
+  vdd − 0.3 = 0.84 V. Fix: the bench judges 0.30 V to the corner's vdd − 0.30 V. That showed
+  2.47% at fast_hot (cascode headroom: dn 2.3% low at 0.3 V, up 2.5% low at 0.96 V); the
+  cascode resistors at 12 kΩ (15), NMOS cascodes 16 µm (8), PMOS switches 2 µm, NMOS switches
+  0.75 µm give 1.95% there (1 µm NMOS switches also met it but doubled the charge per lock
+  cycle at 0.2 V).
+- **The dummy-node follower stopped tracking below 0.45 V (RV-4).** Cause: an NMOS-input
+  amplifier has no input range near the compliance floor. Fix: NMOS- and PMOS-input
+  five-transistor amplifiers in parallel driving dm, the PMOS pair in its own n-well tied to its
+  source, wide mirrors: dm now follows from 0.15 V up, but within ±7 to 19 mV only (a gain of
+  about 30; longer devices and a larger tail did not help), so the per-pulse match holds 2% only
+  near 0.45 V (blk_cp_int lock transients at 0.15, 0.2, 0.3, 0.45 V, vdd/2, vdd − 0.3 V). Open:
+  `cp_int.follower` in signoff/pending.
+- **The preset settled with τ ≈ 0.3 µs from the ladder's taps**, against the calibration's 16
+  cycles. Fix: a gated preset buffer (NMOS- and PMOS-input amplifiers, 40 µA tails switched off
+  with preset = 0) drives C_int through the preset switch: 130 to 256 ns to within 1 mV
+  (blk_cp_int, five corners). It lands 6 to 9 mV above vlo and 9 to 15 mV below vhi, so the gain
+  windows see vhi − vlo 3.7 to 5.8% short: open, `cp_int.preset_offset` in signoff/pending.
+- **Bench mistakes (blk_cp_int).** An `.ic` on a capacitor node behind a 0 V meter crashed
+  ngspice (the levels are now held through 10 MΩ); `foreach` with `$lv` inside vector names
+  substituted wrongly (unrolled); a 50 ps step cap misread the lock charge by up to 0.04 fC (now
+  20 ps, within 0.035 fC of a 5 ps cap); a leftover current source fed a floating node (removed).
 
 ## bands bench (benches/bands.py)
 
