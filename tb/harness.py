@@ -15,8 +15,9 @@ import sys
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# first, always: a PYTHONPATH that holds the root further back (signoff's copies for the faults)
+# would let benches/model.py shadow the model package
+sys.path.insert(0, str(ROOT))
 
 from model import calib, regmap  # noqa: E402,F401  (calib: used by the tests through this module)
 from model import params as mparams                 # noqa: E402
