@@ -64,8 +64,8 @@ def main():
                     build_dir=str(run / "sim_build"), test_dir=str(TB), results_xml=str(results),
                     extra_env={"MAJCLK_FIGURES": str(figures), "PYTHONPATH": os.environ["PYTHONPATH"]},
                     testcase=only, seed=1, log_file=str(run / "sim.log"))
-    except Exception as e:
-        print(f"logic: the runner reported: {e}", file=sys.stderr)
+    except (Exception, SystemExit) as e:   # cocotb's runner exits non-zero when a test fails:
+        print(f"logic: the runner reported: {e}", file=sys.stderr)   # the count below is the figure
     if not results.exists():
         die(f"no results file {results} (see {run / 'sim.log'})")
     try:
