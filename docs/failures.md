@@ -151,17 +151,32 @@ private sweep deck outside the repository; every other figure names its bench.
   0.75 µm give 1.95% there (1 µm NMOS switches also met it but doubled the charge per lock
   cycle at 0.2 V).
 - **The dummy-node follower stopped tracking below 0.45 V (RV-4).** Cause: an NMOS-input
-  amplifier has no input range near the compliance floor. Fix: NMOS- and PMOS-input
-  five-transistor amplifiers in parallel driving dm, the PMOS pair in its own n-well tied to its
-  source, wide mirrors: dm now follows from 0.15 V up, but within ±7 to 19 mV only (a gain of
-  about 30; longer devices and a larger tail did not help), so the per-pulse match holds 2% only
-  near 0.45 V (blk_cp_int lock transients at 0.15, 0.2, 0.3, 0.45 V, vdd/2, vdd − 0.3 V). Open:
-  `cp_int.follower` in signoff/pending.
+  amplifier has no input range near the compliance floor. First fix: NMOS- and PMOS-input
+  five-transistor amplifiers in parallel driving dm (the PMOS pair in its own n-well tied to its
+  source): dm followed from 0.15 V up but within ±7 to 19 mV only (a gain of about 30), so the
+  per-pulse match held 2% only near 0.45 V. Second fix: each half a two-stage Miller amplifier
+  (5 µA five-transistor first stage, a common-source second stage onto dm loaded by a copy of the
+  half's own first-stage current, 1 pF + 10 kΩ): dm − vint within −1.4 to +1.3 mV from 0.2 V to
+  vdd − 0.3 V at all five corners, and the net charge per lock cycle at vdd − 0.3 V falls from
+  −0.66 to −0.084 fC at fast_hot (blk_cp_int, `dm_mv_*`, `q_fc_*`). The per-pulse match at
+  fast_hot is still 4.9% at 0.3 V and 15.6% at 0.2 V with dm within 1.3 mV there: cause not
+  found (not a budget figure).
+- **A push-pull second stage left +2.6 mV (typ) and +5.9 mV (slow) at vdd − 0.3 V.** Cause: a half
+  with no headroom drops its output device's current and the other half must absorb it. Fix: the
+  copied-current load above, so a half out of headroom takes its own output stage down with it.
+- **Wide PMOS fingers.** A 32 µm `sg13_lv_pmos` finger carried half the current of a 16 µm one at
+  the same bias (2.9 against 5.6 µA; 20 µm 6.2, 24 µm 5.3; the NMOS model also drifts at 32 µm),
+  which read as −6 to −14 mV of follower offset. Fix: fingers of 16 µm or less, with `m=`.
 - **The preset settled with τ ≈ 0.3 µs from the ladder's taps**, against the calibration's 16
   cycles. Fix: a gated preset buffer (NMOS- and PMOS-input amplifiers, 40 µA tails switched off
   with preset = 0) drives C_int through the preset switch: 130 to 256 ns to within 1 mV
   (blk_cp_int, five corners). It lands 6 to 9 mV above vlo and 9 to 15 mV below vhi, so the gain
-  windows see vhi − vlo 3.7 to 5.8% short: open, `cp_int.preset_offset` in signoff/pending.
+  windows see vhi − vlo 3.7 to 5.8% short: open, `cp_int.preset_offset` in signoff/pending. A
+  two-stage buffer with its feedback from its own output (no DC current through the switch) landed
+  within 0.8 mV at slow and fast_hot, but its operating point did not converge at slow_cold
+  (floating Miller and copy nodes while it is off, most likely), so it is not in the cell. An idle
+  half left on outside its range had its Miller node kicked and took microseconds to recover
+  (538 ns to settle at slow); switching halves off added about 80 ns of wake-up.
 - **Bench mistakes (blk_cp_int).** An `.ic` on a capacitor node behind a 0 V meter crashed
   ngspice (the levels are now held through 10 MΩ); `foreach` with `$lv` inside vector names
   substituted wrongly (unrolled); a 50 ps step cap misread the lock charge by up to 0.04 fC (now
