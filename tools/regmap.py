@@ -19,11 +19,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # K0 carries four fractional bits: K0/16 is the clk4 count difference per 4P at which the loop has
-# its design bandwidth with trim code 16 (k = 1). PLACEHOLDER: 138 = 16 * 34.6 / 4, from the
-# architecture's first-cut numbers (Kvi/f = 270/800 per V, vhi - vlo = 0.4 V: dcount4 = 256 P * 0.135
-# = 34.6 P). The model computes the real value at typ (model/fits/typ.json, key k0); the lead sets it
-# here, in K0_RESET, and reruns this generator.
-K0_RESET = 138
+# its design bandwidth with trim code 16 (k = 1). 157: the model bench's k0_design at typ (2.0 MHz at
+# N = 16 from that corner's fit; `signoff sim signoff/majclk.toml model --corner typ`, 157.375), on
+# the cells of this stage; written to model/fits/typ.json as k0 by the same bench's --write-fit.
+K0_RESET = 157
 
 # name, address, access, [(field, lsb, width, reset, access, doc)]
 # access: rw (read/write), ro (read only), w1c (sticky; write 1 clears), wo1 (write 1: pulse, reads 0)
