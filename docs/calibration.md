@@ -8,10 +8,11 @@ counts. It follows the architecture ("Calibration and lock", "Logic") and the se
 ## Clocks and counters
 
 - `ref` (50 MHz) clocks all the logic. `fb` (f/N) and `clk4` (average f·P/N) are counted by
-  free-running 10-bit Gray counters in their own domains (`gray_count`), sampled into the ref
-  domain through two flops and converted to binary. A count over a window of W reference cycles is
-  the difference of two samples W cycles apart (modulo 1024), so no handshake can hang and a count
-  in lock reads 63 to 65.
+  free-running Gray counters in their own domains (`gray_count`: 10 bits for fb, 12 bits for clk4,
+  since the gain window's target 256·P = 1024 at P = 4 would wrap a 10-bit count), sampled into the
+  ref domain through two flops and converted to binary. A count over a window of W reference
+  cycles is the difference of two samples W cycles apart (modulo the counter's range), so no
+  handshake can hang and a count in lock reads 63 to 65.
 - N = 4P + S, P = N >> 2 (3 for N 12..15, 4 for 16..19), S = N & 3.
 - Targets: fb over 64 cycles: 64. clk4 over W cycles: W·P (case 1: clk4 averages f·P/N).
 

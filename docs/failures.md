@@ -218,3 +218,44 @@ private sweep deck outside the repository; every other figure names its bench.
 - **The block tests read figures from signoff's one-line summary,** which shortens a long list
   ("and 17 more"), so present figures read as missing. Fix: the figures come from the deck's
   own log.
+
+## logic (rtl/) and its cocotb bench (tb/)
+
+- **A 10-bit clk4 counter broke the gain windows.** Cause: at P = 4 the target 256·P = 1024 wraps
+  to 0 modulo 1024, so c_hi aliased (the contract first said 10 bits for both). Fix: the clk4
+  Gray counter is 12 bits (docs/calibration.md follows).
+- **The search took 337 cycles**: the decision waited a cycle after the last window. Fix: it
+  decides on the last window's count, the retreat test included (336).
+- **X in the fb and clk4 counters at start (simulation).** Cause: the bench started `por_n` low at
+  time 0, so those domains never saw a reset edge. Fix: `por_n` starts high and is driven low,
+  then high. A write in the first cycles after reset was lost because the ref domain leaves reset
+  two edges after `por_n`: the harness waits 4 cycles.
+- **The DR-5 handover from model edges to the HDL clock generator dropped one fb edge,** a window
+  of 62 and a false loss of lock. Fix: the generator's first edge replaces the model's edge in the
+  last 1 ns of that period.
+- **A reference toggle sampled by fb = ref/2 never appears to change** (found in design, before
+  any run): the watchdog counts ref in a 3-bit Gray code sampled by fb.
+- **The logic bench exited without its counts when a test failed.** Cause: cocotb's runner ends
+  the process (SystemExit) on a failed test, which `except Exception` does not catch. Fix: caught,
+  so failures are a printed figure; found by the planted fault's clean run in signoff's copy.
+- **In signoff's copy of the project the cocotb harness imported benches/model.py as `model`.**
+  Cause: a PYTHONPATH holding the root further back left the harness's own root insert out.
+  Fix: the root always goes first.
+
+## model (model/) and its bench
+
+- **Pump currents 2× apart in the first fit.** Cause: vint, vpp and vpn were held on the ladder's
+  taps through 0 V sources, and the taps' impedance let the pump current move them. Fix: ideal
+  sources at the ladder voltages read from the operating point (0.75% up/dn mismatch).
+- **Unreadable values**: ngspice's notes on stderr split value lines in the merged log. Fix:
+  stdout and stderr go to separate files.
+- **Temperature passes ran out before the seventh rise.** Cause: step and stop time estimated
+  from the corner's own frequency. Fix: probe settings for them and a 1.8× stop-time allowance.
+- **benches/model.py shadowed the `model` package** when run as a script. Fix: its own folder
+  goes last on `sys.path`.
+- **DR-2 read 151 of 894 cases over 40 µs.** Cause: the scaled reference that stands for the
+  target stretched the sequence's fixed cycle counts. Fix: lock judged in reference cycles (2000
+  = 40 µs at 50 MHz).
+- **The fit failed a whole corner on band 0 at slow**, which falls from 279 to 274 MHz between
+  comp_lo and vlo. Fix: a band must rise from vlo to vhi; a fall elsewhere is kept as measured
+  and counted (`fit_falling_bands`).
