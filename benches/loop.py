@@ -32,9 +32,10 @@ after its calibration, and an ideal 50 MHz reference; N = 16 (800 MHz).
 4. power pass (typical corner only): 200 ns from the locked start with the 16 real flops; mean
    supply power over the last 100 ns. It runs beside the closed-loop run.
 
-MAJCLK_SETTLE_US, MAJCLK_STEP_CYCLES and MAJCLK_LOOP_OPTIONS change the settling, the step record
-and the simulator options for the design-review runs done by hand (RV-5's reltol 1e-4 with a 5 ps
-step cap, DR-9's long step record; docs/review.md); signoff's runs use the defaults.
+MAJCLK_SETTLE_US, MAJCLK_STEP_CYCLES, MAJCLK_LOOP_OPTIONS and MAJCLK_TSTEP_MAX_PS change the
+settling, the step record, the simulator options and the largest time step for the design-review
+runs done by hand (RV-5's reltol 1e-4 with a 5 ps step cap, DR-9's long step record;
+docs/review.md); signoff's runs use the defaults.
 
 With MAJCLK_DR1 set (a design-review run, by hand): the pll deck with the loop open and vint preset
 to vlo, then vhi, gives the oscillator gain the calibration sees, against the oscillator alone at
@@ -57,7 +58,7 @@ WINDOW_CYCLES = 50        # reference cycles averaged for the static phase
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
 STEP_PS = 500.0           # the reference phase step (architecture, "Model, benches and rows")
 STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "50"))  # 1 us of step response
-TSTEP_MAX = 25e-12        # 50 steps a cycle at 800 MHz (RV-6; tool notes: 50 for frequency)
+TSTEP_MAX = float(os.environ.get("MAJCLK_TSTEP_MAX_PS", "25")) * 1e-12   # 50 steps a cycle at 800 MHz (RV-6)
 T_RST = 30e-9             # divctl out of reset
 RING_T0 = 15e-9           # band curves: periods counted from here (the kicked ring settles in 5 ns)
 RING_PERIODS = 16         # ... over this many clk_out periods
