@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
 """Generator of the PNG plots in docs/ (committed with this script, which made them).
 
-    python3 tools/plots.py [--bands LOG] [--acquire LOG]
-                                      every plot whose run's output exists (default: the
-                                      `signoff sim` folders under build/)
+    python3 tools/plots.py [--run DIR]   every plot whose run's output exists; DIR is a signoff
+                                         run's folder (default build/signoff/majclk, what
+                                         `signoff run signoff/majclk.toml` leaves)
 
-- docs/tuning_typ.png: the band plan at typ, from `signoff sim signoff/majclk.toml bands
-  --corner typ` (its command.log: each band's frequency at the integral pump's two compliance
-  edges; the two points of a band are joined by a straight line, which the ring is not).
-- docs/lock_typ.png: the transistor loop pulling in at typ, from `signoff sim
-  signoff/majclk.toml acquire --corner typ` (the CYC records of acquire.log).
+- docs/tuning_typ.png, docs/tuning_slow.png, docs/tuning_fast.png: the band plan at that corner,
+  from the `bands` bench's output in the run (DIR/spec/bands/CORNER/command.log: each band's
+  frequency at the integral pump's two compliance edges; the two points of a band are joined by
+  a straight line, which the ring is not).
+- docs/lock_enable.png: the time model (model/seq.py with model/timemodel.py) from enable to lock
+  at N = 16 with the typ fit (model/fits/typ.json) and the register table's K0: the oscillator's
+  frequency, vint and the sequencer's state, cycle by cycle. No simulation: the model alone.
 - docs/behav_lock.png: the behavioural reference loop, from `make behav` (behav_lock.dat).
 """
+import re
 import re
 import sys
 from pathlib import Path
@@ -39,7 +42,7 @@ def save(fig, ax, title, xlabel, ylabel, out):
     plt.close(fig)
 
 
-def tuning(log, out):
+def tuning(log, out, corner):
     f = figures(log)
     lo, hi = f["comp_lo_v"], f["comp_hi_v"]
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
@@ -47,22 +50,38 @@ def tuning(log, out):
         ax.plot([lo, hi], [f[f"f_b{b}_lo_mhz"], f[f"f_b{b}_hi_mhz"]], lw=1,
                 color=plt.cm.viridis(b / 15))
     ax.axhspan(600, 950, color="0.9", zorder=0)
-    save(fig, ax, "bands 0 (dark) to 15, typ: bands bench",
+    save(fig, ax, f"bands 0 (dark) to 15, {corner}: bands bench",
          "vint (V), integral pump's compliance edges", "frequency (MHz)", out)
 
 
-def lock(log, out):
-    rows = [tuple(float(x) for x in m) for m in
-            re.findall(r"^CYC (\S+) (\S+) (\S+) (\S+)\s*$", log.read_text(), re.M)]
-    t0 = rows[0][1]
-    t = [(r[1] - t0) * 1e6 for r in rows]
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
-    a1.plot(t, [r[2] for r in rows], lw=1)
-    a1.set_ylabel("vint (V)")
-    a2.plot(t, [r[3] for r in rows], lw=1)
-    a2.axhspan(-100, 100, color="0.9", zorder=0)
-    save(fig, a2, "transistor loop pulling in, 800 MHz, typ: acquire bench",
-         "time from closing the loop (µs)", "up − dn per cycle (ps)", out)
+def lock_enable(fit, out):
+    sys.path.insert(0, str(ROOT))
+    from model import params, seq
+    from model.timemodel import Analog
+    p = params.Params.from_json(fit.read_text())
+    n = 16
+    a = Analog(p, n, seed=n)
+    s = seq.Sequencer(a, n, seq.k0_reset())
+    rows = []
+    s.watch = lambda cyc, c: rows.append((cyc * a.T * 1e6, c.f_osc / 1e6, c.vint, s.res.state))
+    if s.calibrate():
+        s.release_and_acquire(4000)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
+    a1.plot([r[0] for r in rows], [r[1] for r in rows], lw=0.8)
+    a1.axhline(n * p.fref / 1e6, color="0.6", lw=0.6)
+    a1.set_ylabel("ring (MHz)")
+    a1.set_ylim(0.6 * n * p.fref / 1e6, 1.3 * n * p.fref / 1e6)   # the ring is off before rdy
+    a2.plot([r[0] for r in rows], [r[2] for r in rows], lw=0.8)
+    a2.set_ylabel("vint (V)")
+    last, start = None, 0.0
+    for t, _, _, state in rows + [(rows[-1][0], 0, 0, None)]:
+        if state != last:
+            if last is not None:
+                a1.text(start, a1.get_ylim()[1], last.lower(), fontsize=6, va="top", rotation=90)
+                a1.axvline(start, color="0.85", lw=0.5)
+            last, start = state, t
+    save(fig, a2, f"time model from enable, N = 16, typ fit: lock at {s.res.lock_us:.1f} µs",
+         "time from enable (µs)", "vint (V)", out)
 
 
 def behav(dat, out):
@@ -77,13 +96,11 @@ def behav(dat, out):
 
 def main():
     args = dict(zip(sys.argv[1::2], sys.argv[2::2]))
-    bands = Path(args.get("--bands", SIM / "majclk.sim.bands" / "spec" / "bands" / "typ" /
-                          "command.log"))
-    acq = Path(args.get("--acquire", SIM / "majclk.sim.acquire" / "spec" / "acquire" / "typ" /
-                        "acquire.log"))
-    jobs = [
-        (bands, tuning, DOCS / "tuning_typ.png"),
-        (acq, lock, DOCS / "lock_typ.png"),
+    run = Path(args.get("--run", SIM / "majclk"))
+    jobs = [(run / "spec" / "bands" / c / "command.log", lambda src, out, c=c: tuning(src, out, c),
+             DOCS / f"tuning_{c}.png") for c in ("typ", "slow", "fast")]
+    jobs += [
+        (ROOT / "model" / "fits" / "typ.json", lock_enable, DOCS / "lock_enable.png"),
         (ROOT / "build" / "behav" / "behav_lock.dat", behav, DOCS / "behav_lock.png"),
     ]
     made = 0
