@@ -55,9 +55,10 @@ and exits non-zero.
 import math
 import os
 import re
-import subprocess
 import sys
 import time
+
+import spice  # benches/spice.py: the deck runner, compliance edges and netlist readers shared with model/
 
 # ---- what the bench reads from the cells (names as their authors wrote them) ----------------------
 IUNIT = "iunit"          # ring_ctrl: the bank's unit current (DR-8 re-centring knob)
@@ -107,47 +108,24 @@ RUN = env("SIGNOFF_DIR")
 VDD = float(env("SIGNOFF_VDD"))
 
 # ---- the cells' parameters, read from the netlist signoff gives -----------------------------------
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    return float(match[1]) * SUFFIX.get(match[2] or "", 1.0)
+number = spice.number
 
 
 def subckt_params(name):
     """{parameter: default} of a subcircuit in the netlist (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", open(NETLIST).read())
-    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
-    if not match:
-        fail(f"the netlist has no subcircuit {name}")
-    line = match[1].split(";")[0].split("$")[0]
-    line = re.sub(r"(?i)\bparams:", " ", line)
-    return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+    try:
+        return spice.subckt_params(name, NETLIST)
+    except spice.SpiceError as e:
+        fail(str(e))
 
 
 # ---- running ngspice --------------------------------------------------------------------------------
-ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file|failed!|^Too (few|many) parameters", re.M)
-
-
 def ngspice(name, body):
     """Write deck NAME.sp (header, netlist, body) in the run folder, run it, return its log."""
-    deck = os.path.join(RUN, f"{name}.sp")
-    log = os.path.join(RUN, f"{name}.log")
-    with open(deck, "w") as out:
-        out.write(f"* bands: {name}\n.include {HEADER}\n.include {NETLIST}\n{body}\n.end\n")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT, cwd=RUN)
-    text = open(log).read()
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        why = found[0] if found else f"exit code {done.returncode}"
-        fail(f"ngspice failed on {name}.sp: {why.strip()} (see {log})")
-    return text
+    try:
+        return spice.deck(name, body, title=f"bands: {name}")
+    except spice.SpiceError as e:
+        fail(str(e))
 
 
 def points(text):
@@ -339,53 +317,16 @@ def ring_deck(passes, extra_params="", ctl_params="", ring_params=""):
 
 
 # ---- 1. compliance ----------------------------------------------------------------------------------
-def read_sweep(path):
-    rows = []
-    for line in open(path).read().split("\n")[1:]:
-        words = line.split()
-        if len(words) >= 2:
-            rows.append((float(words[0]), float(words[1])))
-    if len(rows) < 10:
-        fail(f"{path} holds {len(rows)} points")
-    return rows
-
-
-def edges(rows, mid, sign):
-    """(low edge, high edge): the first points outward from mid where |i/i(mid) - 1| > 0.1."""
-    volts = [v for v, _ in rows]
-    amps = [sign * i for _, i in rows]
-    k = max(j for j in range(len(volts) - 1) if volts[j] <= mid)
-    i_mid = amps[k] + (amps[k + 1] - amps[k]) * (mid - volts[k]) / (volts[k + 1] - volts[k])
-    if not i_mid > 0:
-        fail(f"pump current at vmid is {i_mid:g} A: not a source of the expected sign")
-
-    def out(j):
-        return abs(amps[j] / i_mid - 1) - 0.1
-
-    def cross(j0, j1):  # out(j0) <= 0 < out(j1): interpolate
-        a, b = out(j0), out(j1)
-        return volts[j0] + (volts[j1] - volts[j0]) * (-a) / (b - a)
-
-    low = volts[0]
-    for j in range(k, 0, -1):
-        if out(j - 1) > 0:
-            low = cross(j, j - 1)
-            break
-    high = volts[-1]
-    for j in range(k, len(volts) - 1):
-        if out(j + 1) > 0:
-            high = cross(j, j + 1)
-            break
-    return low, high, i_mid
-
-
 def compliance():
     text = ngspice("comp", COMP_DECK.format(bias=BIAS, vmid=VDD / 2, vdd=VDD, step=SWEEP_STEP))
     vmid = points(text).get(("vmid", "v"))
     if vmid is None:
         fail("comp.sp printed no v(vmid)")
-    lo_up, hi_up, i_up = edges(read_sweep(os.path.join(RUN, "comp_up.txt")), vmid, +1)
-    lo_dn, hi_dn, i_dn = edges(read_sweep(os.path.join(RUN, "comp_dn.txt")), vmid, -1)
+    try:
+        lo_up, hi_up, i_up = spice.compliance_edges(spice.read_sweep(os.path.join(RUN, "comp_up.txt")), vmid, +1)
+        lo_dn, hi_dn, i_dn = spice.compliance_edges(spice.read_sweep(os.path.join(RUN, "comp_dn.txt")), vmid, -1)
+    except spice.SpiceError as e:
+        fail(str(e))
     return max(lo_up, lo_dn), min(hi_up, hi_dn), vmid, i_up, i_dn
 
 

@@ -101,3 +101,45 @@ def values(text, names=None):
         if missing:
             raise SpiceError(f"no value for {', '.join(missing[:8])}{' ...' if len(missing) > 8 else ''}")
     return found
+
+
+def read_sweep(path):
+    """(x, y) rows of a two-column wrdata file (its first line holds the names)."""
+    rows = []
+    for line in open(path).read().split("\n")[1:]:
+        words = line.split()
+        if len(words) >= 2:
+            rows.append((float(words[0]), float(words[1])))
+    if len(rows) < 10:
+        raise SpiceError(f"{path} holds {len(rows)} points")
+    return rows
+
+
+def compliance_edges(rows, mid, sign):
+    """The integral pump's compliance from a swept vint: (low edge, high edge, current at mid), the
+    first points outward from mid where |i/i(mid) - 1| > 0.1 (linear interpolation between sweep
+    points); a current that stays within 10% to the sweep's end puts the edge there. sign: +1 for
+    the up current (a source into vint), -1 for dn."""
+    volts = [v for v, _ in rows]
+    amps = [sign * i for _, i in rows]
+    k = max(j for j in range(len(volts) - 1) if volts[j] <= mid)
+    i_mid = amps[k] + (amps[k + 1] - amps[k]) * (mid - volts[k]) / (volts[k + 1] - volts[k])
+    if not i_mid > 0:
+        raise SpiceError(f"pump current at vmid is {i_mid:g} A: not a source of the expected sign")
+
+    def out(j):
+        return abs(amps[j] / i_mid - 1) - 0.1
+
+    def cross(j0, j1):
+        a, b = out(j0), out(j1)
+        return volts[j0] + (volts[j1] - volts[j0]) * (-a) / (b - a)
+    low, high = volts[0], volts[-1]
+    for j in range(k, 0, -1):
+        if out(j - 1) > 0:
+            low = cross(j, j - 1)
+            break
+    for j in range(k, len(volts) - 1):
+        if out(j + 1) > 0:
+            high = cross(j, j + 1)
+            break
+    return low, high, i_mid

@@ -87,44 +87,6 @@ def alter_steer(up, dn, vdd):
 
 
 # ---- 1. ladder and compliance ----------------------------------------------------------------------
-def read_sweep(path):
-    rows = []
-    for line in open(path).read().split("\n")[1:]:
-        words = line.split()
-        if len(words) >= 2:
-            rows.append((float(words[0]), float(words[1])))
-    if len(rows) < 10:
-        raise spice.SpiceError(f"{path} holds {len(rows)} points")
-    return rows
-
-
-def edges(rows, mid, sign):
-    """(low edge, high edge, current at mid): first points outward from mid where |i/i(mid) - 1| > 0.1."""
-    volts = [v for v, _ in rows]
-    amps = [sign * i for _, i in rows]
-    k = max(j for j in range(len(volts) - 1) if volts[j] <= mid)
-    i_mid = amps[k] + (amps[k + 1] - amps[k]) * (mid - volts[k]) / (volts[k + 1] - volts[k])
-    if not i_mid > 0:
-        raise spice.SpiceError(f"pump current at vmid is {i_mid:g} A: not a source of the expected sign")
-
-    def out(j):
-        return abs(amps[j] / i_mid - 1) - 0.1
-
-    def cross(j0, j1):
-        a, b = out(j0), out(j1)
-        return volts[j0] + (volts[j1] - volts[j0]) * (-a) / (b - a)
-    low, high = volts[0], volts[-1]
-    for j in range(k, 0, -1):
-        if out(j - 1) > 0:
-            low = cross(j, j - 1)
-            break
-    for j in range(k, len(volts) - 1):
-        if out(j + 1) > 0:
-            high = cross(j, j + 1)
-            break
-    return low, high, i_mid
-
-
 def ladder_and_compliance(vdd):
     run = spice.run_dir()
     body = (SUPPLY + BIAS.replace("Xbias vdd", "Xbias vdd", 1) + CPI + steer(1, 0, vdd) + trim_sources(16, vdd)
@@ -150,8 +112,8 @@ wrdata {os.path.join(run, 'fit_comp_dn.txt')} i(Vvint)
     text = spice.deck("fit_comp", body, "model fit: ladder and cp_int compliance", log=_log)
     lad = spice.values(text, ["lad_vlo", "lad_vmid", "lad_vhi", "lad_vcm"])
     vmid = lad["lad_vmid"]
-    lo_up, hi_up, _ = edges(read_sweep(os.path.join(run, "fit_comp_up.txt")), vmid, +1)
-    lo_dn, hi_dn, _ = edges(read_sweep(os.path.join(run, "fit_comp_dn.txt")), vmid, -1)
+    lo_up, hi_up, _ = spice.compliance_edges(spice.read_sweep(os.path.join(run, "fit_comp_up.txt")), vmid, +1)
+    lo_dn, hi_dn, _ = spice.compliance_edges(spice.read_sweep(os.path.join(run, "fit_comp_dn.txt")), vmid, -1)
     return lad, max(lo_up, lo_dn), min(hi_up, hi_dn)
 
 
