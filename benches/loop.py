@@ -14,16 +14,18 @@ after its calibration, and an ideal 50 MHz reference; N = 16 (800 MHz).
 
 1. cpin: the serializer flop's clock-pin capacitance at this corner (charge over swing).
 2. start passes: the pll deck with the loop open (pfd en low, cp_prop hold high, vint on C_int by
-   an .ic) at the calibration's band and trim and the model's vint of 800 MHz. The first measures
-   fb over two periods and corrects vint once by the model's local gain; the second gives the first
-   fb edge, and the reference is placed on it, so the loop starts locked in phase and frequency.
+   an .ic) at the calibration's band and trim and the model's vint of 800 MHz. The first two each
+   measure fb over two periods and correct vint by the model's local gain (one correction left
+   0.035% at typ, about 90 ps of pull-in transient); the third gives the first fb edge, and the
+   reference is placed on it, so the loop starts locked in phase and frequency.
 3. one closed-loop run (RV-6): pfd en and hold released 2 ns before the first aligned reference
    edge; SETTLE_US of settling; the static phase over the next WINDOW_CYCLES reference cycles;
    then the reference steps STEP_PS later (its edges from a second source, switched while both are
    low), and STEP_CYCLES cycles of the step response are recorded. The run writes v(ref), v(fb),
    v(up), v(dn) (wrdata) and the script reads edges and pulse widths from them:
    - static phase (RV-5), two readings over the window, each as two halves that must agree within
-     HALF_AGREE_PS (a reading that still moves is no reading, and the bench fails): the mean
+     HALF_AGREE_PS (a reading that still moves is no reading: its figures are left out, so the row
+     has no value at that corner, and the bench's other figures still stand): the mean
      fb - ref rising-edge time at the PFD's inputs (`static_phase_ps`, the row's figure) and the
      mean up - dn pulse-width difference (`static_phase_updn_ps`);
    - the step response: the fb edge's shift against its static position after each shifted
@@ -53,7 +55,10 @@ import time
 FREF = 50e6
 N = 16
 FTARGET = N * FREF
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.5"))   # from the measured locked state
+# from the measured locked start, the static phase settles with a time constant of about 0.4 us
+# (the offset of the pumps builds up through the loop): after 0.5 us the halves of the window still
+# differed by 8 to 22 ps at typ, slow and fast_hot (docs/review.md, DR-9)
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "1.5"))
 WINDOW_CYCLES = 50        # reference cycles averaged for the static phase
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
 STEP_PS = 500.0           # the reference phase step (architecture, "Model, benches and rows")
@@ -371,12 +376,15 @@ def edge_pairs(ref, fb, t_from, t_to):
 
 
 def halves(values, what):
+    """The two halves' means and whether they agree within HALF_AGREE_PS (a reading that still
+    moves is no reading: the caller then leaves its figure out and says why)."""
     n = len(values) // 2
     h1, h2 = sum(values[:n]) / n, sum(values[n:2 * n]) / n
-    if abs(h1 - h2) > HALF_AGREE_PS:
-        fail(f"{what} still moving: {h1:.1f} ps then {h2:.1f} ps over the two halves of the "
-             f"last {2 * n} cycles after {SETTLE_US} us")
-    return h1, h2
+    settled = abs(h1 - h2) <= HALF_AGREE_PS
+    if not settled:
+        sys.stderr.write(f"loop: {what} still moving: {h1:.1f} ps then {h2:.1f} ps over the two halves "
+                         f"of the last {2 * n} cycles after {SETTLE_US} us: no static-phase figure\n")
+    return h1, h2, settled
 
 
 # ---- the bench ----------------------------------------------------------------------------------
@@ -394,8 +402,8 @@ def transistor_loop(band, vint, kvi_hz_v, trim, model_step=None):
         return dr1(band, vint, trim, cpin, figures)
 
     # start passes: the loop open at that band, trim and vint; fb over two periods corrects vint
-    # once by the model's local gain, and the corrected pass's first fb edge is where the
-    # reference goes
+    # by the model's local gain, twice, and the last pass's first fb edge is where the reference
+    # goes
     meas = f"""meas tran tfb1 when v(xpll.fb)={HALF} rise=1
 meas tran tfb3 when v(xpll.fb)={HALF} rise=3
 let f_mhz = {N} * 2 / (tfb3 - tfb1) / 1e6
@@ -403,14 +411,13 @@ echo RES tfb1 $&tfb1
 echo RES f_mhz $&f_mhz
 """
     tstop = T_RST + 3.3 * N / FTARGET + 10e-9
-    f_first = None
-    for k in (1, 2):
+    for k in (1, 2, 3):
         st = run_deck(f"start{k}", pll_deck(f"open loop, start pass {k}", band, vint, tstop,
                                             cpin=cpin, trim=trim, measures=meas), ["tfb1", "f_mhz"])
-        if k == 1:
-            f_first = st["f_mhz"]
+        figures[f"f_start{k}_mhz"] = st["f_mhz"]
+        if k < 3:
             vint += (FTARGET - st["f_mhz"] * 1e6) / kvi_hz_v
-    figures.update({"vint_lock_v": vint, "f_start1_mhz": f_first, "f_start_mhz": st["f_mhz"]})
+    figures["vint_lock_v"] = vint
     tref = st["tfb1"]
     ten = tref - 2e-9                       # pfd en and hold released 2 ns before it
 
@@ -456,13 +463,19 @@ echo RES power_mw $&power_mw
     e_ps = [d * 1e12 for _, d in win]
     ud = [(a - b) / VDD for a, b in zip(vup, vdn)]
     ud_ps = [integral(t, ud, r - 5e-9, r + 15e-9) * 1e12 for r, _ in win]
-    e1, e2 = halves(e_ps, "fb - ref")
-    u1, u2 = halves(ud_ps, "up - dn")
+    e1, e2, e_ok = halves(e_ps, "fb - ref")
+    u1, u2, u_ok = halves(ud_ps, "up - dn")
     e_static = (e1 + e2) / 2
-    figures.update({"static_phase_ps": abs(e_static), "static_phase_signed_ps": e_static,
-                    "static_phase_h1_ps": e1, "static_phase_h2_ps": e2,
-                    "static_phase_updn_ps": abs((u1 + u2) / 2),
-                    "static_phase_updn_signed_ps": (u1 + u2) / 2, "vint_end_v": lp["vint_end"]})
+    # the halves are printed for the record; the readings only where both agree, so that an
+    # unsettled window leaves the row without a figure at this corner (signoff then fails it)
+    # while the bench's other figures (the step, the power) still stand
+    figures.update({"static_phase_h1_ps": e1, "static_phase_h2_ps": e2,
+                    "static_phase_updn_h1_ps": u1, "static_phase_updn_h2_ps": u2,
+                    "vint_end_v": lp["vint_end"]})
+    if e_ok and u_ok:
+        figures.update({"static_phase_ps": abs(e_static), "static_phase_signed_ps": e_static,
+                        "static_phase_updn_ps": abs((u1 + u2) / 2),
+                        "static_phase_updn_signed_ps": (u1 + u2) / 2})
 
     # the step: t_sw lies 15 ns after a reference edge, so the shifted edges come at
     # t_sw + 5 ns + STEP_PS + k/FREF. fb - ref there is e_static - STEP_PS + (fb's shift): the
