@@ -85,6 +85,19 @@ private sweep deck outside the repository; every other figure names its bench.
   filter resistor (the filtered node sits 0.47 mV from the reference at typ). Open
   (`case-2.release`): the logic waits SETTLE cycles for it.
 
+## d2s
+
+- **At slow_cold, clk_out runs at a third of the ring in the pll deck.** Seen in the loop bench's
+  first start pass at slow_cold (the `.ci/run` of this stage: "start1: no value for f_mhz"); a
+  rerun of that deck with more measures (scratch) read the ring's o2p − o2n at 783 MHz with o2p
+  swinging 0.894 to 1.104 V (0.21 V), and clk_out at 262 MHz (3.82 ns a period), so fb came
+  every 61 ns. Cause: the repaired ring's swing (a pmos |vgs| at the ib leg's current) is about
+  0.21 V at slow_cold, and d2s's input pair and coupled inverters do not follow that at 783 MHz
+  (div_sweep, with a 0.3 V input, already showed d2s failing above 1.4 GHz at slow_cold). Not
+  fixed in this stage: `d2s.top_rate`, `majclk:spec:static_phase` and `majclk:spec:step_agreement`
+  at slow_cold in signoff/pending. The model's rows at slow_cold stand on the oscillator's own
+  outputs, which the model fit measures; they do not see d2s.
+
 ## presc45 and divctl
 
 - **A three-flop divide-by-4/5 could not be built from these inverting TSPC flops with merged

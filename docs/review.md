@@ -1,35 +1,51 @@
 # majclk review table
 
-Every finding of the design review of the plan (DR-1 to DR-10) and every case of the second
-review, with its test or run, where it lives, and its state. "Done here" means the run was made
-in this stage and its result is given, with the run that made it; a later stage is named where
-the finding's test needs a part not built yet, and its key in `signoff/pending` carries it.
+Every finding of the design review of the plan (DR-1 to DR-10), of the review of the first cut
+(RV-1 to RV-6 and the two smaller items with them) and every case of the second review, with its
+test or run, where it lives, and its state. "Done" means the run was made and its result is given,
+with the run that made it; a finding whose test needs a part not built yet names it, and its key in
+`signoff/pending` carries it. "CI run" is `.ci/run` on a clean clone of this stage (README,
+"Results").
+
+The model figures below come from `signoff sim signoff/majclk.toml modelfit --corner C` (the model
+bench writing model/fits/C.json; the same script and figures as bench `model`), one run a corner on
+this stage's cells, K0 = 157.
+
+## Review of the first cut
+
+| finding | test or run | where | state |
+|---|---|---|---|
+| RV-1 the fine-tune range fixed in current: loop gain moves 11× | ring_ctrl mirrors the V-to-I pairs' output through a second bank of the main bank's leg weights, so the fine current is ±14% of the band's own current; `bands` prints Kvi/f at each band's centre (`kvif_bK`), its mean and spread, span and pitch; the model bench prints the bandwidth after trim at every N and corner | `cells/ring_ctrl.spice`, `benches/bands.py`, bench `model` | **partly met.** Runs: `signoff sim signoff/majclk.toml bands --corner C` on the repaired ring (ring helper's runs, ring-v7). Kvi/f spread over the 16 bands: typ 149%, slow 212%, slow_cold 204%, fast 141%, fast_hot 72%, against ±15%; span S 13 to 62% of f against 15 to 25%; pitch at most 46.9% of a span (limit 50%). The cause is ring_core's curved f(I), not the share (exact by construction). The trim still holds the rows: bandwidth 1.77 to 2.29 MHz and PM 65.0 to 69.8° over every N and corner (model runs above). Open: `RV-1.spread` |
+| RV-1 (band step, DR-10) | `bands`: frequency 320 ns after band 7 → 8 against band 8 settled (`dr10_settle_pct`), both read late with the same step | `benches/bands.py` | **done, met**: 0.033% typ, 0.095% slow, 0.012% slow_cold, 0.010% fast, 0.081% fast_hot against 0.2% (ring-v7 runs): each leg is steered between vbn and a followed dummy node, so no leg turns off. The first cut's 0.22 to 0.56% was mostly a reading 6 ns after start-up, while the replica loop settled (docs/failures.md) |
+| RV-2 the ring's top at slow | loads 24 µm, band3 doubling the mirror ratio, the swing from a pmos reference; `bands` high_mhz at every corner; DR-8 rerun at slow | `cells/ring_core.spice`, `make dr8` at slow | **top met, DR-8 missed.** band 15's high edge: typ 1622, slow 1096, slow_cold 1664, fast 2121, fast_hot 1514 MHz (≥ 1050; ring-v7 runs); vbp about 0.12 V there at slow from a scratch core sweep only (not a bench figure). `MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner slow`: at the 0.45/0.6 end (wire loads ×1.81, ratio 0.749) band 15's high edge tops out near 870 MHz for any iunit (870.4 at 4.8 µA, 864.6 at 9.67 µA), so iunit does **not** put 950 MHz inside band 15 there; at the 0.8/0.6 end 1312.5 MHz at iunit 2.88 µA. Open: `DR-8.slow`. The new swing law costs DR-6 (below) |
+| RV-3 presc45 fails to swallow at fast; the divider never tested over its range | the 20 ps step ruled out first (2 ps cap: still 16); cause found and fixed in the cell; `div_sweep` drives presc45 and divctl through d2s's clk_div, N 12..19 at 450, 700, 1000, 1500 and 2250 MHz | `cells/presc45.spice`, `benches/div_sweep.py` (by hand), `benches/blk_div.sp` | **prescaler fixed; the sweep misses at slow and slow_cold in d2s.** Cause: charge sharing from the flops' pmos stack node onto x while clk is high, which lost the swallow at fast 450 to 500 MHz and at fast_hot up to 1 GHz; fix: clock pmos next to x. blk_div (ideal clock) exact at every corner, 450 MHz and 2.25 GHz. `signoff sim signoff/majclk.toml div_sweep --corner C` (div helper's runs): div_ok_all = 1 at typ, fast, fast_hot; 0 at slow (8 points, all 2250 MHz) and slow_cold (16 points, 1500 and 2250 MHz), every failing point in d2s, which drops input cycles above 1.8 GHz (slow) and 1.4 GHz (slow_cold). 9 to 12 minutes a corner. Open: `d2s.top_rate`, `DR-7` |
+| RV-4 cp_int's dummy-node follower | two-stage Miller follower halves (NMOS- and PMOS-input), copied-current loads; blk_cp_int's lock transient at 0.15, 0.2, 0.3, 0.45 V, vdd/2 and vdd − 0.3 V, printing dm − vint, net charge per cycle and per-pulse match | `cells/cp_int.spice`, `benches/blk_cp_int.sp` | **done.** `signoff sim signoff/majclk.toml blk_cp_int --corner C`: dm − vint within −1.4 to +1.3 mV from 0.2 V to vdd − 0.3 V at all five corners (7 to 19 mV before); net charge per lock cycle at 0.2 / 0.3 V / vmid / vdd − 0.3 V: typ 0.049 / −0.007 / 0.005 / −0.009 fC, fast_hot 0.19 / 0.027 / −0.015 / −0.084 fC (first cut −0.66 fC at vdd − 0.3 V, fast_hot). Both hold from 0.2 V up; the per-pulse match at fast_hot is 4.9% at 0.3 V with dm within 1.3 mV (cause not found; not a budget figure) |
+| RV-5 the static phase figure: accuracy and operating point | the loop bench runs at the band and trim code of the model's calibration at that corner, reads fb − ref edges (the row's figure) and up − dn widths, each as two halves of 50 cycles that must agree within 5 ps; one comparison run at reltol 1e-4 with a 5 ps step cap | `benches/loop.py` via `benches/model.py --loop` | bench built (CI run, every corner). The comparison run: pending (`RV-5.reltol`) until it is recorded here |
+| RV-6 the loop deck's speed | divctl in 85 hand TSPC transistors instead of 388 (kit flops and gates); 50 steps a cycle (25 ps); one closed-loop run for the static phase and then the phase step; every corner in CI | `cells/divctl.spice`, `benches/loop.py` | built; wall time a corner with all five in parallel beside `make test`: CI run (README, "Run times") |
+| PFD reset pulse at slow | reset NAND's series NMOS and yu restore at 3 µm | `cells/pfd.spice`, blk_pfd at every corner | **done**: 164.5 ps typ, 224.6 slow, 214.6 slow_cold, 121.0 fast, 129.9 fast_hot (100 to 250); 20 ps offset 23.2 to 24.5 ps (15 to 25); lkd cases unchanged |
+| `make plots` needs matplotlib | `make deps` installs the packages the project imports (pytest, cocotb, numpy, matplotlib); `plots`, `test`, `sim` and `signoff` depend on it | `Makefile` | **done** |
 
 ## Design review of the plan
 
 | finding | test or run | where | state |
 |---|---|---|---|
-| DR-1 proportional path holds the count in calibration | the `pll` deck with the loop open (pfd `en` low, cp_prop `hold` high), vint preset to vlo then vhi by cp_int's preset switch: the fb frequencies give the oscillator gain, against the oscillator alone at the same band and vint | `benches/loop.py` with `MAJCLK_DR1=1` | done here. Run: `loop.py` with `MAJCLK_DR1=1` at typ, on the header and netlist that `signoff sim` writes for the loop bench (a scratch folder; the command is `MAJCLK_DR1=1 signoff sim signoff/majclk.toml loop --corner typ`). Band 0: the pll with the loop open reads 639.6 MHz at vlo and 973.3 MHz at vhi, Kvi 834.3 MHz/V; the oscillator alone at the same band and vint reads 826.1 MHz/V: **+1.0%, within 2%**. The proportional path is held (hold high) and the count follows vint alone |
-| DR-1 (logic part) | cocotb: pfd `en` and `hold` held through calibration | logic stage | pending (`DR-1.cocotb`) |
-| DR-2 search ends beside the target; reach too narrow | time model and cocotb sweep of the target across every band pair; bring-up case between two bands | logic and model stage | pending (`DR-2`) |
-| DR-3 start shorter than bias settling | bias `rdy` is built (blk_bias at typ: rdy 0.085 µs after en; scratch runs by the bias helper: 0.061 to 0.132 µs over the five corners). The transistor start-up run from `en` at slow and slow_cold with the first search count | corners stage | partly built; pending (`DR-3`) |
-| DR-4 fb counts too coarse for the trim | the model and cocotb trim with quantised clk4 counts | logic and model stage | pending (`DR-4`) |
-| DR-5 lock detection blind to dead clocks | cocotb ref stopped, runt ref, fb stopped, 10⁴ locked windows; gate-level run | logic stage | pending (`DR-5`) |
-| DR-6 a fixed band drifts with the bias law | `bands` prints one band's frequency at −40 C and 125 C at the corner's process, as a share of the band's span (`dr6_tm40_pct`, `dr6_t125_pct`); the time model's temperature ramp comes later | `benches/bands.py` (every corner); model stage | done here for the bench's part. Runs: `signoff sim signoff/majclk.toml bands --corner C`, one a corner. The band nearest 800 MHz at vmid moves, as a share of its span, at −40 C / 125 C against the corner's own temperature: typ +15.3 / −20.6%; slow +25.0 / (own); slow_cold (own) / −24.6%; fast (own) / −12.5%; fast_hot +27.8 / (own). Over −40 to 125 C a band moves 12.5% (fast) to 35.9% (typ) of its span: more than the S/4 (25%) reserve that the plan keeps for it at typ and fast_hot, about equal to it at slow and slow_cold; the time model's ramp is pending (`DR-6.model`) |
-| DR-7 ring outruns its divider | a transistor run per corner, band 15 at its clamp into presc45 and divctl at N = 12 and 19 | corners stage; blk_div checks the top rate now | partly built; pending (`DR-7`) |
-| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at typ: the ring's wire loads scaled to 0.45/0.6 and 0.8/0.6 of the first cut, and the bank unit each end needs | `make dr8` | done here. Run: `make dr8` (`MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner typ`). Wire loads × 1.75 put the ring at 0.751 of the first cut (the 0.45/0.6 end): band 0 at the low edge needs the bank unit at 4.14 µA or less for 450 MHz, but **no unit brings band 15 to 1312.5 MHz** (1210 MHz at 19.5 µA), so re-centring alone does not recover that end. Wire loads × 0.43 (1.333 of the first cut, the 0.8/0.6 end): the unit between 1.41 µA (band 15) and 2.59 µA (band 0), 1.91 µA in the geometric middle, against the first cut's 3.6 µA. The bench exits non-zero for the missing value, as a check that can't give its figure must |
-| DR-8 (extracted) | the bands bench on the extracted ring at all five corners | layout stage | pending (`DR-8.extracted`) |
-| DR-9 loop bench cannot run in its time | the typ loop deck timed; its wall time in the README and each bench's `minutes` set from it | `benches/loop.py`, README "Run times" | done here. The typ loop deck (5 band-curve points, 2 open-loop start passes, 1.5 µs closed loop, the 200 ns power deck beside it) took 60 minutes of wall time with seven other simulations running (loop.py on the header and netlist of `signoff sim … loop --corner typ`, scratch folder) and 65.6 minutes inside the whole `.ci/run` on a clean clone (72 minutes in all); the whole pll runs at about 2.6 s a simulated ns. README "Run times" records it; `loop` has `minutes = 100`, `bands` 20. Five corners at an hour each fit CI's two hours only when each has a core of its own, and a later machine may have two; so the loop bench runs at typ only in this stage, and the corners come with the corners stage (pending `majclk:spec:static_phase`) |
-| DR-9 (step window) | one long run outside CI: the short window moves step_error_pct by less than 2 points | model stage (step_error_pct needs the model) | pending (`DR-9.step`) |
-| DR-10 jitter budget books the tail path in the wrong place | jitter bench with each source in ps and L(1 MHz) at slow | jitter stage | pending (`DR-10.jitter`) |
-| DR-10 (band step) | `bands`: frequency within 0.2% 320 ns after a band step (`dr10_settle_pct`) | `benches/bands.py` (every corner) | run here and **missed**. Runs: `bands` by hand at each corner: 0.218% at typ, 0.339% slow, 0.349% slow_cold, 0.435% fast, 0.558% fast_hot against 0.2%. Pending (`DR-10.bandstep`) |
+| DR-1 proportional path holds the count in calibration | transistor: the `pll` deck with the loop open, vint preset to vlo then vhi, fb's frequencies against the oscillator alone (`MAJCLK_DR1=1`); logic: cocotb `test_dr1`, every cycle from bias_en to release has en_pfd 0, hold 1, preset 1, and the release is one edge | `benches/loop.py`, `tb/test_majclk.py` | cocotb part: CI run. Transistor part on this stage's cells: pending a rerun (the first cut's +1.0% is on the old ring and preset; cp_int's preset now lands short by 3.7 to 5.8% of vhi − vlo, `cp_int.preset_offset`) |
+| DR-2 search ends beside the target; reach too narrow | time model: N·fref swept from band 0's to band 15's vmid frequency in 0.1% steps at every corner (model bench); cocotb: every adjacent band pair at each corner's fit (a subsample of the 0.1% grid: 8 points a pair, 4 plus the points where the nearest band flips, as the test says) | bench `model`, `tb/test_majclk.py` | **time model done**: cases / locked within 40 µs / false unreachable / worst vint margin to compliance: typ 1325 / 1325 / 0 / 304 mV; slow 1285 / 1285 / 0 / 240 mV; slow_cold 1135 / 1135 / 0 / 325 mV; fast 1021 / 1021 / 0 / 349 mV; fast_hot 1132 / 1132 / 0 / 270 mV. cocotb: CI run. The bring-up case needs sw/ (`DR-2.bringup`) |
+| DR-3 start shorter than the bias settling | `startup`: the pll from bias en on the logic's schedule (rdy, its synchroniser, 32 cycles, fast released, SETTLE and 16 cycles), the fb count of the first search window against the settled count | `benches/startup.py` (by hand) at slow and slow_cold | pending (`DR-3`) until recorded here |
+| DR-4 fb counts too coarse for the trim | model: trim with quantised clk4 counts over 32 window phases at every N (`dr4_k_err_max_pct`); cocotb: code, DCOUNT and reach bit-exact against model/calib.py at N 12..19 and three window phases, and `test_dr4` at each corner's fit | bench `model`, `tb/test_majclk.py` | model: 2.4% typ, 3.3% slow, 3.1% slow_cold, **10.0% fast**, 3.4% fast_hot against ±6%: at fast the code clamps at 0 for N = 12 and 13 (`DR-4`); cocotb nominal 0.60%; per corner: CI run |
+| DR-5 lock detection blind to dead clocks | cocotb: ref stopped 2 µs, a runt ref pulse, fb stopped, 10⁴ locked windows with fb swept ±300 ps | `tb/test_majclk.py` | CI run for the figures; the gate-level run of the routed logic needs the flow (`DR-5.gatelevel`) |
+| DR-6 a fixed band drifts with the bias law | the time model calibrates at −40 C, ramps to 125 C over 1 ms and back (drift from the fit's −40 and 125 C ring points) | bench `model` (`dr6_stays_locked`) | **missed at every corner** (dr6_stays_locked = 0, vint at a rail): the repaired ring's swing follows a pmos |vgs| at the ib leg's current, and the fit's drift points at band 5, vmid, typ read +25.5% at −40 C and −26.4% at 125 C. Open: `DR-6.drift` |
+| DR-7 ring outruns its divider | div_sweep through d2s to 2.25 GHz at every corner (RV-3 above); the run with the real ring at its clamp | `benches/div_sweep.py` | partly done; open (`DR-7`): d2s at slow and slow_cold |
+| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | done at slow: the 0.45/0.6 end misses (`DR-8.slow`); the extracted ring is the layout stage's (`DR-8.extracted`) |
+| DR-9 loop bench cannot run in its time | the loop bench timed at every corner in CI; one long step run outside CI (150 cycles) | `benches/loop.py` | CI run for the times; the long run: pending (`DR-9.step`) until recorded here |
+| DR-10 jitter budget books the tail path in the wrong place | band step (RV-1 above) done; the jitter bench comes with the drawn ring | `benches/bands.py` | band step met; jitter pending (`DR-10.jitter`) |
 
 ## Second review (cases read from the plan)
 
 | case | what was checked | state |
 |---|---|---|
-| 1 clk4 is f·P/N, not f/4, when the prescaler swallows | true of the divider as built (divctl: the prescaler divides by 5 for S of P clk4 cycles, so clk4 averages f·P/N). The rule for the logic and model, k = K0·4P/Δcount4 and a reach target of 256·P counts, is in `docs/blocks.md` | not built yet (logic and model); pending (`case-1`) |
-| 2 the 30 kHz bank filter still settling in the search | ring_ctrl has `fast`, a bypass of the filter resistor driven by the sequencer. The bypass injects charge when released (`bands` helper, scratch: 0.1 to 0.25% for microseconds at typ), so the release must come before the search with time to settle, and the time model must hold it | switch built; release step and time model pending (`case-2`) |
-| 3 lkd blind to an early fb | pfd samples a 1 ns copy of dn at each ref edge and ORs it into lkd: blk_pfd at typ, `lkd_m3000` = 1 (fb 3 ns early), `lkd_0` = 0 | fixed in pfd; cocotb cases pending (`case-3`) |
-| 4 nearest band too coarse for the S/4 reserve | rule for the logic: choose between the two candidate bands by counting clk4 over 64 cycles against 64·P | not built yet (logic); pending (`case-4`) |
-| 5 the static-phase window averages the settling | The acquire bench shows the case's point: pulling in from 4% slow, up − dn is still 60 ps a cycle 2 µs after closing the loop (`docs/lock_typ.png`). The loop bench therefore starts **locked**: the open-loop start pass measures fb over two periods and corrects vint (800.05 MHz at typ), the reference goes onto an fb edge; it settles 0.5 µs and **fails unless the two halves of its 50-cycle window agree within 5 ps** (typ, `.ci/run`: 23.2 and 25.6 ps, reading 24.4 ps). The locked start stands in for the case's 2.5 µs, which at 2.6 s a simulated ns would not fit CI; **a run with 2.5 µs of settling** (loop.py with `MAJCLK_SETTLE_US=2.5` on the same header and netlist, scratch folder, 133 minutes) reads **27.1 ps** (halves 27.05 and 27.10 ps): the 0.5 µs bench reads 2.7 ps low, inside its 5 ps halves bound and far inside the 100 ps limit | fixed in the measurement |
+| 1 clk4 is f·P/N | the logic's gain windows count clk4 against 256·P, k = (K0/16)·4P/Δ (docs/calibration.md); the time model generates clk4 as f·P/N; cocotb `test_trim` checks the code bit-exact against model/calib.py at N 12..19 (P = 3 and 4) | **done** (CI run) |
+| 2 the bank filter still settling in the search | the sequencer holds `fast` until rdy + 32 cycles and waits SETTLE (100 cycles) after it; the bands bench now measures the release step: 0.34 to 0.63% 2 µs after `fast` falls, 0.20 to 0.58% at 5 µs (ring-v7 runs), larger than the counts' resolution, and the time model's release step is a first-cut parameter | open (`case-2.release`) |
+| 3 lkd blind to an early fb | pfd's lkd (blk_pfd: lkd_m3000 = 1 at every corner); cocotb `test_case3_fb_early` and `test_case3_ring_fast` (vint at 0.300 V, ring 1% fast: locked clears) | **done** (CI run) |
+| 4 nearest band too coarse | the logic counts clk4 over 64 cycles in the band found and its neighbour against 64·P; cocotb `test_case4_nearest` at N 12..19 | **done** (CI run) |
+| 5 the static-phase window averages the settling | the loop bench starts locked (the open-loop start passes), settles 0.5 µs, and fails unless both readings' halves agree within 5 ps | done in the first cut; kept |
