@@ -7,92 +7,114 @@ is a three-stage differential ring with replica-biased symmetric loads and a 4-b
 bank. Every analog block is a hand-written ngspice subcircuit on the kit's devices, resistors
 (rppd) and MIM capacitors (cap_cmim).
 
-This is the first stage of the IP: the whole loop in first-cut transistors, locked at the typical
-corner. The logic, the loop model, the corners, the drawn ring, the flow and the bring-up code
-come next; `signoff/pending` lists every row and part that is not met or not built yet.
+This is the second stage of the IP: the first cut's repairs from its review (RV-1 to RV-6), the
+calibration logic in SystemVerilog (`rtl/`), the loop model in Python (`model/`), cocotb closing
+the logic's loops around the model (`tb/`), and the band, model and loop benches at all five
+corners. The drawn ring, the jitter estimate, the logic's flow, the spur and duty benches, the
+bring-up code and the datasheet come next; `signoff/pending` lists every row and part that is not
+met or not built yet.
 
 ## Block diagram
 
 ```
  ref 50M ──►┌─────┐ up/upb ┌────────┐ vint ┌───────────┐ vbn ┌───────────┐ o2p/o2n ┌─────┐ clk_out ► serializer
             │ pfd │───────►│ cp_int │─────►│ ring_ctrl │────►│ ring_core │────────►│ d2s │ clk_div ─┐
-    fb ────►│ en  │ dn/dnb │ +C_int │      │ V-to-I +  │     │ 3 stages +│ (vsw =  └─────┘          │
-     ▲      │ lkd │────┐   └────────┘ vpp  │ V/R band  │     │ replica   │  vmid)                   │
+    fb ────►│ en  │ dn/dnb │ +C_int │      │ V-to-I +  │     │ 3 stages +│ (swing  └─────┘          │
+     ▲      │ lkd │────┐   └────────┘ vpp  │ V/R band  │     │ replica   │  inside)                 │
      │      └─────┘    └──►┌────────┐ vpn ►│ bank,fast │     └───────────┘                          │
      │                     │cp_prop │      └───────────┘                                           │
      │                     │ hold   │            ▲ band[3:0]   trim[4:0] (both pumps)  preset psel   │
      │   ┌────────┐  clk4  └────────┘  ┌─────────┐                                                │
      └───│ divctl │◄────────────────────│ presc45 │◄───────────────────────────────────────────────┘
          │ P, S   │──── mc ────────────►└─────────┘
-         └────────┘ n[4:0], rst_n, clk4_out ◄──► logic (next stage)
+         └────────┘ n[4:0], rst_n, clk4_out ◄──► majclk_ctrl (rtl/, ref domain) ◄── register bus
   bias: beta multiplier on rppd (ib legs for amplifiers, rdy) + rppd ladder: vr vlo vmid vcm vhi
 ```
 
 ## Results
 
-From `signoff run signoff/majclk.toml` on a clean clone (`.ci/run`, 2026-12-21; signoff's
-`spec/table.md`, verdict SIGNOFF OPEN). "Where" is the corner of the worst figure; every figure
-is a transistor schematic with wire-load capacitors, not yet an extraction.
+From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone of this stage
+(2026-12-22, 05:18 to 06:19, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF OPEN**). "Where"
+is the corner of the worst figure; every figure is a transistor schematic with wire-load
+capacitors, or the model fitted to them, not yet an extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 633.91 | MHz | slow_cold | 472.53 | 633.91 | missed on the schematic |
-| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 965.1 | MHz | slow | 965.1 | 1955.6 | met on the schematic |
-| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 77.328 | % | slow | 77.328 | 91.123 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 |  | MHz |  |  |  | not measured |
-| phase margin after trim, every N from 12 to 19 | at least 55 |  | deg |  |  |  | not measured |
-| enable to lock, band search and trim included, every N from 12 to 19 | at most 40 |  | us |  |  |  | not measured |
+| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 499.73 | MHz | fast | 279.19 | 499.73 | met on the schematic |
+| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1097.3 | MHz | slow | 1097.3 | 2122.8 | met on the schematic |
+| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 65.496 | % | slow_cold | 65.496 | 70.389 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.2893 | MHz | fast | 1.7665 | 2.2893 | met on the schematic |
+| phase margin after trim, every N from 12 to 19 | at least 55 | 64.995 | deg | slow_cold | 64.995 | 69.77 | met on the schematic |
+| enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 30.7 | us | typ | 30.7 | 30.7 | met on the schematic |
 | integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 |  | ps |  |  |  | not measured |
 | integrated random jitter, stretch limit | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | oscillator figure of merit at 1 MHz offset | at most -140 |  | dB |  |  |  | not measured (stretch) |
 | reference spur, PFD and pumps with the measured oscillator gain | at most -32 |  | dBc |  |  |  | not measured |
 | static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 |  | ps |  |  |  | not measured |
 | largest difference of transistor and model phase-step responses, share of the step | at most 20 |  | % |  |  |  | not measured |
-| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 4.0671 | mW | typ | 4.0671 | 4.0671 | met on the schematic |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 4.2832 | mW | typ | 4.2832 | 4.2832 | met on the schematic |
 | output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 |  | % |  |  |  | not measured |
 | sideband reading error on phase-modulated carriers of known index | at most 0.1 |  | dB |  |  |  | not measured |
-| failed cocotb tests of the logic against the loop model | at most 0 |  |  |  |  |  | not measured |
-| cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 |  |  |  |  |  | not measured |
+| failed cocotb tests of the logic against the loop model | at most 0 | 1 |  | typ | 1 | 1 | missed |
+| cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 | 22 |  | typ | 22 | 22 | met |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | DRC, antenna, routing and slew, capacitance or fanout violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | layout-versus-schematic mismatches of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 |  |  |  |  |  | not measured |
 
-The static-phase row reads "not measured" because its bench runs only at typ in this stage; at
-typ the same run read **24.4 ps** (halves of the 50-cycle window 23.2 and 25.6 ps; limit 100),
-with power **4.07 mW** (limit 20), from the loop started locked at band 0, vint 0.568 V. band_high and band_overlap
-are met at all five corners, band_low at four: it misses at slow_cold (634 MHz). Every unmet row
-is on `signoff/pending` with its reason.
+The static-phase and step rows read "not measured" in signoff's table because the loop bench
+stops at slow_cold (below); at the other four corners the same run's loop bench printed:
 
-Other runs of this stage (docs/review.md names each):
-- the static phase with 2.5 µs of settling in place of the bench's 0.5 µs reads 27.1 ps at typ
-  (halves 27.05 and 27.10 ps): the bench reads 2.7 ps low (docs/review.md, second review, case 5);
-- the transistor loop pulls in from 4% slow (vint 40 mV low) and settles within 100 ps of phase
-  in 1.60 µs at typ (`signoff sim signoff/majclk.toml acquire --corner typ`, `docs/lock_typ.png`);
-- the band plan at typ (`bands`, `docs/tuning_typ.png`): band 0 from 508 to 1102 MHz across the
-  pump's compliance (0.15 to 1.02 V), band 15 from 1300 to 1407 MHz; 800 MHz falls in band 0;
-- the behavioural reference loop (`make behav`, `docs/behav_lock.png`): Kvi = Kvp = 270 MHz/V,
-  Ii0 = 8 µA, C_int = 10 pF, Ip0 = 10 µA, Rp = 24 kΩ and Cp = 0.7 pF each side give fc 1.34 MHz,
-  PM 66° and a 2.02 MHz closed-loop bandwidth; the first-cut ring's measured Kvi at 800 MHz is
-  830 MHz/V, three times that, so the loop runs wider until the trim and the band plan are
-  redone (signoff/pending, `ring.kv_spread`).
+| corner | band, trim code | static phase, fb − ref (ps) | up − dn (ps) | step error (% of 0.5 ns) | step overshoot (ps) | bench minutes |
+|---|---|---|---|---|---|---|
+| typ | 5, 6 | 43.7 (halves −43.1, −44.3) | 17.7 | 17.7 | 92.0 | 38.5 |
+| slow | 11, 12 | 38.5 (−37.4, −39.5) | 7.6 | **27.1** | 138.7 | 36.7 |
+| fast | 1, 4 | 27.5 | 10.1 | 16.1 | 85.9 | 40.8 |
+| fast_hot | 7, 10 | 6.7 | 10.8 | 13.7 | 82.1 | 39.6 |
+| slow_cold | — | stops in its first start pass | — | — | — | — |
+
+Limits: static phase 100 ps, step 20%, power 20 mW (4.28 mW at typ). The open items, each on
+`signoff/pending` with its reason:
+- **slow_cold**: d2s's clk_out runs at a third of the ring (ring 783 MHz with a 0.21 V swing,
+  clk_out 262 MHz), so the divider sees the wrong clock and the loop cannot lock; the same shows
+  in the DR-3 start-up run at slow_cold (docs/failures.md, d2s). The model's rows there are met,
+  on the oscillator's own outputs, which the model fit measures.
+- **step at slow**: the transistor response starts about a reference cycle late and overshoots
+  more than the model (27.1%): a delay the model lacks, not located yet.
+- **logic_failures**: the cocotb bench's `test_dr4` at the fast corner's fit (k within 9.6%
+  against ±6%: the trim reaches its floor, code 0, at N = 12 and 13); the other 21 tests pass.
+- the rows whose benches come in later issues (jitter, spur, duty, sideband, flow, bring-up).
+
+The model at every corner (the same run): bandwidth 1.77 to 2.29 MHz, phase margin 65.0 to 69.8°,
+lock 30.7 µs, for every N from 12 to 19, with K0 = 157; the continuous-time check at typ, N = 16,
+reads 2.17 MHz and 65.1° against the sampled loop's 1.99 MHz and 69.3° (the continuous loop's
+e^(−sT/2) also delays the integral path, which the sampled loop does not). The band plan
+(`docs/tuning_typ.png`, `tuning_slow.png`, `tuning_fast.png`): band 0's low edge 279 to 500 MHz,
+band 15's high edge 1097 to 2123 MHz, overlap at least 65.5%. The lock transient from enable,
+from the time model at typ (`docs/lock_enable.png`). Design-review runs and their figures:
+`docs/review.md`.
 
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice, the IHP kit under `$PDK_ROOT` and signoff on
-the PATH), two commands do all the set-up and the work:
+On a fresh machine of this project's kind (ngspice, Icarus, Verilator, Yosys, the IHP kit under
+`$PDK_ROOT` and signoff on the PATH), two commands do all the set-up and the work:
 
-    make sim      # the main job: the transistor loop at the typical corner, 800 MHz
-    make test     # installs pytest, then runs the project's tests
+    make sim      # the main job: the model's calibration, then the transistor loop at typ, 800 MHz
+    make test     # installs the Python packages the project imports, then runs the project's tests
 
-`make sim` prints the loop's figures and the state of each row it judges; it exits non-zero
-while one of them is open, and in this stage step_agreement is (it needs the model). Tried on a
-clean clone on 2026-12-21: 63 minutes, static phase 24.4 ps and power 4.07 mW met at typ,
-step_agreement not measured, exit 2 from make.
+Both run `make deps` first (pytest, cocotb, numpy, matplotlib from PyPI). `make sim` prints the
+loop bench's figures and the state of each row it judges (static_phase, step_agreement, power at
+typ); it exits non-zero while one of them is open.
 
-Other commands: `make sim BENCH=bands CORNER=slow`, `make signoff` (the whole sign-off run),
-`make behav` (the behavioural reference loop), `make dr8` (the DR-8 sensitivity run).
+Other commands: `make sim BENCH=model CORNER=slow` (any bench, any corner), `make signoff` (the
+whole sign-off run), `make behav` (the behavioural reference loop), `make dr8` (the DR-8
+sensitivity run), `make plots` (the PNGs in docs/), `python3 benches/logic.py [TEST ...]` (the
+cocotb bench, or some of its tests), `python3 tools/regmap.py` (the register table's generated
+files). Benches run by hand, which no row reads: `startup` (DR-3), `div_sweep` (RV-3, DR-7),
+`acquire`, `modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner
+parameters) and the `blk_*` block benches, each with `signoff sim signoff/majclk.toml BENCH
+--corner C`.
 
 **signoff** is the project's sign-off tool and the project needs it on the PATH: `signoff run
 signoff/majclk.toml` judges every row of the specification at every corner, plants the listed
@@ -104,28 +126,33 @@ signed off. This stage ends SIGNOFF OPEN: everything that fails is on `signoff/p
 | folder | what |
 |---|---|
 | `cells/` | one block a file: bias, pfd, cp_int, cp_prop, ring_ctrl, ring_core, d2s, presc45, divctl; `pll.spice` instantiates them with the serializer load |
-| `benches/` | `behav_loop.sp` (the behavioural reference loop), `bands.py` and `loop.py` (the sign-off benches), `blk_*.sp` (one block bench a block) |
-| `signoff/` | `majclk.toml` (cells, benches, faults), the locked `majclk.limits.toml`, `pending` |
-| `tests/` | the project's tests: port contract, behavioural loop, loop bench script, block budgets; `faults/` the planted faults |
-| `docs/` | `blocks.md` (ports, levels, first-cut targets), `review.md` (the design-review table), `failures.md`; the PNG plots, generated by `tools/plots.py` (`make plots`) from the runs its docstring names |
+| `rtl/` | `majclk_ctrl` (top) with `seq`, `band_search`, `gain_trim`, `lock_detect`, `gray_count`, `ref_watchdog`, `regs`; `majclk_regs_pkg.sv` is generated by `tools/regmap.py` |
+| `model/` | `params` (one corner's fit), `fit` (the block benches that fit it), `zloop` (the sampled loop and its continuous-time check), `calib` (the calibration arithmetic, once), `timemodel` (the analog side cycle by cycle), `seq` (the sequencer); `regmap.py` and `fits/` are generated |
+| `tb/` | the cocotb bench: `tb_top.sv` (clock generators), `harness.py` (the time model in the loop), `test_majclk.py` |
+| `benches/` | `bands.py`, `model.py` (bench `model`, and with `--loop` bench `loop`, which goes on to `loop.py`'s transistor deck), `logic.py` (the cocotb bench), `startup.py`, `div_sweep.py`, `acquire.py`, `spice.py` (the shared deck runner), `behav_loop.sp`, `blk_*.sp` (one block bench a block) |
+| `signoff/` | `majclk.toml` (cells, benches, faults), the locked `majclk.limits.toml` and `ring_core.limits.toml`, `pending` |
+| `tests/` | the project's tests: ports, the behavioural loop, the loop script, block budgets, the model, the RTL (lint, synthesis, generated files), a short cocotb run; `faults/` the planted faults |
+| `docs/` | `blocks.md` (ports, levels, targets), `calibration.md` (the contract of the logic and the model), `review.md` (the review table), `failures.md`; the PNG plots, generated by `tools/plots.py` (`make plots`) from the runs its docstring names |
 
 Ports follow the architecture's table, with two additions explained in `docs/blocks.md`: an `ib`
 leg on each block that holds an amplifier, and `fast` on ring_ctrl (the bank filter's bypass).
 
 ## Run times
 
-Measured on this project's 8-core machine (design review DR-9):
+Measured on this project's 8-core machine, in the `.ci/run` of this stage on a clean clone
+(RV-6, DR-9); four runs by hand (two start-up runs, a long step run and `make sim` on another
+clone, at lower priority) shared the machine with it:
 
-| what | wall time | run |
-|---|---|---|
-| `loop` at typ (5 band-curve points, 2 open-loop start passes, 1.5 µs closed loop, the 200 ns power deck beside it) | 60 minutes, with seven other simulations running | loop.py on the header and netlist of `signoff sim … loop --corner typ`, scratch folder |
-| `bands`, one corner | 5 to 6 minutes (9 with DR-8) | `signoff sim signoff/majclk.toml bands --corner C` |
-| `make test` | 34 to 39 minutes (blk_div 12 to 14 of them) | `make test`, beside other simulations; and in `.ci/run` |
-| `loop` at typ inside the sign-off run | 65.6 minutes (its `wall_minutes`) | `.ci/run` on a clean clone, `make test` and other runs beside it |
-| the whole `.ci/run` | 72 minutes | a clean clone, 2026-12-21, 21:35 to 22:47 |
+| what | wall time |
+|---|---|
+| the whole `.ci/run` | 61 minutes (3631 s) |
+| `make test` (67 tests; the block benches at typ, the model, the RTL, a short cocotb run) | 17 minutes, beside the sign-off run |
+| `loop`, one corner, all five in parallel (model fit 8.4 to 9.6 minutes, three start passes, 3.5 µs of closed loop, the 200 ns power deck beside it at typ) | typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6 minutes; slow_cold stops after its fit |
+| `model`, one corner | 9.9 to 11.4 minutes |
+| `bands`, one corner | 3.9 to 5.7 minutes |
+| `logic` (22 cocotb tests, Icarus) | 10.1 minutes |
 
-The whole pll deck runs at about 2.6 s of wall time a simulated nanosecond (about 630 PSP
-devices), so the loop bench starts the closed loop from the measured locked state, settles
-0.5 µs and reads 50 cycles, and runs only at typ in this stage (`signoff/pending`). The bench's
-`minutes` in `signoff/majclk.toml` are set from these runs. `.ci/run` runs `make test` beside the
-sign-off run, so the typ loop deck is CI's long pole.
+RV-6's bound of 40 minutes a corner for the loop bench holds at typ, slow and fast_hot and is
+missed by 0.8 minutes at fast (`RV-6.time` in `signoff/pending`). divctl in hand TSPC transistors
+took 303 devices out of the pll deck (388 to 85). The bench's `minutes` in `signoff/majclk.toml`
+(loop 90, model 25, bands 20, logic 30) leave room for a slower machine.

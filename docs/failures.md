@@ -27,6 +27,16 @@ private sweep deck outside the repository; every other figure names its bench.
 - **The first blk_d2s run was void.** Cause: the falling crossing was counted from the wrong
   start, so one measure failed and voided the run. Fix: each fall is counted from its rise, and
   a failed crossing sets its figure to −1 rather than keeping an old value.
+- **At slow_cold, clk_out runs at a third of the ring in the pll deck.** Seen in the loop bench's
+  first start pass at slow_cold (the `.ci/run` of this stage: "start1: no value for f_mhz"); a
+  rerun of that deck with more measures (scratch) read the ring's o2p − o2n at 783 MHz with o2p
+  swinging 0.894 to 1.104 V (0.21 V), and clk_out at 262 MHz (3.82 ns a period), so fb came
+  every 61 ns. Cause: the repaired ring's swing (a pmos |vgs| at the ib leg's current) is about
+  0.21 V at slow_cold, and d2s's input pair and coupled inverters do not follow that at 783 MHz
+  (div_sweep, with a 0.3 V input, already showed d2s failing above 1.4 GHz at slow_cold). Not
+  fixed in this stage: `d2s.top_rate`, `majclk:spec:static_phase` and `majclk:spec:step_agreement`
+  at slow_cold in signoff/pending. The model's rows at slow_cold stand on the oscillator's own
+  outputs, which the model fit measures; they do not see d2s.
 
 ## ring_core and ring_ctrl
 
@@ -84,19 +94,6 @@ private sweep deck outside the repository; every other figure names its bench.
   charge and the filter is 2 pF (4 pF changed neither). Cause: gate leakage through the 10 MΩ
   filter resistor (the filtered node sits 0.47 mV from the reference at typ). Open
   (`case-2.release`): the logic waits SETTLE cycles for it.
-
-## d2s
-
-- **At slow_cold, clk_out runs at a third of the ring in the pll deck.** Seen in the loop bench's
-  first start pass at slow_cold (the `.ci/run` of this stage: "start1: no value for f_mhz"); a
-  rerun of that deck with more measures (scratch) read the ring's o2p − o2n at 783 MHz with o2p
-  swinging 0.894 to 1.104 V (0.21 V), and clk_out at 262 MHz (3.82 ns a period), so fb came
-  every 61 ns. Cause: the repaired ring's swing (a pmos |vgs| at the ib leg's current) is about
-  0.21 V at slow_cold, and d2s's input pair and coupled inverters do not follow that at 783 MHz
-  (div_sweep, with a 0.3 V input, already showed d2s failing above 1.4 GHz at slow_cold). Not
-  fixed in this stage: `d2s.top_rate`, `majclk:spec:static_phase` and `majclk:spec:step_agreement`
-  at slow_cold in signoff/pending. The model's rows at slow_cold stand on the oscillator's own
-  outputs, which the model fit measures; they do not see d2s.
 
 ## presc45 and divctl
 
@@ -231,6 +228,15 @@ private sweep deck outside the repository; every other figure names its bench.
 - **The block tests read figures from signoff's one-line summary,** which shortens a long list
   ("and 17 more"), so present figures read as missing. Fix: the figures come from the deck's
   own log.
+
+- **The first CI run of this stage's loop bench read no static phase at typ, slow and fast_hot,**
+  and with it lost the step and the power figures. Causes: after one vint correction the locked
+  start was still 0.035% off in frequency (typ), and the pumps' offset builds up with a tail of
+  about 0.4 µs, so 0.5 µs after closing the loop the window's halves still differed by 10 ps
+  (typ), 22 ps (slow) and 8 ps (fast_hot); and an unsettled reading made the bench exit, which
+  voided the run's other figures. Fix: a second vint correction (a third start pass: 799.99 MHz at
+  typ), 1.5 µs of settling, and an unsettled reading leaves only its own figures out. The second CI
+  run read all four corners' halves within 2.8 ps.
 
 ## logic (rtl/) and its cocotb bench (tb/)
 
