@@ -37,7 +37,7 @@ this stage's cells, K0 = 157.
 | DR-6 a fixed band drifts with the bias law | the time model calibrates at −40 C, ramps to 125 C over 1 ms and back (drift from the fit's −40 and 125 C ring points) | bench `model` (`dr6_stays_locked`) | **missed at every corner** (dr6_stays_locked = 0, vint at a rail): the repaired ring's swing follows a pmos \|vgs\| at the ib leg's current, and the fit's drift points at band 5, vmid, typ read +25.5% at −40 C and −26.4% at 125 C; the bands bench's own DR-6 figures (the band nearest 800 MHz at −40 / 125 C against the corner's own temperature, as a share of its span) read +62 / −64% at typ and up to +174% (slow) and −140% (slow_cold), against 12.5 to 35.9% of the first cut (bands in the CI run). Open: `DR-6.drift` |
 | DR-7 ring outruns its divider | div_sweep through d2s to 2.25 GHz at every corner (RV-3 above); the run with the real ring at its clamp | `benches/div_sweep.py` | partly done; open (`DR-7`): d2s at slow and slow_cold |
 | DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | done at slow: the 0.45/0.6 end misses (`DR-8.slow`); the extracted ring is the layout stage's (`DR-8.extracted`) |
-| DR-9 loop bench cannot run in its time | the loop bench timed at every corner in CI; one long step run outside CI (150 cycles) | `benches/loop.py` | times done (RV-6 above); the long run: see `DR-9.step` |
+| DR-9 loop bench cannot run in its time | the loop bench timed at every corner in CI; one long step run outside CI (150 cycles) | `benches/loop.py` | **done.** Times: RV-6 above. The long run: `MAJCLK_STEP_CYCLES=150 signoff sim signoff/majclk.toml loop --corner typ` (3 µs of step record, 57.8 minutes at low priority beside the CI run): step_error_pct 17.69% over 150 cycles, the same as the CI run's 50-cycle figure, since the largest difference comes at the third cycle after the step; beyond 50 cycles the two responses differ by at most 3.4% of the step and end within 1.4 ps of each other. The short window moves step_error_pct by 0 points (bound 2) |
 | DR-10 jitter budget books the tail path in the wrong place | band step (RV-1 above) done; the jitter bench comes with the drawn ring | `benches/bands.py` | band step met; jitter pending (`DR-10.jitter`) |
 
 ## Second review (cases read from the plan)
