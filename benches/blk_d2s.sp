@@ -3,17 +3,22 @@ blk_d2s: differential-to-single-ended buffer: duty, delay and power under the se
 * 16 real sg13g2_dfrbp_1 clock pins (D from their own Q_N, so they toggle; RESET_B high) plus the
 * cell's 150 fF wire (cw_out); clk_div drives 15 fF (prescaler input) plus the cell's 5 fF wire.
 * The flops run from their own supply, so power_mw is the buffer's alone (from vdd, with the ib
-* leg's 10 uA).  Runs: 950 MHz (duty, delay), 800 MHz (power), 600 MHz, and 950 MHz from 0.4 V.
+* leg's 10 uA).  Runs: 950 MHz (duty, delay), 800 MHz (power), 600 MHz, 950 MHz from 0.4 V, and
+* the small-swing case: 0.15 V peak to peak each side around 0.95 V (the ring's smallest swing,
+* 0.2 V at slow_cold, less a margin) at 1950 MHz (1.15 x band 15's high edge at slow_cold,
+* 1664 MHz), with the leg at 6.3 uA (blk_bias's ib_ua at slow_cold), at every corner.  Its
+* small_cycles counts input cycles between the 1st and 21st clk_out rising edges after 12 ns
+* (20 when d2s follows), small_div_cycles the same on clk_div; -1 when an edge is missing.
 * Duty: mean over 10 cycles after 12 ns (settled by ~10 ns in a transient), from vdd/2 crossings;
 * a crossing not found leaves its vector at 0 and the figure reads -1.
 * signoff adds the corner's models, .param vdd, .temp and the cells.
 
-.param fin=950e6 lo=0.6
+.param fin=950e6 lo=0.6 ks=0 cmx=0.95 sw=0.15 ibv=10u
 Vdd vdd 0 {vdd}
 Vddf vddf 0 {vdd}
-Iib vdd ib 10u
-Vinp inp 0 sin({(lo+vdd)/2} {(vdd-lo)/2} {fin} 0 0 0)
-Vinn inn 0 sin({(lo+vdd)/2} {(vdd-lo)/2} {fin} 0 0 180)
+Iib vdd ib {ibv}
+Vinp inp 0 sin({(1-ks)*(lo+vdd)/2+ks*cmx} {(1-ks)*(vdd-lo)/2+ks*sw/2} {fin} 0 0 0)
+Vinn inn 0 sin({(1-ks)*(lo+vdd)/2+ks*cmx} {(1-ks)*(vdd-lo)/2+ks*sw/2} {fin} 0 0 180)
 Xd inp inn clk_out clk_div ib vdd 0 d2s cw_out=150f
 Cpre clk_div 0 15f
 
@@ -38,7 +43,7 @@ XF15 q15 qn15 clk_out qn15 vddf vddf 0 sg13g2_dfrbp_1
 set num_threads=1
 option method=trap
 let run = 1
-while run le 4
+while run le 5
   if run eq 1
     alterparam fin=950e6
     alterparam lo=0.6
@@ -53,6 +58,11 @@ while run le 4
     alterparam fin=950e6
     alterparam lo=0.4
   end
+  if run eq 5
+    alterparam fin=1950e6
+    alterparam ks=1
+    alterparam ibv=6.3u
+  end
   reset
   let fr = 950e6
   if run eq 2
@@ -62,6 +72,10 @@ while run le 4
     let fr = 600e6
   end
   let tstop = 12n + 11.5/fr
+  if run eq 5
+    let fr = 1950e6
+    let tstop = 12n + 22.5/fr
+  end
   let tstep = 1/(200*fr)
   tran $&tstep $&tstop 0 $&tstep
   let vm = 0.5*v(vdd)[0]
@@ -128,6 +142,28 @@ while run le 4
   if run eq 4
     echo "duty_lo04_pct = $&duty"
     echo "duty_lo04_div_pct = $&dutyd"
+  end
+  if run eq 5
+    let sr1 = 0
+    let sr21 = 0
+    let sd1 = 0
+    let sd21 = 0
+    meas tran sr1 when v(clk_out)=$&vm rise=1 td=12n
+    meas tran sr21 when v(clk_out)=$&vm rise=21 td=12n
+    meas tran sd1 when v(clk_div)=$&vm rise=1 td=12n
+    meas tran sd21 when v(clk_div)=$&vm rise=21 td=12n
+    let scyc = (sr21 - sr1)*fr
+    let sdcyc = (sd21 - sd1)*fr
+    if sr1 eq 0 or sr21 eq 0
+      let scyc = -1
+    end
+    if sd1 eq 0 or sd21 eq 0
+      let sdcyc = -1
+    end
+    echo "small_cycles = $&scyc"
+    echo "small_div_cycles = $&sdcyc"
+    echo "duty_small_pct = $&duty"
+    echo "duty_small_div_pct = $&dutyd"
   end
   let run = run + 1
 end

@@ -7,8 +7,9 @@ three cells), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set. By hand, outside
 variables may point at a scratch header and netlist.
 
 The divider is driven as in the PLL: d2s takes an ideal differential input shaped like the ring's
-o2p/o2n (antiphase sinusoids of 0.3 V peak to peak around vdd - 0.15 V: the ring's outputs run
-from about vdd - 0.3 V to vdd; cells/ring_core.spice gives about 0.27 V single-ended at typ),
+o2p/o2n (antiphase sinusoids of 0.2 V peak to peak each side around 0.95 V: the ring's outputs
+swing 0.2 to 0.6 V single-ended with a common mode of 0.8 to 1.05 V, and 0.21 V at slow_cold in
+the pll deck; the first sweeps used 0.3 V around vdd - 0.15 V),
 with its 10 uA ib leg from an ideal source and clk_out loaded by its own 150 fF wire plus 50 fF
 for the serializer's 16 clock pins; d2s's clk_div clocks presc45, presc45's clk4 clocks divctl,
 divctl's mc goes back to presc45. fb carries 15 fF (pfd, logic) and clk4_out 20 fF (the logic's
@@ -42,7 +43,8 @@ from concurrent.futures import ThreadPoolExecutor
 FREQS_MHZ = [450, 700, 1000, 1500, 2250]
 NS = list(range(12, 20))
 T_REL = 3e-9          # rst_n rises here (d2s starts from its operating point, inputs balanced)
-SWING = 0.3           # ring output, peak to peak, single-ended
+SWING = 0.2           # ring output, peak to peak, single-ended (the smallest the ring gives)
+CM = 0.95             # its common mode, mid of 0.8..1.05 V
 TOL = 0.05            # an interval is exact within this share of an input period
 STEPS_A_CYCLE = 50
 
@@ -83,8 +85,8 @@ DECK = """\
 .param fin={fin} nval=16 trel={trel}
 Vdd vdd 0 {{vdd}}
 Iib vdd ib 10u
-Vinp inp 0 sin({{vdd-{half}}} {half} {fin} 0 0 0)
-Vinn inn 0 sin({{vdd-{half}}} {half} {fin} 0 0 180)
+Vinp inp 0 sin({cm} {half} {fin} 0 0 0)
+Vinn inn 0 sin({cm} {half} {fin} 0 0 180)
 Xd2s inp inn clk_out clk_div ib vdd 0 d2s
 Cser clk_out 0 50f
 Xp clk_div mc clk4 vdd 0 presc45
@@ -161,7 +163,7 @@ def run_freq(fmhz):
     log = os.path.join(RUN, f"{name}.log")
     with open(deck, "w") as out:
         out.write(DECK.format(fmhz=fmhz, header=HEADER, netlist=NETLIST, fin=f"{fin:.6g}",
-                              trel=T_REL, half=SWING / 2, passes="".join(passes)))
+                              trel=T_REL, half=SWING / 2, cm=CM, passes="".join(passes)))
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT, cwd=RUN)
     text = open(log).read()
