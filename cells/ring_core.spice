@@ -2,19 +2,15 @@
 *
 * vbn   tail gate, from the diode NMOS in ring_ctrl. Mirror ratio: each stage tail (and the replica
 *       tail) is w=16u l=0.5u; ring_ctrl's diode sets the ratio (see ring_ctrl).
-* Swing reference sref (inside): a pmos diode (w=4u l=1u) carrying a copy of the 10 uA ib leg, so the
-*       swing vdd - sref is a pmos |vgs| at fixed current: about 0.62 V at typ, smaller at fast (low
-*       threshold), larger at slow and slow_cold. With the old fixed swing vsw = vdd/2 the load's
-*       window sat at different currents at each corner (fast: the diode load alone is strong at
-*       |vgs| = 0.63 V and the frequency stopped falling below ~25 uA; slow_cold: high threshold,
-*       540 MHz already at 16 uA): band 0 could not sit inside the window at fast and below 600 MHz
-*       at slow_cold at once. Core sweeps (ideal current into a w=1.6u l=0.5u diode, cw_o = 140f,
-*       24u loads, 10 fF on o2; scratch decks, not committed): the rising part of f(I) starts at ~16 uA at
-*       fast, slow and slow_cold alike; 540 MHz at 25, 33 and 30 uA; 1050 MHz with vbp > 0.15 V at
-*       45, 67 and 49 uA (fast, slow, slow_cold).
-* vsw   kept on the port list (the pll top wires it to vmid) but no longer used inside: the swing
-*       follows sref.
-* o*p/n stage outputs; o2p/o2n feed d2s.  ib: 10 uA leg from bias into the amplifier's diode and sref.
+* vsw   the ladder's vmid (vdd/2): sets the swing reference's current iref = (vdd - vsw)/R1 (DR-6).
+* Swing reference sref (inside): vdd - sref = a pmos |vgs| at that V/R current plus iref*R2, so the swing
+*       follows the loads' threshold over process (RV-2) and not the beta-multiplier current, which moves
+*       ~3.5x over temperature (the earlier reference, a pmos diode on a copy of the ib leg, moved band 5 at
+*       typ by +25.5 / -26.4 % over -40..125 C: model fit). Sizes and figures beside the devices.
+*       Before that, with the swing fixed at vsw = vdd/2, the load's window sat at different currents at
+*       each corner (fast: the diode load alone is strong at |vgs| = 0.63 V; slow_cold: high threshold):
+*       band 0 could not sit inside the window at fast and below 600 MHz at slow_cold at once.
+* o*p/n stage outputs; o2p/o2n feed d2s.  ib: 10 uA leg from bias, biasing both amplifiers (never the swing).
 * cw_o  wire load on every stage output (both sides), the first-cut stand-in for extraction.
 *
 * Loads w=24u (was 20u): at slow the bias pmos runs out (vbp -> 0) near 100 uA in the 1.6u diode;
@@ -56,9 +52,31 @@ XMl2 vbp a1 vss vss sg13_lv_nmos w=2u l=1u              $ mirror load
 * Dominant pole on vbp: about 0.55 pF of load gates plus this MIM (0.6 pF) against ~90 uS of OTA
 * gm: a ~12 MHz loop; the replica node's pole (1/gm of the loads, ~GHz) stays far above.
 XCc vbp vdd cap_cmim w=20u l=20u
-* swing reference: a pmos |vgs| at 10 uA (tracks the loads' threshold over corners)
-XMrn sref ib vss vss sg13_lv_nmos w=2u l=1u              $ 10 uA copy of the ib leg
-XMrp sref sref vdd vdd sg13_lv_pmos w=4u l=1u            $ |vgs| ~0.62 V at 10 uA, typ (0.70 V at w=2u: too large a swing)
+* Swing reference sref (DR-6): a V/R current iref = (vdd - vsw)/R1 = vdd/(2 R1), ~8 uA, through a pmos
+* diode at 1 uA/um in series with R2; sref = vdd - |vgs| - iref*R2. The pmos |vgs| follows the loads'
+* threshold over process (RV-2); iref*R2 = (vdd/2)*R2/R1 is a flat fraction of vdd. The ring runs in its
+* RC-limited regime (o2p swings well short of vdd - sref), so its frequency at fixed tail current falls
+* with the loads' overdrive, not the swing: sizes chosen (scratch temperature runs, typ band 5, vmid) for
+* a swing vdd - sref falling ~0.3 mV/K, which held band 5 within +1.3 / -2.0 % over -40..125 C
+* (a temperature-flat swing, an ideal 0.6 V source in place of this reference, gave +13 / -17 %; the
+* diode at 0.5 uA/um with 0.16 V of R2 gave -9 / +11 %). bands and model benches not yet run on it.
+* The amplifier forces xr = vsw (vmid); pmos-input OTA behind matched followers, as the replica's.
+XMg1 vdd vsw gw vss sg13_lv_nmos w=2u l=0.26u           $ follower on vsw: shifts ~0.35 V down into the pmos OTA's range
+XMg2 gw ib vss vss sg13_lv_nmos w=0.5u l=1u             $ its sink, 1/4 of the ib diode: ~2.5 uA
+XMh1 vdd xr gx vss sg13_lv_nmos w=2u l=0.26u            $ matched follower on xr (same shift)
+XMh2 gx ib vss vss sg13_lv_nmos w=0.5u l=1u             $ its sink, as XMg2
+XMqt qt pb vdd vdd sg13_lv_pmos w=1.5u l=1u             $ OTA tail, 1/4 of the pmos diode pb: ~2.5 uA
+XMqa qd gw qt vdd sg13_lv_pmos w=4u l=0.5u              $ input, vsw side (weak inversion)
+XMqb oa gx qt vdd sg13_lv_pmos w=4u l=0.5u              $ input, xr side
+XMqc qd qd vss vss sg13_lv_nmos w=1u l=1u               $ mirror diode, long for offset
+XMqd oa qd vss vss sg13_lv_nmos w=1u l=1u               $ mirror out: oa falls as xr rises
+XCq oa vss cap_cmim w=12u l=12u                         $ ~220 fF: dominant pole (gm ~40 uS: ~30 MHz); xr's pole is gm(XMps)/C, far above
+XR1 vdd xr vss rppd w=0.5u l=144u b=0                   $ R1 ~75 kOhm: iref = (vdd - vsw)/R1 ~8 uA (V/R, DR-6)
+XMps nd oa xr xr sg13_lv_pmos w=8u l=0.5u               $ pass pmos (follower from oa to xr), bulk on its source: gate ~0.2 V stays in the OTA's range
+XMnd nd nd vss vss sg13_lv_nmos w=8u l=1u               $ nmos diode of iref (vgs ~0.4 V: the pass keeps ~0.2 V of vds)
+XMnc sref nd vss vss sg13_lv_nmos w=8u l=1u             $ 1:1 copy of iref, sunk from the reference stack
+XRr2 sa sref vss rppd w=0.5u l=19u b=0                  $ R2 ~10 kOhm: ~0.08 V, a fixed fraction (R2/R1) of vsw
+XMrp sa sa vdd vdd sg13_lv_pmos w=8u l=1u               $ reference diode at ~1 uA/um: |vgs| ~0.5 V, falling ~0.35 mV/K
 .ends ring_core
 
 * One Maneatis stage: nmos pair, symmetric pmos loads (diode || bias pmos), nmos tail.
