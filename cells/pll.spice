@@ -15,8 +15,8 @@ xpfd ref fb en_pfd up upb dn dnb lkd vdd vss pfd
 xcpi up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 vlo vmid vhi vint ib0
 + vdd vss cp_int
 xcpp up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 hold vcm vpp vpn ib1 vdd vss cp_prop
-* oscillator: V-to-I and band bank, then the ring; ring_core sets its swing inside (vsw is wired
-* to vmid but no longer used: cells/ring_core.spice says why)
+* oscillator: V-to-I and band bank, then the ring; ring_core sets its swing inside from a pmos
+* |vgs| at the V/R current (vdd - vsw)/R1, with vsw on vmid (cells/ring_core.spice says why)
 xctl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib2 vdd vss ring_ctrl
 xring vbn vmid o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core
 * output buffer: clk_out to the serializer, clk_div to the prescaler; clk_out's own wire only
