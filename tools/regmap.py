@@ -19,10 +19,12 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # K0 carries four fractional bits: K0/16 is the clk4 count difference per 4P at which the loop has
-# its design bandwidth with trim code 16 (k = 1). 157: the model bench's k0_design at typ (2.0 MHz at
-# N = 16 from that corner's fit; `signoff sim signoff/majclk.toml model --corner typ`, 157.375), on
-# the cells of this stage; written to model/fits/typ.json as k0 by the same bench's --write-fit.
-K0_RESET = 157
+# its design bandwidth with trim code 16 (k = 1). 189: the model bench's k0_design at typ (2.0 MHz at
+# N = 16 from that corner's fit; `signoff sim signoff/majclk.toml model --corner typ`) with the pumps'
+# unit currents 1.21x lower (cp_int Rr, cp_prop R'; the trim centred for DR-4): 157.418 before that
+# change times the unit current's ratio at typ (blk_cp_int iup_ua 7.995 -> 6.647 uA, 1.203), 189.4;
+# written to model/fits/typ.json as k0 by the same bench's --write-fit.
+K0_RESET = 189
 
 # name, address, access, [(field, lsb, width, reset, access, doc)]
 # access: rw (read/write), ro (read only), w1c (sticky; write 1 clears), wo1 (write 1: pulse, reads 0)
