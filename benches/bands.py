@@ -72,7 +72,7 @@ T_MEAS = 6e-9            # first rising crossing counted after this. The first c
                          # later (0.8 %). The band edges and kvi carry that error; DR-10 reads both its points late.
 N_PER = 6                # periods averaged for one frequency
 T_MAX_PROBE = 8e-12      # largest time step where the frequency is not known yet: 50 a cycle to 2.5 GHz (band 15 at fast ~2.1 GHz)
-F_MIN_PROBE = 250e6      # ... and its stop time: 7 periods at 250 MHz
+F_MIN_PROBE = 150e6      # ... and its stop time: 7 periods at 150 MHz (band 0's low edge at slow_cold sits below 250 MHz)
 MARGIN = 1.3             # elsewhere, step and stop from an estimate f_est known within this factor
 T_MAX_OF = {}            # the largest time step of each pass of the deck being run
 T_STEP = 5e-9            # DR-10: band 7 -> 8 at this time

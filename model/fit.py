@@ -46,7 +46,7 @@ from .params import Params  # noqa: E402
 T_MEAS = 6e-9            # first rising crossing counted after this (benches/bands.py: settled by 5 ns)
 N_PER = 6                # periods averaged for one frequency
 T_MAX_PROBE = 10e-12     # probe passes: largest step (50 a cycle to 2 GHz) ...
-F_MIN_PROBE = 250e6      # ... and stop time, 7 periods at 250 MHz
+F_MIN_PROBE = 150e6      # ... and stop time, 7 periods at 150 MHz (band 0 at comp_lo sits near 223 MHz at slow_cold)
 MARGIN = 1.4             # estimate known within this factor (time step) ...
 STOP_MARGIN = 1.8        # ... and the stop time's allowance for a slower ring (a cheap tail)
 DV_KVP = 0.05            # vpp - vpn = +-this for Kvp

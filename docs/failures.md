@@ -74,6 +74,20 @@ private sweep deck outside the repository; every other figure names its bench.
   edge 279 to 500 MHz and band 15's high edge 1096 to 2121 MHz over the five corners (bands).
   The cost, open (`DR-6.drift`): a band now moves with temperature by more than its span (the
   pmos |vgs| at fixed current moves with the threshold).
+- **A band moved with temperature by more than its span (DR-6).** Cause: the swing followed a
+  pmos |vgs| at the ib leg's current, so it moved with the threshold (bands in the CI run of the
+  first repairs: the band nearest 800 MHz moved +62 / −64% of its span at −40 / 125 C, typ).
+  First tries (scratch runs at typ, band 5, vmid, over −40..125 C): a temperature-flat swing (an
+  ideal 0.6 V source in place of the reference) still moved the band +13 / −17%, since the ring
+  runs RC-limited (o2p swings well short of vdd − sref) and its frequency follows the loads'
+  overdrive, not the swing; a V/R current into a pmos diode at 0.5 µA/µm with 0.16 V of R2
+  over-compensated (−9 / +11%). Fix: iref = (vdd − vsw)/R1 (R1 ≈ 75 kΩ, an OTA forcing xr = vsw)
+  through a pmos diode at 1 µA/µm in series with R2 ≈ 10 kΩ, a swing falling about 0.3 mV/K:
+  +1.3 / −2.0% in the scratch runs; bands at each corner (this stage's runs by hand) read the
+  band nearest 800 MHz +8.6 / −9.3% of its span at typ and +0.1 / −22% at slow_cold, and the model
+  bench's temperature ramp stays locked (`dr6_stays_locked`). The cost: band 0's low edge at
+  slow_cold fell to 223 MHz, below the bands bench's probe floor of 250 MHz, so the probe failed
+  on its seventh rise; the probe floor is now 150 MHz.
 - **Intermediate designs dropped.** A swing that scaled with the ring current sat near the
   threshold, the loop gain fell below 1, and the bench read a decaying kick as a frequency (the
   bands bench now checks the amplitude of every pass and fails a ringing-down ring). A narrow
@@ -191,6 +205,13 @@ private sweep deck outside the repository; every other figure names its bench.
   ngspice (the levels are now held through 10 MΩ); `foreach` with `$lv` inside vector names
   substituted wrongly (unrolled); a 50 ps step cap misread the lock charge by up to 0.04 fC (now
   20 ps, within 0.035 fC of a 5 ps cap); a leftover current source fed a floating node (removed).
+
+- **The trim clamped at code 0 at fast (DR-4).** Cause: the ring's Kvi came out about 1.7× the
+  plan's at fast (1.5× at typ), so the trim needed k of 0.43 to 1.11 (model bench at the five
+  corners, codes 0 to 19 of 31) and the design point sat low in the DAC. Fix: both pumps' unit
+  currents 1.21× lower (cp_int Rr 114.5 µm, cp_prop R' 91.0 µm, their cascode resistors with
+  them) and K0_RESET 189 (tools/regmap.py), so the calibrated codes sit mid-range (model bench
+  at each corner, this stage's runs by hand).
 
 ## bands bench (benches/bands.py)
 
