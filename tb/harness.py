@@ -7,7 +7,6 @@ to tb_top, which schedules the pulses. Bus accesses ride on the same cycle loop.
 
 Everything is seeded: the time model's seed sets the ring's and the divider's initial phase.
 """
-import json
 import os
 import pathlib
 import sys
@@ -48,18 +47,15 @@ def _fit_path(corner):
 
 
 def design_k0():
-    """The design K0: the typ fit's k0 (model/fits/typ.json), the value the K0 register is to hold
-    at reset. One K0 serves every corner, as on the chip (the trim takes the corner out)."""
-    path = _fit_path("typ")
-    k0 = json.loads(path.read_text()).get("k0")
-    if k0 is None:
-        raise AssertionError(f"{path} has no k0")
-    return int(round(k0))
+    """The design K0: the value the K0 register holds at reset (model/regmap.py's K0_RESET, from the
+    register table in tools/regmap.py, whose comment says how it was chosen from the five corners'
+    fits). One K0 serves every corner, as on the chip (the trim takes the corner out)."""
+    return int(regmap.K0_RESET)
 
 
 def corner_params(corner):
-    """(Params, K0) of a corner: its fit, and the design K0 (the typ fit's) written into the
-    K0 register; a missing fit fails the case that needs it, loudly."""
+    """(Params, K0) of a corner: its fit, and the design K0 (the register's reset value) written
+    into the K0 register; a missing fit fails the case that needs it, loudly."""
     path = _fit_path(corner)
     return mparams.Params.from_json(str(path)), design_k0()
 
@@ -292,7 +288,7 @@ def ideal_delta4(params, band, n, fref_scale=1.0):
 def k0_for(params, n=16):
     """K0 = 16*D/(4P) (trim code 16 at the ideal D4 of the band nearest n*fref): the K0 a set of
     parameters calls for when no fit gives one (nominal parameters). The register's reset value
-    (tools/regmap.py) is the typ fit's."""
+    is tools/regmap.py's K0_RESET (design_k0)."""
     band = nearest_band_true(params, n * params.fref)
     return int(round(16 * ideal_delta4(params, band, n) / (4 * (n >> 2))))
 

@@ -276,8 +276,8 @@ async def dr4_corner(dut, corner):
 
 @cocotb.test()
 async def test_dr4(dut):
-    """DR-4 at each corner's fit (model/fits/*.json) with the design K0 (the typ fit's k0, the K0
-    register's value): N = 12..19, two window phases each,
+    """DR-4 at each corner's fit (model/fits/*.json) with the design K0 (the K0
+    register's reset value, K0_RESET): N = 12..19, two window phases each,
     trim bit-exact against model/calib.py and k within 6% of ideal. A missing fit fails."""
     missing = []
     for corner in CORNERS:

@@ -19,12 +19,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # K0 carries four fractional bits: K0/16 is the clk4 count difference per 4P at which the loop has
-# its design bandwidth with trim code 16 (k = 1). 189: the model bench's k0_design at typ (2.0 MHz at
-# N = 16 from that corner's fit; `signoff sim signoff/majclk.toml model --corner typ`) with the pumps'
-# unit currents 1.21x lower (cp_int Rr, cp_prop R'; the trim centred for DR-4): 157.418 before that
-# change times the unit current's ratio at typ (blk_cp_int iup_ua 7.995 -> 6.647 uA, 1.203), 189.4;
-# written to model/fits/typ.json as k0 by the same bench's --write-fit.
-K0_RESET = 189
+# its design bandwidth with trim code 16 (k = 1). The model bench's k0_design at typ is 188.5 (2.0 MHz
+# at N = 16 with the pumps' unit currents at 6.65 uA), but the trim codes that the five corners need
+# span about 3.3x against the DAC's 3.13x (k 0.476 to 1.49): at 189 slow_cold clamps at code 0 for
+# N = 12 and 13 (DR-4 k error 10.8%) while slow reaches code 29. 204 splits the clamps: DR-4 within
+# 3.03% and bandwidth 1.93 to 2.35 MHz at every corner and N (the model's calibration and loop on the
+# committed model/fits/*.json, K0 189 / 196 / 200 / 204 scanned by hand; model bench rerun at 204).
+K0_RESET = 204
 
 # name, address, access, [(field, lsb, width, reset, access, doc)]
 # access: rw (read/write), ro (read only), w1c (sticky; write 1 clears), wo1 (write 1: pulse, reads 0)

@@ -73,5 +73,8 @@ is set.
 
 k = (K0/16)·4P/Δ sets both pumps' trim so that the loop has its design bandwidth: K0/16 is the
 Δcount4 per 4P (K0 carries four fractional bits) at which the loop has its design bandwidth with
-k = 1 (trim code 16), found by the model at typ (`model/fits/typ.json`, `k0`) and written as the reset value in the
-register table.
+k = 1 (trim code 16). The model at typ gives 188.5 (`model/fits/typ.json`, `k0`), but the codes the
+five corners need span about 3.3× against the DAC's 3.13×, so the reset value in the register table
+is 204, which splits the clamps between slow_cold (code 0 at N = 12) and slow (code 31 at N = 19):
+the trim's k error stays within 3.03% and the bandwidth within 1.93 to 2.35 MHz at every corner and
+N on the committed fits (tools/regmap.py's comment).
