@@ -33,10 +33,15 @@ private sweep deck outside the repository; every other figure names its bench.
   swinging 0.894 to 1.104 V (0.21 V), and clk_out at 262 MHz (3.82 ns a period), so fb came
   every 61 ns. Cause: the repaired ring's swing (a pmos |vgs| at the ib leg's current) is about
   0.21 V at slow_cold, and d2s's input pair and coupled inverters do not follow that at 783 MHz
-  (div_sweep, with a 0.3 V input, already showed d2s failing above 1.4 GHz at slow_cold). Not
-  fixed in this stage: `d2s.top_rate`, `majclk:spec:static_phase` and `majclk:spec:step_agreement`
-  at slow_cold in signoff/pending. The model's rows at slow_cold stand on the oscillator's own
-  outputs, which the model fit measures; they do not see d2s.
+  (div_sweep, with a 0.3 V input, already showed d2s failing above 1.4 GHz at slow_cold). A closer
+  cause (scratch runs at slow_cold): the ib4 leg is 6.3 µA there, which starved the first
+  self-biased inverter behind the single pair. Tried first: a second nmos pair alone, which still
+  dropped cycles at 1.9 GHz, and removing the cross-coupled pair, which was worse. Fix: a second
+  nmos pair (1:30 tail, 3.75 kΩ loads) behind the first (1:20 tail, 2.5 kΩ loads), 150 fF coupling
+  and 4 µm first inverters; blk_d2s gained a small-swing run (0.15 V peak-to-peak a side around
+  0.95 V at 1950 MHz). Runs by hand: blk_d2s at all five corners (20 of 20 small-swing cycles,
+  duty 49.9 to 50.7%), div_sweep at slow and slow_cold exact, and the loop bench at slow_cold
+  locks (static phase 54.9 ps).
 
 ## ring_core and ring_ctrl
 
