@@ -93,6 +93,13 @@ private sweep deck outside the repository; every other figure names its bench.
   bench's temperature ramp stays locked (`dr6_stays_locked`). The cost: band 0's low edge at
   slow_cold fell to 223 MHz, below the bands bench's probe floor of 250 MHz, so the probe failed
   on its seventh rise; the probe floor is now 150 MHz.
+- **The oscillator's control port lags by about a reference cycle** (found from step_agreement's
+  miss; docs/attempts/step_agreement.md). A step of vpp − vpn first moves the frequency the wrong
+  way (−0.4 to −0.56 of the step for ~10 ns) and reaches half the step 21 ns (typ) to 28 ns
+  (slow_cold) later (scratch oscillator decks). Cause: ring_core's replica loop (0.6 pF MIM plus
+  the load gates on vbp, a 10 µA OTA, ~12 MHz) must move vbp before a tail-current change shows as
+  frequency. Not fixed in this stage: no MIM and 4× the OTA current brought half the step to about
+  15 ns in a scratch run but moved the bands 2.3%; the model has no such lag either.
 - **Intermediate designs dropped.** A swing that scaled with the ring current sat near the
   threshold, the loop gain fell below 1, and the bench read a decaying kick as a frequency (the
   bands bench now checks the amplitude of every pass and fails a ringing-down ring). A narrow
