@@ -34,28 +34,28 @@ met or not built yet.
 ## Results
 
 From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone of this stage
-(2026-12-22, 05:18 to 06:19, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF OPEN**). "Where"
-is the corner of the worst figure; every figure is a transistor schematic with wire-load
-capacitors, or the model fitted to them, not yet an extraction.
+(2026-12-22, 19:21 to 20:16, 54.7 minutes, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF
+OPEN**). "Where" is the corner of the worst figure; every figure is a transistor schematic with
+wire-load capacitors, or the model fitted to them, not yet an extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 499.73 | MHz | fast | 279.19 | 499.73 | met on the schematic |
-| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1097.3 | MHz | slow | 1097.3 | 2122.8 | met on the schematic |
-| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 65.496 | % | slow_cold | 65.496 | 70.389 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.2893 | MHz | fast | 1.7665 | 2.2893 | met on the schematic |
-| phase margin after trim, every N from 12 to 19 | at least 55 | 64.995 | deg | slow_cold | 64.995 | 69.77 | met on the schematic |
+| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 418.33 | MHz | fast_hot | 222.79 | 418.33 | met on the schematic |
+| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1183.8 | MHz | slow | 1183.8 | 2005.6 | met on the schematic |
+| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 65.484 | % | slow | 65.484 | 69.439 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.3496 | MHz | fast_hot | 1.9291 | 2.3496 | met on the schematic |
+| phase margin after trim, every N from 12 to 19 | at least 55 | 65.309 | deg | slow_cold | 65.309 | 69.808 | met on the schematic |
 | enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 30.7 | us | typ | 30.7 | 30.7 | met on the schematic |
 | integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 |  | ps |  |  |  | not measured |
 | integrated random jitter, stretch limit | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | oscillator figure of merit at 1 MHz offset | at most -140 |  | dB |  |  |  | not measured (stretch) |
 | reference spur, PFD and pumps with the measured oscillator gain | at most -32 |  | dBc |  |  |  | not measured |
-| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 |  | ps |  |  |  | not measured |
-| largest difference of transistor and model phase-step responses, share of the step | at most 20 |  | % |  |  |  | not measured |
-| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 4.2832 | mW | typ | 4.2832 | 4.2832 | met on the schematic |
+| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 54.736 | ps | slow_cold | 28.018 | 54.736 | met on the schematic |
+| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 29.991 | % | slow_cold | 14.506 | 29.991 | missed on the schematic |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 4.8451 | mW | typ | 4.8451 | 4.8451 | met on the schematic |
 | output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 |  | % |  |  |  | not measured |
 | sideband reading error on phase-modulated carriers of known index | at most 0.1 |  | dB |  |  |  | not measured |
-| failed cocotb tests of the logic against the loop model | at most 0 | 1 |  | typ | 1 | 1 | missed |
+| failed cocotb tests of the logic against the loop model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 | 22 |  | typ | 22 | 22 | met |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
@@ -63,36 +63,37 @@ capacitors, or the model fitted to them, not yet an extraction.
 | layout-versus-schematic mismatches of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 |  |  |  |  |  | not measured |
 
-The static-phase and step rows read "not measured" in signoff's table because the loop bench
-stops at slow_cold (below); at the other four corners the same run's loop bench printed:
+The loop bench at each corner in the same run (calibrated band and trim code from the model, K0 =
+204):
 
 | corner | band, trim code | static phase, fb − ref (ps) | up − dn (ps) | step error (% of 0.5 ns) | step overshoot (ps) | bench minutes |
 |---|---|---|---|---|---|---|
-| typ | 5, 6 | 43.7 (halves −43.1, −44.3) | 17.7 | 17.7 | 92.0 | 38.5 |
-| slow | 11, 12 | 38.5 (−37.4, −39.5) | 7.6 | **27.1** | 138.7 | 36.7 |
-| fast | 1, 4 | 27.5 | 10.1 | 16.1 | 85.9 | 40.8 |
-| fast_hot | 7, 10 | 6.7 | 10.8 | 13.7 | 82.1 | 39.6 |
-| slow_cold | — | stops in its first start pass | — | — | — | — |
+| typ | 6, 11 | 35.2 (halves −34.6, −35.7) | 7.0 | **20.6** | 109.1 | 42.0 |
+| slow | 9, 24 | 38.7 (−38.5, −38.8) | 7.3 | **28.1** | 144.2 | 39.2 |
+| slow_cold | 7, 6 | 54.7 (−53.7, −55.8) | 6.7 | **30.0** | 149.5 | 41.8 |
+| fast | 4, 5 | 28.0 (−28.2, −27.9) | 10.7 | 16.6 | 90.6 | 43.1 |
+| fast_hot | 4, 20 | 28.2 (−28.0, −28.4) | 17.1 | 14.5 | 74.4 | 38.3 |
 
-Limits: static phase 100 ps, step 20%, power 20 mW (4.28 mW at typ). The open items, each on
+Limits: static phase 100 ps, step 20%, power 20 mW (4.85 mW at typ). The open items, each on
 `signoff/pending` with its reason:
-- **slow_cold**: d2s's clk_out runs at a third of the ring (ring 783 MHz with a 0.21 V swing,
-  clk_out 262 MHz), so the divider sees the wrong clock and the loop cannot lock; the same shows
-  in the DR-3 start-up run at slow_cold (docs/failures.md, d2s). The model's rows there are met,
-  on the oscillator's own outputs, which the model fit measures.
-- **step at slow**: the transistor response starts about a reference cycle late and overshoots
-  more than the model (27.1%): a delay the model lacks, not located yet.
-- **logic_failures**: the cocotb bench's `test_dr4` at the fast corner's fit (k within 9.6%
-  against ±6%: the trim reaches its floor, code 0, at N = 12 and 13); the other 21 tests pass.
+- **step_agreement at typ, slow and slow_cold**: the transistor response starts late and
+  overshoots more than the model's. Located (docs/attempts/step_agreement.md): the oscillator's
+  control port lags about a reference cycle, since ring_core's replica loop must move vbp before a
+  tail-current change shows as frequency, and its first response goes the wrong way. The model
+  has no such lag; the slow_cold record matches the model with 40 ns of added delay within 4.5%.
+- **DR-6 at slow**: the time model's temperature ramp loses lock at N = 17 and 19; DR-3 at
+  slow_cold: the first search count is 5.5 edges short of the settled one (docs/review.md).
+- **RV-6.time**: the loop bench took 38.3 to 43.1 minutes a corner against 40 (below).
 - the rows whose benches come in later issues (jitter, spur, duty, sideband, flow, bring-up).
 
-The model at every corner (the same run): bandwidth 1.77 to 2.29 MHz, phase margin 65.0 to 69.8°,
-lock 30.7 µs, for every N from 12 to 19, with K0 = 157; the continuous-time check at typ, N = 16,
-reads 2.17 MHz and 65.1° against the sampled loop's 1.99 MHz and 69.3° (the continuous loop's
-e^(−sT/2) also delays the integral path, which the sampled loop does not). The band plan
-(`docs/tuning_typ.png`, `tuning_slow.png`, `tuning_fast.png`): band 0's low edge 279 to 500 MHz,
-band 15's high edge 1097 to 2123 MHz, overlap at least 65.5%. The lock transient from enable,
-from the time model at typ (`docs/lock_enable.png`). Design-review runs and their figures:
+The model at every corner (the same run): bandwidth 1.93 to 2.35 MHz, phase margin 65.3 to 69.8°,
+lock 30.7 µs, for every N from 12 to 19, with K0 = 204; the trim's k error within 3.03% over 32
+window phases (DR-4). The continuous-time check at typ, N = 16, reads 2.37 MHz and 64.7° against
+the sampled loop's 2.15 MHz and 69.2° (the continuous loop's e^(−sT/2) also delays the integral
+path, which the sampled loop does not); neither has the oscillator's control-port lag above. The
+band plan (`docs/tuning_typ.png`, `tuning_slow.png`, `tuning_fast.png`): band 0's low edge 223 to
+418 MHz, band 15's high edge 1184 to 2006 MHz, overlap at least 65.5%. The lock transient from
+enable, from the time model at typ (`docs/lock_enable.png`). Design-review runs and their figures:
 `docs/review.md`.
 
 ## Set-up and use
@@ -142,19 +143,21 @@ leg on each block that holds an amplifier, and `fast` on ring_ctrl (the bank fil
 ## Run times
 
 Measured on this project's 8-core machine, in the `.ci/run` of this stage on a clean clone
-(RV-6, DR-9); four runs by hand (two start-up runs, a long step run and `make sim` on another
-clone, at lower priority) shared the machine with it:
+(RV-6, DR-9); by-hand runs at low priority (a start-up run, a divider sweep and seven short
+oscillator decks) shared the machine for its first hour:
 
 | what | wall time |
 |---|---|
-| the whole `.ci/run` | 61 minutes (3631 s) |
-| `make test` (67 tests; the block benches at typ, the model, the RTL, a short cocotb run) | 17 minutes, beside the sign-off run |
-| `loop`, one corner, all five in parallel (model fit 8.4 to 9.6 minutes, three start passes, 3.5 µs of closed loop, the 200 ns power deck beside it at typ) | typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6 minutes; slow_cold stops after its fit |
-| `model`, one corner | 9.9 to 11.4 minutes |
-| `bands`, one corner | 3.9 to 5.7 minutes |
-| `logic` (22 cocotb tests, Icarus) | 10.1 minutes |
+| the whole `.ci/run` | 54.7 minutes (3281 s) |
+| `make test` (67 tests; the block benches at typ, the model, the RTL, a short cocotb run) | 18.8 minutes, beside the sign-off run |
+| `loop`, one corner, all five in parallel (model fit about 9 minutes, three start passes, 3.5 µs of closed loop, the 200 ns power deck beside it at typ) | typ 42.0, slow 39.2, slow_cold 41.8, fast 43.1, fast_hot 38.3 minutes (the closed-loop part 29.8 to 33.2) |
+| `model`, one corner | 11.1 to 12.6 minutes |
+| `bands`, one corner | 5.0 to 6.3 minutes |
+| `logic` (22 cocotb tests, Icarus) | 8.9 minutes |
 
-RV-6's bound of 40 minutes a corner for the loop bench holds at typ, slow and fast_hot and is
-missed by 0.8 minutes at fast (`RV-6.time` in `signoff/pending`). divctl in hand TSPC transistors
-took 303 devices out of the pll deck (388 to 85). The bench's `minutes` in `signoff/majclk.toml`
-(loop 90, model 25, bands 20, logic 30) leave room for a slower machine.
+RV-6's bound of 40 minutes a corner for the loop bench holds at slow and fast_hot and is missed by
+up to 3.1 minutes at typ, slow_cold and fast (`RV-6.time` in `signoff/pending`). divctl in hand
+TSPC transistors took 303 devices out of the pll deck (388 to 85). The bench's `minutes` in
+`signoff/majclk.toml` (loop 90, model 25, bands 20, logic 30) leave room for a slower machine.
+By hand on this stage's cells: `div_sweep` 15.7 to 17.6 minutes a corner on its six-frequency
+grid, `startup` at slow_cold 56 minutes at low priority.

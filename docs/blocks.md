@@ -66,12 +66,16 @@ ib5 to ib7 are spare legs (later comparators); `pll` leaves them open: a PMOS le
 These set fc ≈ 1.3 MHz, fz ≈ fc/5 and fp ≈ 7 fc; the behavioural loop (`benches/behav_loop.sp`)
 redoes them from the measured gains.
 
-**As measured in this stage** (model bench at typ, `signoff sim signoff/majclk.toml modelfit
---corner typ`): the repaired ring's Kvi is about 1.7× the target (455 MHz/V near 780 MHz, band 5),
-so the calibration trims both pumps to about k = 0.68 at N = 16 (code 6 with K0 = 157) for a 1.99 MHz
-bandwidth and 69.3° of phase margin; at N = 12 and 13 at fast the code reaches 0 (k 0.467), the
-trim's floor (signoff/pending, `DR-4`). The trim law the logic assumes, k = (14 + code)/30, is what
-the pumps give within 1.3% (cp_int at typ: k 0.473 at code 0, 1.492 at code 31).
+**As measured** (the first repairs: model bench at typ): the repaired ring's Kvi came out about
+1.7× the target (455 MHz/V near 780 MHz, band 5), so with the unit currents above the calibration
+trimmed both pumps to about k = 0.68 at N = 16 (code 6 with K0 = 157), and at N = 12 and 13 at fast
+the code reached 0, the trim's floor (DR-4). **This stage** lowers both unit currents 1.21× (Ii0
+6.65 µA, Ip0 8.32 µA at typ: blk_cp_int, blk_cp_prop; the two budgets above stay listed in
+signoff/pending as `blk_cp_int.iup_ua` and `blk_cp_prop.ip_ua`) and sets K0 = 204, so the codes
+the five corners need (0 at slow_cold, N = 12, to 31 at slow, N = 19) fit the DAC: the trim's k
+error is within 3.03% and the bandwidth 1.93 to 2.35 MHz at every corner and N (model bench in the
+CI run of this stage). The trim law the logic assumes, k = (14 + code)/30, is what the pumps give
+within 1.3% (cp_int at typ: k 0.473 at code 0, 1.492 at code 31).
 
 ## Band plan (every corner; revised after the review of the first cut, RV-1 and RV-2)
 

@@ -37,7 +37,7 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 | DR-5 lock detection blind to dead clocks | cocotb: ref stopped 2 µs, a runt ref pulse, fb stopped, 10⁴ locked windows with fb swept ±300 ps | `tb/test_majclk.py` | **done on the RTL** (CI run): ref stopped 2 µs: locked falls after 15 cycles, `ref_lost` set, relock when it returns; a runt ref pulse: loss of lock after 62 cycles; fb stopped: loss of lock after 63 cycles, then `fb_dead` and ERROR; 10⁴ locked windows with fb swept ±300 ps: 0 false losses of lock. The gate-level run of the routed logic needs the flow (`DR-5.gatelevel`) |
 | DR-6 a fixed band drifts with the bias law | the time model calibrates at −40 C, ramps to 125 C over 1 ms and back (drift from the fit's −40 and 125 C ring points) | bench `model` (`dr6_stays_locked`) | **met at four corners, missed at slow.** ring_core's swing reference is now a V/R current into a pmos diode and R2 (docs/failures.md, ring_core). Model bench in the CI run: dr6_stays_locked = 1 at typ, fast, fast_hot and slow_cold (worst vint margin 181 mV, slow_cold), 0 at slow (266 lost windows, N = 17 and 19). The bands bench's DR-6 figures (the band nearest 800 MHz at −40 / 125 C against the corner's own temperature, share of its span): typ +8.6 / −9.3%, slow +53.8% at −40 C, slow_cold −22.1% at 125 C, fast −1.4%, fast_hot +2.6% (against +62 / −64% at typ with the first repairs' reference). Open: `DR-6.drift` |
 | DR-7 ring outruns its divider | div_sweep through d2s from 200 MHz to 2.35 GHz at every corner (RV-3 above); the run with the real ring at its clamp | `benches/div_sweep.py` | partly done (RV-3 above): exact wherever run on this stage's d2s; open (`DR-7`): fast_hot on the new grid, and the run with the real ring at its clamp |
-| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | done at slow: the 0.45/0.6 end misses (`DR-8.slow`); the extracted ring is the layout stage's (`DR-8.extracted`) |
+| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | done at slow, missed at the 0.45/0.6 end: `MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner slow` by hand on this stage's cells (7.8 minutes): with the wire loads ×1.84 (ratio 0.748) band 15's high edge reaches 909.4 MHz at iunit 4.8 µA, not 950 (870 MHz with the first repairs' swing reference); at the 0.8/0.6 end iunit 3.18 µA. Open: `DR-8.slow`; the extracted ring is the layout stage's (`DR-8.extracted`) |
 | DR-9 loop bench cannot run in its time | the loop bench timed at every corner in CI; one long step run outside CI (150 cycles) | `benches/loop.py` | **done.** Times: RV-6 above. The long run: `MAJCLK_STEP_CYCLES=150 signoff sim signoff/majclk.toml loop --corner typ` (3 µs of step record, 57.8 minutes at low priority beside the CI run): step_error_pct 17.69% over 150 cycles, the same as the CI run's 50-cycle figure, since the largest difference comes at the third cycle after the step; beyond 50 cycles the two responses differ by at most 3.4% of the step and end within 1.4 ps of each other. The short window moves step_error_pct by 0 points (bound 2) |
 | DR-10 jitter budget books the tail path in the wrong place | band step (RV-1 above) done; the jitter bench comes with the drawn ring | `benches/bands.py` | band step met; jitter pending (`DR-10.jitter`) |
 
