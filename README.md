@@ -81,6 +81,10 @@ Limits: static phase 100 ps, step 20%, power 20 mW (4.85 mW at typ). The open it
   control port lags about a reference cycle, since ring_core's replica loop must move vbp before a
   tail-current change shows as frequency, and its first response goes the wrong way. The model
   has no such lag; the slow_cold record matches the model with 40 ns of added delay within 4.5%.
+- **model.vco_lag**: for the same reason the model's bandwidth and phase-margin figures, met on
+  signoff's rows, are optimistic: 40 ns of loop delay costs about 20° at slow_cold's fc, a phase
+  margin near 45 to 49° there against 55 (an estimate from the step record's fit, not a bench
+  figure).
 - **DR-6 at slow**: the time model's temperature ramp loses lock at N = 17 and 19; DR-3 at
   slow_cold: the first search count is 5.5 edges short of the settled one (docs/review.md).
 - **RV-6.time**: the loop bench took 38.3 to 43.1 minutes a corner against 40 (below).
