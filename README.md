@@ -110,9 +110,11 @@ On a fresh machine of this project's kind (ngspice, Icarus, Verilator, Yosys, th
 
 Both run `make deps` first (pytest, cocotb, numpy, matplotlib from PyPI). `make sim` prints the
 loop bench's figures and the state of each row it judges (static_phase, step_agreement, power at
-typ); it exits non-zero while one of them is open. Tried on a clean clone with an empty HOME on
-2026-12-22: `make sim` took 63 minutes at low priority beside the CI run and exited 0 with the CI
-run's typ figures (43.688 ps, 17.69%, 4.2832 mW); `make test` is what `.ci/run` runs (67 passed).
+typ); it exits non-zero while one of them is open. Tried on a clean clone of this stage with an
+empty HOME on 2026-12-22 (after the CI run, the machine otherwise idle): `make sim` took 43.8
+minutes and printed the CI run's typ figures (35.1712 ps, 20.5922%, 4.84508 mW); make exits 2
+because step_agreement is missed at typ. `make test` is what `.ci/run` runs (65 passed, 2 listed
+misses).
 
 Other commands: `make sim BENCH=model CORNER=slow` (any bench, any corner), `make signoff` (the
 whole sign-off run), `make behav` (the behavioural reference loop), `make dr8` (the DR-8
