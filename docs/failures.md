@@ -88,9 +88,10 @@ private sweep deck outside the repository; every other figure names its bench.
   overdrive, not the swing; a V/R current into a pmos diode at 0.5 µA/µm with 0.16 V of R2
   over-compensated (−9 / +11%). Fix: iref = (vdd − vsw)/R1 (R1 ≈ 75 kΩ, an OTA forcing xr = vsw)
   through a pmos diode at 1 µA/µm in series with R2 ≈ 10 kΩ, a swing falling about 0.3 mV/K:
-  +1.3 / −2.0% in the scratch runs; bands at each corner (this stage's runs by hand) read the
-  band nearest 800 MHz +8.6 / −9.3% of its span at typ and +0.1 / −22% at slow_cold, and the model
-  bench's temperature ramp stays locked (`dr6_stays_locked`). The cost: band 0's low edge at
+  +1.3 / −2.0% in the scratch runs; bands (the CI run of this stage) read the band nearest 800 MHz
+  +8.6 / −9.3% of its span at typ and −22% at 125 C at slow_cold, and the model bench's temperature
+  ramp stays locked at typ, fast, fast_hot and slow_cold but not at slow, where the band moves
+  +53.8% of its span at −40 C (open: `DR-6.drift`). The cost: band 0's low edge at
   slow_cold fell to 223 MHz, below the bands bench's probe floor of 250 MHz, so the probe failed
   on its seventh rise; the probe floor is now 150 MHz.
 - **The oscillator's control port lags by about a reference cycle** (found from step_agreement's
@@ -222,8 +223,9 @@ private sweep deck outside the repository; every other figure names its bench.
   plan's at fast (1.5× at typ), so the trim needed k of 0.43 to 1.11 (model bench at the five
   corners, codes 0 to 19 of 31) and the design point sat low in the DAC. Fix: both pumps' unit
   currents 1.21× lower (cp_int Rr 114.5 µm, cp_prop R' 91.0 µm, their cascode resistors with
-  them) and K0_RESET 189 (tools/regmap.py), so the calibrated codes sit mid-range (model bench
-  at each corner, this stage's runs by hand).
+  them) and K0_RESET 189 (tools/regmap.py). With the V/R swing reference the codes then ran from
+  0 (slow_cold, clamped: k error 10.8%) to 29 (slow), a 3.3× spread against the DAC's 3.13×; K0
+  204 splits the clamps: k error within 3.03% at every corner (model bench in the CI run).
 
 ## bands bench (benches/bands.py)
 
