@@ -161,8 +161,11 @@ oscillator decks) shared the machine for its first hour:
 | `bands`, one corner | 5.0 to 6.3 minutes |
 | `logic` (22 cocotb tests, Icarus) | 8.9 minutes |
 
-RV-6's bound of 40 minutes a corner for the loop bench holds at slow and fast_hot and is missed by
-up to 3.1 minutes at typ, slow_cold and fast (`RV-6.time` in `signoff/pending`). divctl in hand
+A second `.ci/run` on a clean clone at bf8188f (docs and pending reasons changed only; 56.3
+minutes, exit 0, the same signoff table), with nothing else on the machine: loop typ 42.6, slow
+39.5, slow_cold 43.0, fast 46.2, fast_hot 41.3 minutes. RV-6's bound of 40 minutes a corner for
+the loop bench is missed at most corners, by up to 6.2 minutes (`RV-6.time` in
+`signoff/pending`). divctl in hand
 TSPC transistors took 303 devices out of the pll deck (388 to 85). The bench's `minutes` in
 `signoff/majclk.toml` (loop 90, model 25, bands 20, logic 30) leave room for a slower machine.
 By hand on this stage's cells: `div_sweep` 15.7 to 17.6 minutes a corner on its six-frequency

@@ -22,7 +22,7 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 | RV-3 presc45 fails to swallow at fast; the divider never tested over its range | the 20 ps step ruled out first (2 ps cap: still 16); cause found and fixed in the cell; `div_sweep` drives presc45 and divctl through d2s's clk_div, N 12..19 at 200, 450, 700, 1000, 1500 and 2350 MHz (0.9× band 0's lowest edge, 222.8 MHz at slow_cold, to 1.15× the highest top, 2006 MHz at fast) | `cells/presc45.spice`, `benches/div_sweep.py` (by hand), `benches/blk_div.sp` | **prescaler fixed; d2s repaired; the sweep exact where run.** Cause in presc45: charge sharing from the flops' pmos stack node onto x while clk is high (lost the swallow at fast 450 to 500 MHz and at fast_hot up to 1 GHz); fix: clock pmos next to x. blk_div (ideal clock) exact at every corner. d2s dropped input cycles above 1.8 GHz (slow) and 1.4 GHz (slow_cold) until its repair (docs/failures.md, d2s). `signoff sim signoff/majclk.toml div_sweep --corner C` by hand on this stage's cells: div_ok_all = 1 at typ (16.3 minutes), fast (17.6) and slow_cold (15.7) on the new grid, and at slow on the former grid, 450 MHz to 2.25 GHz (9.6 minutes); fast_hot's run on the new grid, at low priority beside the CI run, did not finish within its 20 minutes. Open: `d2s.top_rate`, `DR-7` |
 | RV-4 cp_int's dummy-node follower | two-stage Miller follower halves (NMOS- and PMOS-input), copied-current loads; blk_cp_int's lock transient at 0.15, 0.2, 0.3, 0.45 V, vdd/2 and vdd − 0.3 V, printing dm − vint, net charge per cycle and per-pulse match | `cells/cp_int.spice`, `benches/blk_cp_int.sp` | **done.** `signoff sim signoff/majclk.toml blk_cp_int --corner C`: dm − vint within −1.4 to +1.3 mV from 0.2 V to vdd − 0.3 V at all five corners (7 to 19 mV before); net charge per lock cycle at 0.2 / 0.3 V / vmid / vdd − 0.3 V: typ 0.049 / −0.007 / 0.005 / −0.009 fC, fast_hot 0.19 / 0.027 / −0.015 / −0.084 fC (first cut −0.66 fC at vdd − 0.3 V, fast_hot). Both hold from 0.2 V up; the per-pulse match at fast_hot is 4.9% at 0.3 V with dm within 1.3 mV (cause not found; not a budget figure) |
 | RV-5 the static phase figure: accuracy and operating point | the loop bench runs at the band and trim code of the model's calibration at that corner, reads fb − ref edges (the row's figure) and up − dn widths, each as two halves of 50 cycles that must agree within 5 ps; one comparison run at reltol 1e-4 with a 5 ps step cap | `benches/loop.py` via `benches/model.py --loop` | **done.** Comparison run (by hand, at commit 41fd009, whose cells are those of the CI run at fefbed9): `MAJCLK_LOOP_OPTIONS="method=trap reltol=1e-4" MAJCLK_TSTEP_MAX_PS=5 MAJCLK_STEP_CYCLES=2 signoff sim signoff/majclk.toml loop --corner typ` (93 minutes of wall time): band 5 / trim 6, fb − ref 43.57 ps (halves 43.05 / 44.09), up − dn 17.40 ps, against the CI run's 43.7 / 17.7 ps at reltol 2e-3 and a 25 ps cap: within 0.2 ps, against RV-5's 5 ps (its 2-cycle step record is not a step_agreement figure). CI run: typ band 5 / trim 6, fb − ref 43.7 ps, up − dn 17.7 ps; slow 11 / 12, 38.5 / 7.6 ps; fast 1 / 4, 27.5 / 10.1 ps; fast_hot 7 / 10, 6.7 / 10.8 ps (limit 100). The two readings differ by up to 26 ps (typ): the PFD's outputs are not symmetric in time with its inputs. In the first CI run of this stage the 0.5 µs settle left the halves 8 to 22 ps apart at typ, slow and fast_hot (a ~0.4 µs tail as the pumps' offset builds up, after one vint correction left 0.035% of frequency error): the bench now settles 1.5 µs after a second correction. An earlier start of the comparison run was stopped when the settling changed; the run above is on the 1.5 µs settling |
-| RV-6 the loop deck's speed | divctl in 85 hand TSPC transistors instead of 388 (kit flops and gates); 50 steps a cycle (25 ps); one closed-loop run for the static phase and then the phase step; every corner in CI | `cells/divctl.spice`, `benches/loop.py` | **done but for the 40-minute bound at three corners.** CI run of this stage, all five corners in parallel beside `make test` (by-hand runs at low priority shared the machine for its first hour): typ 42.0, slow 39.2, slow_cold 41.8, fast 43.1, fast_hot 38.3 minutes a corner, the model fit's 9 minutes included (the closed-loop run itself 29.8 to 33.2 minutes), against 40; the whole `.ci/run` 54.7 minutes against 100 (README, "Run times"). The first repairs' CI run: typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6. Open: `RV-6.time` |
+| RV-6 the loop deck's speed | divctl in 85 hand TSPC transistors instead of 388 (kit flops and gates); 50 steps a cycle (25 ps); one closed-loop run for the static phase and then the phase step; every corner in CI | `cells/divctl.spice`, `benches/loop.py` | **done but for the 40-minute bound at most corners.** CI run of this stage, all five corners in parallel beside `make test` (by-hand runs at low priority shared the machine for its first hour): typ 42.0, slow 39.2, slow_cold 41.8, fast 43.1, fast_hot 38.3 minutes a corner, the model fit's 9 minutes included (the closed-loop run itself 29.8 to 33.2 minutes), against 40; the whole `.ci/run` 54.7 minutes against 100 (README, "Run times"). The first repairs' CI run: typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6. A second CI run at bf8188f with nothing else running: typ 42.6, slow 39.5, slow_cold 43.0, fast 46.2, fast_hot 41.3 minutes; whole `.ci/run` 56.3 minutes. Open: `RV-6.time` |
 | PFD reset pulse at slow | reset NAND's series NMOS and yu restore at 3 µm | `cells/pfd.spice`, blk_pfd at every corner | **done**: 164.5 ps typ, 224.6 slow, 214.6 slow_cold, 121.0 fast, 129.9 fast_hot (100 to 250); 20 ps offset 23.2 to 24.5 ps (15 to 25); lkd cases unchanged |
 | `make plots` needs matplotlib | `make deps` installs the packages the project imports (pytest, cocotb, numpy, matplotlib); `plots`, `test`, `sim` and `signoff` depend on it | `Makefile` | **done** |
 
