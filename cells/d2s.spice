@@ -26,7 +26,7 @@
 
 * ---- bias: the ib4 leg (10 uA typ, 6.3 uA at slow_cold) into a diode nmos, mirrored into both tails
 XMd  ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1          $ diode for the 10 uA leg: gm/ID 10, vgs 0.42 V (bias's gm/ID sweep)
-XMt  tail ib vss vss sg13_lv_nmos w=40u l=1u ng=20      $ 20 x XMd = 200 uA typ, 127 uA at slow_cold (the leg shrinks at cold)
+XMt  tail ib vss vss sg13_lv_nmos w=40u l=1u ng=20      $ 20 x XMd = 200 uA typ; about 127 uA at slow_cold (20 x the 6.3 uA leg there, computed, not read from a run)
 
 * ---- first pair: rppd loads, small gain, low RC (it sees only the second pair's gates)
 XMa  da inn tail vss sg13_lv_nmos w=4u l=0.2u ng=2     $ 4u/0.2u (not 3u/0.13u) cuts offset (duty sigma 0.62 -> 0.40%, 20 mismatch runs, slow, first cut); keeps the ring's load
@@ -35,7 +35,7 @@ XRa  vdd da vss rppd w=0.5u l=4.8u b=0                  $ RL = 2.5 kOhm: full sw
 XRb  vdd db vss rppd w=0.5u l=4.8u b=0                  $ as XRa
 
 * ---- second pair: the swing the inverters need
-XMt2 tail2 ib vss vss sg13_lv_nmos w=60u l=1u ng=30     $ 30 x XMd = 300 uA typ, 190 uA at slow_cold
+XMt2 tail2 ib vss vss sg13_lv_nmos w=60u l=1u ng=30     $ 30 x XMd = 300 uA typ; about 190 uA at slow_cold (30 x 6.3 uA, computed)
 XMa2 ea db tail2 vss sg13_lv_nmos w=6u l=0.2u ng=2      $ gate db: ea follows inp, like da
 XMb2 eb da tail2 vss sg13_lv_nmos w=6u l=0.2u ng=2      $ as XMa2
 XRa2 vdd ea vss rppd w=0.5u l=7.2u b=0                  $ 3.75 kOhm: ea 0.59..0.94 V into the 150 fF coupling at 1.9 GHz, slow_cold (scratch)
