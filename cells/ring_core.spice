@@ -59,7 +59,7 @@ XCc vbp vdd cap_cmim w=20u l=20u
 * with the loads' overdrive, not the swing: sizes chosen (scratch temperature runs, typ band 5, vmid) for
 * a swing vdd - sref falling ~0.3 mV/K, which held band 5 within +1.3 / -2.0 % over -40..125 C
 * (a temperature-flat swing, an ideal 0.6 V source in place of this reference, gave +13 / -17 %; the
-* diode at 0.5 uA/um with 0.16 V of R2 gave -9 / +11 %). bands and model benches not yet run on it.
+* diode at 0.5 uA/um with 0.16 V of R2 gave -9 / +11 %). bands and model in the CI run: see docs/review.md, DR-6.
 * The amplifier forces xr = vsw (vmid); pmos-input OTA behind matched followers, as the replica's.
 XMg1 vdd vsw gw vss sg13_lv_nmos w=2u l=0.26u           $ follower on vsw: shifts ~0.35 V down into the pmos OTA's range
 XMg2 gw ib vss vss sg13_lv_nmos w=0.5u l=1u             $ its sink, 1/4 of the ib diode: ~2.5 uA
