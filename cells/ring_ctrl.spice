@@ -1,32 +1,51 @@
 * ring_ctrl: the ring's tail current, summed into the diode NMOS whose gate is vbn.
 *
-*   I(vbn) = (8 + band[2:0]) * [ iunit + (It + Gm*(vint - vmid) + Gm*(vpp - vpn)) / K ]   (linear part)
-*   and ring_core's tails carry (16u / Wd) * I(vbn), with Wd = 3.04u for band3 = 0, 1.52u for band3 = 1
+*   I(vbn) = (8 + band[2:0]) * [ 12*iunit + 2*g*(Gm*(vint - vmid) + Gm*(vpp - vpn)) ]   (linear part)
+*   and ring_core's tails carry (16u / Wd) * I(vbn), with Wd = 23.06u for band3 = 0, 11.53u for band3 = 1
 *
 * so a band's current is (8 + band[2:0]) * (1 + band3) units: 8 .. 30, steps of 1/8 .. 1/15 of the band
 * (design review RV-1: the fine-tune current is a fixed share of the band current, +-14 % of it over
 * vint = 0.3 .. 0.9 V at typ in every band, so Kvi and Kvp go as the band's current; what Kv/f does
 * over the bands then follows ring_core's f(I), measured by the bands bench as kvif_*).
 *
+* Noise (design review RV-8, DR-10: relative tail-current noise <= 8e-16 /Hz at 1 MHz at slow).
+* df/f ~ dI/I, so every device that carries the tail current adds its relative noise to the ring's,
+* and a mirror's relative noise goes as 1/I. This cut carries 7.9x the first cut's current in the
+* vbn diode (mirror ratio into each ring tail 1.39 at band3 = 1, 0.69 at band3 = 0, from 10.5 and 5.3),
+* degenerates every bank leg by 0.75 vr (~0.14 V), takes the V-to-I pairs' outputs differentially
+* (both sides mirrored: side 1 into vbn, side 2 out of vbn through a sink), so the pairs' tail noise
+* cancels, and draws the fine path's standing current from the filtered bank (the bank's unit is
+* 12 iunit, the first cut's iunit plus its fine legs' standing It/K, scaled by 7.9). Figures: the
+* block bench blk_ctrl_noise (ring_ctrl into copies of the ring's four tails, band 9, vint 0.537 V).
+* blk_ctrl_noise at slow, 1 MHz: 3.5e-15 /Hz (first cut 2.6e-14; budget 8e-16). Split by swapping a
+* group of devices for ideal sources at its operating point (scratch decks): vbn diode + the ring's
+* tails 1.9e-15 (tails alone 0.3e-15; flicker, l = 0.5u, undegenerated: the two must match), pairs and
+* their diodes 0.7e-15, side 2's copy and sink 0.6e-15, side 1's copy 0.4e-15, bank 0.2e-15.
+*
 * iunit  the bank's unit current (nominal, typ): Iref = vr/Rref = 4*iunit. Re-centre the bands after
-*        extraction by this one parameter (DR-8); Rref and both degeneration resistors follow it, so
-*        the fine share (It/K, Gm/K against iunit) stays the same when iunit moves.
-* Main bank (filtered gate): pmos legs of 1/2/4 units steered by band0..band2 (pmos switches) between
-*        vbn and a dummy node dmy that a follower holds at vbn's voltage (DR-10: a leg's drain moves
-*        only by the follower's error, a few mV, so a band step puts little charge on the filtered gate
-*        reference), a fixed base leg of 8 units, and a 4-unit keep-alive leg into dmy.
-* Fine bank (unfiltered gate, dsum): the two V-to-I pairs' summed output through the pmos diode XMo1,
-*        copied by legs of the same weights (8 base, 1/2/4) at 1/K = 1/15.4 a unit, steered like the
-*        main legs. The proportional path keeps its bandwidth; its current scales with the band.
-* V-to-I: two like nmos pairs, rppd degeneration Rd between the sources, tails It = 8*iunit from the
-*        reference: Gm = 1/(Rd + 2/gm). Each steers fully at |vin| ~ It/(2 Gm) ~ 0.39 V (it saturates,
-*        which bounds the ring's top). The proportional pair is the integral pair's copy (Kvp = Kvi per
-*        volt of vpp - vpn).
+*        extraction by this one parameter (DR-8); Rref, every degeneration resistor and the pairs' Rd
+*        follow it, so the fine share (2 g Gm against 12 iunit) stays the same when iunit moves.
+* Reference cell: pmos w=24u l=2u ng=4 over rppd Rs = 0.75 Rref at 4 iunit (Rs*4 iunit = 0.75 vr,
+*        ~0.14 V at every corner: V/R, so the drop tracks vr). Every pmos source on preff is a whole
+*        number of these cells (resistor and device together, by m), so its current is exact.
+* Main bank (filtered gate): legs of 1/2/4 units (3 cells a unit) steered by band0..band2 (pmos
+*        switches) between vbn and a dummy node dmy that a follower holds at vbn's voltage (DR-10: a
+*        leg's drain moves only by the follower's error, so a band step puts little charge on the
+*        filtered gate), a fixed base leg of 8 units, and a keep-alive of 4 cells into dmy.
+* Fine path: two like nmos pairs (vint against vmid, vpp against vpn; a = 1), rppd between the
+*        sources, tails 2 It = 16 iunit each from the reference: Gm = 1/(Rd + 2/gm), saturating at
+*        |vin| ~ It/Gm ~ 0.39 V (DR-7: bounds the ring's top). Side 1 of both pairs into the pmos
+*        diode dsum, side 2 into dsub; band-weighted copies of dsum (g = 4 fingers of 1.04u against
+*        dsum's 26.5u, per unit) into vbn, of dsub into the nmos diode nsk, which a 1:1 copy takes
+*        back out of vbn. At vint = vmid, vpp = vpn the two cancel; only I1 - I2 reaches vbn.
 * band3: halves the vbn diode (a second half switched in its source by band3's complement), which
 *        doubles ring_core's mirror ratio: band 8 = 16 units follows band 7 = 15 units.
-* Filter: the main bank's gate reference goes through a long pmos in triode (~10 MOhm) onto 2 pF
-*        (corner ~8 kHz, below 30 kHz); fast = 1 shorts that resistor for a quick start; a half-size
-*        dummy switch on the filtered side takes back the bypass switch's charge at release.
+* Filter: the bank's gate reference goes through a long nmos in triode (gate at vdd, ~0.6 MOhm at
+*        typ) onto 2 pF and the legs' ~25 pF of gates (corner ~9 kHz typ, below 30 kHz); fast = 1
+*        shorts that resistor for a quick start; a half-size dummy switch on the filtered side takes
+*        back the bypass switch's charge at release.
+* Power: the bank's 15 units and both fine copies always flow (steered, never switched off):
+*        1.43 mW at typ (vdd 1.2 V, ideal vr, 10 uA ib), the same in every band.
 
 .subckt ring_ctrl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib vdd vss
 + iunit=3.6u cw_vbn=20f cw_ref=10f
@@ -34,7 +53,8 @@
 * ---- V/R reference: amplifier forces vr (vdd/6) across Rref, Iref = 4*iunit.
 XRref vx vss vss rppd w=1u l={0.2/(4*iunit)/260*1e-6} b=0    $ vr/Rref = 4*iunit at typ (260 ohm/sq)
 XMref pref ga vx vss sg13_lv_nmos w=4u l=0.5u           $ pass device, vgs ~ 0.45 V at 15 uA
-XMpr pref pref vdd vdd sg13_lv_pmos w=12u l=1u ng=2     $ reference diode = 4 units (unit w=3u l=1u, |vgs| ~ 0.55 V)
+XRpr vdd spr vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0  $ Rs = 0.75 Rref: 0.75 vr of degeneration (the reference cell)
+XMpr pref pref spr vdd sg13_lv_pmos w=24u l=2u ng=4     $ reference diode, 4 iunit (one cell); l=2u: flicker
 * amplifier: pmos-input OTA (inputs at 0.2 V), out ga rises with (vr - vx); tail 10 uA from ib
 XMib ib ib vss vss sg13_lv_nmos w=2u l=1u               $ ib diode, 10 uA
 XMim pb ib vss vss sg13_lv_nmos w=2u l=1u               $ 1:1 into the pmos diode
@@ -47,13 +67,15 @@ XMl2 ga a1 vss vss sg13_lv_nmos w=2u l=1u               $ mirror load, as Ml1: l
 XCa ga vss cap_cmim w=10u l=10u                         $ 150 fF: dominant pole of the Iref loop
 
 * ---- filter of the bank's gate reference
-XMrf pref vss preff vdd sg13_lv_pmos w=0.15u l=20u      $ triode, |vgs| ~ 0.65 V: ~10 MOhm
+XMrf pref vdd preff vss sg13_lv_nmos w=0.15u l=10u      $ triode, gate at vdd: ~0.6 MOhm typ. A pmos with its gate at vss (first cut)
+*                                                         turns off at slow_cold once pref is 0.14 V lower (degeneration): preff sat 38 mV off
+*                                                         pref; and the legs' gate leakage through 10 MOhm moved preff by 11 mV at slow
 XMfs pref fast preff vss sg13_lv_nmos w=2u l=0.13u      $ fast = 1: bypass (~5 kOhm)
 XMfc preff fastb preff vss sg13_lv_nmos w=1u l=0.13u    $ half-size dummy on the filtered side, driven by fast's complement:
 *                                                         takes back the half of XMfs's channel charge that goes to preff at release
 XIfp fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u       $ fast's complement
 XIfn fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u
-XCf preff vdd cap_cmim w=36.5u l=36.5u                  $ 2.0 pF: 10 MOhm * 2 pF -> ~8 kHz (4 pF was tried: no change of the band step or release figures)
+XCf preff vdd cap_cmim w=36.5u l=36.5u                  $ 2.0 pF, beside ~25 pF of leg gates
 Cwr preff vss {cw_ref}
 
 * ---- band bits' complements (kit-size inverters)
@@ -66,74 +88,118 @@ XIn2n b2n band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIn3p b3n band3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn3n b3n band3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* ---- main bank legs (unit = w=3u l=1u pmos at iunit), steered between vbn and dmy by pmos switches:
-*      vbn reaches ~0.8 V at band 15 (the ring tails' vgs), where an nmos switch with its gate at vdd
-*      no longer conducts (first try: slow, band 15 read 620 MHz)
-XMbb db preff vdd vdd sg13_lv_pmos w=3u l=1u m=8        $ base leg: 8 units (band 0 = 8 units: pitch 1/8 at most)
-XMb0 d0 preff vdd vdd sg13_lv_pmos w=3u l=1u m=1        $ band0: 1 unit
-XMb1 d1 preff vdd vdd sg13_lv_pmos w=3u l=1u m=2        $ band1: 2 units
-XMb2 d2 preff vdd vdd sg13_lv_pmos w=3u l=1u m=4        $ band2: 4 units
-XMbk dk preff vdd vdd sg13_lv_pmos w=3u l=1u m=4        $ keep-alive: 4 units always into dmy, so dmy never empties
-XSwb db vss vbn vdd sg13_lv_pmos w=1u l=0.13u m=8       $ always-on switch: the same drain drop as the legs
-XSw0 d0 b0n vbn vdd sg13_lv_pmos w=1u l=0.13u m=1       $ steering pair of the 1-unit leg: to vbn on band0 ...
-XSx0 d0 band0 dmy vdd sg13_lv_pmos w=1u l=0.13u m=1     $ ... to dmy otherwise
-XSw1 d1 b1n vbn vdd sg13_lv_pmos w=1u l=0.13u m=2       $ 2-unit leg, 2 copies of the unit switch
-XSx1 d1 band1 dmy vdd sg13_lv_pmos w=1u l=0.13u m=2
-XSw2 d2 b2n vbn vdd sg13_lv_pmos w=1u l=0.13u m=4       $ 4-unit leg, 4 copies of the unit switch
-XSx2 d2 band2 dmy vdd sg13_lv_pmos w=1u l=0.13u m=4
-XSxk dk vss dmy vdd sg13_lv_pmos w=1u l=0.13u m=4       $ keep-alive's always-on switch
+* ---- main bank: a unit = 3 reference cells (12 iunit, ~43 uA typ), each cell with its own Rs (m).
+*      Headroom: vbn reaches ~0.79 V at band 15, slow; the leg keeps ~0.2 V of vsd under 0.14 V of Rs.
+XRbb vdd sbb vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=24
+XMbb db preff sbb vdd sg13_lv_pmos w=24u l=2u ng=4 m=24 $ base leg: 8 units (band 0 = 8 units: pitch 1/8 at most)
+XRb0 vdd sb0 vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=3
+XMb0 d0 preff sb0 vdd sg13_lv_pmos w=24u l=2u ng=4 m=3  $ band0: 1 unit
+XRb1 vdd sb1 vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=6
+XMb1 d1 preff sb1 vdd sg13_lv_pmos w=24u l=2u ng=4 m=6  $ band1: 2 units
+XRb2 vdd sb2 vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=12
+XMb2 d2 preff sb2 vdd sg13_lv_pmos w=24u l=2u ng=4 m=12 $ band2: 4 units
+XRbk vdd sbk vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=4
+XMbk dk preff sbk vdd sg13_lv_pmos w=24u l=2u ng=4 m=4  $ keep-alive, 4 cells (16 iunit) always into dmy: above the sink's leakage
+*                                                         at its lowest gate, so dmy stays near vbn when no leg is steered off
+XSwb db vss vbn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=8 $ always-on switch: the same drain drop as the legs (~40 uA a unit)
+XSw0 d0 b0n vbn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ steering pair of the 1-unit leg: to vbn on band0 ...
+XSx0 d0 band0 dmy vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ ... to dmy otherwise
+XSw1 d1 b1n vbn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=2 $ 2-unit leg, 2 copies of the unit switch
+XSx1 d1 band1 dmy vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=2
+XSw2 d2 b2n vbn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=4 $ 4-unit leg, 4 copies of the unit switch
+XSx2 d2 band2 dmy vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=4
+XSxk dk vss dmy vdd sg13_lv_pmos w=4u l=0.13u m=1       $ keep-alive's always-on switch
 
-* ---- fine bank: copies of dsum (XMo1, w=16u) at 1/K = 1.04u/16u a unit, same weights and steering
-XFbb fb dsum vdd vdd sg13_lv_pmos w=1.04u l=0.5u m=8     $ base: 8 fine units
-XFb0 f0 dsum vdd vdd sg13_lv_pmos w=1.04u l=0.5u m=1     $ band0
-XFb1 f1 dsum vdd vdd sg13_lv_pmos w=1.04u l=0.5u m=2     $ band1
-XFb2 f2 dsum vdd vdd sg13_lv_pmos w=1.04u l=0.5u m=4     $ band2
-XTwb fb vss vbn vdd sg13_lv_pmos w=1u l=0.13u m=2        $ always-on
-XTw0 f0 b0n vbn vdd sg13_lv_pmos w=1u l=0.13u m=1        $ steering pair of the fine band0 leg
-XTx0 f0 band0 dmy vdd sg13_lv_pmos w=1u l=0.13u m=1
-XTw1 f1 b1n vbn vdd sg13_lv_pmos w=1u l=0.13u m=1        $ fine band1 leg
-XTx1 f1 band1 dmy vdd sg13_lv_pmos w=1u l=0.13u m=1
-XTw2 f2 b2n vbn vdd sg13_lv_pmos w=1u l=0.13u m=1        $ fine band2 leg
-XTx2 f2 band2 dmy vdd sg13_lv_pmos w=1u l=0.13u m=1
+* ---- fine bank A: copies of dsum (side 1 of both pairs) into vbn. A unit = 4 fingers of 1.04u/0.5u
+*      (g = 4*1.04/26.5 against XMo1), each over its rppd Rf (0.06 V at its current, as XMo1's Ro).
+*      l = 0.5u: with l = 1u the dsum pole alone put the port's 50 % at 2.8 ns (typ); 0.26u cost 1.7x the noise.
+XRfa vdd sfb vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=32
+XFbb fb dsum sfb vdd sg13_lv_pmos w=1.04u l=0.5u m=32   $ base: 8 fine units
+XRf0 vdd sf0 vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=4
+XFb0 f0 dsum sf0 vdd sg13_lv_pmos w=1.04u l=0.5u m=4    $ band0
+XRf1 vdd sf1 vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=8
+XFb1 f1 dsum sf1 vdd sg13_lv_pmos w=1.04u l=0.5u m=8    $ band1
+XRf2 vdd sf2 vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=16
+XFb2 f2 dsum sf2 vdd sg13_lv_pmos w=1.04u l=0.5u m=16   $ band2
+XTwb fb vss vbn vdd sg13_lv_pmos w=2u l=0.13u m=8        $ always-on
+XTw0 f0 b0n vbn vdd sg13_lv_pmos w=2u l=0.13u m=1        $ steering pair of the fine band0 leg
+XTx0 f0 band0 dmy vdd sg13_lv_pmos w=2u l=0.13u m=1
+XTw1 f1 b1n vbn vdd sg13_lv_pmos w=2u l=0.13u m=2        $ fine band1 leg
+XTx1 f1 band1 dmy vdd sg13_lv_pmos w=2u l=0.13u m=2
+XTw2 f2 b2n vbn vdd sg13_lv_pmos w=2u l=0.13u m=4        $ fine band2 leg
+XTx2 f2 band2 dmy vdd sg13_lv_pmos w=2u l=0.13u m=4
+
+* ---- fine bank B: copies of dsub (side 2 of both pairs), as bank A, into the sink diode nsk
+XRga vdd sgb vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=32
+XGbb gb dsub sgb vdd sg13_lv_pmos w=1.04u l=0.5u m=32   $ base: 8 fine units
+XRg0 vdd sg0 vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=4
+XGb0 g0 dsub sg0 vdd sg13_lv_pmos w=1.04u l=0.5u m=4    $ band0
+XRg1 vdd sg1 vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=8
+XGb1 g1 dsub sg1 vdd sg13_lv_pmos w=1.04u l=0.5u m=8    $ band1
+XRg2 vdd sg2 vdd rppd w=1u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0 m=16
+XGb2 g2 dsub sg2 vdd sg13_lv_pmos w=1.04u l=0.5u m=16   $ band2
+XUwb gb vss nsk vdd sg13_lv_pmos w=2u l=0.13u m=8        $ always-on
+XUw0 g0 b0n nsk vdd sg13_lv_pmos w=2u l=0.13u m=1        $ steered as bank A: to nsk when the band bit is on ...
+XUx0 g0 band0 dmy vdd sg13_lv_pmos w=2u l=0.13u m=1      $ ... to dmy otherwise
+XUw1 g1 b1n nsk vdd sg13_lv_pmos w=2u l=0.13u m=2
+XUx1 g1 band1 dmy vdd sg13_lv_pmos w=2u l=0.13u m=2
+XUw2 g2 b2n nsk vdd sg13_lv_pmos w=2u l=0.13u m=4
+XUx2 g2 band2 dmy vdd sg13_lv_pmos w=2u l=0.13u m=4
+* sink: the nsk diode and its 1:1 copy out of vbn, each over 1 kOhm (0.07 V at band 9; 2.3 kOhm put the
+* copy into triode at band 15, vint 0.3 V: the fine current there read 4.5 % high)
+XMkd nsk nsk skd vss sg13_lv_nmos w=4u l=0.5u           $ up to ~0.2 mA at band 15, vint low
+XRkd skd vss vss rppd w=2u l=7.7u b=0
+XMko vbn nsk sko vss sg13_lv_nmos w=4u l=0.5u           $ as XMkd: takes side 2's copy out of vbn
+XRko sko vss vss rppd w=2u l=7.7u b=0
 
 * ---- dummy node held at vbn's voltage by a follower, so a steered leg's drain does not move at a
 *      band step (a plain nmos diode there moved dmy 0.45 -> 0.61 V at band 7 -> 8, typ, and the
-*      legs' drain capacitance put 0.24 mV on preff; with the follower preff ends 0.03 mV off, slow,
-*      ring_ctrl alone). Bands bench, band 7 -> 8, 320 ns: 0.01 to 0.09 % over the five corners;
-*      the plain diode was not rerun on the corrected bench, so its share is not measured.
-XMxs dmy gx vss vss sg13_lv_nmos w=2u l=1u              $ sink for the steered-off legs (4 .. 11 units, up to ~60 uA); off at gx ~0.25 V (the pair's tail node)
-XMdm dmy dmy vss vss sg13_lv_nmos w=0.3u l=4u           $ weak diode beside the sink: sets dmy while the sink is off; above vbn at the keep-alive current alone
+*      legs' drain capacitance put 0.24 mV on preff in the first cut).
+XMxs dmy gx vss vss sg13_lv_nmos w=12u l=0.5u           $ sink for the steered-off legs (up to ~0.4 mA at band 8): wide enough that gx sits
+*                                                         near the amplifier's balance there (w=6u: dmy 13 mV over vbn at band 8, slow;
+*                                                         bands dr10_settle_pct 0.135 against 0.079 with 12u). w=16u with the 8u pair
+*                                                         leaked 22 uA at the lowest gx (125 C): dmy 80 mV under vbn at band 7
+XMdm dmy dmy vss vss sg13_lv_nmos w=0.3u l=4u           $ weak diode beside the sink: sets dmy while the sink is off
 XMxt xt ib vss vss sg13_lv_nmos w=2u l=1u               $ follower amplifier's tail: 10 uA from the ib diode
-XMx1 xa dmy xt vss sg13_lv_nmos w=8u l=0.5u             $ nmos input pair (0.5 .. 0.8 V), weak inversion at 5 uA; dmy on the diode side
-XMx2 gx vbn xt vss sg13_lv_nmos w=8u l=0.5u             $ vbn on the output side: gx falls when vbn > dmy, the sink takes less, dmy rises
+XMx1 xa dmy xt vss sg13_lv_nmos w=2u l=0.5u             $ nmos input pair (0.5 .. 0.8 V) at 5 uA; dmy on the diode side. 2u, not 8u:
+*                                                         ~60 mV more vgs puts xt, the lowest gx, lower, so the wide sink can turn off
+XMx2 gx vbn xt vss sg13_lv_nmos w=2u l=0.5u             $ vbn on the output side: gx falls when vbn > dmy, the sink takes less, dmy rises
 XMx3 xa xa vdd vdd sg13_lv_pmos w=4u l=1u               $ mirror load
 XMx4 gx xa vdd vdd sg13_lv_pmos w=4u l=1u               $ mirror load
-XCx gx dmy cap_cmim w=10u l=10u                         $ 150 fF Miller capacitor across the sink (two-stage loop; a plain 150 fF from gx to vss rang: dmy moved +-5 mV at 20 ns)
+XCx gx dmy cap_cmim w=10u l=10u                         $ 150 fF Miller capacitor across the sink (two-stage loop)
 
-* ---- tails of both pairs: It = 8 units through an nmos diode, split in halves
-XMtp tn preff vdd vdd sg13_lv_pmos w=3u l=1u m=16       $ 16 units: both pairs' tails (2 x It)
-XMtn tn tn vss vss sg13_lv_nmos w=2u l=1u m=16          $ nmos diode for 16 units (unit w=2u l=1u, vdsat ~0.1 V)
-XMt1 s1 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ It/2 = 4 units
-XMt2 s2 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ It/2 = 4 units, as Mt1 (integral pair, vmid side)
-XMt3 s3 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ It/2 = 4 units for the proportional pair, as Mt1
-XMt4 s4 tn vss vss sg13_lv_nmos w=2u l=1u m=4           $ as Mt3
+* ---- tails of both pairs: 2 It = 16 iunit each (4 cells a pair) through an nmos diode, split in halves
+XRtp vdd stp vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=8
+XMtp tn preff stp vdd sg13_lv_pmos w=24u l=2u ng=4 m=8  $ 8 cells = 32 iunit: both pairs' tails
+XMtn tn tn vss vss sg13_lv_nmos w=2u l=1u m=32          $ nmos diode for 32 iunit (unit w=2u l=1u, vdsat ~0.1 V)
+XMt1 s1 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ It = 8 iunit; its noise splits between the sides and cancels in I1 - I2
+XMt2 s2 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ as Mt1 (integral pair, vmid side)
+XMt3 s3 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ as Mt1, proportional pair
+XMt4 s4 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ as Mt3
 
-* ---- integral pair: vint against vmid (weak inversion, wide: low vgs for headroom)
-XMi1 dsum vint s1 vss sg13_lv_nmos w=16u l=0.26u ng=2   $ gm ~ 350 uS at 14.4 uA, weak inversion; l = 2x min
-XMi2 vdd vmid s2 vss sg13_lv_nmos w=16u l=0.26u ng=2    $ as Mi1, matched half on vmid; drain to vdd, only dsum is used
-XRdi s1 s2 vss rppd w=0.5u l={0.5e-6*19e3*3.6e-6/iunit/260} b=0  $ Rd 19k at iunit 3.6u (goes as 1/iunit): Gm ~ 38 uA/V
+* ---- integral pair: vint against vmid (weak inversion, wide: low vgs for headroom). Twice the first
+*      cut's current, Rd halved, so Gm and the saturation voltage stay: Rd's and the diodes' noise
+*      against the fine current halves (3x was 7 % quieter again at 0.12 mW more).
+XMi1 dsum vint s1 vss sg13_lv_nmos w=32u l=0.26u ng=4   $ gm ~ 0.65 mS at 29 uA, weak inversion; l = 2x min
+XMi2 dsub vmid s2 vss sg13_lv_nmos w=32u l=0.26u ng=4   $ as Mi1, matched half on vmid; its drain current is side 2 (dsub)
+XRdi s1 s2 vss rppd w=0.5u l={0.5e-6*19e3/2*3.6e-6/iunit/260} b=0  $ Rd 9.5k at iunit 3.6u (goes as 1/iunit): Gm ~ 76 uA/V
 * ---- proportional pair: vpp against vpn, the same (a = 1)
-XMp1 dsum vpp s3 vss sg13_lv_nmos w=16u l=0.26u ng=2    $ copy of Mi1 (a = 1): same size gives Kvp = Kvi
-XMp2 vdd vpn s4 vss sg13_lv_nmos w=16u l=0.26u ng=2     $ copy of Mi2: vpn half, drain to vdd
-XRdp s3 s4 vss rppd w=0.5u l={0.5e-6*19e3*3.6e-6/iunit/260} b=0  $ as XRdi
+XMp1 dsum vpp s3 vss sg13_lv_nmos w=32u l=0.26u ng=4    $ copy of Mi1 (a = 1): same size gives Kvp = Kvi
+XMp2 dsub vpn s4 vss sg13_lv_nmos w=32u l=0.26u ng=4    $ copy of Mi2: vpn half, side 2
+XRdp s3 s4 vss rppd w=0.5u l={0.5e-6*19e3/2*3.6e-6/iunit/260} b=0  $ as XRdi
 
-* ---- both pairs' output currents into the fine bank's diode
-XMo1 dsum dsum vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ diode, up to 2 It (58 uA) at |vgs| ~ 0.5 V: keeps the pairs' drains out of triode
+* ---- the pairs' two sides into two like pmos diodes (0.06 V of rppd each: more drop puts Mi1 into
+*      triode at vint 0.9 V, slow, where its vds is already ~0.05 V)
+XRo1 vdd so1 vdd rppd w=25.48u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0  $ Ro = Rf / 25.48 (25.48 fingers' worth)
+XMo1 dsum dsum so1 vdd sg13_lv_pmos w=26.5u l=0.5u ng=8 $ side 1: 2 It at balance (58 uA typ), weak inversion for headroom
+XRo2 vdd so2 vdd rppd w=25.48u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0
+XMo2 dsub dsub so2 vdd sg13_lv_pmos w=26.5u l=0.5u ng=8 $ side 2, as XMo1
 
-* ---- the diode that ring_core's tails mirror
-XMd vbn vbn vss vss sg13_lv_nmos w=1.52u l=0.5u          $ half diode, always on; band 0 at the low compliance edge
-*                                                          (~38 uA) gives ~20 uA in a 1.6u diode: inside ring_core's window at every corner
-XMdh vbn vbn xdh vss sg13_lv_nmos w=1.52u l=0.5u         $ other half, in while band3 = 0
-XSdh xdh b3n vss vss sg13_lv_nmos w=4u l=0.13u           $ its source switch, gate at vdd when on (band3 = 1 doubles ring_core's ratio)
+* ---- the diode that ring_core's tails mirror: 7.9x the first cut's (1.52u single finger), as 8 fingers of
+*      1.44u (the same narrow-finger behaviour as the first cut, so the band plan stays: ring current
+*      within -1.0 .. +1.0 % of the first cut's at typ and slow, vint 0.3 .. 0.9 V; fingers of 3u read 4 % low)
+XMd vbn vbn vss vss sg13_lv_nmos w=11.53u l=0.5u ng=8   $ half diode, always on: ratio 16u/11.53u = 1.39 into each ring tail
+XMdh vbn vbn xdh vss sg13_lv_nmos w=11.53u l=0.5u ng=8  $ other half, in while band3 = 0
+XSdh xdh b3n vss vss sg13_lv_nmos w=32u l=0.13u ng=4    $ its source switch, gate at vdd when on (band3 = 1 doubles ring_core's ratio)
 Cwv vbn vss {cw_vbn}
 .ends ring_ctrl
