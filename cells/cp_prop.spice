@@ -4,7 +4,7 @@
 * dm, which a unity-gain amplifier holds at vcm. With up and dn both on (reset pulse) the
 * currents into vpp and vpn cancel. hold = 1 shorts vpp to vpn and both to vcm.
 * Unit current Iu = vr/R' with R' rppd of the same width as Rp: Ip*Rp = vr*Rp/R' (a resistor
-* ratio), 8.3 uA at code 16 (was 10 uA; R' 1.21x longer with cp_int's Rr to centre the trim, DR-4). Trim law as cp_int: Ip = Iu*(14 + code)/30, k(code) = (14 + code)/30
+* ratio), ~6.5 uA at code 16 (was 10 uA, then 8.3 uA; R' 1.21x, then 1.28x longer with cp_int's Rr: DR-4, RV-11). Trim law as cp_int: Ip = Iu*(14 + code)/30, k(code) = (14 + code)/30
 *   code 0: 0.467  8: 0.733  16: 1.000  24: 1.267  31: 1.500 (see cp_int for the full table)
 * Parameters: rp = each Rp in ohms (rppd, 1u wide, 260 ohm/sq nominal), cp = each Cp (cap_cmim).
 * Sizes: gm/ID table of sg13_lv (scratch sweep, |VDS| = 0.5 V, typ): sources at gm/ID ~ 9 to 10,
@@ -48,7 +48,7 @@ XMa1l a1d a1d vss vss sg13_lv_nmos w=1u l=2u ng=1       $ A1 mirror load
 XMa1m a1o a1d vss vss sg13_lv_nmos w=1u l=2u ng=1         $ A1 mirror load, output side: L=2u, matched to Ma1l, for A1 gain
 XCa1 a1o vss cap_cmim w=8u l=8u                          $ ~100 fF: dominant pole of the V/R loop
 XMr  pd  a1o rs  vss sg13_lv_nmos w=4u l=1u ng=1        $ pass device, 10 uA
-XRr  rs  vss vss rppd w=1u l=91.0u b=0                   $ R' = vr/Iu ~ 0.2 V / 8.3 uA: 1.21x the first 75.2u (10 uA), as cp_int's Rr (trim centred, DR-4); same width as Rp
+XRr  rs  vss vss rppd w=1u l=116.5u b=0                  $ R' = vr/Iu ~ 0.2 V / 6.5 uA: 1.28x the previous stage's 91.0u (1.55x the first 75.2u at 10 uA), as cp_int's Rr (RV-11: trim codes within 2 to 29 at about 2.0 MHz); same width as Rp
 XMpd pd  pd  vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 m=30 $ reference diode: 30 units of Iu/30
 * ---- trim DAC, as cp_int
 XMs0 ds  pd  vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 m=14 $ base: 14 units
@@ -64,12 +64,12 @@ XMw1 ds t1b s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       $ trim1 switch, min L,
 XMw0 ds t0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       $ trim0 switch, min L, near min W: 1 unit (0.3 uA), small drop (estimate)
 XMws ds vss dsa vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ always-on switch into the NMOS reference (matches the segment switches)
 * Cascoded mirrors self-biased by a resistor, as cp_int (cascode gate 0.12 V beyond the mirror gate)
-XRcn dsa dsb vss rppd w=1u l=55.9u b=0                   $ 14.5 kOhm, scaled with R': k*Iu*Rcn = 0.12 V at code 16
+XRcn dsa dsb vss rppd w=1u l=71.6u b=0                   $ 18.6 kOhm, scaled with R' (1.28x with it): k*Iu*Rcn = 0.12 V at code 16
 XMndc dsb dsa dsc vss sg13_lv_nmos w=10u l=0.5u ng=1     $ reference cascode
 XMnd dsc dsb vss vss sg13_lv_nmos w=5u l=2u ng=1         $ NMOS reference: k*Iu (gm/ID ~ 10)
 XMn2 n2c dsb vss vss sg13_lv_nmos w=5u l=2u ng=1         $ copy to the PMOS reference
 XMn2c pua dsa n2c vss sg13_lv_nmos w=10u l=0.5u ng=1     $ its cascode
-XRcp pub pua vss rppd w=1u l=55.9u b=0                   $ 14.5 kOhm, scaled with R'
+XRcp pub pua vss rppd w=1u l=71.6u b=0                   $ 18.6 kOhm, scaled with R' (1.28x with it)
 XMpuc pub pua puc vdd sg13_lv_pmos w=20u l=0.5u ng=1     $ PMOS reference cascode
 XMpu puc pub vdd vdd sg13_lv_pmos w=10u l=2u ng=1        $ PMOS reference: k*Iu (gm/ID ~ 9)
 * ---- the four sources (cascoded) and their steering switches
