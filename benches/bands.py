@@ -15,17 +15,24 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
 2. Bands (decks probe.sp, bands.sp): bias (en = 1), ring_ctrl and ring_core as in the PLL: ladder
    and legs from bias, vsw on the ladder tap ring_core names, band bits and vint from ideal sources,
    vpp = vpn = vcm (proportional path at rest), a 10 fF d2s input on o2p and o2n, fast = 0 with the
-   bank filter at its operating point (settled), a 0.3 ns current kick to start the ring. Frequency
-   = N_PER periods of v(o2p) - v(o2n) after T_MEAS. Bands 0 and 15 run first with a fixed 8 ps
-   step (50 a cycle to 2.5 GHz); each other point's step (>= 50 a cycle) and stop time follow from
-   an estimate that interpolates those four over the band code, and a point that then has fewer
-   than 50 steps a cycle fails the bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
+   bank filter at its operating point (settled), a 0.3 ns current kick to start the ring (the deck
+   pieces and the passes are benches/spice.py's ring_bench and freq_pass, shared with port.py).
+   Frequency = N_PER periods of v(o2p) - v(o2n) after T_MEAS. Bands 0 and 15 run first as coarse
+   estimates (18 ps, 2 periods); every point's stop time, and its step (>= 50 a cycle), follow from
+   an estimate that interpolates those four over the band code, but bands 0 and 15 keep the 8 ps
+   step that measured them in the first cut (see band_sweep); a point that then has fewer than 50
+   steps a cycle fails the bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
    window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the bench fails (a
    first cut of a swing-tracking core read plausible "frequencies" from a decaying kick).
 3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges):
-   kvi from vint = vmid -+ 0.1 V; DR-6, its frequency at vmid at -40 C and at 125 C (`option temp`
-   after the pass's reset) against the corner's own temperature, as a share of its span S; DR-10,
-   band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency 320 ns after the step
+   kvi from vint = vmid -+ 0.1 V; RV-11's supply pushing, push_mhz_mv, from vdd = corner -+ 20 mV
+   (the bias ladder, ring_ctrl, ring_core and the band bits on the moved supply, vint held at vmid
+   by its source against vss); DR-6, its frequency at vmid at -40 C and at 125 C (`option temp`
+   after the pass's reset; the step and stop of the pass at vmid, so the pass at the corner's own
+   temperature repeats it) against the corner's own temperature, as a share of its span S (the
+   band's own span between its two compliance edges, f_hi - f_lo, at the corner's temperature):
+   dr6_tm40_pct, dr6_t125_pct, and RV-9's dr6_drift_span_pct = |f(-40 C) - f(125 C)| / S * 100;
+   DR-10, band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency 320 ns after the step
    against band 8 from its own operating point, read at the same time and with the same time step
    (the kicked ring's replica loop is still settling at T_MEAS: band 8 read there was 0.8 % off its
    own value 320 ns later at slow, which the first cut booked as band-step error).
@@ -37,19 +44,24 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL periods, one
    time step for all three), and fast_release_pct_2us, _5us are the frequency's departures from the
    settled one in %. The frequency follows vbn alone (ring_ctrl feeds ring_core only through vbn).
-5. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand): ring_core's cw_*
+5. Control port (RV-7; deck port.sp, benches/port.py's measure, whose docstring gives the deck, the
+   settling checks and the fit): at the band nearest 800 MHz and vint = vmid, vpp - vpn stepped by
+   20 mV with a 50 ps edge, the frequency period by period, normalised to its settled final value.
+6. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand): ring_core's cw_*
    parameters scaled together until the ring (band nearest 800 MHz at vmid) runs at 0.45/0.6 and at
    0.8/0.6 of the first cut, and at each the ring_ctrl unit current that puts band 15 (high edge)
    on 1050/0.8 MHz (`_top`) and band 0 (low edge) on 540/1.2 MHz (`_bot`); dr8_iunitXX is the
    geometric middle of that range when it exists, else the `_top` value.
 
 Figures: low_mhz, high_mhz, overlap_pct, span_min_pct, span_max_pct, pitch_max_pct, kvif_mean,
-kvif_spread_pct (max/min - 1 over the 16 bands, %), kvi_mhz_v, dr6_tm40_pct, dr6_t125_pct,
-dr10_settle_pct, fast_release_pct_2us, fast_release_pct_5us; for the record comp_lo_v, comp_hi_v,
-iup_ua, idn_ua (at vmid), band_800, f800_mid_mhz, rel_vbn_*_v and the tuning curve f_bK_lo_mhz,
-f_bK_hi_mhz with kvif_bK; dr8_* with MAJCLK_DR8. A band whose frequency does not rise across the
-compliance range leaves overlap and pitch (shares of a span) undefined: the bench prints the rest
-and exits non-zero.
+kvif_spread_pct (max/min - 1 over the 16 bands, %), kvi_mhz_v, push_mhz_mv, dr6_tm40_pct,
+dr6_t125_pct, dr6_drift_span_pct, dr10_settle_pct, fast_release_pct_2us, fast_release_pct_5us,
+port_t50_ns, port_wrong_pct, port_tau_ns, port_a, port_pole_mhz, port_zero_mhz, port_lag_deg,
+port_fit_rms_pct (benches/port.py defines them); for the record comp_lo_v, comp_hi_v, iup_ua,
+idn_ua (at vmid), band_800, f800_mid_mhz, port_f0_mhz, port_f1_mhz, port_kvp_mhz_v, rel_vbn_*_v and
+the tuning curve f_bK_lo_mhz, f_bK_hi_mhz with kvif_bK; dr8_* with MAJCLK_DR8. A band whose
+frequency does not rise across the compliance range leaves overlap and pitch (shares of a span)
+undefined: the bench prints the rest and exits non-zero.
 """
 
 import math
@@ -58,7 +70,9 @@ import re
 import sys
 import time
 
-import spice  # benches/spice.py: the deck runner, compliance edges and netlist readers shared with model/
+import port   # benches/port.py: the control-port step (RV-7)
+import runtime  # benches/runtime.py: the bench's own wall and CPU time as figures
+import spice  # benches/spice.py: the deck runner, ring bench, frequency passes, compliance edges and netlist readers
 
 # ---- what the bench reads from the cells (names as their authors wrote them) ----------------------
 IUNIT = "iunit"          # ring_ctrl: the bank's unit current (DR-8 re-centring knob)
@@ -66,28 +80,21 @@ CW_PREFIX = "cw_"        # ring_core: wire-load parameters, scaled together in D
 VSW_TAP = "vmid"         # ring_core's vsw: the tap cells/pll.spice wires (swing vdd/2)
 
 # ---- measurement settings ---------------------------------------------------------------------------
-T_MEAS = 6e-9            # first rising crossing counted after this. The first cut's kicked ring was settled to
-                         # 0.01 % by 5 ns (50-cycle record of band 8 at typ); the present ring_core's replica loop
-                         # still moves it after that: band 8 at slow read 578.8 MHz here and 574.1 MHz 325 ns
-                         # later (0.8 %). The band edges and kvi carry that error; DR-10 reads both its points late.
-N_PER = 6                # periods averaged for one frequency
-T_MAX_PROBE = 8e-12      # largest time step where the frequency is not known yet: 50 a cycle to 2.5 GHz (band 15 at fast ~2.1 GHz)
-F_MIN_PROBE = 150e6      # ... and its stop time: 7 periods at 150 MHz (band 0's low edge at slow_cold sits below 250 MHz)
-MARGIN = 1.3             # elsewhere, step and stop from an estimate f_est known within this factor
-T_MAX_OF = {}            # the largest time step of each pass of the deck being run
+# The frequency passes (benches/spice.py: freq_pass) count N_PER = 6 periods after T_MEAS = 6 ns, with an
+# 8 ps step and 7 periods at 150 MHz to spare where nothing is known yet (probe settings), else a step
+# of 50 a cycle and a stop time from an estimate known within a factor 1.3. The first cut's kicked ring
+# was settled to 0.01 % by 5 ns (50-cycle record of band 8 at typ); the present ring_core's replica loop
+# still moves it after that: band 8 at slow read 578.8 MHz at 6 ns and 574.1 MHz 325 ns later (0.8 %).
+# The band edges and kvi carry that error; DR-10 reads both its points late.
 T_STEP = 5e-9            # DR-10: band 7 -> 8 at this time
 T_AFTER = 320e-9         # DR-10: frequency read this long after the step
 N_PER_STEP = 4           # DR-10: periods read from there
 DV_KVI = 0.1             # kvi: vint = vmid -+ this
-LOAD_D2S = "10f"         # d2s input on o2p, o2n
+DV_PUSH = 0.02           # supply pushing: vdd +- this, vint held at vmid against vss
 SWEEP_STEP = 0.005       # compliance sweep step in volts
 T_REL = 0.2e-6           # fast release: fast falls at this time (ring_ctrl alone, band nearest 800 MHz, vmid)
 C_VBN = "0.25p"          # ... vbn loaded by a capacitor standing for ring_core's tail and sref gates
 N_PER_REL = 12           # ... periods read at each of the three vbn levels
-AMP_MIN = 0.05           # least peak of v(o2p) - v(o2n) over a pass's window: below it the kicked ring is
-                         # ringing down, not oscillating, and its "frequency" is not a band point
-
-BAND_PRINT = re.compile(r"^bandpt_([a-z0-9]+)_([a-z]+) = (\S+)\s*$", re.M)
 
 
 def fail(message):
@@ -123,29 +130,18 @@ def subckt_params(name):
 def ngspice(name, body):
     """Write deck NAME.sp (header, netlist, body) in the run folder, run it, return its log."""
     try:
-        return spice.deck(name, body, title=f"bands: {name}")
+        return spice.deck(name, body, title=f"bands: {name}", log=log)
     except spice.SpiceError as e:
         fail(str(e))
 
 
-def points(text):
-    """{(tag, key): value} from the bandpt_TAG_KEY lines a deck prints; every value must be a number."""
-    found = {}
-    for tag, key, value in BAND_PRINT.findall(text):
-        try:
-            found[(tag, key)] = float(value)
-        except ValueError:
-            fail(f"unreadable value {value!r} for {tag} {key}")
-        if key == "amp" and found[(tag, key)] < AMP_MIN:
-            fail(f"{tag}: the ring is not oscillating (peak v(o2p) - v(o2n) {found[(tag, key)]:.3g} V < {AMP_MIN} V)")
-        if key == "f" and found[(tag, key)] * T_MAX_OF[tag] * 50 > 1:
-            fail(f"{tag}: {found[(tag, key)] / 1e6:.0f} MHz has fewer than 50 time steps a cycle (estimate too low)")
-    return found
+def log(msg):
+    print(f"bands: {msg}", file=sys.stderr, flush=True)
 
 
 # ---- the decks' texts -------------------------------------------------------------------------------
 # the bias cell with en = 1; the legs a deck does not use stay open, as in cells/pll.spice
-BIAS = "Xbias vdd ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd vss bias\n"
+BIAS = spice.BIAS
 
 
 COMP_DECK = """\
@@ -186,36 +182,6 @@ wrdata comp_dn.txt i(Vvint)
 .endc
 """
 
-RING_DECK = """\
-* ring as in the pll: bias ladder and legs, ring_ctrl, ring_core, ideal band bits and vint
-.param vi={vmid} b3a=0 b2a=0 b1a=0 b0a=0 b3b=0 b2b=0 b1b=0 b0b=0 {extra_params}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{bias}\
-Xctl vint vmid vcm vcm band3 band2 band1 band0 vr vbn fast ib2 vdd vss ring_ctrl {ctl_params}
-Xring vbn {vsw} o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core {ring_params}
-Cvcm vcm vss 2p          $ vcm decoupling as in cp_prop; vpp = vpn = vcm (proportional path at rest)
-Cl2p o2p vss {load}       $ d2s input
-Cl2n o2n vss {load}       $ d2s input
-Vvint vint 0 {{vi}}
-* band bits: level a until t_step, then level b (a = b except in the DR-10 step)
-Vb3 band3 0 PWL(0 {{b3a*vdd}} {tstep} {{b3a*vdd}} {tstep2} {{b3b*vdd}})
-Vb2 band2 0 PWL(0 {{b2a*vdd}} {tstep} {{b2a*vdd}} {tstep2} {{b2b*vdd}})
-Vb1 band1 0 PWL(0 {{b1a*vdd}} {tstep} {{b1a*vdd}} {tstep2} {{b1b*vdd}})
-Vb0 band0 0 PWL(0 {{b0a*vdd}} {tstep} {{b0a*vdd}} {tstep2} {{b0b*vdd}})
-* fast = 0 throughout: the operating point is the bank filter's settled state (a fast = 1 -> 0
-* release injects charge onto the filter and moves the frequency about 0.1 % for microseconds)
-Vfast fast 0 0
-* a 0.3 ns kick so the ring leaves its balanced operating point at once
-Ikick o0p vss PULSE(0 50u 0.5n 50p 50p 0.3n 1)
-.control
-set num_threads=1
-option numdgt=10
-{passes}
-.endc
-"""
-
-
 RELEASE_DECK = """\
 * fast release: ring_ctrl alone (vbn loaded by C_VBN), fast = 1 from the operating point, falling at t_rel;
 * settled: the operating point with fast = 0 (gate leakage leaves the filtered node a little off the
@@ -249,77 +215,22 @@ print bandpt_rel2_v bandpt_rel5_v
 .endc
 """
 
-VBN_DECK = """\
+VBN_CIRCUIT = """\
 * ring_core alone, vbn forced: the frequency at the vbn levels the release deck read
-.param vb=0.5
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {bias}\
 Xring vbn {vsw} o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core
-Cl2p o2p vss {load}
-Cl2n o2n vss {load}
+Cl2p o2p vss 10f
+Cl2n o2n vss 10f
 Vvbn vbn 0 {{vb}}
-Ikick o0p vss PULSE(0 50u 0.5n 50p 50p 0.3n 1)
-.control
-set num_threads=1
-option numdgt=10
-{passes}
-.endc
-"""
-
-
-def vbn_pass(tag, vb, f_est):
-    """One pass of VBN_DECK: vbn at vb, N_PER_REL periods after T_MEAS, the same step for every pass."""
-    t_max, t_stop = 1 / (55 * MARGIN * f_est), T_MEAS + (N_PER_REL + 1) * MARGIN / f_est
-    T_MAX_OF[tag] = t_max
-    return "\n".join([f"* pass {tag}", f"alterparam vb={vb:.9f}", "reset",
-                      f"tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}", "let vd = v(o2p) - v(o2n)",
-                      f"meas tran ta_{tag} when vd=0 rise=1 td={T_MEAS:g}",
-                      f"meas tran tb_{tag} when vd=0 rise={N_PER_REL + 1} td={T_MEAS:g}",
-                      f"let bandpt_{tag}_f = {N_PER_REL}/(tb_{tag} - ta_{tag})",
-                      f"meas tran bandpt_{tag}_amp max vd from={T_MEAS:g} to={t_stop:.4g}",
-                      f"print bandpt_{tag}_f bandpt_{tag}_amp", "destroy all"])
-
-
-def pass_text(tag, band_a, band_b, vint, f_est=None, t_meas=T_MEAS, periods=N_PER, temp=None, extra=(), margin=MARGIN):
-    """One .control pass: parameters, reset, a transient, and the frequency printed as bandpt_TAG_f.
-    f_est: the frequency expected within MARGIN, which sets the largest step (>= 50 a cycle) and the
-    stop time; None where nothing is known yet (probe settings)."""
-    if f_est is None:
-        t_max, t_stop = T_MAX_PROBE, t_meas + (periods + 1) / F_MIN_PROBE
-    else:
-        t_max, t_stop = 1 / (55 * margin * f_est), t_meas + (periods + 1) * margin / f_est
-    T_MAX_OF[tag] = t_max
-    lines = [f"* pass {tag}"]
-    bits_a = [(band_a >> i) & 1 for i in (3, 2, 1, 0)]
-    bits_b = [(band_b >> i) & 1 for i in (3, 2, 1, 0)]
-    for name, value in zip(("b3a", "b2a", "b1a", "b0a", "b3b", "b2b", "b1b", "b0b"), bits_a + bits_b):
-        lines.append(f"alterparam {name}={value}")
-    lines.append(f"alterparam vi={vint:.6f}")
-    lines += [f"alterparam {name}={value}" for name, value in extra]
-    lines.append("reset")
-    if temp is not None:  # after reset, which restores the deck's .temp
-        lines.append(f"option temp={temp:g}")
-    lines += [f"tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}", "let vd = v(o2p) - v(o2n)",
-              f"meas tran ta_{tag} when vd=0 rise=1 td={t_meas:g}",
-              f"meas tran tb_{tag} when vd=0 rise={periods + 1} td={t_meas:g}",
-              f"let bandpt_{tag}_f = {periods}/(tb_{tag} - ta_{tag})",
-              f"meas tran bandpt_{tag}_amp max vd from={t_meas:g} to={t_stop:.4g}",
-              f"print bandpt_{tag}_f bandpt_{tag}_amp", "destroy all"]
-    return "\n".join(lines)
-
-
-def ring_deck(passes, extra_params="", ctl_params="", ring_params=""):
-    return RING_DECK.format(
-        vmid=VDD / 2, extra_params=extra_params, bias=BIAS, ctl_params=ctl_params,
-        ring_params=ring_params, vsw=VSW_TAP, load=LOAD_D2S, tstep=f"{T_STEP:g}", tstep2=f"{T_STEP + 50e-12:g}",
-        passes="\n".join(passes))
+{kick}"""
 
 
 # ---- 1. compliance ----------------------------------------------------------------------------------
 def compliance():
     text = ngspice("comp", COMP_DECK.format(bias=BIAS, vmid=VDD / 2, vdd=VDD, step=SWEEP_STEP))
-    vmid = points(text).get(("vmid", "v"))
+    vmid = spice.values(text).get("bandpt_vmid_v")
     if vmid is None:
         fail("comp.sp printed no v(vmid)")
     try:
@@ -331,29 +242,45 @@ def compliance():
 
 
 # ---- 2. bands ---------------------------------------------------------------------------------------
+# band bits: level a until T_STEP, then level b (a = b except in the DR-10 step), on the supply
+BITS = {f"b{i}": f"PWL(0 {{b{i}a*(vdd+dvdd)}} {T_STEP:g} {{b{i}a*(vdd+dvdd)}} {T_STEP + 50e-12:g} {{b{i}b*(vdd+dvdd)}})"
+        for i in range(4)}
+BAND_PARAMS = "vi=0.6 dvdd=0 " + " ".join(f"b{i}{s}=0" for s in "ab" for i in (3, 2, 1, 0))
+
+
 def run_points(name, specs, ctl_params="", ring_params=""):
-    """Run one ring deck of passes; specs: (tag, band before the step, band after, vint, f_est, options).
+    """Run one ring deck of passes (spice.ring_bench: the ring as in the pll, band bits and vint from
+    ideal sources, vpp = vpn = vcm, the supply at vdd + dvdd); specs: (tag, band before T_STEP, band
+    after, vint, f_est, options), options as spice.freq_pass's plus dvdd (V, default 0).
     Returns {tag: frequency in MHz}; a pass without a frequency fails the bench."""
-    T_MAX_OF.clear()
-    passes = [pass_text(tag, band_a, band_b, vint, f_est, **options) for tag, band_a, band_b, vint, f_est, options in specs]
-    found = points(ngspice(name, ring_deck(passes, ctl_params=ctl_params, ring_params=ring_params)))
-    freq = {}
-    for tag, *_ in specs:
-        value = found.get((tag, "f"))
-        if value is None or not value > 0:
-            fail(f"{name}.sp: no frequency for pass {tag}")
-        freq[tag] = value / 1e6
-    return freq
+    passes = []
+    for tag, band_a, band_b, vint, f_est, options in specs:
+        options = dict(options)
+        alters = [(f"b{i}a", (band_a >> i) & 1) for i in (3, 2, 1, 0)] + [(f"b{i}b", (band_b >> i) & 1) for i in (3, 2, 1, 0)]
+        alters += [("vi", f"{vint:.6f}"), ("dvdd", f"{options.pop('dvdd', 0.0):g}")]
+        passes.append((tag, alters, f_est, options))
+    try:
+        found = spice.freq_deck(name, passes, spice.ring_bench(vint="{vi}", bits=BITS, supply="{vdd+dvdd}",
+                                                                ctl_params=ctl_params, ring_params=ring_params),
+                                BAND_PARAMS, log=log)
+    except spice.SpiceError as e:
+        fail(str(e))
+    return {tag: f / 1e6 for tag, f in found.items()}
 
 
 def band_sweep(lo, hi):
-    """{(band, "lo"|"hi"): MHz}. Bands 0 and 15 first with probe settings; the others' step and stop
-    times follow from those four by linear interpolation over the band code."""
+    """{(band, "lo"|"hi"): MHz}. Bands 0 and 15 first as coarse estimates (spice.freq_pass's estimate
+    passes: 18 ps, 2 periods); every point's stop time and, but for bands 0 and 15, its step then
+    follow from those four by linear interpolation over the band code. Bands 0 and 15 keep the 8 ps
+    step of the first cut's probe, which measured them: at the f_est step (50 a cycle within 1.3)
+    they read 0.04 to 0.08 % lower at slow (band 0 low 261.88 against 262.08 MHz), 100 times the
+    change of the other bands' points between the two runs. (The first cut ran the four probes for
+    7 periods at 150 MHz, 71 s of its 5.6 minutes at typ.)"""
     edges = (("lo", lo), ("hi", hi))
-    probe = run_points("probe", [(f"b{k}{e}", k, k, v, None, {}) for k in (0, 15) for e, v in edges])
-    rest = [(f"b{k}{e}", k, k, v, 1e6 * (probe[f"b0{e}"] + (probe[f"b15{e}"] - probe[f"b0{e}"]) * k / 15), {})
-            for k in range(1, 15) for e, v in edges]
-    found = probe | run_points("bands", rest)
+    probe = run_points("probe", [(f"b{k}{e}", k, k, v, None, {"estimate": True}) for k in (0, 15) for e, v in edges])
+    every = [(f"b{k}{e}", k, k, v, 1e6 * (probe[f"b0{e}"] + (probe[f"b15{e}"] - probe[f"b0{e}"]) * k / 15),
+              {"t_max": spice.T_MAX_PROBE} if k in (0, 15) else {}) for k in range(16) for e, v in edges]
+    found = run_points("bands", every)
     return {(k, e): found[f"b{k}{e}"] for k in range(16) for e, _ in edges}
 
 
@@ -374,7 +301,7 @@ def plan(freq):
 
 # ---- 3. review runs ---------------------------------------------------------------------------------
 def review(band, vmid, freq):
-    """Kvi, DR-6 and DR-10 passes at the band nearest 800 MHz (and bands 7, 8): {tag: MHz}."""
+    """Kvi, pushing, DR-6 and DR-10 passes at the band nearest 800 MHz (and bands 7, 8): {tag: MHz}."""
     f_mid = 1e6 * (freq[band, "lo"] + freq[band, "hi"]) / 2
     f_b8 = 1e6 * (freq[8, "lo"] + freq[8, "hi"]) / 2
     late = {"t_meas": T_STEP + T_AFTER, "periods": N_PER_STEP, "margin": 1.1}   # f_est from band 8's own edges
@@ -386,8 +313,14 @@ def review(band, vmid, freq):
         ("b8", 8, 8, vmid, f_b8, late),            # DR-10: band 8 from its operating point, read at the same time
                                                    # with the same step (read at T_MEAS, the ring's own start-up,
                                                    # vbp still settling, differed by 0.8 % at slow)
-        ("tm40", band, band, vmid, None, {"temp": -40}),   # DR-6: the corner's process at -40 C
-        ("t125", band, band, vmid, None, {"temp": 125})])  # DR-6: and at 125 C
+        ("pushp", band, band, vmid, f_mid, {"dvdd": DV_PUSH}),    # RV-11: supply pushing, vdd + 20 mV ...
+        ("pushm", band, band, vmid, f_mid, {"dvdd": -DV_PUSH}),   # ... and - 20 mV, vint held against vss
+        # DR-6: the corner's process at -40 C and at 125 C, with mid's step and stop (f_mid within a
+        # factor 1.3: RV-9 saw 15 % between the two at slow), so the pass at the corner's own
+        # temperature repeats mid. The first cut ran these two with probe settings (8 ps, 53 ns):
+        # dr6_t125_pct at slow (125 C) read 0.18 % of the span where it is 0.
+        ("tm40", band, band, vmid, f_mid, {"temp": -40}),
+        ("t125", band, band, vmid, f_mid, {"temp": 125})])
 
 
 
@@ -396,7 +329,6 @@ def release(band, vmid, f_mid):
     """The bank filter's bypass released (fast 1 -> 0) at T_REL: vbn 2 us and 5 us later and settled
     (the operating point with fast = 0), then the ring's frequency at those three vbn levels. Returns (pct at 2 us, pct at
     5 us), each the frequency's departure from the settled one in %."""
-    T_MAX_OF.clear()
     bits = {f"b{i}": f"{{{(band >> i) & 1}*vdd}}" for i in range(4)}
     text = ngspice("release", RELEASE_DECK.format(
         bias=BIAS, cvbn=C_VBN, vint=vmid, t_rel=T_REL, t_rel2=T_REL + 1e-9, t2=T_REL + 2e-6, t5=T_REL + 5e-6,
@@ -407,15 +339,12 @@ def release(band, vmid, f_mid):
         if not match:
             fail(f"release.sp printed no bandpt_{key}_v")
         levels[key] = float(match[1])
-    T_MAX_OF.clear()
-    passes = [vbn_pass(key, levels[key], f_mid) for key in ("rel2", "rel5", "relset")]
-    found = points(ngspice("release_f", VBN_DECK.format(bias=BIAS, vsw=VSW_TAP, load=LOAD_D2S, passes="\n".join(passes))))
-    freq = {}
-    for key in ("rel2", "rel5", "relset"):
-        value = found.get((key, "f"))
-        if value is None or not value > 0:
-            fail(f"release_f.sp: no frequency for pass {key}")
-        freq[key] = value
+    try:
+        freq = spice.freq_deck("release_f", [(key, [("vb", f"{levels[key]:.9f}")], f_mid, {"periods": N_PER_REL})
+                                             for key in ("rel2", "rel5", "relset")],
+                               VBN_CIRCUIT.format(bias=BIAS, vsw=VSW_TAP, kick=spice.KICK), "vb=0.5", log=log)
+    except spice.SpiceError as e:
+        fail(str(e))
     return ((freq["rel2"] - freq["relset"]) / freq["relset"] * 100,
             (freq["rel5"] - freq["relset"]) / freq["relset"] * 100, levels)
 
@@ -501,6 +430,10 @@ def main():
     band = min(range(16), key=lambda k: abs((freq[k, "lo"] + freq[k, "hi"]) / 2 - 800))
     rev = review(band, vmid, freq)
     rel2, rel5, levels = release(band, vmid, 1e6 * rev["mid"])
+    try:
+        step = port.measure(band, vmid, 1e6 * rev["mid"], log=log)
+    except spice.SpiceError as e:
+        fail(str(e))
     # Kv/f at each band's centre from its two compliance edges: (f_hi - f_lo) / (hi - lo) / f_centre
     kvif = [(freq[k, "hi"] - freq[k, "lo"]) / (hi - lo) / ((freq[k, "hi"] + freq[k, "lo"]) / 2) for k in range(16)]
     spans_pct = [(freq[k, "hi"] - freq[k, "lo"]) / ((freq[k, "hi"] + freq[k, "lo"]) / 2) * 100 for k in range(16)]
@@ -514,13 +447,17 @@ def main():
         ("kvi_mhz_v", (rev["kvp"] - rev["kvm"]) / (2 * DV_KVI)),
         ("dr6_tm40_pct", (rev["tm40"] - rev["mid"]) / spans[band] * 100 if spans[band] > 0 else None),
         ("dr6_t125_pct", (rev["t125"] - rev["mid"]) / spans[band] * 100 if spans[band] > 0 else None),
+        ("dr6_drift_span_pct", abs(rev["tm40"] - rev["t125"]) / spans[band] * 100 if spans[band] > 0 else None),
+        ("push_mhz_mv", (rev["pushp"] - rev["pushm"]) / (2 * DV_PUSH * 1e3)),
         ("dr10_settle_pct", abs(rev["step"] - rev["b8"]) / rev["b8"] * 100),
         ("fast_release_pct_2us", rel2), ("fast_release_pct_5us", rel5),
         ("rel_vbn_2us_v", levels["rel2"]), ("rel_vbn_5us_v", levels["rel5"]), ("rel_vbn_settled_v", levels["relset"]),
-    ]
+    ] + step.figures()
     for k in range(16):
         figures += [(f"f_b{k}_lo_mhz", freq[k, "lo"]), (f"f_b{k}_hi_mhz", freq[k, "hi"]), (f"kvif_b{k}", kvif[k])]
     report(figures)
+    if not os.environ.get("MAJCLK_DR8"):
+        runtime.report()
     print(f"bands: {time.time() - start:.0f} s at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
     if undefined := [name for name, value in figures if value is None]:
         fail(f"{', '.join(undefined)} undefined: band(s) {[k for k in range(16) if spans[k] <= 0]} do not rise "
@@ -534,6 +471,7 @@ def main():
                          math.sqrt(i_top * i_bot) if i_top <= i_bot else i_top),
                         (f"dr8_iunit{label}_top", i_top), (f"dr8_iunit{label}_bot", i_bot)]
         report(figures)
+        runtime.report()
         print(f"bands: {time.time() - start:.0f} s with DR-8", file=sys.stderr)
         if undefined := [name for name, value in figures if value is None]:
             fail(f"DR-8 gave no value for {', '.join(undefined)} (see the lines above)")
