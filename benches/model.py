@@ -11,13 +11,17 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
    from enable: START, band search, nearest band, gain windows, reach, trim with the register
    table's reset K0 (model/regmap.py), release, acquisition, lock. Then the sampled loop
    (model/zloop.py) at that band, trim code and the vint where the band runs at N*fref:
-   bw_mhz, pm_deg; lock_us from the time model (enable to locked and the PFD's phase error
-   within +-100 ps from then on). For the record: band_nNN, trim_nNN, dcount4_nNN, vint_nNN_v.
+   bw_mhz, pm_deg (with the oscillator's control port, Params port_tau and port_a); lock_us from
+   the time model (enable to locked and the PFD's phase error within +-100 ps from then on);
+   trim_min, trim_max: the trim codes' range over N (RV-11: within 2 to 29). For the record:
+   band_nNN, trim_nNN, dcount4_nNN, vint_nNN_v, and the fit's port_tau_ns, port_a,
+   release_step_pct, tau_bank_us.
    fit_falling_bands: bands whose measured f(vint) falls somewhere across compliance (model/fit.py).
 3. k0: the K0 that gives 2.0 MHz at N = 16 from this corner's fit (the design value at typ):
-   the continuous trim k of both pumps that gives 2.0 MHz in the sampled loop, K0 = 4*D*k/P
+   the continuous trim k of both pumps that gives 2.0 MHz in the sampled loop with the control
+   port in, K0 = 4*D*k/P
    with D the calibration's Dcount4 at N = 16. ct_bw_mhz_n16, ct_pm_deg_n16: the continuous-time
-   loop from the same parameters at N = 16's band, vint and code (zloop.ct_check).
+   loop from the same parameters at N = 16's band, vint and code (zloop.ct_check, with P(s)).
 4. DR-2: N = 16, the reference scaled so that N*fref runs from band 0's vmid frequency to band 15's
    in 0.1 % steps (every adjacent pair's handover), calibration and acquisition in the time model
    each (lock time judged in reference cycles, 2000 = 40 us at 50 MHz, since the scaled reference
@@ -33,6 +37,7 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
    (vint against the compliance edges, worst over the run after lock), dr6_lost_windows (lock
    windows that read a loss of lock, summed over N).
 
+Every run leaves its fitted parameters in its own folder as fit.json (a record: no bench reads it).
 --write-fit PATH writes the fitted parameters as JSON (first key "generated_by") with k0 (the design
 K0 from this corner's fit) and k0_reset (the register table's value the run calibrated with).
 --loop goes on to the corner's transistor loop (benches/loop.py) at N = 16's calibration.
@@ -48,6 +53,7 @@ BENCHES = os.path.join(ROOT, "benches")
 # this script's own folder goes last: its name would shadow the model package
 sys.path = [ROOT] + [d for d in sys.path if os.path.abspath(d or ".") != BENCHES] + [BENCHES]
 
+import runtime  # noqa: E402  benches/runtime.py: the bench's own wall and CPU time
 import spice  # noqa: E402
 from model import calib, fit, seq, zloop  # noqa: E402
 
@@ -184,6 +190,9 @@ def main():
     except spice.SpiceError as e:
         fail(f"fit: {e}")
     log(f"fit at {corner}: {time.time() - t0:.0f} s")
+    # the fitted parameters, for the record, in this run's own folder (no other bench reads them)
+    p.to_json(os.path.join(spice.run_dir(), "fit.json"),
+              generated_by=f"python3 benches/model.py (signoff corner {corner}), this run's fit")
     k0 = k0_reset()
     out_falling = len(p.provenance.get("falling_bands", []))
 
@@ -216,6 +225,16 @@ def main():
                     (f"vint_n{n}_v", vint), (f"fc_n{n}_mhz", fc / 1e6), (f"peak_n{n}_db", peak)]
     for name, value in figures:
         out(name, value)
+    trims = [results[n][0].trim for n in NS if results[n][0].state == "LOCKED"]
+    if trims:
+        # RV-11: every corner and N must land within codes 2 to 29 (the DAC keeps room at both ends)
+        out("trim_min", min(trims))
+        out("trim_max", max(trims))
+    # the fitted control port and bank release (model/fit.py), for the record
+    out("port_tau_ns", p.port_tau * 1e9)
+    out("port_a", p.port_a)
+    out("release_step_pct", p.release_step * 100)
+    out("tau_bank_us", p.tau_bank * 1e6)
     out("k0", k0)
     out("fit_falling_bands", out_falling)    # bands whose f(vint) falls somewhere in compliance
     if 16 in results and results[16][0].state == "LOCKED":
@@ -266,6 +285,7 @@ def main():
             json.dump({"generated_by": gen, **d, "k0": k0d, "k0_reset": k0}, f, indent=1)
             f.write("\n")
     log(f"total {time.time() - t0:.0f} s at {corner}")
+    runtime.report()
     if failures:
         fail("; ".join(failures))
 

@@ -23,16 +23,27 @@ in $SIGNOFF_DIR; any simulation failure raises SpiceError (the bench exits non-z
    point, a 0.3 ns kick), band bits and vint from sources, vpp = vcm + vd/2 and vpn = vcm - vd/2.
    f(band, vint) at vint = comp_lo, vlo, vmid, vhi, comp_hi with vd = 0, for bands 0..15; Kvp
    from vd = +-0.05 V at vmid for each band; drift (DR-6) from the band nearest 800 MHz at vmid at
-   -40 C and 125 C (`option temp` after reset, probe settings) against the corner's own temperature. Frequency =
+   -40 C and 125 C (`option temp` after reset, probe settings) against the corner's own temperature
+   (no pass at the corner's own temperature, where the drift is 0 by definition). Frequency =
    N_PER periods of v(o2p) - v(o2n) after T_MEAS; each pass's time step is >= 50 a cycle of an
    estimate from the probe deck (bands 0 and 15 at comp_lo and comp_hi); a pass whose frequency
    came out above its estimate's margin is run again with its own frequency as the estimate.
 A band that does not rise from vlo to vhi fails the fit (the calibration's gain windows need it); a
 band that falls elsewhere across compliance is kept as measured and named (provenance
 "falling_bands", the bench's fit_falling_bands).
-Not measured here (first-cut values, said so in provenance): the bias's rdy delay, the bank
-filter's time constant and release step, the preset's settling time.
+5. control port (deck fit_port.sp, benches/port.py's measure): at the band nearest 800 MHz and
+   vint = vmid, vpp - vpn stepped by 20 mV, the frequency period by period, fitted to
+   (1 - a*s*tau)/(1 + s*tau): port_tau, port_a (RV-7). One point stands for every band and vint.
+6. bank filter's release (decks release.sp, release_f.sp, the bands bench's release measurement,
+   second review case 2): at the same band and vint, fast falls; the frequency 2 us and 5 us later
+   against the settled one, r2 and r5. The time model's release is r(t) = release_step*exp(-t/
+   tau_bank): through both points, tau_bank = 3 us/ln(r2/r5), release_step = r2*exp(2 us/tau_bank),
+   when r2 and r5 have one sign and |r5| < |r2|; otherwise (no decay seen over 2 to 5 us)
+   release_step = r5 and tau_bank = TAU_BANK_FLAT, said so in provenance.
+Not measured here (first-cut values, said so in provenance): the bias's rdy delay and the preset's
+settling time.
 """
+import concurrent.futures
 import math
 import os
 import sys
@@ -49,10 +60,22 @@ T_MAX_PROBE = 10e-12     # probe passes: largest step (50 a cycle to 2 GHz) ...
 F_MIN_PROBE = 150e6      # ... and stop time, 7 periods at 150 MHz (band 0 at comp_lo sits near 223 MHz at slow_cold)
 MARGIN = 1.4             # estimate known within this factor (time step) ...
 STOP_MARGIN = 1.8        # ... and the stop time's allowance for a slower ring (a cheap tail)
+# early stops from the passes already run (ring_pass; a deck that misses one is run again in full):
+STOP_SHAPE = 1.45        # vlo, vhi: vmid's frequency times the probe's shape (within 0.79 to 1.31 of
+                         # the measured point on the committed fits, slow_cold the widest)
+STOP_KVP = 1.15          # vmid +-0.05 V of vpp - vpn: vmid's frequency (within 0.94 to 1.07)
+STOP_EDGE = 1.2          # comp_lo, comp_hi: extrapolated from the two nearest points (the measured
+                         # point at least 0.93 of it on the committed fits)
+STOP_TEMP = 1.35         # -40 C, 125 C: the corner's own point at vmid (DR-6 moves it by a few %)
 DV_KVP = 0.05            # vpp - vpn = +-this for Kvp
 SWEEP_STEP = 0.005       # compliance sweep step (V)
 LOAD_D2S = "10f"
 TEMPS = (-40.0, 125.0)   # DR-6 temperatures
+T_REL2, T_REL5 = 2e-6, 5e-6   # the release measurement's two times after fast falls (benches/bands.py)
+TAU_BANK_FLAT = 1e-3     # tau_bank where no decay is seen from 2 to 5 us: longer than any model run
+BESIDE = os.environ.get("MAJCLK_FIT_BESIDE", "") not in ("", "0")   # MAJCLK_FIT_BESIDE=1: the port and
+                         # release decks run beside the oscillator's last decks, a second ngspice process
+                         # for about 3 minutes; unset: one ngspice process at a time (the house rule)
 
 BIAS = "Xbias vdd ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd vss bias\n"
 CPI = ("Xcpi up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 vlo vmid vhi vint ib0 "
@@ -190,11 +213,18 @@ option numdgt=10
 """
 
 
-def ring_pass(tag, band, vint, vdp, f_est, temp=None):
+def ring_pass(tag, band, vint, vdp, f_est, temp=None, stop=None):
+    """One pass. f_est sets the largest step (and the stop time); stop = (f, margin), when given,
+    ends the pass earlier: after N_PER + 1 periods at f/margin (a better estimate than f_est, from
+    passes already run). The time points up to the stop are the same either way (the step and
+    the start do not depend on the stop time), so the frequency is the same to the last digit
+    as long as the last counted crossing comes before the stop."""
     if f_est is None:
         t_max, t_stop = T_MAX_PROBE, T_MEAS + (N_PER + 1) / F_MIN_PROBE
     else:
         t_max, t_stop = 1 / (55 * MARGIN * f_est), T_MEAS + (N_PER + 1) * STOP_MARGIN / f_est
+    if stop is not None:
+        t_stop = min(t_stop, T_MEAS + (N_PER + 1) * stop[1] / stop[0])
     lines = [f"* pass {tag}"]
     lines += [f"alterparam b{i}={(band >> i) & 1}" for i in (3, 2, 1, 0)]
     lines += [f"alterparam vi={vint:.6f}", f"alterparam vdp={vdp:.6f}", "reset"]
@@ -207,17 +237,25 @@ def ring_pass(tag, band, vint, vdp, f_est, temp=None):
     return "\n".join(lines), t_max
 
 
-def ring_points(name, specs, vmid):
-    """specs: (tag, band, vint, vdp, f_est, temp). Returns {tag: Hz}; a pass with fewer than 50
-    steps a cycle is run again once with its own frequency as the estimate."""
+def ring_points(name, specs, vmid, stops=None):
+    """specs: (tag, band, vint, vdp, f_est, temp); stops: {tag: (f, margin)} for ring_pass. Returns
+    {tag: Hz}; a pass with fewer than 50 steps a cycle is run again once with its own frequency as
+    the estimate. A deck with early stops that fails (a ring slower than its stop allows) is run
+    again without them."""
     passes, tmax = [], {}
     for tag, band, vint, vdp, f_est, temp in specs:
-        text, tmax[tag] = ring_pass(tag, band, vint, vdp, f_est, temp)
+        text, tmax[tag] = ring_pass(tag, band, vint, vdp, f_est, temp, (stops or {}).get(tag))
         passes.append(text)
     body = RING_DECK.format(vmid=vmid, supply=SUPPLY, bias=BIAS, ctl=CTL, ring=RING, load=LOAD_D2S,
                             passes="\n".join(passes))
-    v = spice.values(spice.deck(name, body, f"model fit: oscillator, {len(specs)} passes", log=_log),
-                     [f"fq_{s[0]}" for s in specs])
+    try:
+        v = spice.values(spice.deck(name, body, f"model fit: oscillator, {len(specs)} passes", log=_log),
+                         [f"fq_{s[0]}" for s in specs])
+    except spice.SpiceError as e:
+        if not stops:
+            raise
+        _log(f"{name}: {e}; run again with the full stop times")
+        return ring_points(name + "_full", specs, vmid)
     found = {s[0]: v[f"fq_{s[0]}"] for s in specs}
     redo = [(tag, b, vi, vdp, found[tag] * 1.05, temp) for tag, b, vi, vdp, _, temp in specs
             if found[tag] * tmax[tag] * 50 > 1 or not found[tag] > 0]
@@ -228,7 +266,10 @@ def ring_points(name, specs, vmid):
     return found
 
 
-def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner):
+def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner, beside=None):
+    """The table, Kvp and drift (step 4). beside(b800, f800), when given, is called once the vmid
+    passes have named the band nearest 800 MHz, and what it returns (a future) runs beside the
+    other oscillator decks."""
     vm = lad["lad_vmid"]
     pts = [comp_lo, lad["lad_vlo"], vm, lad["lad_vhi"], comp_hi]
     probe = ring_points("fit_probe", [(f"p{b}_{e}", b, v, 0.0, None, None)
@@ -238,28 +279,88 @@ def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner):
         lo = probe["p0_a"] + (probe["p15_a"] - probe["p0_a"]) * b / 15
         hi = probe["p0_e"] + (probe["p15_e"] - probe["p0_e"]) * b / 15
         return lo + (hi - lo) * (v - pts[0]) / (pts[-1] - pts[0])
-    specs = []
+    # three decks, each pass's step from the probe's estimate as before; the stop times come from
+    # the passes already run (ring_pass: the same frequencies, shorter runs): vmid first; then vlo,
+    # vhi (the probe's shape over vint scaled to the band's vmid) and Kvp (vmid's own frequency);
+    # then the compliance edges (extrapolated from the two nearest points)
+    def spec(tag, b, v, vdp=0.0, scale=1.0):
+        return (tag, b, v, vdp, est(b, v) * scale, None)
+    found = ring_points("fit_ring", [spec(f"b{b}_v2", b, vm) for b in range(16)], vm)
+    b800 = min(range(16), key=lambda b: abs(found[f"b{b}_v2"] - 800e6))
+    side = beside(b800, found[f"b{b800}_v2"]) if beside else None
+    specs, stops = [], {}
     for b in range(16):
-        for i, v in enumerate(pts):
-            if b in (0, 15) and i in (0, 4):
-                continue
-            specs.append((f"b{b}_v{i}", b, v, 0.0, est(b, v), None))
+        for i in (1, 3):
+            specs.append(spec(f"b{b}_v{i}", b, pts[i]))
+            stops[f"b{b}_v{i}"] = (found[f"b{b}_v2"] * est(b, pts[i]) / est(b, vm), STOP_SHAPE)
         for s, dv in (("p", DV_KVP), ("m", -DV_KVP)):
-            specs.append((f"b{b}_k{s}", b, vm, dv, est(b, vm) * 1.02, None))
-    found = ring_points("fit_ring", specs, vm)
+            specs.append(spec(f"b{b}_k{s}", b, vm, dv, 1.02))
+            stops[f"b{b}_k{s}"] = (found[f"b{b}_v2"], STOP_KVP)
+    found.update(ring_points("fit_ring_b", specs, vm, stops))
+    specs, stops = [], {}
+    for b in range(1, 15):
+        for i, (j, k) in ((0, (1, 2)), (4, (3, 2))):
+            fj, fk = found[f"b{b}_v{j}"], found[f"b{b}_v{k}"]
+            specs.append(spec(f"b{b}_v{i}", b, pts[i]))
+            stops[f"b{b}_v{i}"] = (max(fj + (fj - fk) * (pts[i] - pts[j]) / (pts[j] - pts[k]), 0.5 * fj), STOP_EDGE)
+    found.update(ring_points("fit_ring_c", specs, vm, stops))
     for b in (0, 15):
         found[f"b{b}_v0"], found[f"b{b}_v4"] = probe[f"p{b}_a"], probe[f"p{b}_e"]
     table = [[found[f"b{b}_v{i}"] for i in range(5)] for b in range(16)]
     kvp = [(found[f"b{b}_kp"] - found[f"b{b}_km"]) / (2 * DV_KVP) for b in range(16)]
-    b800 = min(range(16), key=lambda b: abs(table[b][2] - 800e6))
     # probe settings at the other temperatures (as benches/bands.py): the ring starts later there
-    temps = ring_points("fit_temp", [(f"t{i}", b800, vm, 0.0, None, t) for i, t in enumerate(TEMPS)], vm)
+    # a pass at the corner's own temperature would measure the table's point again (with probe
+    # settings): the drift there is 0 by definition, so it is not run (slow_cold, slow, fast, fast_hot)
+    others = [t for t in TEMPS if abs(t - temp_corner) > 0.5]
+    temps = ring_points("fit_temp", [(f"t{i}", b800, vm, 0.0, None, t) for i, t in enumerate(others)], vm,
+                        {f"t{i}": (table[b800][2], STOP_TEMP) for i in range(len(others))})
     f0 = table[b800][2]
-    drift = sorted([(t, temps[f"t{i}"] / f0 - 1) for i, t in enumerate(TEMPS)] + [(temp_corner, 0.0)])
-    return pts, table, kvp, drift, b800
+    drift = sorted([(t, temps[f"t{i}"] / f0 - 1) for i, t in enumerate(others)] + [(temp_corner, 0.0)])
+    return pts, table, kvp, drift, b800, side
+
+
+# ---- 5. control port -----------------------------------------------------------------------------------
+def control_port(band, vint, f_est):
+    """(tau s, a, t50 s, wrong-way %, fit rms %) of the control port at band and vint (benches/port.py)."""
+    import port
+    step = port.measure(band, vint, f_est, name="fit_port", log=_log)
+    if not (step.tau > 0 and math.isfinite(step.a)):
+        raise spice.SpiceError(f"control port: the fit gave tau {step.tau:g} s, a {step.a:g}")
+    return step.tau, step.a, step.t50, step.wrong, step.rms
+
+
+# ---- 6. bank filter's release ---------------------------------------------------------------------------
+def release_fit(r2, r5):
+    """(release_step, tau_bank, note) from the relative departures r2, r5 at T_REL2, T_REL5."""
+    if r2 * r5 > 0 and abs(r5) < abs(r2):
+        tau = (T_REL5 - T_REL2) / math.log(r2 / r5)
+        return r2 * math.exp(T_REL2 / tau), tau, "exponential through both points"
+    return r5, TAU_BANK_FLAT, f"no decay from 2 to 5 us: the 5 us value held (tau_bank {TAU_BANK_FLAT:g} s)"
+
+
+def bank_release(band, vint, f_mid):
+    """(r2, r5): the frequency's relative departures 2 us and 5 us after fast falls (the bands bench's
+    measurement: spice.release when benches/spice.py has it, else benches/bands.py's release)."""
+    if hasattr(spice, "release"):
+        pct2, pct5, _ = spice.release(band, vint, f_mid, log=_log)
+    else:
+        import bands
+        t0 = time.time()
+        pct2, pct5, _ = bands.release(band, vint, f_mid)
+        _log(f"release.sp, release_f.sp (benches/bands.py): {time.time() - t0:.1f} s")
+    return pct2 / 100, pct5 / 100
 
 
 # ---- all ---------------------------------------------------------------------------------------------
+class _Done:
+    """A finished result with a future's result()."""
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
 def fit():
     """Fit the model at the corner signoff gives; returns Params."""
     t0 = time.time()
@@ -269,7 +370,18 @@ def fit():
     lad, comp_lo, comp_hi = ladder_and_compliance(vdd)
     ii, ip, mismatch = pump_currents(vdd, lad)
     c_int, rp, cp = loop_filter(vdd)
-    pts, table, kvp, drift, b800 = oscillator(lad, comp_lo, comp_hi, vdd, temp)
+    vm = lad["lad_vmid"]
+    # the control port's deck (about 3 minutes) and the release's: after the vmid passes, or, with
+    # BESIDE, beside the oscillator's last decks in a second ngspice process (each run one thread),
+    # so that the fit's wall time stays that of the oscillator decks
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        def beside(band, f_mid):
+            def work():
+                return control_port(band, vm, f_mid), bank_release(band, vm, f_mid)
+            return pool.submit(work) if BESIDE else _Done(work())
+        pts, table, kvp, drift, b800, side = oscillator(lad, comp_lo, comp_hi, vdd, temp, beside)
+        (port_tau, port_a, port_t50, port_wrong, port_rms), (r2, r5) = side.result()
+    release_step, tau_bank, release_note = release_fit(r2, r5)
     # the calibration's gain windows need every band to rise from vlo to vhi; a fall elsewhere in
     # compliance (a band's edge) stays in the table as measured (negative Kvi there), is named on
     # stderr and counted in provenance: the loop model then shows what the loop would do there
@@ -286,14 +398,22 @@ def fit():
     (ta, ra), (tb, rb) = drift[0], drift[-1]
     p = Params(corner=corner, vdd=vdd, temp=temp, vint_pts=pts, f_table=table, kvp=kvp, ii=ii, ip=ip,
                c_int=c_int, rp=rp, cp=cp, comp_lo=comp_lo, comp_hi=comp_hi, vlo=lad["lad_vlo"],
-               vmid=lad["lad_vmid"], vhi=lad["lad_vhi"], drift_per_k=(rb - ra) / (tb - ta), drift_pts=drift,
+               vmid=lad["lad_vmid"], vhi=lad["lad_vhi"], port_tau=port_tau, port_a=port_a,
+               release_step=release_step, tau_bank=tau_bank, drift_per_k=(rb - ra) / (tb - ta), drift_pts=drift,
                provenance={
                    "corner": corner, "vdd": vdd, "temp": temp,
                    "netlist": os.environ.get("SIGNOFF_NETLIST", ""),
                    "measured": "ladder, compliance (code 16), Ii and Ip per code (DC op), C_int, Rp, Cp (AC), "
                                "f(band, vint) at comp_lo/vlo/vmid/vhi/comp_hi, Kvp (vd = +-0.05 V at vmid), "
-                               f"drift at -40 C and 125 C (band {b800}, vmid)",
-                   "not_measured": "t_rdy, tau_bank, release_step, tau_preset: first-cut values",
+                               f"drift at -40 C and 125 C (band {b800}, vmid), the control port and the bank "
+                               f"filter's release (band {b800}, vmid)",
+                   "port": f"control port (benches/port.py, deck fit_port.sp) at band {b800}, vint {vm:.4f} V: "
+                           f"tau {port_tau * 1e9:.3f} ns, a {port_a:.3f}, 50% at "
+                           + (f"{port_t50 * 1e9:.2f} ns" if port_t50 is not None else "never")
+                           + f", wrong way {port_wrong:.1f}% of the step, fit rms {port_rms:.2f}% of the step",
+                   "release": f"bank filter's release (benches/bands.py's decks release.sp, release_f.sp) at band "
+                              f"{b800}, vmid: {r2 * 100:.4f}% at 2 us, {r5 * 100:.4f}% at 5 us; {release_note}",
+                   "not_measured": "t_rdy, tau_preset: first-cut values",
                    "cp_int_up_dn_mismatch_max": mismatch,
                    "falling_bands": falling,
                    "seconds": round(time.time() - t0, 1)})

@@ -28,11 +28,17 @@ class Params:
     vlo: float
     vmid: float
     vhi: float
+    # the oscillator's control port (RV-7): the frequency follows a change of its control (vint,
+    # vpp - vpn, the bank) as P(s) = (1 - port_a*s*port_tau)/(1 + s*port_tau); no default: a fit
+    # measures it (model/fit.py, benches/port.py) and says so in provenance, and only the
+    # architecture stand-in nominal() sets 0, 0 (no lag)
+    port_tau: float             # s
+    port_a: float               # a right-half-plane zero at 1/(2*pi*port_a*port_tau) when > 0
     fref: float = 50e6
     # time-model parameters (first-cut values unless the fit says otherwise; provenance tells)
     t_rdy: float = 2e-6         # bias rdy after bias_en
-    tau_bank: float = 10e-6     # bank gate-reference filter (fast = 0)
-    release_step: float = 1e-3  # relative frequency step when fast falls (decays with tau_bank)
+    tau_bank: float = 10e-6     # bank filter's release: the step's decay time (fit: model/fit.py)
+    release_step: float = 1e-3  # relative frequency step when fast falls (decays with tau_bank; fit)
     tau_preset: float = 50e-9   # vint preset settle
     drift_per_k: float = 0.0    # relative frequency drift per kelvin at fixed band and vint (DR-6)
     drift_pts: list = field(default_factory=list)  # [(temp C, f/f(temp) - 1)], measured; else drift_per_k
@@ -132,6 +138,12 @@ class Params:
         if not text.lstrip().startswith("{"):
             text = open(text_or_path).read()
         d = json.loads(text)
+        missing = [k for k in ("port_tau", "port_a") if k not in d]
+        if missing:
+            where = text_or_path if text is not text_or_path else "the JSON text"
+            raise ValueError(f"{where} carries no control-port response ({', '.join(missing)}): a fit made "
+                             "before the model had the port (RV-7); regenerate it with `signoff sim "
+                             "signoff/majclk.toml modelfit --corner CORNER`")
         d.pop("generated_by", None)
         d.pop("k0", None)
         known = set(cls.__dataclass_fields__)
@@ -142,7 +154,8 @@ def nominal():
     """An architecture-number stand-in for unit tests, not a fit: docs/blocks.md's first-cut loop
     numbers (Kvi = Kvp = 270 MHz/V at 800 MHz, going as f; Ii0 8 uA; C_int 10 pF; Ip0 10 uA; Rp
     24 kOhm, Cp 0.7 pF each side), bands 520 + 50*b MHz at vmid, compliance 0.30 to 0.90 V, trim
-    law (14 + code)/30. No simulation stands behind these numbers."""
+    law (14 + code)/30, no control-port lag (port_tau = port_a = 0). No simulation stands behind
+    these numbers."""
     vdd = 1.2
     vmid = vdd / 2
     pts = [0.3, 0.4, 0.6, 0.8, 0.9]
@@ -157,5 +170,5 @@ def nominal():
     return Params(corner="nominal", vdd=vdd, temp=27.0, vint_pts=pts, f_table=table, kvp=kvp,
                   ii=[8e-6 * (14 + c) / 30 for c in codes], ip=[10e-6 * (14 + c) / 30 for c in codes],
                   c_int=10e-12, rp=24e3, cp=0.7e-12, comp_lo=0.30, comp_hi=0.90,
-                  vlo=vdd / 3, vmid=vmid, vhi=2 * vdd / 3, drift_per_k=-2e-4,
+                  vlo=vdd / 3, vmid=vmid, vhi=2 * vdd / 3, port_tau=0.0, port_a=0.0, drift_per_k=-2e-4,
                   provenance={"source": "params.nominal(): architecture numbers, no simulation"})

@@ -8,15 +8,15 @@ REGISTERS = {
     "BAND": (3, "ro", {"band": (0, 4, 8, "ro")}),
     "DCOUNT": (4, "ro", {"dcount4": (0, 16, 0, "ro")}),
     "TRIM": (5, "ro", {"trim": (0, 5, 16, "ro")}),
-    "K0": (6, "rw", {"k0": (0, 16, 204, "rw")}),
+    "K0": (6, "rw", {"k0": (0, 16, 217, "rw")}),
     "SETTLE": (7, "rw", {"fast_settle": (0, 16, 100, "rw")}),
 }
 ADDR = {n: r[0] for n, r in REGISTERS.items()}
-RESET = {"CTRL": 0x0020, "OVR": 0x0000, "STATUS": 0x0000, "BAND": 0x0008, "DCOUNT": 0x0000, "TRIM": 0x0010, "K0": 0x00cc, "SETTLE": 0x0064}
+RESET = {"CTRL": 0x0020, "OVR": 0x0000, "STATUS": 0x0000, "BAND": 0x0008, "DCOUNT": 0x0000, "TRIM": 0x0010, "K0": 0x00d9, "SETTLE": 0x0064}
 STATES = {"IDLE": 0, "START": 1, "SEARCH": 2, "RETREAT": 3, "NEAREST": 4, "GAIN": 5, "REACH": 6, "TRIM": 7, "RELEASE": 8, "ACQUIRE": 9, "LOCKED": 10, "ERROR": 11}
 STATE_NAMES = {v: s for s, v in STATES.items()}
 CONSTANTS = {"N_MIN": 12, "N_MAX": 19, "BAND_START": 8, "TRIM_START": 16, "SETTLE_CYC": 16, "SYNC_CYC": 4, "RDY_WAIT": 32, "WIN_SEARCH": 64, "WIN_NEAREST": 64, "WIN_GAIN": 256, "WIN_LOCK": 64, "REACH_R": 4, "TRIM_BASE": 14, "TRIM_CODES": 32, "RETREAT_BELOW": 32, "LKD_LOL": 8, "WD_FB_EDGES": 8}
-K0_RESET = 204
+K0_RESET = 217
 
 
 def field(reg, name, value):

@@ -21,8 +21,11 @@ What it holds (each from params, see model/params.py):
   vint     preset = 1: first-order settle to vlo/vmid/vhi with tau_preset; else the integral pump
            onto c_int, clipped at the compliance edges (comp_lo, comp_hi).
   vpp-vpn  hold = 1: 0; else each side Rp||Cp driven by +-Ip.
-  ring     f = f_table(band, vint)*(1 + bank)*(1 + drift_per_k*(T - temp)) + Kvp*(vpp - vpn),
-           integrated in closed form between events (vint linearised over a segment).
+  ring     the control asks for f_s = f_table(band, vint)*(1 + bank)*(1 + drift(T)) + Kvp*(vpp - vpn);
+           the ring follows it through the control port P(s) = (1 - port_a*s*port_tau)/(1 +
+           s*port_tau) (RV-7: a one-pole state q with the right-half-plane zero, f = -port_a*f_s
+           + q, settled whenever the ring is not running), integrated in closed form between
+           events (vint linearised over a segment).
   divider  fb rises each N ring cycles; clk4 rises at the cycle counts 0, d0, d0+d1 ... of each
            fb period, d = 5 for the first S and 4 for the other P - S (so clk4 averages f*P/N).
            div_rst_n = 0 holds both (no edges in that period); on release the clk4 edge that
@@ -48,6 +51,7 @@ from dataclasses import dataclass, field
 LKD_WINDOW = 1e-9
 
 
+PORT_NUDGE = 1e-6      # a filter time constant within this share of port_tau is moved by it (double pole)
 DIV_SYNC = 2.0         # ring cycles from the releasing reference edge to the clk4 edge that takes rst_n in
 
 
@@ -91,19 +95,34 @@ class Analog:
         self.pfd_since = 0.0             # time (absolute) the present pfd state began
         self.last_err = 0.0
         self.tau_p = params.rp * params.cp
+        self.port_tau, self.port_a = float(params.port_tau), float(params.port_a)
+        if self.port_tau < 0:
+            raise ValueError(f"port_tau {self.port_tau} < 0")
+        self.q = None                    # the control port's state (Hz); None: settled (see _segment)
 
     # ---- pieces ----
     def _mult(self, t):
         drift = self.p.drift(self.temp_ramp(t)) if self.temp_ramp is not None else 0.0
         return (1 + self.bank) * (1 + drift)
 
-    def _segment(self, dt, s, ctl, v0, vd0, m, band, code):
+    def _segment(self, dt, s, ctl, v0, vd0, q0, m, band, code):
         """Closed form of one segment of length dt with pump state s: (theta increment as a
-        function of t, frequency as a function of t, vint at dt, vd at dt)."""
+        function of t, frequency as a function of t, vint at dt, vd at dt, port state q at dt).
+
+        The control asks for f_s(t) = m*[f(band, v0) + Kvi*(vint(t) - v0)] + Kvp*vd(t), i.e.
+            f_s(t) = C0 + C1*t + Cp*exp(-t/tau_preset) + Cd*exp(-t/(Rp*Cp))
+        (vint linearised over the segment: a ramp from the pump, an exponential from the preset;
+        vd each side's Rp||Cp). The ring runs at f(t) = -a_p*f_s(t) + q(t), with
+        port_tau*dq/dt = (1 + a_p)*f_s - q: the control port P(s) = (1 - a_p*s*tau)/(1 + s*tau),
+        q(0) = q0 (None: settled, q0 = (1 + a_p)*f_s(0)). Solved term by term:
+            f(t) = D0 + D1*t + sum_k Dk*exp(-t/l_k) + Dq*exp(-t/tau)
+            D0 = C0 - (1 + a_p)*C1*tau,  D1 = C1,  Dk = Ck*(-a_p + (1 + a_p)*l_k/(l_k - tau)),
+            Dq = q0 - (1 + a_p)*[C0 - C1*tau + sum_k Ck*l_k/(l_k - tau)]
+        and theta's increment is its integral. tau = 0: f = f_s."""
         p = self.p
         f0, kvi = p.f_and_kvi(band, v0)
         kvp = p.kvp[band]
-        tau, tp = self.tau_p, p.tau_preset
+        tau_d, tp = self.tau_p, p.tau_preset
         if ctl["preset"]:
             target = (p.vlo, p.vmid, p.vhi, p.vmid)[ctl["psel"] & 3]
             pe, slope = target - v0, 0.0
@@ -117,22 +136,41 @@ class Analog:
         else:
             vd_inf = 2 * s * p.ip[code] * p.rp if ctl["en_pfd"] else 0.0
         a0, a1 = m * f0, m * kvi
+        c0, c1 = a0 + a1 * pe + kvp * vd_inf, a1 * slope
+        terms = [(ck, lk) for ck, lk in ((-a1 * pe, tp), (kvp * (vd0 - vd_inf), tau_d)) if ck]
+        ap, tau = self.port_a, self.port_tau
+        fs0 = c0 + sum(ck for ck, _ in terms)
+        if q0 is None:
+            q0 = (1 + ap) * fs0
+        if tau > 0:
+            terms = [(ck, lk * (1 + PORT_NUDGE) if abs(lk - tau) < PORT_NUDGE * lk else lk) for ck, lk in terms]
+            d0 = c0 - (1 + ap) * c1 * tau
+            dks = [(ck * (-ap + (1 + ap) * lk / (lk - tau)), lk) for ck, lk in terms]
+            dq = q0 - (1 + ap) * (c0 - c1 * tau + sum(ck * lk / (lk - tau) for ck, lk in terms))
+        else:
+            d0, dks, dq = c0, terms, 0.0
+
+        modes = dks + [(dq, tau)] if dq else dks
+        exp, h1 = math.exp, c1 / 2
 
         def inc(t):
-            ep = math.exp(-t / tp) if pe else 1.0
-            ed = math.exp(-t / tau)
-            return (a0 * t + a1 * (slope * t * t / 2 + pe * (t - tp * (1 - ep)))
-                    + kvp * (vd_inf * t + (vd0 - vd_inf) * tau * (1 - ed)))
+            x = (d0 + h1 * t) * t
+            for dk, lk in modes:
+                x += dk * lk * (1 - exp(-t / lk))
+            return x
 
         def freq(t):
-            ep = math.exp(-t / tp) if pe else 1.0
-            return a0 + a1 * (slope * t + pe * (1 - ep)) + kvp * (vd_inf + (vd0 - vd_inf) * math.exp(-t / tau))
+            x = d0 + c1 * t
+            for dk, lk in modes:
+                x += dk * exp(-t / lk)
+            return x
 
         v1 = v0 + slope * dt + (pe * (1 - math.exp(-dt / tp)) if pe else 0.0)
         if not ctl["preset"]:
             v1 = min(max(v1, min(v0, p.comp_lo)), max(v0, p.comp_hi))
-        vd1 = vd_inf + (vd0 - vd_inf) * math.exp(-dt / tau)
-        return inc, freq, v1, vd1
+        vd1 = vd_inf + (vd0 - vd_inf) * math.exp(-dt / tau_d)
+        fs1 = c0 + c1 * dt + sum(ck * math.exp(-dt / lk) for ck, lk in terms)
+        return inc, freq, v1, vd1, freq(dt) + ap * fs1
 
     @staticmethod
     def _cross(inc, freq, target, dt):
@@ -208,20 +246,21 @@ class Analog:
                 target = (p.vlo, p.vmid, p.vhi, p.vmid)[ctl["psel"] & 3]
                 self.vint = target + (self.vint - target) * math.exp(-T / p.tau_preset)
             self.vd = 0.0 if ctl["hold"] else self.vd * math.exp(-T / self.tau_p)
+            self.q = None                        # the ring is not running: the port settles with it
             self._end(T)
             out.vint = self.vint
             return out
         if not edges and not en:
-            inc, freq, v1, vd1 = self._segment(T, 0, ctl, self.vint, self.vd, m, band, code)
+            inc, freq, v1, vd1, q1 = self._segment(T, 0, ctl, self.vint, self.vd, self.q, m, band, code)
             if not hold_div:
                 th1 = self.theta + inc(T)
                 out.n_fb = self._g_fb(th1) - self._g_fb(self.theta)
                 out.n_clk4 = self._g_clk4(th1) - self._g_clk4(self.theta)
                 self.theta = th1
-            self.vint, self.vd = v1, vd1
+            self.vint, self.vd, self.q = v1, vd1, q1
             self._end(T)
             out.vint = self.vint
-            out.f_osc = p.f(band, self.vint, self.vd) * self._mult(self.t)
+            out.f_osc = freq(T)
             return out
         t_cur = 0.0
         fb_edges, clk4_edges = [], []
@@ -229,9 +268,10 @@ class Analog:
         while t_cur < T:
             s = self.pfd if en else 0
             dt = T - t_cur
-            inc, freq, v1, vd1 = self._segment(dt, s, ctl, self.vint, self.vd, m, band, code)
+            inc, freq, v1, vd1, q1 = self._segment(dt, s, ctl, self.vint, self.vd, self.q, m, band, code)
+            f_end = freq(dt)
             if hold_div:
-                self.vint, self.vd = v1, vd1
+                self.vint, self.vd, self.q = v1, vd1, q1
                 break
             k_fb = self._g_fb(self.theta) + 1
             t_evt = self._cross(inc, freq, k_fb * self.n - self.theta, dt)
@@ -245,11 +285,11 @@ class Analog:
                         clk4_edges.append(t_cur + tc)
             if t_evt is None:
                 self.theta += inc(dt)
-                self.vint, self.vd = v1, vd1
+                self.vint, self.vd, self.q = v1, vd1, q1
                 break
-            _, _, v1e, vd1e = self._segment(t_evt, s, ctl, self.vint, self.vd, m, band, code)
+            _, _, v1e, vd1e, q1e = self._segment(t_evt, s, ctl, self.vint, self.vd, self.q, m, band, code)
             self.theta = k_fb * self.n
-            self.vint, self.vd = v1e, vd1e
+            self.vint, self.vd, self.q = v1e, vd1e, q1e
             t_cur += t_evt
             fb_edges.append(t_cur)
             clk4_edges.append(t_cur)             # clk4 rises with fb (count 0 of the period)
@@ -272,7 +312,7 @@ class Analog:
         out.phase_err = (self.t + T - self.pfd_since) if self.pfd == 1 else self.last_err
         self._end(T)
         out.vint = self.vint
-        out.f_osc = p.f(band, self.vint, self.vd) * self._mult(self.t)
+        out.f_osc = f_end
         return out
 
     def _end(self, T):

@@ -1,35 +1,66 @@
 """The sampled loop (z domain) and its continuous-time check.
 
 The charge pumps deliver, at each reference edge k, a charge q = I*e_k (e_k = fb - ref edge time,
-s; the PFD's pulse is short against the period, so the charge is an impulse at the edge). From
-that impulse, with dx/dt = df/f_vco the fb edge advance:
+s; the PFD's pulse is short against the period, so the charge is an impulse at the edge). The two
+filters turn it into the oscillator's control:
 
-  integral path  C_int takes q: f steps by Kvi*q/C_int, so x(mT) = Ki*T^2*m*e      Ki = Kvi*Ii/(C_int*N)
-  proportional   Rp||Cp each side takes q: vpp - vpn = 2*(q/Cp)*exp(-t/(Rp*Cp)),
-                 x(mT) = Kp*T*(1 - a^m)*e,  a = exp(-T/(Rp*Cp))                 Kp = 2*Kvp*Ip*Rp/N
+  integral path  C_int takes q: the control steps by Kvi*q/C_int         Ki = Kvi*Ii/(C_int*N)
+  proportional   Rp||Cp each side takes q: vpp - vpn = 2*(q/Cp)*exp(-t/tau_p),
+                 tau_p = Rp*Cp                                           Kp = 2*Kvp*Ip*Rp/N
 
-which is the impulse-invariant transform of both filters with the divider as the sampler:
+and the oscillator follows its control through the control port (RV-7, fitted per corner: Params
+port_tau, port_a)
 
-  H(z) = Ki*T^2 * z^-1/(1 - z^-1)^2 + Kp*T * [z^-1/(1 - z^-1) - a*z^-1/(1 - a*z^-1)]
+  P(s) = (1 - a_p*s*tau)/(1 + s*tau)        (a right-half-plane zero when a_p > 0; P = 1 at tau = 0)
+
+With dx/dt = df/f_vco the fb edge advance, an error e at t = 0 advances fb by x(t) = T*g(t)*e, g the
+impulse response of
+
+  G(s) = [Ki/s + Kp/(1 + s*tau_p)] * P(s)/s.
+
+Partial fractions (c1 = (1 + a_p)*tau, cpa = (tau_p + a_p*tau)/(tau_p - tau),
+cpb = (1 + a_p)*tau/(tau_p - tau)):
+
+  Ki*P(s)/s^2             = Ki*[1/s^2 - c1/s + c1/(s + 1/tau)]
+  Kp*P(s)/(s*(1 + s*tau_p)) = Kp*[1/s - cpa/(s + 1/tau_p) + cpb/(s + 1/tau)]
+
+  g(t) = Ki*[t - c1*(1 - exp(-t/tau))] + Kp*[1 - cpa*exp(-t/tau_p) + cpb*exp(-t/tau)],  g(0) = 0.
+
+Sampled at the reference edges t = mT (the divider is the sampler), with a = exp(-T/tau_p) and
+b = exp(-T/tau), the impulse-invariant open loop H(z) = T * sum_m g(mT) z^-m is
+
+  H(z) = Ki*T^2 * z^-1/(1 - z^-1)^2
+       - Ki*T*c1 * [z^-1/(1 - z^-1) - b*z^-1/(1 - b*z^-1)]
+       + Kp*T * [z^-1/(1 - z^-1) - cpa*a*z^-1/(1 - a*z^-1) + cpb*b*z^-1/(1 - b*z^-1)]
+
+which at tau = 0 (c1 = cpb = 0, cpa = 1) is the port-less loop
+Ki*T^2*z^-1/(1 - z^-1)^2 + Kp*T*[z^-1/(1 - z^-1) - a*z^-1/(1 - a*z^-1)].
+tau_p = tau is a double pole: the model moves tau by 1e-6 of itself there (PORT_NUDGE), which
+changes g by about 1e-6 of itself and keeps the closed forms.
 
 Open loop H(z), closed loop H/(1 + H): the jitter transfer (output phase over reference phase
 times N, normalised), whose -3 dB point is the bandwidth; the phase margin is read at |H| = 1.
 The continuous-time loop of the architecture, with the same fitted parameters, is
 
-  L(s) = (1/s) * [Ki/s + Kp/(1 + s*Rp*Cp)] * exp(-s*T/2)
+  L(s) = (1/s) * [Ki/s + Kp/(1 + s*Rp*Cp)] * P(s) * exp(-s*T/2)
 
 (2*Kvp*Ip*Rp since vpp - vpn sees 2 Rp). The two differ by the sampling: the zero-order hold of
 the average current is what exp(-sT/2) stands for, and |H(e^jwT)| departs from |L(jw)| near fref/2.
+
+The step response is the same loop in the time domain: the modes of g (the ramp, the constant,
+a^m, b^m) are the states of the filter chain in its modal basis, discretised exactly between
+reference edges (step_response).
 """
 import math
 
 import numpy as np
 
 F_MIN = 1e3      # frequency grid for the searches (Hz); the upper end is fref/2 (z) or 5*fref (ct)
+PORT_NUDGE = 1e-6  # tau moved by this share of itself where it meets tau_p (a double pole)
 
 
 def gains(params, n, band, vint, code, k=None):
-    """(Ki [1/s^2], Kp [1/s], tau [s], T [s]) of the loop at band, vint and trim code; k, when
+    """(Ki [1/s^2], Kp [1/s], tau_p [s], T [s]) of the loop at band, vint and trim code; k, when
     given, replaces the code: both pumps at k times their code-16 currents (a continuous trim,
     for finding K0)."""
     kvi = params.kvi(band, vint)
@@ -40,17 +71,50 @@ def gains(params, n, band, vint, code, k=None):
     return ki, kp, params.rp * params.cp, 1 / params.fref
 
 
+def port(params, tau_p):
+    """(tau, a_p) of the control port; tau nudged off tau_p (PORT_NUDGE)."""
+    tau, a_p = float(params.port_tau), float(params.port_a)
+    if tau < 0:
+        raise ValueError(f"port_tau {tau} < 0")
+    if tau > 0 and abs(tau - tau_p) < PORT_NUDGE * tau_p:
+        tau = tau_p * (1 + PORT_NUDGE)
+    return tau, a_p
+
+
+def modes(params, tau_p, T):
+    """The partial-fraction coefficients of g: (c1, cpa, cpb, a, b) as in the module's docstring."""
+    tau, a_p = port(params, tau_p)
+    a = math.exp(-T / tau_p)
+    if tau == 0:
+        return 0.0, 1.0, 0.0, a, 0.0
+    c1 = (1 + a_p) * tau
+    cpa = (tau_p + a_p * tau) / (tau_p - tau)
+    cpb = (1 + a_p) * tau / (tau_p - tau)
+    return c1, cpa, cpb, a, math.exp(-T / tau)
+
+
+def port_response(params, freq):
+    """P(j*2*pi*f)."""
+    s = 1j * 2 * np.pi * np.asarray(freq, float)
+    tau, a_p = float(params.port_tau), float(params.port_a)
+    return (1 - a_p * s * tau) / (1 + s * tau)
+
+
 def open_loop_z(params, n, band, vint, code, freq, k=None):
-    ki, kp, tau, T = gains(params, n, band, vint, code, k)
-    a = math.exp(-T / tau)
+    ki, kp, tau_p, T = gains(params, n, band, vint, code, k)
+    c1, cpa, cpb, a, b = modes(params, tau_p, T)
     zi = np.exp(-1j * 2 * np.pi * np.asarray(freq, float) * T)   # z^-1
-    return ki * T**2 * zi / (1 - zi) ** 2 + kp * T * (zi / (1 - zi) - a * zi / (1 - a * zi))
+    step = zi / (1 - zi)
+    pole_a = a * zi / (1 - a * zi)
+    pole_b = b * zi / (1 - b * zi)
+    return (ki * T**2 * zi / (1 - zi) ** 2 - ki * T * c1 * (step - pole_b)
+            + kp * T * (step - cpa * pole_a + cpb * pole_b))
 
 
 def open_loop_ct(params, n, band, vint, code, freq, k=None):
-    ki, kp, tau, T = gains(params, n, band, vint, code, k)
+    ki, kp, tau_p, T = gains(params, n, band, vint, code, k)
     s = 1j * 2 * np.pi * np.asarray(freq, float)
-    return (ki / s + kp / (1 + s * tau)) / s * np.exp(-s * T / 2)
+    return (ki / s + kp / (1 + s * tau_p)) / s * port_response(params, freq) * np.exp(-s * T / 2)
 
 
 def _bw_pm(h_of, f_max):
@@ -124,20 +188,28 @@ def step_response(params, n, band, vint, code, t, step=0.5e-9):
       t_s    edge times (s)
       y_s    the fb edge delay (s), 0 before the step, -> step in lock
       err_s  fb - ref edge time (s) = y_s - step: -step at t = 0, -> 0
-    The linear sampled loop above, by its difference equations."""
-    ki, kp, tau, T = gains(params, n, band, vint, code)
-    a = math.exp(-T / tau)
+    The linear sampled loop above, by its difference equations: the fb advance at edge m is
+    x_m = T * sum_{j<m} e_j * g((m - j)T), kept as the modal states of g, each exact from edge to
+    edge (r = sum of (m - j)*e_j, sa = sum of a^(m-j)*e_j,
+    sb = sum of b^(m-j)*e_j):
+      x_m = T*{Ki*[T*r - c1*(s1 - sb)] + Kp*[s1 - cpa*sa + cpb*sb]}
+    with s1 the sum of the errors before edge m; after e_m, one period on:
+      s1 += e_m, r += s1, sa = a*(sa + e_m), sb = b*(sb + e_m)."""
+    ki, kp, tau_p, T = gains(params, n, band, vint, code)
+    c1, cpa, cpb, a, b = modes(params, tau_p, T)
     count = int(math.floor(t / T + 1e-9)) + 1
     y = np.zeros(count)
-    s_acc = 0.0          # sum of past errors (integral charge)
-    r_acc = 0.0          # sum of a^(k-j) e_j (proportional decay)
-    xi = 0.0             # integral path's fb advance
-    for k in range(count):
-        x = xi + kp * T * (s_acc - r_acc)
-        y[k] = -x        # advance taken as a negative delay
-        e = y[k] - step  # fb - ref
-        # the charge of edge k: up (fb late, e > 0) speeds the ring up and advances fb
-        s_acc += e
-        r_acc = a * (r_acc + e)
-        xi += ki * T**2 * s_acc
+    s1 = 0.0     # sum of past errors: the integral path's control, and the constant mode
+    r = 0.0      # sum of (m - j)*e_j: the integral path's ramp
+    sa = 0.0     # sum of a^(m - j)*e_j: the proportional filter's decay
+    sb = 0.0     # sum of b^(m - j)*e_j: the control port's pole
+    for m in range(count):
+        x = T * (ki * (T * r - c1 * (s1 - sb)) + kp * (s1 - cpa * sa + cpb * sb))
+        y[m] = -x        # advance taken as a negative delay
+        e = y[m] - step  # fb - ref
+        # the charge of edge m (up: fb late, e > 0, speeds the ring up), then one period on
+        s1 += e
+        r += s1
+        sa = a * (sa + e)
+        sb = b * (sb + e)
     return {"t_s": np.arange(count) * T, "y_s": y, "err_s": y - step}

@@ -21,7 +21,7 @@ package majclk_regs_pkg;
   localparam logic [15:0] BAND_RESET = 16'h0008;
   localparam logic [15:0] DCOUNT_RESET = 16'h0000;
   localparam logic [15:0] TRIM_RESET = 16'h0010;
-  localparam logic [15:0] K0_RESET = 16'h00cc;
+  localparam logic [15:0] K0_RESET = 16'h00d9;
   localparam logic [15:0] SETTLE_RESET = 16'h0064;
   // fields: LSB and width
   localparam int CTRL_EN_LSB = 0;  // enable: 1 starts the sequence; 0 returns to IDLE at once

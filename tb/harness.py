@@ -55,9 +55,14 @@ def design_k0():
 
 def corner_params(corner):
     """(Params, K0) of a corner: its fit, and the design K0 (the register's reset value) written
-    into the K0 register; a missing fit fails the case that needs it, loudly."""
+    into the K0 register; a missing fit, or a fit without the oscillator's control-port response
+    (port_tau, port_a: a fit made before the model had the port, RV-7), fails the case that needs
+    it, loudly, naming the modelfit run that regenerates it."""
     path = _fit_path(corner)
-    return mparams.Params.from_json(str(path)), design_k0()
+    try:
+        return mparams.Params.from_json(str(path)), design_k0()
+    except ValueError as e:
+        raise AssertionError(f"{corner}: {e}") from e
 
 
 class Bench:

@@ -1,4 +1,5 @@
 """Fast tests of the loop model on params.nominal() (architecture numbers, no ngspice)."""
+import json
 import math
 import os
 import sys
@@ -29,8 +30,9 @@ def test_zloop_design_point_is_near_the_architecture():
     assert 1.5e6 < bw < 2.5e6 and pm > 60 and 1.0e6 < fc < 1.6e6
 
 
-def test_step_response_time_model_agrees_with_zloop():
-    p, band, v = nominal_lock_point()
+def step_worst(p, band, v):
+    """Largest difference (s) of the time model's and the sampled loop's responses to a 0.5 ns
+    reference step, over 100 cycles, from a locked start at band and vint v (N = 16, code 16)."""
     a = timemodel.Analog(p, 16, seed=0)
     ctl = dict(bias_en=1, fast=0, preset=1, psel=1, band=band, trim=16, en_pfd=0, hold=1, div_rst_n=1)
     for _ in range(120):
@@ -44,8 +46,12 @@ def test_step_response_time_model_agrees_with_zloop():
     a.cycle(ctl, period=a.T + 0.5e-9)          # the reference steps 0.5 ns later
     tm = [a.cycle(ctl).phase_err for _ in range(100)]
     r = zloop.step_response(p, 16, band, v, 16, 100 * a.T)
-    worst = max(abs(tm[k] - r["err_s"][k]) for k in range(100))
-    assert worst < 0.01 * 0.5e-9
+    return max(abs(tm[k] - r["err_s"][k]) for k in range(100))
+
+
+def test_step_response_time_model_agrees_with_zloop():
+    p, band, v = nominal_lock_point()
+    assert step_worst(p, band, v) < 0.01 * 0.5e-9
 
 
 def test_search_hand_case():
@@ -99,3 +105,154 @@ def test_params_json_round_trip():
     p = params.nominal()
     q = params.Params.from_json(p.to_json(generated_by="test"))
     assert q.f(3, 0.55) == p.f(3, 0.55) and q.ii == p.ii and math.isclose(q.c_int, p.c_int)
+
+
+# ---- the oscillator's control port (RV-7) -------------------------------------------------------
+PORT = (17e-9, 1.0)          # the review's fit of the first-cut port (RV-7): tau 17 ns, a 1
+
+
+def with_port(p, tau, a):
+    p.port_tau, p.port_a = tau, a
+    p.__dict__.pop("_cache", None)
+    return p
+
+
+def ct_integrate(p, n, band, vint, code, edges, step=0.5e-9, sub=400):
+    """The continuous loop integrated by RK4 with `sub` steps a period: the states are the integral
+    control vi, the proportional control w (Rp||Cp), the port's q and the fb advance x; at each
+    reference edge the error e = -x - step puts a charge impulse T*e into both filters."""
+    ki, kp, tau_p, T = zloop.gains(p, n, band, vint, code)
+    tau, ap = p.port_tau, p.port_a
+    h = T / sub
+
+    def deriv(st):
+        vi, w, q, x = st
+        c = vi + w
+        return (0.0, -w / tau_p, ((1 + ap) * c - q) / tau, -ap * c + q)
+    st = (0.0, 0.0, 0.0, 0.0)
+    y = []
+    for _ in range(edges):
+        vi, w, q, x = st
+        y.append(-x)
+        e = -x - step
+        st = (vi + ki * T * e, w + kp * T * e / tau_p, q, x)
+        for _ in range(sub):
+            k1 = deriv(st)
+            k2 = deriv(tuple(s + h / 2 * d for s, d in zip(st, k1)))
+            k3 = deriv(tuple(s + h / 2 * d for s, d in zip(st, k2)))
+            k4 = deriv(tuple(s + h * d for s, d in zip(st, k3)))
+            st = tuple(s + h / 6 * (d1 + 2 * d2 + 2 * d3 + d4) for s, d1, d2, d3, d4 in zip(st, k1, k2, k3, k4))
+    return y
+
+
+def test_step_response_with_port_matches_ct_integration():
+    # the exact modal discretisation against a fine-step integration of the same continuous loop
+    p, band, v = nominal_lock_point()
+    with_port(p, *PORT)
+    edges = 60
+    r = zloop.step_response(p, 16, band, v, 16, (edges - 1) / p.fref)
+    y = ct_integrate(p, 16, band, v, 16, edges)
+    assert max(abs(a - b) for a, b in zip(r["y_s"], y)) < 1e-6 * 0.5e-9
+
+
+def test_step_response_with_port_near_double_pole():
+    # port_tau on Rp*Cp: the nudged closed forms still match the integration
+    p, band, v = nominal_lock_point()
+    with_port(p, p.rp * p.cp, 0.9)
+    r = zloop.step_response(p, 16, band, v, 16, 39 / p.fref)
+    y = ct_integrate(p, 16, band, v, 16, 40)
+    assert max(abs(a - b) for a, b in zip(r["y_s"], y)) < 1e-6 * 0.5e-9
+
+
+def test_open_loop_z_is_the_transform_of_g():
+    # H(z) = T * sum_m g(mT) z^-m with g from the same partial fractions, summed numerically
+    p, band, v = nominal_lock_point()
+    with_port(p, *PORT)
+    ki, kp, tau_p, T = zloop.gains(p, 16, band, v, 16)
+    tau, ap = PORT
+    c1, cpa, cpb = (1 + ap) * tau, (tau_p + ap * tau) / (tau_p - tau), (1 + ap) * tau / (tau_p - tau)
+
+    def g(t):
+        return (ki * (t - c1 * (1 - math.exp(-t / tau)))
+                + kp * (1 - cpa * math.exp(-t / tau_p) + cpb * math.exp(-t / tau)))
+    assert abs(g(0.0)) < 1e-9 * kp
+    for f in (0.3e6, 2e6, 9e6):
+        zi = complex(math.cos(2 * math.pi * f * T), -math.sin(2 * math.pi * f * T))
+        # the ramp's and the constant's sums do not converge on the unit circle: take them in
+        # closed form, sum the decaying modes
+        const = kp - ki * c1
+        rest = sum(T * (g(m * T) - ki * m * T - const) * zi ** m for m in range(1, 3000))
+        direct = ki * T**2 * zi / (1 - zi) ** 2 + T * const * zi / (1 - zi) + rest
+        h = zloop.open_loop_z(p, 16, band, v, 16, [f])[0]
+        assert abs(h - direct) < 1e-6 * abs(h)
+
+
+def test_port_lag_lowers_the_phase_margin():
+    # with the port the margin falls by about the port's lag at the crossover
+    p, band, v = nominal_lock_point()
+    _, pm0, fc0, _ = zloop.bw_pm(p, 16, band, v, 16)
+    with_port(p, *PORT)
+    _, pm1, fc1, _ = zloop.bw_pm(p, 16, band, v, 16)
+    w = 2 * math.pi * fc1
+    lag = math.degrees(math.atan(w * PORT[0]) + math.atan(w * PORT[1] * PORT[0]))
+    assert 10 < pm0 - pm1 and abs((pm0 - pm1) - lag) < 4
+    # the continuous-time check carries P(s) as well, and agrees at a low bandwidth
+    bz, pmz, _, _ = zloop.bw_pm(p, 16, band, v, 16, k=0.1)
+    bc, pmc, _, _ = zloop.ct_check(p, 16, band, v, 16, k=0.1)
+    assert abs(bz / bc - 1) < 0.03 and abs(pmz - pmc) < 3
+
+
+def test_time_model_port_follows_a_band_step():
+    # the control asks for a step of f_s; the ring starts the wrong way (-a of the step) and
+    # follows as 1 - (1 + a)*exp(-t/tau)
+    p = with_port(params.nominal(), *PORT)
+    a = timemodel.Analog(p, 16, seed=0)
+    ctl = dict(bias_en=1, fast=1, preset=1, psel=1, band=5, trim=16, en_pfd=0, hold=1, div_rst_n=1)
+    for _ in range(200):
+        c = a.cycle(ctl)
+    f_old = c.f_osc
+    ctl["band"] = 6
+    f_new = p.f(6, a.vint)
+    got = [a.cycle(ctl).f_osc for _ in range(4)]
+    for k, f in enumerate(got, 1):
+        want = f_new - (1 + PORT[1]) * (f_new - f_old) * math.exp(-k * a.T / PORT[0])
+        assert abs(f - want) < 1e-6 * f_new
+
+
+def test_step_response_time_model_agrees_with_zloop_with_port():
+    p = with_port(params.nominal(), *PORT)
+    band = 6
+    v = p.vint_for(band, 16 * p.fref)
+    assert step_worst(p, band, v) < 0.01 * 0.5e-9
+
+
+def test_fit_json_without_port_is_refused():
+    d = json.loads(params.nominal().to_json())
+    del d["port_tau"], d["port_a"]
+    try:
+        params.Params.from_json(json.dumps(d))
+    except ValueError as e:
+        assert "modelfit" in str(e)
+    else:
+        raise AssertionError("a fit without the port response was accepted")
+
+
+def test_release_fit():
+    # second review case 2: an exponential through the 2 us and 5 us points, else the 5 us value held
+    from model import fit
+    step, tau, _ = fit.release_fit(0.008, 0.004)
+    assert math.isclose(tau, 3e-6 / math.log(2)) and math.isclose(step * math.exp(-2e-6 / tau), 0.008)
+    step, tau, note = fit.release_fit(0.004, 0.005)
+    assert step == 0.005 and tau == fit.TAU_BANK_FLAT and "no decay" in note
+
+
+def test_ring_pass_early_stop_only_shortens():
+    # the early stop keeps the pass's step and never runs longer than the estimate's own stop
+    from model import fit
+    full, t_full = fit.ring_pass("x", 6, 0.6, 0.0, 800e6)
+    short, t_short = fit.ring_pass("x", 6, 0.6, 0.0, 800e6, stop=(800e6, 1.2))
+    longer, _ = fit.ring_pass("x", 6, 0.6, 0.0, 800e6, stop=(100e6, 1.2))
+    tran = [t.split("\n")[[i for i, x in enumerate(t.split("\n")) if x.startswith("tran")][0]].split()
+            for t in (full, short, longer)]
+    assert t_full == t_short and tran[0][1] == tran[1][1] and float(tran[1][2]) < float(tran[0][2])
+    assert tran[2] == tran[0]

@@ -72,9 +72,27 @@ is set.
 ## K0
 
 k = (K0/16)·4P/Δ sets both pumps' trim so that the loop has its design bandwidth: K0/16 is the
-Δcount4 per 4P (K0 carries four fractional bits) at which the loop has its design bandwidth with
-k = 1 (trim code 16). The model at typ gives 188.5 (`model/fits/typ.json`, `k0`), but the codes the
-five corners need span about 3.3× against the DAC's 3.13×, so the reset value in the register table
-is 204, which splits the clamps between slow_cold (code 0 at N = 12) and slow (code 31 at N = 19):
-the trim's k error stays within 3.03% and the bandwidth within 1.93 to 2.35 MHz at every corner and
-N on the committed fits (tools/regmap.py's comment).
+Δcount4 per 4P (K0 carries four fractional bits) at which the loop has its design bandwidth, 2.0 MHz,
+with k = 1 (trim code 16). The model finds it with the oscillator's control port in (design review
+RV-7: the frequency follows its control as (1 − a·sτ)/(1 + sτ), fitted at each corner): the model
+bench prints `k0_design` at each corner, and `python3 tools/regmap.py --k0-scan` takes the five
+corners' fits (`model/fits/*.json`, each with its port response), calibrates every N and prints,
+for each K0, the trim codes' range, the bandwidths' range and the least phase margin; it names the
+K0 whose codes all lie within 2 to 29 (RV-11) with the bandwidth nearest 2.0 MHz, or, when no K0
+keeps every code there, the one that oversteps that room least. The register table's reset value
+(`tools/regmap.py`, K0_RESET) is set from it.
+
+The codes the corners and N need span `k_spread` (the scan's first line: the largest over the
+smallest 4P/Δcount4), which does not depend on K0; codes 2 to 29 hold at most (14 + 29)/(14 + 2) =
+2.69. On the fits committed before the port was measured the span is 3.31 (up to 1.58 of it across
+N at one corner: 4P/Δcount4 goes as N/Kvi, so it follows the bands' spread of Kv/f), so no K0 keeps
+every code within 2 to 29 there: the trim's range or that spread, not K0, is what RV-11 asks to change.
+
+## The analog side of the time model
+
+The time model (`model/timemodel.py`) that the cocotb bench and the model bench run against the
+logic holds, beside the bands, pumps and filters: the control port (the ring follows its control,
+band and bank included, through (1 − a·sτ)/(1 + sτ) with the fit's `port_tau` and `port_a`), and the
+bank filter's release when `fast` falls (a relative frequency step `release_step` decaying with
+`tau_bank`, fitted from the frequency 2 µs and 5 µs after `fast` falls; second review, case 2). A
+fit without the port response is refused (regenerate it with the `modelfit` bench).
