@@ -18,8 +18,9 @@ sim: deps
 deps:
 	$(PYTHON) -m pip install -q pytest cocotb numpy matplotlib
 
+# --durations: each test's time in the log (the block benches are most of make test's time)
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=12 tests
 
 signoff: deps
 	signoff run signoff/majclk.toml

@@ -20,6 +20,9 @@ import sys
 import time
 import xml.etree.ElementTree as ET
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runtime  # noqa: E402  benches/runtime.py: the bench's own wall and CPU time
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 
@@ -89,7 +92,7 @@ def main():
         import json
         for k, v in sorted(json.loads(figures.read_text()).items()):
             print(f"{k} = {v}")
-    print(f"wall_minutes = {(time.time() - t0) / 60:.2f}")
+    runtime.report()
     return 0
 
 

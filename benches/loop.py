@@ -10,16 +10,25 @@ below, which goes on to the corner's whole transistor deck. SIGNOFF_HEADER (the 
 a simulation that fails or a figure that can't be read exits non-zero.
 
 The decks are the `pll` top of cells/pll.spice with ideal control inputs, as majclk_ctrl sets them
-after its calibration, and an ideal 50 MHz reference; N = 16 (800 MHz).
+after its calibration; N = 16 (800 MHz). The 50 MHz reference reaches the PFD as on chip (RV-11): a
+source with 100 ps edges behind 1 kOhm into the kit's sg13g2_buf_1, whose output is the PFD's ref
+(the figures read the edges there).
 
 1. cpin: the serializer flop's clock-pin capacitance at this corner (charge over swing).
 2. start passes: the pll deck with the loop open (pfd en low, cp_prop hold high, vint on C_int by
    an .ic) at the calibration's band and trim and the model's vint of 800 MHz. The first two each
    measure fb over two periods and correct vint by the model's local gain (one correction left
-   0.035% at typ, about 90 ps of pull-in transient); the third gives the first fb edge, and the
-   reference is placed on it, so the loop starts locked in phase and frequency.
-3. one closed-loop run (RV-6): pfd en and hold released 2 ns before the first aligned reference
-   edge; SETTLE_US of settling; the static phase over the next WINDOW_CYCLES reference cycles;
+   0.035% at typ, about 90 ps of pull-in transient); the third gives the first fb edge.
+   Offset probes, beside the second and third passes: bias, pfd, cp_int and cp_prop alone, the
+   reference through its buffer, fb a ramp of the divider's own rise time (from pass 1), vint held
+   at the lock point, at two fb - ref offsets; where the integral pump's net charge a cycle is zero
+   is the loop's static phase to first order (the pumps' mismatch at that vint); the probes also
+   measure the reference path's delay. The reference is placed so that fb - ref starts there, the
+   loop locked in frequency (ideal reference, runs by hand: -47.7 ps against -35.1 ps settled at
+   typ; -92 ps at slow_cold against the CI run's figure of 54.7 ps). What is then left to settle
+   is vint's slow tail (see SETTLE_US), which the start does not remove.
+3. one closed-loop run (RV-6): pfd en and hold released 2 ns before the first reference edge;
+   SETTLE_US of settling; the static phase over the next WINDOW_CYCLES reference cycles;
    then the reference steps STEP_PS later (its edges from a second source, switched while both are
    low), and STEP_CYCLES cycles of the step response are recorded. The run writes v(ref), v(fb),
    v(up), v(dn) (wrdata) and the script reads edges and pulse widths from them:
@@ -31,13 +40,17 @@ after its calibration, and an ideal 50 MHz reference; N = 16 (800 MHz).
    - the step response: the fb edge's shift against its static position after each shifted
      reference edge, compared with the model's response at the same corner, band and trim code:
      `step_error_pct` is the largest difference of the two, as a share of the step.
-4. power pass (typical corner only): 200 ns from the locked start with the 16 real flops; mean
-   supply power over the last 100 ns. It runs beside the closed-loop run.
+4. power pass (typical corner only): from the locked start with the 16 real flops; mean supply
+   power over POWER_FROM to POWER_TO after the first reference edge. It runs beside the
+   closed-loop run.
+The bench ends with its own wall and CPU time (benches/runtime.py), the fit's included.
 
-MAJCLK_SETTLE_US, MAJCLK_STEP_CYCLES, MAJCLK_LOOP_OPTIONS and MAJCLK_TSTEP_MAX_PS change the
-settling, the step record, the simulator options and the largest time step for the design-review
-runs done by hand (RV-5's reltol 1e-4 with a 5 ps step cap, DR-9's long step record;
-docs/review.md); signoff's runs use the defaults.
+MAJCLK_SETTLE_US, MAJCLK_WINDOW_CYCLES, MAJCLK_STEP_CYCLES, MAJCLK_LOOP_OPTIONS and
+MAJCLK_TSTEP_MAX_PS change the settling, the static-phase window, the step record, the simulator
+options and the largest time step for the design-review runs done by hand (RV-5's reltol 1e-4 with a
+5 ps step cap, DR-9's long step record; docs/review.md); MAJCLK_REF_IDEAL=1 drives ref from the
+ideal 20 ps source of the runs before RV-11 (for comparisons with them); MAJCLK_JOBS=1 runs one deck
+at a time (by hand, on a shared machine). signoff's runs use the defaults.
 
 With MAJCLK_DR1 set (a design-review run, by hand): the pll deck with the loop open and vint preset
 to vlo, then vhi, gives the oscillator gain the calibration sees, against the oscillator alone at
@@ -46,25 +59,45 @@ the same band and vint (DR-1).
 The band curves (`band_and_vint`) find a band and vint from the oscillator alone, without the model;
 benches/acquire.py uses them.
 """
+import bisect
 import os
 import re
 import subprocess
 import sys
 import time
 
+import runtime
+
 FREF = 50e6
 N = 16
 FTARGET = N * FREF
-# from the measured locked start, the static phase settles with a time constant of about 0.4 us
-# (the offset of the pumps builds up through the loop): after 0.5 us the halves of the window still
-# differed by 8 to 22 ps at typ, slow and fast_hot (docs/review.md, DR-9)
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "1.5"))
-WINDOW_CYCLES = 50        # reference cycles averaged for the static phase
+# Settling (RV-6): what the start leaves is a slow tail of vint, not of the phase: in the closed
+# loop vint ends about 1 mV above the open-loop passes' value (slow_cold, by hand) and gets there
+# through the integral path with a time constant of about 0.6 us, the static phase with it. Runs by
+# hand with the ideal reference: at typ (1.5 us and 50 cycles, as before) the figure read 35.1 ps,
+# and the 20 cycles after 1.2 us of the same run 32.9 ps (halves 1.3 ps apart); at slow_cold 20
+# cycles after 0.8 us read 47.1 ps against the CI run's 54.7 ps: 0.8 us is too short
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "1.2"))
+# the static phase is the mean over the window; once settled each reference cycle repeats (N is
+# fixed), so 20 cycles (was 50) suffice, and their halves still show a reading that moves
+WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "20"))
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
 STEP_PS = 500.0           # the reference phase step (architecture, "Model, benches and rows")
-STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "50"))  # 1 us of step response
-TSTEP_MAX = float(os.environ.get("MAJCLK_TSTEP_MAX_PS", "25")) * 1e-12   # 50 steps a cycle at 800 MHz (RV-6)
+# 20 cycles (0.4 us, was 50): in the runs by hand the largest difference of the two responses
+# came at the 10th cycle at typ (the same 20.59% over 10, 20 and 50 cycles) and at the 12th at
+# slow_cold (a 15-cycle record); beyond 50 cycles they differ by at most 3.4% of the step (DR-9)
+STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "20"))
+# offset probe: the pumps alone at two fb - ref offsets (ps), to start the loop at its static phase
+PROBE_PS = (0.0, 80.0)
+# decks at once inside the bench (start pass and probe, loop and power): 2; MAJCLK_JOBS=1 by hand
+# on a shared machine
+PARALLEL = os.environ.get("MAJCLK_JOBS", "2") != "1"
+# 50 steps a cycle at 800 MHz (RV-6)
+TSTEP_MAX = float(os.environ.get("MAJCLK_TSTEP_MAX_PS", "25")) * 1e-12
 T_RST = 30e-9             # divctl out of reset
+# the power pass's average, after the first reference edge: 40 to 80 ns (was 100 to 200 ns; the two
+# read 4.8429 and 4.8453 mW in one typ run by hand, the deck 80 ns long instead of 200)
+POWER_FROM, POWER_TO = 40e-9, 80e-9
 RING_T0 = 15e-9           # band curves: periods counted from here (the kicked ring settles in 5 ns)
 RING_PERIODS = 16         # ... over this many clk_out periods
 # reltol 2e-3: the frequency within 0.02% of reltol 1e-3 and 1.6x faster (first cut); RV-5's
@@ -153,6 +186,48 @@ echo RES cpin_ff $&cpin_ff
 .end
 """
 
+PROBE_DECK = """* loop bench: offset probe, the pumps alone with fb {dps:.0f} ps after ref (nominal)
+.include {header}
+.include {netlist}
+{kit_buffer}.options {options}
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+* en rises after t = 0, as the sequencer releases it (the PFD's dynamic flops need it)
+ven en_pfd 0 pwl(0 0 20n 0 20.02n {vdd})
+vhold hold 0 0
+vpreset preset 0 0
+vpsel1 psel1 0 0
+vpsel0 psel0 0 {vdd}
+{trim_sources}{ref_sources}vfb fb 0 pulse(0 {vdd} {tfb} {fe} {fe} {fw} 20n)
+* vint held at the calibration's lock point: the current into it is the integral pump's net
+* current; vpp, vpn on the proportional pump's own Rp || Cp
+vvint vint 0 {vint}
+xbias bias_en ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd 0 bias
+xpfd ref fb en_pfd up upb dn dnb lkd vdd 0 pfd
+xcpi up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 vlo vmid vhi vint ib0
++ vdd 0 cp_int
+xcpp up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 hold vcm vpp vpn ib1 vdd 0 cp_prop
+.tran 2p {tstop} 0 {tmax}
+.control
+set num_threads=1
+run
+meas tran tr when v(ref)={half} rise={kmeas}
+meas tran tf when v(fb)={half} rise={kmeas}
+meas tran qint integ i(vvint) from={ta} to={tb}
+let vd = v(vpp) - v(vpn)
+meas tran vdp avg vd from={ta} to={tb}
+let d_ps = (tf - tr) * 1e12
+let lead_ps = (tr - {tr_src}) * 1e12
+let q_fc = qint * 1e15
+echo RES d_ps $&d_ps
+echo RES lead_ps $&lead_ps
+echo RES q_fc $&q_fc
+let vdp_mv = vdp * 1000
+echo RES vdp_mv $&vdp_mv
+.endc
+.end
+"""
+
 BAND_SOURCES = """vband3 band3 0 {b3}
 vband2 band2 0 {b2}
 vband1 band1 0 {b1}
@@ -196,10 +271,10 @@ echo RES f_mhz $&f_mhz
 PLL_DECK = """* loop bench: {title}
 .include {header}
 .include {netlist}
-.include {root}/cells/pll.spice
+{kit_buffer}.include {root}/cells/pll.spice
 .options {options}
 vdd vdd 0 {vdd}
-* reference: 50 MHz, 20 ps edges, first rising edge at tref; {ref_note}
+* reference: 50 MHz, first rising edge of the source at tref; {ref_note}
 {ref_sources}
 * calibration and control inputs, as majclk_ctrl sets them after its calibration
 vbias_en bias_en 0 {vdd}
@@ -230,12 +305,65 @@ run
 .end
 """
 
-REF_PLAIN = "vref ref 0 pulse(0 {vdd} {tref} 20p 20p 9.98n 20n)"
+# RV-11: the reference reaches the PFD as it would on chip: a 50 MHz source with 100 ps edges
+# (0 to 100%) behind 1 kOhm of source impedance (a small on-chip driver's), into a kit buffer
+# (sg13g2_buf_1) whose output drives the PFD's ref pin and 10 fF of wire. The figures read the
+# edges at the PFD's input (the buffer's output). tref is the time of the edge at the PFD's input:
+# the source leads it by the path's delay (REF_LEAD, measured in start pass 1).
+# MAJCLK_REF_IDEAL=1 (by hand, for comparison with the runs before RV-11): the ideal 20 ps source
+# straight on ref.
+REF_IDEAL = bool(os.environ.get("MAJCLK_REF_IDEAL"))
+if REF_IDEAL:
+    REF_EDGE = "20p"
+    REF_PATH = ""
+    REF_OUT = "ref"
+else:
+    REF_EDGE = "100p"
+    REF_PATH = """rsrc refsrc refin 1k
+xrefbuf ref refin vdd 0 sg13g2_buf_1
+cwref ref 0 10f
+"""
+    REF_OUT = "refsrc"
+REF_PLAIN = "vref {out} 0 pulse(0 {vdd} {tref} {edge} {edge} {width} 20n)\n{path}"
 # the phase step: a second source STEP_PS later; the B source takes it from tsw on, a time at which
-# both are low (mid low phase), so the switch itself moves no edge
-REF_STEP = """vr1 r1 0 pulse(0 {vdd} {tref} 20p 20p 9.98n 20n)
-vr2 r2 0 pulse(0 {vdd} {tref2} 20p 20p 9.98n 20n)
-bref ref 0 v = time < {tsw} ? v(r1) : v(r2)"""
+# both are low (mid low phase), so the switch itself moves no edge; both go through the same path
+REF_STEP = """vr1 r1 0 pulse(0 {vdd} {tref} {edge} {edge} {width} 20n)
+vr2 r2 0 pulse(0 {vdd} {tref2} {edge} {edge} {width} 20n)
+bref {out} 0 v = time < {tsw} ? v(r1) : v(r2)
+{path}"""
+
+
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def kit_buffer_include():
+    """An .include line for the kit's sg13g2_buf_1, taken from the kit's own file into this run's
+    folder (signoff's netlist holds only the kit cells that the listed cells use)."""
+    if REF_IDEAL:
+        return ""
+    path = os.path.join(RUNDIR, "sg13g2_buf_1.spice")
+    if not os.path.exists(path):
+        try:
+            text = open(KIT_CELLS).read()
+        except OSError as e:
+            fail(f"the kit's standard cells ({KIT_CELLS}): {e}")
+        m = re.search(r"^\.subckt sg13g2_buf_1 .*?^\.ends\b[^\n]*\n", text, re.S | re.M | re.I)
+        if not m:
+            fail(f"no sg13g2_buf_1 in {KIT_CELLS}")
+        with open(path, "w") as f:
+            f.write("* sg13g2_buf_1, from " + KIT_CELLS + "\n" + m.group(0))
+    return f".include {path}\n"
+
+
+def ref_edge_s():
+    return float(REF_EDGE[:-1]) * 1e-12
+
+
+def ref_format():
+    """The reference sources' fields: 50% duty at the half-supply crossing."""
+    return dict(vdd=VDD, out=REF_OUT, path=REF_PATH, edge=REF_EDGE,
+                width=f"{10e-9 - ref_edge_s():.6g}")
 
 
 def band_sources(band):
@@ -266,13 +394,15 @@ def pll_deck(title, band, vint, tstop, en=False, preset=None, tref=5e-9, ten=Non
     psel = {"vlo": (0, 0), "vmid": (0, 1), "vhi": (1, 0)}.get(preset, (0, 1))
     if ten is None:
         ten = tstop * 2          # never released: the loop stays open
+    src = ref_format()
     if step_at is None:
-        ref, note = REF_PLAIN.format(vdd=VDD, tref=tref), "no phase step"
+        ref, note = REF_PLAIN.format(tref=tref, **src), "no phase step"
     else:
-        ref = REF_STEP.format(vdd=VDD, tref=tref, tref2=tref + STEP_PS * 1e-12, tsw=step_at)
+        ref = REF_STEP.format(tref=tref, tref2=tref + STEP_PS * 1e-12, tsw=step_at, **src)
         note = f"its edges {STEP_PS:.0f} ps later from {step_at:.6g} s on (the phase step)"
     return PLL_DECK.format(
-        title=title, header=HEADER, netlist=NETLIST, root=ROOT, options=OPTIONS, vdd=VDD,
+        title=title, header=HEADER, netlist=NETLIST, root=ROOT, kit_buffer=kit_buffer_include(),
+        options=OPTIONS, vdd=VDD,
         ref_sources=ref, ref_note=note, ten=ten, ten_r=ten + 20e-12, en_hi=VDD if en else 0,
         hold_lo=0 if en else VDD, preset=VDD if preset else 0, psel1=psel[0] * VDD,
         psel0=psel[1] * VDD, band_sources=band_sources(band), trim_sources=trim_sources(trim),
@@ -325,6 +455,43 @@ end
 """
 
 
+PROBE_T0 = 25e-9           # first reference edge of the probe (en released at 20 ns)
+PROBE_CYCLES = 7          # the last two cycles are measured (the pumps' amplifiers settle first)
+
+
+def start_probe(dps, vint, trim, fb_rise=20e-12):
+    """The offset probe at fb - ref = dps (nominal): bias, pfd, cp_int and cp_prop as in pll,
+    the reference through the same path as the loop deck's, vint held at the lock point."""
+    # about the path's delay (typ); the deck measures the actual fb - ref
+    lead = 10e-12 if REF_IDEAL else 175e-12
+    fe = fb_rise / 0.8                        # 10 to 90% in fb_rise: a ramp of fe
+    tfb = PROBE_T0 + lead + dps * 1e-12 - fe / 2
+    ta = PROBE_T0 + (PROBE_CYCLES - 2) / FREF - 5e-9
+    deck = PROBE_DECK.format(dps=dps, header=HEADER, netlist=NETLIST,
+                             kit_buffer=kit_buffer_include(), options=OPTIONS, vdd=VDD,
+                             trim_sources=trim_sources(trim),
+                             ref_sources=REF_PLAIN.format(tref=PROBE_T0, **ref_format()),
+                             tfb=tfb, fe=f"{fe:.4g}", fw=f"{10e-9 - fe:.6g}", vint=vint,
+                             tstop=ta + 2 / FREF + 1e-9, tmax=TSTEP_MAX,
+                             half=HALF, kmeas=PROBE_CYCLES - 1, ta=ta, tb=ta + 2 / FREF,
+                             tr_src=PROBE_T0 + (PROBE_CYCLES - 2) / FREF)
+    return start_deck(f"probe_{'m' if dps < 0 else 'p'}{abs(dps):.0f}", deck)
+
+
+def static_offset(pa, pb):
+    """fb - ref at which the integral pump's net charge a cycle is zero (the loop's static phase,
+    to first order), and vpp - vpn there: linear between the two probes."""
+    said = (f"{pa['q_fc']:.3f} fC at {pa['d_ps']:.1f} ps, "
+            f"{pb['q_fc']:.3f} fC at {pb['d_ps']:.1f} ps")
+    if abs(pb["q_fc"] - pa["q_fc"]) < 1e-3 or abs(pb["d_ps"] - pa["d_ps"]) < 10:
+        fail(f"offset probe: the integral pump's charge does not follow fb - ref ({said})")
+    x = -pa["q_fc"] / (pb["q_fc"] - pa["q_fc"])
+    d = pa["d_ps"] + x * (pb["d_ps"] - pa["d_ps"])
+    if abs(d) > 300:
+        fail(f"offset probe: zero net charge at {d:.0f} ps, beyond any static phase ({said})")
+    return d, pa["vdp_mv"] + x * (pb["vdp_mv"] - pa["vdp_mv"])
+
+
 # ---- reading the closed-loop run's waveforms --------------------------------------------------------
 def read_wave(path):
     """Columns of a wrdata file written with wr_singlescale: time then one column a vector."""
@@ -352,7 +519,7 @@ def rising_edges(t, v, level):
 def integral(t, y, a, b):
     """Trapezoidal integral of y over [a, b] on the simulator's own grid."""
     acc = 0.0
-    for k in range(1, len(t)):
+    for k in range(max(1, bisect.bisect_left(t, a)), min(len(t), bisect.bisect_right(t, b) + 1)):
         lo, hi = max(t[k - 1], a), min(t[k], b)
         if hi <= lo:
             continue
@@ -375,6 +542,15 @@ def edge_pairs(ref, fb, t_from, t_to):
     return pairs
 
 
+_UD = {}
+
+
+def ud_all(vup, vdn):
+    if "ud" not in _UD:
+        _UD["ud"] = [(a - b) / VDD for a, b in zip(vup, vdn)]
+    return _UD["ud"]
+
+
 def halves(values, what):
     """The two halves' means and whether they agree within HALF_AGREE_PS (a reading that still
     moves is no reading: the caller then leaves its figure out and says why)."""
@@ -391,8 +567,8 @@ def halves(values, what):
 def transistor_loop(band, vint, kvi_hz_v, trim, model_step=None):
     """The corner's transistor loop at the calibration's band and trim code (module docstring,
     steps 1 to 4). vint: the model's vint of 800 MHz; kvi_hz_v: the model's local gain there.
-    model_step(times) -> the model's fb shift in ps at those times after the step (None: the
-    step is recorded but not compared). Returns the figures as a dict."""
+    model_step(times) -> the model's fb shift in ps at those times
+    after the step (None: the step is recorded but not compared). Returns the figures as a dict."""
     t_start = time.time()
     cpin = run_deck("cpin", CPIN_DECK.format(header=HEADER, netlist=NETLIST, vdd=VDD),
                     ["cpin_ff"])["cpin_ff"]
@@ -403,22 +579,47 @@ def transistor_loop(band, vint, kvi_hz_v, trim, model_step=None):
 
     # start passes: the loop open at that band, trim and vint; fb over two periods corrects vint
     # by the model's local gain, twice, and the last pass's first fb edge is where the reference
-    # goes
+    # goes. Beside the first two, the offset probes (the pumps alone at two fb - ref offsets)
+    # give the static phase to first order and the proportional port's offset there, so that
+    # the loop starts near its static state rather than at zero phase (RV-6: the settling)
     meas = f"""meas tran tfb1 when v(xpll.fb)={HALF} rise=1
 meas tran tfb3 when v(xpll.fb)={HALF} rise=3
+meas tran tfb_lo when v(xpll.fb)={0.1 * VDD} rise=1
+meas tran tfb_hi when v(xpll.fb)={0.9 * VDD} rise=1
 let f_mhz = {N} * 2 / (tfb3 - tfb1) / 1e6
+let fb_rise_ps = (tfb_hi - tfb_lo) * 1e12
 echo RES tfb1 $&tfb1
 echo RES f_mhz $&f_mhz
+echo RES fb_rise_ps $&fb_rise_ps
 """
     tstop = T_RST + 3.3 * N / FTARGET + 10e-9
+    probe = {}
     for k in (1, 2, 3):
-        st = run_deck(f"start{k}", pll_deck(f"open loop, start pass {k}", band, vint, tstop,
-                                            cpin=cpin, trim=trim, measures=meas), ["tfb1", "f_mhz"])
+        job = start_deck(f"start{k}", pll_deck(f"open loop, start pass {k}", band, vint, tstop,
+                                               cpin=cpin, trim=trim, measures=meas))
+        if k == 1:
+            st = finish_deck(job, ["tfb1", "f_mhz", "fb_rise_ps"])
+            fb_rise = st["fb_rise_ps"] * 1e-12
+        else:
+            # the probes at the first correction's vint (the second moves it by well under 1 mV),
+            # fb as a ramp of the divider's own 10 to 90% rise time
+            pjob = start_probe(PROBE_PS[k - 2], vint, trim, fb_rise)
+            if not PARALLEL:
+                probe[k] = finish_deck(pjob, ["d_ps", "lead_ps", "q_fc", "vdp_mv"])
+            st = finish_deck(job, ["tfb1", "f_mhz"])
+            if PARALLEL:
+                probe[k] = finish_deck(pjob, ["d_ps", "lead_ps", "q_fc", "vdp_mv"])
         figures[f"f_start{k}_mhz"] = st["f_mhz"]
         if k < 3:
             vint += (FTARGET - st["f_mhz"] * 1e6) / kvi_hz_v
+    e_start, vdp_mv = static_offset(probe[2], probe[3])
+    figures.update({"start_phase_ps": e_start, "start_vdiff_mv": vdp_mv,
+                    "fb_rise_ps": fb_rise * 1e12})
     figures["vint_lock_v"] = vint
-    tref = st["tfb1"]
+    lead = (probe[2]["lead_ps"] + probe[3]["lead_ps"]) / 2 * 1e-12
+    figures["ref_lead_ps"] = lead * 1e12
+    # the source's edge such that the reference reaches the PFD e_start before fb's first edge
+    tref = st["tfb1"] - e_start * 1e-12 - lead
     ten = tref - 2e-9                       # pfd en and hold released 2 ns before it
 
     # one closed-loop run: settle, the static-phase window, then the phase step and its record
@@ -439,8 +640,10 @@ echo RES vint_end $&vint_end
                                            vint, t_end, en=True, tref=tref, ten=ten, cpin=cpin,
                                            trim=trim, measures=loop_meas, step_at=t_sw, saves=saves))
     power_job = None
+    if not PARALLEL:
+        lp = finish_deck(loop_job, ["vint_end"])
     if CORNER == "typ":      # the power row's corner, with the real flops, beside the loop run
-        t0, t1 = tref + 100e-9, tref + 200e-9
+        t0, t1 = tref + POWER_FROM, tref + POWER_TO
         pw_meas = f"""meas tran iavg avg i(vdd) from={t0} to={t1}
 let power_mw = -iavg * {VDD} * 1000
 echo RES power_mw $&power_mw
@@ -448,7 +651,8 @@ echo RES power_mw $&power_mw
         power_job = start_deck("power", pll_deck("power, real serializer flops", band, vint, t1,
                                                  en=True, tref=tref, ten=ten, flops=1, cpin=cpin,
                                                  trim=trim, measures=pw_meas))
-    lp = finish_deck(loop_job, ["vint_end"])
+    if PARALLEL:
+        lp = finish_deck(loop_job, ["vint_end"])
     if power_job:
         figures["power_mw"] = finish_deck(power_job, ["power_mw"])["power_mw"]
 
@@ -456,12 +660,19 @@ echo RES power_mw $&power_mw
     ref_edges = rising_edges(t, vref, HALF)
     fb_edges = rising_edges(t, vfb, HALF)
 
+    # every cycle's fb - ref and up - dn from the release on, for the record (how the loop settles)
+    allc = edge_pairs(ref_edges, fb_edges, tref, t_end - 1 / FREF)
+    with open(os.path.join(RUNDIR, "cycle_trace.txt"), "w") as f:
+        f.write("# t_ref_edge_s fb_minus_ref_ps up_minus_dn_ps\n")
+        for r, d in allc:
+            f.write(f"{r:.9e} {d * 1e12:.3f} {integral(t, ud_all(vup, vdn), r - 5e-9, r + 15e-9) * 1e12:.3f}\n")
+
     # static phase: fb - ref edges and up - dn widths over the window's cycles
     win = edge_pairs(ref_edges, fb_edges, w0, w1)
     if len(win) != WINDOW_CYCLES:
         fail(f"{len(win)} reference edges in the static-phase window, not {WINDOW_CYCLES}")
     e_ps = [d * 1e12 for _, d in win]
-    ud = [(a - b) / VDD for a, b in zip(vup, vdn)]
+    ud = ud_all(vup, vdn)
     ud_ps = [integral(t, ud, r - 5e-9, r + 15e-9) * 1e12 for r, _ in win]
     e1, e2, e_ok = halves(e_ps, "fb - ref")
     u1, u2, u_ok = halves(ud_ps, "up - dn")
@@ -493,7 +704,7 @@ echo RES power_mw $&power_mw
             f.write(f"{a:.6e} {s:.3f} {m:.3f}\n")
     if model_step:
         figures["step_error_pct"] = max(abs(s - m) for s, m in zip(shift_ps, model)) / STEP_PS * 100
-    figures["wall_minutes"] = (time.time() - t_start) / 60
+    figures["transistor_minutes"] = (time.time() - t_start) / 60
     return figures
 
 
@@ -526,6 +737,7 @@ def report(figures):
             fail(f"{k} is not a number")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
+    runtime.report()
 
 
 if __name__ == "__main__":
