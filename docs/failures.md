@@ -122,6 +122,59 @@ private sweep deck outside the repository; every other figure names its bench.
   filter resistor (the filtered node sits 0.47 mV from the reference at typ). Open
   (`case-2.release`): the logic waits SETTLE cycles for it.
 
+Issue 13 (the oscillator's second cut; scratch decks outside the repository unless a bench is named):
+
+- **The control port started the wrong way and reached half its step after 21 to 29 ns (RV-7).**
+  Cause: the ring runs RC-limited, so its frequency follows vbp; at fixed vbp more tail current
+  widens the swing and slows the ring, and only the replica loop (0.6 pF of MIM plus the loads'
+  gates against a 10 µA OTA on the beta-multiplier leg, 6.3 µA at slow_cold) turned a current step
+  into frequency. Fix: no MIM on vbp, loads at a quarter of their gate area (12u/0.26u), the OTA at
+  about 42 µA from ring_core's own V/R current: t50 2.2 to 3.5 ns, no wrong-way start
+  (docs/attempts/step_agreement.md, attempt 2).
+- **A fast replica amplifier sized with 16 to 64 µm single fingers read t50 10 ns and 31% wrong way.**
+  Cause: the kit's PSP cards are not valid for wide single fingers (a pmos 48u/0.5u with one finger
+  carried 3 µA where four fingers carry 106 µA at the same bias). Fix: fingers of 8 µm or less in
+  every device of ring_core.
+- **Input pairs of 20 µm stopped the ring at slow, band 15, at the compliance floor** (10 mV peak).
+  Cause: too little stage gain at the lowest tail overdrive. Fix: 32 µm pairs (234 mV there).
+- **With the lighter ring, fast's band 15 outran the bands bench's 8 ps probe step (2515 MHz) and
+  fast_hot's band 0 sat at 553 MHz** (iunit 3.6 µA, the previous ring_ctrl). Fix: ring_core's swing
+  level, set by the swing reference's pmos width (below), puts fast_hot's band 0 at 540 MHz with
+  iunit unchanged (scratch runs; the bands bench in the CI run gives the figures).
+- **The band nearest 800 MHz drifted 54% of its span at slow over −40 to 125 C (RV-9).** Cause: the
+  swing reference (a pmos |vgs| at a V/R current plus R2) was sized at typ; a |vgs| at a V/R current
+  falls by the same amount at ss, tt and ff, while the RC-limited ring needs about 50 mV of swing
+  fall at ff, 63 at tt and 69 to 77 at ss to hold a band. Fix: a |vgs| multiplier (pmos 7u/1u, Ra
+  and Rb of rppd, gain 1.26) spreads the swing level across process so each corner sits on the slope
+  it needs.
+- **The swing reference's first re-sizing (10u, Rb 84u) over-corrected on the final pair of cells**
+  (fast_hot +18% of a span, band 0 at 618 MHz). Cause: it was tuned on the earlier stage sizes; the
+  lighter stage at ff needs less fall and a larger swing. Fix: 7u with Rb 74u, tuned on the cells
+  that landed.
+- **ring_ctrl's tail-current noise was 33× its budget (RV-8).** Cause: ~150 µA mirrored 1:10.5 into
+  the ring through undegenerated legs, and the V-to-I pairs' tail noise landing whole on one side.
+  Fix (in part): ratio 1.39, degenerated bank cells, differential V-to-I outputs, standing current
+  from the filtered bank: 3.48e−15 /Hz at 1 MHz at slow against 8e−16, still 4.3× over; the ring's
+  own tails and their matched diode are flicker-bound at 1.9e−15 (docs/attempts/ring_ctrl_noise.md).
+- **The degenerated bank's pmos triode filter turned off at slow_cold** (the filtered reference sat
+  38 mV off). Cause: degeneration lowered the reference by 0.14 V, out of the gate-at-vss pmos's
+  triode range. Fix: an nmos triode with its gate at vdd.
+- **Gate leakage of about 25 pF of leg gates through the 10 MΩ filter moved the reference by 11 mV at
+  125 C** (bank −4.5%). Fix: about 0.6 MΩ (nmos, l = 10 µm); the filter's pole stays near 9 kHz.
+- **A vbn diode with 3 µm fingers read the ring current 4 to 9% low.** Cause: the plan rests on the
+  first cut's narrow 1.52 µm finger, whose model differs from wide fingers. Fix: 1.44 µm fingers.
+- **The differential V-to-I output gave 78% of the previous vint slope.** Cause: the old
+  single-ended side gained from its tail going into triode at low vint. Fix: the copy gain refitted.
+- **2.3 kΩ under the output sink put it in triode at band 15, vint 0.3 V (fine current 4.5% high).**
+  Fix: 1 kΩ.
+- **Fine mirrors at l = 1 µm put ring_ctrl's share of the port at 2.8 ns.** Fix: l = 0.5 µm, at 10%
+  more noise.
+- **A wide dummy-node sink leaked 22 µA at 125 C and left dmy 80 mV under vbn** (band step 0.135% at
+  slow). Fix: a 4-cell keep-alive, a 2 µm follower pair and a 12 µm sink (0.079%).
+- **The noise deck's .noise did not converge at slow after an op.** Fix: .noise runs first.
+- **A longer vbn diode (l = 1 µm, against the tails' 0.5 µm) changed the ring current by −22 to −39%.**
+  Fix: none in ring_ctrl alone; the diode and the tails must be like for like (open, RV-8).
+
 ## presc45 and divctl
 
 - **A three-flop divide-by-4/5 could not be built from these inverting TSPC flops with merged
@@ -245,6 +298,19 @@ private sweep deck outside the repository; every other figure names its bench.
   swing reference moved to vmid after the bench was written. Fix: the bench's tap is vmid, as in
   cells/pll.spice, and unused bias legs stay open as there.
 
+- **The port step's edge at 100 ns fell on a ring still settling** (the previous core's replica
+  loop, about 16 ns). Fix: the edge after 150 ns, with a check that the record before it has
+  settled (an exponential tail from three windows; the first, linear check predicted 3.6% of drift
+  at slow_cold where 0.2% remained).
+- **ngspice ended some transients with "timestep too small" exactly at their stop time**, every
+  measurement complete. Fix: spice.py lets that message through only at one of the deck's own stop
+  times.
+- **Band 0 and 15 edges measured at the main deck's coarser step read 0.04 to 0.08% low.** Fix: the
+  probe is a coarse estimate only, and the edges are measured at 8 ps.
+- **The temperature passes carried a step-size bias** (dr6_t125 read 0.18% at slow, whose own
+  temperature is 125 C). Fix: those passes use the vmid pass's step and stop time; they now read 0
+  at the corner's own temperature.
+
 ## loop bench and integration (benches/loop.py, cells/pll.spice)
 
 - **One open-loop pass of the whole pll (280 ns) ran over 8 minutes.** Cause: about 630 PSP
@@ -272,6 +338,16 @@ private sweep deck outside the repository; every other figure names its bench.
   voided the run's other figures. Fix: a second vint correction (a third start pass: 799.99 MHz at
   typ), 1.5 µs of settling, and an unsettled reading leaves only its own figures out. The second CI
   run read all four corners' halves within 2.8 ps.
+
+- **An offset probe that sets the reference on the pumps' zero-charge phase did not shorten the
+  settling.** Cause: what is left after the start is vint's slow tail (about 1 mV, 0.6 µs), not the
+  phase; a 0.8 µs settle read slow_cold's static phase 7.6 ps off with its 20-cycle halves still
+  within 5 ps. Fix: 1.2 µs of settling (2 to 3 ps left), the probe kept to place the buffered
+  reference edge.
+- **The kit buffer for the reference (RV-11) was not in signoff's netlist**, which holds only the kit
+  cells that the listed cells use. Fix: loop.py takes sg13g2_buf_1's definition from the kit's
+  standard-cell SPICE into the run folder.
+- **ngspice rejects `meas avg v(a,b)`.** Fix: the difference as a vector first.
 
 ## logic (rtl/) and its cocotb bench (tb/)
 
@@ -313,3 +389,9 @@ private sweep deck outside the repository; every other figure names its bench.
 - **The fit failed a whole corner on band 0 at slow**, which falls from 279 to 274 MHz between
   comp_lo and vlo. Fix: a band must rise from vlo to vhi; a fall elsewhere is kept as measured
   and counted (`fit_falling_bands`).
+- **The model's bandwidth and phase-margin rows read met while the transistor loop had about 46° of
+  phase margin (RV-7).** Cause: the oscillator was a static table, without the control port's lag.
+  Fix: the port's fitted response P(s) = (1 − a·sτ)/(1 + sτ) at each corner in the sampled loop,
+  its continuous-time check, the step response and the time model.
+- **The fit's temperature pass at the corner's own temperature re-measured the table point with
+  probe settings**, a spurious drift point (+0.035% at slow). Fix: that pass is not run.
