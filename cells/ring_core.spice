@@ -41,7 +41,7 @@ Xs2 o1p o1n o2p o2n vbn vbp vdd vss ring_stage cw=cw_o
 * Replica half stage: input fully on (gate at vdd), same tail and load as a stage, so its
 * drain sits at the stage's low level at the same current.
 XMri rep vdd rt vss sg13_lv_nmos w=32u l=0.26u ng=4   $ same as stage input device
-XMrt rt vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4    $ same as stage tail (ratio 16u to ring_ctrl's diode width)
+XMrt rt vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4    $ same as stage tail (mirrored from ring_ctrl's vbn diode as the stage tails are)
 XMrd rep rep vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ same as stage diode load
 XMrb rep vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ same as stage bias load
 
@@ -120,7 +120,7 @@ XRb gm sref vss rppd w=0.5u l=74u b=0                   $ Rb 0.26 Ra: sets the s
 .subckt ring_stage ip in op on vbn vbp vdd vss cw=140f
 XMa on ip t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ pair 32u (was 40u), 4 fingers of 8u: less gate load on the previous stage (RV-10); 20u stopped the ring at slow, band 15, vint at the compliance floor (peak 10 mV; 32u: 234 mV; scratch run, attempt 2)
 XMb op in t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ as XMa; twice the minimum length: flicker, matching
-XMt t vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail, 16u against ring_ctrl's diode (3.04u or 1.52u); l=0.5u for tail flicker and mirror accuracy
+XMt t vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail, mirrored from ring_ctrl's vbn diode (two halves of 11.53u/0.5u ng=8: 1.39 into each tail with band3 on, RV-8); l=0.5u for tail flicker and mirror accuracy, like for like with that diode
 XLa on on vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load: twice the minimum length (flicker), W/L 46 as the 24u/0.5u it replaces (48), a quarter of its gate area (RV-7, RV-10)
 XLb on vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 $ bias load, equal to the diode (symmetric load); its gate area is vbp's load (RV-7)
 XLc op op vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load of the other side, as XLa

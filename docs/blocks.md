@@ -87,9 +87,18 @@ every corner: band 0's low edge at most 540 MHz and band 15's high edge at least
 the integral pump's compliance (RV-2); each band's span S 15 to 25% of its frequency; pitch at most
 S/2; Kvi/f within ±15% over the bands. The bands bench prints each (`benches/bands.py`).
 
-**ring_core's swing** no longer comes from `vsw`: an internal pmos diode carrying a copy of the ib
-leg sets it, so the swing follows the loads' threshold over the corners (cells/ring_core.spice says
-why). The port stays on the list, and the `pll` top still wires it to vmid; nothing inside uses it.
+**ring_core's swing** comes from an internal reference: a V/R current iref = (vdd − vsw)/R1
+(vsw on the ladder's vmid) through a pmos |vgs| multiplier (pmos 7u/1u with Ra and Rb of rppd,
+gain 1.26), so the swing's level spreads across process and each corner sits on the temperature
+slope that holds its band (RV-9: the band nearest 800 MHz moves 4.3 to 7.0% of its span over −40 to
+125 C, bands in this stage's CI run). The same iref biases the replica amplifier (about 42 µA of
+OTA tail at typ), which has no capacitor on vbp: the control port reaches half its step in 2.1 to
+3.6 ns with no wrong-way start (RV-7; docs/attempts/step_agreement.md, attempt 2).
+
+**ring_ctrl's mirror** into the ring is 1.39 per tail (was 10.5), its bank cells are degenerated
+by rppd (about 0.14 V), and the V-to-I outputs are taken differentially (RV-8). Its relative
+tail-current noise at slow, 1 MHz, is 3.48e−15 /Hz against the 8e−16 budget (blk_ctrl_noise;
+docs/attempts/ring_ctrl_noise.md); its power is about 1.4 mW at typ (budget 1.5 mW).
 
 ## Wire loads
 
