@@ -142,3 +142,10 @@ Outcome: RV-7's port targets met at all five corners (t50 2.2 to 3.5 ns against 
 fast_hot's band 0 misses the 540 MHz margin). RV-9 not met at slow (dr6_tm40_pct +30.7% against 25%;
 was +53.8%). Not done here: the model's port response refitted from these figures, the loop bench's
 step_agreement on the new core.
+
+## Outcome in the CI run of this stage (5fc1136)
+
+With this ring_core, the ring_ctrl of RV-8, both pumps 1.28x lower, the model carrying each corner's
+fitted port response (model bench and loop bench fit it from benches/port.py's deck) and K0 217:
+step_error_pct 6.9% typ, 11.2% slow, 15.6% slow_cold, 10.0% fast, 6.1% fast_hot against 20%; step
+overshoot 38.7 to 56.8 ps. **Met at every corner**; `model.vco_lag` left `signoff/pending`.
