@@ -69,12 +69,15 @@ redoes them from the measured gains.
 **As measured** (the first repairs: model bench at typ): the repaired ring's Kvi came out about
 1.7× the target (455 MHz/V near 780 MHz, band 5), so with the unit currents above the calibration
 trimmed both pumps to about k = 0.68 at N = 16 (code 6 with K0 = 157), and at N = 12 and 13 at fast
-the code reached 0, the trim's floor (DR-4). **This stage** lowers both unit currents 1.21× (Ii0
+the code reached 0, the trim's floor (DR-4). **The second stage** lowers both unit currents 1.21× (Ii0
 6.65 µA, Ip0 8.32 µA at typ: blk_cp_int, blk_cp_prop; the two budgets above stay listed in
 signoff/pending as `blk_cp_int.iup_ua` and `blk_cp_prop.ip_ua`) and sets K0 = 204, so the codes
 the five corners need (0 at slow_cold, N = 12, to 31 at slow, N = 19) fit the DAC: the trim's k
 error is within 3.03% and the bandwidth 1.93 to 2.35 MHz at every corner and N (model bench in the
-CI run of this stage). The trim law the logic assumes, k = (14 + code)/30, is what the pumps give
+CI run of that stage). **The oscillator's second cut** (issue 13) lowers both again, 1.28× (5.23 and
+6.55 µA at code 16, typ: blk_cp_int, blk_cp_prop in that CI run's `make test`), and K0 = 217 from `tools/regmap.py --k0-scan` with the control port in the model:
+every trim code within 2 to 28, bandwidth 1.88 to 2.13 MHz and phase margin at least 65.8° at
+every corner and N (model bench in the CI run of that stage, RV-11). The trim law the logic assumes, k = (14 + code)/30, is what the pumps give
 within 1.3% (cp_int at typ: k 0.473 at code 0, 1.492 at code 31).
 
 ## Band plan (every corner; revised after the review of the first cut, RV-1 and RV-2)
