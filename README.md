@@ -176,6 +176,10 @@ its ngspice children's), and `.ci/run` lists them and its own CPU time (the shel
 | `bands`, one corner (with the port step, the temperature and pushing passes) | typ 8.3, slow 6.9, slow_cold 8.1, fast 9.2, fast_hot 7.8 | 6.5, 5.5, 6.5, 7.4, 5.9 |
 | `logic` (22 cocotb tests, Icarus) | 9.9 | 8.9 |
 
+A second `.ci/run` on a clean clone at 4968fa0 (docs, pending reasons, comments and test_rtl's
+no-skip changed; `make sim` on another clone beside it): 53.4 minutes, 302.5 CPU-minutes, exit 0,
+SIGNOFF OPEN.
+
 The loop bench's closed-loop run was cut from 3.5 to 2.0 µs of simulated time (settling 1.5 to
 1.2 µs, the static-phase window and the step record 50 to 20 cycles each; docs/review.md, RV-11,
 for the evidence that no figure moved beyond its tolerance), but this stage's cells cost more a
