@@ -49,7 +49,7 @@ What was changed (cells/ring_core.spice; ports, the four 16u/0.5u tails and vbn 
 - Input pairs 32u/0.26u ng=4 (were 40u ng=8).
 - Every device's fingers are 8 um or narrower (below).
 
-What was run (scratch decks in build/h1, none committed):
+What was run (scratch decks outside the repository, not committed):
 - The port step: bias + ring_ctrl + ring_core as in cells/pll.spice (vsw on vmid, ib2/ib3 legs, 10 fF
   on o2p/o2n), vint = vmid, vpp - vpn stepped 0 -> 20 mV with a 50 ps edge at 60 ns (100 ns on the
   first-cut core), frequency period by period from rising zero crossings of o1p - o1n, reltol 1e-4,
@@ -85,7 +85,7 @@ Steps on the way (scratch, each at typ unless named):
 - The port decks run 01:11 to 01:19 read cells/ring_ctrl.spice from the shared checkout while H2 was
   editing it: rerun on a copy of the committed ring_ctrl (figures below are those reruns).
 
-Figures of the committed ring_core (build/h1/core7.spice, copied to cells/ring_core.spice at 01:37),
+Figures of this attempt's ring_core (before its swing reference was re-sized for RV-9; the final cell's port figures are in the CI run, README),
 with the committed ring_ctrl at iunit 3.3u (scratch copy), at the band nearest 800 MHz that the
 bands run of the same corner prints (band_800):
 
@@ -97,7 +97,7 @@ bands run of the same corner prints (band_800):
 | fast | 2 | 2.18 | 0% | 1.81 | 0.39 | 1.80 deg | 11.07 | 1.70 |
 | fast_hot | 2 | 2.76 | 0% | 2.20 | 0.37 | 2.17 deg | 6.96 | 1.67 |
 
-(Runs: `build/h1/portq2.sh "C B"`, i.e. port.py C core7.spice B with PORT_CTL the iunit-3.3u copy,
+(Runs: a scratch port-step script on this core with the iunit-3.3u copy of ring_ctrl,
 step at 60 ns, 160 ns. At iunit 3.6u the same decks gave typ band 3 2.76 ns / 2.20 deg, slow band 5
 3.51 ns / 2.84 deg, slow_cold band 4 2.74 ns / 2.21 deg, fast band 1 2.13 ns / 1.89 deg, fast_hot
 band 1 2.68 ns / 2.12 deg.) No corner starts the wrong way; the response rises after a short delay
@@ -106,7 +106,7 @@ band 1 2.68 ns / 2.12 deg.) No corner starts the wrong way; the response rises a
 
 The project's port bench (benches/port.py, helper H4's, not yet committed) on the working tree at
 02:00 to 02:14, i.e. this ring_core with ring_ctrl as helper H2 had it then (being reworked for RV-8;
-not the committed one): `signoff sim signoff/majclk.toml port --corner C --out build/h1/so_port_C`:
+not the committed one): `signoff sim signoff/majclk.toml port --corner C`:
 typ band 3 t50 2.78 ns, lag 2.32 deg (tau 1.87 ns, a 0.72); slow band 5 3.55 ns, 2.75 deg (3.03 ns,
 0.26); slow_cold band 3 2.73 ns, 2.25 deg (2.41 ns, 0.30); fast band 2 2.25 ns, 1.78 deg (1.74 ns,
 0.42); fast_hot band 2 2.61 ns, 2.03 deg (2.24 ns, 0.26); port_wrong_pct 0 at all five.
