@@ -2,8 +2,9 @@
 """loop: the whole transistor PLL at one corner, after the model's calibration (signoff bench `loop`).
 
 signoff runs the loop bench once a corner from the project's root as `python3 benches/model.py
---loop`: the model bench's script fits the model at this corner and runs its calibration at N = 16
-(band, trim code, vint at lock, the predicted phase-step response), then calls `transistor_loop()`
+--loop`: the model bench's script reads the corner's committed fit (model/fits/CORNER.json, which
+the model bench of the same run holds to its own fit) and runs its calibration at N = 16 (band,
+trim code, vint at lock, the predicted phase-step response), then calls `transistor_loop()`
 below, which goes on to the corner's whole transistor deck. SIGNOFF_HEADER (the corner's models,
 .temp, .param vdd), SIGNOFF_NETLIST (the nine leaf cells and the kit cells they use), SIGNOFF_DIR
 (this run's folder) and SIGNOFF_VDD are set by signoff. Figures go to stdout as `name = number`;
@@ -25,8 +26,11 @@ source with 100 ps edges behind 1 kOhm into the kit's sg13g2_buf_1, whose output
    is the loop's static phase to first order (the pumps' mismatch at that vint); the probes also
    measure the reference path's delay. The reference is placed so that fb - ref starts there, the
    loop locked in frequency (ideal reference, runs by hand: -47.7 ps against -35.1 ps settled at
-   typ; -92 ps at slow_cold against the CI run's figure of 54.7 ps). What is then left to settle
-   is vint's slow tail (see SETTLE_US), which the start does not remove.
+   typ; -92 ps at slow_cold against the CI run's figure of 54.7 ps). The probes also give vpp - vpn
+   where the loop will sit, and the proportional port then moves the frequency by Kvp times it:
+   vint starts lower by Kvp/Kvi times it (the model's gains at the band), and the reference's
+   place allows for the earlier fb edge that the moved vint gives, so that vint's slow tail
+   through the integral path (see SETTLE_US) is mostly gone at the start.
 3. one closed-loop run (RV-6): pfd en and hold released 2 ns before the first reference edge;
    SETTLE_US of settling; the static phase over the next WINDOW_CYCLES reference cycles;
    then the reference steps STEP_PS later (its edges from a second source, switched while both are
@@ -43,7 +47,7 @@ source with 100 ps edges behind 1 kOhm into the kit's sg13g2_buf_1, whose output
 4. power pass (typical corner only): from the locked start with the 16 real flops; mean supply
    power over POWER_FROM to POWER_TO after the first reference edge. It runs beside the
    closed-loop run.
-The bench ends with its own wall and CPU time (benches/runtime.py), the fit's included.
+The bench ends with its own wall and CPU time (benches/runtime.py).
 
 MAJCLK_SETTLE_US, MAJCLK_WINDOW_CYCLES, MAJCLK_STEP_CYCLES, MAJCLK_LOOP_OPTIONS and
 MAJCLK_TSTEP_MAX_PS change the settling, the static-phase window, the step record, the simulator
@@ -71,13 +75,15 @@ import runtime
 FREF = 50e6
 N = 16
 FTARGET = N * FREF
-# Settling (RV-6): what the start leaves is a slow tail of vint, not of the phase: in the closed
-# loop vint ends about 1 mV above the open-loop passes' value (slow_cold, by hand) and gets there
-# through the integral path with a time constant of about 0.6 us, the static phase with it. Runs by
-# hand with the ideal reference: at typ (1.5 us and 50 cycles, as before) the figure read 35.1 ps,
-# and the 20 cycles after 1.2 us of the same run 32.9 ps (halves 1.3 ps apart); at slow_cold 20
-# cycles after 0.8 us read 47.1 ps against the CI run's 54.7 ps: 0.8 us is too short
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "1.2"))
+# Settling (RV-6): what the start leaves is a slow tail of vint, not of the phase. It came from the
+# proportional port's offset at lock, which the open-loop passes (hold on, vpp = vpn) can't see:
+# vint then crept by Kvp/Kvi times it through the integral path (0.67 mV at typ, 1.48 at fast_hot
+# in the CI run at 4968fa0) and the static phase with it, so that run settled 1.2 us. The start
+# now moves vint by that amount (transistor_loop), and runs by hand with it at 1.2 us, five
+# corners (docs/review.md, RV-11), read the 20-cycle window from 0.6 us within 1.8 ps
+# of the window from 1.2 us at every corner (fast_hot the largest; its halves 1.1 ps apart),
+# against RV-5's 5 ps; from 0.4 us within 3.4 ps
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.6"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
 # fixed), so 20 cycles (was 50) suffice, and their halves still show a reading that moves
 WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "20"))
@@ -85,7 +91,10 @@ HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
 STEP_PS = 500.0           # the reference phase step (architecture, "Model, benches and rows")
 # 20 cycles (0.4 us, was 50): in the runs by hand the largest difference of the two responses
 # came at the 10th cycle at typ (the same 20.59% over 10, 20 and 50 cycles) and at the 12th at
-# slow_cold (a 15-cycle record); beyond 50 cycles they differ by at most 3.4% of the step (DR-9)
+# slow_cold (a 15-cycle record); beyond 50 cycles they differ by at most 3.4% of the step (DR-9).
+# With the moved start (runs by hand, five corners) it came at cycle 7 or 8 at slow, slow_cold
+# and fast, and in the record's last cycles at typ and fast_hot (6.6 and 5.7%; 6.4 and 3.0 over
+# the first 15): the record is not cut further
 STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "20"))
 # offset probe: the pumps alone at two fb - ref offsets (ps), to start the loop at its static phase
 PROBE_PS = (0.0, 80.0)
@@ -564,9 +573,10 @@ def halves(values, what):
 
 
 # ---- the bench ----------------------------------------------------------------------------------
-def transistor_loop(band, vint, kvi_hz_v, trim, model_step=None):
+def transistor_loop(band, vint, kvi_hz_v, trim, model_step=None, kvp_hz_v=None):
     """The corner's transistor loop at the calibration's band and trim code (module docstring,
-    steps 1 to 4). vint: the model's vint of 800 MHz; kvi_hz_v: the model's local gain there.
+    steps 1 to 4). vint: the model's vint of 800 MHz; kvi_hz_v: the model's local gain there;
+    kvp_hz_v: the model's proportional-port gain at the band (None: no pre-correction of vint).
     model_step(times) -> the model's fb shift in ps at those times
     after the step (None: the step is recorded but not compared). Returns the figures as a dict."""
     t_start = time.time()
@@ -615,11 +625,24 @@ echo RES fb_rise_ps $&fb_rise_ps
     e_start, vdp_mv = static_offset(probe[2], probe[3])
     figures.update({"start_phase_ps": e_start, "start_vdiff_mv": vdp_mv,
                     "fb_rise_ps": fb_rise * 1e12})
+    # the closed loop's vint: the proportional port settles at vdp_mv within its Rp Cp (tens of ns)
+    # and moves the frequency by kvp * vdp; vint must then sit lower by kvp/kvi * vdp, which it
+    # would otherwise reach only through the integral path's slow tail (0.4 us and more). The
+    # CI run at 4968fa0 read vint 0.67, 0.62, -0.03, -0.08, 1.48 mV off after its settling at typ,
+    # slow, slow_cold, fast, fast_hot against 0.59, 0.45, -0.14, -0.04, 1.31 by this sum
+    figures["vint_open_v"] = vint
+    tfb1 = st["tfb1"]
+    if kvp_hz_v is not None:
+        dv = -kvp_hz_v / kvi_hz_v * vdp_mv * 1e-3
+        vint += dv
+        # the ring runs from t = 0 at the moved vint, so fb's first edge comes earlier in proportion
+        # to the frequency change (pass 3 ran at the unmoved vint)
+        tfb1 *= 1 - kvi_hz_v * dv / FTARGET
     figures["vint_lock_v"] = vint
     lead = (probe[2]["lead_ps"] + probe[3]["lead_ps"]) / 2 * 1e-12
     figures["ref_lead_ps"] = lead * 1e12
     # the source's edge such that the reference reaches the PFD e_start before fb's first edge
-    tref = st["tfb1"] - e_start * 1e-12 - lead
+    tref = tfb1 - e_start * 1e-12 - lead
     ten = tref - 2e-9                       # pfd en and hold released 2 ns before it
 
     # one closed-loop run: settle, the static-phase window, then the phase step and its record

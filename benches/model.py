@@ -6,7 +6,12 @@ signoff runs it once a corner from the project's root with SIGNOFF_HEADER, SIGNO
 SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to stdout as
 `name = number`; any simulation or model failure exits non-zero.
 
-1. fit (model/fit.py): the block benches at this corner, in this run (nothing is cached).
+1. fit (model/fit.py): the block benches at this corner, in this run (nothing is cached). The fit
+   must equal the committed model/fits/CORNER.json (params.fit_differences: every number within
+   1e-4 of the larger, the provenance's run-only entries aside), since the loop bench and the
+   cocotb bench read that file instead of fitting again: a file that differs, or none, fails the
+   bench, naming the keys; regenerate it with `signoff sim signoff/majclk.toml modelfit --corner C`.
+   fit_file_differences = 0 is printed when they agree.
 2. for N = 12 .. 19: the sequencer model (model/seq.py) with the time model (model/timemodel.py)
    from enable: START, band search, nearest band, gain windows, reach, trim with the register
    table's reset K0 (model/regmap.py), release, acquisition, lock. Then the sampled loop
@@ -40,9 +45,12 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
 Every run leaves its fitted parameters in its own folder as fit.json (a record: no bench reads it).
 --write-fit PATH writes the fitted parameters as JSON (first key "generated_by") with k0 (the design
 K0 from this corner's fit) and k0_reset (the register table's value the run calibrated with).
---loop goes on to the corner's transistor loop (benches/loop.py) at N = 16's calibration.
+--loop (bench loop) does not fit: it reads the committed model/fits/CORNER.json, which the model
+bench holds to its own fit in the same sign-off run, and goes on to the corner's transistor loop
+(benches/loop.py) at N = 16's calibration.
 """
 import argparse
+import json
 import math
 import os
 import sys
@@ -55,7 +63,7 @@ sys.path = [ROOT] + [d for d in sys.path if os.path.abspath(d or ".") != BENCHES
 
 import runtime  # noqa: E402  benches/runtime.py: the bench's own wall and CPU time
 import spice  # noqa: E402
-from model import calib, fit, seq, zloop  # noqa: E402
+from model import calib, fit, params, seq, zloop  # noqa: E402
 
 BW_DESIGN = 2.0e6          # architecture, "Loop": 2.0 MHz at typ, N = 16
 LOCK_LIMIT_US = 40.0
@@ -73,6 +81,10 @@ def log(msg):
 def fail(msg):
     log(msg)
     sys.exit(1)
+
+
+def fit_file(corner):
+    return os.path.join(ROOT, "model", "fits", f"{corner}.json")
 
 
 def out(name, value):
@@ -185,28 +197,56 @@ def main():
     args = ap.parse_args()
     t0 = time.time()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    try:
-        p = fit.fit()
-    except spice.SpiceError as e:
-        fail(f"fit: {e}")
-    log(f"fit at {corner}: {time.time() - t0:.0f} s")
-    # the fitted parameters, for the record, in this run's own folder (no other bench reads them)
-    p.to_json(os.path.join(spice.run_dir(), "fit.json"),
-              generated_by=f"python3 benches/model.py (signoff corner {corner}), this run's fit")
     k0 = k0_reset()
-    out_falling = len(p.provenance.get("falling_bands", []))
-
     if args.loop:
+        # the committed fit, which the model bench of the same run holds to its own (step 1)
+        path = fit_file(corner)
+        if not os.path.exists(path):
+            fail(f"{path} is missing: run `signoff sim signoff/majclk.toml modelfit --corner {corner}`")
+        try:
+            p = params.Params.from_json(path)
+        except (ValueError, TypeError, KeyError) as e:
+            fail(f"{path}: {e}")
+        if p.corner != corner:
+            fail(f"{path} is the fit of corner {p.corner}, not {corner}")
+        log(f"fit read from {os.path.relpath(path, ROOT)} (the model bench compares it with its own fit)")
         import loop
         try:
             fc = fit_and_calibrate(16, k0, params=p)
         except RuntimeError as e:
             fail(str(e))
-        figures = loop.transistor_loop(fc["band"], fc["vint"], fc["kvi_hz_v"], fc["trim"], fc["step"])
+        figures = loop.transistor_loop(fc["band"], fc["vint"], fc["kvi_hz_v"], fc["trim"], fc["step"],
+                                       kvp_hz_v=fc["params"].kvp[fc["band"]])
         loop.report(figures)
         return
 
-    failures = []
+    try:
+        p = fit.fit()
+    except spice.SpiceError as e:
+        fail(f"fit: {e}")
+    log(f"fit at {corner}: {time.time() - t0:.0f} s")
+    # the fitted parameters, for the record, in this run's own folder
+    p.to_json(os.path.join(spice.run_dir(), "fit.json"),
+              generated_by=f"python3 benches/model.py (signoff corner {corner}), this run's fit")
+    out_falling = len(p.provenance.get("falling_bands", []))
+    committed_differs = None
+    if not args.write_fit:
+        # the loop and cocotb benches read the committed fit: it must be this run's (step 1)
+        path = fit_file(corner)
+        if not os.path.exists(path):
+            committed_differs = f"{os.path.relpath(path, ROOT)} is missing"
+        else:
+            with open(path) as f:
+                diffs = params.fit_differences(json.load(f), p.to_dict())
+            out("fit_file_differences", len(diffs))
+            if diffs:
+                committed_differs = (f"{os.path.relpath(path, ROOT)} is not this run's fit ({len(diffs)} "
+                                     f"differences, first: {'; '.join(diffs[:4])})")
+        if committed_differs:
+            log(committed_differs + f": regenerate it with `signoff sim signoff/majclk.toml modelfit "
+                f"--corner {corner}` and commit it")
+
+    failures = [committed_differs] if committed_differs else []
     results = {}
     for n in NS:
         res, vint = calibrate(p, n, k0)
@@ -278,7 +318,6 @@ def main():
     if args.write_fit:
         gen = "python3 benches/model.py --write-fit " + args.write_fit + f" (signoff corner {corner})"
         d = p.to_dict()
-        import json
         with open(args.write_fit, "w") as f:
             # k0: the K0 that gives the design bandwidth from this corner's fit (the register's reset
             # value is the typ one); k0_reset: the register table's value this run calibrated with

@@ -150,6 +150,45 @@ class Params:
         return cls(**{k: v for k, v in d.items() if k in known})
 
 
+# provenance entries that name the run, not the circuit: where the fit ran and how long it took
+RUN_ONLY = ("netlist", "seconds")
+
+
+def fit_differences(a, b, rel=1e-4):
+    """Where two fits (Params.to_dict() or a fit file's JSON) differ: a list of 'key: a against b'.
+    Numbers agree within rel of the larger (0 agrees only with 0); text and counts exactly. The file's
+    own keys (generated_by, k0, k0_reset) and the provenance's run-only entries (RUN_ONLY) are not
+    compared. The model bench uses it to hold model/fits/CORNER.json to this run's fit, since the
+    loop bench and the cocotb bench read that file instead of fitting again."""
+    out = []
+
+    def walk(x, y, path):
+        if isinstance(x, dict) and isinstance(y, dict):
+            for k in sorted(set(x) | set(y)):
+                if path == "" and k in ("generated_by", "k0", "k0_reset"):
+                    continue
+                if path == "provenance." and k in RUN_ONLY:
+                    continue
+                if k not in x or k not in y:
+                    out.append(f"{path}{k}: only in {'the first' if k in x else 'the second'}")
+                else:
+                    walk(x[k], y[k], f"{path}{k}.")
+        elif isinstance(x, list) and isinstance(y, list):
+            if len(x) != len(y):
+                out.append(f"{path[:-1]}: {len(x)} entries against {len(y)}")
+            else:
+                for i, (u, v) in enumerate(zip(x, y)):
+                    walk(u, v, f"{path}{i}.")
+        elif (isinstance(x, (int, float)) and isinstance(y, (int, float))
+              and not isinstance(x, bool) and not isinstance(y, bool)):
+            if abs(x - y) > rel * max(abs(x), abs(y)):
+                out.append(f"{path[:-1]}: {x!r} against {y!r}")
+        elif x != y:
+            out.append(f"{path[:-1]}: {x!r} against {y!r}")
+    walk(a, b, "")
+    return out
+
+
 def nominal():
     """An architecture-number stand-in for unit tests, not a fit: docs/blocks.md's first-cut loop
     numbers (Kvi = Kvp = 270 MHz/V at 800 MHz, going as f; Ii0 8 uA; C_int 10 pF; Ip0 10 uA; Rp

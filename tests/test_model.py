@@ -256,3 +256,22 @@ def test_ring_pass_early_stop_only_shortens():
             for t in (full, short, longer)]
     assert t_full == t_short and tran[0][1] == tran[1][1] and float(tran[1][2]) < float(tran[0][2])
     assert tran[2] == tran[0]
+
+
+def test_fit_differences_finds_a_changed_number_and_ignores_the_run():
+    # the model bench holds model/fits/CORNER.json to its own fit with this comparison (the loop
+    # bench reads the file instead of fitting): a changed table entry is found, where and how long
+    # the fit ran is not
+    a = params.nominal().to_dict()
+    a["provenance"].update(netlist="/one/run/cells.spice", seconds=500.0)
+    b = json.loads(json.dumps(a))
+    b["provenance"].update(netlist="/another/run/cells.spice", seconds=900.0)
+    assert params.fit_differences({"generated_by": "x", "k0": 217, **a}, b) == []
+    b["f_table"][3][2] *= 1.001
+    b["port_tau"] = 2e-9
+    d = params.fit_differences(a, b)
+    assert len(d) == 2 and d[0].startswith("f_table.3.2:") and d[1].startswith("port_tau:")
+    b = json.loads(json.dumps(a))
+    b["ii"] = b["ii"][:-1]
+    del b["drift_pts"]
+    assert len(params.fit_differences(a, b)) == 2
