@@ -1,13 +1,18 @@
 * blk_ctrl_noise: noise of the ring's tail current made by ring_ctrl (design review RV-8, DR-10)
-* ring_ctrl drives copies of ring_core's four tails (three stages and the replica: 16u/0.5u ng=4 nmos
-* on vbn), their drains held at 0.35 V (the stages' tail node, 0.3 to 0.4 V) by an ideal source
-* through the 0 V meter Vmt. The CCVS Hmt (1 kOhm) turns the meter's current into v(hout); .noise of
-* v(hout), divided by 1 kOhm, is the tail current's noise. The tails' own noise is in it: the figure
-* is the whole tail path but the ring's stage devices (DR-10's budget covers the same path).
+* ring_ctrl drives copies of ring_core's four tails (three stages and the replica: 32u/1u ng=8 nmos
+* on vbn), their drains held at 0.50 V by an ideal source through the 0 V meter Vmt: stage 0's tail
+* node in the oscillator at this lock point averages 0.50 V (0.48 V least) at slow (transient of bias,
+* ring_ctrl and ring_core, band 9, vint 0.537 V; 0.41 V at band 15's high edge). At the earlier 0.35 V
+* the tails carried 4.5 % less than in the ring and the figure at 1 MHz read 4 % lower. The CCVS Hmt
+* (1 kOhm) turns the meter's current into v(hout); .noise of v(hout), divided by 1 kOhm, is the tail
+* current's noise. The tails' own noise is in it: the figure is the whole tail path but the ring's
+* stage devices (DR-10's budget covers the same path).
 * Inputs from ideal sources, as blk_ring: vr = vdd/6, vmid = vpp = vpn = vdd/2, ib 10 uA, fast = 0;
 * the DC operating point has the bank filter settled.
-* The lock point: band 9, vint 0.537 V is slow's N = 16 lock point in the last CI run's model bench;
-* refresh bandv and vintv from the model bench when the ring or the bands move.
+* The lock point: band 5, vint 0.560 V is slow's N = 16 lock point from the model fit on this stage's
+* cells (modelfit at slow, after the tails at l = 1u and the four-cell reference; band 9, vint 0.537 V
+* before, from an earlier stage's model bench); refresh bandv and vintv from the model bench when the
+* ring or the bands move. The tails' drain voltage was read at band 9 (above).
 * KLU stays off (it breaks .noise). .noise runs before the op: an op first left the noise analysis
 * without convergence here (slow, 125 C).
 * Figures:
@@ -18,10 +23,12 @@
 *   l1m_dbc_hz          L(1 MHz) that this noise alone gives at f = 800 MHz through Kvi/f:
 *                        L(fm) = 10 log10( f^2 rho^2 S_I/I^2 / (2 fm^2) ), df/f = rho dI/I,
 *                        rho = 0.98: Kvi/f 0.44 /V against dI/I 0.45 /V at slow (design review RV-8)
-* ngspice prints no per-device split for the kit's OSDI devices; a split is made by swapping a
-* group of devices for ideal sources at their operating point (scratch copies, not this deck).
+* ngspice's .noise prints no per-device split for the kit's OSDI devices. A split that adds up: each
+* device's own noise from PSP's operating-point values sid (white) and sfl (flicker at 1 Hz), 4kT/R
+* for rppd, times its transfer from a unit AC current across it to i(Vmt), one AC run a device
+* (scratch copies, not this deck; the attempts note "ring_ctrl's tail-current noise", attempt 2).
 
-.param bandv=9 vintv=0.537 vdrain=0.35
+.param bandv=5 vintv=0.560 vdrain=0.50
 
 Vdd vdd 0 {vdd}
 Vvr vr 0 {vdd/6}
@@ -38,11 +45,11 @@ Iib vdd ib 10u
 
 Xctrl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib vdd 0 ring_ctrl
 
-* copies of ring_core's four tails (ring_stage XMt x3, replica XMrt)
-XMt0 td vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4
-XMt1 td vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4
-XMt2 td vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4
-XMt3 td vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4
+* copies of ring_core's four tails as drawn there (ring_stage XMt x3, replica XMrt)
+XMt0 td vbn 0 0 sg13_lv_nmos w=32u l=1u ng=8
+XMt1 td vbn 0 0 sg13_lv_nmos w=32u l=1u ng=8
+XMt2 td vbn 0 0 sg13_lv_nmos w=32u l=1u ng=8
+XMt3 td vbn 0 0 sg13_lv_nmos w=32u l=1u ng=8
 Vmt tdh td 0
 Vtd tdh 0 {vdrain}
 Hmt hout 0 Vmt 1k

@@ -1,7 +1,7 @@
 * ring_core: three-stage differential ring with Maneatis symmetric loads and replica swing control.
 *
 * vbn   tail gate, from the diode NMOS in ring_ctrl. Mirror ratio: each stage tail (and the replica
-*       tail) is w=16u l=0.5u; ring_ctrl's diode sets the ratio (see ring_ctrl).
+*       tail) is w=32u l=1u ng=8; ring_ctrl's diode sets the ratio (see ring_ctrl).
 * vsw   the ladder's vmid (vdd/2): sets the swing reference's current iref = (vdd - vsw)/R1 (DR-6).
 * Swing reference sref (inside): vdd - sref = a pmos |vgs| at that V/R current times 1 + Rb/Ra, so the swing
 *       follows the loads' threshold over process (RV-2) and not the beta-multiplier current, which moves
@@ -41,7 +41,7 @@ Xs2 o1p o1n o2p o2n vbn vbp vdd vss ring_stage cw=cw_o
 * Replica half stage: input fully on (gate at vdd), same tail and load as a stage, so its
 * drain sits at the stage's low level at the same current.
 XMri rep vdd rt vss sg13_lv_nmos w=32u l=0.26u ng=4   $ same as stage input device
-XMrt rt vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4    $ same as stage tail (mirrored from ring_ctrl's vbn diode as the stage tails are)
+XMrt rt vbn vss vss sg13_lv_nmos w=32u l=1u ng=8     $ same as stage tail (mirrored from ring_ctrl's vbn diode as the stage tails are)
 XMrd rep rep vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ same as stage diode load
 XMrb rep vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ same as stage bias load
 
@@ -88,6 +88,10 @@ XMl2 vbp a1 vss vss sg13_lv_nmos w=8u l=0.5u            $ mirror load, as XMl1
 *   nearest band drifts more: slow band 6 -18.8 %, fast_hot band 1 -18.8 % (still within 25 %).
 *   Band 0 at the low compliance edge 540 MHz at fast_hot (limit 600; 302..466 MHz at the other
 *   corners), band 15 at the high edge 1428 MHz at slow (limit 950).
+*   Those figures are with the tails at 16u/0.5u. With the tails and ring_ctrl's diode at l = 1u (RV-8,
+*   the tail-current noise note, attempt 2; bands runs A_bands_*): typ band 3 drift 2.0 %, slow band 5
+*   +19.1 % at -40 C (the worst), slow_cold band 4 -3.9 %, fast band 2 0.5 %, fast_hot band 2 0.7 % of
+*   a span; band 0's low edge 536.5 MHz at fast_hot, band 15's high edge 1448 MHz at slow.
 * Sizing: XMrp 8u with Rb 72u centres the drift as well (worst 8.8 %) but puts band 0 at 589 MHz at
 * fast_hot; 10u with Rb 84u gives 618 MHz (over 600) and +18.2 % at fast_hot; 6u with 70u gives 512 MHz
 * but slow -21.3 %; 7u with 70u slow -19.2 % (runs verify_w8r72, verify_w10r84, verify_w6r70,
@@ -113,14 +117,14 @@ XMnd nd nd vss vss sg13_lv_nmos w=8u l=1u               $ nmos diode of iref (vg
 XMnc sref nd vss vss sg13_lv_nmos w=8u l=1u             $ 1:1 copy of iref, sunk from the |vgs| multiplier
 XMrp sref gm vdd vdd sg13_lv_pmos w=7u l=1u             $ |vgs| at iref less the divider's ~3 uA; 7u sets the level: band 0 at fast_hot 540 MHz (8u: 589, 6u: 512 at Rb 70..72u); l=1u as before
 XRa vdd gm vss rppd w=0.5u l=288u b=0                   $ Ra ~150 kOhm: |vgs|/Ra ~3.3 uA at typ (0.614 V / 1.26), under half of iref (|vgs|/vsw * R1/Ra < 0.5), so XMrp keeps its density
-XRb gm sref vss rppd w=0.5u l=74u b=0                   $ Rb 0.26 Ra: sets the slope with temperature; 70u left slow at +19.2 % (run verify_w7r70), 74u holds all five within 7.1 %
+XRb gm sref vss rppd w=0.5u l=74u b=0                   $ Rb 0.26 Ra: sets the slope with temperature; 70u left slow at +19.2 % (run verify_w7r70), 74u holds all five within 7.1 % (tails at l = 0.5u; 19.1 % at slow with the tails at l = 1u, see above)
 .ends ring_core
 
 * One Maneatis stage: nmos pair, symmetric pmos loads (diode || bias pmos), nmos tail.
 .subckt ring_stage ip in op on vbn vbp vdd vss cw=140f
 XMa on ip t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ pair 32u (was 40u), 4 fingers of 8u: less gate load on the previous stage (RV-10); 20u stopped the ring at slow, band 15, vint at the compliance floor (peak 10 mV; 32u: 234 mV; scratch run, attempt 2)
 XMb op in t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ as XMa; twice the minimum length: flicker, matching
-XMt t vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4  $ tail, mirrored from ring_ctrl's vbn diode (two halves of 11.53u/0.5u ng=8: 1.39 into each tail with band3 on, RV-8); l=0.5u for tail flicker and mirror accuracy, like for like with that diode
+XMt t vbn vss vss sg13_lv_nmos w=32u l=1u ng=8   $ tail, mirrored from ring_ctrl's vbn diode (two halves of 23.06u/1u ng=16: 1.39 into each tail with band3 on, RV-8); l=1u, W/L as the 16u/0.5u it replaces: 4x the gate area for the tail's and the diode's flicker (blk_ctrl_noise at slow, 1 MHz: 3.63e-15 -> 2.52e-15 /Hz), like for like with that diode; vbn's extra gate load moved the port's t50 at slow 3.57 -> 3.80 ns (bands; the tail-current noise note, attempt 2)
 XLa on on vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load: twice the minimum length (flicker), W/L 46 as the 24u/0.5u it replaces (48), a quarter of its gate area (RV-7, RV-10)
 XLb on vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 $ bias load, equal to the diode (symmetric load); its gate area is vbp's load (RV-7)
 XLc op op vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load of the other side, as XLa

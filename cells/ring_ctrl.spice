@@ -1,7 +1,7 @@
 * ring_ctrl: the ring's tail current, summed into the diode NMOS whose gate is vbn.
 *
 *   I(vbn) = (8 + band[2:0]) * [ 12*iunit + 2*g*(Gm*(vint - vmid) + Gm*(vpp - vpn)) ]   (linear part)
-*   and ring_core's tails carry (16u / Wd) * I(vbn), with Wd = 23.06u for band3 = 0, 11.53u for band3 = 1
+*   and ring_core's tails (32u/1u) carry (32u / Wd) * I(vbn), with Wd = 46.12u for band3 = 0, 23.06u for band3 = 1
 *
 * so a band's current is (8 + band[2:0]) * (1 + band3) units: 8 .. 30, steps of 1/8 .. 1/15 of the band
 * (design review RV-1: the fine-tune current is a fixed share of the band current, +-14 % of it over
@@ -13,21 +13,30 @@
 * and a mirror's relative noise goes as 1/I. This cut carries 7.9x the first cut's current in the
 * vbn diode (mirror ratio into each ring tail 1.39 at band3 = 1, 0.69 at band3 = 0, from 10.5 and 5.3),
 * degenerates every bank leg by 0.75 vr (~0.14 V), takes the V-to-I pairs' outputs differentially
-* (both sides mirrored: side 1 into vbn, side 2 out of vbn through a sink), so the pairs' tail noise
-* cancels, and draws the fine path's standing current from the filtered bank (the bank's unit is
-* 12 iunit, the first cut's iunit plus its fine legs' standing It/K, scaled by 7.9). Figures: the
+* (both sides mirrored: side 1 into vbn, side 2 out of vbn through a sink), meant to cancel the pairs'
+* tail noise (it does not: see XMt1), and draws the fine path's standing current from the filtered
+* bank (the bank's unit is 12 iunit, the first cut's iunit plus its fine legs' standing It/K, scaled
+* by 7.9). Attempt 2: the vbn diode and the ring's tails at l = 1u (see XMd). Figures: the
 * block bench blk_ctrl_noise (ring_ctrl into copies of the ring's four tails, band 9, vint 0.537 V).
-* blk_ctrl_noise at slow, 1 MHz: 3.5e-15 /Hz (first cut 2.6e-14; budget 8e-16). Split by swapping a
-* group of devices for ideal sources at its operating point (scratch decks): vbn diode + the ring's
-* tails 1.9e-15 (tails alone 0.3e-15; flicker, l = 0.5u, undegenerated: the two must match), pairs and
-* their diodes 0.7e-15, side 2's copy and sink 0.6e-15, side 1's copy 0.4e-15, bank 0.2e-15.
+* blk_ctrl_noise at slow, 1 MHz: 2.52e-15 /Hz with the tails' drains at the ring's 0.50 V (2.43e-15 at
+* the earlier 0.35 V; attempt 1 3.48e-15 there, with the diode and the ring's tails at l = 0.5u; first
+* cut 2.6e-14; budget 8e-16). Its white floor is 1.4e-15 (1.53e-15 at 10 MHz).
+* Split at slow, 1 MHz (each device's PSP sid and sfl at the operating point times its transfer from a
+* unit current across it to the tail current; scratch split, drains at 0.35 V, 2.34e-15 without the
+* ring's tails): vbn diode 0.60e-15 (white 0.24, flicker 0.36); the fine path 1.36e-15 (pmos diodes
+* dsum and dsub with their rppd 0.38, copies 0.31, sink 0.30, the pairs' tails 0.19, Rd 0.13, pairs
+* 0.05); the bank's legs with their rppd 0.34e-15 (white); reference and filter 0.05e-15. White in
+* all 1.41e-15: the floor.
+* What limits it: the attempts note "ring_ctrl's tail-current noise", attempt 2.
 *
-* iunit  the bank's unit current (nominal, typ): Iref = vr/Rref = 4*iunit. Re-centre the bands after
+* iunit  the bank's unit current (nominal, typ): 4*iunit a reference cell. Re-centre the bands after
 *        extraction by this one parameter (DR-8); Rref, every degeneration resistor and the pairs' Rd
 *        follow it, so the fine share (2 g Gm against 12 iunit) stays the same when iunit moves.
 * Reference cell: pmos w=24u l=2u ng=4 over rppd Rs = 0.75 Rref at 4 iunit (Rs*4 iunit = 0.75 vr,
 *        ~0.14 V at every corner: V/R, so the drop tracks vr). Every pmos source on preff is a whole
-*        number of these cells (resistor and device together, by m), so its current is exact.
+*        number of these cells (resistor and device together, by m), so its current is exact. The
+*        reference itself is 4 cells (m=4) at 16 iunit, forced by 4 like V/R pass devices and Rref's
+*        (DR-3): its source impedance sets how fast the bank's gates follow it while fast = 1.
 * Main bank (filtered gate): legs of 1/2/4 units (3 cells a unit) steered by band0..band2 (pmos
 *        switches) between vbn and a dummy node dmy that a follower holds at vbn's voltage (DR-10: a
 *        leg's drain moves only by the follower's error, so a band step puts little charge on the
@@ -44,17 +53,30 @@
 *        typ) onto 2 pF and the legs' ~25 pF of gates (corner ~9 kHz typ, below 30 kHz); fast = 1
 *        shorts that resistor for a quick start; a half-size dummy switch on the filtered side takes
 *        back the bypass switch's charge at release.
+* Start (DR-3): while fast = 1 the ~27 pF of the filtered gates hang on pref through the bypass, so
+*        pref's own impedance (the degenerated diode's 1/gm + Rs) sets the start. One reference cell
+*        gave a ~0.4 us time constant at slow (deck A, scratch): at fast's release (0.80 us after en)
+*        the gates were still 24 mV (slow) and 32 mV (slow_cold) off, which the filter then kept
+*        (tau 11 and 5 us): the first band search's window read -6.7 % and -9.8 % of frequency (fb in
+*        the DR-3 runs by hand). Four cells: ~0.13 us; the window's count -0.09 (slow) and -0.18
+*        (slow_cold) against the settled deck (scratch deck with the ring running; 3 cells: -0.25 and
+*        -0.31 % of tail current, 2 cells -1.5 %). At fast_hot +1.10 counts: the bank's gate leakage
+*        puts preff 6.6 mV over pref across XMrf, which the bypass removes until release.
+*        Cost: 12 iunit more standing current; the reference's noise falls (4x the area and current)
+*        and is filtered as before.
 * Power: the bank's 15 units and both fine copies always flow (steered, never switched off):
-*        1.43 mW at typ (vdd 1.2 V, ideal vr, 10 uA ib), the same in every band.
+*        1.43 mW at typ (vdd 1.2 V, ideal vr, 10 uA ib), the same in every band. The reference's
+*        four cells: 1.417 -> 1.467 mW at typ, band 8 (scratch deck, the bias cell's vr).
 
 .subckt ring_ctrl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib vdd vss
 + iunit=3.6u cw_vbn=20f cw_ref=10f
 
-* ---- V/R reference: amplifier forces vr (vdd/6) across Rref, Iref = 4*iunit.
-XRref vx vss vss rppd w=1u l={0.2/(4*iunit)/260*1e-6} b=0    $ vr/Rref = 4*iunit at typ (260 ohm/sq)
-XMref pref ga vx vss sg13_lv_nmos w=4u l=0.5u           $ pass device, vgs ~ 0.45 V at 15 uA
-XRpr vdd spr vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0  $ Rs = 0.75 Rref: 0.75 vr of degeneration (the reference cell)
-XMpr pref pref spr vdd sg13_lv_pmos w=24u l=2u ng=4     $ reference diode, 4 iunit (one cell); l=2u: flicker
+* ---- V/R reference: amplifier forces vr (vdd/6) across Rref (4 in parallel), Iref = 16*iunit.
+XRref vx vss vss rppd w=1u l={0.2/(4*iunit)/260*1e-6} b=0 m=4  $ vr/Rref = 4*iunit at typ (260 ohm/sq) each; m=4: 16 iunit (DR-3)
+XMref pref ga vx vss sg13_lv_nmos w=4u l=0.5u m=4       $ pass device, vgs ~ 0.45 V at 15 uA each; m=4 keeps that density
+XRpr vdd spr vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=4  $ Rs = 0.75 Rref: 0.75 vr of degeneration (the reference cell), m=4 as XMpr
+XMpr pref pref spr vdd sg13_lv_pmos w=24u l=2u ng=4 m=4 $ reference diode, 4 cells of 4 iunit; l=2u: flicker. m=4: a quarter of one cell's
+*                                                         impedance on pref, so the filtered gates settle before fast falls (DR-3)
 * amplifier: pmos-input OTA (inputs at 0.2 V), out ga rises with (vr - vx); tail 10 uA from ib
 XMib ib ib vss vss sg13_lv_nmos w=2u l=1u               $ ib diode, 10 uA
 XMim pb ib vss vss sg13_lv_nmos w=2u l=1u               $ 1:1 into the pmos diode
@@ -172,7 +194,7 @@ XCx gx dmy cap_cmim w=10u l=10u                         $ 150 fF Miller capacito
 XRtp vdd stp vdd rppd w=1u l={0.75*0.2/(4*iunit)/260*1e-6} b=0 m=8
 XMtp tn preff stp vdd sg13_lv_pmos w=24u l=2u ng=4 m=8  $ 8 cells = 32 iunit: both pairs' tails
 XMtn tn tn vss vss sg13_lv_nmos w=2u l=1u m=32          $ nmos diode for 32 iunit (unit w=2u l=1u, vdsat ~0.1 V)
-XMt1 s1 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ It = 8 iunit; its noise splits between the sides and cancels in I1 - I2
+XMt1 s1 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ It = 8 iunit. Its noise does not cancel in I1 - I2: Rd (9.5k) against Mi1's 1/gm sends most of it to side 1 (1 MHz, slow: |H| 4.8 into the tails against the vbn diode's 5.0; scratch split)
 XMt2 s2 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ as Mt1 (integral pair, vmid side)
 XMt3 s3 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ as Mt1, proportional pair
 XMt4 s4 tn vss vss sg13_lv_nmos w=2u l=1u m=8           $ as Mt3
@@ -195,11 +217,13 @@ XMo1 dsum dsum so1 vdd sg13_lv_pmos w=26.5u l=0.5u ng=8 $ side 1: 2 It at balanc
 XRo2 vdd so2 vdd rppd w=25.48u l={0.06/(8*iunit)*13.25/1.04/260*1e-6} b=0
 XMo2 dsub dsub so2 vdd sg13_lv_pmos w=26.5u l=0.5u ng=8 $ side 2, as XMo1
 
-* ---- the diode that ring_core's tails mirror: 7.9x the first cut's (1.52u single finger), as 8 fingers of
-*      1.44u (the same narrow-finger behaviour as the first cut, so the band plan stays: ring current
-*      within -1.0 .. +1.0 % of the first cut's at typ and slow, vint 0.3 .. 0.9 V; fingers of 3u read 4 % low)
-XMd vbn vbn vss vss sg13_lv_nmos w=11.53u l=0.5u ng=8   $ half diode, always on: ratio 16u/11.53u = 1.39 into each ring tail
-XMdh vbn vbn xdh vss sg13_lv_nmos w=11.53u l=0.5u ng=8  $ other half, in while band3 = 0
+* ---- the diode that ring_core's tails mirror: 7.9x the first cut's (1.52u single finger), as fingers of
+*      1.44u (the same narrow-finger behaviour as the first cut, so the band plan stays; fingers of 3u read 4 % low).
+*      Attempt 2 (RV-8): diode and the ring's tails both at l = 1u with W/L kept (were 11.53u/0.5u ng=8 and
+*      16u/0.5u ng=4): the diode's noise at slow, 1 MHz, 1.49e-15 -> 0.60e-15 /Hz (scratch split); ring current
+*      +0.9 % at slow, +0.8 % at typ (band 9, blk_ctrl_noise), vbn 40 mV lower (more vsd for the bank legs).
+XMd vbn vbn vss vss sg13_lv_nmos w=23.06u l=1u ng=16   $ half diode, always on: ratio 32u/23.06u = 1.39 into each ring tail; l=1u like the tails
+XMdh vbn vbn xdh vss sg13_lv_nmos w=23.06u l=1u ng=16  $ other half, in while band3 = 0
 XSdh xdh b3n vss vss sg13_lv_nmos w=32u l=0.13u ng=4    $ its source switch, gate at vdd when on (band3 = 1 doubles ring_core's ratio)
 Cwv vbn vss {cw_vbn}
 .ends ring_ctrl

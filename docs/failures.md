@@ -174,6 +174,20 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
 - **The noise deck's .noise did not converge at slow after an op.** Fix: .noise runs first.
 - **A longer vbn diode (l = 1 µm, against the tails' 0.5 µm) changed the ring current by −22 to −39%.**
   Fix: none in ring_ctrl alone; the diode and the tails must be like for like (open, RV-8).
+- **The V-to-I pairs' tail noise did not cancel in the differential output, as attempt 1 of RV-8
+  assumed.** Cause: with a tail on each side and Rd (9.5 kΩ) between the sources, the input device's
+  1/gm takes most of a tail's noise into its own side (|H| 4.8 into the ring's tails against the
+  vbn diode's 5.0, at slow, 1 MHz). Fix: none yet; the comment now says so (a single tail with Rd
+  split needs headroom that low vint does not leave).
+- **blk_ctrl_noise held the tails' drains at 0.35 V**, while the ring's tail node sits at 0.50 V at
+  that lock point (slow): the bench read the ring current 4.5% low and its noise about 4% low.
+  Fix: 0.50 V, measured in a transient of the oscillator.
+- **The first band-search count read 5 to 8 low at slow and slow_cold (DR-3).** Cause: while `fast`
+  is high the bypass joins the bank's filtered gate to its reference, so about 27 pF of bank gates
+  hang on a node that one reference cell drives (τ ≈ 0.4 µs); 0.8 µs after enable it is still
+  24 to 32 mV high, and after the release that error leaves only through the 9 kHz filter (tau_bank
+  5 to 11 µs). The previous stage's bank had about 60 µm² of gate on that node, this one about
+  2,700 µm². Fix: see DR-3 in docs/review.md.
 
 ## presc45 and divctl
 
@@ -344,6 +358,13 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   phase; a 0.8 µs settle read slow_cold's static phase 7.6 ps off with its 20-cycle halves still
   within 5 ps. Fix: 1.2 µs of settling (2 to 3 ps left), the probe kept to place the buffered
   reference edge.
+- **The loop bench's static phase still crept 8 to 23 ps after 0.2 µs of closed loop at typ, slow
+  and fast_hot (CI run at 4968fa0).** Cause: the proportional port settles at an offset (−0.6 mV
+  typ, −1.3 mV fast_hot) that the open-loop start passes (hold on) can't see; Kvp times it moved
+  the frequency, and vint crept back by Kvp/Kvi times it (0.67 and 1.48 mV) through the integral
+  path. Fix: the start moves vint by that amount from the offset probes' vpp − vpn, and places the
+  reference for the earlier fb edge; 2.5 and 6.0 ps left at 0.2 µs, 1.8 ps at most at 0.6 µs, so
+  the settling went from 1.2 to 0.6 µs.
 - **The kit buffer for the reference (RV-11) was not in signoff's netlist**, which holds only the kit
   cells that the listed cells use. Fix: loop.py takes sg13g2_buf_1's definition from the kit's
   standard-cell SPICE into the run folder.
