@@ -173,7 +173,7 @@ def fit_differences(a, b, rel=1e-4):
                     out.append(f"{path}{k}: only in {'the first' if k in x else 'the second'}")
                 else:
                     walk(x[k], y[k], f"{path}{k}.")
-        elif isinstance(x, list) and isinstance(y, list):
+        elif isinstance(x, (list, tuple)) and isinstance(y, (list, tuple)):   # JSON has no tuples
             if len(x) != len(y):
                 out.append(f"{path[:-1]}: {len(x)} entries against {len(y)}")
             else:

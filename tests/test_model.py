@@ -271,6 +271,10 @@ def test_fit_differences_finds_a_changed_number_and_ignores_the_run():
     b["port_tau"] = 2e-9
     d = params.fit_differences(a, b)
     assert len(d) == 2 and d[0].startswith("f_table.3.2:") and d[1].startswith("port_tau:")
+    # a fit in memory (tuples in drift_pts) against the same fit read back from its file (lists)
+    p = params.nominal()
+    p.drift_pts = [(-40.0, 0.011), (27.0, 0.0), (125.0, 0.0027)]
+    assert params.fit_differences(json.loads(p.to_json()), p.to_dict()) == []
     b = json.loads(json.dumps(a))
     b["ii"] = b["ii"][:-1]
     del b["drift_pts"]

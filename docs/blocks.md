@@ -99,9 +99,11 @@ OTA tail at typ), which has no capacitor on vbp: the control port reaches half i
 3.6 ns with no wrong-way start (RV-7; docs/attempts/step_agreement.md, attempt 2).
 
 **ring_ctrl's mirror** into the ring is 1.39 per tail (was 10.5), its bank cells are degenerated
-by rppd (about 0.14 V), and the V-to-I outputs are taken differentially (RV-8). Its relative
-tail-current noise at slow, 1 MHz, is 3.48e−15 /Hz against the 8e−16 budget (blk_ctrl_noise;
-docs/attempts/ring_ctrl_noise.md); its power is about 1.4 mW at typ (budget 1.5 mW).
+by rppd (about 0.14 V), the V-to-I outputs are taken differentially, and the vbn diode and the
+ring's tails are at l = 1 µm (RV-8). Its relative tail-current noise at slow, 1 MHz, is 2.01e−15 /Hz
+at slow's lock point against the 8e−16 budget (blk_ctrl_noise; docs/attempts/ring_ctrl_noise.md).
+Its reference is four cells, so that the bank's filtered gates settle before `fast` falls (DR-3);
+its power is 1.47 mW at typ (budget 1.5 mW; a scratch operating-point deck at band 8).
 
 ## Wire loads
 

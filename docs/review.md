@@ -21,7 +21,7 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 | finding | test or run | where | state |
 |---|---|---|---|
 | RV-7 the control port starts the wrong way and lags ~22 ns | ring_core: no MIM on vbp, the replica OTA at ~42 µA from ring_core's own V/R current, loads 12u/0.26u (a quarter of the gate area on vbp), 32u pairs, fingers of 8 µm or less; `port` (benches/port.py): vpp − vpn stepped 20 mV in 50 ps at the band nearest 800 MHz, vint = vmid, frequency period by period, (1 − a·sτ)/(1 + sτ) fitted; `bands` prints it at every corner; the model fit takes it at every corner into the sampled loop, its continuous check, the step response and the time model | `cells/ring_core.spice`, `benches/port.py`, `benches/bands.py`, `model/` | **port met at every corner.** bands by hand: t50 2.71 ns typ, 3.57 slow, 2.95 slow_cold, 2.23 fast, 2.74 fast_hot (limit 5 ns); lag at 2 MHz 2.16, 2.80, 2.60, 1.78, 2.04° (limit 5°); no wrong-way start at any corner (port_wrong_pct 0); τ 1.74 to 2.81 ns, a 0.14 to 0.82. The previous core on the same bench: typ 22.1 ns, 43.7% wrong way, 21.9°; slow 25.1 ns, 24.4° (docs/attempts/step_agreement.md, attempt 2). Model with the port, K0 217 (tools/regmap.py --k0-scan on the five fits of modelfit by hand): bandwidth 1.881 to 2.125 MHz and phase margin ≥ 65.8° at every corner and N = 12..19; the model bench in the CI run reads the same (1.881 to 2.125 MHz, 65.78 to 70.13°), trim codes 2 to 28, and its continuous-time check at N = 16 2.16 to 2.35 MHz and 62.2 to 63.5°. step_agreement in the CI run (loop bench, K0 217): typ 6.9%, slow 11.2%, slow_cold 15.6%, fast 10.0%, fast_hot 6.1% against 20% (the previous stage: 20.6, 28.1, 30.0, 16.6, 14.5%); the step overshoot 38.7 to 56.8 ps (was 74 to 150) |
-| RV-8 the control path makes about 28 ps of jitter | ring_ctrl: mirror ratio 1.39 into each ring tail (was 10.5), 0.14 V of rppd under every bank cell, the V-to-I outputs taken differentially, the pairs' standing current from the filtered bank; `blk_ctrl_noise`: .noise of ring_ctrl into copies of the ring's four tails at slow's N = 16 lock point (band 9, vint 0.537 V from the previous stage's CI run) | `cells/ring_ctrl.spice`, `benches/blk_ctrl_noise.sp` | **not met.** blk_ctrl_noise by hand: S_I/I² at 1 MHz 3.48e−15 /Hz at slow (3.27e−15 typ) against 8e−16; before 2.64e−14 (the same bench on the previous cell); L(1 MHz) from it alone −89.7 dBc/Hz (was −80.9) against −96. The ring's tails and the diode that matches them are flicker-bound at 1.9e−15 (split by swapping devices for ideal sources). Open: `RV-8.noise` (docs/attempts/ring_ctrl_noise.md); the jitter bench will judge the whole |
+| RV-8 the control path makes about 28 ps of jitter | ring_ctrl: mirror ratio 1.39 into each ring tail (was 10.5), 0.14 V of rppd under every bank cell, the V-to-I outputs taken differentially, the pairs' standing current from the filtered bank (attempt 1); the vbn diode and ring_core's tails at l = 1 µm, W/L kept (attempt 2); `blk_ctrl_noise`: .noise of ring_ctrl into copies of the ring's four tails (drains at 0.50 V, the ring's own tail node) at slow's N = 16 lock point (band 5, vint 0.560 V from this stage's fit) | `cells/ring_ctrl.spice`, `cells/ring_core.spice`, `benches/blk_ctrl_noise.sp` | **not met.** blk_ctrl_noise by hand at slow, 1 MHz: 2.01e−15 /Hz at band 5, vint 0.560 V (1.73e−15 typ) against 8e−16; at the earlier point (band 9, vint 0.537 V) 2.52e−15 against attempt 1's 3.63e−15 and the first cut's 2.64e−14 (the same bench on the earlier cells); L(1 MHz) from it alone −92.1 dBc/Hz against −96. A device-by-device split (PSP's own sid and sfl times each device's transfer to the tail current) puts 1.4e−15 of the 2.3e−15 in white noise, 1.36e−15 in the fine path's two mirrored sides: it falls only with more current (7.8e−16 in a scratch deck at about 3× ring_ctrl's power) or with tails that are themselves degenerated V/R sources (ring_core's headroom re-planned). Attempt 2 cost slow's band drift over temperature 7.0 → 19.1% of a span (limit 25) and the port's t50 at slow 3.57 → 3.80 ns (limit 5) (bands by hand, five corners). Open: `RV-8.noise` (docs/attempts/ring_ctrl_noise.md, attempts 1 and 2); the jitter bench will judge the whole |
 | RV-9 a band drifts 54 to 65% of its span at slow | ring_core's swing reference as a |vgs| multiplier (pmos 7u/1u, Ra 288u, Rb 74u of rppd): the swing's level spreads across process so each corner sits on the temperature slope it needs; `bands` prints the band nearest 800 MHz at −40 and 125 C against the corner's own temperature and `dr6_drift_span_pct`; the model bench's temperature ramp (DR-6) at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **met.** bands by hand, drift from −40 to 125 C as a share of the span: typ 5.8%, slow 7.1%, slow_cold 4.6%, fast 4.3%, fast_hot 6.6% (limit 25%; slow was 53.8%). DR-6 ramp, model bench in the CI run: dr6_stays_locked = 1 and 0 lost windows at all five corners, every N (least vint margin 257 mV, fast_hot) |
 | RV-10 after extraction the ring can't reach 950 MHz at slow | lighter stage (32u pairs, 12u/0.26u loads); `MAJCLK_DR8=1` bands at slow | `cells/ring_core.spice` | **met.** `MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner slow` by hand: at the 0.45/0.6 end (cw_o ×1.62, ratio 0.750) band 15's high edge reads 1091.3 MHz at iunit 3.6 µA (1072.8 at 4.8 µA) against 1.0 GHz (was 909 MHz). vbp there was 32 mV at 1093 MHz on a scratch deck of the core before its swing reference's last change (attempt 2), so the top sits at vbp's floor; the bench's own aim at that end (1312.5 MHz) is not reached, so it prints no dr8_iunit045 |
 | RV-11 smaller items | the loop bench's reference through a kit `sg13g2_buf_1` from a 1 kΩ source with 100 ps edges (the step switched before it); `bands` prints the supply pushing (`push_mhz_mv`); the trim codes within 2 to 29: both pumps' unit currents 1.28× lower and K0 217 from `tools/regmap.py --k0-scan`; `.ci/run` prints its CPU time and each bench's wall and CPU time (benches/runtime.py); the loop bench cut to 1.2 µs of settling, a 20-cycle window and a 20-cycle step record | `benches/loop.py`, `benches/bands.py`, `cells/cp_int.spice`, `cells/cp_prop.spice`, `tools/regmap.py`, `.ci/run` | **done.** Pushing by hand: 0.245 MHz/mV typ, 0.286 slow, 0.223 slow_cold, 0.250 fast, 0.264 fast_hot (was 0.33 at slow). Trim codes 2 to 28 over every corner and N at K0 217 (the scan). Cuts (by hand at 8170d41's cells, ideal reference, against that stage's CI run): typ static phase 32.9 against 35.1 ps and step error 20.59 against 20.59% (cycles of the long run read in the new windows), slow_cold 51.7 against 54.7 ps and 30.68 against 30.0%: within 5 ps and 2 points; a 0.8 µs settle read 7.6 ps off and was dropped. The buffered reference moves the static phase itself (typ 6.3, slow_cold 11.5 ps on those cells): its edge is slower than fb's at the PFD. Times: README, "Run times" |
