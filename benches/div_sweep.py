@@ -16,8 +16,10 @@ divctl's mc goes back to presc45. fb carries 15 fF (pfd, logic) and clk4_out 20 
 clock load), as in benches/blk_div.sp.
 
 Grid: input frequencies FREQS_MHZ, from 0.9 x the lowest band-0 edge (200 MHz: band 0's low edge
-is 222.8 MHz at slow_cold with the V/R swing reference, bands by hand) to 1.15 x the ring's measured
-top (1.15 x 2005.6 MHz at fast = 2.31 GHz: 2.35 GHz), times every N from 12 to 19.
+is 222.8 MHz at slow_cold with the V/R swing reference, bands by hand; 315.3 MHz in the CI run at
+7e543b6) to 1.15 x the ring's measured top (1.15 x 2460.3 MHz at fast, band 15 at the high
+compliance edge in the CI run at 7e543b6, = 2.83 GHz: 2.85 GHz; 2.35 GHz was the top for the
+first cut's ring, 2005.6 MHz), times every N from 12 to 19.
 One deck per frequency; in it one pass per N (alterparam, reset): rst_n low until T_REL, then
 three fb rising edges. A point divides exactly when both intervals between those edges are N
 input periods within 0.05 of a period. A point with fewer than three fb edges fails (it counts in
@@ -41,7 +43,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-FREQS_MHZ = [200, 450, 700, 1000, 1500, 2350]
+FREQS_MHZ = [200, 450, 700, 1000, 1500, 2350, 2850]
 NS = list(range(12, 20))
 T_REL = 3e-9          # rst_n rises here (d2s starts from its operating point, inputs balanced)
 SWING = 0.2           # ring output, peak to peak, single-ended (the smallest the ring gives)

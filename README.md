@@ -37,8 +37,8 @@ come next; `signoff/pending` lists every row and part that is not met or not bui
 
 ## Results
 
-From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone of this stage at 5fc1136
-(2026-12-23, 03:08 to 04:03, 55.1 minutes, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF
+From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone of this stage at 7e543b6
+(2026-12-23, 08:07 to 08:41, 34.5 minutes, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF
 OPEN**). "Where" is the corner of the worst figure; every figure is a transistor schematic with
 wire-load capacitors, or the model fitted to them, not yet an extraction. The bandwidth and phase
 margin rows include the oscillator's control-port response as measured at each corner (the model
@@ -46,19 +46,19 @@ fit's port step, (1 − a·sτ)/(1 + sτ), in the sampled loop).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 538.53 | MHz | fast_hot | 301.57 | 538.53 | met on the schematic |
-| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1427.7 | MHz | slow | 1427.7 | 2430.8 | met on the schematic |
-| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 62.258 | % | slow_cold | 62.258 | 69.218 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.1253 | MHz | slow_cold | 1.8814 | 2.1253 | met on the schematic |
-| phase margin after trim, every N from 12 to 19 | at least 55 | 65.777 | deg | slow_cold | 65.777 | 70.13 | met on the schematic |
+| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 536.86 | MHz | fast_hot | 315.25 | 536.86 | met on the schematic |
+| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1447.6 | MHz | slow | 1447.6 | 2460.3 | met on the schematic |
+| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 62.302 | % | slow_cold | 62.302 | 69.152 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 1.8708 | MHz | slow_cold | 1.8708 | 2.1176 | met on the schematic |
+| phase margin after trim, every N from 12 to 19 | at least 55 | 65.993 | deg | slow_cold | 65.993 | 69.711 | met on the schematic |
 | enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 31.98 | us | slow_cold | 30.7 | 31.98 | met on the schematic |
 | integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 |  | ps |  |  |  | not measured |
 | integrated random jitter, stretch limit | at most 7 |  | ps |  |  |  | not measured (stretch) |
 | oscillator figure of merit at 1 MHz offset | at most -140 |  | dB |  |  |  | not measured (stretch) |
 | reference spur, PFD and pumps with the measured oscillator gain | at most -32 |  | dBc |  |  |  | not measured |
-| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 26.577 | ps | fast_hot | 3.2281 | 26.577 | met on the schematic |
-| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 15.599 | % | slow_cold | 6.0673 | 15.599 | met on the schematic |
-| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.5895 | mW | typ | 5.5895 | 5.5895 | met on the schematic |
+| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 28.361 | ps | fast_hot | 0.76587 | 28.361 | met on the schematic |
+| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 13.884 | % | slow | 5.9911 | 13.884 | met on the schematic |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.6136 | mW | typ | 5.6136 | 5.6136 | met on the schematic |
 | output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 |  | % |  |  |  | not measured |
 | sideband reading error on phase-modulated carriers of known index | at most 0.1 |  | dB |  |  |  | not measured |
 | failed cocotb tests of the logic against the loop model | at most 0 | 0 |  | typ | 0 | 0 | met |
@@ -74,43 +74,52 @@ The loop bench at each corner in the same run (calibrated band and trim code fro
 
 | corner | band, trim code | static phase, fb − ref (ps) | up − dn (ps) | step error (% of 0.5 ns) | step overshoot (ps) | bench minutes (wall, CPU) |
 |---|---|---|---|---|---|---|
-| typ | 3, 11 | 6.2 (halves −5.7, −6.6) | −19.7 | 6.9 | 39.2 | 39.1, 41.2 |
-| slow | 5, 22 | 3.2 (3.6, 2.8) | −11.9 | 11.2 | 38.7 | 35.1, 34.2 |
-| slow_cold | 5, 6 | 11.0 (11.0, 11.0) | 6.7 | **15.6** | 42.5 | 39.0, 38.3 |
-| fast | 2, 5 | 13.6 (13.7, 13.5) | 8.8 | 10.0 | 56.8 | 42.3, 41.9 |
-| fast_hot | 1, 20 | 26.6 (−26.0, −27.2) | −37.1 | 6.1 | 45.8 | 38.2, 38.1 |
+| typ | 3, 11 | 0.8 (halves −0.7, −0.8) | −11.5 | 9.2 | 41.4 | 20.7, 19.1 |
+| slow | 5, 22 | 10.7 (10.7, 10.6) | −2.4 | **13.9** | 41.2 | 19.2, 15.4 |
+| slow_cold | 4, 6 | 5.7 (6.1, 5.4) | −2.0 | 11.4 | 34.2 | 19.4, 15.8 |
+| fast | 2, 5 | 23.3 (23.2, 23.5) | 22.0 | 10.0 | 57.2 | 18.9, 17.3 |
+| fast_hot | 1, 20 | 28.4 (−27.8, −28.9) | −39.5 | 6.0 | 46.2 | 16.4, 15.7 |
 
-Limits: static phase 100 ps, step 20%, power 20 mW (5.59 mW at typ). step_agreement is met at
-every corner (was 14.5 to 30.0%): the control port now reaches half its step in 2.1 to 3.6 ns,
-and the model carries what is left of it.
+Limits: static phase 100 ps, step 20%, power 20 mW (5.61 mW at typ). step_agreement is met at
+every corner: the control port reaches half its step in 2.3 to 3.8 ns, and the model carries what
+is left of it. The loop bench now reads the committed fit (model/fits/CORNER.json), which the model
+bench of the same run holds to its own fresh fit (`fit_file_differences = 0` at every corner), and
+its start moves vint by the proportional port's offset, so it settles 0.6 µs instead of 1.2.
 
 The oscillator in the same run (bands bench, the band nearest 800 MHz):
 
 | corner | port t50 (ns) | wrong way | τ (ns), a | lag at 2 MHz | drift −40..125 C, share of span | pushing (MHz/mV) |
 |---|---|---|---|---|---|---|
-| typ | 2.76 | 0 | 2.09, 0.50 | 2.25° | 5.8% | 0.245 |
-| slow | 3.57 | 0 | 2.73, 0.44 | 2.83° | 7.0% | 0.286 |
-| slow_cold | 2.87 | 0 | 2.43, 0.39 | 2.43° | 4.6% | 0.223 |
-| fast | 2.13 | 0 | 2.06, 0.16 | 1.73° | 4.3% | 0.250 |
-| fast_hot | 2.71 | 0 | 2.29, 0.25 | 2.06° | 6.5% | 0.264 |
+| typ | 2.93 | 0 | 2.27, 0.49 | 2.43° | 2.0% | 0.204 |
+| slow | 3.81 | 0 | 2.79, 0.54 | 3.09° | 19.1% | 0.247 |
+| slow_cold | 3.18 | 0 | 2.77, 0.32 | 2.63° | 3.9% | 0.122 |
+| fast | 2.33 | 0 | 2.25, 0.16 | 1.88° | 0.4% | 0.207 |
+| fast_hot | 3.01 | 0 | 2.42, 0.34 | 2.34° | 0.7% | 0.236 |
 
 Limits (RV-7, RV-9): 5 ns, 5°, 25% of the span. The model at every corner (the same run):
-bandwidth 1.88 to 2.13 MHz, phase margin 65.8 to 70.1°, lock 30.7 to 32.0 µs, trim codes 2 to 28,
-for every N from 12 to 19, with K0 = 217; the trim's k error within 4.09% over 32 window phases
-(DR-4); the temperature ramp (DR-6) stays locked at every corner and N. The continuous-time check
-at N = 16 reads 2.16 to 2.35 MHz and 62.2 to 63.5° (its e^(−sT/2) also delays the integral path,
-which the sampled loop does not). The band plan (`docs/tuning_typ.png`, `tuning_slow.png`,
-`tuning_fast.png`, from this run): band 0's low edge 302 to 539 MHz, band 15's high edge 1428 to
-2431 MHz, overlap at least 62.3%. The lock transient from enable, from the time model at typ
-(`docs/lock_enable.png`). Design-review runs and their figures: `docs/review.md`.
+bandwidth 1.87 to 2.12 MHz, phase margin 66.0 to 69.7°, lock 30.7 to 32.0 µs, trim codes 2 to 27,
+for every N from 12 to 19, with K0 = 217 (still named by `tools/regmap.py --k0-scan` on this
+stage's regenerated fits); the trim's k error within 3.16% over 32 window phases (DR-4); the
+temperature ramp (DR-6) stays locked at every corner and N; DR-2 locks every case within 40 µs at
+every corner, with no false unreachable. The continuous-time check at N = 16 reads 2.17 to 2.34
+MHz and 61.7 to 63.8° (its e^(−sT/2) also delays the integral path, which the sampled loop does
+not). The band plan (`docs/tuning_typ.png`, `tuning_slow.png`, `tuning_fast.png`, from this run):
+band 0's low edge 315 to 537 MHz, band 15's high edge 1448 to 2460 MHz, overlap at least 62.3%.
+The lock transient from enable, from the time model at typ (`docs/lock_enable.png`, on the
+regenerated typ fit). Design-review runs and their figures: `docs/review.md`.
+
+By hand on this stage's final cells (not in CI): DR-3's startup bench reads the first band-search
+count −0.46 (slow) and +0.34 (slow_cold) against the settled count (limit ±1; −5.22 and −7.55
+before ring_ctrl's reference became four cells); blk_ctrl_noise reads 2.01e−15 /Hz at 1 MHz at
+slow's lock point.
 
 Open, each on `signoff/pending` with its reason:
-- **RV-8.noise**: ring_ctrl's relative tail-current noise at slow is 3.48e−15 /Hz at 1 MHz
-  against 8e−16 (33× over before this stage, 4.3× now; docs/attempts/ring_ctrl_noise.md).
-- **DR-3**: at slow and slow_cold the first band-search count is 5.2 and 7.5 edges short of the
-  settled one on this stage's cells (startup by hand); not located.
-- **ci.time**: this `.ci/run` took 55.1 minutes and 309.6 CPU-minutes against 45 and the aim of 200.
-- **DR-7**: the lighter ring reaches 2431 MHz at fast, above the divider sweep's grid; not rerun.
+- **RV-8.noise**: ring_ctrl's relative tail-current noise at slow is 2.01e−15 /Hz at 1 MHz
+  against 8e−16 (33× over before this stage, 2.5× now; two attempts in
+  docs/attempts/ring_ctrl_noise.md: what is left is mostly white noise of the fine path).
+- **DR-3.fast_hot**: +1.10 counts at fast_hot in a scratch deck (the bank's gate leakage across
+  the filter resistor); slow and slow_cold are met.
+- **DR-7**: the ring reaches 2460 MHz at fast, above the divider sweep's grid; not rerun.
 - the rows whose benches come in later issues (jitter, spur, duty, sideband, flow, bring-up).
 
 ## Set-up and use
@@ -161,33 +170,30 @@ leg on each block that holds an amplifier, and `fast` on ring_ctrl (the bank fil
 ## Run times
 
 Measured on this project's 8-core machine, in the `.ci/run` of this stage on a clean clone at
-5fc1136 (RV-6, DR-9, RV-11). Beside it, by hand and at low priority for its first 40 minutes: two
-`startup` runs (slow, slow_cold) and, for its first 20 minutes, a `logic` run. Each bench prints its
-own wall and CPU time (`wall_minutes`, `cpu_minutes`: benches/runtime.py; CPU is the script's and
-its ngspice children's), and `.ci/run` lists them and its own CPU time (the shell's `times`):
+7e543b6 (08:07 to 08:41). Beside it, by hand and at low priority: two `startup` runs (slow until
+about 08:26, slow_cold until about 08:35). Each bench prints its own wall and CPU time
+(`wall_minutes`, `cpu_minutes`: benches/runtime.py; CPU is the script's and its ngspice
+children's), and `.ci/run` lists them and its own CPU time (the shell's `times`):
 
 | what | wall time (minutes) | CPU time (minutes) |
 |---|---|---|
-| the whole `.ci/run` | 55.1 | 309.6 (user + system of everything it ran) |
-| `make test` (74 tests and 2 listed misses; the block benches at typ, the model, the RTL, a short cocotb run) | 20.3, beside the sign-off run | not split out |
-| `signoff run` (bands, model, loop at five corners, logic, three planted faults) | 54.9 | in the whole |
-| `loop`, one corner, all five in parallel (model fit, three start passes, 2.0 µs of closed loop; the 80 ns power deck beside it at typ) | typ 39.1, slow 35.1, slow_cold 39.0, fast 42.3, fast_hot 38.2 (the closed-loop part 25.0 to 29.3) | typ 41.2, slow 34.2, slow_cold 38.3, fast 41.9, fast_hot 38.1 |
-| `model`, one corner (the fit with its port and release decks, DR-2, DR-4, DR-6) | typ 14.2, slow 12.5, slow_cold 14.6, fast 15.0, fast_hot 12.8 | 11.6, 10.1, 12.0, 13.1, 10.9 |
-| `bands`, one corner (with the port step, the temperature and pushing passes) | typ 8.3, slow 6.9, slow_cold 8.1, fast 9.2, fast_hot 7.8 | 6.5, 5.5, 6.5, 7.4, 5.9 |
-| `logic` (22 cocotb tests, Icarus) | 9.9 | 8.9 |
+| the whole `.ci/run` | 34.5 | 193.1 (user + system of everything it ran) |
+| `make test` (75 tests and 2 listed misses; the block benches at typ, the model, the RTL, a short cocotb run) | 24.2, beside the sign-off run | not split out (its tests take 24.1 minutes, one at a time) |
+| `signoff run` (bands, model, loop at five corners, logic, three planted faults) | 34.5 | in the whole |
+| `loop`, one corner, all five in parallel (the committed fit, three start passes and two probes, 1.4 µs of closed loop; the 80 ns power deck beside it at typ) | typ 20.7, slow 19.2, slow_cold 19.4, fast 18.9, fast_hot 16.4 | typ 19.1, slow 15.4, slow_cold 15.8, fast 17.3, fast_hot 15.7 |
+| `model`, one corner (the fit with its port and release decks, compared with the committed fit; DR-2, DR-4, DR-6) | typ 17.2, slow 15.5, slow_cold 18.5, fast 17.2, fast_hot 15.4 | 10.9, 10.0, 11.6, 11.8, 10.4 |
+| `bands`, one corner (with the port step, the temperature and pushing passes) | typ 8.9, slow 8.0, slow_cold 9.8, fast 10.5, fast_hot 8.8 | 6.2, 5.4, 6.3, 7.0, 5.9 |
+| `logic` (22 cocotb tests, Icarus) | 9.2 | 8.1 |
 
-A second `.ci/run` on a clean clone at 4968fa0 (docs, pending reasons, comments and test_rtl's
-no-skip changed; `make sim` on another clone beside it): 53.4 minutes, 302.5 CPU-minutes, exit 0,
-SIGNOFF OPEN.
-
-The loop bench's closed-loop run was cut from 3.5 to 2.0 µs of simulated time (settling 1.5 to
-1.2 µs, the static-phase window and the step record 50 to 20 cycles each; docs/review.md, RV-11,
-for the evidence that no figure moved beyond its tolerance), but this stage's cells cost more a
-nanosecond (the larger ring_ctrl), so the bench takes 35 to 42 minutes a corner, about what it
-took before. The whole run missed the issue's 45 minutes and the aim of 200 CPU-minutes
-(`ci.time` in `signoff/pending`): the loop benches are 194 of the 310 CPU-minutes, and each one
-fits the model again (10 to 13 CPU-minutes) since benches share no results. The bench's `minutes`
-in `signoff/majclk.toml` (loop 90, model 25, bands 20, logic 30) leave room for a slower machine;
-on 2 cores the run's 310 CPU-minutes would take about 155 minutes, over CI's 120, so the cut is
-still owed. By hand on this stage's cells: `startup` at slow 72.9 and slow_cold 76.1 minutes
-(39.3 and 42.5 CPU-minutes) at low priority beside the CI run; `port` about 1.5 minutes a corner.
+Against issue 13's 45 minutes and its aim of 200 CPU-minutes: both met in this run (the stage's
+first CI run took 55.1 minutes and 309.6 CPU-minutes). Two changes did it (docs/attempts/ci_time.md,
+attempt 2; docs/review.md, RV-11): the loop bench no longer fits the model again (it reads the
+committed fit, which the model bench compares with its own fresh fit in the same run; 10 to 13
+CPU-minutes a corner saved), and its start moves vint by Kvp/Kvi times the proportional port's
+offset at lock, so the closed loop settles 0.6 µs instead of 1.2 (2.0 → 1.4 µs of simulated
+time). On a 2-core machine the run's 193 CPU-minutes would take about 97 minutes if the two cores
+stayed busy (an estimate: not run on such a machine), within CI's 120. The benches' `minutes` in
+`signoff/majclk.toml` (loop 90, model 25, bands 20, logic 30) leave room for a slower machine.
+By hand on this stage's final cells: `startup` at slow 55.7 and slow_cold 57.9 minutes (34.3 and
+36.5 CPU-minutes) at low priority; `port` about 1.5 minutes a corner; `modelfit` 10 to 15 minutes
+a corner.

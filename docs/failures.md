@@ -416,3 +416,7 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   its continuous-time check, the step response and the time model.
 - **The fit's temperature pass at the corner's own temperature re-measured the table point with
   probe settings**, a spurious drift point (+0.035% at slow). Fix: that pass is not run.
+- **The model bench's check of the committed fit read three differences at typ where there were
+  none.** Cause: the fit in memory keeps drift_pts as tuples, the file's JSON as lists, and the
+  comparison took the two for different types. Fix: lists and tuples compare entry by entry; a
+  unit test compares a fit with its own file. Found by a model run at typ before the CI run.

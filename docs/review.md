@@ -15,17 +15,19 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 ## Review of the second stage (issue 13, the oscillator's second cut)
 
 "By hand" below is `signoff sim signoff/majclk.toml BENCH --corner C` on this stage's final cells
-(ring_core c039d25, ring_ctrl cb2c9fc), with the pumps of ee62cab for the model rows; "CI run" is
-`.ci/run` on a clean clone of this stage (README, "Results").
+(ring_core c039d25, ring_ctrl cb2c9fc), with the pumps of ee62cab for the model rows, except where
+a row names the final cells (ring_core and ring_ctrl of 026372e: RV-8's attempt 2 and DR-3's four-cell
+reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Results"), the last one at
+7e543b6 on the final cells.
 
 | finding | test or run | where | state |
 |---|---|---|---|
-| RV-7 the control port starts the wrong way and lags ~22 ns | ring_core: no MIM on vbp, the replica OTA at ~42 µA from ring_core's own V/R current, loads 12u/0.26u (a quarter of the gate area on vbp), 32u pairs, fingers of 8 µm or less; `port` (benches/port.py): vpp − vpn stepped 20 mV in 50 ps at the band nearest 800 MHz, vint = vmid, frequency period by period, (1 − a·sτ)/(1 + sτ) fitted; `bands` prints it at every corner; the model fit takes it at every corner into the sampled loop, its continuous check, the step response and the time model | `cells/ring_core.spice`, `benches/port.py`, `benches/bands.py`, `model/` | **port met at every corner.** bands by hand: t50 2.71 ns typ, 3.57 slow, 2.95 slow_cold, 2.23 fast, 2.74 fast_hot (limit 5 ns); lag at 2 MHz 2.16, 2.80, 2.60, 1.78, 2.04° (limit 5°); no wrong-way start at any corner (port_wrong_pct 0); τ 1.74 to 2.81 ns, a 0.14 to 0.82. The previous core on the same bench: typ 22.1 ns, 43.7% wrong way, 21.9°; slow 25.1 ns, 24.4° (docs/attempts/step_agreement.md, attempt 2). Model with the port, K0 217 (tools/regmap.py --k0-scan on the five fits of modelfit by hand): bandwidth 1.881 to 2.125 MHz and phase margin ≥ 65.8° at every corner and N = 12..19; the model bench in the CI run reads the same (1.881 to 2.125 MHz, 65.78 to 70.13°), trim codes 2 to 28, and its continuous-time check at N = 16 2.16 to 2.35 MHz and 62.2 to 63.5°. step_agreement in the CI run (loop bench, K0 217): typ 6.9%, slow 11.2%, slow_cold 15.6%, fast 10.0%, fast_hot 6.1% against 20% (the previous stage: 20.6, 28.1, 30.0, 16.6, 14.5%); the step overshoot 38.7 to 56.8 ps (was 74 to 150) |
+| RV-7 the control port starts the wrong way and lags ~22 ns | ring_core: no MIM on vbp, the replica OTA at ~42 µA from ring_core's own V/R current, loads 12u/0.26u (a quarter of the gate area on vbp), 32u pairs, fingers of 8 µm or less; `port` (benches/port.py): vpp − vpn stepped 20 mV in 50 ps at the band nearest 800 MHz, vint = vmid, frequency period by period, (1 − a·sτ)/(1 + sτ) fitted; `bands` prints it at every corner; the model fit takes it at every corner into the sampled loop, its continuous check, the step response and the time model | `cells/ring_core.spice`, `benches/port.py`, `benches/bands.py`, `model/` | **port met at every corner.** bands by hand: t50 2.71 ns typ, 3.57 slow, 2.95 slow_cold, 2.23 fast, 2.74 fast_hot (limit 5 ns); lag at 2 MHz 2.16, 2.80, 2.60, 1.78, 2.04° (limit 5°); no wrong-way start at any corner (port_wrong_pct 0); τ 1.74 to 2.81 ns, a 0.14 to 0.82. The previous core on the same bench: typ 22.1 ns, 43.7% wrong way, 21.9°; slow 25.1 ns, 24.4° (docs/attempts/step_agreement.md, attempt 2). Model with the port, K0 217 (tools/regmap.py --k0-scan on the five fits of modelfit by hand): bandwidth 1.881 to 2.125 MHz and phase margin ≥ 65.8° at every corner and N = 12..19; the model bench in the CI run reads the same (1.881 to 2.125 MHz, 65.78 to 70.13°), trim codes 2 to 28, and its continuous-time check at N = 16 2.16 to 2.35 MHz and 62.2 to 63.5°. step_agreement in the CI run (loop bench, K0 217): typ 6.9%, slow 11.2%, slow_cold 15.6%, fast 10.0%, fast_hot 6.1% against 20% (the previous stage: 20.6, 28.1, 30.0, 16.6, 14.5%); the step overshoot 38.7 to 56.8 ps (was 74 to 150) On the final cells (RV-8's attempt 2 and the four-cell reference), CI run at 7e543b6: t50 2.93 typ, 3.81 slow, 3.18 slow_cold, 2.33 fast, 3.01 fast_hot ns; lag 2.43, 3.09, 2.63, 1.88, 2.34°; no wrong-way start; the model with K0 217 (still named by the scan on the regenerated fits) 1.871 to 2.118 MHz and ≥ 66.0°, trim codes 2 to 27; step_agreement 9.2, 13.9, 11.4, 10.0, 6.0% |
 | RV-8 the control path makes about 28 ps of jitter | ring_ctrl: mirror ratio 1.39 into each ring tail (was 10.5), 0.14 V of rppd under every bank cell, the V-to-I outputs taken differentially, the pairs' standing current from the filtered bank (attempt 1); the vbn diode and ring_core's tails at l = 1 µm, W/L kept (attempt 2); `blk_ctrl_noise`: .noise of ring_ctrl into copies of the ring's four tails (drains at 0.50 V, the ring's own tail node) at slow's N = 16 lock point (band 5, vint 0.560 V from this stage's fit) | `cells/ring_ctrl.spice`, `cells/ring_core.spice`, `benches/blk_ctrl_noise.sp` | **not met.** blk_ctrl_noise by hand at slow, 1 MHz: 2.01e−15 /Hz at band 5, vint 0.560 V (1.73e−15 typ) against 8e−16; at the earlier point (band 9, vint 0.537 V) 2.52e−15 against attempt 1's 3.63e−15 and the first cut's 2.64e−14 (the same bench on the earlier cells); L(1 MHz) from it alone −92.1 dBc/Hz against −96. A device-by-device split (PSP's own sid and sfl times each device's transfer to the tail current) puts 1.4e−15 of the 2.3e−15 in white noise, 1.36e−15 in the fine path's two mirrored sides: it falls only with more current (7.8e−16 in a scratch deck at about 3× ring_ctrl's power) or with tails that are themselves degenerated V/R sources (ring_core's headroom re-planned). Attempt 2 cost slow's band drift over temperature 7.0 → 19.1% of a span (limit 25) and the port's t50 at slow 3.57 → 3.80 ns (limit 5) (bands by hand, five corners). Open: `RV-8.noise` (docs/attempts/ring_ctrl_noise.md, attempts 1 and 2); the jitter bench will judge the whole |
-| RV-9 a band drifts 54 to 65% of its span at slow | ring_core's swing reference as a |vgs| multiplier (pmos 7u/1u, Ra 288u, Rb 74u of rppd): the swing's level spreads across process so each corner sits on the temperature slope it needs; `bands` prints the band nearest 800 MHz at −40 and 125 C against the corner's own temperature and `dr6_drift_span_pct`; the model bench's temperature ramp (DR-6) at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **met.** bands by hand, drift from −40 to 125 C as a share of the span: typ 5.8%, slow 7.1%, slow_cold 4.6%, fast 4.3%, fast_hot 6.6% (limit 25%; slow was 53.8%). DR-6 ramp, model bench in the CI run: dr6_stays_locked = 1 and 0 lost windows at all five corners, every N (least vint margin 257 mV, fast_hot) |
-| RV-10 after extraction the ring can't reach 950 MHz at slow | lighter stage (32u pairs, 12u/0.26u loads); `MAJCLK_DR8=1` bands at slow | `cells/ring_core.spice` | **met.** `MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner slow` by hand: at the 0.45/0.6 end (cw_o ×1.62, ratio 0.750) band 15's high edge reads 1091.3 MHz at iunit 3.6 µA (1072.8 at 4.8 µA) against 1.0 GHz (was 909 MHz). vbp there was 32 mV at 1093 MHz on a scratch deck of the core before its swing reference's last change (attempt 2), so the top sits at vbp's floor; the bench's own aim at that end (1312.5 MHz) is not reached, so it prints no dr8_iunit045 |
-| RV-11 smaller items | the loop bench's reference through a kit `sg13g2_buf_1` from a 1 kΩ source with 100 ps edges (the step switched before it); `bands` prints the supply pushing (`push_mhz_mv`); the trim codes within 2 to 29: both pumps' unit currents 1.28× lower and K0 217 from `tools/regmap.py --k0-scan`; `.ci/run` prints its CPU time and each bench's wall and CPU time (benches/runtime.py); the loop bench cut to 1.2 µs of settling, a 20-cycle window and a 20-cycle step record | `benches/loop.py`, `benches/bands.py`, `cells/cp_int.spice`, `cells/cp_prop.spice`, `tools/regmap.py`, `.ci/run` | **done.** Pushing by hand: 0.245 MHz/mV typ, 0.286 slow, 0.223 slow_cold, 0.250 fast, 0.264 fast_hot (was 0.33 at slow). Trim codes 2 to 28 over every corner and N at K0 217 (the scan). Cuts (by hand at 8170d41's cells, ideal reference, against that stage's CI run): typ static phase 32.9 against 35.1 ps and step error 20.59 against 20.59% (cycles of the long run read in the new windows), slow_cold 51.7 against 54.7 ps and 30.68 against 30.0%: within 5 ps and 2 points; a 0.8 µs settle read 7.6 ps off and was dropped. The buffered reference moves the static phase itself (typ 6.3, slow_cold 11.5 ps on those cells): its edge is slower than fb's at the PFD. Times: README, "Run times" |
-| DR-3 (rerun on the new cells) | `startup` at slow and slow_cold | `benches/startup.py` (by hand) | **missed at both.** By hand at low priority beside the CI run: slow, rdy 0.112 µs in the pll, `fast` released at 0.80 µs, the first window from 3.12 µs counts 68 fb edges against the settled 73.22 (band 8, 915.2 MHz): −5.22; slow_cold, 0.143 µs, 0.82 µs, 72 against 79.55 (994.4 MHz): −7.55 (limit ±1). The oscillator is still moving at the first count; not located (the new bank filter's slower pole and the new swing reference's start-up are the candidates). Open: `DR-3` |
+| RV-9 a band drifts 54 to 65% of its span at slow | ring_core's swing reference as a |vgs| multiplier (pmos 7u/1u, Ra 288u, Rb 74u of rppd): the swing's level spreads across process so each corner sits on the temperature slope it needs; `bands` prints the band nearest 800 MHz at −40 and 125 C against the corner's own temperature and `dr6_drift_span_pct`; the model bench's temperature ramp (DR-6) at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **met.** bands by hand, drift from −40 to 125 C as a share of the span: typ 5.8%, slow 7.1%, slow_cold 4.6%, fast 4.3%, fast_hot 6.6% (limit 25%; slow was 53.8%). DR-6 ramp, model bench in the CI run: dr6_stays_locked = 1 and 0 lost windows at all five corners, every N (least vint margin 257 mV, fast_hot) On the final cells, CI run at 7e543b6: typ 2.0%, slow **19.1%**, slow_cold 3.9%, fast 0.4%, fast_hot 0.7% (the tails at l = 1 µm moved slow's the most; not looked into); DR-6 stays locked at every corner and N (least vint margin 191 mV, slow) |
+| RV-10 after extraction the ring can't reach 950 MHz at slow | lighter stage (32u pairs, 12u/0.26u loads); `MAJCLK_DR8=1` bands at slow | `cells/ring_core.spice` | **met.** `MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner slow` by hand: at the 0.45/0.6 end (cw_o ×1.62, ratio 0.750) band 15's high edge reads 1091.3 MHz at iunit 3.6 µA (1072.8 at 4.8 µA) against 1.0 GHz (was 909 MHz). vbp there was 32 mV at 1093 MHz on a scratch deck of the core before its swing reference's last change (attempt 2), so the top sits at vbp's floor; the bench's own aim at that end (1312.5 MHz) is not reached, so it prints no dr8_iunit045 On the final cells (RV-8's attempt 2, by hand with the same command, before the four-cell reference, which moves no band figure at slow): 1104.4 MHz at iunit 3.6 µA, 1085.6 at 4.8 µA; vbp 29 mV in a scratch copy of that deck |
+| RV-11 smaller items | the loop bench's reference through a kit `sg13g2_buf_1` from a 1 kΩ source with 100 ps edges (the step switched before it); `bands` prints the supply pushing (`push_mhz_mv`); the trim codes within 2 to 29: both pumps' unit currents 1.28× lower and K0 217 from `tools/regmap.py --k0-scan`; `.ci/run` prints its CPU time and each bench's wall and CPU time (benches/runtime.py); the loop bench cut to 1.2 µs of settling, a 20-cycle window and a 20-cycle step record; then (CI time, attempt 2) the loop bench on the committed fit, which the model bench compares with its own, and a start that moves vint by Kvp/Kvi times the proportional port's offset, with 0.6 µs of settling | `benches/loop.py`, `benches/bands.py`, `cells/cp_int.spice`, `cells/cp_prop.spice`, `tools/regmap.py`, `.ci/run` | **done.** Pushing by hand: 0.245 MHz/mV typ, 0.286 slow, 0.223 slow_cold, 0.250 fast, 0.264 fast_hot (was 0.33 at slow). Trim codes 2 to 28 over every corner and N at K0 217 (the scan). Cuts (by hand at 8170d41's cells, ideal reference, against that stage's CI run): typ static phase 32.9 against 35.1 ps and step error 20.59 against 20.59% (cycles of the long run read in the new windows), slow_cold 51.7 against 54.7 ps and 30.68 against 30.0%: within 5 ps and 2 points; a 0.8 µs settle read 7.6 ps off and was dropped. The buffered reference moves the static phase itself (typ 6.3, slow_cold 11.5 ps on those cells): its edge is slower than fb's at the PFD. Times: README, "Run times" Attempt 2 of the CI time (docs/attempts/ci_time.md): runs by hand of the loop bench with the moved start and 1.2 µs of settling, five corners, on the cells of the CI run at 4968fa0 (`MAJCLK_JOBS=1 signoff sim signoff/majclk.toml loop --corner C`): the 20-cycle window from 0.6 µs reads within 1.8 ps of the window from 1.2 µs at every corner (typ 1.1, slow 1.2, slow_cold 0.6, fast 0.0, fast_hot 1.8 ps; halves at most 1.1 ps apart), against RV-5's 5 ps; before the moved start the same reading was 4.7, 3.6, 0.3, 0.3 and 10.0 ps off (the CI run at 4968fa0's own cycles). vint ended 0.12, 0.21, 0.09, −0.04, 0.28 mV from its start (0.67, 0.62, −0.03, −0.08, 1.48 mV before). The cut loop bench then ran in the CI run at 7e543b6: static phase 0.8 to 28.4 ps, step error 6.0 to 13.9%, every window's halves within 1.2 ps; the whole `.ci/run` 34.5 minutes and 193.1 CPU-minutes (README, "Run times"). A 50 ps step cap moved typ's static phase 6.3 ps and was not kept |
+| DR-3 (rerun on the new cells) | `startup` at slow and slow_cold; the cause located with scratch decks of the bank alone and of the oscillator alone from bias en (docs/attempts/dr3_startup.md) | `cells/ring_ctrl.spice`, `benches/startup.py` (by hand) | **met at slow and slow_cold; fast_hot open.** First runs on this stage's cells: −5.22 (slow) and −7.55 (slow_cold) counts. Cause: while `fast` is high the bypass hangs the bank's ~27 pF of filtered gates on the reference, which one degenerated cell drove (τ ≈ 0.4 µs); 0.8 µs after enable the gates were 24 and 32 mV off, and the 9 kHz filter kept that after the release. Fix: the reference as four cells (m = 4 on the reference diode, its Rs, the pass device and Rref; +0.05 mW). By hand on the committed cells (with RV-8's attempt 2): slow 74 against 74.46 settled, **−0.46**; slow_cold 83 against 82.66, **+0.34** (limit ±1). fast_hot reads +1.10 in a scratch deck with the ring running: the bank's gate leakage across the filter resistor, which the bypass removes until the release (case 2's release step, 2.3% there). Open: `DR-3.fast_hot` |
 | case 2 the bank filter's release | the model fit measures vbn 2 and 5 µs after `fast` falls (the bands bench's release decks) and fits release_step and tau_bank into the time model | `model/fit.py`, `model/timemodel.py` | **done.** Model bench in the CI run: release step 0.72% typ, 0.41% slow, 0.28% slow_cold, 0.86% fast, 2.30% fast_hot; tau_bank 6.3, 11.1, 5.2, 4.2, 9.0 µs; with them the time model's DR-2 sweep locks every case within 40 µs at every corner (typ 1278 of 1278, slow 1132, slow_cold 1557, fast 1285, fast_hot 1058; no false unreachable) and the lock time is 30.7 to 32.0 µs |
 
 ## Review of the first cut
@@ -38,7 +40,7 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 | RV-3 presc45 fails to swallow at fast; the divider never tested over its range | the 20 ps step ruled out first (2 ps cap: still 16); cause found and fixed in the cell; `div_sweep` drives presc45 and divctl through d2s's clk_div, N 12..19 at 200, 450, 700, 1000, 1500 and 2350 MHz (0.9× band 0's lowest edge, 222.8 MHz at slow_cold, to 1.15× the highest top, 2006 MHz at fast) | `cells/presc45.spice`, `benches/div_sweep.py` (by hand), `benches/blk_div.sp` | **prescaler fixed; d2s repaired; the sweep exact where run.** Cause in presc45: charge sharing from the flops' pmos stack node onto x while clk is high (lost the swallow at fast 450 to 500 MHz and at fast_hot up to 1 GHz); fix: clock pmos next to x. blk_div (ideal clock) exact at every corner. d2s dropped input cycles above 1.8 GHz (slow) and 1.4 GHz (slow_cold) until its repair (docs/failures.md, d2s). `signoff sim signoff/majclk.toml div_sweep --corner C` by hand on this stage's cells: div_ok_all = 1 at typ (16.3 minutes), fast (17.6) and slow_cold (15.7) on the new grid, and at slow on the former grid, 450 MHz to 2.25 GHz (9.6 minutes); fast_hot's run on the new grid, at low priority beside the CI run, did not finish within its 20 minutes. Open: `d2s.top_rate`, `DR-7` |
 | RV-4 cp_int's dummy-node follower | two-stage Miller follower halves (NMOS- and PMOS-input), copied-current loads; blk_cp_int's lock transient at 0.15, 0.2, 0.3, 0.45 V, vdd/2 and vdd − 0.3 V, printing dm − vint, net charge per cycle and per-pulse match | `cells/cp_int.spice`, `benches/blk_cp_int.sp` | **done.** `signoff sim signoff/majclk.toml blk_cp_int --corner C`: dm − vint within −1.4 to +1.3 mV from 0.2 V to vdd − 0.3 V at all five corners (7 to 19 mV before); net charge per lock cycle at 0.2 / 0.3 V / vmid / vdd − 0.3 V: typ 0.049 / −0.007 / 0.005 / −0.009 fC, fast_hot 0.19 / 0.027 / −0.015 / −0.084 fC (first cut −0.66 fC at vdd − 0.3 V, fast_hot). Both hold from 0.2 V up; the per-pulse match at fast_hot is 4.9% at 0.3 V with dm within 1.3 mV (cause not found; not a budget figure) |
 | RV-5 the static phase figure: accuracy and operating point | the loop bench runs at the band and trim code of the model's calibration at that corner, reads fb − ref edges (the row's figure) and up − dn widths, each as two halves of 50 cycles that must agree within 5 ps; one comparison run at reltol 1e-4 with a 5 ps step cap | `benches/loop.py` via `benches/model.py --loop` | **done.** Comparison run (by hand, at commit 41fd009, whose cells are those of the CI run at fefbed9): `MAJCLK_LOOP_OPTIONS="method=trap reltol=1e-4" MAJCLK_TSTEP_MAX_PS=5 MAJCLK_STEP_CYCLES=2 signoff sim signoff/majclk.toml loop --corner typ` (93 minutes of wall time): band 5 / trim 6, fb − ref 43.57 ps (halves 43.05 / 44.09), up − dn 17.40 ps, against the CI run's 43.7 / 17.7 ps at reltol 2e-3 and a 25 ps cap: within 0.2 ps, against RV-5's 5 ps (its 2-cycle step record is not a step_agreement figure). CI run: typ band 5 / trim 6, fb − ref 43.7 ps, up − dn 17.7 ps; slow 11 / 12, 38.5 / 7.6 ps; fast 1 / 4, 27.5 / 10.1 ps; fast_hot 7 / 10, 6.7 / 10.8 ps (limit 100). The two readings differ by up to 26 ps (typ): the PFD's outputs are not symmetric in time with its inputs. In the first CI run of this stage the 0.5 µs settle left the halves 8 to 22 ps apart at typ, slow and fast_hot (a ~0.4 µs tail as the pumps' offset builds up, after one vint correction left 0.035% of frequency error): the bench now settles 1.5 µs after a second correction. An earlier start of the comparison run was stopped when the settling changed; the run above is on the 1.5 µs settling |
-| RV-6 the loop deck's speed | divctl in 85 hand TSPC transistors instead of 388 (kit flops and gates); 50 steps a cycle (25 ps); one closed-loop run for the static phase and then the phase step; every corner in CI | `cells/divctl.spice`, `benches/loop.py` | **done but for the 40-minute bound at most corners.** CI run of this stage, all five corners in parallel beside `make test` (by-hand runs at low priority shared the machine for its first hour): typ 42.0, slow 39.2, slow_cold 41.8, fast 43.1, fast_hot 38.3 minutes a corner, the model fit's 9 minutes included (the closed-loop run itself 29.8 to 33.2 minutes), against 40; the whole `.ci/run` 54.7 minutes against 100 (README, "Run times"). The first repairs' CI run: typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6. A second CI run at bf8188f with nothing else running: typ 42.6, slow 39.5, slow_cold 43.0, fast 46.2, fast_hot 41.3 minutes; whole `.ci/run` 56.3 minutes. Open: `RV-6.time`. This stage (CI run at 5fc1136, the closed loop cut to 2.0 µs): typ 39.1, slow 35.1, slow_cold 39.0, fast 42.3, fast_hot 38.2 minutes a corner (the closed-loop part 25.0 to 29.3), whole `.ci/run` 55.1 minutes and 309.6 CPU-minutes against issue 13's 45: open, `ci.time` |
+| RV-6 the loop deck's speed | divctl in 85 hand TSPC transistors instead of 388 (kit flops and gates); 50 steps a cycle (25 ps); one closed-loop run for the static phase and then the phase step; every corner in CI | `cells/divctl.spice`, `benches/loop.py` | **done but for the 40-minute bound at most corners.** CI run of this stage, all five corners in parallel beside `make test` (by-hand runs at low priority shared the machine for its first hour): typ 42.0, slow 39.2, slow_cold 41.8, fast 43.1, fast_hot 38.3 minutes a corner, the model fit's 9 minutes included (the closed-loop run itself 29.8 to 33.2 minutes), against 40; the whole `.ci/run` 54.7 minutes against 100 (README, "Run times"). The first repairs' CI run: typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6. A second CI run at bf8188f with nothing else running: typ 42.6, slow 39.5, slow_cold 43.0, fast 46.2, fast_hot 41.3 minutes; whole `.ci/run` 56.3 minutes. Open: `RV-6.time`. This stage (CI run at 5fc1136, the closed loop cut to 2.0 µs): typ 39.1, slow 35.1, slow_cold 39.0, fast 42.3, fast_hot 38.2 minutes a corner (the closed-loop part 25.0 to 29.3), whole `.ci/run` 55.1 minutes and 309.6 CPU-minutes against issue 13's 45: open, `ci.time`. Then (the loop bench on the committed fit, 0.6 µs of settling after a start that moves vint; RV-11): CI run at 7e543b6, typ 20.7, slow 19.2, slow_cold 19.4, fast 18.9, fast_hot 16.4 minutes a corner; whole `.ci/run` 34.5 minutes and 193.1 CPU-minutes: **met** |
 | PFD reset pulse at slow | reset NAND's series NMOS and yu restore at 3 µm | `cells/pfd.spice`, blk_pfd at every corner | **done**: 164.5 ps typ, 224.6 slow, 214.6 slow_cold, 121.0 fast, 129.9 fast_hot (100 to 250); 20 ps offset 23.2 to 24.5 ps (15 to 25); lkd cases unchanged |
 | `make plots` needs matplotlib | `make deps` installs the packages the project imports (pytest, cocotb, numpy, matplotlib); `plots`, `test`, `sim` and `signoff` depend on it | `Makefile` | **done** |
 
@@ -48,11 +50,11 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 |---|---|---|---|
 | DR-1 proportional path holds the count in calibration | transistor: the `pll` deck with the loop open, vint preset to vlo then vhi, fb's frequencies against the oscillator alone (`MAJCLK_DR1=1`); logic: cocotb `test_dr1`, every cycle from bias_en to release has en_pfd 0, hold 1, preset 1, and the release is one edge | `benches/loop.py`, `tb/test_majclk.py` | **done.** Transistor part: `MAJCLK_DR1=1 signoff sim signoff/majclk.toml loop --corner typ` on this stage's cells, at the calibration's band 5 and trim 6: the pll with the loop open reads 670.3 MHz at vlo and 846.2 MHz at vhi, Kvi 439.9 MHz/V, against 448.3 MHz/V of the oscillator alone at the same band and ideal vint: **−1.9%, within 2%** (the preset buffer's landing offsets, `cp_int.preset_offset`, are most of it). cocotb `test_dr1` passes (CI run) |
 | DR-2 search ends beside the target; reach too narrow | time model: N·fref swept from band 0's to band 15's vmid frequency in 0.1% steps at every corner (model bench); cocotb: every adjacent band pair at each corner's fit (a subsample of the 0.1% grid: 8 points a pair, 4 plus the points where the nearest band flips, as the test says) | bench `model`, `tb/test_majclk.py` | **done but for the bring-up case.** Time model, model bench in the CI run (cases / locked within 40 µs / false unreachable / worst vint margin to compliance): typ 1371 / 1371 / 0 / 313 mV; slow 1247 / 1247 / 0 / 264 mV; slow_cold 1654 / 1654 / 0 / 329 mV; fast 1374 / 1374 / 0 / 357 mV; fast_hot 1080 / 1080 / 0 / 294 mV. cocotb (CI run, the RTL with the time model at each corner's fit, K0 204): 165 cases a corner, all locked within 40 µs (worst 32.5 to 34.0 µs), 0 false unreachable, worst vint margin 261 mV (slow) to 358 mV (fast); at the nominal stand-in 105 / 105. The bring-up case needs sw/ (`DR-2.bringup`) |
-| DR-3 start shorter than the bias settling | `startup`: the pll from bias en on the logic's schedule (rdy, its synchroniser, 32 cycles, fast released, SETTLE and 16 cycles), the fb count of the first search window against the settled count | `benches/startup.py` (by hand) at slow and slow_cold | **missed at slow and slow_cold on this stage's cells** (the second stage's review above: −5.22 and −7.55 counts); the previous stage: met at slow (−0.27), −5.55 at slow_cold. Open: `DR-3` |
+| DR-3 start shorter than the bias settling | `startup`: the pll from bias en on the logic's schedule (rdy, its synchroniser, 32 cycles, fast released, SETTLE and 16 cycles), the fb count of the first search window against the settled count | `benches/startup.py` (by hand) at slow and slow_cold | **met at slow and slow_cold on this stage's final cells** (−0.46 and +0.34 counts, the review of the second stage above); the first runs on this stage's cells read −5.22 and −7.55 before ring_ctrl's reference became four cells. fast_hot open: `DR-3.fast_hot` |
 | DR-4 fb counts too coarse for the trim | model: trim with quantised clk4 counts over 32 window phases at every N (`dr4_k_err_max_pct`); cocotb: code, DCOUNT and reach bit-exact against model/calib.py at N 12..19 and three window phases, and `test_dr4` at each corner's fit | bench `model`, `tb/test_majclk.py` | **met.** Model bench in the CI run, 32 window phases at every N: 2.62% typ, 2.51% slow, 3.03% slow_cold, 1.49% fast, 2.08% fast_hot against ±6%, with the pumps' unit currents 1.21× lower and K0 204, which splits the trim's clamps between slow_cold (code 0 at N = 12) and slow (code 31 at N = 19): the codes the corners need span about 3.3× against the DAC's 3.13×. cocotb (CI run): the RTL's code, DCOUNT and reach equal model/calib.py's bit for bit; `test_dr4` passes, k error 2.54% typ, 2.38% slow, 2.85% slow_cold, 1.39% fast, 2.01% fast_hot |
 | DR-5 lock detection blind to dead clocks | cocotb: ref stopped 2 µs, a runt ref pulse, fb stopped, 10⁴ locked windows with fb swept ±300 ps | `tb/test_majclk.py` | **done on the RTL** (CI run): ref stopped 2 µs: locked falls after 15 cycles, `ref_lost` set, relock when it returns; a runt ref pulse: loss of lock after 62 cycles; fb stopped: loss of lock after 63 cycles, then `fb_dead` and ERROR; 10⁴ locked windows with fb swept ±300 ps: 0 false losses of lock. The gate-level run of the routed logic needs the flow (`DR-5.gatelevel`) |
 | DR-6 a fixed band drifts with the bias law | the time model calibrates at −40 C, ramps to 125 C over 1 ms and back (drift from the fit's −40 and 125 C ring points) | bench `model` (`dr6_stays_locked`) | **met** (this stage, RV-9 above). Model bench in the CI run: dr6_stays_locked = 1 at all five corners and every N, 0 lost windows, least vint margin 257 mV (fast_hot). bands by hand: the band nearest 800 MHz moves 4.3 to 7.1% of its span from −40 to 125 C (slow was +53.8% at −40 C in the previous stage, with the swing reference of a pmos diode plus R2) |
-| DR-7 ring outruns its divider | div_sweep through d2s from 200 MHz to 2.35 GHz at every corner (RV-3 above); the run with the real ring at its clamp | `benches/div_sweep.py` | partly done (RV-3 above): exact wherever run on this stage's d2s; open (`DR-7`): fast_hot on the new grid, and the run with the real ring at its clamp |
+| DR-7 ring outruns its divider | div_sweep through d2s from 200 MHz to 2.35 GHz at every corner (RV-3 above); the run with the real ring at its clamp | `benches/div_sweep.py` | partly done (RV-3 above): exact wherever run on this stage's d2s; open (`DR-7`): fast_hot on the new grid, and the run with the real ring at its clamp. Second stage, final cells (grid up to 2.85 GHz = 1.15× fast's top of 2460 MHz in the CI run at 7e543b6; `signoff sim signoff/majclk.toml div_sweep --corner C` by hand): exact at every N from 200 MHz to 2.85 GHz at typ and fast; at slow_cold exact to 2.35 GHz (1.23× its own top, 1906 MHz), 7 of 8 N fail at 2.85 GHz. Still open: slow and fast_hot on this grid, and the ring-at-its-clamp run |
 | DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | **done at slow on the schematic** (RV-10 above): `MAJCLK_DR8=1` bands at slow by hand on this stage's cells: band 15's high edge 1091.3 MHz at iunit 3.6 µA at the 0.45/0.6 end (was 909.4 MHz); at the 0.8/0.6 end dr8_iunit08 2.40 µA. The extracted ring is the layout stage's (`DR-8.extracted`) |
 | DR-9 loop bench cannot run in its time | the loop bench timed at every corner in CI; one long step run outside CI (150 cycles) | `benches/loop.py` | **done.** Times: RV-6 above. The long run: `MAJCLK_STEP_CYCLES=150 signoff sim signoff/majclk.toml loop --corner typ` (3 µs of step record, 57.8 minutes at low priority beside the CI run): step_error_pct 17.69% over 150 cycles, the same as the CI run's 50-cycle figure, since the largest difference comes at the third cycle after the step; beyond 50 cycles the two responses differ by at most 3.4% of the step and end within 1.4 ps of each other. The short window moves step_error_pct by 0 points (bound 2) |
 | DR-10 jitter budget books the tail path in the wrong place | band step (RV-1 above) done; the jitter bench comes with the drawn ring | `benches/bands.py` | band step met; jitter pending (`DR-10.jitter`) |

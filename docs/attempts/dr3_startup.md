@@ -197,3 +197,23 @@ How the figures were made (in build/h9; decks from the generators, then `cd spic
 - figure: `python3 plot.py` → dr3_start.png (frequency from bias en, pll deck and deck B; tail
   current to 20 µs, deck A).
 
+
+### Outcome (the lead, on the committed cells)
+
+The four-cell reference was merged into cells/ring_ctrl.spice together with RV-8's attempt 2 (the vbn
+diode and the ring's tails at l = 1 µm), and the model fits were regenerated on those cells. The whole
+`startup` bench then ran by hand on them, at low priority (`nice -n 19 signoff sim signoff/majclk.toml
+startup --corner C`, beside the model fits and then the CI run):
+
+| | slow | slow_cold |
+|---|---|---|
+| rdy (bias alone / in the pll) | 0.107 / 0.112 µs | 0.132 / 0.143 µs |
+| `fast` released, window from | 0.80, 3.12 µs | 0.82, 3.14 µs |
+| first window's count against settled | 74 against 74.46: **−0.46** | 83 against 82.66: **+0.34** |
+| settled frequency at band 8 | 930.7 MHz | 1033.3 MHz |
+| wall / CPU minutes | 55.7 / 34.3 | 57.9 / 36.5 |
+
+Met at slow and slow_cold (limit ±1; before: −5.22 and −7.55). Not met at fast_hot in the scratch
+deck B with the ring running (+1.10 counts, section 4), where the bank's gate leakage across the
+filter resistor shifts the settled point after the release; the startup bench was not run at
+fast_hot, typ or fast. Open as `DR-3.fast_hot` in signoff/pending.
