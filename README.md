@@ -132,10 +132,11 @@ On a fresh machine of this project's kind (ngspice, Icarus, Verilator, Yosys, th
 
 Both run `make deps` first (pytest, cocotb, numpy, matplotlib from PyPI). `make sim` prints the
 loop bench's figures and the state of each row it judges (static_phase, step_agreement, power at
-typ); it exits non-zero while one of them is open. Tried on a clean clone of this stage at 4968fa0
-with an empty HOME on 2026-12-23 (beside a second `.ci/run`): `make sim` took 40.2 minutes, exited
-0 and printed the CI run's typ figures (static phase 6.1953 ps, step error 6.92891%, 5.58947 mW).
-`make test` is what `.ci/run` runs (74 passed, 2 listed misses, in both CI runs of this stage).
+typ); it exits non-zero while one of them is open. Tried on a clean clone of this stage at 7e543b6
+with an empty HOME on 2026-12-23 (alone but for three by-hand div_sweep runs): `make sim` took 15.5
+minutes, exited 0 and printed the CI run's typ figures (static phase 0.765875 ps, step error
+9.15147%, 5.61357 mW); it reads the committed typ fit instead of fitting.
+`make test` is what `.ci/run` runs (75 passed, 2 listed misses, in the last CI run of this stage).
 
 Other commands: `make sim BENCH=model CORNER=slow` (any bench, any corner), `make signoff` (the
 whole sign-off run), `make behav` (the behavioural reference loop), `make dr8` (the DR-8
