@@ -573,10 +573,10 @@ def halves(values, what):
 
 
 # ---- the bench ----------------------------------------------------------------------------------
-def transistor_loop(band, vint, kvi_hz_v, trim, model_step=None, kvp_hz_v=None):
+def transistor_loop(band, vint, kvi_hz_v, kvp_hz_v, trim, model_step=None):
     """The corner's transistor loop at the calibration's band and trim code (module docstring,
     steps 1 to 4). vint: the model's vint of 800 MHz; kvi_hz_v: the model's local gain there;
-    kvp_hz_v: the model's proportional-port gain at the band (None: no pre-correction of vint).
+    kvp_hz_v: the model's proportional-port gain at the band.
     model_step(times) -> the model's fb shift in ps at those times
     after the step (None: the step is recorded but not compared). Returns the figures as a dict."""
     t_start = time.time()
@@ -632,12 +632,11 @@ echo RES fb_rise_ps $&fb_rise_ps
     # slow, slow_cold, fast, fast_hot against 0.59, 0.45, -0.14, -0.04, 1.31 by this sum
     figures["vint_open_v"] = vint
     tfb1 = st["tfb1"]
-    if kvp_hz_v is not None:
-        dv = -kvp_hz_v / kvi_hz_v * vdp_mv * 1e-3
-        vint += dv
-        # the ring runs from t = 0 at the moved vint, so fb's first edge comes earlier in proportion
-        # to the frequency change (pass 3 ran at the unmoved vint)
-        tfb1 *= 1 - kvi_hz_v * dv / FTARGET
+    dv = -kvp_hz_v / kvi_hz_v * vdp_mv * 1e-3
+    vint += dv
+    # the ring runs from t = 0 at the moved vint, so fb's first edge comes earlier in proportion to
+    # the frequency change (pass 3 ran at the unmoved vint)
+    tfb1 *= 1 - kvi_hz_v * dv / FTARGET
     figures["vint_lock_v"] = vint
     lead = (probe[2]["lead_ps"] + probe[3]["lead_ps"]) / 2 * 1e-12
     figures["ref_lead_ps"] = lead * 1e12

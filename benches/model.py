@@ -215,8 +215,8 @@ def main():
             fc = fit_and_calibrate(16, k0, params=p)
         except RuntimeError as e:
             fail(str(e))
-        figures = loop.transistor_loop(fc["band"], fc["vint"], fc["kvi_hz_v"], fc["trim"], fc["step"],
-                                       kvp_hz_v=fc["params"].kvp[fc["band"]])
+        figures = loop.transistor_loop(fc["band"], fc["vint"], fc["kvi_hz_v"], p.kvp[fc["band"]],
+                                       fc["trim"], fc["step"])
         loop.report(figures)
         return
 

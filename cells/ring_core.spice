@@ -124,7 +124,7 @@ XRb gm sref vss rppd w=0.5u l=74u b=0                   $ Rb 0.26 Ra: sets the s
 .subckt ring_stage ip in op on vbn vbp vdd vss cw=140f
 XMa on ip t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ pair 32u (was 40u), 4 fingers of 8u: less gate load on the previous stage (RV-10); 20u stopped the ring at slow, band 15, vint at the compliance floor (peak 10 mV; 32u: 234 mV; scratch run, attempt 2)
 XMb op in t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ as XMa; twice the minimum length: flicker, matching
-XMt t vbn vss vss sg13_lv_nmos w=32u l=1u ng=8   $ tail, mirrored from ring_ctrl's vbn diode (two halves of 23.06u/1u ng=16: 1.39 into each tail with band3 on, RV-8); l=1u, W/L as the 16u/0.5u it replaces: 4x the gate area for the tail's and the diode's flicker (blk_ctrl_noise at slow, 1 MHz: 3.63e-15 -> 2.52e-15 /Hz), like for like with that diode; vbn's extra gate load moved the port's t50 at slow 3.57 -> 3.80 ns (bands; the tail-current noise note, attempt 2)
+XMt t vbn vss vss sg13_lv_nmos w=32u l=1u ng=8   $ tail, mirrored from ring_ctrl's vbn diode (two halves of 23.06u/1u ng=16: 1.39 into each tail with band3 on, RV-8); l=1u, W/L as the 16u/0.5u it replaces: 4x the gate area for the tail's and the diode's flicker (blk_ctrl_noise at slow, 1 MHz, band 9, vint 0.537 V: 3.63e-15 -> 2.52e-15 /Hz), like for like with that diode; vbn's extra gate load moved the port's t50 at slow 3.57 -> 3.80 ns (bands; the tail-current noise note, attempt 2)
 XLa on on vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load: twice the minimum length (flicker), W/L 46 as the 24u/0.5u it replaces (48), a quarter of its gate area (RV-7, RV-10)
 XLb on vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 $ bias load, equal to the diode (symmetric load); its gate area is vbp's load (RV-7)
 XLc op op vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load of the other side, as XLa
