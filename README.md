@@ -39,7 +39,8 @@ come next; `signoff/pending` lists every row and part that is not met or not bui
 
 From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone of this stage at 7e543b6
 (2026-12-23, 08:07 to 08:41, 34.5 minutes, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF
-OPEN**). "Where" is the corner of the worst figure; every figure is a transistor schematic with
+OPEN**; a last `.ci/run` on a clean clone at 205f4b0, after a review change to the loop bench's
+argument list and a comment, read the same table: 30.2 minutes, 195.3 CPU-minutes, exit 0). "Where" is the corner of the worst figure; every figure is a transistor schematic with
 wire-load capacitors, or the model fitted to them, not yet an extraction. The bandwidth and phase
 margin rows include the oscillator's control-port response as measured at each corner (the model
 fit's port step, (1 − a·sτ)/(1 + sτ), in the sampled loop).
@@ -198,3 +199,8 @@ stayed busy (an estimate: not run on such a machine), within CI's 120. The bench
 By hand on this stage's final cells: `startup` at slow 55.7 and slow_cold 57.9 minutes (34.3 and
 36.5 CPU-minutes) at low priority; `port` about 1.5 minutes a corner; `modelfit` 10 to 15 minutes
 a corner.
+
+The last `.ci/run` of this stage, on a clean clone at 205f4b0 with nothing beside it: 30.2 minutes
+and 195.3 CPU-minutes, exit 0, the same results table; the loop bench 16.1 to 18.4 minutes a
+corner (15.6 to 19.8 CPU-minutes), the model bench 11.6 to 14.1, bands 6.0 to 7.8, logic 9.0,
+`make test` 18.5.
