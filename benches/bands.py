@@ -47,11 +47,11 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
 5. Control port (RV-7; deck port.sp, benches/port.py's measure, whose docstring gives the deck, the
    settling checks and the fit): at the band nearest 800 MHz and vint = vmid, vpp - vpn stepped by
    20 mV with a 50 ps edge, the frequency period by period, normalised to its settled final value.
-6. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand): ring_core's cw_*
-   parameters scaled together until the ring (band nearest 800 MHz at vmid) runs at 0.45/0.6 and at
-   0.8/0.6 of the first cut, and at each the ring_ctrl unit current that puts band 15 (high edge)
-   on 1050/0.8 MHz (`_top`) and band 0 (low edge) on 540/1.2 MHz (`_bot`); dr8_iunitXX is the
-   geometric middle of that range when it exists, else the `_top` value.
+6. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand): on the ring the netlist gives
+   (the drawn ring's extraction), the ring_ctrl unit current that puts band 15 (high edge) on
+   DR8_TOP = 1050 MHz (`dr8_iunit_top`: at or above it the top holds) and band 0 (low edge) on
+   DR8_BOT = 540 MHz (`dr8_iunit_bot`: at or below it the bottom holds), by secant searches; the
+   re-centred iunit lies inside [top, bot] at every corner.
 
 Figures: low_mhz, high_mhz, overlap_pct, span_min_pct, span_max_pct, pitch_max_pct, kvif_mean,
 kvif_spread_pct (max/min - 1 over the 16 bands, %), kvi_mhz_v, push_mhz_mv, dr6_tm40_pct,
@@ -76,7 +76,6 @@ import spice  # benches/spice.py: the deck runner, ring bench, frequency passes,
 
 # ---- what the bench reads from the cells (names as their authors wrote them) ----------------------
 IUNIT = "iunit"          # ring_ctrl: the bank's unit current (DR-8 re-centring knob)
-CW_PREFIX = "cw_"        # ring_core: wire-load parameters, scaled together in DR-8
 VSW_TAP = "vmid"         # ring_core's vsw: the tap cells/pll.spice wires (swing vdd/2)
 
 # ---- measurement settings ---------------------------------------------------------------------------
@@ -95,6 +94,8 @@ SWEEP_STEP = 0.005       # compliance sweep step in volts
 T_REL = 0.2e-6           # fast release: fast falls at this time (ring_ctrl alone, band nearest 800 MHz, vmid)
 C_VBN = "0.25p"          # ... vbn loaded by a capacitor standing for ring_core's tail and sref gates
 N_PER_REL = 12           # ... periods read at each of the three vbn levels
+DR8_TOP = 1050.0         # DR-8 (MAJCLK_DR8): band 15's high edge aimed at, MHz (the plan's top margin) ...
+DR8_BOT = 540.0          # ... and band 0's low edge, MHz (the plan's bottom margin)
 
 
 def fail(message):
@@ -349,39 +350,26 @@ def release(band, vmid, f_mid):
             (freq["rel5"] - freq["relset"]) / freq["relset"] * 100, levels)
 
 
-# ---- 4. DR-8 ----------------------------------------------------------------------------------------
-def dr8(lo, hi, band, vmid):
+# ---- 6. DR-8 ----------------------------------------------------------------------------------------
+def dr8(lo, hi):
+    """The bank's unit current that puts band 15's high edge on DR8_TOP MHz (iunit at or above it keeps
+    the top) and band 0's low edge on DR8_BOT MHz (at or below it keeps the bottom), on the ring that
+    the netlist gives (the drawn ring's extraction once it is drawn). Returns (iunit now, i_top, i_bot);
+    a search that does not converge gives None."""
     ctl = subckt_params("ring_ctrl")
-    ring = subckt_params("ring_core")
     if IUNIT not in ctl:
         fail(f"ring_ctrl has no parameter {IUNIT}: DR-8 cannot re-centre the bands")
-    cws = {key: number(value) for key, value in ring.items() if key.startswith(CW_PREFIX)}
-    if not cws:
-        fail(f"ring_core has no {CW_PREFIX}* parameters: DR-8 cannot scale its wire loads")
     iunit0 = number(ctl[IUNIT])
-
-    def ring_params(scale):
-        return " ".join(f"{key}={value * scale:.6g}" for key, value in sorted(cws.items()))
-
     runs, memo = [0], {}
 
-    def freq_at(scale, iunit, tags, f_est):
-        """Frequencies (MHz) of the (band, vint) points in tags at one wire-load scale and unit current;
-        f_est (MHz): the frequency the search aims at, known within a factor 3 (band 0's low edge at
-        slow with the 0.45/0.6 loads sat at ~210 MHz against a 450 MHz aim: a factor 2 window missed it)."""
-        key = (round(scale, 9), round(iunit * 1e12), tuple(tags))
+    def freq_at(iunit, band, vint, f_est):
+        """The frequency (MHz) of one (band, vint) point at one unit current; f_est (MHz) known within 3x."""
+        key = (round(iunit * 1e12), band, round(vint, 6))
         if key not in memo:
-            memo[key] = simulate(scale, iunit, tags, f_est)
+            runs[0] += 1
+            memo[key] = run_points(f"dr8_{runs[0]:02d}", [("p", band, band, vint, f_est * 1e6, {"margin": 3.0})],
+                                   ctl_params=f"{IUNIT}={iunit:.6g}")["p"]
         return memo[key]
-
-    def simulate(scale, iunit, tags, f_est):
-        runs[0] += 1
-        found = run_points(f"dr8_{runs[0]:02d}", [(f"p{n}", b, b, v, f_est * 1e6, {"margin": 3.0})
-                                                  for n, (b, v) in enumerate(tags)],
-                           ctl_params=f"{IUNIT}={iunit:.6g}", ring_params=ring_params(scale))
-        return [found[f"p{n}"] for n in range(len(tags))]
-
-    f_ref = freq_at(1.0, iunit0, [(band, vmid)], 800)[0]
 
     def solve(what, fun, target, x0, x1, count=8, tol=0.003):
         """Secant search in log x of fun(x) = target, at most count steps of at most 2x each; a search
@@ -403,22 +391,9 @@ def dr8(lo, hi, band, vmid):
               file=sys.stderr)
         return None
 
-    results = {}
-    for label, ratio in (("045", 0.45 / 0.6), ("08", 0.8 / 0.6)):
-        f_aim = ratio * f_ref
-        scale = solve(f"{label} wire-load scale", lambda x: freq_at(x, iunit0, [(band, vmid)], f_aim)[0], f_aim,
-                      1.0, 1.0 / ratio ** 2 if ratio < 1 else 0.4)
-        if scale is None:
-            results[label] = (None, None, None, None)
-            continue
-        f_ratio = freq_at(scale, iunit0, [(band, vmid)], f_aim)[0] / f_ref
-        # iunit that puts band 15 at the high edge on 1050/0.8 MHz and band 0 at the low edge on 540/1.2 MHz
-        i_top = solve(f"{label} {IUNIT} for band 15", lambda i: freq_at(scale, i, [(15, hi)], 1050 / 0.8)[0],
-                      1050 / 0.8, iunit0, iunit0 / ratio)
-        i_bot = solve(f"{label} {IUNIT} for band 0", lambda i: freq_at(scale, i, [(0, lo)], 540 / 1.2)[0],
-                      540 / 1.2, iunit0, iunit0 / ratio)
-        results[label] = (scale, f_ratio, i_top, i_bot)
-    return iunit0, results
+    i_top = solve(f"{IUNIT} for band 15", lambda i: freq_at(i, 15, hi, DR8_TOP), DR8_TOP, iunit0, iunit0 * 0.8)
+    i_bot = solve(f"{IUNIT} for band 0", lambda i: freq_at(i, 0, lo, DR8_BOT), DR8_BOT, iunit0, iunit0 * 0.8)
+    return iunit0, i_top, i_bot
 
 
 # ---- main -------------------------------------------------------------------------------------------
@@ -463,13 +438,8 @@ def main():
         fail(f"{', '.join(undefined)} undefined: band(s) {[k for k in range(16) if spans[k] <= 0]} do not rise "
              "with vint across the compliance range")
     if os.environ.get("MAJCLK_DR8"):
-        iunit0, res = dr8(lo, hi, band, vmid)
-        figures = [("dr8_iunit_first_cut", iunit0)]
-        for label, (scale, f_ratio, i_top, i_bot) in res.items():
-            figures += [(f"dr8_f{label}_ratio", f_ratio), (f"dr8_cw{label}_scale", scale),
-                        (f"dr8_iunit{label}", None if None in (i_top, i_bot) else
-                         math.sqrt(i_top * i_bot) if i_top <= i_bot else i_top),
-                        (f"dr8_iunit{label}_top", i_top), (f"dr8_iunit{label}_bot", i_bot)]
+        iunit0, i_top, i_bot = dr8(lo, hi)
+        figures = [("dr8_iunit_now", iunit0), ("dr8_iunit_top", i_top), ("dr8_iunit_bot", i_bot)]
         report(figures)
         runtime.report()
         print(f"bands: {time.time() - start:.0f} s with DR-8", file=sys.stderr)

@@ -12,7 +12,8 @@
 *       band 0 could not sit inside the window at fast and below 600 MHz at slow_cold at once.
 * o*p/n stage outputs; o2p/o2n feed d2s.  ib: 10 uA leg from bias, biasing the swing reference's
 *       amplifier only (never the swing, never the replica amplifier: see below).
-* cw_o  wire load on every stage output (both sides), the first-cut stand-in for extraction.
+* Wire loads: none here. The block is drawn (layout/ring_core.py); benches simulate its extraction
+*       (capacitance only), which stands in for the first cut's 140 fF cw_o on every stage output.
 *
 * Control port (RV-7). The ring runs RC-limited: its frequency is set by the loads' resistance, that is
 * by vbp, and a tail-current step changes the frequency only once the replica loop has moved vbp (at
@@ -31,12 +32,12 @@
 * Finger widths stay at 8u or less: the kit's PSP cards are not valid for wide single fingers (a pmos
 * 48u/0.5u with one finger carried 3 uA where four fingers carry 106 uA at the same bias, typ).
 
-.subckt ring_core vbn vsw o0p o0n o1p o1n o2p o2n ib vdd vss cw_o=140f
+.subckt ring_core vbn vsw o0p o0n o1p o1n o2p o2n ib vdd vss
 
 * Stages: (ip in) -> (op on); op follows ip. Stage 0 takes o2 crossed: odd inversion count.
-Xs0 o2n o2p o0p o0n vbn vbp vdd vss ring_stage cw=cw_o
-Xs1 o0p o0n o1p o1n vbn vbp vdd vss ring_stage cw=cw_o
-Xs2 o1p o1n o2p o2n vbn vbp vdd vss ring_stage cw=cw_o
+Xs0 o2n o2p o0p o0n vbn vbp vdd vss ring_stage
+Xs1 o0p o0n o1p o1n vbn vbp vdd vss ring_stage
+Xs2 o1p o1n o2p o2n vbn vbp vdd vss ring_stage
 
 * Replica half stage: input fully on (gate at vdd), same tail and load as a stage, so its
 * drain sits at the stage's low level at the same current.
@@ -121,7 +122,7 @@ XRb gm sref vss rppd w=0.5u l=74u b=0                   $ Rb 0.26 Ra: sets the s
 .ends ring_core
 
 * One Maneatis stage: nmos pair, symmetric pmos loads (diode || bias pmos), nmos tail.
-.subckt ring_stage ip in op on vbn vbp vdd vss cw=140f
+.subckt ring_stage ip in op on vbn vbp vdd vss
 XMa on ip t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ pair 32u (was 40u), 4 fingers of 8u: less gate load on the previous stage (RV-10); 20u stopped the ring at slow, band 15, vint at the compliance floor (peak 10 mV; 32u: 234 mV; scratch run, attempt 2)
 XMb op in t vss sg13_lv_nmos w=32u l=0.26u ng=4   $ as XMa; twice the minimum length: flicker, matching
 XMt t vbn vss vss sg13_lv_nmos w=32u l=1u ng=8   $ tail, mirrored from ring_ctrl's vbn diode (two halves of 23.06u/1u ng=16: 1.39 into each tail with band3 on, RV-8); l=1u, W/L as the 16u/0.5u it replaces: 4x the gate area for the tail's and the diode's flicker (blk_ctrl_noise at slow, 1 MHz, band 9, vint 0.537 V: 3.63e-15 -> 2.52e-15 /Hz), like for like with that diode; vbn's extra gate load moved the port's t50 at slow 3.57 -> 3.80 ns (bands; the tail-current noise note, attempt 2)
@@ -129,6 +130,4 @@ XLa on on vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load: twice the minim
 XLb on vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 $ bias load, equal to the diode (symmetric load); its gate area is vbp's load (RV-7)
 XLc op op vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load of the other side, as XLa
 XLd op vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 $ bias load of the other side, as XLb
-Cwp op vss {cw}                                     $ wire load (estimate until drawn)
-Cwn on vss {cw}
 .ends ring_stage
