@@ -47,7 +47,7 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
 5. Control port (RV-7; deck port.sp, benches/port.py's measure, whose docstring gives the deck, the
    settling checks and the fit): at the band nearest 800 MHz and vint = vmid, vpp - vpn stepped by
    20 mV with a 50 ps edge, the frequency period by period, normalised to its settled final value.
-6. DR-8 (only with MAJCLK_DR8 set; a design-review run done by hand): on the ring the netlist gives
+6. DR-8 (MAJCLK_DR8 set: compliance and this alone; a design-review run done by hand): on the ring the netlist gives
    (the drawn ring's extraction), the ring_ctrl unit current that puts band 15 (high edge) on
    DR8_TOP = 1050 MHz (`dr8_iunit_top`: at or above it the top holds) and band 0 (low edge) on
    DR8_BOT = 540 MHz (`dr8_iunit_bot`: at or below it the bottom holds), by secant searches; the
@@ -400,6 +400,16 @@ def dr8(lo, hi):
 def main():
     start = time.time()
     lo, hi, vmid, i_up, i_dn = compliance()
+    if os.environ.get("MAJCLK_DR8"):
+        # DR-8 alone: the drawn ring before re-centring may run past the band passes' fixed 8 ps step
+        iunit0, i_top, i_bot = dr8(lo, hi)
+        figures = [("comp_lo_v", lo), ("comp_hi_v", hi), ("dr8_iunit_now", iunit0), ("dr8_iunit_top", i_top),
+                   ("dr8_iunit_bot", i_bot)]
+        report([f for f in figures if f[1] is not None])
+        runtime.report()
+        if undefined := [name for name, value in figures if value is None]:
+            fail(f"DR-8 gave no value for {', '.join(undefined)} (see the lines above)")
+        return
     freq = band_sweep(lo, hi)
     overlap, span_min, pitch_max, spans = plan(freq)
     band = min(range(16), key=lambda k: abs((freq[k, "lo"] + freq[k, "hi"]) / 2 - 800))
@@ -431,20 +441,11 @@ def main():
     for k in range(16):
         figures += [(f"f_b{k}_lo_mhz", freq[k, "lo"]), (f"f_b{k}_hi_mhz", freq[k, "hi"]), (f"kvif_b{k}", kvif[k])]
     report(figures)
-    if not os.environ.get("MAJCLK_DR8"):
-        runtime.report()
+    runtime.report()
     print(f"bands: {time.time() - start:.0f} s at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
     if undefined := [name for name, value in figures if value is None]:
         fail(f"{', '.join(undefined)} undefined: band(s) {[k for k in range(16) if spans[k] <= 0]} do not rise "
              "with vint across the compliance range")
-    if os.environ.get("MAJCLK_DR8"):
-        iunit0, i_top, i_bot = dr8(lo, hi)
-        figures = [("dr8_iunit_now", iunit0), ("dr8_iunit_top", i_top), ("dr8_iunit_bot", i_bot)]
-        report(figures)
-        runtime.report()
-        print(f"bands: {time.time() - start:.0f} s with DR-8", file=sys.stderr)
-        if undefined := [name for name, value in figures if value is None]:
-            fail(f"DR-8 gave no value for {', '.join(undefined)} (see the lines above)")
 
 
 def report(figures):
