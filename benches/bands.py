@@ -391,8 +391,12 @@ def dr8(lo, hi):
               file=sys.stderr)
         return None
 
-    i_top = solve(f"{IUNIT} for band 15", lambda i: freq_at(i, 15, hi, DR8_TOP), DR8_TOP, iunit0, iunit0 * 0.8)
-    i_bot = solve(f"{IUNIT} for band 0", lambda i: freq_at(i, 0, lo, DR8_BOT), DR8_BOT, iunit0, iunit0 * 0.8)
+    # the searches start at 0.45 and 0.35 of the unit current the first cut set for its 140 fF wire loads:
+    # the drawn ring's 22 fF of wiring a stage output (its extraction) ran band 15 at 2.6 to 4.4 GHz at
+    # 3.6 uA, past the passes' 50 steps a cycle at a 3x margin (MAJCLK_DR8 bands by hand, 11:51 UTC)
+    x0, x1 = 0.45 * iunit0, 0.35 * iunit0
+    i_top = solve(f"{IUNIT} for band 15", lambda i: freq_at(i, 15, hi, DR8_TOP), DR8_TOP, x0, x1)
+    i_bot = solve(f"{IUNIT} for band 0", lambda i: freq_at(i, 0, lo, DR8_BOT), DR8_BOT, x0, x1)
     return iunit0, i_top, i_bot
 
 

@@ -13,7 +13,14 @@
 * o*p/n stage outputs; o2p/o2n feed d2s.  ib: 10 uA leg from bias, biasing the swing reference's
 *       amplifier only (never the swing, never the replica amplifier: see below).
 * Wire loads: none here. The block is drawn (layout/ring_core.py); benches simulate its extraction
-*       (capacitance only), which stands in for the first cut's 140 fF cw_o on every stage output.
+*       (capacitance only). Load capacitors (DR-8): the drawn wiring gave only 21.8 fF on each stage
+*       output (signoff extract, 11:22 UTC) against the first cut's 140 fF wire-load estimate, and the
+*       symmetric load holds its swing over a fixed ~3:1 window of tail current: with 22 fF that window
+*       ran 1.7x higher in frequency, and no iunit put band 0's low edge on 540 MHz at typ or fast
+*       (MAJCLK_DR8 bands by hand on the drawn ring, 12:30 UTC: 576 MHz at best at typ, band 0 not
+*       monotonic in iunit below the window). A MIM of ~118 fF on each output (XCp, XCn) restores the
+*       capacitance the loads and the band plan were sized for, and keeps the ring's current (the noise
+*       budget) instead of cutting it 1.7x.
 *
 * Control port (RV-7). The ring runs RC-limited: its frequency is set by the loads' resistance, that is
 * by vbp, and a tail-current step changes the frequency only once the replica loop has moved vbp (at
@@ -130,4 +137,6 @@ XLa on on vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load: twice the minim
 XLb on vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 $ bias load, equal to the diode (symmetric load); its gate area is vbp's load (RV-7)
 XLc op op vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2  $ diode load of the other side, as XLa
 XLd op vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 $ bias load of the other side, as XLb
+XCp op vss cap_cmim w=8.8u l=8.8u                  $ drawn load, ~118 fF: with the drawn wiring (21.8 fF a net) the ~140 fF the loads' 3:1 window was sized for (DR-8, above)
+XCn on vss cap_cmim w=8.8u l=8.8u                  $ as XCp, the other side
 .ends ring_stage

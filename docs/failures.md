@@ -420,3 +420,43 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   none.** Cause: the fit in memory keeps drift_pts as tuples, the file's JSON as lists, and the
   comparison took the two for different types. Fix: lists and tuples compare entry by entry; a
   unit test compares a fit with its own file. Found by a model run at typ before the CI run.
+
+## the drawn ring core (layout/ring_core.py) and DR-8
+
+- **The drawn ring's wiring was a sixth of the first cut's estimate, and iunit could not re-centre the
+  bands.** The first cut carried 140 fF of wire load on every stage output; the drawn core's extraction
+  gives 21.8 fF a net (signoff extract, 11:22 UTC). At the same tail current the drawn ring ran 0.89 to
+  0.92 of the bare schematic (ring bench, five corners, drawn against `--schematic`), band 15 at 2.6 to
+  4.4 GHz. DR-8 planned to re-centre through ring_ctrl's iunit, but the symmetric load holds its swing
+  over a fixed ~3:1 window of tail current, and with a sixth of the capacitance that window sits 1.7×
+  higher in frequency: below it the ring does not slow in proportion. `MAJCLK_DR8=1` bands by hand on
+  the drawn ring (12:07 to 12:30 UTC): band 0's low edge read 664, 677, 576, 613 and 622 MHz at iunit
+  1.62, 1.26, 2.26, 2.54 and 1.83 µA at typ (not monotonic, never 540 MHz); fast did not reach 540 MHz
+  either; slow gave a window of 0.86 to 2.57 µA, slow_cold 0.87 to 2.70, fast_hot 0.62 to 1.42 µA.
+  Fix: a MIM of 8.8 × 8.8 µm (~118 fF) on each stage output inside the drawn core (ring_stage's XCp,
+  XCn), which restores the capacitance the loads were sized for and keeps the ring's current, the noise
+  budget's knob, instead of cutting it 1.7×. iunit then re-centres what is left.
+- **Cnt.d, 54 errors, in the first DRC run.** Cause: the gate poly bar ended flush with the outer
+  fingers, leaving 0.05 µm of poly around the end contacts where 0.07 µm is needed. Fix: the bar runs
+  0.05 µm past the outer fingers.
+- **V1.c1, 4 errors.** Cause: the spines' Via1 stacks sat on the Metal1 rails' end edges. Fix: the rails
+  run 0.4 to 0.6 µm past the spines.
+- **The first output bus coupled the stage outputs to each other** (about 5.3 fF each to its neighbours,
+  o2p to o2n 5.45 fF, which the differential mode sees twice), although the totals matched within
+  0.1%. Cause: six adjacent tracks, shielded only at the bus's edges. Fix: vdd and vss shields between
+  every pair of outputs; coupling between outputs fell to about 2.6 fF, totals 21.80 fF within 0.3%.
+
+## sideband reader (benches/sideband.py)
+
+- **A line at fm moved the zero crossings** (the injected current seen directly at the output: 5 mV
+  gave +28 to +46 dB of error in the crossings' PM reading). Fix: the mean and the lines at fm, 2 fm and
+  3 fm are fitted out first.
+- **That fit, unweighted, took in the carrier's leakage** (about 1/(π × cycles)) and moved the crossings
+  again (3 to 35 dB). Fix: the fit is weighted with the Kaiser window.
+- **A 2 ppm drift over a 5.4 µs record smeared the lines** (0.083 dB at fm = 1 MHz). Fix: the drift
+  from the crossing fit warps the time grid (0.0000 dB after).
+- **numpy's dot product ran on every core through OpenBLAS** (40 s of CPU for 6.5 s of wall time).
+  Fix: plain numpy sums; the bench runs in about 4 s on one core.
+- **A case's nominal step was mistyped** (1.25e-12 for 6.25e-12 s). Fix: corrected; the unit test checks
+  every case's step against 1/(200 f0).
+
