@@ -14,7 +14,9 @@ SG13_dev); this script places them and draws every wire. Floorplan, top to botto
                 a vdd shield. Each net drops to its track on Metal3 from its loads' drains down to its
                 pair's drains (one vertical of fixed length) and leaves it at the next stage's gate on
                 a vertical of fixed length, so every output carries the same metal, the same vias and
-                the same crossings whatever its track.
+                the same crossings whatever its track. Over each stage, its two load MIMs one above
+                the other (on below, op above, turned 180 degrees about the bus's centre line), each
+                reached from its output's vertical by the same stack and strap in the gap between them.
   amplifier     pmos row (flipped, vdd rail on top), a channel of Metal4 tracks (one a net), nmos row
                 (vss rail at the bottom). Every device pin rises (nmos, Metal3) or falls (pmos, Metal5)
                 to its net's track; the MIM sits beside the pmos row, the rppd field beside the ring.
@@ -265,6 +267,9 @@ BUS_Y = [15.0 + 0.6 * i for i in range(len(BUS_ORDER))]
 BUS = {n: y for n, y in zip(BUS_ORDER, BUS_Y)}           # signals and vbp: their one track
 SHIELDS = [(n, y) for n, y in zip(BUS_ORDER, BUS_Y) if n in ("vss", "vdd")]
 BUS_TOP = BUS["o0p"]            # every input vertical runs from here to its gate: one length for all
+MIM_L = 8.8                     # load MIM of a stage output (cells/ring_core.spice, ring_stage)
+MIM_C = (BUS["o0n"] + BUS["o0p"]) / 2      # centre of the gap between a stage's two load MIMs
+MIM_GAP = 4.1                   # a strap's TopMetal1 1.74 from the other MIM's (TM1.b 1.64)
 RAIL_LO = -1.4                  # rails: Metal1 centred 1.4 um outside the Activ edge (local frame),
 RAIL_IN = RAIL_LO + 0.3         # 0.6 um tall: source jogs end on its inner edge
 X_VDD, X_VSS, X_VBP = -24.0, -22.6, -21.4     # spines at the left edge, vbp down to the amplifier
@@ -278,6 +283,7 @@ def build(out_path):
     for l in seg_l:
         specs[f"rppd_{l:g}".replace(".", "p")] = ("rppd", {"w": "0.5u", "l": f"{l:g}u", "b": "0"})
     specs["cmim"] = ("cmim", {"w": "12u", "l": "12u"})
+    specs["cmim_load"] = ("cmim", {"w": f"{MIM_L:g}u", "l": f"{MIM_L:g}u"})
     cells = kit_cells(specs)
     d = Drawing("ring_core")
 
@@ -388,6 +394,29 @@ def build(out_path):
     for n, y in SHIELDS:           # shields: from their spine to past stage 2's last vertical
         d.hwire(2, y, X_VDD if n == "vdd" else X_VSS, sig_x2)
     d.hwire(2, BUS["vbp"], X_VBP, max(bus_x["vbp"]))
+    # load MIMs of each stage (XCn on on, XCp on op; bottom plates vss). Two 10 um plates don't fit
+    # side by side in the 14 um pitch, so they sit one above the other over their stage (Metal5 and
+    # TopMetal1 are free over the ring), centred on its axis: on's below, op's above, the op MIM being
+    # the on MIM turned 180 degrees about (stage axis, MIM_C), the bus's centre line. Each output
+    # rises from its Metal3 vertical (Via3, Via4) to a Metal5 landing in the gap between the plates,
+    # then TopVia1 and a TopMetal1 strap of one length into its own MIM: one stack, one strap for all
+    # six. Every Metal3 vertical sees the same plate over it; the bus is mirror-symmetric about MIM_C,
+    # so a stage's p and n tracks see the same plate edges. The two bottom plates are one Metal5
+    # piece (a strip on the axis across the gap), on the two middle vss shields below it.
+    for slot, cx in slots[1:]:
+        for side in (-1, 1):                     # -1: on, MIM below; +1: op, MIM above
+            edge = MIM_C + side * MIM_GAP / 2    # the MIM's edge facing the gap
+            d.top.add(gdstk.Reference(cells["cmim_load"], (snap(cx - MIM_L / 2),
+                                                           snap(edge if side > 0 else edge - MIM_L))))
+            x, yl = cx - side * X_ON, edge - side * 1.7
+            d.stack(x, yl, 3, 5)
+            d.box(METAL[5], x, yl, 1.0, 1.0)
+            d.box(TOPVIA1, x, yl, 0.42, 0.42)
+            d.rect(TOPMETAL1, x - 0.82, edge + side * 0.5, x + 0.82, yl - side * 0.65)
+        d.rect(METAL[5], cx - 0.5, MIM_C - MIM_GAP / 2, cx + 0.5, MIM_C + MIM_GAP / 2)
+        for n, y in SHIELDS:
+            if n == "vss" and abs(y - MIM_C) < 1.5:
+                d.stack(cx, y, 2, 5)
 
     # ================================ amplifier ================================
     tracks = {n: -13.6 - 0.6 * i for i, n in enumerate(CHANNEL)}
