@@ -19,8 +19,8 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    pieces and the passes are benches/spice.py's ring_bench and freq_pass, shared with port.py).
    Frequency = N_PER periods of v(o2p) - v(o2n) after T_MEAS. Bands 0 and 15 run first as coarse
    estimates (18 ps, 2 periods); every point's stop time, and its step (>= 50 a cycle), follow from
-   an estimate that interpolates those four over the band code, but bands 0 and 15 keep the 8 ps
-   step that measured them in the first cut (see band_sweep); a point that then has fewer than 50
+   an estimate that interpolates those four over the band code, but bands 0 and 15 keep the probe's
+   fixed step (spice.T_MAX_PROBE, 6 ps; 8 ps measured them in the first cut) (see band_sweep); a point that then has fewer than 50
    steps a cycle fails the bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
    window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the bench fails (a
    first cut of a swing-tracking core read plausible "frequencies" from a decaying kick).
@@ -80,7 +80,7 @@ VSW_TAP = "vmid"         # ring_core's vsw: the tap cells/pll.spice wires (swing
 
 # ---- measurement settings ---------------------------------------------------------------------------
 # The frequency passes (benches/spice.py: freq_pass) count N_PER = 6 periods after T_MEAS = 6 ns, with an
-# 8 ps step and 7 periods at 150 MHz to spare where nothing is known yet (probe settings), else a step
+# 6 ps step and 7 periods at 150 MHz to spare where nothing is known yet (probe settings), else a step
 # of 50 a cycle and a stop time from an estimate known within a factor 1.3. The first cut's kicked ring
 # was settled to 0.01 % by 5 ns (50-cycle record of band 8 at typ); the present ring_core's replica loop
 # still moves it after that: band 8 at slow read 578.8 MHz at 6 ns and 574.1 MHz 325 ns later (0.8 %).
@@ -272,14 +272,19 @@ def run_points(name, specs, ctl_params="", ring_params=""):
 def band_sweep(lo, hi):
     """{(band, "lo"|"hi"): MHz}. Bands 0 and 15 first as coarse estimates (spice.freq_pass's estimate
     passes: 18 ps, 2 periods); every point's stop time and, but for bands 0 and 15, its step then
-    follow from those four by linear interpolation over the band code. Bands 0 and 15 keep the 8 ps
-    step of the first cut's probe, which measured them: at the f_est step (50 a cycle within 1.3)
+    follow from those four by linear interpolation over the bank's current, (8 + band[2:0]) times 1 or 2
+    (band3 doubles the mirror ratio: ring_ctrl), not over the code: on the drawn ring the code's line put
+    band 5's low edge at slow_cold more than 1.3x too high, and its pass stopped before its seventh
+    rise (bands by hand, 13:15 UTC). Bands 0 and 15 keep the probe's
+    fixed step (spice.T_MAX_PROBE: 6 ps since the drawn ring's band 15 reached 2.6 GHz at fast; 8 ps in the first cut): at the f_est step (50 a cycle within 1.3)
     they read 0.04 to 0.08 % lower at slow (band 0 low 261.88 against 262.08 MHz), 100 times the
     change of the other bands' points between the two runs. (The first cut ran the four probes for
     7 periods at 150 MHz, 71 s of its 5.6 minutes at typ.)"""
     edges = (("lo", lo), ("hi", hi))
     probe = run_points("probe", [(f"b{k}{e}", k, k, v, None, {"estimate": True}) for k in (0, 15) for e, v in edges])
-    every = [(f"b{k}{e}", k, k, v, 1e6 * (probe[f"b0{e}"] + (probe[f"b15{e}"] - probe[f"b0{e}"]) * k / 15),
+    def share(k):    # the bank's current at code k between band 0's (8 units) and band 15's (30)
+        return ((8 + (k & 7)) * (2 if k & 8 else 1) - 8) / 22
+    every = [(f"b{k}{e}", k, k, v, 1e6 * (probe[f"b0{e}"] + (probe[f"b15{e}"] - probe[f"b0{e}"]) * share(k)),
               {"t_max": spice.T_MAX_PROBE} if k in (0, 15) else {}) for k in range(16) for e, v in edges]
     found = run_points("bands", every)
     return {(k, e): found[f"b{k}{e}"] for k in range(16) for e, _ in edges}
@@ -391,10 +396,10 @@ def dr8(lo, hi):
               file=sys.stderr)
         return None
 
-    # the searches start at 0.45 and 0.35 of the unit current the first cut set for its 140 fF wire loads:
-    # the drawn ring's 22 fF of wiring a stage output (its extraction) ran band 15 at 2.6 to 4.4 GHz at
-    # 3.6 uA, past the passes' 50 steps a cycle at a 3x margin (MAJCLK_DR8 bands by hand, 11:51 UTC)
-    x0, x1 = 0.45 * iunit0, 0.35 * iunit0
+    # the searches start at the present unit current and 0.8 of it (the drawn ring with its load MIMs
+    # sits near the first cut's plan: windows 1.9 to 5.1 uA at slow, 1.2 to 3.4 uA at fast_hot); below
+    # about 0.45 of it the load's current window runs out and the kicked ring rings down at slow_cold
+    x0, x1 = iunit0, 0.8 * iunit0
     i_top = solve(f"{IUNIT} for band 15", lambda i: freq_at(i, 15, hi, DR8_TOP), DR8_TOP, x0, x1)
     i_bot = solve(f"{IUNIT} for band 0", lambda i: freq_at(i, 0, lo, DR8_BOT), DR8_BOT, x0, x1)
     return iunit0, i_top, i_bot
@@ -405,7 +410,7 @@ def main():
     start = time.time()
     lo, hi, vmid, i_up, i_dn = compliance()
     if os.environ.get("MAJCLK_DR8"):
-        # DR-8 alone: the drawn ring before re-centring may run past the band passes' fixed 8 ps step
+        # DR-8 alone: the drawn ring before re-centring may run past the band passes' fixed probe step
         iunit0, i_top, i_bot = dr8(lo, hi)
         figures = [("comp_lo_v", lo), ("comp_hi_v", hi), ("dr8_iunit_now", iunit0), ("dr8_iunit_top", i_top),
                    ("dr8_iunit_bot", i_bot)]

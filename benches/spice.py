@@ -205,7 +205,8 @@ def ring_bench(vint="{vi}", bits=None, vpp="0", vpn="0", supply="{vdd}", ctl_par
 # ---- frequency passes on ring_bench (the kicked ring's frequency after t_meas) ----------------------
 T_MEAS = 6e-9            # first rising crossing counted after this (benches/bands.py says why)
 N_PER = 6                # periods averaged for one frequency
-T_MAX_PROBE = 8e-12      # largest time step where the frequency is not known yet: 50 a cycle to 2.5 GHz
+T_MAX_PROBE = 6e-12      # largest time step where the frequency is not known yet: 50 a cycle to 3.3 GHz (the drawn
+                         # ring runs band 15 at 2.6 GHz at fast: 8 ps failed it)
 F_MIN_PROBE = 150e6      # ... and its stop time: 7 periods at 150 MHz (band 0's low edge at slow_cold < 250 MHz)
 MARGIN = 1.3             # elsewhere, step and stop from an estimate f_est known within this factor
 T_MAX_EST = 18e-12       # estimate passes (estimate=True): 22 steps a cycle to 2.5 GHz, PERIODS_EST periods,

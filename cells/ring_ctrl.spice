@@ -32,6 +32,13 @@
 * iunit  the bank's unit current (nominal, typ): 4*iunit a reference cell. Re-centre the bands after
 *        extraction by this one parameter (DR-8); Rref, every degeneration resistor and the pairs' Rd
 *        follow it, so the fine share (2 g Gm against 12 iunit) stays the same when iunit moves.
+*        DR-8 on the drawn ring (with its load MIMs; MAJCLK_DR8 bands by hand, 12:52 to 13:01 UTC): the
+*        iunit that keeps band 15's high edge >= 1050 MHz and band 0's low edge <= 540 MHz lies in
+*        typ 1.40..4.47, slow 1.91..5.09, slow_cold 1.61..5.26, fast 1.07..3.75, fast_hot 1.17..3.41 uA;
+*        all five: 1.91..3.41. A third bound: at fast_hot the top bands' swing collapses above ~85 uA of
+*        vbn current (30 units at band 15's high edge; band 13's high edge at 3.6u and band 14's at 3.2u
+*        read a peak v(o2p) - v(o2n) under 50 mV, the bands bench's floor: bands by hand, 12:52 and 13:06
+*        UTC), so iunit <= ~2.8u. 2.55u is the window's geometric middle, 11 % under that bound.
 * Reference cell: pmos w=24u l=2u ng=4 over rppd Rs = 0.75 Rref at 4 iunit (Rs*4 iunit = 0.75 vr,
 *        ~0.14 V at every corner: V/R, so the drop tracks vr). Every pmos source on preff is a whole
 *        number of these cells (resistor and device together, by m), so its current is exact. The
@@ -69,7 +76,7 @@
 *        four cells: 1.417 -> 1.467 mW at typ, band 8 (scratch deck, the bias cell's vr).
 
 .subckt ring_ctrl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib vdd vss
-+ iunit=3.6u cw_vbn=20f cw_ref=10f
++ iunit=2.55u cw_vbn=20f cw_ref=10f
 
 * ---- V/R reference: amplifier forces vr (vdd/6) across Rref (4 in parallel), Iref = 16*iunit.
 XRref vx vss vss rppd w=1u l={0.2/(4*iunit)/260*1e-6} b=0 m=4  $ vr/Rref = 4*iunit at typ (260 ohm/sq) each; m=4: 16 iunit (DR-3)
