@@ -7,16 +7,20 @@ is a three-stage differential ring with replica-biased symmetric loads and a 4-b
 bank. Every analog block is a hand-written ngspice subcircuit on the kit's devices, resistors
 (rppd) and MIM capacitors (cap_cmim).
 
-This is the third stage of the IP, the oscillator's second cut (the second stage's review, RV-7 to
-RV-11): a control port that reaches half its step in 2.2 to 3.6 ns with no wrong-way start (its
-replica loop about ten times faster), a quieter control path (ring_ctrl's tail noise 7.6 times
-lower, still 4.3 times over its budget), a band that holds over temperature at every corner, a top
-that survives the 0.45 end of extraction, and a model whose sampled loop, step response and time
-model carry each corner's measured port response. Before it: the calibration logic in
-SystemVerilog (`rtl/`), the loop model in Python (`model/`), cocotb closing the logic's loops around
-the model (`tb/`), and the band, model and loop benches at all five corners. The drawn ring, the
-jitter estimate, the logic's flow, the spur and duty benches, the bring-up code and the datasheet
-come next; `signoff/pending` lists every row and part that is not met or not built yet.
+This is the fourth stage of the IP: the ring core drawn, extracted and back in the loop, and the
+jitter estimate. `layout/ring_core.py` draws the ring core (three stages, the replica and its
+amplifier, the swing reference, six matched MIM loads and the amplifier's MIM) with the kit's
+PCells; signoff's KLayout DRC, Magic extraction and netgen LVS pass on it, and every bench that
+simulates ring_core now reads its extraction. The bands were re-centred on it (DR-8) and the loop
+model refitted at every corner. The jitter bench estimates the PLL's random jitter from the ring
+analysis on the drawn ring, and misses its limit six times over (the replica path's noise, below).
+Before it: the oscillator's second cut, the calibration logic in SystemVerilog (`rtl/`), the loop
+model in Python (`model/`), cocotb closing the logic's loops around the model (`tb/`), and the band,
+model and loop benches at all five corners. The logic's flow, the spur and duty benches, the
+bring-up code and the datasheet come next; `signoff/pending` lists every row and part that is not
+met or not built yet.
+
+![ring core layout](docs/ring_core_layout.png)
 
 ## Block diagram
 
@@ -125,13 +129,16 @@ Open, each on `signoff/pending` with its reason:
 
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice, Icarus, Verilator, Yosys, the IHP kit under
-`$PDK_ROOT` and signoff on the PATH), two commands do all the set-up and the work:
+On a fresh machine of this project's kind (ngspice, Icarus, Verilator, Yosys, Magic, Netgen,
+KLayout, the IHP kit under `$PDK_ROOT`, the kit's KLayout Python as `$PYTHON_EXE`, and signoff on
+the PATH), two commands do all the set-up and the work:
 
     make sim      # the main job: the model's calibration, then the transistor loop at typ, 800 MHz
     make test     # installs the Python packages the project imports, then runs the project's tests
 
-Both run `make deps` first (pytest, cocotb, numpy, matplotlib from PyPI). `make sim` prints the
+Both run `make deps` first (pytest, cocotb, numpy, matplotlib from PyPI) and `make layout` (gdstk
+from PyPI into `$PYTHON_EXE`, then `layout/ring_core.py` writes `build/layout/ring_core.gds`, which
+is never committed). `make sim` prints the
 loop bench's figures and the state of each row it judges (static_phase, step_agreement, power at
 typ); it exits non-zero while one of them is open. Tried on a clean clone of this stage at 7e543b6
 with an empty HOME on 2026-12-23 (alone but for three by-hand div_sweep runs): `make sim` took 15.5
@@ -140,15 +147,19 @@ minutes, exited 0 and printed the CI run's typ figures (static phase 0.765875 ps
 `make test` is what `.ci/run` runs (75 passed, 2 listed misses, in the last CI run of this stage).
 
 Other commands: `make sim BENCH=model CORNER=slow` (any bench, any corner), `make signoff` (the
-whole sign-off run), `make behav` (the behavioural reference loop), `make dr8` (the DR-8
-sensitivity run), `make plots` (the PNGs in docs/), `python3 benches/logic.py [TEST ...]` (the
+whole sign-off run: `signoff run signoff/ring_core.toml`, the drawn ring alone, then
+`signoff run signoff/majclk.toml`), `make layout`, `make behav` (the behavioural reference loop),
+`make dr8` (DR-8: the ring bench on the schematic and the drawn ring, and the bands' iunit window,
+at five corners), `make plots` (the PNGs in docs/), `python3 benches/logic.py [TEST ...]` (the
 cocotb bench, or some of its tests), `python3 tools/regmap.py` (the register table's generated
 files; `--k0-scan` chooses K0 from the five fits). Benches run by hand, which no row reads: `port` (RV-7), `blk_ctrl_noise` (RV-8), `startup` (DR-3), `div_sweep` (RV-3, DR-7),
-`acquire`, `modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner
+`acquire`, `python3 tools/plot_phase_noise.py RUN_FOLDER` (docs/phase_noise_slow.png from a jitter
+run's phase_noise.csv), `modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner
 parameters) and the `blk_*` block benches, each with `signoff sim signoff/majclk.toml BENCH
 --corner C`.
 
 **signoff** is the project's sign-off tool and the project needs it on the PATH: `signoff run
+signoff/ring_core.toml` judges the drawn ring core alone (DRC, LVS, extraction and its row), and `signoff run
 signoff/majclk.toml` judges every row of the specification at every corner, plants the listed
 faults, and compares the locked limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. This stage ends SIGNOFF OPEN: everything that fails is on `signoff/pending`.
@@ -161,8 +172,9 @@ signed off. This stage ends SIGNOFF OPEN: everything that fails is on `signoff/p
 | `rtl/` | `majclk_ctrl` (top) with `seq`, `band_search`, `gain_trim`, `lock_detect`, `gray_count`, `ref_watchdog`, `regs`; `majclk_regs_pkg.sv` is generated by `tools/regmap.py` |
 | `model/` | `params` (one corner's fit), `fit` (the block benches that fit it), `zloop` (the sampled loop and its continuous-time check), `calib` (the calibration arithmetic, once), `timemodel` (the analog side cycle by cycle), `seq` (the sequencer); `regmap.py` and `fits/` are generated |
 | `tb/` | the cocotb bench: `tb_top.sv` (clock generators), `harness.py` (the time model in the loop), `test_majclk.py` |
-| `benches/` | `bands.py`, `model.py` (bench `model`, and with `--loop` bench `loop`, which goes on to `loop.py`'s transistor deck), `logic.py` (the cocotb bench), `port.py` (the control-port step and its fit, bench `port`, also called by `bands` and the model fit), `startup.py`, `div_sweep.py`, `acquire.py`, `spice.py` (the shared deck runner), `runtime.py` (each bench's wall and CPU time), `behav_loop.sp`, `blk_*.sp` (one block bench a block) |
-| `signoff/` | `majclk.toml` (cells, benches, faults), the locked `majclk.limits.toml` and `ring_core.limits.toml`, `pending` |
+| `benches/` | `bands.py`, `model.py` (bench `model`, and with `--loop` bench `loop`, which goes on to `loop.py`'s transistor deck), `logic.py` (the cocotb bench), `port.py` (the control-port step and its fit, bench `port`, also called by `bands` and the model fit), `startup.py`, `div_sweep.py`, `acquire.py`, `ring.py` (the drawn ring alone, bench `ring` of ring_core.toml), `jitter.py` (the jitter estimate) with `ringnoise.py` (the ring's own phase noise) and `sideband.py` (the sideband reader; `sideband_bench.py` its test on tests/cases/sideband_carriers.json), `spice.py` (the shared deck runner), `runtime.py` (each bench's wall and CPU time), `behav_loop.sp`, `blk_*.sp` (one block bench a block) |
+| `layout/` | `ring_core.py` (the drawn ring core: gdstk and the kit's PCells), `plot_layout.py` (docs/ring_core_layout.png) |
+| `signoff/` | `majclk.toml` (cells, benches, faults), `ring_core.toml` (the drawn ring core alone), the locked `majclk.limits.toml` and `ring_core.limits.toml`, `pending` |
 | `tests/` | the project's tests: ports, the behavioural loop, the loop script, block budgets, the model, the RTL (lint, synthesis, generated files), a short cocotb run; `faults/` the planted faults |
 | `docs/` | `blocks.md` (ports, levels, targets), `calibration.md` (the contract of the logic and the model), `review.md` (the review table), `failures.md`, `attempts/` (the recorded attempts at each unmet row or budget); the PNG plots, generated by `tools/plots.py` (`make plots`) from the runs its docstring names |
 

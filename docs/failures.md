@@ -460,3 +460,25 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
 - **A case's nominal step was mistyped** (1.25e-12 for 6.25e-12 s). Fix: corrected; the unit test checks
   every case's step against 1/(200 f0).
 
+## the ring's phase noise (benches/ringnoise.py) and the jitter bench (benches/jitter.py)
+
+- **`.noise` wrote no spectra.** Cause: the input source had no AC value, and after `noise` the current
+  plot is the integrated one. Fix: `ac 1` on the input source and `setplot noise1` before `wrdata`.
+- **A Python error inside ringnoise waited for every queued ngspice run** (about 10 minutes lost). Fix:
+  queued runs are cancelled on a failure.
+- **The first injected amplitudes were past the reader's small-index range** (2 µA at the drain gave a
+  phase index of 0.33). Fix: 0.1 and 0.2 µA at the drain, 0.02 and 0.04 µA at the tail (0.031 and 0.016
+  at 10 MHz; the two amplitudes agree within 0.02%).
+- **The replica's noise was counted inside the stage nodes' noise** (vbp carried 80% of the white
+  differential node noise on the schematic). Fix: vbp held through 1 Ω in the node-noise runs; its
+  noise is booked as the `replica` source.
+- **k_tail scattered 0.9 to 3.0 GHz across tones** while the frequency deviation was flat within 1%.
+  Cause: the record's slow drift leaked into the fm lines of a plain projection. Fix: one least-squares
+  fit of a cubic trend and all tones.
+- **d2s's node capacitance read 587 fF** at its balanced point, where the admittance carries the
+  cross-coupled chain's gain. Fix: in the AC passes only, 20 µA forced through each feedback resistor so
+  the chains sit at opposite rails (26 fF).
+- **The tail path metered one finger of a tail** on the extracted ring (each tail is 8 finger devices),
+  overstating the relative noise about 3× (8.3e-15 against 2.55e-15 /Hz). Fix: devices grouped by the
+  terminal not on the bulk's net.
+

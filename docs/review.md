@@ -12,6 +12,20 @@ bench writing model/fits/C.json; the same script and figures as bench `model`), 
 this stage's cells, K0 = 157 (the first repairs). Where a row says "model bench in the CI run", the figure is from
 the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minutes, exit 0), K0 = 204.
 
+## Review of the drawn ring (issue 7)
+
+"By hand" below is `signoff sim` on the cells of 2bba6a3 (ring_core with its six load MIMs, ring_ctrl
+at iunit 2.55 µA) unless a row says otherwise; the CI run of this stage started at a1e8987 (README,
+"Results", once it has ended).
+
+| finding | test or run | where | state |
+|---|---|---|---|
+| the drawn ring core | `layout/ring_core.py` (gdstk and the kit's PCells), `signoff run signoff/ring_core.toml`: KLayout DRC, Magic extraction (capacitance only), netgen LVS, and the row ring_top (bench `ring`: band 15's tail current at the integral pump's high compliance edge) | `layout/`, `signoff/ring_core.toml`, `benches/ring.py` | **drawn checks pass** (`--only drc,lvs,pex`, 12:42 UTC): no DRC violation, LVS 62 devices and 11 ports match, 508.6 fF of wiring, 93.74 × 69.00 µm; the six stage outputs 25.88 to 26.01 fF of wiring each. ring_top by hand (13:35 UTC): typ 1642, slow 1260, slow_cold 1518, fast 2124, fast_hot 1841 MHz (≥ 950). Planted fault `ring_layout_o1p_open` (one Via2 left out): LVS fails |
+| DR-8 (extracted) | the ring bench on the drawn ring against `--schematic` at the same tail current, five corners; `MAJCLK_DR8=1` bands (iunit window); then `bands` at five corners on the drawn ring | `make dr8` | **done.** The wiring was 21.8 fF a stage output against the first cut's 140 fF estimate, and iunit alone could not re-centre (docs/failures.md): six 8.8 µm MIMs (~118 fF) went on the outputs. With them, drawn against schematic, f_top at iunit 2.55 µA: typ 1642.1/1762.8 = 0.932, slow 1259.7/1354.4 = 0.930, slow_cold 1518.1/1629.6 = 0.932, fast 2123.5/2268.9 = 0.936, fast_hot 1841.4/1957.2 = 0.941 (ring bench, 13:35 UTC). iunit window (band 15 high ≥ 1050, band 0 low ≤ 540 MHz): typ 1.40–4.47, slow 1.91–5.09, slow_cold 1.61–5.26, fast 1.07–3.75, fast_hot 1.17–3.41 µA; iunit 2.55 µA, also under fast_hot's swing bound (~2.8 µA). bands by hand at 2.55 µA: band 0 low 218 to 406 MHz, band 15 high 1260 to 2124 MHz, overlap ≥ 64.1% at every corner. The loop: fits regenerated (modelfit, five corners): codes 2 to 27, bandwidth 1.92 to 2.13 MHz, phase margin ≥ 65.7°, lock 30.7 µs; K0 217 kept (`tools/regmap.py --k0-scan` names 215; 217 keeps codes 2 to 27) |
+| DR-10 (jitter) | bench `jitter` at slow (and typ for the figure of merit): each source in ps, L(1 MHz) | `benches/jitter.py`, `benches/ringnoise.py` | **bench runs; the row is missed.** By hand (14:40 UTC, `--out build/h13/js2`, jt2): rj 61.5 ps at slow (limit 10): the ring's replica path 58.9 ps, the stages' thermal noise 12.4, the tail path 9.95 (RV-8), pumps 2.9 (cp_prop's Rp), PFD and divider 0.3, the assumed crystal 0.2 ps; free-running L(1 MHz) −74.8 dBc/Hz against −96; FoM −125.7 dB at typ (stretch −140). ISF cross-check within 0.25 dB of the noise-shaping estimate. `majclk:spec:jitter` in signoff/pending |
+| the replica path's noise (new, this stage) | `benches/ringnoise.py`'s `replica` source: vbp's noise (43 nV/√Hz at 1 MHz, typ) times the frequency's sensitivity to vbp (−11.5 GHz/V typ, −7.8 slow) | `cells/ring_core.spice` | **open**: the swing reference's 75 to 150 kΩ rppd and the replica OTA sit directly on vbp inside the port's ~40 MHz bandwidth (RV-7); not split between them yet |
+| the top bands at fast_hot | `bands` at fast_hot: band 14's high edge read 47 mV of peak swing at iunit 3.2 µA (band 13's at 3.6) | `cells/ring_ctrl.spice` (iunit) | **held by iunit 2.55 µA**, 11% under the ~85 µA of vbn current where the swing collapses |
+
 ## Review of the second stage (issue 13, the oscillator's second cut)
 
 "By hand" below is `signoff sim signoff/majclk.toml BENCH --corner C` on this stage's final cells
@@ -55,9 +69,9 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Resul
 | DR-5 lock detection blind to dead clocks | cocotb: ref stopped 2 µs, a runt ref pulse, fb stopped, 10⁴ locked windows with fb swept ±300 ps | `tb/test_majclk.py` | **done on the RTL** (CI run): ref stopped 2 µs: locked falls after 15 cycles, `ref_lost` set, relock when it returns; a runt ref pulse: loss of lock after 62 cycles; fb stopped: loss of lock after 63 cycles, then `fb_dead` and ERROR; 10⁴ locked windows with fb swept ±300 ps: 0 false losses of lock. The gate-level run of the routed logic needs the flow (`DR-5.gatelevel`) |
 | DR-6 a fixed band drifts with the bias law | the time model calibrates at −40 C, ramps to 125 C over 1 ms and back (drift from the fit's −40 and 125 C ring points) | bench `model` (`dr6_stays_locked`) | **met** (this stage, RV-9 above). Model bench in the CI run: dr6_stays_locked = 1 at all five corners and every N, 0 lost windows, least vint margin 257 mV (fast_hot). bands by hand: the band nearest 800 MHz moves 4.3 to 7.1% of its span from −40 to 125 C (slow was +53.8% at −40 C in the previous stage, with the swing reference of a pmos diode plus R2) |
 | DR-7 ring outruns its divider | div_sweep through d2s from 200 MHz to 2.35 GHz at every corner (RV-3 above); the run with the real ring at its clamp | `benches/div_sweep.py` | partly done (RV-3 above): exact wherever run on this stage's d2s; open (`DR-7`): fast_hot on the new grid, and the run with the real ring at its clamp. Second stage, final cells (grid up to 2.85 GHz = 1.15× fast's top of 2460 MHz in the CI run at 7e543b6; `signoff sim signoff/majclk.toml div_sweep --corner C` by hand): exact at every N from 200 MHz to 2.85 GHz at typ and fast; at slow_cold exact to 2.35 GHz (1.23× its own top, 1906 MHz), 7 of 8 N fail at 2.85 GHz. Still open: slow and fast_hot on this grid, and the ring-at-its-clamp run |
-| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | **done at slow on the schematic** (RV-10 above): `MAJCLK_DR8=1` bands at slow by hand on this stage's cells: band 15's high edge 1091.3 MHz at iunit 3.6 µA at the 0.45/0.6 end (was 909.4 MHz); at the 0.8/0.6 end dr8_iunit08 2.40 µA. The extracted ring is the layout stage's (`DR-8.extracted`) |
+| DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | **done at slow on the schematic** (RV-10 above): `MAJCLK_DR8=1` bands at slow by hand on this stage's cells: band 15's high edge 1091.3 MHz at iunit 3.6 µA at the 0.45/0.6 end (was 909.4 MHz); at the 0.8/0.6 end dr8_iunit08 2.40 µA. The extracted ring: see "Review of the drawn ring" above (done) |
 | DR-9 loop bench cannot run in its time | the loop bench timed at every corner in CI; one long step run outside CI (150 cycles) | `benches/loop.py` | **done.** Times: RV-6 above. The long run: `MAJCLK_STEP_CYCLES=150 signoff sim signoff/majclk.toml loop --corner typ` (3 µs of step record, 57.8 minutes at low priority beside the CI run): step_error_pct 17.69% over 150 cycles, the same as the CI run's 50-cycle figure, since the largest difference comes at the third cycle after the step; beyond 50 cycles the two responses differ by at most 3.4% of the step and end within 1.4 ps of each other. The short window moves step_error_pct by 0 points (bound 2) |
-| DR-10 jitter budget books the tail path in the wrong place | band step (RV-1 above) done; the jitter bench comes with the drawn ring | `benches/bands.py` | band step met; jitter pending (`DR-10.jitter`) |
+| DR-10 jitter budget books the tail path in the wrong place | band step (RV-1 above) done; the jitter bench comes with the drawn ring | `benches/bands.py` | band step met; the jitter bench runs ("Review of the drawn ring" above): the row is missed, `majclk:spec:jitter` |
 
 ## Second review (cases read from the plan)
 
