@@ -41,6 +41,11 @@ met or not built yet.
 
 ## Results
 
+The table below is still the previous stage's (schematic ring with wire loads). This stage's `.ci/run` on a
+clean clone at a1e8987 had not ended when this was written (15:20 UTC, 30 minutes in: ring_core SIGNOFF PASS,
+`make test` 84 passed and 2 listed misses, bands met at all five corners on the drawn ring); its table replaces
+this one when it has. The drawn ring's own figures are in docs/review.md ("Review of the drawn ring").
+
 From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone of this stage at 7e543b6
 (2026-12-23, 08:07 to 08:41, 34.5 minutes, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF
 OPEN**; a last `.ci/run` on a clean clone at 205f4b0, after a review change to the loop bench's
