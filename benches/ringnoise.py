@@ -84,12 +84,17 @@ M_CYCLES = 6               # cycles between kicks: the amplitude's disturbance d
 READ_CYCLES = (3, 5)       # cycles after a kick whose crossings give its phase step
 Q_KICK = 1e-15             # 1 fC in 10 ps: a few % of the node charge (linear)
 KICK_W = 8e-12             # flat top; 2 ps edges: charge = I * (KICK_W + 2 ps)
-INJ_FM = (10e6, 30e6, 50e6)   # reader needs >= 4 periods of fm: 400 ns at 10 MHz
-INJ_RECORD = 410e-9
+# reader needs >= 4 periods of fm: 200 ns at 20 MHz; the tones 40 MHz apart are 8.4 bins of the
+# 210 ns record apart (was 10, 30 and 50 MHz in 410 ns: the four injection records were most of the
+# bench's time)
+INJ_FM = (20e6, 60e6, 100e6)
+INJ_RECORD = 210e-9
+INJ_WHOLE = 200e-9         # the tail's supply-current read: whole periods of every tone (4, 12, 20)
 INJ_SETTLE = 40e-9
-DRAIN_AMP = 0.1e-6         # A peak per tone, and twice that (linearity): 0.2 uA read beta 0.031 at 10 MHz (typ, drawn
-                           # ring at 1.37 GHz, run typ_x); 2 uA read 0.33 on the schematic, outside the reader's range
-TAIL_AMP = 0.02e-6         # into vbn: 0.04 uA read dI/I 9.3e-5, beta 0.016 at 10 MHz (same run)
+DRAIN_AMP = 0.2e-6         # A peak per tone, and twice that (linearity): 0.2 uA read beta 0.031 at 10 MHz (typ, drawn
+                           # ring at 1.37 GHz, run typ_x), so 0.4 uA about the same at 20 MHz (beta ~ I/fm);
+                           # 2 uA read 0.33 on the schematic, outside the reader's range
+TAIL_AMP = 0.04e-6         # into vbn: 0.04 uA read dI/I 9.3e-5, beta 0.016 at 10 MHz (same run); doubled with fm
 LIN_TOL = 0.10             # beta(2A)/beta(A) within 10 % of 2
 VBP_DC = 2e-6              # +- into vbp for df/dvbp
 REPLICA_NODE = "xring.vbp"  # ring_core's load bias as the flattened netlist names it
@@ -468,9 +473,9 @@ def measure(band, vint, log=None):
             raise spice.SpiceError(f"injection at {'o0p' if site == 'd' else 'vbn'}: beta(2A)/beta(A) is "
                                    f"{worst * 100:.1f} % off 2 (limit {LIN_TOL * 100:.0f} %): not linear")
     g_inj = [readings["d2"][k]["pm_index"] * 2 * np.pi * fm / (2 * DRAIN_AMP) for k, fm in enumerate(INJ_FM)]
-    # tail: the supply's current at fm over whole periods of the first INJ_RECORD - 10 ns
+    # tail: the supply's current at fm over whole periods (INJ_WHOLE) of the record
     rec = res["t2"]
-    keep = (rec[0] >= INJ_SETTLE) & (rec[0] <= INJ_SETTLE + 400e-9)
+    keep = (rec[0] >= INJ_SETTLE) & (rec[0] <= INJ_SETTLE + INJ_WHOLE)
     tt, it = rec[0][keep], -rec[3][keep]
     i_off = -vals["nz_off_idd"]
     i_tails = i_ring - i_off

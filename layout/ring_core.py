@@ -428,6 +428,16 @@ def build(out_path):
         d.box(VIA[3 if metal == 3 else 4], x, tracks[net], V, V)
         ch_x[net].append(x)
 
+    def wire_pins(dev, gn, dn, sn, top):
+        """A row device's gate and drain (and its source, unless that sits on the rail) up to
+        Metal`top` and down onto their nets' tracks; the drain's stack starts on Metal2."""
+        for pin, net, bottom in (("g", gn, 1), ("d", dn, 2), ("s", sn, 1)):
+            if net is None:
+                continue
+            px, py, _ = dev.pin(pin)
+            d.stack(px, py, bottom, top)
+            drop(px, py, net, top)
+
     x_start = rep_x + 1.3
     # pmos row, flipped (rail on top): Activ tops at P_Y
     P_Y = -4.4
@@ -444,16 +454,7 @@ def build(out_path):
         # a source on vdd jogs to the vdd rail; XMps's source (xr) to its own well's tap rail, and
         # also drops to the xr track below
         dev = place(m, x, P_Y, sy=-1, gext=gext, s_rail=(RAIL_IN if sn == "vdd" or name == "XMps" else None))
-        gx, gy, _ = dev.pin("g")
-        d.stack(gx, gy, 1, 5)
-        drop(gx, gy, gn, 5)
-        dx, dy, _ = dev.pin("d")
-        d.stack(dx, dy, 2, 5)
-        drop(dx, dy, dn, 5)
-        if sn != "vdd":
-            sx_, sy_, _ = dev.pin("s")
-            d.stack(sx_, sy_, 1, 5)
-            drop(sx_, sy_, sn, 5)
+        wire_pins(dev, gn, dn, None if sn == "vdd" else sn, 5)
         x += m.W + 1.55     # gate pin 0.45 past the Activ, its Metal1 0.2 more, 0.9 to the next device
     nwell_segments.append((seg_start, x - 0.9, "xr"))
     y_pr = P_Y - RAIL_LO
@@ -470,16 +471,7 @@ def build(out_path):
     for name, m, dn, gn, sn in AMP_N:
         gext = m.W + 0.45
         dev = place(m, x, N_Y, gext=gext, s_rail=(RAIL_IN if sn == "vss" else None))
-        gx, gy, _ = dev.pin("g")
-        d.stack(gx, gy, 1, 3)
-        drop(gx, gy, gn, 3)
-        dx, dy, _ = dev.pin("d")
-        d.stack(dx, dy, 2, 3)
-        drop(dx, dy, dn, 3)
-        if sn != "vss":
-            sx_, sy_, _ = dev.pin("s")
-            d.stack(sx_, sy_, 1, 3)
-            drop(sx_, sy_, sn, 3)
+        wire_pins(dev, gn, dn, None if sn == "vss" else sn, 3)
         x += m.W + 1.55     # gate pin 0.45 past the Activ, its Metal1 0.2 more, 0.9 to the next device
     n_row_x2 = x
     y_nr = N_Y + RAIL_LO

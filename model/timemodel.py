@@ -84,6 +84,11 @@ class Analog:
         rng = random.Random(seed)
         self.t = 0.0                     # time of the current reference edge
         self.theta = rng.random() * n    # ring cycles counted by the divider
+        # the next fb edge's index: it comes when theta reaches k_next * n. Kept as an integer, not
+        # derived from floor(theta / n): a theta that rounding leaves a hair short of a boundary
+        # (a loop settled at zero phase) read as past it, and that fb edge was never emitted, a
+        # whole-period slip and a loss of lock every few thousand cycles (docs/failures.md)
+        self.k_next = 1
         self.vint = params.vmid
         self.vd = 0.0                    # vpp - vpn
         self.bank = 0.0                  # relative frequency error of the bank filter
@@ -188,6 +193,10 @@ class Analog:
                 break
         return t
 
+    # Counting path (no edges asked): edges passed at divider phase th, as a floor. It is only ever
+    # differenced between the two ends of a period, so a boundary that rounding puts on either side
+    # moves a count between neighbouring periods, never loses it. The edge path below does not use
+    # it: it keeps the next fb edge's index (k_next) as an integer.
     def _g_fb(self, th):
         return max(math.floor(th / self.n + 1e-12), 0)
 
@@ -226,6 +235,7 @@ class Analog:
         hold_div = not ctl["div_rst_n"]
         if hold_div:
             self.theta = -DIV_SYNC
+            self.k_next = 1
         # the PFD at the reference edge (seen with the previous period's en_pfd)
         lkd = 0
         if not en:
@@ -254,7 +264,10 @@ class Analog:
             inc, freq, v1, vd1, q1 = self._segment(T, 0, ctl, self.vint, self.vd, self.q, m, band, code)
             if not hold_div:
                 th1 = self.theta + inc(T)
-                out.n_fb = self._g_fb(th1) - self._g_fb(self.theta)
+                out.n_fb = 0
+                while self.k_next * self.n <= th1 and out.n_fb < 64:   # at most a few a period
+                    self.k_next += 1
+                    out.n_fb += 1
                 out.n_clk4 = self._g_clk4(th1) - self._g_clk4(self.theta)
                 self.theta = th1
             self.vint, self.vd, self.q = v1, vd1, q1
@@ -273,10 +286,10 @@ class Analog:
             if hold_div:
                 self.vint, self.vd, self.q = v1, vd1, q1
                 break
-            k_fb = self._g_fb(self.theta) + 1
-            t_evt = self._cross(inc, freq, k_fb * self.n - self.theta, dt)
+            k_fb = self.k_next
+            t_evt = self._cross(inc, freq, k_fb * self.n - self.theta, dt)   # target <= 0: t = 0
             seg_end = t_evt if t_evt is not None else dt
-            base = self._g_fb(self.theta) * self.n
+            base = (k_fb - 1) * self.n
             for j, c in enumerate(self.clk4_pos):
                 pos = base + c
                 if pos > self.theta + 1e-12 or (self.theta < 0 and j == 0 and pos >= self.theta):
@@ -289,6 +302,7 @@ class Analog:
                 break
             _, _, v1e, vd1e, q1e = self._segment(t_evt, s, ctl, self.vint, self.vd, self.q, m, band, code)
             self.theta = k_fb * self.n
+            self.k_next = k_fb + 1
             self.vint, self.vd, self.q = v1e, vd1e, q1e
             t_cur += t_evt
             fb_edges.append(t_cur)

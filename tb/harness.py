@@ -197,8 +197,12 @@ class Bench:
 
     def _edges(self, fb, c4):
         d = self.dut
-        fb = [t for t in fb if t > 2 * FS][:8]
-        c4 = [t for t in c4 if t > 2 * FS][:16]
+        # Python writes 1 fs after the tick and tb_top schedules each edge 1 fs before its time, so
+        # an edge within 2 fs of the tick (the time model puts an fb edge that meets the ref edge at
+        # exactly 0) goes out at 2 fs; dropping it instead lost every fb edge of a loop locked at
+        # zero phase (DR-2 at slow_cold, band 0: a dead-divider ERROR; docs/failures.md)
+        fb = [max(t, 2 * FS) for t in fb][:8]
+        c4 = [max(t, 2 * FS) for t in c4][:16]
         if self.keep_times:
             now = self.now()
             self.fb_times += [now + t for t in fb]

@@ -392,6 +392,12 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
 - **In signoff's copy of the project the cocotb harness imported benches/model.py as `model`.**
   Cause: a PYTHONPATH holding the root further back left the harness's own root insert out.
   Fix: the root always goes first.
+- **DR-2 at the slow_cold fit ended 24 band-0 cases in ERROR (dead divider)** in the CI run at
+  a1e8987 (logic_failures = 1). Cause: the time model puts an fb edge that meets the reference
+  edge at exactly 0 s of the period, and the harness dropped every edge within 2 fs of the tick
+  (it cannot schedule one earlier than 1 fs after the tick), so a loop that settled at zero phase
+  delivered no fb edges at all. Fix: such an edge goes out at 2 fs (tb/harness.py); the 24 cases
+  lock in 193 cycles (a by-hand cocotb run of the eleven band-0 targets from 240 to 280 MHz).
 
 ## model (model/) and its bench
 
@@ -420,6 +426,15 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   none.** Cause: the fit in memory keeps drift_pts as tuples, the file's JSON as lists, and the
   comparison took the two for different types. Fix: lists and tuples compare entry by entry; a
   unit test compares a fit with its own file. Found by a model run at typ before the CI run.
+- **The time model lost an fb edge now and then in a long lock** (found by the bring-up code's
+  register model: at fast, N = 16, seed 16, fb sat at 0.000 ps from the reference edge for
+  thousands of cycles, then one period had no edge at 0 and the next came 18.9 ns late: lkd and
+  4 to 13 losses of lock in 8000 cycles at typ and fast, N = 12, 16 and 19). Cause: the next fb
+  edge was taken as floor(theta/N) + 1 with a 1e-12 tolerance; a loop settled at zero phase leaves
+  theta a rounding hair short of a boundary, which the floor read as passed, so that edge was
+  never emitted. Fix: the time model keeps the next edge's index as an integer (model/timemodel.py,
+  k_next); the same runs read 0 losses and lock in 30.7 µs. The model bench stops 150 cycles after
+  lock and the DR-6 ramp keeps the phase off zero, which is why neither had shown it.
 
 ## the drawn ring core (layout/ring_core.py) and DR-8
 
@@ -481,4 +496,9 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
 - **The tail path metered one finger of a tail** on the extracted ring (each tail is 8 finger devices),
   overstating the relative noise about 3× (8.3e-15 against 2.55e-15 /Hz). Fix: devices grouped by the
   terminal not on the bulk's net.
-
+- **The jitter bench's four injection records were most of its time** (450 ns each at 200 steps a
+  cycle, for tones at 10, 30 and 50 MHz; 22 minutes of wall time and 30 CPU-minutes a corner in the
+  CI run at a1e8987). Fix: tones at 20, 60 and 100 MHz in a 210 ns record (still 8.4 bins apart,
+  4.2 periods of the lowest), with twice the injected currents so the phase indices stay as large;
+  by hand at slow (`signoff sim ... jitter --corner slow`, 16:57 UTC) 10.9 minutes and 19.0
+  CPU-minutes, rj 60.81 ps against the CI run's 60.83, linearity within 0.006%.
