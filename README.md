@@ -41,96 +41,95 @@ met or not built yet.
 
 ## Results
 
-The table below is still the previous stage's (schematic ring with wire loads). This stage's `.ci/run` on a
-clean clone at a1e8987 had not ended when this was written (15:20 UTC, 30 minutes in: ring_core SIGNOFF PASS,
-`make test` 84 passed and 2 listed misses, bands met at all five corners on the drawn ring); its table replaces
-this one when it has. The drawn ring's own figures are in docs/review.md ("Review of the drawn ring").
-
-From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone of this stage at 7e543b6
-(2026-12-23, 08:07 to 08:41, 34.5 minutes, exit 0; signoff's `spec/table.md`, verdict **SIGNOFF
-OPEN**; a last `.ci/run` on a clean clone at 205f4b0, after a review change to the loop bench's
-argument list and a comment, read the same table: 30.2 minutes, 195.3 CPU-minutes, exit 0). "Where" is the corner of the worst figure; every figure is a transistor schematic with
-wire-load capacitors, or the model fitted to them, not yet an extraction. The bandwidth and phase
-margin rows include the oscillator's control-port response as measured at each corner (the model
-fit's port step, (1 − a·sτ)/(1 + sτ), in the sampled loop).
+From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone at 1b9ca24 with an empty
+HOME (2026-12-23, 17:08 to 18:02, 53.8 minutes, exit 0; signoff's `spec/table.md`, verdict
+**SIGNOFF OPEN**: every row that fails is on `signoff/pending`). In the same run `signoff run
+signoff/ring_core.toml` read **SIGNOFF PASS** (KLayout DRC, netgen LVS of 62 devices and 11 ports,
+Magic's capacitance extraction, the ring row, and the planted LVS fault caught). ring_core is the
+drawn block: every bench that simulates it reads its extraction; the other blocks are transistor
+schematics (hence signoff's "on the schematic"). "Where" is the corner of the worst figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 536.86 | MHz | fast_hot | 315.25 | 536.86 | met on the schematic |
-| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1447.6 | MHz | slow | 1447.6 | 2460.3 | met on the schematic |
-| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 62.302 | % | slow_cold | 62.302 | 69.152 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 1.8708 | MHz | slow_cold | 1.8708 | 2.1176 | met on the schematic |
-| phase margin after trim, every N from 12 to 19 | at least 55 | 65.993 | deg | slow_cold | 65.993 | 69.711 | met on the schematic |
-| enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 31.98 | us | slow_cold | 30.7 | 31.98 | met on the schematic |
-| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 |  | ps |  |  |  | not measured |
-| integrated random jitter, stretch limit | at most 7 |  | ps |  |  |  | not measured (stretch) |
-| oscillator figure of merit at 1 MHz offset | at most -140 |  | dB |  |  |  | not measured (stretch) |
-| reference spur, PFD and pumps with the measured oscillator gain | at most -32 |  | dBc |  |  |  | not measured |
-| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 28.361 | ps | fast_hot | 0.76587 | 28.361 | met on the schematic |
-| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 13.884 | % | slow | 5.9911 | 13.884 | met on the schematic |
-| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.6136 | mW | typ | 5.6136 | 5.6136 | met on the schematic |
-| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 |  | % |  |  |  | not measured |
-| sideband reading error on phase-modulated carriers of known index | at most 0.1 |  | dB |  |  |  | not measured |
+| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 405.83 | MHz | fast_hot | 217.59 | 405.83 | met |
+| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1260.2 | MHz | slow | 1260.2 | 2123.7 | met |
+| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 64.132 | % | slow_cold | 64.132 | 70.556 | met |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.1303 | MHz | fast | 1.9193 | 2.1303 | met |
+| phase margin after trim, every N from 12 to 19 | at least 55 | 65.701 | deg | slow_cold | 65.701 | 68.659 | met |
+| enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 30.7 | us | typ | 30.7 | 30.7 | met |
+| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 60.815 | ps | slow | 60.815 | 60.815 | **missed** (pending) |
+| integrated random jitter, stretch limit | at most 7 | 60.815 | ps | slow | 60.815 | 60.815 | missed (stretch) |
+| oscillator figure of merit at 1 MHz offset | at most -140 | -126.03 | dB | typ | -126.03 | -126.03 | missed (stretch) |
+| reference spur, PFD and pumps with the measured oscillator gain | at most -32 |  | dBc |  |  |  | not built yet (pending) |
+| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 28.778 | ps | slow | 2.5099 | 28.778 | met |
+| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 17.878 | % | slow | 6.8934 | 17.878 | met |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.1834 | mW | typ | 5.1834 | 5.1834 | met |
+| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 |  | % |  |  |  | not built yet (pending) |
+| sideband reading error on phase-modulated carriers of known index | at most 0.1 | 0.0181 | dB | typ | 0.0181 | 0.0181 | met |
 | failed cocotb tests of the logic against the loop model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 | 22 |  | typ | 22 | 22 | met |
-| worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
-| DRC, antenna, routing and slew, capacitance or fanout violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| layout-versus-schematic mismatches of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not built yet (pending) |
+| worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not built yet (pending) |
+| DRC, antenna, routing and slew, capacitance or fanout violations of the routed logic | at most 0 |  |  |  |  |  | not built yet (pending) |
+| layout-versus-schematic mismatches of the routed logic | at most 0 |  |  |  |  |  | not built yet (pending) |
+| bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 |  |  |  |  |  | not built yet (pending) |
 
-The loop bench at each corner in the same run (calibrated band and trim code from the model, K0 =
-217; the reference through a kit buffer, RV-11):
+The loop bench at each corner in the same run (the calibration's band and trim code from the
+model at N = 16, K0 = 217; the reference through a kit buffer, RV-11):
 
-| corner | band, trim code | static phase, fb − ref (ps) | up − dn (ps) | step error (% of 0.5 ns) | step overshoot (ps) | bench minutes (wall, CPU) |
+| corner | band, trim code | static phase, fb − ref (ps; halves) | up − dn (ps) | step error (% of 0.5 ns) | step overshoot (ps) | bench minutes (wall, CPU) |
 |---|---|---|---|---|---|---|
-| typ | 3, 11 | 0.8 (halves −0.7, −0.8) | −11.5 | 9.2 | 41.4 | 20.7, 19.1 |
-| slow | 5, 22 | 10.7 (10.7, 10.6) | −2.4 | **13.9** | 41.2 | 19.2, 15.4 |
-| slow_cold | 4, 6 | 5.7 (6.1, 5.4) | −2.0 | 11.4 | 34.2 | 19.4, 15.8 |
-| fast | 2, 5 | 23.3 (23.2, 23.5) | 22.0 | 10.0 | 57.2 | 18.9, 17.3 |
-| fast_hot | 1, 20 | 28.4 (−27.8, −28.9) | −39.5 | 6.0 | 46.2 | 16.4, 15.7 |
+| typ | 7, 10 | 2.5 (−2.4, −2.6) | 14.2 | 8.6 | 41.7 | 26.3, 26.6 |
+| slow | 10, 22 | 28.8 (28.8, 28.8) | 22.7 | **17.9** | 48.1 | 23.9, 22.8 |
+| slow_cold | 9, 7 | 11.9 (12.2, 11.6) | 8.1 | 15.2 | 42.3 | 23.9, 23.8 |
+| fast | 5, 4 | 14.2 (14.4, 14.0) | 9.5 | 10.1 | 55.7 | 26.0, 26.1 |
+| fast_hot | 4, 18 | 19.4 (−19.0, −19.9) | 29.4 | 6.9 | 45.0 | 23.2, 23.6 |
 
-Limits: static phase 100 ps, step 20%, power 20 mW (5.61 mW at typ). step_agreement is met at
-every corner: the control port reaches half its step in 2.3 to 3.8 ns, and the model carries what
-is left of it. The loop bench now reads the committed fit (model/fits/CORNER.json), which the model
-bench of the same run holds to its own fresh fit (`fit_file_differences = 0` at every corner), and
-its start moves vint by the proportional port's offset, so it settles 0.6 µs instead of 1.2.
+Limits: static phase 100 ps, step 20 %, power 20 mW (5.18 mW at typ). The step error at slow,
+17.9 %, is the nearest to its limit; it was 13.9 % on the schematic ring of the previous stage.
 
-The oscillator in the same run (bands bench, the band nearest 800 MHz):
+The oscillator in the same run (bands bench on the drawn ring, the band nearest 800 MHz):
 
-| corner | port t50 (ns) | wrong way | τ (ns), a | lag at 2 MHz | drift −40..125 C, share of span | pushing (MHz/mV) |
-|---|---|---|---|---|---|---|
-| typ | 2.93 | 0 | 2.27, 0.49 | 2.43° | 2.0% | 0.204 |
-| slow | 3.81 | 0 | 2.79, 0.54 | 3.09° | 19.1% | 0.247 |
-| slow_cold | 3.18 | 0 | 2.77, 0.32 | 2.63° | 3.9% | 0.122 |
-| fast | 2.33 | 0 | 2.25, 0.16 | 1.88° | 0.4% | 0.207 |
-| fast_hot | 3.01 | 0 | 2.42, 0.34 | 2.34° | 0.7% | 0.236 |
+| corner | band | port t50 (ns) | wrong way | τ (ns), a | lag at 2 MHz | drift −40..125 C, share of span | pushing (MHz/mV) | Kvi/f spread over bands |
+|---|---|---|---|---|---|---|---|---|
+| typ | 7 | 3.14 | 0 | 2.25, 0.67 | 2.70° | 2.1 % | 0.185 | 90 % |
+| slow | 10 | 4.27 | 0 | 3.91, 0.22 | 3.42° | **28.5 %** | 0.256 | 90 % |
+| slow_cold | 9 | 3.46 | 0 | 2.97, 0.33 | 2.84° | 10.2 % | 0.173 | 122 % |
+| fast | 4 | 2.58 | 0 | 2.05, 0.42 | 2.09° | 8.6 % | 0.190 | 92 % |
+| fast_hot | 5 | 3.17 | 0 | 2.47, 0.45 | 2.58° | 3.4 % | 0.222 | 47 % |
 
-Limits (RV-7, RV-9): 5 ns, 5°, 25% of the span. The model at every corner (the same run):
-bandwidth 1.87 to 2.12 MHz, phase margin 66.0 to 69.7°, lock 30.7 to 32.0 µs, trim codes 2 to 27,
-for every N from 12 to 19, with K0 = 217 (still named by `tools/regmap.py --k0-scan` on this
-stage's regenerated fits); the trim's k error within 3.16% over 32 window phases (DR-4); the
-temperature ramp (DR-6) stays locked at every corner and N; DR-2 locks every case within 40 µs at
-every corner, with no false unreachable. The continuous-time check at N = 16 reads 2.17 to 2.34
-MHz and 61.7 to 63.8° (its e^(−sT/2) also delays the integral path, which the sampled loop does
-not). The band plan (`docs/tuning_typ.png`, `tuning_slow.png`, `tuning_fast.png`, from this run):
-band 0's low edge 315 to 537 MHz, band 15's high edge 1448 to 2460 MHz, overlap at least 62.3%.
-The lock transient from enable, from the time model at typ (`docs/lock_enable.png`, on the
-regenerated typ fit). Design-review runs and their figures: `docs/review.md`.
+Limits (RV-7, RV-9): 5 ns, 5°, 25 % of the span: slow's drift, 28.5 %, is over RV-9's 25 %
+(docs/review.md; the model's DR-6 ramp still holds lock at slow with vint 92 mV inside compliance).
+The model at every corner (the same run): bandwidth 1.92 to 2.13 MHz, phase margin 65.7 to 68.7°,
+lock 30.7 µs, trim codes 2 to 27, for every N from 12 to 19, with K0 = 217; the fit equal to the
+committed fit at every corner (`fit_file_differences = 0`); the trim's k error within 3.45 % over
+32 window phases (DR-4); the temperature ramp (DR-6) stays locked at every corner and N; DR-2
+locks every case within 40 µs at every corner (1202 to 1685 cases a corner), with no false
+unreachable. The continuous-time check at N = 16 reads 2.20 to 2.33 MHz and 62.1 to 63.8°. The
+band plan (`docs/tuning_typ.png`, `tuning_slow.png`, `tuning_fast.png`, from this run's bands
+bench): band 0's low edge 218 to 406 MHz, band 15's high edge 1260 to 2124 MHz, overlap at least
+64.1 %. The lock transient from enable (`docs/lock_enable.png`, the time model on the committed
+typ fit).
 
-By hand on this stage's final cells (not in CI): DR-3's startup bench reads the first band-search
-count −0.46 (slow) and +0.34 (slow_cold) against the settled count (limit ±1; −5.22 and −7.55
-before ring_ctrl's reference became four cells); blk_ctrl_noise reads 2.01e−15 /Hz at 1 MHz at
-slow's lock point.
+The jitter estimate in the same run (at slow, N = 16, 800 MHz; an estimate, with an assumed
+crystal: docs/datasheet.md, section 6): **rj 60.8 ps** against 10 ps; by source: the ring's replica
+path 57.8 ps, the stages' thermal noise 12.3, the tail path 12.2, the ring's low-frequency part 6.9,
+the pumps 3.0, PFD and divider 0.3, the reference 0.2 ps; L(1 MHz) −77.6 dBc/Hz in the loop and
+−74.8 dBc/Hz free-running; the impulse-sensitivity cross-check within 0.24 dB of the noise-shaping
+estimate. At typ the ring's figure of merit is −126.0 dB (stretch −140). `docs/phase_noise_slow.png`
+is this run's phase noise by source.
 
 Open, each on `signoff/pending` with its reason:
-- **RV-8.noise**: ring_ctrl's relative tail-current noise at slow is 2.01e−15 /Hz at 1 MHz
-  against 8e−16 (33× over before this stage, 2.5× now; two attempts in
-  docs/attempts/ring_ctrl_noise.md: what is left is mostly white noise of the fine path).
-- **DR-3.fast_hot**: +1.10 counts at fast_hot in a scratch deck (the bank's gate leakage across
-  the filter resistor); slow and slow_cold are met.
-- **DR-7**: the ring reaches 2460 MHz at fast, above the divider sweep's grid; not rerun.
-- the rows whose benches come in later issues (jitter, spur, duty, sideband, flow, bring-up).
+- **jitter**: the replica path (the swing reference's resistors and the replica amplifier, on
+  vbp); no attempt at the row recorded yet.
+- **RV-9.slow**: at slow the band nearest 800 MHz drifts 28.5 % of its span over temperature
+  against 25 % (the model's DR-6 ramp still holds lock there).
+- **RV-8.noise**: ring_ctrl's relative tail-current noise at slow, 2.01e−15 /Hz at 1 MHz against
+  8e−16 (two attempts in docs/attempts/ring_ctrl_noise.md).
+- **DR-3.fast_hot**, **DR-7**, **RV-1.spread**, the pump budgets and cp_int's preset offset, as
+  listed there.
+- **ci.time**: this `.ci/run` took 53.8 minutes against the 45 it is held to (docs/attempts/ci_time.md).
+- the rows whose benches come in the next issue (spur, duty, flow, bring-up) and the datasheet.
 
 ## Set-up and use
 
@@ -145,11 +144,8 @@ Both run `make deps` first (pytest, cocotb, numpy, matplotlib from PyPI) and `ma
 from PyPI into `$PYTHON_EXE`, then `layout/ring_core.py` writes `build/layout/ring_core.gds`, which
 is never committed). `make sim` prints the
 loop bench's figures and the state of each row it judges (static_phase, step_agreement, power at
-typ); it exits non-zero while one of them is open. Tried on a clean clone of this stage at 7e543b6
-with an empty HOME on 2026-12-23 (alone but for three by-hand div_sweep runs): `make sim` took 15.5
-minutes, exited 0 and printed the CI run's typ figures (static phase 0.765875 ps, step error
-9.15147%, 5.61357 mW); it reads the committed typ fit instead of fitting.
-`make test` is what `.ci/run` runs (75 passed, 2 listed misses, in the last CI run of this stage).
+typ); it exits non-zero while one of them is open. Tried on a clean clone of this stage at 1b9ca24 with an empty HOME on 2026-12-23 (18:11 to 18:34, with helpers' runs at nice 19 beside it): `make sim` took 22.9 minutes, exited 0 and printed the CI run's typ figures (static phase 2.50991 ps, step error 8.59831 %, 5.18336 mW); it reads the committed typ fit instead of fitting.
+`make test` is what `.ci/run` runs (84 passed, 2 listed misses, in the last CI run of this stage).
 
 Other commands: `make sim BENCH=model CORNER=slow` (any bench, any corner), `make signoff` (the
 whole sign-off run: `signoff run signoff/ring_core.toml`, the drawn ring alone, then
@@ -189,35 +185,28 @@ leg on each block that holds an amplifier, and `fast` on ring_ctrl (the bank fil
 ## Run times
 
 Measured on this project's 8-core machine, in the `.ci/run` of this stage on a clean clone at
-7e543b6 (08:07 to 08:41). Beside it, by hand and at low priority: two `startup` runs (slow until
-about 08:26, slow_cold until about 08:35). Each bench prints its own wall and CPU time
-(`wall_minutes`, `cpu_minutes`: benches/runtime.py; CPU is the script's and its ngspice
-children's), and `.ci/run` lists them and its own CPU time (the shell's `times`):
+1b9ca24 (2026-12-23, 17:08 to 18:02). Beside it, four helpers' by-hand runs at nice 19 (their
+session groups at nice 19 from 17:15; before that they took about a third of the machine). Each
+bench prints its own wall and CPU time (`wall_minutes`, `cpu_minutes`: benches/runtime.py; CPU is
+the script's and its ngspice children's), and `.ci/run` lists them and its own CPU time (the
+shell's `times`):
 
 | what | wall time (minutes) | CPU time (minutes) |
 |---|---|---|
-| the whole `.ci/run` | 34.5 | 193.1 (user + system of everything it ran) |
-| `make test` (75 tests and 2 listed misses; the block benches at typ, the model, the RTL, a short cocotb run) | 24.2, beside the sign-off run | not split out (its tests take 24.1 minutes, one at a time) |
-| `signoff run` (bands, model, loop at five corners, logic, three planted faults) | 34.5 | in the whole |
-| `loop`, one corner, all five in parallel (the committed fit, three start passes and two probes, 1.4 µs of closed loop; the 80 ns power deck beside it at typ) | typ 20.7, slow 19.2, slow_cold 19.4, fast 18.9, fast_hot 16.4 | typ 19.1, slow 15.4, slow_cold 15.8, fast 17.3, fast_hot 15.7 |
-| `model`, one corner (the fit with its port and release decks, compared with the committed fit; DR-2, DR-4, DR-6) | typ 17.2, slow 15.5, slow_cold 18.5, fast 17.2, fast_hot 15.4 | 10.9, 10.0, 11.6, 11.8, 10.4 |
-| `bands`, one corner (with the port step, the temperature and pushing passes) | typ 8.9, slow 8.0, slow_cold 9.8, fast 10.5, fast_hot 8.8 | 6.2, 5.4, 6.3, 7.0, 5.9 |
-| `logic` (22 cocotb tests, Icarus) | 9.2 | 8.1 |
+| the whole `.ci/run` | 53.8 | 329.8 (user + system of everything it ran) |
+| `make test` (84 tests and 2 listed misses; the block benches at typ, the model, the RTL, the sideband reader, a short cocotb run) | 29.2, beside the sign-off runs | not split out (blk_ring 10.5 and blk_d2s 4.8 of it in a run by hand) |
+| `signoff run signoff/ring_core.toml` (DRC, LVS, extraction, the ring bench at five corners, one planted fault) | 1.4 | about 2 |
+| `signoff run signoff/majclk.toml` (bands, model, loop at five corners, jitter at two, logic, sideband, four planted faults) | 53.7 | in the whole |
+| `loop`, one corner | typ 26.3, slow 23.9, slow_cold 23.9, fast 26.0, fast_hot 23.2 | 26.6, 22.8, 23.8, 26.1, 23.6 |
+| `model`, one corner | typ 26.8, slow 23.2, slow_cold 27.5, fast 23.9, fast_hot 20.7 | 17.2, 15.5, 17.9, 19.5, 16.8 |
+| `bands`, one corner | typ 14.6, slow 12.9, slow_cold 14.7, fast 16.0, fast_hot 13.7 | 9.9, 8.7, 9.9, 11.1, 9.4 |
+| `jitter` (two ngspice processes inside) | slow 14.1, typ 13.9 | 18.9, 18.6 |
+| `logic` (22 cocotb tests, Icarus) | 9.7 | 9.2 |
 
-Against issue 13's 45 minutes and its aim of 200 CPU-minutes: both met in this run (the stage's
-first CI run took 55.1 minutes and 309.6 CPU-minutes). Two changes did it (docs/attempts/ci_time.md,
-attempt 2; docs/review.md, RV-11): the loop bench no longer fits the model again (it reads the
-committed fit, which the model bench compares with its own fresh fit in the same run; 10 to 13
-CPU-minutes a corner saved), and its start moves vint by Kvp/Kvi times the proportional port's
-offset at lock, so the closed loop settles 0.6 µs instead of 1.2 (2.0 → 1.4 µs of simulated
-time). On a 2-core machine the run's 193 CPU-minutes would take about 97 minutes if the two cores
-stayed busy (an estimate: not run on such a machine), within CI's 120. The benches' `minutes` in
-`signoff/majclk.toml` (loop 90, model 25, bands 20, logic 30) leave room for a slower machine.
-By hand on this stage's final cells: `startup` at slow 55.7 and slow_cold 57.9 minutes (34.3 and
-36.5 CPU-minutes) at low priority; `port` about 1.5 minutes a corner; `modelfit` 10 to 15 minutes
-a corner.
-
-The last `.ci/run` of this stage, on a clean clone at 205f4b0 with nothing beside it: 30.2 minutes
-and 195.3 CPU-minutes, exit 0, the same results table; the loop bench 16.1 to 18.4 minutes a
-corner (15.6 to 19.8 CPU-minutes), the model bench 11.6 to 14.1, bands 6.0 to 7.8, logic 9.0,
-`make test` 18.5.
+Against the 45 minutes the run is held to (architecture, RV-11): **not met**, 53.8 minutes
+(`ci.time` on signoff/pending; docs/attempts/ci_time.md, attempt 3). The drawn ring costs more a
+simulated nanosecond in every bench that runs it, and the jitter bench is new; its injection
+records were cut to 250 ns for this run (30 → 19 CPU-minutes a corner). On a 2-core machine the
+run's 330 CPU-minutes would take about 165 minutes if the two cores stayed busy (an estimate: not
+run on such a machine), over CI's 120. The benches' `minutes` in `signoff/majclk.toml` (loop 90,
+model 45, bands 20, jitter 40, logic 30) leave room for a slower machine.

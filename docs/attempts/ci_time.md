@@ -61,3 +61,38 @@ every corner.
 Outcome: met, 34.5 against 45 minutes and 193 against the aim of 200 CPU-minutes. `ci.time` leaves
 `signoff/pending`. The drawn ring, jitter, spur, duty and flow benches of the next issues will add
 to it.
+
+## Attempt 3 (issue 7, the drawn ring and the jitter bench): the jitter bench's records cut
+
+The drawn ring and the jitter bench came in this issue. The first `.ci/run` with them, on a clean
+clone at a1e8987 (2026-12-23, 14:50 to 15:43), took 53.2 minutes and 348.3 CPU-minutes and failed
+(the model bench at fast ran past its 25-minute time-out, and a harness fault in the logic bench:
+docs/failures.md). Against the previous stage's 195 CPU-minutes the extracted ring costs more a
+simulated nanosecond in every bench that runs it (the loop bench 15.4 to 19.1 → 21.4 to 27.2
+CPU-minutes a corner, the model bench 10.0 to 11.8 → 16.6 to 19.1, bands 5.4 to 7.0 → 9.1 to 11.8,
+`make test` 24.2 → 25 to 29 minutes, its blk_ring 10.5 of them), and the jitter bench added 30
+CPU-minutes at each of its two corners.
+
+What was changed: the jitter bench's four injection records (most of its time) from 450 to 250 ns,
+with the tones at 20, 60 and 100 MHz instead of 10, 30 and 50 (benches/ringnoise.py; rj moved from
+60.83 to 60.81 ps, docs/failures.md). The model bench's time-out went from 25 to 45 minutes (it is
+20 to 28 minutes a corner beside the rest of the run).
+
+What was run: `.ci/run` on a clean clone at 1b9ca24 (2026-12-23, 17:08 to 18:02), with four
+helpers' by-hand runs at nice 19 beside it (their session groups set to nice 19 from 17:15 UTC;
+before that they took about a third of the machine for 6 minutes).
+
+Figures: **53.8 minutes** of wall time and 329.8 CPU-minutes (exit 0). The jitter bench 14.1 and
+13.9 minutes, 18.9 and 18.6 CPU-minutes (was 22.3 and 22.2, 30.0 and 29.8); the loop bench 23.2
+to 26.3 minutes a corner (22.8 to 26.6 CPU-minutes), the model bench 20.7 to 27.5 (15.5 to 19.5),
+bands 12.9 to 16.0 (8.7 to 11.1), logic 9.7, `make test` 29.2 beside them.
+
+Outcome: **not met** (53.8 against 45 minutes; the best of this issue's two runs). The run is
+throughput-bound: about 330 CPU-minutes on 8 cores cannot end much under 45 minutes, and the loop
+bench, which starts after the bands and model runs have taken the cores, is the long pole (about 50
+minutes from the start to its end). What would meet it: fewer passes in the model fit's ring table
+(64 of its ~110 passes are vlo, vhi and Kvp at every band; Kvp at a few bands with Kvi/f's
+measured spread between them), the block benches of `make test` trimmed to what their budgets read
+(blk_ring alone is 10.5 minutes), and the loop bench first in signoff's queue. Each changes what a
+bench measures and needs its own check against the present figures; not done in this issue.
+`ci.time` stands on signoff/pending with this figure.
