@@ -502,3 +502,19 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   4.2 periods of the lowest), with twice the injected currents so the phase indices stay as large;
   by hand at slow (`signoff sim ... jitter --corner slow`, 16:57 UTC) 10.9 minutes and 19.0
   CPU-minutes, rj 60.81 ps against the CI run's 60.83, linearity within 0.006%.
+
+## bring-up code (sw/) and its register model (model/regbus.py)
+
+- **An enabling write was taken twice** in the first register model: the CTRL write that enabled
+  the sequence from IDLE stayed pending and restarted START a cycle later (seen in a script whose
+  first access was that write; the C code writes en = 0 first, so the bench's cases passed).
+  Cause: leaving IDLE did not consume the write, as rtl/seq.sv does. Fix: IDLE clears the pending
+  CTRL, OVR and restart events when it starts the sequence.
+
+## duty bench (benches/duty.py)
+
+- **The multi-pass deck's second pass ran at the default vint.** Cause: values made with `let`
+  after a transient belong to that transient's plot, so the `destroy all` before the next pass
+  removed vint and the pass count; only the runner's "no such variable" caught it. Fix: every
+  value that lives across passes is made before the first transient, in the constant plot.
+

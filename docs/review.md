@@ -66,7 +66,7 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Resul
 | finding | test or run | where | state |
 |---|---|---|---|
 | DR-1 proportional path holds the count in calibration | transistor: the `pll` deck with the loop open, vint preset to vlo then vhi, fb's frequencies against the oscillator alone (`MAJCLK_DR1=1`); logic: cocotb `test_dr1`, every cycle from bias_en to release has en_pfd 0, hold 1, preset 1, and the release is one edge | `benches/loop.py`, `tb/test_majclk.py` | **done.** Transistor part: `MAJCLK_DR1=1 signoff sim signoff/majclk.toml loop --corner typ` on this stage's cells, at the calibration's band 5 and trim 6: the pll with the loop open reads 670.3 MHz at vlo and 846.2 MHz at vhi, Kvi 439.9 MHz/V, against 448.3 MHz/V of the oscillator alone at the same band and ideal vint: **−1.9%, within 2%** (the preset buffer's landing offsets, `cp_int.preset_offset`, are most of it). cocotb `test_dr1` passes (CI run) |
-| DR-2 search ends beside the target; reach too narrow | time model: N·fref swept from band 0's to band 15's vmid frequency in 0.1% steps at every corner (model bench); cocotb: every adjacent band pair at each corner's fit (a subsample of the 0.1% grid: 8 points a pair, 4 plus the points where the nearest band flips, as the test says) | bench `model`, `tb/test_majclk.py` | **done but for the bring-up case.** Time model, model bench in the CI run (cases / locked within 40 µs / false unreachable / worst vint margin to compliance): typ 1371 / 1371 / 0 / 313 mV; slow 1247 / 1247 / 0 / 264 mV; slow_cold 1654 / 1654 / 0 / 329 mV; fast 1374 / 1374 / 0 / 357 mV; fast_hot 1080 / 1080 / 0 / 294 mV. cocotb (CI run, the RTL with the time model at each corner's fit, K0 204): 165 cases a corner, all locked within 40 µs (worst 32.5 to 34.0 µs), 0 false unreachable, worst vint margin 261 mV (slow) to 358 mV (fast); at the nominal stand-in 105 / 105. On the drawn ring's fits (issue 7's CI run at 1b9ca24; K0 217): 165 of 165 a corner lock within 40 µs, 0 false unreachable; the run before it failed 24 band-0 cases at slow_cold, a harness fault (an fb edge at the reference edge dropped; docs/failures.md), not the logic's. The bring-up case needs sw/ (`DR-2.bringup`) |
+| DR-2 search ends beside the target; reach too narrow | time model: N·fref swept from band 0's to band 15's vmid frequency in 0.1% steps at every corner (model bench); cocotb: every adjacent band pair at each corner's fit (a subsample of the 0.1% grid: 8 points a pair, 4 plus the points where the nearest band flips, as the test says) | bench `model`, `tb/test_majclk.py` | **done.** Time model, model bench in the CI run (cases / locked within 40 µs / false unreachable / worst vint margin to compliance): typ 1371 / 1371 / 0 / 313 mV; slow 1247 / 1247 / 0 / 264 mV; slow_cold 1654 / 1654 / 0 / 329 mV; fast 1374 / 1374 / 0 / 357 mV; fast_hot 1080 / 1080 / 0 / 294 mV. cocotb (CI run, the RTL with the time model at each corner's fit, K0 204): 165 cases a corner, all locked within 40 µs (worst 32.5 to 34.0 µs), 0 false unreachable, worst vint margin 261 mV (slow) to 358 mV (fast); at the nominal stand-in 105 / 105. On the drawn ring's fits (issue 7's CI run at 1b9ca24; K0 217): 165 of 165 a corner lock within 40 µs, 0 false unreachable; the run before it failed 24 band-0 cases at slow_cold, a harness fault (an fb edge at the reference edge dropped; docs/failures.md), not the logic's. The bring-up case (issue 8): the C bring-up code (sw/) against the register model with N·fref at the midpoint of two adjacent bands' vmid frequencies, at the typ, slow and fast fits: OK and locked each time (bench `bringup`, by hand at 18:00 UTC; typ on band 7 at a reference scale of 1.00538) |
 | DR-3 start shorter than the bias settling | `startup`: the pll from bias en on the logic's schedule (rdy, its synchroniser, 32 cycles, fast released, SETTLE and 16 cycles), the fb count of the first search window against the settled count | `benches/startup.py` (by hand) at slow and slow_cold | **met at slow and slow_cold on this stage's final cells** (−0.46 and +0.34 counts, the review of the second stage above); the first runs on this stage's cells read −5.22 and −7.55 before ring_ctrl's reference became four cells. fast_hot open: `DR-3.fast_hot` |
 | DR-4 fb counts too coarse for the trim | model: trim with quantised clk4 counts over 32 window phases at every N (`dr4_k_err_max_pct`); cocotb: code, DCOUNT and reach bit-exact against model/calib.py at N 12..19 and three window phases, and `test_dr4` at each corner's fit | bench `model`, `tb/test_majclk.py` | **met.** Model bench in the CI run, 32 window phases at every N: 2.62% typ, 2.51% slow, 3.03% slow_cold, 1.49% fast, 2.08% fast_hot against ±6%, with the pumps' unit currents 1.21× lower and K0 204, which splits the trim's clamps between slow_cold (code 0 at N = 12) and slow (code 31 at N = 19): the codes the corners need span about 3.3× against the DAC's 3.13×. cocotb (CI run): the RTL's code, DCOUNT and reach equal model/calib.py's bit for bit; `test_dr4` passes, k error 2.54% typ, 2.38% slow, 2.85% slow_cold, 1.39% fast, 2.01% fast_hot |
 | DR-5 lock detection blind to dead clocks | cocotb: ref stopped 2 µs, a runt ref pulse, fb stopped, 10⁴ locked windows with fb swept ±300 ps | `tb/test_majclk.py` | **done on the RTL** (CI run): ref stopped 2 µs: locked falls after 15 cycles, `ref_lost` set, relock when it returns; a runt ref pulse: loss of lock after 62 cycles; fb stopped: loss of lock after 63 cycles, then `fb_dead` and ERROR; 10⁴ locked windows with fb swept ±300 ps: 0 false losses of lock. The gate-level run of the routed logic needs the flow (`DR-5.gatelevel`) |

@@ -1,0 +1,178 @@
+# majclk datasheet
+
+An integer-N clock PLL for an LVDS serializer: 50 MHz in, 600 to 950 MHz out (N = 12 to 19), on
+IHP SG13G2 1.2 V CMOS (sg13_lv devices). A dual-path charge-pump loop of about 2 MHz bandwidth, a
+replica-biased three-stage differential ring with a 4-bit band bank, and logic that searches the
+band, trims the loop gain and watches lock, behind a small register block, with C bring-up code.
+
+Every figure below names the run that made it. The ring core is drawn and every bench that
+simulates it reads its extraction (capacitance only); the other blocks are transistor schematics
+without layout. The jitter figure is an estimate (section 6).
+
+## 1. Block diagram
+
+```
+ ref 50M ──►┌─────┐ up/upb ┌────────┐ vint ┌───────────┐ vbn ┌───────────┐ o0..o2 p/n ┌─────┐ clk_out ► serializer
+            │ pfd │───────►│ cp_int │─────►│ ring_ctrl │────►│ ring_core │──────────►│ d2s │ clk_div ─┐
+    fb ────►│ en  │ dn/dnb │ +C_int │      │ V-to-I +  │     │ 3 stages +│           └─────┘          │
+     ▲      │ lkd │────┐   └────────┘ vpp  │ V/R band  │     │ replica   │                            │
+     │      └─────┘    └──►┌────────┐ vpn ►│ bank      │     └───────────┘                            │
+     │                     │cp_prop │      └───────────┘                                             │
+     │                     │ hold   │            ▲ band[3:0]  trim[4:0] (both pumps)  preset psel     │
+     │   ┌────────┐  clk4  └────────┘  ┌─────────┐                                                  │
+     └───│ divctl │◄────────────────────│ presc45 │◄─────────────────────────────────────────────────┘
+         │ P, S   │──── mc ────────────►└─────────┘
+         └────────┘ n[4:0], rst_n ◄── majclk_ctrl (SystemVerilog; clocks ref, fb, clk4) ◄── register bus
+  bias: beta multiplier on rppd (amplifier and logic-level legs, rdy) + ladder vlo vmid vhi vcm vr from vdd
+```
+
+| block | file | does |
+|---|---|---|
+| bias | cells/bias.spice | beta multiplier on rppd with start-up and a ready flag (rdy); ladder vlo, vmid, vhi, vcm, vr as fractions of vdd |
+| pfd | cells/pfd.spice | tri-state PFD with a delayed reset; en holds both flops reset; lkd samples up or dn 1 ns after ref |
+| cp_int | cells/cp_int.spice | current-steering integral pump onto C_int (MIM), trim DAC, preset to vlo, vmid, vhi |
+| cp_prop | cells/cp_prop.spice | differential proportional pump into Rp‖Cp on each side; hold shorts vpp, vpn to vcm |
+| ring_ctrl | cells/ring_ctrl.spice | V/R band bank (filtered, with a fast-start bypass) and the V-to-I of both control ports |
+| ring_core | cells/ring_core.spice, layout/ring_core.py | three Maneatis stages with symmetric loads, replica stage and amplifier holding the swing; the drawn block |
+| d2s | cells/d2s.spice | differential ring output to a rail-to-rail clock: clk_out (serializer) and clk_div (prescaler) |
+| presc45 | cells/presc45.spice | TSPC divide by 4/5 |
+| divctl | cells/divctl.spice | program and swallow counters (N = 4P + S) in kit cells; clk4 out for the logic |
+| majclk_ctrl | rtl/ | sequencer, band search, gain trim, lock detection, reference watchdog, registers |
+
+## 2. Ports and supplies
+
+Analog top (`pll` in cells/pll.spice): one supply pair, vdd (1.2 V ± 5 %) and vss. The serializer's
+load on clk_out is 16 clock pins of sg13g2_dfrbp_1 and 150 fF of wire (`sload`).
+
+| pin | dir | what |
+|---|---|---|
+| ref | in | 50 MHz reference (through a kit buffer on chip, as the benches drive it) |
+| clk_out | out | 600 to 950 MHz clock to the serializer |
+| clk4_out | out | divctl's clk4 to the logic (average f·P/N) |
+| lkd, rdy | out | PFD lock-detect flag; bias ready |
+| bias_en, en_pfd, hold, preset, psel1..0, band3..0, trim4..0, n4..0, rst_n, fast | in | from majclk_ctrl |
+| vdd, vss | supply | 1.14 to 1.26 V |
+
+Logic (`majclk_ctrl`): ref_clk, por_n (asynchronous reset), fb and clk4 (from divctl), rdy and lkd
+(asynchronous, synchronised inside); the register bus addr[3:0], wdata[15:0], we, rdata[15:0]; the
+analog controls above; `locked` and `irq` (any error sticky bit set).
+
+Corners the rows are judged at: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C), slow_cold (ss,
+1.14 V, −40 C), fast (ff, 1.26 V, −40 C), fast_hot (ff, 1.26 V, 125 C); passives (rppd, cap_cmim) at
+their wcs corner with ss and bcs with ff.
+
+## 3. Operating modes and the start-up sequence
+
+Modes: IDLE (bias off, everything reset), calibration (START to TRIM: the loop open, pfd en low,
+cp_prop hold, vint preset; fb runs from the free ring), closed loop (RELEASE, ACQUIRE, LOCKED),
+ERROR (loop open, flags set; left by en = 0, a CTRL write or restart). An N outside 12..19 is
+refused (bad_n) with no lock claimed; a target outside every band's reach sets unreachable and
+goes to ERROR.
+
+Start-up from en = 1, in cycles of the 50 MHz reference (docs/calibration.md is the contract):
+
+| step | what | cycles |
+|---|---|---|
+| START | bias on, wait for rdy, then 32 more; the bank filter's fast bypass released and SETTLE cycles waited (reset 100) | ≤ 150 + SETTLE |
+| SEARCH | binary band search, 4 steps of settle 16 + count fb 64 + sync 4 | 336 |
+| NEAREST | clk4 over 64 cycles in the band found and its neighbour: the nearer to 64·P | 168 |
+| GAIN | vint at vlo, then vhi: settle 16 + count clk4 256 + sync 4 each | 552 |
+| REACH, TRIM | reach at the compliance edges by extrapolation; trim code from K0 | 2 + ≤ 34 |
+| RELEASE | vint back to vmid (16), then pfd en, cp_prop hold and the divider released on one edge | 18 |
+| ACQUIRE, lock | two good 64-cycle windows (count 64 ± 1, no lkd) | ≥ 128 |
+
+Lock time from enable is the lock_time row (section 5): 30.7 µs at every corner and N in the model.
+Loss of lock: a window off by 2 or more, lkd in 8 of 64 cycles, or the reference watchdog (8 fb
+edges with no ref edge) clears locked, sets a sticky flag and restarts the sequence.
+
+The bring-up code (sw/bringup.c, sw/bringup.h; the header sw/majclk_regs.h is generated from the
+register table) runs: check N; CTRL with en = 0 and N; clear the sticky flags; K0 if asked; enable;
+poll STATUS (a bounded count of polls) until LOCKED or ERROR; read BAND, TRIM, DCOUNT; return OK,
+ILLEGAL_N, UNREACHABLE, FB_DEAD, REF_LOST (relocked or not), LOCK_LOST or TIMEOUT.
+
+## 4. Register map
+
+<!-- register map: generated by tools/regmap.py from its register table; do not edit, rerun the generator -->
+
+16-bit registers on a synchronous bus in the reference domain: addr[3:0], wdata[15:0], we;
+rdata is valid the cycle after the address. Fields not listed read 0.
+
+| address | register | field | bits | reset | access | meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL (reset 0x0020) | en | 0 | 0 | read/write | enable: 1 starts the sequence; 0 returns to IDLE at once |
+|  |  | n | 5:1 | 16 | read/write | divide ratio N, 12 to 19; another value sets STATUS.bad_n |
+|  |  | restart | 6 | 0 | write 1: a pulse, reads 0 | write 1: restart the sequence from START; reads 0 |
+| 0x1 | OVR (reset 0x0000) | band_ovr | 0 | 0 | read/write | 1: band from OVR.band; search and nearest band skipped |
+|  |  | band | 4:1 | 0 | read/write | band used when band_ovr = 1 |
+|  |  | trim_ovr | 5 | 0 | read/write | 1: trim from OVR.trim in place of the computed code |
+|  |  | trim | 10:6 | 0 | read/write | trim code used when trim_ovr = 1 |
+| 0x2 | STATUS (reset 0x0000) | state | 3:0 | 0 | read only | sequencer state (STATES) |
+|  |  | locked | 4 | 0 | read only | locked, live |
+|  |  | lol_sticky | 5 | 0 | sticky: write 1 clears | a loss of lock was seen |
+|  |  | unreachable | 6 | 0 | sticky: write 1 clears | the target lies outside the bands' reach |
+|  |  | ref_lost | 7 | 0 | sticky: write 1 clears | the reference watchdog fired |
+|  |  | bad_n | 8 | 0 | sticky: write 1 clears | en with an N outside 12..19 was refused |
+|  |  | fb_dead | 9 | 0 | sticky: write 1 clears | an fb (or clk4) count of 0 over a window: dead divider |
+|  |  | cal_done | 10 | 0 | sticky: write 1 clears | a calibration ended in LOCKED |
+| 0x3 | BAND (reset 0x0008) | band | 3:0 | 8 | read only | band driven to ring_ctrl (8 in IDLE) |
+| 0x4 | DCOUNT (reset 0x0000) | dcount4 | 15:0 | 0 | read only | count(vhi) - count(vlo) of the clk4 gain windows |
+| 0x5 | TRIM (reset 0x0010) | trim | 4:0 | 16 | read only | trim code driven to both pumps (16 in IDLE) |
+| 0x6 | K0 (reset 0x00d9) | k0 | 15:0 | 217 | read/write | design dcount4 per 4P, four fractional bits |
+| 0x7 | SETTLE (reset 0x0064) | fast_settle | 15:0 | 100 | read/write | cycles waited after fast falls, before the search |
+
+STATUS.state: 0 IDLE, 1 START, 2 SEARCH, 3 RETREAT, 4 NEAREST, 5 GAIN, 6 REACH, 7 TRIM, 8 RELEASE, 9 ACQUIRE, 10 LOCKED, 11 ERROR.
+
+Calibration constants (cycles of the 50 MHz reference unless a count): N_MIN 12, N_MAX 19, BAND_START 8, TRIM_START 16, SETTLE_CYC 16, SYNC_CYC 4, RDY_WAIT 32, WIN_SEARCH 64, WIN_NEAREST 64, WIN_GAIN 256, WIN_LOCK 64, REACH_R 4, TRIM_BASE 14, TRIM_CODES 32, RETREAT_BELOW 32, LKD_LOL 8, WD_FB_EDGES 8.
+
+<!-- end of the generated register map -->
+
+## 5. The specification's rows at each corner
+
+<!-- rows: generated by tools/datasheet.py from a sign-off run; do not edit, rerun it -->
+<!-- end of the generated rows -->
+
+## 6. The jitter estimate: method and assumptions
+
+The jitter row's figure is an estimate, not a measured jitter (benches/jitter.py, benches/ringnoise.py;
+the method follows the ring analysis in A Study of Phase Noise in CMOS Oscillators, its sections on
+the noise-shaping function and on the multiplicative noise):
+
+- the ring's additive thermal noise from the linearised noise-shaping function with `.noise` device
+  spectra at 16 bias points of the cycle, on the extracted ring at the corner's N = 16 lock point;
+- the multiplicative parts from small sinusoids injected at a stage's drain and at the tail, their
+  sidebands read by the sideband reader (benches/sideband.py, its own row: sideband_reader);
+- cross-checked by the impulse sensitivity function from 24 charge kicks in one transient;
+- the replica path: vbp's noise voltage times the measured df/dvbp;
+- the tail path (bias leg, band bank, V-to-I, vr and its rppd), the pumps (their on and off noise,
+  gated by the PFD's reset pulse), the PFD and divider (kT/C at each switching node with an assumed
+  excess factor of 4 over kT/C), through the model's sampled closed loop at that corner;
+- **the reference is an assumed crystal**: −150 dBc/Hz floor and −130 dBc/Hz at 1 kHz at 50 MHz;
+- correlations between sources (vr feeds the pumps and ring_ctrl) are neglected;
+- rj = √(2 ∫ L(f) df) / (2π f0) from 10 kHz to 25 MHz, f0 = 800 MHz.
+
+`docs/phase_noise_slow.png` shows L(f) by source at slow (tools/plot_phase_noise.py from the bench's
+phase_noise.csv).
+
+## 7. Power by block
+
+<!-- power by block: generated by tools/datasheet.py from a sign-off run; do not edit, rerun it -->
+<!-- end of the generated power table -->
+
+## 8. Plots
+
+| plot | what | made by |
+|---|---|---|
+| docs/tuning_typ.png, tuning_slow.png, tuning_fast.png | the 16 bands' frequency against vint, compliance edges marked | the bands bench's records |
+| docs/lock_enable.png | the lock transient from enable (time model, typ) | tools in the README's plot list |
+| docs/phase_noise_slow.png | phase noise by source at slow, free-running and in the loop | tools/plot_phase_noise.py |
+| docs/ring_core_layout.png | the drawn ring core, 93.74 × 69.00 µm | layout/plot_layout.py |
+
+![tuning curves at slow](tuning_slow.png)
+![lock transient](lock_enable.png)
+![phase noise by source at slow](phase_noise_slow.png)
+![ring core layout](ring_core_layout.png)
+
+## 9. Open items
+
+`signoff/pending` is the list of what is not met or not built; `.ci/run` prints it. The rows
+above marked missed or not measured stand there with their reasons.
