@@ -502,6 +502,13 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   4.2 periods of the lowest), with twice the injected currents so the phase indices stay as large;
   by hand at slow (`signoff sim ... jitter --corner slow`, 16:57 UTC) 10.9 minutes and 19.0
   CPU-minutes, rj 60.81 ps against the CI run's 60.83, linearity within 0.006%.
+- **Jitter attempt 1's swing-reference filter settled in about 200 µs at slow** (a trial on a
+  schematic copy, docs/attempts/jitter.md), against a 40 µs lock. Cause: the ~46 µs time constant
+  the filter needs to beat its own resistors' noise, with no start path. Fix (not adopted yet): a
+  bypass while `fast` = 1.
+- **The same trial's replica stage ×4 and larger amplifier put the port's t50 at 4.98 ns** (limit
+  5 ns; 4.28 before), since vbp carries 10 load gates instead of 7 and the inputs are twice as long.
+  Fix (not adopted yet): more amplifier current or a lighter vbp before the cell is drawn.
 
 ## bring-up code (sw/) and its register model (model/regbus.py)
 
@@ -517,4 +524,38 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   after a transient belong to that transient's plot, so the `destroy all` before the next pass
   removed vint and the pass count; only the runner's "no such variable" caught it. Fix: every
   value that lives across passes is made before the first transient, in the constant plot.
+
+
+## spur bench (benches/spur.py)
+
+- **The start left a slow tail**: from the calibration's vint with vpp = vpn the loop still crept
+  after 0.8 µs (static phase 14 → 20 ps, spur −67.9 → −63.6 dBc at slow, N = 16). Cause: the
+  proportional port's mean offset pulled vint through the integral path. Fix: an offset probe
+  finds the static phase first, and vint starts lower by Kvp/Kvi times vd there.
+- **A dip after the start**: vpp and vpn started at the cycle's mean, but at the point just before
+  a kick. Fix: their values 5 ns before an edge, with the first edge 5 ns after t = 0.
+- **The probe was too short and too wide** (3 cycles, points at +25 and −53 ps across a non-linear
+  charge curve): the start missed the settled phase by 3 to 10 ps. Fix: 7 + 7 cycles at +25 and
+  −15 ps, and a drift check that fails the bench when more than 1 ps of phase is still to go.
+- **A 200 ps time step moved the spur by 1.3 dB.** Fix: 50 ps (25 ps at reltol 1e-5 reads within
+  0.2 dB of it at slow, N = 16).
+
+## the logic's flow (flow/) and the gate-level bench (benches/logic_gl.py)
+
+- **Yosys recoded the state machines one-hot** (band_search's `ph`, seq's `sp`), so the registers
+  the gate-level harness reads were gone. Fix: `SYNTH_ARGS = -nofsm`.
+- **Registers that reset to 1 sit complemented in reset-to-0 flops** (Yosys's `$_DFF_PN1_`): the
+  first gate-level run read band 0 for 8 and trim 0 for 16. Fix: those probes read ~Q.
+- **Icarus refused the kit's cell models** ("ifnone with an edge-sensitive path is not supported").
+  Fix: the `ifnone` lines dropped in a generated copy in the run folder.
+- **The SDF at first annotated no delays**: a `write_sdf -divider .` left the flattened names
+  unresolvable, Icarus splits escaped names at their dots, cannot parse OpenSTA's `COND`
+  expressions and reads the port `hold` as a keyword. Fix: the default divider, plain names, the
+  `COND` arcs and the top-port interconnects (all 0 ps) dropped in the run folder's copy.
+- **Model edges moved past the harness's 2.5 ns output lag were packed too closely** (1.7 ns, under
+  clk4's 2.5 ns), and the gates counted a gain window's 1240 as 984. Fix: every moved edge keeps
+  at least min(its own spacing, 2.5 ns) to its neighbours, across periods too. DR-2 at the fast
+  fits still meets a clash (DR-5.gatelevel on signoff/pending).
+- **The clash counter was cumulative**, so one clash failed every later test. Fix: counted from each
+  reset.
 

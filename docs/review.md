@@ -25,7 +25,7 @@ docs/failures.md).
 | the drawn ring core | `layout/ring_core.py` (gdstk and the kit's PCells), `signoff run signoff/ring_core.toml`: KLayout DRC, Magic extraction (capacitance only), netgen LVS, and the row ring_top (bench `ring`: band 15's tail current at the integral pump's high compliance edge) | `layout/`, `signoff/ring_core.toml`, `benches/ring.py` | **drawn checks pass** (`--only drc,lvs,pex`, 12:42 UTC): no DRC violation, LVS 62 devices and 11 ports match, 508.6 fF of wiring, 93.74 × 69.00 µm; the six stage outputs 25.88 to 26.01 fF of wiring each. ring_top by hand (13:35 UTC): typ 1642, slow 1260, slow_cold 1518, fast 2124, fast_hot 1841 MHz (≥ 950). Planted fault `ring_layout_o1p_open` (one Via2 left out): LVS fails. The CI run: `signoff run signoff/ring_core.toml` **SIGNOFF PASS** (DRC, LVS, extraction, ring_top at five corners, the planted fault caught); the amplifier rows' pin wiring later moved into one helper with the geometry unchanged (the same 3476 shapes, compared shape by shape, and the same SIGNOFF PASS by hand at 17:02 UTC) |
 | DR-8 (extracted) | the ring bench on the drawn ring against `--schematic` at the same tail current, five corners; `MAJCLK_DR8=1` bands (iunit window); then `bands` at five corners on the drawn ring | `make dr8` | **done.** The wiring was 21.8 fF a stage output against the first cut's 140 fF estimate, and iunit alone could not re-centre (docs/failures.md): six 8.8 µm MIMs (~118 fF) went on the outputs. With them, drawn against schematic, f_top at iunit 2.55 µA: typ 1642.1/1762.8 = 0.932, slow 1259.7/1354.4 = 0.930, slow_cold 1518.1/1629.6 = 0.932, fast 2123.5/2268.9 = 0.936, fast_hot 1841.4/1957.2 = 0.941 (ring bench, 13:35 UTC). iunit window (band 15 high ≥ 1050, band 0 low ≤ 540 MHz): typ 1.40–4.47, slow 1.91–5.09, slow_cold 1.61–5.26, fast 1.07–3.75, fast_hot 1.17–3.41 µA; iunit 2.55 µA, also under fast_hot's swing bound (~2.8 µA). bands by hand at 2.55 µA: band 0 low 218 to 406 MHz, band 15 high 1260 to 2124 MHz, overlap ≥ 64.1% at every corner. The loop: fits regenerated (modelfit, five corners): codes 2 to 27, bandwidth 1.92 to 2.13 MHz, phase margin ≥ 65.7°, lock 30.7 µs; K0 217 kept (`tools/regmap.py --k0-scan` names 215; 217 keeps codes 2 to 27) |
 | DR-10 (jitter) | bench `jitter` at slow (and typ for the figure of merit): each source in ps, L(1 MHz) | `benches/jitter.py`, `benches/ringnoise.py` | **bench runs; the row is missed.** By hand (14:40 UTC, `--out build/h13/js2`, jt2): rj 61.5 ps at slow (limit 10): the ring's replica path 58.9 ps, the stages' thermal noise 12.4, the tail path 9.95 (RV-8), pumps 2.9 (cp_prop's Rp), PFD and divider 0.3, the assumed crystal 0.2 ps; free-running L(1 MHz) −74.8 dBc/Hz against −96; FoM −125.7 dB at typ (stretch −140). ISF cross-check within 0.25 dB of the noise-shaping estimate. The CI run (injections now in 210 ns records at 20, 60 and 100 MHz: docs/failures.md): **rj 60.8 ps** at slow: replica path 57.8, stage thermal 12.3, tail path 12.2, ring low-frequency 6.9, pumps 3.0, PFD and divider 0.3, crystal 0.2 ps; L(1 MHz) −77.6 dBc/Hz closed loop, −74.8 free-running; ISF within 0.24 dB; FoM −126.0 dB at typ. `majclk:spec:jitter` in signoff/pending |
-| the replica path's noise (new, this stage) | `benches/ringnoise.py`'s `replica` source: vbp's noise (43 nV/√Hz at 1 MHz, typ) times the frequency's sensitivity to vbp (−11.5 GHz/V typ, −7.8 slow) | `cells/ring_core.spice` | **open**: the swing reference's 75 to 150 kΩ rppd and the replica OTA sit directly on vbp inside the port's ~40 MHz bandwidth (RV-7); not split between them yet |
+| the replica path's noise (new, this stage) | `benches/ringnoise.py`'s `replica` source: vbp's noise (43 nV/√Hz at 1 MHz, typ) times the frequency's sensitivity to vbp (−11.5 GHz/V typ, −7.8 slow) | `cells/ring_core.spice` | **open**: the swing reference's 75 to 150 kΩ rppd and the replica OTA sit directly on vbp inside the port's ~40 MHz bandwidth (RV-7). Split by device at slow (docs/attempts/jitter.md, attempt 1, noiseless device copies in a scratch deck): the swing reference side about 44 ps of the 57.8 (thermal noise of XMnd, XMnc, XMrp and Rb into sref), the replica half stage 31.6 ps (the bias load's flicker) and the replica amplifier about 20 ps, in power; a trial on a schematic copy read rj 32.1 ps against 66.0, not adopted (the sref filter has no fast-start bypass; the port's t50 4.98 ns against 5) |
 | RV-9 on the drawn ring | `bands` prints the band nearest 800 MHz at −40 and 125 C against the corner's own temperature (`dr6_drift_span_pct`) | `benches/bands.py` | **open at slow**: the CI run: typ 2.1 %, slow **28.5 %**, slow_cold 10.2 %, fast 8.6 %, fast_hot 3.4 % of the span (limit 25 %; slow was 19.1 % on the schematic ring); the model's DR-6 ramp still stays locked at slow at every N with vint 92 mV inside compliance (model bench, the CI run). `RV-9.slow` in signoff/pending |
 | the top bands at fast_hot | `bands` at fast_hot: band 14's high edge read 47 mV of peak swing at iunit 3.2 µA (band 13's at 3.6) | `cells/ring_ctrl.spice` (iunit) | **held by iunit 2.55 µA**, 11% under the ~85 µA of vbn current where the swing collapses |
 
@@ -69,7 +69,7 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Resul
 | DR-2 search ends beside the target; reach too narrow | time model: N·fref swept from band 0's to band 15's vmid frequency in 0.1% steps at every corner (model bench); cocotb: every adjacent band pair at each corner's fit (a subsample of the 0.1% grid: 8 points a pair, 4 plus the points where the nearest band flips, as the test says) | bench `model`, `tb/test_majclk.py` | **done.** Time model, model bench in the CI run (cases / locked within 40 µs / false unreachable / worst vint margin to compliance): typ 1371 / 1371 / 0 / 313 mV; slow 1247 / 1247 / 0 / 264 mV; slow_cold 1654 / 1654 / 0 / 329 mV; fast 1374 / 1374 / 0 / 357 mV; fast_hot 1080 / 1080 / 0 / 294 mV. cocotb (CI run, the RTL with the time model at each corner's fit, K0 204): 165 cases a corner, all locked within 40 µs (worst 32.5 to 34.0 µs), 0 false unreachable, worst vint margin 261 mV (slow) to 358 mV (fast); at the nominal stand-in 105 / 105. On the drawn ring's fits (issue 7's CI run at 1b9ca24; K0 217): 165 of 165 a corner lock within 40 µs, 0 false unreachable; the run before it failed 24 band-0 cases at slow_cold, a harness fault (an fb edge at the reference edge dropped; docs/failures.md), not the logic's. The bring-up case (issue 8): the C bring-up code (sw/) against the register model with N·fref at the midpoint of two adjacent bands' vmid frequencies, at the typ, slow and fast fits: OK and locked each time (bench `bringup`, by hand at 18:00 UTC; typ on band 7 at a reference scale of 1.00538) |
 | DR-3 start shorter than the bias settling | `startup`: the pll from bias en on the logic's schedule (rdy, its synchroniser, 32 cycles, fast released, SETTLE and 16 cycles), the fb count of the first search window against the settled count | `benches/startup.py` (by hand) at slow and slow_cold | **met at slow and slow_cold on this stage's final cells** (−0.46 and +0.34 counts, the review of the second stage above); the first runs on this stage's cells read −5.22 and −7.55 before ring_ctrl's reference became four cells. fast_hot open: `DR-3.fast_hot` |
 | DR-4 fb counts too coarse for the trim | model: trim with quantised clk4 counts over 32 window phases at every N (`dr4_k_err_max_pct`); cocotb: code, DCOUNT and reach bit-exact against model/calib.py at N 12..19 and three window phases, and `test_dr4` at each corner's fit | bench `model`, `tb/test_majclk.py` | **met.** Model bench in the CI run, 32 window phases at every N: 2.62% typ, 2.51% slow, 3.03% slow_cold, 1.49% fast, 2.08% fast_hot against ±6%, with the pumps' unit currents 1.21× lower and K0 204, which splits the trim's clamps between slow_cold (code 0 at N = 12) and slow (code 31 at N = 19): the codes the corners need span about 3.3× against the DAC's 3.13×. cocotb (CI run): the RTL's code, DCOUNT and reach equal model/calib.py's bit for bit; `test_dr4` passes, k error 2.54% typ, 2.38% slow, 2.85% slow_cold, 1.39% fast, 2.01% fast_hot |
-| DR-5 lock detection blind to dead clocks | cocotb: ref stopped 2 µs, a runt ref pulse, fb stopped, 10⁴ locked windows with fb swept ±300 ps | `tb/test_majclk.py` | **done on the RTL** (CI run): ref stopped 2 µs: locked falls after 15 cycles, `ref_lost` set, relock when it returns; a runt ref pulse: loss of lock after 62 cycles; fb stopped: loss of lock after 63 cycles, then `fb_dead` and ERROR; 10⁴ locked windows with fb swept ±300 ps: 0 false losses of lock. The gate-level run of the routed logic needs the flow (`DR-5.gatelevel`) |
+| DR-5 lock detection blind to dead clocks | cocotb: ref stopped 2 µs, a runt ref pulse, fb stopped, 10⁴ locked windows with fb swept ±300 ps | `tb/test_majclk.py` | **done on the RTL** (CI run): ref stopped 2 µs: locked falls after 15 cycles, `ref_lost` set, relock when it returns; a runt ref pulse: loss of lock after 62 cycles; fb stopped: loss of lock after 63 cycles, then `fb_dead` and ERROR; 10⁴ locked windows with fb swept ±300 ps: 0 false losses of lock. Gate level (issue 8; benches/logic_gl.py on the routed netlist with the kit cells' Verilog models and the slow corner's SDF, by hand, 19:30 UTC): 20 of 22 tests pass, DR-5's four among them (ref stopped: locked falls after 15 cycles and relocks; runt: 63 cycles; fb stopped: 63 cycles, then fb_dead; 10⁴ locked windows with fb swept ±300 ps: 0 falls, counts 63/64/65 = 43/9915/42); test_dr2_fast and test_dr2_fast_hot fail on the bench's own edge-lag check (`DR-5.gatelevel`). Routed logic: setup slack 0.277 ns (slow), hold 0.069 ns (fast), 0 violations, LVS match (bench `flow`) |
 | DR-6 a fixed band drifts with the bias law | the time model calibrates at −40 C, ramps to 125 C over 1 ms and back (drift from the fit's −40 and 125 C ring points) | bench `model` (`dr6_stays_locked`) | **met** (this stage, RV-9 above). Model bench in the CI run: dr6_stays_locked = 1 at all five corners and every N, 0 lost windows, least vint margin 257 mV (fast_hot). bands by hand: the band nearest 800 MHz moves 4.3 to 7.1% of its span from −40 to 125 C (slow was +53.8% at −40 C in the previous stage, with the swing reference of a pmos diode plus R2) |
 | DR-7 ring outruns its divider | div_sweep through d2s from 200 MHz to 2.35 GHz at every corner (RV-3 above); the run with the real ring at its clamp | `benches/div_sweep.py` | partly done (RV-3 above): exact wherever run on this stage's d2s; open (`DR-7`): fast_hot on the new grid, and the run with the real ring at its clamp. Second stage, final cells (grid up to 2.85 GHz = 1.15× fast's top of 2460 MHz in the CI run at 7e543b6; `signoff sim signoff/majclk.toml div_sweep --corner C` by hand): exact at every N from 200 MHz to 2.85 GHz at typ and fast; at slow_cold exact to 2.35 GHz (1.23× its own top, 1906 MHz), 7 of 8 N fail at 2.85 GHz. Still open: slow and fast_hot on this grid, and the ring-at-its-clamp run |
 | DR-8 band plan does not cover extraction loss | `bands` with `MAJCLK_DR8=1` at slow on the repaired ring (RV-2 above) | `make dr8` (at typ) or by hand at slow | **done at slow on the schematic** (RV-10 above): `MAJCLK_DR8=1` bands at slow by hand on this stage's cells: band 15's high edge 1091.3 MHz at iunit 3.6 µA at the 0.45/0.6 end (was 909.4 MHz); at the 0.8/0.6 end dr8_iunit08 2.40 µA. The extracted ring: see "Review of the drawn ring" above (done) |

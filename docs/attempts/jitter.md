@@ -1,0 +1,234 @@
+# The jitter row: attempts
+
+Bound (specification, row `jitter`): jitter.rj_ps ≤ 10 ps at slow, 10 kHz to 25 MHz at 800 MHz,
+on the extracted ring (an estimate). The architecture's noise budget (DR-10) gives the ring with
+its tail path 5 ps, i.e. L(1 MHz) ≤ −96 dBc/Hz at slow.
+
+Starting point (the lead's `signoff sim signoff/majclk.toml jitter --corner slow`, drawn ring,
+16:57 UTC, build/lead/jit_slow): rj 60.8 ps; ring replica path 57.8 ps (ring_replica_l1m_dbc
+−75.2 dBc/Hz, ring_kvbp_mhz_v −5067), stage thermal 12.3, tail path 12.2, ring low-frequency part
+6.9, pumps 3.0, PFD and divider 0.3, assumed crystal 0.2 ps.
+
+## Attempt 1 (h25, 2026-12-23): the replica path's noise, analysed, and a trial on the schematic
+
+Everything below is on copies of the cells (build/h25/cells/, build/h25/cells_base/); nothing has
+been adopted into cells/ or into the drawn cell.
+
+### Analysis: where vbp's noise comes from
+
+Method. The deck is ringnoise's `replica` deck rebuilt by hand (build/h25/ana/split.py): slow
+corner (ss, 125 C, 1.14 V), ring_core alone, its six outputs forced to the balanced level
+0.946719 V and vbn to 0.554102 V (the values of the lead's slow run's ringnoise_noise deck), ib an
+ideal 10 µA, vsw an ideal vdd/2, `.noise` of v(vbp) with vbp free. The kit's OSDI devices print no
+per-device split, so the split is by **swapping devices for noiseless copies**: the kit's lv PSP
+cards copied with fnto, fntedgeo and every flicker coefficient (nfalw, nfblw, nfclw, nfaedgelw,
+nfbedgelw) at 0; a resistor's noiseless copy is a G element of the resistance read at the op
+(rppd's flicker and thermal both off). Each group's figure is the run with only that group noisy
+and everything else quiet; the groups' powers add up to the total within 0.3 % at 100 kHz, 1 MHz and 10 MHz (the
+sources are uncorrelated), and the run with everything quiet leaves 0.55 nV/√Hz (junction and
+gate noise, left on). The schematic and the lead's extracted deck give the same total at 1 MHz
+(48.63 against 48.61 nV/√Hz).
+
+To turn a spectrum into picoseconds: the lead's slow run's closed-loop high-pass
+|1/(1 + H)|² (its phase_noise.csv, closed over free-running replica column), times 1/f², integrated
+over 10 kHz to 25 MHz, against the same integral of the lead's vbp spectrum, scaled to its 57.8 ps
+(`rj_share` below; the shares add in power). The loop weights 100 kHz to 3 MHz most (the loop's
+high-pass is −30 dB at 100 kHz, −2.9 dB at 1 MHz, +1.4 dB of peaking at 3 MHz).
+
+vbp noise at slow (nV/√Hz, only that group noisy) and its share of the replica path's rj
+(run build/h25/ana/base, 17:14 UTC):
+
+| group (devices) | 100 kHz | 1 MHz | 10 MHz | rj share, ps |
+|---|---|---|---|---|
+| all | 105.0 | 48.6 | 38.1 | 57.8 |
+| swing-reference resistors Ra, Rb (XRa, XRb) | 17.3 | 17.3 | 17.3 | 20.8 (XRb 20.1, thermal) |
+| XMrp (the \|vgs\| device) | 26.8 | 16.4 | 15.0 | 19.7 |
+| iref's mirror XMnd, XMnc and pass XMps | 41.1 | 24.7 | 22.3 | 29.5 (XMnd 21.0, XMnc 20.7, mostly thermal) |
+| iref's resistor R1 (XR1) | 6.5 | 6.5 | 6.0 | 7.7 |
+| swing reference's OTA and its bias (XMib … XMqd) | 22.5 | 12.1 | 7.9 | 14.1 |
+| replica amplifier input pair XMa1, XMa2 | 23.2 | 11.2 | 9.1 | 13.3 |
+| its followers and sinks XMf1, XMf2, XMs1, XMs2 | 17.4 | 9.5 | 8.3 | 11.4 |
+| its mirror load XMl1, XMl2 | 19.4 | 8.3 | 6.1 | 9.8 |
+| its tail and bias XMpt, XMpr, XMin | 1.9 | 1.1 | 1.0 | 1.3 |
+| replica half stage XMri, XMrt, XMrd, XMrb | 80.9 | 26.7 | 11.5 | 31.6 (XMrb 28.1, XMrd 11.3, XMrt 9.2, XMri 0.7) |
+| stage devices (vbp's gate loads) | 0.6 | 0.6 | 0.5 | 0.7 (the quiet floor) |
+
+Reading. The swing reference side (sref: Ra, Rb, XMrp, iref's mirror and R1, its OTA) makes
+44 ps of the 57.8 (in power, 58 %), mostly **thermal** current noise of XMnd, XMnc, XMrp and Rb
+into sref's ~10 kΩ; the replica half stage makes 31.6 ps, mostly the **flicker of the bias load
+XMrb** (and XMrd, XMrt), which the replica loop copies onto all six loads at once; the replica
+amplifier 20 ps. The two halves differ in what can be done: sref carries no signal (the port goes
+through the tails and the replica loop), so it can be filtered far below the loop's band; vbp and
+the replica loop cannot be filtered without losing RV-7's port speed, so their noise must come
+down by area and current.
+
+### What was changed (a copy: build/h25/cells/ring_core.spice)
+
+Variants, each alone, by the same deck (build/h25/ana/var.py, total vbp noise and the weighted
+estimate; 18:11 UTC):
+
+| variant | vbp @1 MHz, nV/√Hz | est. replica rj, ps | ring_core supply at the op |
+|---|---|---|---|
+| baseline | 48.6 | 57.8 | 1.63 mA |
+| replica ×2 | 44.8 | 53.3 | 1.99 mA |
+| replica ×4 | 42.8 | 51.0 | 2.70 mA |
+| amplifier devices larger (below) | 48.1 | 57.0 | 1.65 mA |
+| 2 pF MIM on sref to vdd, no series R | 47.7 | 53.8 | 1.63 mA |
+| sref RC: rhigh 0.5u×400u (~1.1 MΩ) + 2 pF MIM | 32.1 | 38.9 | 1.63 mA |
+| sref RC: 10 nmos 0.15u/10u in triode + 4 pF MIM | 31.6 | 37.5 | 1.63 mA |
+| replica ×4 + amplifier + OTA current ×1.5 | 41.9 | 49.8 | 2.73 mA |
+| all of it (the trial) | 19.5 | 23.2 | 2.73 mA |
+
+The trial (all of it):
+- **Replica half stage ×4** (XMri, XMrt, XMrd, XMrb at four times the width, same finger width and
+  length, so the same low level at four times the current): −6 dB on its noise; three more stage
+  tails' worth of current, about +1.08 mA at slow (a tail carries ~359 µA there: the lead's run's
+  tail_ua; ring_core's supply at the analysis op 1.63 → 2.73 mA with the amplifier's extra
+  current, 1.14 V); vbp's gate load 7 → 10 loads.
+- **Replica amplifier**: inputs XMa1, XMa2 at l = 0.5u (was 0.26u), the mirror XMl1, XMl2 16u/1u
+  (was 8u/0.5u), followers XMf1, XMf2 32u/0.5u and sinks XMs1, XMs2 32u/2u (W/L kept, four times the
+  area), the OTA tail XMpt six times its diode (was four) for the heavier vbp.
+- **sref filter**: the multiplier's output is now srq; ten nmos 0.15u/10u in series with their
+  gates at vdd (triode, no DC current so no flicker) from srq to sref, and a 4 pF MIM (51.6 µm
+  square) from sref to **vdd**: sref is a drop below vdd and the loads hang from vdd, so a cap to vdd
+  keeps the swing following the supply as the unfiltered reference does; a cap to vss would turn
+  supply noise above the filter's corner into swing noise. The follower XMf2's gate is the only
+  load on sref.
+
+What is left in the trial (split.py on the trial copy, build/h25/ana/s_v7, 18:12 UTC): replica
+half stage 15.9 ps (XMrb 14.2), amplifier inputs 11.5, followers and sinks 9.2, mirror 7.8, the
+filter chain 2.4, the whole sref side 1.0 ps.
+
+### What was run
+
+All at slow, on the schematic ring (the private configurations build/h25/majclk_h25.toml and
+build/h25/majclk_h25_base.toml: copies of signoff/majclk.toml with `[library] schematic` on
+build/h25/cells/ (the trial) or build/h25/cells_base/ (unchanged copies of cells/), the `[[cell]]`
+ring_core layout entry removed, and the jitter bench's time-out raised from 40 to 90 minutes in
+these copies only), each command under `nice -n 19` from the repository's root:
+
+| run (UTC) | command | figures |
+|---|---|---|
+| jit_base_try1, 17:18 | `signoff sim build/h25/majclk_h25_base.toml jitter --corner slow --out build/h25/jit_base` | timed out at 40 minutes beside the CI run (its own edge deck ran 23 minutes against 75 s in the lead's run); no figures |
+| jit_v7, 18:20 to 18:30 | `signoff sim build/h25/majclk_h25.toml jitter --corner slow --out build/h25/jit_v7` | below |
+| jit_base, 18:30 to 18:39 | `signoff sim build/h25/majclk_h25_base.toml jitter --corner slow --out build/h25/jit_base` | below |
+| port_v7, 18:39 | `signoff sim build/h25/majclk_h25.toml port --corner slow --out build/h25/port_v7` | below |
+| port_base, 18:43 to 18:55 | `signoff sim build/h25/majclk_h25_base.toml port --corner slow --out build/h25/port_base` | below |
+| settle, 18:55 | build/h25/ana/settle/settle.sp by hand (`ngspice -b`): the trial's ring_core alone, vsw stepped from vdd (iref = 0) to vdd/2 at 1 µs | below |
+| bands_v7, 18:55 to 19:01 | `signoff sim build/h25/majclk_h25.toml bands --corner slow --out build/h25/bands_v7` | below |
+| bands_base, 19:02 to 19:07 | `signoff sim build/h25/majclk_h25_base.toml bands --corner slow --out build/h25/bands_base` | below |
+
+Jitter bench at slow (figures in ps unless named; both runs at band 10 of the committed
+model/fits/slow.json, which is the drawn ring's fit: on the schematic ring 800 MHz is out of reach in
+band 10, ringnoise left vint at the range's floor 0.35 V, ring_vint_in_reach = 0, at 807.9 MHz
+(baseline) and 811.6 MHz (trial)):
+
+| figure | lead, drawn ring (16:57) | jit_base, schematic | jit_v7, trial |
+|---|---|---|---|
+| rj_ps | 60.8 | 66.0 | **32.1** |
+| rj_ring_replica_ps | 57.8 | 62.9 | **25.1** |
+| ring_replica_l1m_dbc | −75.2 | −74.4 | −82.3 |
+| ring_kvbp_mhz_v | −5067 | −5513 | −5525 |
+| rj_ring_thermal_ps | 12.3 | 12.4 | 12.4 |
+| rj_tail_ps | 12.2 | 13.5 | 13.7 |
+| rj_ring_lowfreq_ps | 6.9 | 7.4 | 7.4 |
+| rj_pumps_ps | 3.0 | 3.0 | 3.0 |
+| rj_pfd_div_ps | 0.3 | 0.3 | 0.3 |
+| rj_ref_ps | 0.2 | 0.2 | 0.2 |
+| ring_l_1mhz_dbc (ring with tail path, free-running) | −74.8 | −74.1 | −80.4 |
+| l_1mhz_dbc (closed loop) | −77.6 | −76.9 | −83.2 |
+| fom_db | −128.6 | −128.1 | −132.8 |
+| ring_mw (ring_core + ring_ctrl) | 2.63 | 2.52 | 3.69 |
+
+The measured replica share (25.1 ps) agrees with the analysis deck's estimate for the trial
+(23.2 ps, which is scaled to the drawn ring's kvbp; the schematic's is 9 % higher).
+
+Control port (RV-7: 50 % within 5 ns, lag ≤ 5° at 2 MHz), band 9 at vmid 0.57 V:
+
+| figure | port_base | port_v7 (trial) |
+|---|---|---|
+| port_t50_ns | 4.28 | **4.98** |
+| port_lag_deg | 3.45 | 4.15 |
+| port_tau_ns, port_a | 4.01, 0.19 | 3.88, 0.48 |
+| port_wrong_pct | 0 | 0 |
+| port_kvp_mhz_v | 398 | 404 |
+
+Start of the sref filter (settle): sref's error against the unfiltered srq 0.45 V 3 µs after
+iref starts, 0.30 V at 40 µs, 0.11 V at 100 µs, 12 mV at 200 µs, 1.1 mV at 400 µs (a final time
+constant of about 46 µs, i.e. about 10 MΩ for the chain; at the start the chain's devices sit near
+vdd with little gate drive and the filter is slower still). At the op the filter leaves sref
+1.0 mV above the trial's srq (3.2 mV below it at iref = 0): the chain's leakage at 125 C.
+
+Bands bench at slow (schematic ring):
+
+| figure | bands_base | bands_v7 (trial) |
+|---|---|---|
+| low_mhz (band 0, low edge) | 262.9 | 261.1 |
+| high_mhz (band 15, high edge) | 1354.9 | 1357.3 |
+| overlap_pct | 65.6 | 65.6 |
+| band_800, f800_mid_mhz | 9, 817.6 | 9, 821.3 |
+| band 10's edges, MHz | 758.1 .. 1020.7 | 761.0 .. 1027.0 |
+| kvi_mhz_v | 403.2 | 409.2 |
+| dr6_tm40_pct, dr6_drift_span_pct (RV-9; within 25 %) | 12.4, 12.4 | 16.0, 16.0 |
+| port_t50_ns, port_lag_deg | 4.28, 3.45 | 4.98, 4.15 |
+
+Only slow was run; typ, slow_cold, fast and fast_hot were not.
+
+### Outcome
+
+Not met, and not adoptable as it stands.
+
+- The trial halves the jitter on the schematic at slow: rj 66.0 → 32.1 ps, the replica path
+  62.9 → 25.1 ps (ring_replica_l1m_dbc −74.4 → −82.3 dBc/Hz), the other sources unchanged within
+  0.2 ps (jit_base against jit_v7). The row (10 ps) stays far off, and not only because of the
+  replica path: with the replica path at zero the trial's other sources would still make about
+  20 ps (stage thermal 12.4, tail path 13.7, low-frequency 7.4, pumps 3.0, in power), each of the
+  first two alone over 10 ps, and DR-10's 5 ps for the ring with its tail path is exceeded four
+  times over by them.
+- RV-7 holds on the schematic with no margin: t50 4.98 ns (limit 5 ns; 4.28 ns unchanged), lag
+  4.15° (limit 5°). vbp carries 10 load gates instead of 7 and the OTA's inputs are twice as long;
+  the drawn ring adds wiring to vbp, so the drawn trial would very probably fail RV-7 (not run:
+  there is no drawn trial).
+- The sref filter has no fast-start bypass: it settles in about 200 µs at slow (12 mV left; 0.45 V
+  still off 3 µs after iref starts; the sequencer's band search starts about 2.6 µs after rdy,
+  32 + 100 reference cycles by model/seq.py), against
+  the 40 µs lock row. ring_core has no `fast` port, and adding one changes cells/pll.spice, the
+  drawn cell and every bench that wires ring_core's ports (benches/spice.py ring_bench,
+  benches/ringnoise.py's two circuits, benches/bands.py's decks). The filter's noise benefit is
+  the largest single step (57.8 → 37.5 ps estimated on its own; it adds no load to vbp, but the
+  port was not run on the filter alone).
+- Power: ring_mw 2.52 → 3.69 mW at slow (the replica ×4 is most of it).
+- Bands at slow: the ends and overlap unchanged within 0.7 % (band 0 262.9 → 261.1 MHz, band 15
+  1354.9 → 1357.3 MHz), band 10 +0.4 to +0.6 %; RV-9's drift of the band nearest 800 MHz (9) at −40 C grew 12.4 → 16.0 % of
+  a span (within 25 %; the cause, replica, amplifier or the filter's chain at −40 C, not isolated).
+
+Whether it should go into cells/ring_core.spice and the drawn cell: not as a whole. The sref
+filter is worth adopting once it has a bypass (and a start-up bench shows the band search sees
+the settled swing); the replica ×4 and the amplifier's larger devices only with RV-7's margin
+restored on the drawn ring (more OTA current or a lighter vbp). Cost of adoption: the 4 pF MIM is
+a 51.6 µm square, about 40 % of the cell's area by the brief's measure (10 pF about the whole
+cell), unless it can sit over the devices with the cell's routing kept below Metal5 (not checked);
+the replica ×4 adds three half stages' devices (3 × 32u/0.26u, 3 × 32u/1u, 6 × 12u/0.26u), the
+amplifier's followers, sinks and mirror four times their area, its inputs twice; the chain is ten
+0.15u/10u nmos. All the changes are DC-neutral by construction (the replica at the same current
+density, matched follower shifts, no DC current in the filter), and the trial's band 10 at vint
+0.35 V moved only +0.46 % (807.9 → 811.6 MHz), so no iunit re-centring is expected at slow (the
+other four corners not run); but ring_core's re-extraction and the model bench's refit of all five
+model/fits (kvbp, the port's tau and a: a 0.19 → 0.48, Kvi 403 → 409 MHz/V at slow) are needed,
+and the bands bench with RV-9's drift at all five corners.
+
+### Next step
+
+1. The sref filter with a fast-start bypass (a switch across the chain while `fast` = 1, as
+   ring_ctrl's bank filter has): a `fast` port on ring_core and the bench and top-level wiring
+   that goes with it, or a bypass timed inside the cell from iref's start; then the start-up bench.
+   The chain's resistance rises steeply at slow_cold (less gate drive): size it at that corner.
+2. The replica half stage's flicker (15.9 ps left, XMrb 14.2): area costs current here (the
+   replica must match a stage), so ×4 bought only 6 dB for 1.1 mA. Compare with the
+   architecture's alternative in RV-7 (control at the loads, the replica amplifier setting the
+   tails), where the replica's noise would enter through the tails and RV-8's filtering.
+3. The replica amplifier (16.7 ps left: inputs 11.5, followers and sinks 9.2, mirror 7.8): the
+   inputs' flicker with longer devices and more current, with the port's margin bought back first.
+4. The row itself needs the stage thermal (12.4 ps) and the tail path (13.7 ps) down as well:
+   more ring current (the ring is at 2.5 mW against the architecture's 4 to 8 mW for ring_core) and
+   RV-8's tail-path work; this attempt did not touch them.
