@@ -88,7 +88,8 @@ def read_values(run_root):
                 v = float(r["value"])
             except ValueError:
                 continue
-            vals.setdefault((r["row"], r["where"]), []).append(v)
+            # a sampled row's "where" reads "slow, 3sigma of 50 samples": the corner comes first
+            vals.setdefault((r["row"], r["where"].split(",")[0].strip()), []).append(v)
     return vals
 
 

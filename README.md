@@ -7,18 +7,17 @@ is a three-stage differential ring with replica-biased symmetric loads and a 4-b
 bank. Every analog block is a hand-written ngspice subcircuit on the kit's devices, resistors
 (rppd) and MIM capacitors (cap_cmim).
 
-This is the fourth stage of the IP: the ring core drawn, extracted and back in the loop, and the
-jitter estimate. `layout/ring_core.py` draws the ring core (three stages, the replica and its
-amplifier, the swing reference, six matched MIM loads and the amplifier's MIM) with the kit's
-PCells; signoff's KLayout DRC, Magic extraction and netgen LVS pass on it, and every bench that
-simulates ring_core now reads its extraction. The bands were re-centred on it (DR-8) and the loop
-model refitted at every corner. The jitter bench estimates the PLL's random jitter from the ring
-analysis on the drawn ring, and misses its limit six times over (the replica path's noise, below).
-Before it: the oscillator's second cut, the calibration logic in SystemVerilog (`rtl/`), the loop
-model in Python (`model/`), cocotb closing the logic's loops around the model (`tb/`), and the band,
-model and loop benches at all five corners. The logic's flow, the spur and duty benches, the
-bring-up code and the datasheet come next; `signoff/pending` lists every row and part that is not
-met or not built yet.
+This is the fifth stage of the IP, in which every part of the specification is built: the logic
+through Yosys and OpenROAD on sg13g2_stdcell (`flow/`, bench `flow`, and DR-5's cocotb tests on the
+routed netlist), the reference-spur and duty benches, the C bring-up code (`sw/`) against the loop
+model behind its register bus, and the datasheet (`docs/datasheet.md`). Before it: the ring core
+drawn with the kit's PCells (`layout/ring_core.py`; signoff's KLayout DRC, Magic extraction and
+netgen LVS pass on it, and every bench that simulates ring_core reads its extraction), the jitter
+estimate on the drawn ring, the oscillator's second cut, the calibration logic in SystemVerilog
+(`rtl/`), the loop model in Python (`model/`), cocotb closing the logic's loops around the model
+(`tb/`), and the band, model and loop benches at all five corners. The jitter estimate misses its
+limit six times over (the replica path's noise; one attempt recorded); `signoff/pending` lists
+every row and finding that is not met.
 
 ![ring core layout](docs/ring_core_layout.png)
 
@@ -41,13 +40,14 @@ met or not built yet.
 
 ## Results
 
-From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone at 1b9ca24 with an empty
-HOME (2026-12-23, 17:08 to 18:02, 53.8 minutes, exit 0; signoff's `spec/table.md`, verdict
-**SIGNOFF OPEN**: every row that fails is on `signoff/pending`). In the same run `signoff run
-signoff/ring_core.toml` read **SIGNOFF PASS** (KLayout DRC, netgen LVS of 62 devices and 11 ports,
-Magic's capacitance extraction, the ring row, and the planted LVS fault caught). ring_core is the
-drawn block: every bench that simulates it reads its extraction; the other blocks are transistor
-schematics (hence signoff's "on the schematic"). "Where" is the corner of the worst figure.
+From `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone at 4c185e2 with an empty
+HOME (2026-12-23, 19:26 to 20:52, 85.6 minutes, 471.8 CPU-minutes, exit 0; signoff's `spec/table.md`,
+verdict **SIGNOFF OPEN**: the one row that fails, jitter, is on `signoff/pending`; all nine planted
+faults caught). In the same run `signoff run signoff/ring_core.toml` read **SIGNOFF PASS** (KLayout
+DRC, netgen LVS of 62 devices and 11 ports, Magic's capacitance extraction, the ring row, and the
+planted LVS fault caught). ring_core is the drawn block: every bench that simulates it reads its
+extraction; the other blocks are transistor schematics. "Where" is the corner of the worst figure.
+The datasheet's tables (docs/datasheet.md) come from the same run (tools/datasheet.py).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,22 +60,23 @@ schematics (hence signoff's "on the schematic"). "Where" is the corner of the wo
 | integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 60.815 | ps | slow | 60.815 | 60.815 | **missed** (pending) |
 | integrated random jitter, stretch limit | at most 7 | 60.815 | ps | slow | 60.815 | 60.815 | missed (stretch) |
 | oscillator figure of merit at 1 MHz offset | at most -140 | -126.03 | dB | typ | -126.03 | -126.03 | missed (stretch) |
-| reference spur, PFD and pumps with the measured oscillator gain | at most -32 |  | dBc |  |  |  | not built yet (pending) |
+| reference spur, PFD and pumps with the measured oscillator gain | at most -32 | -61.892 | dBc | slow | -61.892 | -61.892 | met |
 | static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 28.778 | ps | slow | 2.5099 | 28.778 | met |
 | largest difference of transistor and model phase-step responses, share of the step | at most 20 | 17.878 | % | slow | 6.8934 | 17.878 | met |
 | supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.1834 | mW | typ | 5.1834 | 5.1834 | met |
-| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 |  | % |  |  |  | not built yet (pending) |
+| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 | 51.742 | % | slow, 3sigma of 50 samples | 50.175 | 51.742 | met |
 | sideband reading error on phase-modulated carriers of known index | at most 0.1 | 0.0181 | dB | typ | 0.0181 | 0.0181 | met |
 | failed cocotb tests of the logic against the loop model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 | 22 |  | typ | 22 | 22 | met |
-| worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not built yet (pending) |
-| worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not built yet (pending) |
-| DRC, antenna, routing and slew, capacitance or fanout violations of the routed logic | at most 0 |  |  |  |  |  | not built yet (pending) |
-| layout-versus-schematic mismatches of the routed logic | at most 0 |  |  |  |  |  | not built yet (pending) |
-| bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 |  |  |  |  |  | not built yet (pending) |
+| worst setup slack of the routed logic | at least 0 | 0.2769 | ns | typ | 0.2769 | 0.2769 | met |
+| worst hold slack of the routed logic | at least 0 | 0.0686 | ns | typ | 0.0686 | 0.0686 | met |
+| DRC, antenna, routing and slew, capacitance or fanout violations of the routed logic | at most 0 | 0 |  | typ | 0 | 0 | met |
+| layout-versus-schematic mismatches of the routed logic | at most 0 | 0 |  | typ | 0 | 0 | met |
+| bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 | 0 |  | typ | 0 | 0 | met |
 
-The loop bench at each corner in the same run (the calibration's band and trim code from the
-model at N = 16, K0 = 217; the reference through a kit buffer, RV-11):
+The loop bench at each corner in the CI run at 1b9ca24 (issue 7's; the cells are the same, and the
+4c185e2 run read the same row figures; the calibration's band and trim code from the model at N = 16,
+K0 = 217; the reference through a kit buffer, RV-11):
 
 | corner | band, trim code | static phase, fb − ref (ps; halves) | up − dn (ps) | step error (% of 0.5 ns) | step overshoot (ps) | bench minutes (wall, CPU) |
 |---|---|---|---|---|---|---|
@@ -88,7 +89,7 @@ model at N = 16, K0 = 217; the reference through a kit buffer, RV-11):
 Limits: static phase 100 ps, step 20 %, power 20 mW (5.18 mW at typ). The step error at slow,
 17.9 %, is the nearest to its limit; it was 13.9 % on the schematic ring of the previous stage.
 
-The oscillator in the same run (bands bench on the drawn ring, the band nearest 800 MHz):
+The oscillator in the 1b9ca24 run (bands bench on the drawn ring, the band nearest 800 MHz):
 
 | corner | band | port t50 (ns) | wrong way | τ (ns), a | lag at 2 MHz | drift −40..125 C, share of span | pushing (MHz/mV) | Kvi/f spread over bands |
 |---|---|---|---|---|---|---|---|---|
@@ -111,7 +112,7 @@ bench): band 0's low edge 218 to 406 MHz, band 15's high edge 1260 to 2124 MHz, 
 64.1 %. The lock transient from enable (`docs/lock_enable.png`, the time model on the committed
 typ fit).
 
-The jitter estimate in the same run (at slow, N = 16, 800 MHz; an estimate, with an assumed
+The jitter estimate in the 1b9ca24 run, equal in the 4c185e2 run (at slow, N = 16, 800 MHz; an estimate, with an assumed
 crystal: docs/datasheet.md, section 6): **rj 60.8 ps** against 10 ps; by source: the ring's replica
 path 57.8 ps, the stages' thermal noise 12.3, the tail path 12.2, the ring's low-frequency part 6.9,
 the pumps 3.0, PFD and divider 0.3, the reference 0.2 ps; L(1 MHz) −77.6 dBc/Hz in the loop and
@@ -128,8 +129,11 @@ Open, each on `signoff/pending` with its reason:
   8e−16 (two attempts in docs/attempts/ring_ctrl_noise.md).
 - **DR-3.fast_hot**, **DR-7**, **RV-1.spread**, the pump budgets and cp_int's preset offset, as
   listed there.
-- **ci.time**: this `.ci/run` took 53.8 minutes against the 45 it is held to (docs/attempts/ci_time.md).
-- the rows whose benches come in the next issue (spur, duty, flow, bring-up) and the datasheet.
+- **ci.time**: `.ci/run` took 85.6 minutes at 4c185e2 (53.8 at 1b9ca24) against the 45 it is held to,
+  within the 100 the issues allow (docs/attempts/ci_time.md).
+- **DR-5.gatelevel**: 20 of 22 cocotb tests pass on the routed netlist; the two fast DR-2 cases are listed misses.
+
+Issue 8's parts in the 4c185e2 run: the flow (setup slack 0.277 ns at slow, hold 0.069 ns at fast, 0 violations, LVS match; 12.6 minutes), the spur −61.9 dBc at slow (N = 16), the duty 50.18 to 51.74 % (mean ± 3σ of 50 samples at slow), the bring-up code's 33 cases with 0 failures.
 
 ## Set-up and use
 
@@ -152,8 +156,7 @@ whole sign-off run: `signoff run signoff/ring_core.toml`, the drawn ring alone, 
 `signoff run signoff/majclk.toml`), `make layout`, `make behav` (the behavioural reference loop),
 `make dr8` (DR-8: the ring bench on the schematic and the drawn ring, and the bands' iunit window,
 at five corners), `make plots` (the PNGs in docs/), `python3 benches/logic.py [TEST ...]` (the
-cocotb bench, or some of its tests), `python3 tools/regmap.py` (the register table's generated
-files; `--k0-scan` chooses K0 from the five fits). Benches run by hand, which no row reads: `port` (RV-7), `blk_ctrl_noise` (RV-8), `startup` (DR-3), `div_sweep` (RV-3, DR-7),
+cocotb bench, or some of its tests), `python3 tools/datasheet.py RUN_ROOT "RUN NAME"` (the datasheet's row and power tables from a CI run's checkout), `python3 tools/regmap.py` (the register table's generated `--k0-scan` chooses K0 from the five fits). Benches run by hand, which no row reads: `port` (RV-7), `blk_ctrl_noise` (RV-8), `startup` (DR-3), `div_sweep` (RV-3, DR-7),
 `acquire`, `python3 tools/plot_phase_noise.py RUN_FOLDER` (docs/phase_noise_slow.png from a jitter
 run's phase_noise.csv), `modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner
 parameters) and the `blk_*` block benches, each with `signoff sim signoff/majclk.toml BENCH
@@ -165,15 +168,19 @@ signoff/majclk.toml` judges every row of the specification at every corner, plan
 faults, and compares the locked limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. This stage ends SIGNOFF OPEN: everything that fails is on `signoff/pending`.
 
+**Release.** `signoff run signoff/majclk.toml --release` was run once, on a clean clone at 1467479 (2026-12-23, 18:41 to 19:40, 58.9 minutes; that commit had the bring-up and duty benches but not yet the flow and spur benches). Its verdict: **SIGNOFF FAIL**, 14 of 20 rows passed; what stood open: `jitter` (60.8 ps at slow against 10 ps, the one row measured and missed), and `ref_spur`, `flow_setup`, `flow_hold`, `flow_violations`, `flow_lvs` (their benches were configured in the next commit, 4c185e2, whose CI run meets them: "Results" above). The duty row read mean ± 3σ 50.18 to 51.74 % over 50 samples at slow and the bring-up row 0 failures in that run; the five planted faults were all caught. Of signoff's rows, the jitter row is the one that the design itself misses; the project's own open findings (RV-9.slow, RV-8.noise, DR-3.fast_hot, DR-5.gatelevel and the rest) are on `signoff/pending`.
+
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `cells/` | one block a file: bias, pfd, cp_int, cp_prop, ring_ctrl, ring_core, d2s, presc45, divctl; `pll.spice` instantiates them with the serializer load |
 | `rtl/` | `majclk_ctrl` (top) with `seq`, `band_search`, `gain_trim`, `lock_detect`, `gray_count`, `ref_watchdog`, `regs`; `majclk_regs_pkg.sv` is generated by `tools/regmap.py` |
-| `model/` | `params` (one corner's fit), `fit` (the block benches that fit it), `zloop` (the sampled loop and its continuous-time check), `calib` (the calibration arithmetic, once), `timemodel` (the analog side cycle by cycle), `seq` (the sequencer); `regmap.py` and `fits/` are generated |
-| `tb/` | the cocotb bench: `tb_top.sv` (clock generators), `harness.py` (the time model in the loop), `test_majclk.py` |
-| `benches/` | `bands.py`, `model.py` (bench `model`, and with `--loop` bench `loop`, which goes on to `loop.py`'s transistor deck), `logic.py` (the cocotb bench), `port.py` (the control-port step and its fit, bench `port`, also called by `bands` and the model fit), `startup.py`, `div_sweep.py`, `acquire.py`, `ring.py` (the drawn ring alone, bench `ring` of ring_core.toml), `jitter.py` (the jitter estimate) with `ringnoise.py` (the ring's own phase noise) and `sideband.py` (the sideband reader; `sideband_bench.py` its test on tests/cases/sideband_carriers.json), `spice.py` (the shared deck runner), `runtime.py` (each bench's wall and CPU time), `behav_loop.sp`, `blk_*.sp` (one block bench a block) |
+| `model/` | `params` (one corner's fit), `regbus` (majclk_ctrl's registers and sequence as the model, behind the bus the bring-up code talks to), `fit` (the block benches that fit it), `zloop` (the sampled loop and its continuous-time check), `calib` (the calibration arithmetic, once), `timemodel` (the analog side cycle by cycle), `seq` (the sequencer); `regmap.py` and `fits/` are generated |
+| `tb/` | the cocotb bench: `tb_top.sv` (clock generators), `harness.py` (the time model in the loop), `test_majclk.py`; `*_gl.*` their gate-level copies for the routed netlist |
+| `flow/` | the logic's OpenROAD-flow-scripts configuration (`config.mk`), constraints (`constraint.sdc`), `Makefile` (`make -C flow WORK=dir`), report and LVS-reading scripts |
+| `sw/` | the C bring-up code (`bringup.c`, `bringup.h`), its register header `majclk_regs.h` (generated by `tools/regmap.py --c`), `Makefile` (a shared library for ctypes, g++) |
+| `benches/` | `bands.py`, `model.py` (bench `model`, and with `--loop` bench `loop`, which goes on to `loop.py`'s transistor deck), `logic.py` (the cocotb bench), `port.py` (the control-port step and its fit, bench `port`, also called by `bands` and the model fit), `startup.py`, `div_sweep.py`, `acquire.py`, `ring.py` (the drawn ring alone, bench `ring` of ring_core.toml), `jitter.py` (the jitter estimate) with `ringnoise.py` (the ring's own phase noise) and `sideband.py` (the sideband reader; `sideband_bench.py` its test on tests/cases/sideband_carriers.json), `spur.py` (the reference spur), `duty.py` (the duty cycle under mismatch), `bringup.py` (the bring-up code against the model), `flow.py` (the logic's flow and its checks), `logic_gl.py` (the cocotb tests at gate level), `spice.py` (the shared deck runner), `runtime.py` (each bench's wall and CPU time), `behav_loop.sp`, `blk_*.sp` (one block bench a block) |
 | `layout/` | `ring_core.py` (the drawn ring core: gdstk and the kit's PCells), `plot_layout.py` (docs/ring_core_layout.png) |
 | `signoff/` | `majclk.toml` (cells, benches, faults), `ring_core.toml` (the drawn ring core alone), the locked `majclk.limits.toml` and `ring_core.limits.toml`, `pending` |
 | `tests/` | the project's tests: ports, the behavioural loop, the loop script, block budgets, the model, the RTL (lint, synthesis, generated files), a short cocotb run; `faults/` the planted faults |
@@ -210,3 +217,10 @@ records were cut to 250 ns for this run (30 → 19 CPU-minutes a corner). On a 2
 run's 330 CPU-minutes would take about 165 minutes if the two cores stayed busy (an estimate: not
 run on such a machine), over CI's 120. The benches' `minutes` in `signoff/majclk.toml` (loop 90,
 model 45, bands 20, jitter 40, logic 30) leave room for a slower machine.
+
+The last `.ci/run`, on a clean clone at 4c185e2 with the machine to itself after its first 14
+minutes (a by-hand `--release` run beside it until 19:40): **85.6 minutes** and 471.8 CPU-minutes,
+exit 0. Issue 8's benches in it: `flow` 12.6 minutes (22.8 CPU-minutes; its planted fault reruns
+it, 18.5 and 34.1), `spur` at slow 23.5 (18.1), `duty` 0.6 to 0.7 minutes a sample over 50 samples,
+`bringup` 0.04; `make test` 37.4 beside them. Within the 100 minutes the issue allows, not the 45
+the run is held to (`ci.time`).

@@ -96,3 +96,8 @@ measured spread between them), the block benches of `make test` trimmed to what 
 (blk_ring alone is 10.5 minutes), and the loop bench first in signoff's queue. Each changes what a
 bench measures and needs its own check against the present figures; not done in this issue.
 `ci.time` stands on signoff/pending with this figure.
+
+After attempt 3, issue 8 added the flow (and its planted fault, which reruns it), spur, duty (50
+samples) and bring-up benches: `.ci/run` on a clean clone at 4c185e2 took 85.6 minutes and 471.8
+CPU-minutes (exit 0), a by-hand `--release` run beside it for its first 14 minutes. No attempt at
+the bound was made in issue 8; `ci.time` stays on signoff/pending with this figure.
