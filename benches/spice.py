@@ -178,7 +178,7 @@ Vss vss 0 0
 {bias}\
 Xctl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib2 vdd vss ring_ctrl {ctl_params}
 Xring vbn vmid o0p o0n o1p o1n o2p o2n ib3 vdd vss ring_core {ring_params}
-Cvcm vcm vss 2p          $ vcm decoupling: cp_prop's XCcm is ~3 pF; 2 pF here holds vcm steady in these decks (vpp = vpn, no pump)
+Cvcm vcm vss 2p          $ vcm decoupling: the XCcm of cp_prop is ~3 pF; 2 pF here holds vcm steady in these decks (vpp = vpn, no pump)
 Vvpp vpp vcm {vpp}       $ vpp = vcm + vd/2
 Vvpn vcm vpn {vpn}       $ vpn = vcm - vd/2
 Cl2p o2p vss 10f         $ d2s input

@@ -35,14 +35,14 @@ POWER_END = "<!-- end of the generated power table -->"
 CORNERS = ("typ", "slow", "slow_cold", "fast", "fast_hot")
 # the block benches that print a block's supply power at typ (benches/blk_*.sp), and what they hold
 POWER_BENCHES = [
-    ("bias", "blk_bias", "power_mw", "beta multiplier, ladder, amplifier legs"),
-    ("pfd", "blk_pfd", "power_mw", "at 50 MHz"),
-    ("cp_int", "blk_cp_int", "power_mw", "integral pump, amplifier and preset buffer"),
-    ("cp_prop", "blk_cp_prop", "power_mw", "proportional pump and its amplifier"),
+    ("bias", "blk_bias", "power_mw", "en = 1, from vdd"),
+    ("pfd", "blk_pfd", "power_mw", "ref and fb aligned at 50 MHz, on its own supply"),
+    ("cp_int", "blk_cp_int", "power_mw", "idle: vint at vmid, preset off"),
+    ("cp_prop", "blk_cp_prop", "power_mw", "idle, without the ib leg and the vcm divider"),
     ("ring_ctrl + ring_core", "blk_ring", "power_mw", "band 5 at vmid (near 800 MHz at typ)"),
-    ("d2s", "blk_d2s", "power_mw", "with the serializer load"),
-    ("presc45", "blk_div", "power_presc_mw", "driven at 800 MHz"),
-    ("divctl", "blk_div", "power_divctl_mw", "N = 16"),
+    ("d2s", "blk_d2s", "power_mw", "800 MHz into the serializer load; the buffer alone, the flops on their own supply"),
+    ("presc45", "blk_div", "power_presc_mw", "800 MHz in, N = 16"),
+    ("divctl", "blk_div", "power_divctl_mw", "800 MHz in, N = 16"),
 ]
 
 

@@ -81,7 +81,7 @@ Start-up from en = 1, in cycles of the 50 MHz reference (docs/calibration.md is 
 | RELEASE | vint back to vmid (16), then pfd en, cp_prop hold and the divider released on one edge | 18 |
 | ACQUIRE, lock | two good 64-cycle windows (count 64 ± 1, no lkd) | ≥ 128 |
 
-Lock time from enable is the lock_time row (section 5): 30.7 µs at every corner and N in the model.
+Lock time from enable is the lock_time row (section 5): 30.7 µs at every corner and N in the model (model bench, the CI run at 4c185e2).
 Loss of lock: a window off by 2 or more, lkd in 8 of 64 cycles, or the reference watchdog (8 fb
 edges with no ref edge) clears locked, sets a sticky flag and restarts the sequence.
 
@@ -221,14 +221,14 @@ At typ (1.20 V, 27 C), from the block benches that `make test` ran in the .ci/ru
 
 | block | mW | conditions |
 |---|---|---|
-| bias | 0.153 | beta multiplier, ladder, amplifier legs (blk_bias) |
-| pfd | 0.0306 | at 50 MHz (blk_pfd) |
-| cp_int | 0.0774 | integral pump, amplifier and preset buffer (blk_cp_int) |
-| cp_prop | 0.0657 | proportional pump and its amplifier (blk_cp_prop) |
+| bias | 0.153 | en = 1, from vdd (blk_bias) |
+| pfd | 0.0306 | ref and fb aligned at 50 MHz, on its own supply (blk_pfd) |
+| cp_int | 0.0774 | idle: vint at vmid, preset off (blk_cp_int) |
+| cp_prop | 0.0657 | idle, without the ib leg and the vcm divider (blk_cp_prop) |
 | ring_ctrl + ring_core | 2.74 | band 5 at vmid (near 800 MHz at typ) (blk_ring) |
-| d2s | 1.28 | with the serializer load (blk_d2s) |
-| presc45 | 0.0242 | driven at 800 MHz (blk_div) |
-| divctl | 0.0166 | N = 16 (blk_div) |
+| d2s | 1.28 | 800 MHz into the serializer load; the buffer alone, the flops on their own supply (blk_d2s) |
+| presc45 | 0.0242 | 800 MHz in, N = 16 (blk_div) |
+| divctl | 0.0166 | 800 MHz in, N = 16 (blk_div) |
 | sum of the blocks | 4.38 | |
 | whole PLL, locked, 800 MHz (loop bench) | 5.18 | the power row; logic not included |
 
@@ -238,9 +238,9 @@ At typ (1.20 V, 27 C), from the block benches that `make test` ran in the .ci/ru
 
 | plot | what | made by |
 |---|---|---|
-| docs/tuning_typ.png, tuning_slow.png, tuning_fast.png | the 16 bands' frequency against vint, compliance edges marked | the bands bench's records |
-| docs/lock_enable.png | the lock transient from enable (time model, typ) | tools in the README's plot list |
-| docs/phase_noise_slow.png | phase noise by source at slow, free-running and in the loop | tools/plot_phase_noise.py |
+| docs/tuning_typ.png, tuning_slow.png, tuning_fast.png | the 16 bands' frequency against vint at the compliance edges | tools/plots.py from the bands bench of the CI run at 1b9ca24 |
+| docs/lock_enable.png | the lock transient from enable (time model, typ) | tools/plots.py on the committed typ fit |
+| docs/phase_noise_slow.png | phase noise by source at slow, free-running and in the loop | tools/plot_phase_noise.py from the jitter bench of the CI run at 1b9ca24 |
 | docs/ring_core_layout.png | the drawn ring core, 93.74 × 69.00 µm | layout/plot_layout.py |
 
 ![tuning curves at slow](tuning_slow.png)
