@@ -191,6 +191,54 @@ From the .ci/run on a clean clone at 4c185e2 (2026-12-23, 19:26 to 20:52, exit 0
 
 <!-- end of the generated rows -->
 
+The flow's slacks are judged at the kit's slow and fast corners inside the one run (setup slack
+0.277 ns at slow, hold 0.069 ns at fast, 0 violations, LVS match; 12.6 minutes), the spur at slow
+(−61.9 dBc, N = 16), the duty as mean ± 3σ of 50 samples at slow (50.18 to 51.74 %), the bring-up
+code over its 33 cases with 0 failures: all in the CI run at 4c185e2.
+
+### The loop bench at each corner
+
+In the CI run at 1b9ca24 (issue 7's; the cells are the same, and the 4c185e2 run read the same row
+figures; the calibration's band and trim code from the model at N = 16, K0 = 217; the reference
+through a kit buffer, RV-11):
+
+| corner | band, trim code | static phase, fb − ref (ps; halves) | up − dn (ps) | step error (% of 0.5 ns) | step overshoot (ps) | bench minutes (wall, CPU) |
+|---|---|---|---|---|---|---|
+| typ | 7, 10 | 2.5 (−2.4, −2.6) | 14.2 | 8.6 | 41.7 | 26.3, 26.6 |
+| slow | 10, 22 | 28.8 (28.8, 28.8) | 22.7 | **17.9** | 48.1 | 23.9, 22.8 |
+| slow_cold | 9, 7 | 11.9 (12.2, 11.6) | 8.1 | 15.2 | 42.3 | 23.9, 23.8 |
+| fast | 5, 4 | 14.2 (14.4, 14.0) | 9.5 | 10.1 | 55.7 | 26.0, 26.1 |
+| fast_hot | 4, 18 | 19.4 (−19.0, −19.9) | 29.4 | 6.9 | 45.0 | 23.2, 23.6 |
+
+The step error at slow, 17.9 %, is the nearest to its limit (20 %); it was 13.9 % on the schematic
+ring of the previous stage.
+
+### The oscillator at each corner
+
+The bands bench on the drawn ring in the 1b9ca24 run, the band nearest 800 MHz:
+
+| corner | band | port t50 (ns) | wrong way | τ (ns), a | lag at 2 MHz | drift −40..125 C, share of span | pushing (MHz/mV) | Kvi/f spread over bands |
+|---|---|---|---|---|---|---|---|---|
+| typ | 7 | 3.14 | 0 | 2.25, 0.67 | 2.70° | 2.1 % | 0.185 | 90 % |
+| slow | 10 | 4.27 | 0 | 3.91, 0.22 | 3.42° | **28.5 %** | 0.256 | 90 % |
+| slow_cold | 9 | 3.46 | 0 | 2.97, 0.33 | 2.84° | 10.2 % | 0.173 | 122 % |
+| fast | 4 | 2.58 | 0 | 2.05, 0.42 | 2.09° | 8.6 % | 0.190 | 92 % |
+| fast_hot | 5 | 3.17 | 0 | 2.47, 0.45 | 2.58° | 3.4 % | 0.222 | 47 % |
+
+Limits (RV-7, RV-9): 5 ns, 5°, 25 % of the span: slow's drift, 28.5 %, is over RV-9's 25 %
+(docs/review.md; the model's DR-6 ramp still holds lock at slow with vint 92 mV inside
+compliance). The tuning curves (section 8) are this run's bands bench.
+
+### The model at each corner
+
+The model bench in the same run, for every N from 12 to 19 with K0 = 217: bandwidth 1.92 to
+2.13 MHz, phase margin 65.7 to 68.7°, lock 30.7 µs (the rows above, from the 4c185e2 run, read the
+same), trim codes 2 to 27; the fit equal to the committed fit at every corner
+(`fit_file_differences = 0`); the trim's k error within 3.45 % over 32 window phases (DR-4); the
+temperature ramp (DR-6) stays locked at every corner and N; DR-2 locks every case within 40 µs at
+every corner (1202 to 1685 cases a corner), with no false unreachable. The continuous-time check
+at N = 16 reads 2.20 to 2.33 MHz and 62.1 to 63.8°.
+
 ## 6. The jitter estimate: method and assumptions
 
 The jitter row's figure is an estimate, not a measured jitter (benches/jitter.py, benches/ringnoise.py;
@@ -210,8 +258,17 @@ the noise-shaping function and on the multiplicative noise):
 - correlations between sources (vr feeds the pumps and ring_ctrl) are neglected;
 - rj = √(2 ∫ L(f) df) / (2π f0) from 10 kHz to 25 MHz, f0 = 800 MHz.
 
-`docs/phase_noise_slow.png` shows L(f) by source at slow (tools/plot_phase_noise.py from the bench's
-phase_noise.csv).
+### By source
+
+The jitter bench in the CI run at 1b9ca24, equal in the 4c185e2 run (slow, N = 16, 800 MHz):
+**rj 60.8 ps** against 10 ps; the ring's replica path 57.8 ps, the stages' thermal noise 12.3, the
+tail path 12.2, the ring's low-frequency part 6.9, the pumps 3.0, PFD and divider 0.3, the
+reference 0.2 ps; L(1 MHz) −77.6 dBc/Hz in the loop and −74.8 dBc/Hz free-running; the
+impulse-sensitivity cross-check within 0.24 dB of the noise-shaping estimate. At typ the ring's
+figure of merit is −126.0 dB (stretch −140). The attempts at the row: docs/attempts/jitter.md.
+
+`docs/phase_noise_slow.png` shows L(f) by source at slow (tools/plot_phase_noise.py from the
+phase_noise.csv of the jitter bench in the 1b9ca24 run).
 
 ## 7. Power by block
 
@@ -252,3 +309,44 @@ At typ (1.20 V, 27 C), from the block benches that `make test` ran in the .ci/ru
 
 `signoff/pending` is the list of what is not met or not built; `.ci/run` prints it. The rows
 above marked missed or not measured stand there with their reasons.
+
+## 10. Runs, stages and releases
+
+The runs this datasheet names, newest first. TODO(lead): add the final run of issue 18 here (commit,
+date, wall and CPU time pinned to two cores, verdicts) once sections 5 and 7 are regenerated from it.
+
+**The CI run at 4c185e2.** `signoff run signoff/majclk.toml` inside `.ci/run` on a clean clone
+with an empty HOME (2026-12-23, 19:26 to 20:52, 85.6 minutes, 471.8 CPU-minutes, exit 0): verdict
+**SIGNOFF OPEN**, the one row that fails, jitter, on `signoff/pending`; all nine planted faults
+caught. In the same run `signoff run signoff/ring_core.toml` read **SIGNOFF PASS** (KLayout DRC,
+netgen LVS of 62 devices and 11 ports, Magic's capacitance extraction, the ring row, and the
+planted LVS fault caught). Sections 5 and 7 come from this run (tools/datasheet.py).
+
+**The CI run at 1b9ca24** (issue 7's, 2026-12-23, 17:08 to 18:02, 53.8 minutes, exit 0; ring_core
+SIGNOFF PASS, majclk SIGNOFF OPEN): the per-corner loop, oscillator and model figures of section 5,
+the jitter by source of section 6, and the tuning and phase-noise plots of section 8.
+
+**Stages.** The fifth stage (issue 8) built every part of the specification: the logic through
+Yosys and OpenROAD on sg13g2_stdcell (`flow/`, bench `flow`, and DR-5's cocotb tests on the routed
+netlist), the reference-spur and duty benches, the C bring-up code (`sw/`) against the loop model
+behind its register bus, and this datasheet. Before it: the ring core drawn with the kit's PCells
+(`layout/ring_core.py`; signoff's KLayout DRC, Magic extraction and netgen LVS pass on it, and
+every bench that simulates ring_core reads its extraction), the jitter estimate on the drawn ring,
+the oscillator's second cut, the calibration logic in SystemVerilog (`rtl/`), the loop model in
+Python (`model/`), cocotb closing the logic's loops around the model (`tb/`), and the band, model
+and loop benches at all five corners. The jitter estimate misses its limit six times over (the
+replica path's noise; docs/attempts/jitter.md); `signoff/pending` lists every row and finding that
+is not met. The design review's findings and their states are in docs/review.md.
+
+### Releases
+
+`signoff run signoff/majclk.toml --release` was run once, on a clean clone at 1467479 (2026-12-23,
+18:41 to 19:40, 58.9 minutes; that commit had the bring-up and duty benches but not yet the flow
+and spur benches). Its verdict: **SIGNOFF FAIL**, 14 of 20 rows passed; what stood open: `jitter`
+(60.8 ps at slow against 10 ps, the one row measured and missed), and `ref_spur`, `flow_setup`,
+`flow_hold`, `flow_violations`, `flow_lvs` (their benches were configured in the next commit,
+4c185e2, whose CI run meets them: section 5). The duty row read mean ± 3σ 50.18 to 51.74 % over
+50 samples at slow and the bring-up row 0 failures in that run; the five planted faults were all
+caught. Of signoff's rows, the jitter row is the one that the design itself misses; the project's
+own open findings (RV-9.slow, RV-8.noise, DR-3.fast_hot, DR-5.gatelevel and the rest) are on
+`signoff/pending`.
