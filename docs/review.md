@@ -1,22 +1,48 @@
 # majclk review table
 
 Every finding of the design review of the plan (DR-1 to DR-10), of the review of the first cut
-(RV-1 to RV-6 and the two smaller items with them) and every case of the second review, with its
-test or run, where it lives, and its state. "Done" means the run was made and its result is given,
-with the run that made it; a finding whose test needs a part not built yet names it, and its key in
-`signoff/pending` carries it. "CI run" is `.ci/run` on a clean clone of this stage (README,
-"Results").
+(RV-1 to RV-6 and the two smaller items with them), of the review of the second stage (RV-7 to
+RV-11), of the review of the whole brief and its one-reviewer check (RV-12 to RV-21), and every
+case of the second review, with its test or run, where it lives, and its state. "Done" means the
+run was made and its result is given, with the run that made it; a finding whose test needs a part
+not built yet names it, and its key in `signoff/pending` carries it. "CI run" is `.ci/run` on a
+clean clone of the section's stage (that stage's README, "Results"; from issue 7 on,
+docs/datasheet.md, section 10). The newest review comes first.
 
 The model figures below come from `signoff sim signoff/majclk.toml modelfit --corner C` (the model
 bench writing model/fits/C.json; the same script and figures as bench `model`), one run a corner on
 this stage's cells, K0 = 157 (the first repairs). Where a row says "model bench in the CI run", the figure is from
 the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minutes, exit 0), K0 = 204.
 
+## Review of the whole brief (RV-12 to RV-17) and one reviewer on the revision (RV-18 to RV-21)
+
+From the design review's sections "Review of the whole brief" and "One reviewer on the revision";
+the architecture was revised for them (its "Frequency plan and ring": the ports at a tuning share of
+the loads, vbp behind a filter with its own bypass, the ring's current set by its noise). The state
+names the issue that carries each finding: issue 18 (CI time and the pumps' gain, in progress),
+issue 19 (the oscillator's third cut) and issue 20 (the start, the ring's top and the jitter at
+every corner), the last two not started. "Today" is the design as of the CI run at 4c185e2
+(2026-12-23; its per-corner figures from the run at 1b9ca24, docs/datasheet.md, section 10).
+TODO(lead): the states and figures of RV-14 and RV-17 after issue 18's final CI run.
+
+| finding | test or run | where | state |
+|---|---|---|---|
+| RV-12 the replica path puts 58 ps of jitter on the ring at slow | the review's test: the jitter bench prints the replica path ≤ 3 ps at slow; the port step at every corner still reaches 50% within 5 ns with ≤ 5° of lag at 2 MHz; the start and a band step settle within the sequence's counts with the bypass (DR-3). The fix it asks for: the ports act on a tuning share of each load (gate vtune from ring_ctrl's V-to-I through a pmos diode), and vbp only holds the swing, filtered, with its own bypass (RV-18, RV-19) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, `benches/ringnoise.py` | **not started; issue 19.** Today: the replica path 57.8 ps of rj 60.8 ps at slow (jitter bench in the CI run at 1b9ca24, equal at 4c185e2); attempt 1 (docs/attempts/jitter.md): a trial on a schematic copy read 32.1 ps against the copy's 66.0, not adopted. `majclk:spec:jitter` in signoff/pending |
+| RV-13 the ring is under-powered for its noise | the jitter bench prints each source against a budget by source at slow, summed in power to about 8.3 ps: replica path ≤ 3 ps, stages' thermal ≤ 5, tail path ≤ 3, ring low-frequency ≤ 3, pumps and Rp ≤ 3, tuning path ≤ 2 (RV-20), PFD, divider and reference ≤ 2; the ring scaled about six times in width, load capacitance and current; power ≤ 18 mW at typ (RV-21) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, bench `loop` (power) | **not started; issue 19.** Today: stages' thermal noise 12.3 ps, tail path 12.2, ring low-frequency part 6.9 at slow (jitter bench in the CI run at 1b9ca24); the PLL 5.18 mW at typ (loop bench), ring_ctrl and ring_core 2.74 mW (blk_ring), both in the CI run at 4c185e2 (docs/datasheet.md, section 7) |
+| RV-14 the pumps' gain near lock is not the gain the model uses | a small-signal bench of the PFD and both pumps at phase offsets within ±30 ps of the static phase, at every corner, whose charge per ps goes into the model; the review's test: a reference phase step of ≤ 20 ps (or a small phase modulation at 1 to 3 MHz) in the loop deck at typ and slow against the model's H/(1 + H), within 20% | TODO(lead): the bench, the model's files and the loop deck's small-step option as issue 18 lands them | **in progress in issue 18; figures from its final run.** TODO(lead): each corner's charge per ps against the fit's Ii and Ip, the bandwidth and phase margin rows with it, the small-step comparison at typ and slow, the run. The failing case today: `cp_int.pd_gain` in signoff/pending (the spur bench's offset probe near lock at slow, 10.6 to 15.1 aC per ps, about 2.5× the fitted Ii) |
+| RV-15 the drawn ring drifts 28.5% of a span at slow | the swing reference's slope set on the scaled, drawn ring against slow and typ together; the review's test: bands prints the drift ≤ 25% at every corner, and the model's DR-6 ramp stays locked at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **not started; issue 19.** Today: typ 2.1%, slow **28.5%**, slow_cold 10.2%, fast 8.6%, fast_hot 3.4% (bands in the CI run at 1b9ca24); the DR-6 ramp stays locked at slow with vint 92 mV inside compliance (model bench, same run). `RV-9.slow` in signoff/pending |
+| RV-16 the start and the top are not run at every corner | the startup bench (with the new bypass), the divider at the ring's top and the jitter bench by hand at all five corners after each change to the oscillator, each figure in the datasheet with its run; the jitter row stays at slow in the sign-off run | `benches/startup.py`, `benches/div_sweep.py` and DR-7's own test (not built), `benches/jitter.py` | **not started; issue 20.** Today: startup by hand at slow (−0.46) and slow_cold (+0.34) only, fast_hot +1.10 in a scratch deck (docs/attempts/dr3_startup.md); div_sweep on the 2.85 GHz grid at typ, fast and slow_cold only; the jitter bench at slow and typ only. `DR-3.fast_hot` and `DR-7` in signoff/pending |
+| RV-17 CI cannot land on a two-core machine | the whole `.ci/run` ≤ 180 CPU-minutes, each bench with a CPU budget in its comment in `signoff/majclk.toml`, every cut shown to move no figure beyond its tolerance, no row, corner, sample count or planted fault removed; the review's test: `.ci/run` prints its CPU time ≤ 180, and the run pinned to two cores (`taskset -c 0,1`) ends within 110 minutes | `.ci/run`, `signoff/majclk.toml`, the benches; docs/attempts/ci_time.md | **in progress in issue 18; figures from its final run.** TODO(lead): the CPU-minutes, the wall minutes pinned to two cores, the run (commit, date), and each cut's before-and-after table. Today: 471.8 CPU-minutes and 85.6 minutes on 8 cores (the CI run at 4c185e2). `ci.time` in signoff/pending |
+| RV-18 one `fast` cannot both release the bank filter before the search and keep vbp fast through it | vbp's bypass on a signal of its own, `vbp_fast`, held through band search and nearest band and released at the start of the gain step, with a release step ≤ 1 mV of vbp; the time model carries the release; the review's test: a cocotb test that `vbp_fast` is high through search and nearest band and low before the first gain count, and the startup bench at every corner (RV-16) reads the first count within 1 and the release step | `rtl/`, `tb/test_majclk.py`, `cells/ring_core.spice`, `model/timemodel.py`, `benches/startup.py` | **not started; issue 19** |
+| RV-19 a vbp filter "under 100 kHz" is not quiet | the replica path budgeted as ≤ 3 ps integrated, not as a spot density: ≥ 20 pF to vdd at ≤ 10 kHz (about 2.8 ps in power, the filter's resistor and today's sources); the review's test: the jitter bench's replica path ≤ 3 ps at slow with the filter in the deck | `cells/ring_core.spice`, `benches/jitter.py` | **not started; issue 19** |
+| RV-20 the tuning path has no room in the ports' 3 ps | the tuning path as a line of its own, ≤ 2 ps: the V-to-I of both ports ≤ 15 nV/√Hz at 1 MHz at slow referred to the input (Rd about 4× lower at 4× the pairs' current, a narrower share to keep Kvi); the review's test: the jitter bench prints the tuning path apart from the pumps, and a .noise run of ring_ctrl's V-to-I prints its input-referred density at 1 MHz at slow | `cells/ring_ctrl.spice`, `benches/jitter.py`, the V-to-I's noise bench (not built) | **not started; issue 19.** Today the fine path is part of the tail path (12.2 ps at slow, the jitter bench in the CI run at 1b9ca24) and of `RV-8.noise` (2.01e−15 /Hz against 8e−16, blk_ctrl_noise by hand; RV-8 below) |
+| RV-21 the power budgets did not add up | ring_ctrl about 3.5 mW, the PLL ≤ 18 mW at typ (limit 20), the other blocks at their measured 2.5 mW; the review's test: the loop bench's power at typ ≤ 18 mW, and the datasheet's power by block | the cells, bench `loop`, `tools/datasheet.py` | **not started; issue 19.** Today: 5.18 mW at typ (loop bench in the CI run at 4c185e2; docs/datasheet.md, section 7) |
+
 ## Review of the drawn ring (issue 7)
 
 "By hand" below is `signoff sim` on the cells of 2bba6a3 (ring_core with its six load MIMs, ring_ctrl
 at iunit 2.55 µA) unless a row says otherwise. "The CI run" is `.ci/run` on a clean clone at 1b9ca24
-(2026-12-23, 17:08 to 18:02, exit 0; README, "Results"); the one before it, at a1e8987, failed on
+(2026-12-23, 17:08 to 18:02, exit 0; docs/datasheet.md, section 10); the one before it, at a1e8987, failed on
 two faults found there (the logic bench's DR-2 at slow_cold and the model bench's time-out at fast:
 docs/failures.md).
 
@@ -34,7 +60,7 @@ docs/failures.md).
 "By hand" below is `signoff sim signoff/majclk.toml BENCH --corner C` on this stage's final cells
 (ring_core c039d25, ring_ctrl cb2c9fc), with the pumps of ee62cab for the model rows, except where
 a row names the final cells (ring_core and ring_ctrl of 026372e: RV-8's attempt 2 and DR-3's four-cell
-reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Results"), the last one at
+reference); "CI run" is `.ci/run` on a clean clone of this stage (that stage's README, "Results"), the last one at
 7e543b6 on the final cells.
 
 | finding | test or run | where | state |
@@ -43,7 +69,7 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Resul
 | RV-8 the control path makes about 28 ps of jitter | ring_ctrl: mirror ratio 1.39 into each ring tail (was 10.5), 0.14 V of rppd under every bank cell, the V-to-I outputs taken differentially, the pairs' standing current from the filtered bank (attempt 1); the vbn diode and ring_core's tails at l = 1 µm, W/L kept (attempt 2); `blk_ctrl_noise`: .noise of ring_ctrl into copies of the ring's four tails (drains at 0.50 V, the ring's own tail node) at slow's N = 16 lock point (band 5, vint 0.560 V from this stage's fit) | `cells/ring_ctrl.spice`, `cells/ring_core.spice`, `benches/blk_ctrl_noise.sp` | **not met.** blk_ctrl_noise by hand at slow, 1 MHz: 2.01e−15 /Hz at band 5, vint 0.560 V (1.73e−15 typ) against 8e−16; at the earlier point (band 9, vint 0.537 V) 2.52e−15 against attempt 1's 3.63e−15 and the first cut's 2.64e−14 (the same bench on the earlier cells); L(1 MHz) from it alone −92.1 dBc/Hz against −96. A device-by-device split (PSP's own sid and sfl times each device's transfer to the tail current) puts 1.4e−15 of the 2.3e−15 in white noise, 1.36e−15 in the fine path's two mirrored sides: it falls only with more current (7.8e−16 in a scratch deck at about 3× ring_ctrl's power) or with tails that are themselves degenerated V/R sources (ring_core's headroom re-planned). Attempt 2 cost slow's band drift over temperature 7.0 → 19.1% of a span (limit 25) and the port's t50 at slow 3.57 → 3.80 ns (limit 5) (bands by hand, five corners). Open: `RV-8.noise` (docs/attempts/ring_ctrl_noise.md, attempts 1 and 2); the jitter bench will judge the whole |
 | RV-9 a band drifts 54 to 65% of its span at slow | ring_core's swing reference as a |vgs| multiplier (pmos 7u/1u, Ra 288u, Rb 74u of rppd): the swing's level spreads across process so each corner sits on the temperature slope it needs; `bands` prints the band nearest 800 MHz at −40 and 125 C against the corner's own temperature and `dr6_drift_span_pct`; the model bench's temperature ramp (DR-6) at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **met.** bands by hand, drift from −40 to 125 C as a share of the span: typ 5.8%, slow 7.1%, slow_cold 4.6%, fast 4.3%, fast_hot 6.6% (limit 25%; slow was 53.8%). DR-6 ramp, model bench in the CI run: dr6_stays_locked = 1 and 0 lost windows at all five corners, every N (least vint margin 257 mV, fast_hot) On the final cells, CI run at 7e543b6: typ 2.0%, slow **19.1%**, slow_cold 3.9%, fast 0.4%, fast_hot 0.7% (the tails at l = 1 µm moved slow's the most; not looked into); DR-6 stays locked at every corner and N (least vint margin 191 mV, slow) |
 | RV-10 after extraction the ring can't reach 950 MHz at slow | lighter stage (32u pairs, 12u/0.26u loads); `MAJCLK_DR8=1` bands at slow | `cells/ring_core.spice` | **met.** `MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner slow` by hand: at the 0.45/0.6 end (cw_o ×1.62, ratio 0.750) band 15's high edge reads 1091.3 MHz at iunit 3.6 µA (1072.8 at 4.8 µA) against 1.0 GHz (was 909 MHz). vbp there was 32 mV at 1093 MHz on a scratch deck of the core before its swing reference's last change (attempt 2), so the top sits at vbp's floor; the bench's own aim at that end (1312.5 MHz) is not reached, so it prints no dr8_iunit045 On the final cells (RV-8's attempt 2, by hand with the same command, before the four-cell reference, which moves no band figure at slow): 1104.4 MHz at iunit 3.6 µA, 1085.6 at 4.8 µA; vbp 29 mV in a scratch copy of that deck |
-| RV-11 smaller items | the loop bench's reference through a kit `sg13g2_buf_1` from a 1 kΩ source with 100 ps edges (the step switched before it); `bands` prints the supply pushing (`push_mhz_mv`); the trim codes within 2 to 29: both pumps' unit currents 1.28× lower and K0 217 from `tools/regmap.py --k0-scan`; `.ci/run` prints its CPU time and each bench's wall and CPU time (benches/runtime.py); the loop bench cut to 1.2 µs of settling, a 20-cycle window and a 20-cycle step record; then (CI time, attempt 2) the loop bench on the committed fit, which the model bench compares with its own, and a start that moves vint by Kvp/Kvi times the proportional port's offset, with 0.6 µs of settling | `benches/loop.py`, `benches/bands.py`, `cells/cp_int.spice`, `cells/cp_prop.spice`, `tools/regmap.py`, `.ci/run` | **done.** Pushing by hand: 0.245 MHz/mV typ, 0.286 slow, 0.223 slow_cold, 0.250 fast, 0.264 fast_hot (was 0.33 at slow). Trim codes 2 to 28 over every corner and N at K0 217 (the scan). Cuts (by hand at 8170d41's cells, ideal reference, against that stage's CI run): typ static phase 32.9 against 35.1 ps and step error 20.59 against 20.59% (cycles of the long run read in the new windows), slow_cold 51.7 against 54.7 ps and 30.68 against 30.0%: within 5 ps and 2 points; a 0.8 µs settle read 7.6 ps off and was dropped. The buffered reference moves the static phase itself (typ 6.3, slow_cold 11.5 ps on those cells): its edge is slower than fb's at the PFD. Times: README, "Run times" Attempt 2 of the CI time (docs/attempts/ci_time.md): runs by hand of the loop bench with the moved start and 1.2 µs of settling, five corners, on the cells of the CI run at 4968fa0 (`MAJCLK_JOBS=1 signoff sim signoff/majclk.toml loop --corner C`): the 20-cycle window from 0.6 µs reads within 1.8 ps of the window from 1.2 µs at every corner (typ 1.1, slow 1.2, slow_cold 0.6, fast 0.0, fast_hot 1.8 ps; halves at most 1.1 ps apart), against RV-5's 5 ps; before the moved start the same reading was 4.7, 3.6, 0.3, 0.3 and 10.0 ps off (the CI run at 4968fa0's own cycles). vint ended 0.12, 0.21, 0.09, −0.04, 0.28 mV from its start (0.67, 0.62, −0.03, −0.08, 1.48 mV before). The cut loop bench then ran in the CI run at 7e543b6: static phase 0.8 to 28.4 ps, step error 6.0 to 13.9%, every window's halves within 1.2 ps; the whole `.ci/run` 34.5 minutes and 193.1 CPU-minutes (README, "Run times"). A 50 ps step cap moved typ's static phase 6.3 ps and was not kept |
+| RV-11 smaller items | the loop bench's reference through a kit `sg13g2_buf_1` from a 1 kΩ source with 100 ps edges (the step switched before it); `bands` prints the supply pushing (`push_mhz_mv`); the trim codes within 2 to 29: both pumps' unit currents 1.28× lower and K0 217 from `tools/regmap.py --k0-scan`; `.ci/run` prints its CPU time and each bench's wall and CPU time (benches/runtime.py); the loop bench cut to 1.2 µs of settling, a 20-cycle window and a 20-cycle step record; then (CI time, attempt 2) the loop bench on the committed fit, which the model bench compares with its own, and a start that moves vint by Kvp/Kvi times the proportional port's offset, with 0.6 µs of settling | `benches/loop.py`, `benches/bands.py`, `cells/cp_int.spice`, `cells/cp_prop.spice`, `tools/regmap.py`, `.ci/run` | **done.** Pushing by hand: 0.245 MHz/mV typ, 0.286 slow, 0.223 slow_cold, 0.250 fast, 0.264 fast_hot (was 0.33 at slow). Trim codes 2 to 28 over every corner and N at K0 217 (the scan). Cuts (by hand at 8170d41's cells, ideal reference, against that stage's CI run): typ static phase 32.9 against 35.1 ps and step error 20.59 against 20.59% (cycles of the long run read in the new windows), slow_cold 51.7 against 54.7 ps and 30.68 against 30.0%: within 5 ps and 2 points; a 0.8 µs settle read 7.6 ps off and was dropped. The buffered reference moves the static phase itself (typ 6.3, slow_cold 11.5 ps on those cells): its edge is slower than fb's at the PFD. Times: docs/attempts/ci_time.md. Attempt 2 of the CI time (docs/attempts/ci_time.md): runs by hand of the loop bench with the moved start and 1.2 µs of settling, five corners, on the cells of the CI run at 4968fa0 (`MAJCLK_JOBS=1 signoff sim signoff/majclk.toml loop --corner C`): the 20-cycle window from 0.6 µs reads within 1.8 ps of the window from 1.2 µs at every corner (typ 1.1, slow 1.2, slow_cold 0.6, fast 0.0, fast_hot 1.8 ps; halves at most 1.1 ps apart), against RV-5's 5 ps; before the moved start the same reading was 4.7, 3.6, 0.3, 0.3 and 10.0 ps off (the CI run at 4968fa0's own cycles). vint ended 0.12, 0.21, 0.09, −0.04, 0.28 mV from its start (0.67, 0.62, −0.03, −0.08, 1.48 mV before). The cut loop bench then ran in the CI run at 7e543b6: static phase 0.8 to 28.4 ps, step error 6.0 to 13.9%, every window's halves within 1.2 ps; the whole `.ci/run` 34.5 minutes and 193.1 CPU-minutes (docs/attempts/ci_time.md, attempt 2). A 50 ps step cap moved typ's static phase 6.3 ps and was not kept |
 | DR-3 (rerun on the new cells) | `startup` at slow and slow_cold; the cause located with scratch decks of the bank alone and of the oscillator alone from bias en (docs/attempts/dr3_startup.md) | `cells/ring_ctrl.spice`, `benches/startup.py` (by hand) | **met at slow and slow_cold; fast_hot open.** First runs on this stage's cells: −5.22 (slow) and −7.55 (slow_cold) counts. Cause: while `fast` is high the bypass hangs the bank's ~27 pF of filtered gates on the reference, which one degenerated cell drove (τ ≈ 0.4 µs); 0.8 µs after enable the gates were 24 and 32 mV off, and the 9 kHz filter kept that after the release. Fix: the reference as four cells (m = 4 on the reference diode, its Rs, the pass device and Rref; +0.05 mW). By hand on the committed cells (with RV-8's attempt 2): slow 74 against 74.46 settled, **−0.46**; slow_cold 83 against 82.66, **+0.34** (limit ±1). fast_hot reads +1.10 in a scratch deck with the ring running: the bank's gate leakage across the filter resistor, which the bypass removes until the release (case 2's release step, 2.3% there). Open: `DR-3.fast_hot` |
 | case 2 the bank filter's release | the model fit measures vbn 2 and 5 µs after `fast` falls (the bands bench's release decks) and fits release_step and tau_bank into the time model | `model/fit.py`, `model/timemodel.py` | **done.** Model bench in the CI run: release step 0.72% typ, 0.41% slow, 0.28% slow_cold, 0.86% fast, 2.30% fast_hot; tau_bank 6.3, 11.1, 5.2, 4.2, 9.0 µs; with them the time model's DR-2 sweep locks every case within 40 µs at every corner (typ 1278 of 1278, slow 1132, slow_cold 1557, fast 1285, fast_hot 1058; no false unreachable) and the lock time is 30.7 to 32.0 µs |
 
@@ -57,7 +83,7 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Resul
 | RV-3 presc45 fails to swallow at fast; the divider never tested over its range | the 20 ps step ruled out first (2 ps cap: still 16); cause found and fixed in the cell; `div_sweep` drives presc45 and divctl through d2s's clk_div, N 12..19 at 200, 450, 700, 1000, 1500 and 2350 MHz (0.9× band 0's lowest edge, 222.8 MHz at slow_cold, to 1.15× the highest top, 2006 MHz at fast) | `cells/presc45.spice`, `benches/div_sweep.py` (by hand), `benches/blk_div.sp` | **prescaler fixed; d2s repaired; the sweep exact where run.** Cause in presc45: charge sharing from the flops' pmos stack node onto x while clk is high (lost the swallow at fast 450 to 500 MHz and at fast_hot up to 1 GHz); fix: clock pmos next to x. blk_div (ideal clock) exact at every corner. d2s dropped input cycles above 1.8 GHz (slow) and 1.4 GHz (slow_cold) until its repair (docs/failures.md, d2s). `signoff sim signoff/majclk.toml div_sweep --corner C` by hand on this stage's cells: div_ok_all = 1 at typ (16.3 minutes), fast (17.6) and slow_cold (15.7) on the new grid, and at slow on the former grid, 450 MHz to 2.25 GHz (9.6 minutes); fast_hot's run on the new grid, at low priority beside the CI run, did not finish within its 20 minutes. Open: `d2s.top_rate`, `DR-7` |
 | RV-4 cp_int's dummy-node follower | two-stage Miller follower halves (NMOS- and PMOS-input), copied-current loads; blk_cp_int's lock transient at 0.15, 0.2, 0.3, 0.45 V, vdd/2 and vdd − 0.3 V, printing dm − vint, net charge per cycle and per-pulse match | `cells/cp_int.spice`, `benches/blk_cp_int.sp` | **done.** `signoff sim signoff/majclk.toml blk_cp_int --corner C`: dm − vint within −1.4 to +1.3 mV from 0.2 V to vdd − 0.3 V at all five corners (7 to 19 mV before); net charge per lock cycle at 0.2 / 0.3 V / vmid / vdd − 0.3 V: typ 0.049 / −0.007 / 0.005 / −0.009 fC, fast_hot 0.19 / 0.027 / −0.015 / −0.084 fC (first cut −0.66 fC at vdd − 0.3 V, fast_hot). Both hold from 0.2 V up; the per-pulse match at fast_hot is 4.9% at 0.3 V with dm within 1.3 mV (cause not found; not a budget figure) |
 | RV-5 the static phase figure: accuracy and operating point | the loop bench runs at the band and trim code of the model's calibration at that corner, reads fb − ref edges (the row's figure) and up − dn widths, each as two halves of 50 cycles that must agree within 5 ps; one comparison run at reltol 1e-4 with a 5 ps step cap | `benches/loop.py` via `benches/model.py --loop` | **done.** Comparison run (by hand, at commit 41fd009, whose cells are those of the CI run at fefbed9): `MAJCLK_LOOP_OPTIONS="method=trap reltol=1e-4" MAJCLK_TSTEP_MAX_PS=5 MAJCLK_STEP_CYCLES=2 signoff sim signoff/majclk.toml loop --corner typ` (93 minutes of wall time): band 5 / trim 6, fb − ref 43.57 ps (halves 43.05 / 44.09), up − dn 17.40 ps, against the CI run's 43.7 / 17.7 ps at reltol 2e-3 and a 25 ps cap: within 0.2 ps, against RV-5's 5 ps (its 2-cycle step record is not a step_agreement figure). CI run: typ band 5 / trim 6, fb − ref 43.7 ps, up − dn 17.7 ps; slow 11 / 12, 38.5 / 7.6 ps; fast 1 / 4, 27.5 / 10.1 ps; fast_hot 7 / 10, 6.7 / 10.8 ps (limit 100). The two readings differ by up to 26 ps (typ): the PFD's outputs are not symmetric in time with its inputs. In the first CI run of this stage the 0.5 µs settle left the halves 8 to 22 ps apart at typ, slow and fast_hot (a ~0.4 µs tail as the pumps' offset builds up, after one vint correction left 0.035% of frequency error): the bench now settles 1.5 µs after a second correction. An earlier start of the comparison run was stopped when the settling changed; the run above is on the 1.5 µs settling |
-| RV-6 the loop deck's speed | divctl in 85 hand TSPC transistors instead of 388 (kit flops and gates); 50 steps a cycle (25 ps); one closed-loop run for the static phase and then the phase step; every corner in CI | `cells/divctl.spice`, `benches/loop.py` | **done but for the 40-minute bound at most corners.** CI run of this stage, all five corners in parallel beside `make test` (by-hand runs at low priority shared the machine for its first hour): typ 42.0, slow 39.2, slow_cold 41.8, fast 43.1, fast_hot 38.3 minutes a corner, the model fit's 9 minutes included (the closed-loop run itself 29.8 to 33.2 minutes), against 40; the whole `.ci/run` 54.7 minutes against 100 (README, "Run times"). The first repairs' CI run: typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6. A second CI run at bf8188f with nothing else running: typ 42.6, slow 39.5, slow_cold 43.0, fast 46.2, fast_hot 41.3 minutes; whole `.ci/run` 56.3 minutes. Open: `RV-6.time`. This stage (CI run at 5fc1136, the closed loop cut to 2.0 µs): typ 39.1, slow 35.1, slow_cold 39.0, fast 42.3, fast_hot 38.2 minutes a corner (the closed-loop part 25.0 to 29.3), whole `.ci/run` 55.1 minutes and 309.6 CPU-minutes against issue 13's 45: open, `ci.time`. Then (the loop bench on the committed fit, 0.6 µs of settling after a start that moves vint; RV-11): CI run at 7e543b6, typ 20.7, slow 19.2, slow_cold 19.4, fast 18.9, fast_hot 16.4 minutes a corner; whole `.ci/run` 34.5 minutes and 193.1 CPU-minutes: **met** |
+| RV-6 the loop deck's speed | divctl in 85 hand TSPC transistors instead of 388 (kit flops and gates); 50 steps a cycle (25 ps); one closed-loop run for the static phase and then the phase step; every corner in CI | `cells/divctl.spice`, `benches/loop.py` | **done but for the 40-minute bound at most corners.** CI run of this stage, all five corners in parallel beside `make test` (by-hand runs at low priority shared the machine for its first hour): typ 42.0, slow 39.2, slow_cold 41.8, fast 43.1, fast_hot 38.3 minutes a corner, the model fit's 9 minutes included (the closed-loop run itself 29.8 to 33.2 minutes), against 40; the whole `.ci/run` 54.7 minutes against 100 (that stage's README, "Run times"). The first repairs' CI run: typ 38.5, slow 36.7, fast 40.8, fast_hot 39.6. A second CI run at bf8188f with nothing else running: typ 42.6, slow 39.5, slow_cold 43.0, fast 46.2, fast_hot 41.3 minutes; whole `.ci/run` 56.3 minutes. Open: `RV-6.time`. This stage (CI run at 5fc1136, the closed loop cut to 2.0 µs): typ 39.1, slow 35.1, slow_cold 39.0, fast 42.3, fast_hot 38.2 minutes a corner (the closed-loop part 25.0 to 29.3), whole `.ci/run` 55.1 minutes and 309.6 CPU-minutes against issue 13's 45: open, `ci.time`. Then (the loop bench on the committed fit, 0.6 µs of settling after a start that moves vint; RV-11): CI run at 7e543b6, typ 20.7, slow 19.2, slow_cold 19.4, fast 18.9, fast_hot 16.4 minutes a corner; whole `.ci/run` 34.5 minutes and 193.1 CPU-minutes: **met** |
 | PFD reset pulse at slow | reset NAND's series NMOS and yu restore at 3 µm | `cells/pfd.spice`, blk_pfd at every corner | **done**: 164.5 ps typ, 224.6 slow, 214.6 slow_cold, 121.0 fast, 129.9 fast_hot (100 to 250); 20 ps offset 23.2 to 24.5 ps (15 to 25); lkd cases unchanged |
 | `make plots` needs matplotlib | `make deps` installs the packages the project imports (pytest, cocotb, numpy, matplotlib); `plots`, `test`, `sim` and `signoff` depend on it | `Makefile` | **done** |
 
@@ -85,3 +111,28 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (README, "Resul
 | 3 lkd blind to an early fb | pfd's lkd (blk_pfd: lkd_m3000 = 1 at every corner); cocotb `test_case3_fb_early` and `test_case3_ring_fast` (vint at 0.300 V, ring 1% fast: locked clears) | **done**: both pass (CI run) |
 | 4 nearest band too coarse | the logic counts clk4 over 64 cycles in the band found and its neighbour against 64·P; cocotb `test_case4_nearest` at N 12..19 | **done**: passes, and the RTL's clk4 counts equal the bench's own count of delivered edges (CI run) |
 | 5 the static-phase window averages the settling | the loop bench starts locked (the open-loop start passes), settles 0.5 µs, and fails unless both readings' halves agree within 5 ps | done in the first cut; kept |
+
+## Benches and tools run by hand
+
+No row reads these benches, so `signoff run` leaves them out; each serves a finding above and runs
+with `signoff sim signoff/majclk.toml BENCH --corner C` (or `make sim BENCH=... CORNER=...`):
+`port` (RV-7), `blk_ctrl_noise` (RV-8), `startup` (DR-3), `div_sweep` (RV-3, DR-7), `acquire`,
+`modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner parameters; commit the
+file), `logic_gl` (DR-5 at gate level) and the `blk_*` block benches. The tools:
+
+- `python3 benches/logic.py [TEST ...]`: the cocotb bench, or some of its tests;
+- `python3 tools/datasheet.py RUN_ROOT "RUN NAME"`: the datasheet's row and power tables from a CI
+  run's checkout;
+- `python3 tools/regmap.py`: the register table's generated files (`--k0-scan` chooses K0 from the
+  five fits);
+- `python3 tools/plot_phase_noise.py RUN_FOLDER`: docs/phase_noise_slow.png from a jitter run's
+  phase_noise.csv.
+
+## The front page's commands, tried by hand
+
+`make sim`, on a clean clone at 1b9ca24 (issue 7's stage) with an empty HOME on 2026-12-23 (18:11
+to 18:34, with helpers' runs at nice 19 beside it): 22.9 minutes, exit 0, and it printed the CI
+run's typ figures (static phase 2.50991 ps, step error 8.59831 %, 5.18336 mW); it reads the
+committed typ fit instead of fitting. `make test` is what `.ci/run` runs (84 passed and 2 listed
+misses in the CI run at 1b9ca24). TODO(lead): `make sim` and `make test` on a clean clone of the
+final commit, if the README's claim that each does its own set-up is to name a run.

@@ -97,6 +97,42 @@ measured spread between them), the block benches of `make test` trimmed to what 
 bench measures and needs its own check against the present figures; not done in this issue.
 `ci.time` stands on signoff/pending with this figure.
 
+### Run times of the CI runs at 1b9ca24 and 4c185e2, by bench (the README's of issues 7 and 8)
+
+Measured on this project's 8-core machine, in the `.ci/run` on a clean clone at 1b9ca24
+(2026-12-23, 17:08 to 18:02). Beside it, four helpers' by-hand runs at nice 19 (their session
+groups at nice 19 from 17:15; before that they took about a third of the machine). Each bench
+prints its own wall and CPU time (`wall_minutes`, `cpu_minutes`: benches/runtime.py; CPU is the
+script's and its ngspice children's), and `.ci/run` lists them and its own CPU time (the shell's
+`times`):
+
+| what | wall time (minutes) | CPU time (minutes) |
+|---|---|---|
+| the whole `.ci/run` | 53.8 | 329.8 (user + system of everything it ran) |
+| `make test` (84 tests and 2 listed misses; the block benches at typ, the model, the RTL, the sideband reader, a short cocotb run) | 29.2, beside the sign-off runs | not split out (blk_ring 10.5 and blk_d2s 4.8 of it in a run by hand) |
+| `signoff run signoff/ring_core.toml` (DRC, LVS, extraction, the ring bench at five corners, one planted fault) | 1.4 | about 2 |
+| `signoff run signoff/majclk.toml` (bands, model, loop at five corners, jitter at two, logic, sideband, four planted faults) | 53.7 | in the whole |
+| `loop`, one corner | typ 26.3, slow 23.9, slow_cold 23.9, fast 26.0, fast_hot 23.2 | 26.6, 22.8, 23.8, 26.1, 23.6 |
+| `model`, one corner | typ 26.8, slow 23.2, slow_cold 27.5, fast 23.9, fast_hot 20.7 | 17.2, 15.5, 17.9, 19.5, 16.8 |
+| `bands`, one corner | typ 14.6, slow 12.9, slow_cold 14.7, fast 16.0, fast_hot 13.7 | 9.9, 8.7, 9.9, 11.1, 9.4 |
+| `jitter` (two ngspice processes inside) | slow 14.1, typ 13.9 | 18.9, 18.6 |
+| `logic` (22 cocotb tests, Icarus) | 9.7 | 9.2 |
+
+Against the 45 minutes the run is held to (architecture, RV-11): **not met**, 53.8 minutes
+(`ci.time` on signoff/pending; attempt 3 above). The drawn ring costs more a simulated nanosecond in
+every bench that runs it, and the jitter bench is new; its injection records were cut to 250 ns for
+this run (30 → 19 CPU-minutes a corner). On a 2-core machine the run's 330 CPU-minutes would take
+about 165 minutes if the two cores stayed busy (an estimate: not run on such a machine), over CI's
+120. The benches' `minutes` in `signoff/majclk.toml` (loop 90, model 45, bands 20, jitter 40, logic
+30) leave room for a slower machine.
+
+The `.ci/run` on a clean clone at 4c185e2, with the machine to itself after its first 14 minutes
+(a by-hand `--release` run beside it until 19:40): **85.6 minutes** and 471.8 CPU-minutes, exit 0.
+Issue 8's benches in it: `flow` 12.6 minutes (22.8 CPU-minutes; its planted fault reruns it, 18.5
+and 34.1), `spur` at slow 23.5 (18.1), `duty` 0.6 to 0.7 minutes a sample over 50 samples,
+`bringup` 0.04; `make test` 37.4 beside them.
+Within the 100 minutes the issue allows, not the 45 the run is held to (`ci.time`).
+
 After attempt 3, issue 8 added the flow (and its planted fault, which reruns it), spur, duty (50
 samples) and bring-up benches: `.ci/run` on a clean clone at 4c185e2 took 85.6 minutes and 471.8
 CPU-minutes (exit 0), a by-hand `--release` run beside it for its first 14 minutes. No attempt at
