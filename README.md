@@ -5,9 +5,10 @@ dual-path charge-pump PLL that takes a 50 MHz reference to 600 to 950 MHz (N = 1
 clocks the LVDS data-output serializer of a mixed-signal receiver, one bit a clock.
 
 Its oscillator is a three-stage differential ring with replica-biased symmetric loads and a 4-bit
-V/R tail band bank. Every analog block is a hand-written ngspice subcircuit on the kit's devices;
-the ring core is drawn. Logic in SystemVerilog searches the band, trims the loop gain and watches
-lock behind a register block, with C bring-up code. The datasheet is `docs/datasheet.md`.
+V/R tail band bank. Every analog block is a hand-written ngspice subcircuit on the kit's devices,
+resistors (rppd) and MIM capacitors (cap_cmim); the ring core is drawn. Logic in SystemVerilog
+searches the band, trims the loop gain and watches lock behind a register block, with C bring-up
+code. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -32,8 +33,8 @@ The run: `.ci/run` on a clean clone at TODO(lead): run (commit, date, wall and C
 to two cores); the table is signoff's `spec/table.md` from its `signoff run signoff/majclk.toml`.
 
 The bandwidth and phase-margin rows include the oscillator's measured control-port response and
-the pumps' small-signal gain near lock, both fitted at each corner into the model's sampled loop.
-(TODO(lead): true once issue 18's RV-14 work is in the final run; otherwise say what is in.)
+the pumps' small-signal gain near lock, both measured at each corner and carried in the model's
+sampled loop (TODO(lead): true once issue 18's RV-14 work is in the final run; else say what is).
 
 ring_core is simulated from its extraction and the other eight blocks from their schematics, hence
 signoff's "on the schematic". "Where" is the corner of the worst figure. The datasheet's tables
@@ -75,10 +76,11 @@ signoff/ring_core.toml`: the drawn ring's DRC, LVS, extraction and its row).
 
 What is open, each with its reason and figure in `signoff/pending` (TODO(lead): check against the
 final run's pending):
-- the jitter row, an estimate at slow (the ring's replica path most of it; RV-12, RV-13, issue 19);
-- the oscillator's own findings: RV-9.slow (RV-15), RV-8.noise, RV-1.spread (issue 19);
-- the start and the top at every corner: DR-3.fast_hot, DR-7 (RV-16, issue 20);
-- DR-5.gatelevel, the pumps' unit-current budgets, cp_int's preset offset, and `ci.time` (RV-17).
+- the jitter row, an estimate at slow, most of it the ring's replica path (RV-12, RV-13 and RV-18
+  to RV-21: issue 19);
+- RV-9.slow (RV-15, issue 19), RV-8.noise, RV-1.spread; DR-3.fast_hot and DR-7 (RV-16, issue 20);
+- DR-5.gatelevel, the pumps' unit-current budgets, cp_int's preset offset, d2s.rppd_vmax;
+- in issue 18: cp_int.pd_gain (RV-14) and `ci.time` (RV-17).
 
 Per-corner figures, the oscillator's, the jitter by source and the runs behind them:
 `docs/datasheet.md`. Each design-review finding with its test and state: `docs/review.md`.
@@ -100,7 +102,8 @@ Other commands:
 - `make sim BENCH=model CORNER=slow`: any bench of `signoff/majclk.toml` at any corner;
 - `make signoff`: the whole sign-off, `signoff run signoff/ring_core.toml` then `signoff run
   signoff/majclk.toml` (every row at every corner, the planted faults, the locked limits);
-- `make layout`, `make plots` (the PNGs in docs/), `make behav` (the behavioural loop), `make dr8`;
+- `make layout`, `make plots` (the PNGs in docs/), `make behav` (the behavioural loop), `make dr8`
+  (DR-8's runs);
 - the benches no row reads, and the tools, run by hand: `docs/review.md`, "Benches and tools run
   by hand".
 
@@ -118,7 +121,7 @@ Other commands:
 | `benches/` | one script or deck a bench, named as in `signoff/majclk.toml` (bands, model and loop, port, jitter with ringnoise and sideband, spur, duty, bringup, flow, logic and logic_gl, ring, startup, div_sweep, acquire, `blk_*.sp`); `spice.py` runs the decks, `runtime.py` times them |
 | `signoff/` | `majclk.toml` and `ring_core.toml` (cells, benches, faults), their locked limits, `pending` |
 | `tests/` | the project's tests; `faults/` the planted faults |
-| `tools/` | `datasheet.py` and `regmap.py` (the datasheet's generated tables), `plots.py`, `plot_phase_noise.py` |
+| `tools/` | `datasheet.py` (the datasheet's row and power tables), `regmap.py` (the register table's generated files), `plots.py` and `plot_phase_noise.py` (the PNGs) |
 | `docs/` | `datasheet.md`, `review.md` (the review table), `failures.md`, `attempts/` (each unmet row's attempts), `blocks.md` (ports and levels), `calibration.md` (the logic's and the model's contract), the PNG plots |
 
 Ports follow the architecture's table, with two additions explained in `docs/blocks.md`.
@@ -132,7 +135,7 @@ script and its ngspice children); `.ci/run` lists them and its own CPU time. Ear
 
 | what | wall time (minutes) | CPU time (minutes) |
 |---|---|---|
-| the whole `.ci/run` | TODO(lead) | TODO(lead) (bound: 180) |
+| the whole `.ci/run` | TODO(lead) (bound: 110) | TODO(lead) (bound: 180) |
 | `make test` | TODO(lead) | TODO(lead) |
 | `signoff run signoff/ring_core.toml` | TODO(lead) | TODO(lead) |
 | `signoff run signoff/majclk.toml` | TODO(lead) | TODO(lead) |

@@ -85,7 +85,7 @@ Steps on the way (scratch, each at typ unless named):
 - The port decks run 01:11 to 01:19 read cells/ring_ctrl.spice from the shared checkout while H2 was
   editing it: rerun on a copy of the committed ring_ctrl (figures below are those reruns).
 
-Figures of this attempt's ring_core (before its swing reference was re-sized for RV-9; the final cell's port figures are in the CI run, README),
+Figures of this attempt's ring_core (before its swing reference was re-sized for RV-9; the final cell's port figures are in docs/review.md, RV-7, and on the drawn ring in docs/datasheet.md, section 5),
 with the committed ring_ctrl at iunit 3.3u (scratch copy), at the band nearest 800 MHz that the
 bands run of the same corner prints (band_800):
 
