@@ -191,10 +191,10 @@ From the .ci/run on a clean clone at 4c185e2 (2026-12-23, 19:26 to 20:52, exit 0
 
 <!-- end of the generated rows -->
 
-The flow's slacks are judged at the kit's slow and fast corners inside the one run (setup slack
-0.277 ns at slow, hold 0.069 ns at fast, 0 violations, LVS match; 12.6 minutes), the spur at slow
-(−61.9 dBc, N = 16), the duty as mean ± 3σ of 50 samples at slow (50.18 to 51.74 %), the bring-up
-code over its 33 cases with 0 failures: all in the CI run at 4c185e2.
+Issue 8's benches in the same run: the flow, which times the logic at the kit's slow and fast
+corners itself (setup slack 0.277 ns at slow, hold 0.069 ns at fast, 0 violations, LVS match;
+12.6 minutes), the spur −61.9 dBc at slow (N = 16), the duty 50.18 to 51.74 % (mean ± 3σ of 50
+samples at slow), the bring-up code's 33 cases with 0 failures.
 
 ### The loop bench at each corner
 
