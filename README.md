@@ -101,7 +101,8 @@ loop bench's figures and the state of each row it judges, and exits non-zero whi
 Other commands:
 - `make sim BENCH=model CORNER=slow`: any bench of `signoff/majclk.toml` at any corner;
 - `make signoff`: the whole sign-off, `signoff run signoff/ring_core.toml` then `signoff run
-  signoff/majclk.toml` (every row at every corner, the planted faults, the locked limits);
+  signoff/majclk.toml` (every row at every corner, the planted faults, the locked limits); its
+  flow bench needs `$FLOW_HOME`, OpenROAD-flow-scripts' flow/ folder, as `.ci/run` checks;
 - `make layout`, `make plots` (the PNGs in docs/), `make behav` (the behavioural loop), `make dr8`
   (DR-8's runs);
 - the benches no row reads, and the tools, run by hand: `docs/review.md`, "Benches and tools run
