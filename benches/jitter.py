@@ -263,7 +263,9 @@ def edge_deck(f0, run):
             "Xpfa ref ref en upa upba dna dnba lkda vdd vss pfd   $ aligned: the reset pulse and the up path\n"
             "Cua upa vss 8f\nCuba upba vss 8f\nCda dna vss 8f\nCdba dnba vss 8f\n" + inj +
             ".control\nset num_threads=1\n" + acs +
-            "tran 2p 50n 0 10p\nset wr_singlescale\nset wr_vecnames\n"
+            # 32 ns: fb's first rise and fall (24.8, 29.8 ns at slow) and the PFDs' first reset at 25 ns
+            # (was 50 ns, which added a second fb pulse: issue 18's cut, the docstring)
+            "tran 2p 32n 0 10p\nset wr_singlescale\nset wr_vecnames\n"
             f"wrdata {run}/edges.txt " + " ".join(f"v({nd})" for nd in nodes) + "\n"
             "let vh = v(vdd)[0]/2\n"
             "meas tran wreset trig v(upa) val=$&vh rise=2 targ v(upa) val=$&vh fall=2\n"

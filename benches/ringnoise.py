@@ -76,12 +76,13 @@ F_TOL = 0.002              # 0.2 %
 VINT_RANGE = (0.35, 0.95)  # inside the integral pump's compliance at every corner (model fits)
 SECANT_PASSES = 3
 VINT_PROBE_STEP = 0.05     # second probe for the first secant slope
-STEPS_PER_CYCLE = 200      # phase-noise transients (toolnotes)
+STEPS_PER_CYCLE = 100      # base, kick, d2 and t2 records (was 200: issue 18's cut, the module's docstring)
+STEPS_LIN = 50             # d1 and t1, read for the linearity check alone (10 %)
 T_SETTLE = 30e-9           # the ring starts from its op and a kick; replica loop settled well within
 K_POINTS = 16              # bias points over one cycle
-J_KICKS = 24               # ISF kicks
-M_CYCLES = 6               # cycles between kicks: the amplitude's disturbance dies in ~2 cycles
-READ_CYCLES = (3, 5)       # cycles after a kick whose crossings give its phase step
+J_KICKS = 24               # ISF kicks (toolnotes: 20 to 50)
+M_CYCLES = 5               # cycles between kicks: the amplitude's disturbance dies in ~2 cycles (was 6)
+READ_CYCLES = (3, 4)       # cycles after a kick whose crossings give its phase step (was 3 to 5)
 Q_KICK = 1e-15             # 1 fC in 10 ps: a few % of the node charge (linear)
 KICK_W = 8e-12             # flat top; 2 ps edges: charge = I * (KICK_W + 2 ps)
 # reader needs >= 4 periods of fm: 200 ns at 20 MHz; the tones 40 MHz apart are 8.4 bins of the
@@ -90,7 +91,7 @@ KICK_W = 8e-12             # flat top; 2 ps edges: charge = I * (KICK_W + 2 ps)
 INJ_FM = (20e6, 60e6, 100e6)
 INJ_RECORD = 210e-9
 INJ_WHOLE = 200e-9         # the tail's supply-current read: whole periods of every tone (4, 12, 20)
-INJ_SETTLE = 40e-9
+INJ_SETTLE = 30e-9         # as T_SETTLE (was 40 ns)
 DRAIN_AMP = 0.2e-6         # A peak per tone, and twice that (linearity): 0.2 uA read beta 0.031 at 10 MHz (typ, drawn
                            # ring at 1.37 GHz, run typ_x), so 0.4 uA about the same at 20 MHz (beta ~ I/fm);
                            # 2 uA read 0.33 on the schematic, outside the reader's range
@@ -192,9 +193,9 @@ def _freq(name, band, points, log, extra=""):
     return spice.freq_deck(name, specs, circuit, _params(band, points[0][1])[len(".param "):-1], log=log)
 
 
-def _tran(name, band, vint, f0, t_stop, extra, vectors, log):
-    """One transient at STEPS_PER_CYCLE steps a cycle of f0; writes NAME.txt (time + vectors)."""
-    t_max = 1 / (STEPS_PER_CYCLE * f0)
+def _tran(name, band, vint, f0, t_stop, extra, vectors, steps, log):
+    """One transient at `steps` steps a cycle of f0 (the largest step); writes NAME.txt (time + vectors)."""
+    t_max = 1 / (steps * f0)
     body = _params(band, vint) + ".options method=trap reltol=1e-4\n" + CIRCUIT.format(extra=extra) + (
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\noption numdgt=15\n"
         f"tran {t_max:.6g} {t_stop:.6g} 0 {t_max:.6g}\n"
@@ -309,8 +310,18 @@ def measure(band, vint, log=None):
     lo, hi = VINT_RANGE
     v0 = min(max(float(vint), lo), hi)
     v1 = v0 + VINT_PROBE_STEP if v0 + VINT_PROBE_STEP <= hi else v0 - VINT_PROBE_STEP
-    f = _freq("ringnoise_f0", band, [("a", v0, None), ("b", v1, None)], log)
-    pts = [(v0, f["a"]), (v1, f["b"])]
+    # the caller's vint is its calibration's 800 MHz point: one pass with F_TARGET as the estimate
+    # (spice.freq_pass: 55 steps a cycle within MARGIN, 7 periods), the probe settings (6 ps steps
+    # to 53 ns, 4x its time) only where that estimate fails; the second point of the secant only
+    # where the first misses F_TOL
+    try:
+        fa = _freq("ringnoise_f0", band, [("a", v0, F_TARGET)], log)["a"]
+    except spice.SpiceError as e:
+        _log(log, f"the pass at vint {v0:.4f} V with 800 MHz as its estimate failed ({e}): probe settings")
+        fa = _freq("ringnoise_f0p", band, [("a", v0, None)], log)["a"]
+    pts = [(v0, fa)]
+    if abs(fa / F_TARGET - 1) > F_TOL:
+        pts.append((v1, _freq("ringnoise_f0b", band, [("b", v1, None)], log)["b"]))
     in_reach = 1
     passes = 0
     while abs(pts[0][1] / F_TARGET - 1) > F_TOL and passes < SECANT_PASSES:
@@ -339,12 +350,13 @@ def measure(band, vint, log=None):
     kicks = [t_kick0 + (j * M_CYCLES + j / J_KICKS) * T for j in range(J_KICKS)]
     t_isf = kicks[-1] + (M_CYCLES + 1) * T
     i_kick = Q_KICK / (KICK_W + 2e-12)
-    pwl = ["0 0"]
-    for tk in kicks:
-        a = tk - KICK_W / 2 - 1e-12
-        pwl += [f"{a:.6e} 0", f"{a + 2e-12:.6e} {i_kick:.6e}", f"{a + 2e-12 + KICK_W:.6e} {i_kick:.6e}",
-                f"{a + 4e-12 + KICK_W:.6e} 0"]
-    kick_src = "Iisf vss o0p PWL(" + " ".join(pwl) + ")   $ charge kicks into o0p\n"
+
+    def kick_src(i):
+        pwl = ["0 0"]
+        for tk in kicks:
+            a = tk - KICK_W / 2 - 1e-12
+            pwl += [f"{a:.6e} 0", f"{a + 2e-12:.6e} {i:.6e}", f"{a + 2e-12 + KICK_W:.6e} {i:.6e}", f"{a + 4e-12 + KICK_W:.6e} 0"]
+        return "Iisf vss o0p PWL(" + " ".join(pwl) + ")   $ charge kicks into o0p\n"
     outs = ["v(o0p)", "v(o0n)", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)"]
     base_vecs = outs + ["i(vddr)", "i(vddc)", "v(vbn)"]
     t_inj = INJ_SETTLE + INJ_RECORD
@@ -352,19 +364,22 @@ def measure(band, vint, log=None):
     def tones(node_from, node_to, amp):
         return "".join(f"Iinj{k} {node_from} {node_to} SIN(0 {amp:.4e} {fm:.6g} 0 0 0)\n"
                        for k, fm in enumerate(INJ_FM))
-    jobs = {"base": ("ringnoise_base", t_isf, "", base_vecs),
-            "kick": ("ringnoise_kick", t_isf, kick_src, ["v(o0p)", "v(o0n)"])}
-    for tag, amp in (("d1", DRAIN_AMP), ("d2", 2 * DRAIN_AMP)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"])
-    for tag, amp in (("t1", TAIL_AMP), ("t2", 2 * TAIL_AMP)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"])
+    # the base run carries the kicks' source at 0 A: its corners are the kicked run's breakpoints, so the
+    # two runs take the same time steps and their crossings differ by the kicks alone
+    jobs = {"base": ("ringnoise_base", t_isf, kick_src(0.0), base_vecs, STEPS_PER_CYCLE),
+            "kick": ("ringnoise_kick", t_isf, kick_src(i_kick), ["v(o0p)", "v(o0n)"], STEPS_PER_CYCLE)}
+    for tag, amp, steps in (("d1", DRAIN_AMP, STEPS_LIN), ("d2", 2 * DRAIN_AMP, STEPS_PER_CYCLE)):
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"], steps)
+    for tag, amp, steps in (("t1", TAIL_AMP, STEPS_LIN), ("t2", 2 * TAIL_AMP, STEPS_PER_CYCLE)):
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"],
+                     steps)
     vbp_extra = f"Ivbp vss {REPLICA_NODE} {{ivbp}}   $ DC into vbp (df/dvbp)\n"
     res = {}
     fut = {}
     with concurrent.futures.ThreadPoolExecutor(POOL) as pool:
         try:
-            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, log)
-                        for tag, (name, stop, extra, vecs) in jobs.items()})
+            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, steps, log)
+                        for tag, (name, stop, extra, vecs, steps) in jobs.items()})
             if replica:
                 fut["vbp"] = pool.submit(_vbp_gain, band, v_op, f_pass, vbp_extra, log)
             base = fut["base"].result()
