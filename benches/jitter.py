@@ -51,6 +51,12 @@ from small-signal noise, linear conversions and the model's linear loop, not a m
    (free-running ring with its tail path, DR-10's -96 dBc/Hz budget at slow), fom_db, ringnoise's
    figures (as ring_*), wall and CPU minutes. Writes phase_noise.csv in SIGNOFF_DIR (offset grid,
    each source free-running and closed-loop, dBc/Hz) for tools/plot_phase_noise.py.
+
+CPU (issue 18, part 2): 18.4 CPU-minutes at slow and 18.1 at typ by hand at 356ba5f, nearly all of it
+ringnoise's six ring transients (benches/ringnoise.py, its docstring says what was cut there); here
+step 5's transient runs 32 ns instead of 50 (fb's first pulse and the PFDs' first reset; the slopes'
+medians move the PFD and divider part 0.7 %, 0.002 ps at slow). The figures before and after at
+slow and typ: the runs build/byhand/jitter_{slow,typ}_{before,after} (2026-12-24).
 """
 import copy
 import importlib.util

@@ -10,12 +10,15 @@ made in this call; nothing is cached.
 
 1. Operating point. bias (en = 1), ring_ctrl at `band` with vint from an ideal source, vpp = vpn = vcm
    and ring_core as spice.ring_bench wires them (10 fF d2s load on o2p, o2n), each of ring_core and
-   ring_ctrl on its own supply source. The frequency passes of spice.freq_pass find f at vint; more
-   than 0.2 % off 800 MHz, vint moves by secant (at most 3 passes) inside VINT_RANGE. A target out of
+   ring_ctrl on its own supply source. One frequency pass of spice.freq_pass finds f at vint, with
+   800 MHz as its estimate (the caller's vint is its calibration's 800 MHz point; the probe settings,
+   four times its cost, only where that pass fails); more than 0.2 % off 800 MHz, a second point at
+   vint + 50 mV, and vint moves by secant (at most 3 passes) inside VINT_RANGE. A target out of
    reach leaves vint at the range's edge: the call goes on there and says so (vint_in_reach = 0, and
-   f0_hz is the frequency actually simulated). Then one unkicked transient (base) at 200 steps a
-   cycle (trap, reltol 1e-4): f0, the stage-0 differential amplitude, ring_core + ring_ctrl supply
-   power, and the six stage outputs at K_POINTS phases of one cycle.
+   f0_hz is the frequency actually simulated). Then one unkicked transient (base) at STEPS_PER_CYCLE
+   = 50 steps a cycle at most (trap, reltol 1e-4), carrying step 4's kick source at 0 A so that its
+   breakpoints, and so its time steps, are the kicked run's: f0, the stage-0 differential amplitude,
+   ring_core + ring_ctrl supply power, and the six stage outputs at K_POINTS phases of one cycle.
 2. Additive (ring_thermal). At each of those phases the six outputs are forced by ideal sources
    (ring_core itself intact; vbn from an ideal source at its base-run mean, so ring_ctrl's noise is
    left to the tail path; ib an ideal 10 uA; vbp held at its own op value through 1 Ohm, so the
@@ -61,6 +64,23 @@ made in this call; nothing is cached.
 Parallel: POOL = 2 ngspice processes at a time inside the call. One call at typ on the drawn ring, out
 of reach at 1.37 GHz, took 18.2 minutes of wall time on the shared machine (injection transients
 440 s each); at 800 MHz the same records need about half the time steps.
+
+CPU (issue 18, part 2). The six transients were nearly all of the jitter bench's 18 to 20
+CPU-minutes a corner, and their step cap bound throughout (the base run's 34,821 points over 217 ns
+at slow: 200 a cycle). Cut: the cap from 1/200 to 1/50 of a cycle (a trial at 1/25 halved the
+linearity records' points but not their CPU time, ngspice taking more iterations a step, and moved
+their phase indices 1.3 to 1.7 % against 1/100); the kicks 5 cycles apart instead of 6, read at
+cycles 3 and 4 instead of 3 to 5 (the 200-step records of the run before, read again both ways:
+gamma_dc 0.06 %, gamma_rms 0.01 % apart; 24 kicks kept, since 20 sample the cycle at other phases
+and moved the kicks' gamma_dc 1.7 % in a trial); INJ_SETTLE 40 -> 30 ns (the base run's period is
+within 1e-9 of its final value by 30 ns at slow); the base run on the kicks' breakpoints (the kick
+and base records then have the same time points; without it, in a trial at 100 steps a cycle, the
+kicks' gamma_dc read about 1 % further off the 200-step run); one frequency pass instead of two
+probe passes (74 s -> 5 s at slow). The
+evidence, every figure the rows and the review read before and after at slow and typ on 356ba5f's
+cells and fits: the runs build/byhand/jitter_{slow,typ}_{before,after} (`signoff sim
+signoff/majclk.toml jitter --corner C --out ...`, 2026-12-24), in the notes for
+docs/attempts/ci_time.md, attempt 4.
 """
 import concurrent.futures
 import math
@@ -76,8 +96,7 @@ F_TOL = 0.002              # 0.2 %
 VINT_RANGE = (0.35, 0.95)  # inside the integral pump's compliance at every corner (model fits)
 SECANT_PASSES = 3
 VINT_PROBE_STEP = 0.05     # second probe for the first secant slope
-STEPS_PER_CYCLE = 100      # base, kick, d2 and t2 records (was 200: issue 18's cut, the module's docstring)
-STEPS_LIN = 50             # d1 and t1, read for the linearity check alone (10 %)
+STEPS_PER_CYCLE = 50       # the six transients' largest step (was 200: issue 18's cut, the module's docstring)
 T_SETTLE = 30e-9           # the ring starts from its op and a kick; replica loop settled well within
 K_POINTS = 16              # bias points over one cycle
 J_KICKS = 24               # ISF kicks (toolnotes: 20 to 50)
@@ -193,9 +212,9 @@ def _freq(name, band, points, log, extra=""):
     return spice.freq_deck(name, specs, circuit, _params(band, points[0][1])[len(".param "):-1], log=log)
 
 
-def _tran(name, band, vint, f0, t_stop, extra, vectors, steps, log):
-    """One transient at `steps` steps a cycle of f0 (the largest step); writes NAME.txt (time + vectors)."""
-    t_max = 1 / (steps * f0)
+def _tran(name, band, vint, f0, t_stop, extra, vectors, log):
+    """One transient at STEPS_PER_CYCLE steps a cycle of f0 (its largest step); writes NAME.txt (time + vectors)."""
+    t_max = 1 / (STEPS_PER_CYCLE * f0)
     body = _params(band, vint) + ".options method=trap reltol=1e-4\n" + CIRCUIT.format(extra=extra) + (
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\noption numdgt=15\n"
         f"tran {t_max:.6g} {t_stop:.6g} 0 {t_max:.6g}\n"
@@ -366,20 +385,19 @@ def measure(band, vint, log=None):
                        for k, fm in enumerate(INJ_FM))
     # the base run carries the kicks' source at 0 A: its corners are the kicked run's breakpoints, so the
     # two runs take the same time steps and their crossings differ by the kicks alone
-    jobs = {"base": ("ringnoise_base", t_isf, kick_src(0.0), base_vecs, STEPS_PER_CYCLE),
-            "kick": ("ringnoise_kick", t_isf, kick_src(i_kick), ["v(o0p)", "v(o0n)"], STEPS_PER_CYCLE)}
-    for tag, amp, steps in (("d1", DRAIN_AMP, STEPS_LIN), ("d2", 2 * DRAIN_AMP, STEPS_PER_CYCLE)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"], steps)
-    for tag, amp, steps in (("t1", TAIL_AMP, STEPS_LIN), ("t2", 2 * TAIL_AMP, STEPS_PER_CYCLE)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"],
-                     steps)
+    jobs = {"base": ("ringnoise_base", t_isf, kick_src(0.0), base_vecs),
+            "kick": ("ringnoise_kick", t_isf, kick_src(i_kick), ["v(o0p)", "v(o0n)"])}
+    for tag, amp in (("d1", DRAIN_AMP), ("d2", 2 * DRAIN_AMP)):
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"])
+    for tag, amp in (("t1", TAIL_AMP), ("t2", 2 * TAIL_AMP)):
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"])
     vbp_extra = f"Ivbp vss {REPLICA_NODE} {{ivbp}}   $ DC into vbp (df/dvbp)\n"
     res = {}
     fut = {}
     with concurrent.futures.ThreadPoolExecutor(POOL) as pool:
         try:
-            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, steps, log)
-                        for tag, (name, stop, extra, vecs, steps) in jobs.items()})
+            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, log)
+                        for tag, (name, stop, extra, vecs) in jobs.items()})
             if replica:
                 fut["vbp"] = pool.submit(_vbp_gain, band, v_op, f_pass, vbp_extra, log)
             base = fut["base"].result()
