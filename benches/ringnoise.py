@@ -76,8 +76,7 @@ and moved the kicks' gamma_dc 1.7 % in a trial); INJ_SETTLE 40 -> 30 ns (the bas
 within 1e-9 of its final value by 30 ns at slow); the base run on the kicks' breakpoints (the kick
 and base records then have the same time points; without it, in a trial at 100 steps a cycle, the
 kicks' gamma_dc read about 1 % further off the 200-step run); one frequency pass instead of two
-probe passes (74 s -> 5 s at slow). The
-evidence, every figure the rows and the review read before and after at slow and typ on 356ba5f's
+probe passes (74 s -> 5 s at slow). The evidence, every figure the rows and the review read before and after at slow and typ on 356ba5f's
 cells and fits: the runs build/byhand/jitter_{slow,typ}_{before,after} (`signoff sim
 signoff/majclk.toml jitter --corner C --out ...`, 2026-12-24), in the notes for
 docs/attempts/ci_time.md, attempt 4.
@@ -96,7 +95,8 @@ F_TOL = 0.002              # 0.2 %
 VINT_RANGE = (0.35, 0.95)  # inside the integral pump's compliance at every corner (model fits)
 SECANT_PASSES = 3
 VINT_PROBE_STEP = 0.05     # second probe for the first secant slope
-STEPS_PER_CYCLE = 50       # the six transients' largest step (was 200: issue 18's cut, the module's docstring)
+STEPS_ISF = 100            # base and kick runs: steps a cycle at most (was 200: issue 18's cut, the docstring)
+STEPS_INJ = 50             # the four injection records: steps a cycle at most (was 200)
 T_SETTLE = 30e-9           # the ring starts from its op and a kick; replica loop settled well within
 K_POINTS = 16              # bias points over one cycle
 J_KICKS = 24               # ISF kicks (toolnotes: 20 to 50)
@@ -212,9 +212,9 @@ def _freq(name, band, points, log, extra=""):
     return spice.freq_deck(name, specs, circuit, _params(band, points[0][1])[len(".param "):-1], log=log)
 
 
-def _tran(name, band, vint, f0, t_stop, extra, vectors, log):
-    """One transient at STEPS_PER_CYCLE steps a cycle of f0 (its largest step); writes NAME.txt (time + vectors)."""
-    t_max = 1 / (STEPS_PER_CYCLE * f0)
+def _tran(name, band, vint, f0, t_stop, extra, vectors, steps, log):
+    """One transient at `steps` steps a cycle of f0 at most; writes NAME.txt (time + vectors)."""
+    t_max = 1 / (steps * f0)
     body = _params(band, vint) + ".options method=trap reltol=1e-4\n" + CIRCUIT.format(extra=extra) + (
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\noption numdgt=15\n"
         f"tran {t_max:.6g} {t_stop:.6g} 0 {t_max:.6g}\n"
@@ -330,9 +330,9 @@ def measure(band, vint, log=None):
     v0 = min(max(float(vint), lo), hi)
     v1 = v0 + VINT_PROBE_STEP if v0 + VINT_PROBE_STEP <= hi else v0 - VINT_PROBE_STEP
     # the caller's vint is its calibration's 800 MHz point: one pass with F_TARGET as the estimate
-    # (spice.freq_pass: 55 steps a cycle within MARGIN, 7 periods), the probe settings (6 ps steps
-    # to 53 ns, 4x its time) only where that estimate fails; the second point of the secant only
-    # where the first misses F_TOL
+    # (spice.freq_pass: step and stop time for a frequency within spice.MARGIN of it), the probe
+    # settings (6 ps steps to 53 ns, about 4x its time) only where that pass fails; the secant's
+    # second point only where the first misses F_TOL
     try:
         fa = _freq("ringnoise_f0", band, [("a", v0, F_TARGET)], log)["a"]
     except spice.SpiceError as e:
@@ -374,7 +374,8 @@ def measure(band, vint, log=None):
         pwl = ["0 0"]
         for tk in kicks:
             a = tk - KICK_W / 2 - 1e-12
-            pwl += [f"{a:.6e} 0", f"{a + 2e-12:.6e} {i:.6e}", f"{a + 2e-12 + KICK_W:.6e} {i:.6e}", f"{a + 4e-12 + KICK_W:.6e} 0"]
+            pwl += [f"{a:.6e} 0", f"{a + 2e-12:.6e} {i:.6e}", f"{a + 2e-12 + KICK_W:.6e} {i:.6e}",
+                    f"{a + 4e-12 + KICK_W:.6e} 0"]
         return "Iisf vss o0p PWL(" + " ".join(pwl) + ")   $ charge kicks into o0p\n"
     outs = ["v(o0p)", "v(o0n)", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)"]
     base_vecs = outs + ["i(vddr)", "i(vddc)", "v(vbn)"]
@@ -385,19 +386,20 @@ def measure(band, vint, log=None):
                        for k, fm in enumerate(INJ_FM))
     # the base run carries the kicks' source at 0 A: its corners are the kicked run's breakpoints, so the
     # two runs take the same time steps and their crossings differ by the kicks alone
-    jobs = {"base": ("ringnoise_base", t_isf, kick_src(0.0), base_vecs),
-            "kick": ("ringnoise_kick", t_isf, kick_src(i_kick), ["v(o0p)", "v(o0n)"])}
+    jobs = {"base": ("ringnoise_base", t_isf, kick_src(0.0), base_vecs, STEPS_ISF),
+            "kick": ("ringnoise_kick", t_isf, kick_src(i_kick), ["v(o0p)", "v(o0n)"], STEPS_ISF)}
     for tag, amp in (("d1", DRAIN_AMP), ("d2", 2 * DRAIN_AMP)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"])
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"], STEPS_INJ)
     for tag, amp in (("t1", TAIL_AMP), ("t2", 2 * TAIL_AMP)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"])
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"],
+                     STEPS_INJ)
     vbp_extra = f"Ivbp vss {REPLICA_NODE} {{ivbp}}   $ DC into vbp (df/dvbp)\n"
     res = {}
     fut = {}
     with concurrent.futures.ThreadPoolExecutor(POOL) as pool:
         try:
-            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, log)
-                        for tag, (name, stop, extra, vecs) in jobs.items()})
+            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, steps, log)
+                        for tag, (name, stop, extra, vecs, steps) in jobs.items()})
             if replica:
                 fut["vbp"] = pool.submit(_vbp_gain, band, v_op, f_pass, vbp_extra, log)
             base = fut["base"].result()
