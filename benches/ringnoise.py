@@ -15,8 +15,8 @@ made in this call; nothing is cached.
    four times its cost, only where that pass fails); more than 0.2 % off 800 MHz, a second point at
    vint + 50 mV, and vint moves by secant (at most 3 passes) inside VINT_RANGE. A target out of
    reach leaves vint at the range's edge: the call goes on there and says so (vint_in_reach = 0, and
-   f0_hz is the frequency actually simulated). Then one unkicked transient (base) at STEPS_PER_CYCLE
-   = 50 steps a cycle at most (trap, reltol 1e-4), carrying step 4's kick source at 0 A so that its
+   f0_hz is the frequency actually simulated). Then one unkicked transient (base) at STEPS_ISF = 100
+   steps a cycle at most (trap, reltol 1e-4), carrying step 4's kick source at 0 A so that its
    breakpoints, and so its time steps, are the kicked run's: f0, the stage-0 differential amplitude,
    ring_core + ring_ctrl supply power, and the six stage outputs at K_POINTS phases of one cycle.
 2. Additive (ring_thermal). At each of those phases the six outputs are forced by ideal sources
@@ -67,19 +67,24 @@ of reach at 1.37 GHz, took 18.2 minutes of wall time on the shared machine (inje
 
 CPU (issue 18, part 2). The six transients were nearly all of the jitter bench's 18 to 20
 CPU-minutes a corner, and their step cap bound throughout (the base run's 34,821 points over 217 ns
-at slow: 200 a cycle). Cut: the cap from 1/200 to 1/50 of a cycle (a trial at 1/25 halved the
-linearity records' points but not their CPU time, ngspice taking more iterations a step, and moved
-their phase indices 1.3 to 1.7 % against 1/100); the kicks 5 cycles apart instead of 6, read at
-cycles 3 and 4 instead of 3 to 5 (the 200-step records of the run before, read again both ways:
-gamma_dc 0.06 %, gamma_rms 0.01 % apart; 24 kicks kept, since 20 sample the cycle at other phases
-and moved the kicks' gamma_dc 1.7 % in a trial); INJ_SETTLE 40 -> 30 ns (the base run's period is
-within 1e-9 of its final value by 30 ns at slow); the base run on the kicks' breakpoints (the kick
-and base records then have the same time points; without it, in a trial at 100 steps a cycle, the
-kicks' gamma_dc read about 1 % further off the 200-step run); one frequency pass instead of two
-probe passes (74 s -> 5 s at slow). The evidence, every figure the rows and the review read before and after at slow and typ on 356ba5f's
-cells and fits: the runs build/byhand/jitter_{slow,typ}_{before,after} (`signoff sim
-signoff/majclk.toml jitter --corner C --out ...`, 2026-12-24), in the notes for
-docs/attempts/ci_time.md, attempt 4.
+at slow: 200 a cycle). Cut:
+- the injection records (STEPS_INJ) from 200 to 50 steps a cycle at most; a trial at 25 halved the
+  points but not the CPU time (more iterations a step) and moved the phase indices 1.3 to 1.7 %;
+- the base and kick runs (STEPS_ISF) from 200 to 100; at 50 the kicks' gamma_rms moved 1.8 % at typ
+  and the ISF cross-check 0.13 dB (trap's phase error goes as the step squared, of the order of
+  (2 pi/50)^2 = 1.6 %);
+- the kicks 5 cycles apart instead of 6, read at cycles 3 and 4 instead of 3 to 5: the 200-step
+  records of the runs before, read again both ways, agree within 0.06 % (gamma_dc) at slow and
+  0.004 % at typ; 24 kicks kept, since 20 sample the cycle at other phases and moved the kicks'
+  gamma_dc 1.7 % in a trial at slow;
+- the base run carries the kicks' source at 0 A: the kick and base records then have the same time
+  points (without it, in a trial at 100 steps, the kicks' gamma_dc read about 1 % further off);
+- INJ_SETTLE 40 -> 30 ns: the base run's period is within 1e-9 of its final value by 30 ns at slow;
+- one frequency pass with 800 MHz as its estimate instead of two probe passes (74 s -> 5 s at slow).
+The evidence, every figure that the rows and the review read, before and after, at slow and typ on
+356ba5f's cells and fits: the runs build/byhand/jitter_{slow,typ}_{before,after} (`signoff sim
+signoff/majclk.toml jitter --corner C --out ...`, 2026-12-24), tabled for docs/attempts/ci_time.md,
+attempt 4.
 """
 import concurrent.futures
 import math
