@@ -53,10 +53,12 @@ from small-signal noise, linear conversions and the model's linear loop, not a m
    each source free-running and closed-loop, dBc/Hz) for tools/plot_phase_noise.py.
 
 CPU (issue 18, part 2): 18.4 CPU-minutes at slow and 18.1 at typ by hand at 356ba5f, nearly all of it
-ringnoise's six ring transients (benches/ringnoise.py, its docstring says what was cut there); here
-step 5's transient runs 32 ns instead of 50 (fb's first pulse and the PFDs' first reset; the slopes'
-medians move the PFD and divider part 0.7 %, 0.002 ps at slow). The figures before and after at
-slow and typ: the runs build/byhand/jitter_{slow,typ}_{before,after} (2026-12-24).
+ringnoise's six ring transients; 5.9 and 6.3 after the cut, by hand at 4c29518 with the machine at a
+load of 12 to 15 on 8 cores (benches/ringnoise.py's docstring says what was cut there). Here step
+5's transient runs 32 ns instead of 50 (fb's first pulse and the PFDs' first reset; the slopes'
+medians move the PFD and divider part 0.7 % at slow, 0.002 ps). The figures before and after at slow
+and typ: the runs build/byhand/jitter_{slow,typ}_{before,after} (2026-12-24): rj 60.815 -> 60.822 ps
+at slow, FoM -126.030 -> -126.028 dB at typ, each source within 0.07 ps.
 """
 import copy
 import importlib.util

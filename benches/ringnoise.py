@@ -81,10 +81,12 @@ at slow: 200 a cycle). Cut:
   points (without it, in a trial at 100 steps, the kicks' gamma_dc read about 1 % further off);
 - INJ_SETTLE 40 -> 30 ns: the base run's period is within 1e-9 of its final value by 30 ns at slow;
 - one frequency pass with 800 MHz as its estimate instead of two probe passes (74 s -> 5 s at slow).
-The evidence, every figure that the rows and the review read, before and after, at slow and typ on
-356ba5f's cells and fits: the runs build/byhand/jitter_{slow,typ}_{before,after} (`signoff sim
-signoff/majclk.toml jitter --corner C --out ...`, 2026-12-24), tabled for docs/attempts/ci_time.md,
-attempt 4.
+The evidence, every figure that the rows and the review read, before (356ba5f) and after (4c29518),
+at slow and typ on 356ba5f's cells and fits: the runs build/byhand/jitter_{slow,typ}_{before,after}
+(`signoff sim signoff/majclk.toml jitter --corner C --out ...`, 2026-12-24), tabled for
+docs/attempts/ci_time.md, attempt 4: rj 60.815 -> 60.822 ps at slow, each source within 0.07 ps,
+L(1 MHz) and FoM within 0.003 dB, the ISF cross-check 0.242 -> 0.259 dB at slow and 0.111 -> 0.127 dB
+at typ; the bench's CPU 18.4 -> 5.9 minutes at slow and 18.1 -> 6.3 at typ.
 """
 import concurrent.futures
 import math
