@@ -51,6 +51,14 @@ from small-signal noise, linear conversions and the model's linear loop, not a m
    (free-running ring with its tail path, DR-10's -96 dBc/Hz budget at slow), fom_db, ringnoise's
    figures (as ring_*), wall and CPU minutes. Writes phase_noise.csv in SIGNOFF_DIR (offset grid,
    each source free-running and closed-loop, dBc/Hz) for tools/plot_phase_noise.py.
+
+CPU (issue 18, part 2): 18.4 CPU-minutes at slow and 18.1 at typ by hand at 356ba5f, nearly all of it
+ringnoise's six ring transients; 5.9 and 6.3 after the cut, by hand at 4c29518 with the machine at a
+load of 12 to 15 on 8 cores (benches/ringnoise.py's docstring says what was cut there). Here step
+5's transient runs 32 ns instead of 50 (fb's first pulse and the PFDs' first reset; the slopes'
+medians move the PFD and divider part 0.7 % at slow, 0.002 ps). The figures before and after at slow
+and typ: the runs build/byhand/jitter_{slow,typ}_{before,after} (2026-12-24): rj 60.815 -> 60.822 ps
+at slow, FoM -126.030 -> -126.028 dB at typ, each source within 0.07 ps.
 """
 import copy
 import importlib.util
@@ -263,7 +271,9 @@ def edge_deck(f0, run):
             "Xpfa ref ref en upa upba dna dnba lkda vdd vss pfd   $ aligned: the reset pulse and the up path\n"
             "Cua upa vss 8f\nCuba upba vss 8f\nCda dna vss 8f\nCdba dnba vss 8f\n" + inj +
             ".control\nset num_threads=1\n" + acs +
-            "tran 2p 50n 0 10p\nset wr_singlescale\nset wr_vecnames\n"
+            # 32 ns: fb's first rise and fall (24.8, 29.8 ns at slow) and the PFDs' first reset at 25 ns
+            # (was 50 ns, which added a second fb pulse: issue 18's cut, the docstring)
+            "tran 2p 32n 0 10p\nset wr_singlescale\nset wr_vecnames\n"
             f"wrdata {run}/edges.txt " + " ".join(f"v({nd})" for nd in nodes) + "\n"
             "let vh = v(vdd)[0]/2\n"
             "meas tran wreset trig v(upa) val=$&vh rise=2 targ v(upa) val=$&vh fall=2\n"

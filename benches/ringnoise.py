@@ -10,12 +10,15 @@ made in this call; nothing is cached.
 
 1. Operating point. bias (en = 1), ring_ctrl at `band` with vint from an ideal source, vpp = vpn = vcm
    and ring_core as spice.ring_bench wires them (10 fF d2s load on o2p, o2n), each of ring_core and
-   ring_ctrl on its own supply source. The frequency passes of spice.freq_pass find f at vint; more
-   than 0.2 % off 800 MHz, vint moves by secant (at most 3 passes) inside VINT_RANGE. A target out of
+   ring_ctrl on its own supply source. One frequency pass of spice.freq_pass finds f at vint, with
+   800 MHz as its estimate (the caller's vint is its calibration's 800 MHz point; the probe settings,
+   four times its cost, only where that pass fails); more than 0.2 % off 800 MHz, a second point at
+   vint + 50 mV, and vint moves by secant (at most 3 passes) inside VINT_RANGE. A target out of
    reach leaves vint at the range's edge: the call goes on there and says so (vint_in_reach = 0, and
-   f0_hz is the frequency actually simulated). Then one unkicked transient (base) at 200 steps a
-   cycle (trap, reltol 1e-4): f0, the stage-0 differential amplitude, ring_core + ring_ctrl supply
-   power, and the six stage outputs at K_POINTS phases of one cycle.
+   f0_hz is the frequency actually simulated). Then one unkicked transient (base) at STEPS_ISF = 100
+   steps a cycle at most (trap, reltol 1e-4), carrying step 4's kick source at 0 A so that its
+   breakpoints, and so its time steps, are the kicked run's: f0, the stage-0 differential amplitude,
+   ring_core + ring_ctrl supply power, and the six stage outputs at K_POINTS phases of one cycle.
 2. Additive (ring_thermal). At each of those phases the six outputs are forced by ideal sources
    (ring_core itself intact; vbn from an ideal source at its base-run mean, so ring_ctrl's noise is
    left to the tail path; ib an ideal 10 uA; vbp held at its own op value through 1 Ohm, so the
@@ -61,6 +64,29 @@ made in this call; nothing is cached.
 Parallel: POOL = 2 ngspice processes at a time inside the call. One call at typ on the drawn ring, out
 of reach at 1.37 GHz, took 18.2 minutes of wall time on the shared machine (injection transients
 440 s each); at 800 MHz the same records need about half the time steps.
+
+CPU (issue 18, part 2). The six transients were nearly all of the jitter bench's 18 to 20
+CPU-minutes a corner, and their step cap bound throughout (the base run's 34,821 points over 217 ns
+at slow: 200 a cycle). Cut:
+- the injection records (STEPS_INJ) from 200 to 50 steps a cycle at most; a trial at 25 halved the
+  points but not the CPU time (more iterations a step) and moved the phase indices 1.3 to 1.7 %;
+- the base and kick runs (STEPS_ISF) from 200 to 100; at 50 the kicks' gamma_rms moved 1.8 % at typ
+  and the ISF cross-check 0.13 dB (trap's phase error goes as the step squared, of the order of
+  (2 pi/50)^2 = 1.6 %);
+- the kicks 5 cycles apart instead of 6, read at cycles 3 and 4 instead of 3 to 5: the 200-step
+  records of the runs before, read again both ways, agree within 0.06 % (gamma_dc) at slow and
+  0.004 % at typ; 24 kicks kept, since 20 sample the cycle at other phases and moved the kicks'
+  gamma_dc 1.7 % in a trial at slow;
+- the base run carries the kicks' source at 0 A: the kick and base records then have the same time
+  points (without it, in a trial at 100 steps, the kicks' gamma_dc read about 1 % further off);
+- INJ_SETTLE 40 -> 30 ns: the base run's period is within 1e-9 of its final value by 30 ns at slow;
+- one frequency pass with 800 MHz as its estimate instead of two probe passes (74 s -> 5 s at slow).
+The evidence, every figure that the rows and the review read, before (356ba5f) and after (4c29518),
+at slow and typ on 356ba5f's cells and fits: the runs build/byhand/jitter_{slow,typ}_{before,after}
+(`signoff sim signoff/majclk.toml jitter --corner C --out ...`, 2026-12-24), tabled for
+docs/attempts/ci_time.md, attempt 4: rj 60.815 -> 60.822 ps at slow, each source within 0.07 ps,
+L(1 MHz) and FoM within 0.003 dB, the ISF cross-check 0.242 -> 0.259 dB at slow and 0.111 -> 0.127 dB
+at typ; the bench's CPU 18.4 -> 5.9 minutes at slow and 18.1 -> 6.3 at typ.
 """
 import concurrent.futures
 import math
@@ -76,12 +102,13 @@ F_TOL = 0.002              # 0.2 %
 VINT_RANGE = (0.35, 0.95)  # inside the integral pump's compliance at every corner (model fits)
 SECANT_PASSES = 3
 VINT_PROBE_STEP = 0.05     # second probe for the first secant slope
-STEPS_PER_CYCLE = 200      # phase-noise transients (toolnotes)
+STEPS_ISF = 100            # base and kick runs: steps a cycle at most (was 200: issue 18's cut, the docstring)
+STEPS_INJ = 50             # the four injection records: steps a cycle at most (was 200)
 T_SETTLE = 30e-9           # the ring starts from its op and a kick; replica loop settled well within
 K_POINTS = 16              # bias points over one cycle
-J_KICKS = 24               # ISF kicks
-M_CYCLES = 6               # cycles between kicks: the amplitude's disturbance dies in ~2 cycles
-READ_CYCLES = (3, 5)       # cycles after a kick whose crossings give its phase step
+J_KICKS = 24               # ISF kicks (toolnotes: 20 to 50)
+M_CYCLES = 5               # cycles between kicks: the amplitude's disturbance dies in ~2 cycles (was 6)
+READ_CYCLES = (3, 4)       # cycles after a kick whose crossings give its phase step (was 3 to 5)
 Q_KICK = 1e-15             # 1 fC in 10 ps: a few % of the node charge (linear)
 KICK_W = 8e-12             # flat top; 2 ps edges: charge = I * (KICK_W + 2 ps)
 # reader needs >= 4 periods of fm: 200 ns at 20 MHz; the tones 40 MHz apart are 8.4 bins of the
@@ -90,7 +117,7 @@ KICK_W = 8e-12             # flat top; 2 ps edges: charge = I * (KICK_W + 2 ps)
 INJ_FM = (20e6, 60e6, 100e6)
 INJ_RECORD = 210e-9
 INJ_WHOLE = 200e-9         # the tail's supply-current read: whole periods of every tone (4, 12, 20)
-INJ_SETTLE = 40e-9
+INJ_SETTLE = 30e-9         # as T_SETTLE (was 40 ns)
 DRAIN_AMP = 0.2e-6         # A peak per tone, and twice that (linearity): 0.2 uA read beta 0.031 at 10 MHz (typ, drawn
                            # ring at 1.37 GHz, run typ_x), so 0.4 uA about the same at 20 MHz (beta ~ I/fm);
                            # 2 uA read 0.33 on the schematic, outside the reader's range
@@ -192,9 +219,9 @@ def _freq(name, band, points, log, extra=""):
     return spice.freq_deck(name, specs, circuit, _params(band, points[0][1])[len(".param "):-1], log=log)
 
 
-def _tran(name, band, vint, f0, t_stop, extra, vectors, log):
-    """One transient at STEPS_PER_CYCLE steps a cycle of f0; writes NAME.txt (time + vectors)."""
-    t_max = 1 / (STEPS_PER_CYCLE * f0)
+def _tran(name, band, vint, f0, t_stop, extra, vectors, steps, log):
+    """One transient at `steps` steps a cycle of f0 at most; writes NAME.txt (time + vectors)."""
+    t_max = 1 / (steps * f0)
     body = _params(band, vint) + ".options method=trap reltol=1e-4\n" + CIRCUIT.format(extra=extra) + (
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\noption numdgt=15\n"
         f"tran {t_max:.6g} {t_stop:.6g} 0 {t_max:.6g}\n"
@@ -309,8 +336,18 @@ def measure(band, vint, log=None):
     lo, hi = VINT_RANGE
     v0 = min(max(float(vint), lo), hi)
     v1 = v0 + VINT_PROBE_STEP if v0 + VINT_PROBE_STEP <= hi else v0 - VINT_PROBE_STEP
-    f = _freq("ringnoise_f0", band, [("a", v0, None), ("b", v1, None)], log)
-    pts = [(v0, f["a"]), (v1, f["b"])]
+    # the caller's vint is its calibration's 800 MHz point: one pass with F_TARGET as the estimate
+    # (spice.freq_pass: step and stop time for a frequency within spice.MARGIN of it), the probe
+    # settings (6 ps steps to 53 ns, about 4x its time) only where that pass fails; the secant's
+    # second point only where the first misses F_TOL
+    try:
+        fa = _freq("ringnoise_f0", band, [("a", v0, F_TARGET)], log)["a"]
+    except spice.SpiceError as e:
+        _log(log, f"the pass at vint {v0:.4f} V with 800 MHz as its estimate failed ({e}): probe settings")
+        fa = _freq("ringnoise_f0p", band, [("a", v0, None)], log)["a"]
+    pts = [(v0, fa)]
+    if abs(fa / F_TARGET - 1) > F_TOL:
+        pts.append((v1, _freq("ringnoise_f0b", band, [("b", v1, None)], log)["b"]))
     in_reach = 1
     passes = 0
     while abs(pts[0][1] / F_TARGET - 1) > F_TOL and passes < SECANT_PASSES:
@@ -339,12 +376,14 @@ def measure(band, vint, log=None):
     kicks = [t_kick0 + (j * M_CYCLES + j / J_KICKS) * T for j in range(J_KICKS)]
     t_isf = kicks[-1] + (M_CYCLES + 1) * T
     i_kick = Q_KICK / (KICK_W + 2e-12)
-    pwl = ["0 0"]
-    for tk in kicks:
-        a = tk - KICK_W / 2 - 1e-12
-        pwl += [f"{a:.6e} 0", f"{a + 2e-12:.6e} {i_kick:.6e}", f"{a + 2e-12 + KICK_W:.6e} {i_kick:.6e}",
-                f"{a + 4e-12 + KICK_W:.6e} 0"]
-    kick_src = "Iisf vss o0p PWL(" + " ".join(pwl) + ")   $ charge kicks into o0p\n"
+
+    def kick_src(i):
+        pwl = ["0 0"]
+        for tk in kicks:
+            a = tk - KICK_W / 2 - 1e-12
+            pwl += [f"{a:.6e} 0", f"{a + 2e-12:.6e} {i:.6e}", f"{a + 2e-12 + KICK_W:.6e} {i:.6e}",
+                    f"{a + 4e-12 + KICK_W:.6e} 0"]
+        return "Iisf vss o0p PWL(" + " ".join(pwl) + ")   $ charge kicks into o0p\n"
     outs = ["v(o0p)", "v(o0n)", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)"]
     base_vecs = outs + ["i(vddr)", "i(vddc)", "v(vbn)"]
     t_inj = INJ_SETTLE + INJ_RECORD
@@ -352,19 +391,22 @@ def measure(band, vint, log=None):
     def tones(node_from, node_to, amp):
         return "".join(f"Iinj{k} {node_from} {node_to} SIN(0 {amp:.4e} {fm:.6g} 0 0 0)\n"
                        for k, fm in enumerate(INJ_FM))
-    jobs = {"base": ("ringnoise_base", t_isf, "", base_vecs),
-            "kick": ("ringnoise_kick", t_isf, kick_src, ["v(o0p)", "v(o0n)"])}
+    # the base run carries the kicks' source at 0 A: its corners are the kicked run's breakpoints, so the
+    # two runs take the same time steps and their crossings differ by the kicks alone
+    jobs = {"base": ("ringnoise_base", t_isf, kick_src(0.0), base_vecs, STEPS_ISF),
+            "kick": ("ringnoise_kick", t_isf, kick_src(i_kick), ["v(o0p)", "v(o0n)"], STEPS_ISF)}
     for tag, amp in (("d1", DRAIN_AMP), ("d2", 2 * DRAIN_AMP)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"])
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "o0p", amp), ["v(o2p)", "v(o2n)"], STEPS_INJ)
     for tag, amp in (("t1", TAIL_AMP), ("t2", 2 * TAIL_AMP)):
-        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"])
+        jobs[tag] = (f"ringnoise_{tag}", t_inj, tones("vss", "vbn", amp), ["v(o2p)", "v(o2n)", "i(vddr)", "v(vbn)"],
+                     STEPS_INJ)
     vbp_extra = f"Ivbp vss {REPLICA_NODE} {{ivbp}}   $ DC into vbp (df/dvbp)\n"
     res = {}
     fut = {}
     with concurrent.futures.ThreadPoolExecutor(POOL) as pool:
         try:
-            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, log)
-                        for tag, (name, stop, extra, vecs) in jobs.items()})
+            fut.update({tag: pool.submit(_tran, name, band, v_op, f_pass, stop, extra, vecs, steps, log)
+                        for tag, (name, stop, extra, vecs, steps) in jobs.items()})
             if replica:
                 fut["vbp"] = pool.submit(_vbp_gain, band, v_op, f_pass, vbp_extra, log)
             base = fut["base"].result()
