@@ -3,12 +3,10 @@ blk_d2s: differential-to-single-ended buffer: duty, delay and power under the se
 * 16 real sg13g2_dfrbp_1 clock pins (D from their own Q_N, so they toggle; RESET_B high) plus the
 * cell's 150 fF wire (cw_out); clk_div drives 15 fF (prescaler input) plus the cell's 5 fF wire.
 * The flops run from their own supply, so power_mw is the buffer's alone (from vdd, with the ib
-* leg's 10 uA).  Runs: 950 MHz (duty, delay), 800 MHz (power), 600 MHz, 950 MHz from 0.4 V, and
-* the small-swing case: 0.15 V peak to peak each side around 0.95 V (the ring's smallest swing,
-* 0.2 V at slow_cold, less a margin) at 1950 MHz (1.15 x band 15's high edge at slow_cold,
-* 1664 MHz), with the leg at 6.3 uA (blk_bias's ib_ua at slow_cold), at every corner.  Its
-* small_cycles counts input cycles between the 1st and 21st clk_out rising edges after 12 ns
-* (20 when d2s follows), small_div_cycles the same on clk_div; -1 when an edge is missing.
+* leg's 10 uA).  Runs: 950 MHz (duty, delay) and 800 MHz (power), what the block's budgets read.
+* The block's other runs (600 MHz, 950 MHz from 0.4 V, and the small-swing case at 1950 MHz that
+* the d2s repair is judged by at every corner) are benches/blk_d2s_range.sp, bench blk_d2s_range,
+* by hand: the same circuit and runs, split off so that `make test` runs only what the budgets read.
 * Duty: mean over 10 cycles after 12 ns (settled by ~10 ns in a transient), from vdd/2 crossings;
 * a crossing not found leaves its vector at 0 and the figure reads -1.
 * signoff adds the corner's models, .param vdd, .temp and the cells.
@@ -43,7 +41,7 @@ XF15 q15 qn15 clk_out qn15 vddf vddf 0 sg13g2_dfrbp_1
 set num_threads=1
 option method=trap
 let run = 1
-while run le 5
+while run le 2
   if run eq 1
     alterparam fin=950e6
     alterparam lo=0.6

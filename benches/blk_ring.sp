@@ -1,16 +1,16 @@
-blk_ring: ring_ctrl driving ring_core; band ends, gains, bounded top, power and swing
+blk_ring: ring_ctrl driving ring_core; the band plan's ends, power and swing (the block's budgets)
 * Ideal sources stand for bias (vr, vmid, vsw, ib legs), cp_int (vint), cp_prop (vpp, vpn) and the
 * logic (band bits, fast). fast = 1 for the first 45 ns settles the bank reference quickly; each
 * pass measures 8 periods after 70 ns. o2p/o2n carry the d2s input (10 fF each).
-* Passes (band, vint, vpp - vpn): b0 0.3 / b0 0.9 / b15 0.3 / b15 0.9 (the band plan's ends, the
-* 0.3 V and vdd - 0.3 V compliance floor; plan: band 0 low <= 540 MHz, band 15 high >= 1050 MHz) /
-* b8 0.6 / b8 0.5 and 0.7 (Kvi) / b8 0.6 at -0.1 and +0.1 (Kvp) / b15 vdd +0.6 (bounded top) /
-* b5 0.6 for power_mw, swing_v and f_pwr_mhz (band 5 at vmid is near 800 MHz at typ with this
-* centring) / b0 and b15 at 0.5, 0.6 and 0.7 for Kvi/f at both ends (RV-1: Kvi/f about the same
-* in every band; kvif_* in 1/V, kvp_kvi the proportional pair against the integral one).
+* Passes (band, vint): b0 0.3 / b15 0.9 (the band plan's ends at the 0.3 V and vdd - 0.3 V
+* compliance floor; plan: band 0 low <= 540 MHz, band 15 high >= 1050 MHz) / b5 0.6 for power_mw,
+* swing_v and f_pwr_mhz (band 5 at vmid is near 800 MHz at typ with this centring).
+* The block's other passes (band 0's high and band 15's low edge, Kvi and Kvp at band 8, the bounded
+* top, Kvi/f at both ends: RV-1) are benches/blk_ring_gain.sp, bench blk_ring_gain, by hand: the
+* same circuit and passes, split off so that `make test` runs only what the budgets read.
 * vsw = vmid (vdd/2), the tap the pll top uses (ring_core no longer uses it: its swing follows an
 * internal pmos reference). Time step 10 ps: 50 a cycle at 2 GHz. amp_min_v: the least peak of
-* v(o0p) - v(o0n) over the passes' windows (a ring ringing down instead of oscillating reads low).
+* v(o0p) - v(o0n) over these passes' windows (a ring ringing down instead of oscillating reads low).
 
 .param b3=1 b2=0 b1=0 b0=0 vintv=0.6 vpd=0
 
@@ -41,11 +41,11 @@ Cd2sn o2n 0 10f
 set num_threads=1
 option method=trap
 * case: name band vint vpd
-let nc = 17
-compose cb   values 0   0   15  15  8   8   8   8    8   15  5   0   0   0   15  15  15
-compose cv   values 0.3 0.9 0.3 0.9 0.6 0.5 0.7 0.6  0.6 1.2 0.6 0.5 0.6 0.7 0.5 0.6 0.7
-compose cp   values 0   0   0   0   0   0   0   (-0.1) 0.1 0.6 0  0   0   0   0   0   0
-let fres = vector(17)
+let nc = 3
+compose cb   values 0   15  5
+compose cv   values 0.3 0.9 0.6
+compose cp   values 0   0   0
+let fres = vector(3)
 let amin = 10
 let pw = 0
 let sw = 0
@@ -78,7 +78,7 @@ while k < nc
   if am < amin
     let amin = am
   end
-  if k = 10
+  if k = 2
     meas tran ir avg i(Vddr) from=70n to=100n
     meas tran ic avg i(Vddc) from=70n to=100n
     meas tran omax max v(o0p) from=70n to=100n
@@ -90,22 +90,11 @@ while k < nc
   let k = k + 1
 end
 let f_b0_lo = fres[0]/1e6
-let f_b0_hi = fres[1]/1e6
-let f_b15_lo = fres[2]/1e6
-let f_b15_hi = fres[3]/1e6
-let f_b8_mid = fres[4]/1e6
-let kvi_mhz_v = (fres[6] - fres[5])/0.2/1e6
-let kvp_mhz_v = (fres[8] - fres[7])/0.2/1e6
-let f_top_mhz = fres[9]/1e6
+let f_b15_hi = fres[1]/1e6
 let power_mw = pw
-let f_pwr_mhz = fres[10]/1e6
+let f_pwr_mhz = fres[2]/1e6
 let swing_v = sw
-let kvif_b0 = (fres[13] - fres[11])/0.2/fres[12]
-let kvif_b8 = (fres[6] - fres[5])/0.2/fres[4]
-let kvif_b15 = (fres[16] - fres[14])/0.2/fres[15]
-let kvp_kvi = (fres[8] - fres[7])/(fres[6] - fres[5])
 let amp_min_v = amin
-print f_b0_lo f_b0_hi f_b15_lo f_b15_hi f_b8_mid kvi_mhz_v kvp_mhz_v f_top_mhz power_mw f_pwr_mhz swing_v
-print kvif_b0 kvif_b8 kvif_b15 kvp_kvi amp_min_v
+print f_b0_lo f_b15_hi power_mw f_pwr_mhz swing_v amp_min_v
 .endc
 .end
