@@ -17,6 +17,17 @@ Steps, each a tool run whose failure stops the bench with a non-zero exit:
   5. The kit's KLayout LVS (run_lvs.py, deep mode) of 6_final.gds against the routed netlist
      (step 2's CDL, with the kit cells' CDL subcircuits).
 
+`--through STAGE` (synth, floorplan or place; by hand, and the planted fault flow_ref_period's
+command): ORFS from scratch up to that stage only (`make -C flow UPTO=STAGE`), then flow/early.tcl
+at each corner on the stage's database with ideal clocks and no parasitics (there is no tree and
+no wire yet): prints setup_slack_ns and hold_slack_ns (worst over the corners), each corner's, and
+wall and CPU minutes, and exits 1 when the setup slack is negative. A quick look at whether the
+constraints close, in a minute or two; the whole bench above is what the rows judge. The early
+slack leaves out the wires (optimistic) and the buffering of high-fanout nets that placement adds
+(pessimistic): ORFS's floorplan repairs setup to its 0.05 ns margin, so the clean logic reads
++0.068 ns at slow after floorplan, the planted fault -2.856 ns (by hand, 2026-12-24, 30 and 35
+seconds). Work folder: $SIGNOFF_DIR, else build/flow/STAGE.
+
 Prints, one `name = number` a line:
   setup_slack_ns, hold_slack_ns          worst over the corners; and setup_slack_slow_ns ...
   violations                             the sum of the counts below
@@ -26,6 +37,7 @@ Prints, one `name = number` a line:
   lvs_errors                             unmatched nets, devices, pins and subcircuits
   wall_minutes, cpu_minutes              (benches/runtime.py)
 """
+import argparse
 import json
 import os
 import pathlib
@@ -45,6 +57,8 @@ PLATFORM = "ihp-sg13g2"
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 THREADS = "2"
+# --through: the ORFS target and the database it leaves
+EARLY = {"synth": "1_synth.odb", "floorplan": "2_floorplan.odb", "place": "3_place.odb"}
 
 
 def die(msg):
@@ -83,16 +97,18 @@ def figures(text, names, where):
     return out
 
 
-def orfs(work):
-    """Step 1: the flow from scratch; returns its results, reports and logs folders."""
+def orfs(work, upto="finish"):
+    """Step 1: the flow from scratch (to ORFS target `upto`); returns its results, reports and
+    logs folders."""
     orfs_dir = work / "orfs"
     if orfs_dir.exists():
         shutil.rmtree(orfs_dir)
     orfs_dir.mkdir(parents=True)
-    run(["make", "-C", str(FLOW), f"WORK={orfs_dir}"], work / "orfs.log")
+    run(["make", "-C", str(FLOW), f"WORK={orfs_dir}", f"UPTO={upto}"], work / "orfs.log")
     sub = pathlib.Path(PLATFORM) / DESIGN / "base"
     res, rep, logs = orfs_dir / "results" / sub, orfs_dir / "reports" / sub, orfs_dir / "logs" / sub
-    for f in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
+    wanted = [EARLY[upto]] if upto in EARLY else ["6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"]
+    for f in wanted:
         if not (res / f).is_file():
             die(f"the flow left no {res / f}")
     return res, rep, logs
@@ -118,6 +134,45 @@ def sta(work, res):
             names += ["antenna_violations", "unrouted_nets", "instances", "die_area_um2"]
         out.update(figures(text, names, f"report at {corner}"))
     return out
+
+
+def early_sta(work, odb, stage):
+    """--through: flow/early.tcl at each corner on the stage's database (ideal clocks, no wires)."""
+    platform = pathlib.Path(env("FLOW_HOME")) / "platforms" / PLATFORM
+    out = {}
+    for corner, lib in CORNERS.items():
+        text = run(["openroad", "-no_init", "-threads", THREADS, "-exit", str(FLOW / "early.tcl")],
+                   work / f"early_{corner}.log",
+                   extra_env={"CORNER": corner, "LIB": str(platform / "lib" / lib), "ODB": str(odb),
+                              "SDC": str(FLOW / "constraint.sdc"), "OUT": str(work)})
+        if re.search(r"^\[ERROR", text, re.M):
+            die(f"openroad reported an error at {corner} (see {work}/early_{corner}.log)")
+        out.update(figures(text, [f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns",
+                                  f"tns_{corner}_ns"], f"{stage} check at {corner}"))
+    return out
+
+
+def through(stage):
+    """--through STAGE: ORFS up to the stage, its slacks at each corner; exit 1 on negative setup."""
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / stage).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    res, _, _ = orfs(work, stage)
+    f = early_sta(work, res / EARLY[stage], stage)
+    setup = min(f[f"setup_slack_{c}_ns"] for c in CORNERS)
+    hold = min(f[f"hold_slack_{c}_ns"] for c in CORNERS)
+    print(f"# after {stage}: ideal clocks, no parasitics (flow/early.tcl)")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    for c in CORNERS:
+        print(f"setup_slack_{c}_ns = {f[f'setup_slack_{c}_ns']:.4f}")
+        print(f"hold_slack_{c}_ns = {f[f'hold_slack_{c}_ns']:.4f}")
+        print(f"tns_{c}_ns = {f[f'tns_{c}_ns']:.4f}")
+    runtime.report()
+    if setup < 0:
+        print(f"flow: the setup slack after {stage} is negative ({setup:.4f} ns; "
+              f"see {work}/slow_early_paths.rpt)")
+        return 1
+    return 0
 
 
 def drt_drc(res, rep, logs):
@@ -211,6 +266,12 @@ def lvs(work, gds):
 
 
 def main():
+    ap = argparse.ArgumentParser(description="majclk_ctrl's flow bench (see the module's docstring)")
+    ap.add_argument("--through", choices=sorted(EARLY),
+                    help="stop after this ORFS stage and check its setup slack (ideal clocks)")
+    args = ap.parse_args()
+    if args.through:
+        return through(args.through)
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / "bench")
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
