@@ -71,7 +71,9 @@ alter vt3 dc=0
 alter vt2 dc=0
 alter vt1 dc=0
 alter vt0 dc=0
-tran 10p 320n
+* at most 100 ps a step (breakpoints at the pulse edges): against a 10 ps cap (typ, 2026-12-24)
+* fp_mhz 8.9441 -> 8.94435, vstep2_mv 33.3268 -> 33.3278, vstep_mv unchanged; 63 -> 9 s
+tran 10p 320n 0 100p
 let vdif = v(vpp)-v(vpn)
 meas tran v2 find vdif at=7n
 meas tran vpl find vdif at=319n

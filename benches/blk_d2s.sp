@@ -74,7 +74,9 @@ while run le 2
     let fr = 1950e6
     let tstop = 12n + 22.5/fr
   end
-  let tstep = 1/(200*fr)
+  * 100 steps a cycle: against 200 (typ, 2026-12-24) duty_pct 50.1583 -> 50.1581, duty800_pct
+  * 50.0382 -> 50.0342, power_mw 1.2768 -> 1.27746, delay_ps 308.44 -> 308.80; 79 -> 59 s
+  let tstep = 1/(100*fr)
   tran $&tstep $&tstop 0 $&tstep
   let vm = 0.5*v(vdd)[0]
   let bad = 0

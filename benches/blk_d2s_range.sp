@@ -2,7 +2,8 @@ blk_d2s_range: d2s at the ends of its range: 600 MHz, 950 MHz from 0.4 V, and th
 * The block bench's runs that no budget of tests/test_blocks.py reads, split off blk_d2s.sp (which
 * keeps the 950 MHz duty and delay and the 800 MHz power) so that `make test` does not run them; by
 * hand: `signoff sim signoff/majclk.toml blk_d2s_range --corner C`. The circuit, load and runs are
-* blk_d2s.sp's, each run from the same reset, so each figure is the one the joined deck printed.
+* blk_d2s.sp's, each run from the same reset, at 200 steps a cycle as the joined deck ran them
+* (blk_d2s.sp now takes 100), so each figure is the one the joined deck printed.
 * inp/inn: ideal antiphase sinusoids between lo and vdd (a ring stage's outputs).  clk_out drives
 * 16 real sg13g2_dfrbp_1 clock pins (D from their own Q_N, so they toggle; RESET_B high) plus the
 * cell's 150 fF wire (cw_out); clk_div drives 15 fF (prescaler input) plus the cell's 5 fF wire.

@@ -32,10 +32,15 @@ Xm2 ref fbm2 en up_m2 upb_m2 dn_m2 dnb_m2 lkd_m2 vdd pfdld
 X0  ref ref  en up_0  upb_0  dn_0  dnb_0  lkd_0  vdd0 pfdld
 Xm3 ref fbm3 en up_m3 upb_m3 dn_m3 dnb_m3 lkd_m3 vdd pfdld
 Xe0 ref fbp5 0  up_e0 upb_e0 dn_e0 dnb_e0 lkd_e0 vdd pfdld
-.options method=trap
+.options method=trap trtol=1
 .control
 set num_threads=1
-tran 5p 47n
+* Time step: at most 50 ps, with the truncation-error factor trtol at 1 (ngspice's default is 7) so
+* that the edges take small steps and the idle stretches between them large ones. Against the
+* earlier fixed 5 ps cap (typ, 2026-12-24, the same cells): widths within 0.12 ps (reset_ps
+* 164.496 -> 164.562, up_ps_p20 23.833 -> 23.811, up_ps_m20 -23.885 -> -23.903), lkd the same,
+* power_mw within 0.05%; 114 -> 47 s. A 20 ps cap at trtol 7 moved reset_ps by 1.4 ps.
+tran 5p 47n 0 50p
 let vs = v(vdd)[0]
 let vh = vs/2
 meas tran wu0 trig v(up_0) val=$&vh rise=1 td=24n targ v(up_0) val=$&vh fall=1 td=24n
