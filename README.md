@@ -159,8 +159,12 @@ at five corners), `make plots` (the PNGs in docs/), `python3 benches/logic.py [T
 cocotb bench, or some of its tests), `python3 tools/datasheet.py RUN_ROOT "RUN NAME"` (the datasheet's row and power tables from a CI run's checkout), `python3 tools/regmap.py` (the register table's generated `--k0-scan` chooses K0 from the five fits). Benches run by hand, which no row reads: `port` (RV-7), `blk_ctrl_noise` (RV-8), `startup` (DR-3), `div_sweep` (RV-3, DR-7),
 `acquire`, `python3 tools/plot_phase_noise.py RUN_FOLDER` (docs/phase_noise_slow.png from a jitter
 run's phase_noise.csv), `modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner
-parameters) and the `blk_*` block benches, each with `signoff sim signoff/majclk.toml BENCH
---corner C`.
+parameters) and the `blk_*` block benches (`blk_ring_gain` and `blk_d2s_range` hold the block
+passes no budget reads, split off `blk_ring` and `blk_d2s` so that `make test` runs only what its
+budgets read), each with `signoff sim signoff/majclk.toml BENCH --corner C`;
+`python3 benches/flow.py --through floorplan` (synthesis and floorplan only, then the setup slack
+with ideal clocks: a minute's look at whether the constraints close; the planted fault
+flow_ref_period's command).
 
 **signoff** is the project's sign-off tool and the project needs it on the PATH: `signoff run
 signoff/ring_core.toml` judges the drawn ring core alone (DRC, LVS, extraction and its row), and `signoff run
