@@ -17,16 +17,17 @@ Steps, each a tool run whose failure stops the bench with a non-zero exit:
   5. The kit's KLayout LVS (run_lvs.py, deep mode) of 6_final.gds against the routed netlist
      (step 2's CDL, with the kit cells' CDL subcircuits).
 
-`--through STAGE` (synth, floorplan or place; by hand, and the planted fault flow_ref_period's
-command): ORFS from scratch up to that stage only (`make -C flow UPTO=STAGE`), then flow/early.tcl
+`--through STAGE` (floorplan or place; by hand, and the planted fault flow_ref_period's command): ORFS from scratch up to that stage only (`make -C flow UPTO=STAGE`), then flow/early.tcl
 at each corner on the stage's database with ideal clocks and no parasitics (there is no tree and
 no wire yet): prints setup_slack_ns and hold_slack_ns (worst over the corners), each corner's, and
 wall and CPU minutes, and exits 1 when the setup slack is negative. A quick look at whether the
 constraints close, in a minute or two; the whole bench above is what the rows judge. The early
 slack leaves out the wires (optimistic) and the buffering of high-fanout nets that placement adds
 (pessimistic): ORFS's floorplan repairs setup to its 0.05 ns margin, so the clean logic reads
-+0.068 ns at slow after floorplan, the planted fault -2.856 ns (by hand, 2026-12-24, 30 and 35
-seconds). Work folder: $SIGNOFF_DIR, else build/flow/STAGE.
++0.068 ns at slow after floorplan (+0.444 after place), the planted fault -2.856 ns after floorplan
+(by hand, 2026-12-24: 30, 72 and 35 seconds). Synthesis alone is not offered: its netlist, mapped by
+ABC at the typical corner and not yet repaired, reads -0.172 ns at slow on the clean logic. Work
+folder: $SIGNOFF_DIR, else build/flow/STAGE.
 
 Prints, one `name = number` a line:
   setup_slack_ns, hold_slack_ns          worst over the corners; and setup_slack_slow_ns ...
@@ -58,7 +59,7 @@ CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 THREADS = "2"
 # --through: the ORFS target and the database it leaves
-EARLY = {"synth": "1_synth.odb", "floorplan": "2_floorplan.odb", "place": "3_place.odb"}
+EARLY = {"floorplan": "2_floorplan.odb", "place": "3_place.odb"}
 
 
 def die(msg):
