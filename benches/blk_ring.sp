@@ -9,7 +9,7 @@ blk_ring: ring_ctrl driving ring_core; the band plan's ends, power and swing (th
 * top, Kvi/f at both ends: RV-1) are benches/blk_ring_gain.sp, bench blk_ring_gain, by hand: the
 * same circuit and passes, split off so that `make test` runs only what the budgets read.
 * vsw = vmid (vdd/2), the tap the pll top uses (ring_core no longer uses it: its swing follows an
-* internal pmos reference). Time step 10 ps: 50 a cycle at 2 GHz. amp_min_v: the least peak of
+* internal pmos reference). Time step at most 10 or 20 ps (below). amp_min_v: the least peak of
 * v(o0p) - v(o0n) over these passes' windows (a ring ringing down instead of oscillating reads low).
 
 .param b3=1 b2=0 b1=0 b0=0 vintv=0.6 vpd=0
@@ -45,6 +45,11 @@ let nc = 3
 compose cb   values 0   15  5
 compose cv   values 0.3 0.9 0.6
 compose cp   values 0   0   0
+* step cap a pass: 10 ps at band 15 (1.6 GHz at typ, 62 steps a cycle), 20 ps at bands 0 and 5 (290
+* and 650 MHz at typ, 170 and 77 a cycle). Against 10 ps throughout (typ, 2026-12-24, the same
+* cells): f_b0_lo 290.2037 -> 290.1768 MHz, f_pwr_mhz 651.668 -> 651.352, power_mw and f_b15_hi
+* the same to 6 digits; a 20 ps cap at band 15 moved f_b15_hi by -4.0 MHz
+compose cm   values 20p 10p 20p
 let fres = vector(3)
 let amin = 10
 let pw = 0
@@ -65,7 +70,8 @@ while k < nc
   alterparam vintv=$&vv
   alterparam vpd=$&pp
   reset
-  tran 10p 100n 0 10p
+  let tm = cm[k]
+  tran 10p 100n 0 $&tm
   let vd = v(o0p) - v(o0n)
   * a failed meas keeps its old value: reset first, so a failure reads 8/0 or an amplitude of 0
   let ta = 1
