@@ -118,7 +118,13 @@ No row reads these benches, so `signoff run` leaves them out; each serves a find
 with `signoff sim signoff/majclk.toml BENCH --corner C` (or `make sim BENCH=... CORNER=...`):
 `port` (RV-7), `blk_ctrl_noise` (RV-8), `startup` (DR-3), `div_sweep` (RV-3, DR-7), `acquire`,
 `modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner parameters; commit the
-file), `logic_gl` (DR-5 at gate level) and the `blk_*` block benches. The tools:
+file), `logic_gl` (DR-5 at gate level) and the `blk_*` block benches (`blk_ring_gain` and
+`blk_d2s_range` hold the block passes that no budget reads, split off `blk_ring` and `blk_d2s` in
+issue 18 so that `make test` runs only what its budgets read). The tools:
+
+- `python3 benches/flow.py --through floorplan` (or `place`): the logic's flow up to that stage, then
+  the setup slack at slow and fast with ideal clocks, a minute's look at whether the constraints
+  close (the planted fault flow_ref_period's command);
 
 - `python3 benches/logic.py [TEST ...]`: the cocotb bench, or some of its tests;
 - `python3 tools/datasheet.py RUN_ROOT "RUN NAME"`: the datasheet's row and power tables from a CI
