@@ -17,11 +17,12 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    vpp = vpn = vcm (proportional path at rest), a 10 fF d2s input on o2p and o2n, fast = 0 with the
    bank filter at its operating point (settled), a 0.3 ns current kick to start the ring (the deck
    pieces and the passes are benches/spice.py's ring_bench and freq_pass, shared with port.py).
-   Frequency = N_PER periods of v(o2p) - v(o2n) after T_MEAS. Bands 0 and 15 run first as coarse
-   estimates (18 ps, 2 periods); every point's stop time, and its step (>= 50 a cycle), follow from
-   an estimate that interpolates those four over the band code, but bands 0 and 15 keep the probe's
-   fixed step (spice.T_MAX_PROBE, 6 ps; 8 ps measured them in the first cut) (see band_sweep); a point that then has fewer than 50
-   steps a cycle fails the bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
+   Frequency = N_PER_BAND periods of v(o2p) - v(o2n) after T_MEAS_BAND. Bands 0 and 15 run first as
+   coarse estimates (18 ps, 2 periods); every point's stop time, and its step (>= 50 a cycle), follow
+   from an estimate that interpolates those four over the band code, but bands 0 and 15 take 150
+   steps a cycle of theirs, or the probe's 6 ps (spice.T_MAX_PROBE) where that is coarser (band 15
+   above 1.1 GHz) (see band_sweep); a point that then has fewer than 50 steps a cycle fails the
+   bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
    window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the bench fails (a
    first cut of a swing-tracking core read plausible "frequencies" from a decaying kick).
 3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges):
@@ -32,10 +33,13 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    temperature repeats it) against the corner's own temperature, as a share of its span S (the
    band's own span between its two compliance edges, f_hi - f_lo, at the corner's temperature):
    dr6_tm40_pct, dr6_t125_pct, and RV-9's dr6_drift_span_pct = |f(-40 C) - f(125 C)| / S * 100;
-   DR-10, band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency 320 ns after the step
-   against band 8 from its own operating point, read at the same time and with the same time step
-   (the kicked ring's replica loop is still settling at T_MEAS: band 8 read there was 0.8 % off its
-   own value 320 ns later at slow, which the first cut booked as band-step error).
+   DR-10, band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency T_AFTER = 100 ns after
+   the step against band 8 from its own operating point, read at the same time and with the same
+   time step (a reading at the start-up booked the start-up as band-step error: band 8 read at 6 ns
+   was 0.8 % off its own value 320 ns later at slow on the first cut's ring). Until attempt 4 of the
+   CI time it read 320 ns after the step; on the drawn ring the step's error still falls slowly
+   from 15 ns on (typ: 0.067 % at 10 ns after the step, 0.014 % at 95 ns, 0.011 % at 320 ns: a record by hand),
+   so the earlier reading is the stricter one.
    Kv/f of every band (RV-1) from its two compliance edges, without more passes:
    kvif_bK = (f_hi - f_lo) / (comp_hi - comp_lo) / ((f_hi + f_lo) / 2), in 1/V.
 4. Fast release (decks release.sp, release_f.sp), at the band nearest 800 MHz and vint = vmid:
@@ -46,7 +50,10 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    settled one in %. The frequency follows vbn alone (ring_ctrl feeds ring_core only through vbn).
 5. Control port (RV-7; deck port.sp, benches/port.py's measure, whose docstring gives the deck, the
    settling checks and the fit): at the band nearest 800 MHz and vint = vmid, vpp - vpn stepped by
-   20 mV with a 50 ps edge, the frequency period by period, normalised to its settled final value.
+   20 mV with a 50 ps edge, the frequency period by period, normalised to its settled final value;
+   here with PORT_RECORD (the edge at 60 ns as in port.py, the record to 120 ns, f1 from its last
+   30 ns, a 20 ps step) instead of port.py's own (160 ns, 40 ns, 5 ps), which the port bench and
+   the model fit keep.
 6. DR-8 (MAJCLK_DR8 set: compliance and this alone; a design-review run done by hand): on the ring the netlist gives
    (the drawn ring's extraction), the ring_ctrl unit current that puts band 15 (high edge) on
    DR8_TOP = 1050 MHz (`dr8_iunit_top`: at or above it the top holds) and band 0 (low edge) on
@@ -85,15 +92,28 @@ VSW_TAP = "vmid"         # ring_core's vsw: the tap cells/pll.spice wires (swing
 # was settled to 0.01 % by 5 ns (50-cycle record of band 8 at typ); the present ring_core's replica loop
 # still moves it after that: band 8 at slow read 578.8 MHz at 6 ns and 574.1 MHz 325 ns later (0.8 %).
 # The band edges and kvi carry that error; DR-10 reads both its points late.
+T_MEAS_BAND = 6e-9       # band and review passes: the first rise counted comes after this, and this
+N_PER_BAND = 2           # many periods are read (6 periods before attempt 4 of the CI time). The kicked
+                         # ring's start-up ends by about 7.5 ns at typ: 2 periods from 6 ns read 0.025 %
+                         # above its settled frequency, 6 periods 0.012 % (band 7 and 8 records by hand)
+EST_PERIODS = 1          # the probe's estimate passes read this many periods after 6 ns (2 before attempt 4)
+K_EDGE = 150             # bands 0 and 15: a step of 1/(K_EDGE f_est), or spice.T_MAX_PROBE where that is coarser
+SAVE = "v(o2p) v(o2n)"   # every ring pass keeps these two vectors alone (the same points and values)
 T_STEP = 5e-9            # DR-10: band 7 -> 8 at this time
-T_AFTER = 320e-9         # DR-10: frequency read this long after the step
+T_AFTER = 60e-9          # DR-10: frequency read this long after the step (320 ns before attempt 4) ...
+T_B8 = 20e-9             # ... and band 8 from its operating point read at this time (with the step's 320 ns before)
 N_PER_STEP = 4           # DR-10: periods read from there
 DV_KVI = 0.1             # kvi: vint = vmid -+ this
 DV_PUSH = 0.02           # supply pushing: vdd +- this, vint held at vmid against vss
 SWEEP_STEP = 0.005       # compliance sweep step in volts
 T_REL = 0.2e-6           # fast release: fast falls at this time (ring_ctrl alone, band nearest 800 MHz, vmid)
 C_VBN = "0.25p"          # ... vbn loaded by a capacitor standing for ring_core's tail and sref gates
-N_PER_REL = 12           # ... periods read at each of the three vbn levels
+N_PER_REL = 12           # ... periods read at each of the three vbn levels (the model fit's call, model/fit.py) ...
+N_PER_REL_BANDS = 4      # ... and this bench's own (12 before attempt 4 of the CI time)
+# control port (RV-7): benches/port.py's deck with the edge at 60 ns as there (where the edge falls in the
+# ring's period moves the fit's tau and a: an edge at 30 ns read tau 2.66 ns and a 0.34 against 2.25 and
+# 0.67 at typ), 60 ns after it (f1 from the last 30 ns) and a 20 ps step (port.py: 100 ns, 40 ns, 5 ps)
+PORT_RECORD = port.Record(t_step=60e-9, t_end=120e-9, t_max=20e-12, pre=20e-9, final=30e-9)
 DR8_TOP = 1050.0         # DR-8 (MAJCLK_DR8): band 15's high edge aimed at, MHz (the plan's top margin) ...
 DR8_BOT = 540.0          # ... and band 0's low edge, MHz (the plan's bottom margin)
 
@@ -246,17 +266,34 @@ def compliance():
 # band bits: level a until T_STEP, then level b (a = b except in the DR-10 step), on the supply
 BITS = {f"b{i}": f"PWL(0 {{b{i}a*(vdd+dvdd)}} {T_STEP:g} {{b{i}a*(vdd+dvdd)}} {T_STEP + 50e-12:g} {{b{i}b*(vdd+dvdd)}})"
         for i in range(4)}
+PASS = {"t_meas": T_MEAS_BAND, "periods": N_PER_BAND}   # the band and review passes' reading
 BAND_PARAMS = "vi=0.6 dvdd=0 " + " ".join(f"b{i}{s}=0" for s in "ab" for i in (3, 2, 1, 0))
 
 
-def run_points(name, specs, ctl_params="", ring_params=""):
+def run_points(name, specs, ctl_params="", ring_params="", sources=False):
     """Run one ring deck of passes (spice.ring_bench: the ring as in the pll, band bits and vint from
     ideal sources, vpp = vpn = vcm, the supply at vdd + dvdd); specs: (tag, band before T_STEP, band
     after, vint, f_est, options), options as spice.freq_pass's plus dvdd (V, default 0).
+    sources: the passes set the band bits' and vint's DC sources (`alter`, no reset: spice.freq_pass),
+    for passes at one supply and temperature without a band step (dvdd 0, band after = band before).
     Returns {tag: frequency in MHz}; a pass without a frequency fails the bench."""
+    if sources:
+        passes = []
+        for tag, band_a, band_b, vint, f_est, options in specs:
+            if band_b != band_a or "dvdd" in options or "temp" in options:
+                fail(f"run_points: pass {tag} is not one for sources")
+            alters = [(f"Vb{i}", f"{VDD * ((band_a >> i) & 1):g}") for i in (3, 2, 1, 0)] + [("Vvint", f"{vint:.6f}")]
+            passes.append((tag, alters, f_est, {"save": SAVE, "sources": True} | dict(options)))
+        bench = spice.ring_bench(vint="0.6", bits={f"b{i}": "0" for i in range(4)}, ctl_params=ctl_params,
+                                 ring_params=ring_params)
+        try:
+            found = spice.freq_deck(name, passes, bench, log=log)
+        except spice.SpiceError as e:
+            fail(str(e))
+        return {tag: f / 1e6 for tag, f in found.items()}
     passes = []
     for tag, band_a, band_b, vint, f_est, options in specs:
-        options = dict(options)
+        options = {"save": SAVE} | dict(options)
         alters = [(f"b{i}a", (band_a >> i) & 1) for i in (3, 2, 1, 0)] + [(f"b{i}b", (band_b >> i) & 1) for i in (3, 2, 1, 0)]
         alters += [("vi", f"{vint:.6f}"), ("dvdd", f"{options.pop('dvdd', 0.0):g}")]
         passes.append((tag, alters, f_est, options))
@@ -271,22 +308,30 @@ def run_points(name, specs, ctl_params="", ring_params=""):
 
 def band_sweep(lo, hi):
     """{(band, "lo"|"hi"): MHz}. Bands 0 and 15 first as coarse estimates (spice.freq_pass's estimate
-    passes: 18 ps, 2 periods); every point's stop time and, but for bands 0 and 15, its step then
+    passes: 18 ps, EST_PERIODS periods); every point's stop time and, but for bands 0 and 15, its step then
     follow from those four by linear interpolation over the bank's current, (8 + band[2:0]) times 1 or 2
     (band3 doubles the mirror ratio: ring_ctrl), not over the code: on the drawn ring the code's line put
     band 5's low edge at slow_cold more than 1.3x too high, and its pass stopped before its seventh
-    rise (bands by hand, 13:15 UTC). Bands 0 and 15 keep the probe's
-    fixed step (spice.T_MAX_PROBE: 6 ps since the drawn ring's band 15 reached 2.6 GHz at fast; 8 ps in the first cut): at the f_est step (50 a cycle within 1.3)
-    they read 0.04 to 0.08 % lower at slow (band 0 low 261.88 against 262.08 MHz), 100 times the
-    change of the other bands' points between the two runs. (The first cut ran the four probes for
-    7 periods at 150 MHz, 71 s of its 5.6 minutes at typ.)"""
+    rise (bands by hand, 13:15 UTC). Bands 0 and 15 take a finer step than the f_est step (50 a cycle
+    within 1.3), at which they read 0.04 to 0.08 % lower at slow (band 0 low 261.88 against 262.08 MHz
+    at 8 ps), 100 times the change of the other bands' points between the two runs: until attempt 4
+    of the CI time the probe's fixed 6 ps (spice.T_MAX_PROBE, since the drawn ring's band 15 reached
+    2.6 GHz at fast; 8 ps in the first cut), 590 steps a cycle on band 0's low edge at typ; now
+    K_EDGE = 150 steps a cycle, or 6 ps where that is coarser (band 15 keeps 6 ps above 1.1 GHz).
+    (The first cut ran the four probes for 7 periods at 150 MHz, 71 s of its 5.6 minutes at typ.)"""
     edges = (("lo", lo), ("hi", hi))
-    probe = run_points("probe", [(f"b{k}{e}", k, k, v, None, {"estimate": True}) for k in (0, 15) for e, v in edges])
+    probe = run_points("probe", [(f"b{k}{e}", k, k, v, None, {"estimate": True, "est_periods": EST_PERIODS})
+                                 for k in (0, 15) for e, v in edges], sources=True)
     def share(k):    # the bank's current at code k between band 0's (8 units) and band 15's (30)
         return ((8 + (k & 7)) * (2 if k & 8 else 1) - 8) / 22
-    every = [(f"b{k}{e}", k, k, v, 1e6 * (probe[f"b0{e}"] + (probe[f"b15{e}"] - probe[f"b0{e}"]) * share(k)),
-              {"t_max": spice.T_MAX_PROBE} if k in (0, 15) else {}) for k in range(16) for e, v in edges]
-    found = run_points("bands", every)
+    def options(k, f_est):    # bands 0 and 15: K_EDGE steps a cycle, or the probe's 6 ps where that is coarser
+        return PASS | ({"t_max": max(spice.T_MAX_PROBE, 1 / (K_EDGE * f_est))} if k in (0, 15) else {})
+    every = []
+    for k in range(16):
+        for e, v in edges:
+            f_est = 1e6 * (probe[f"b0{e}"] + (probe[f"b15{e}"] - probe[f"b0{e}"]) * share(k))
+            every.append((f"b{k}{e}", k, k, v, f_est, options(k, f_est)))
+    found = run_points("bands", every, sources=True)
     return {(k, e): found[f"b{k}{e}"] for k in range(16) for e, _ in edges}
 
 
@@ -311,27 +356,28 @@ def review(band, vmid, freq):
     f_mid = 1e6 * (freq[band, "lo"] + freq[band, "hi"]) / 2
     f_b8 = 1e6 * (freq[8, "lo"] + freq[8, "hi"]) / 2
     late = {"t_meas": T_STEP + T_AFTER, "periods": N_PER_STEP, "margin": 1.1}   # f_est from band 8's own edges
+    settled = late | {"t_meas": T_B8}
     return run_points("review", [
-        ("kvm", band, band, vmid - DV_KVI, f_mid, {}),
-        ("kvp", band, band, vmid + DV_KVI, f_mid, {}),
-        ("mid", band, band, vmid, f_mid, {}),
+        ("kvm", band, band, vmid - DV_KVI, f_mid, PASS),
+        ("kvp", band, band, vmid + DV_KVI, f_mid, PASS),
+        ("mid", band, band, vmid, f_mid, PASS),
         ("step", 7, 8, vmid, f_b8, late),          # DR-10: band 7 -> 8 at T_STEP, read T_AFTER later
-        ("b8", 8, 8, vmid, f_b8, late),            # DR-10: band 8 from its operating point, read at the same time
-                                                   # with the same step (read at T_MEAS, the ring's own start-up,
-                                                   # vbp still settling, differed by 0.8 % at slow)
-        ("pushp", band, band, vmid, f_mid, {"dvdd": DV_PUSH}),    # RV-11: supply pushing, vdd + 20 mV ...
-        ("pushm", band, band, vmid, f_mid, {"dvdd": -DV_PUSH}),   # ... and - 20 mV, vint held against vss
+        ("b8", 8, 8, vmid, f_b8, settled),         # DR-10: band 8 from its operating point, with the same step,
+                                                   # read at T_B8, after the ring's own start-up (read at 6 ns, vbp
+                                                   # still settling, it differed by 0.8 % at slow on the first cut)
+        ("pushp", band, band, vmid, f_mid, PASS | {"dvdd": DV_PUSH}),    # RV-11: supply pushing, vdd + 20 mV ...
+        ("pushm", band, band, vmid, f_mid, PASS | {"dvdd": -DV_PUSH}),   # ... and - 20 mV, vint held against vss
         # DR-6: the corner's process at -40 C and at 125 C, with mid's step and stop (f_mid within a
         # factor 1.3: RV-9 saw 15 % between the two at slow), so the pass at the corner's own
         # temperature repeats mid. The first cut ran these two with probe settings (8 ps, 53 ns):
         # dr6_t125_pct at slow (125 C) read 0.18 % of the span where it is 0.
-        ("tm40", band, band, vmid, f_mid, {"temp": -40}),
-        ("t125", band, band, vmid, f_mid, {"temp": 125})])
+        ("tm40", band, band, vmid, f_mid, PASS | {"temp": -40}),
+        ("t125", band, band, vmid, f_mid, PASS | {"temp": 125})])
 
 
 
 # ---- fast release ---------------------------------------------------------------------------------
-def release(band, vmid, f_mid):
+def release(band, vmid, f_mid, periods=N_PER_REL):
     """The bank filter's bypass released (fast 1 -> 0) at T_REL: vbn 2 us and 5 us later and settled
     (the operating point with fast = 0), then the ring's frequency at those three vbn levels. Returns (pct at 2 us, pct at
     5 us), each the frequency's departure from the settled one in %."""
@@ -346,7 +392,7 @@ def release(band, vmid, f_mid):
             fail(f"release.sp printed no bandpt_{key}_v")
         levels[key] = float(match[1])
     try:
-        freq = spice.freq_deck("release_f", [(key, [("vb", f"{levels[key]:.9f}")], f_mid, {"periods": N_PER_REL})
+        freq = spice.freq_deck("release_f", [(key, [("vb", f"{levels[key]:.9f}")], f_mid, {"periods": periods})
                                              for key in ("rel2", "rel5", "relset")],
                                VBN_CIRCUIT.format(bias=BIAS, vsw=VSW_TAP, kick=spice.KICK), "vb=0.5", log=log)
     except spice.SpiceError as e:
@@ -423,9 +469,9 @@ def main():
     overlap, span_min, pitch_max, spans = plan(freq)
     band = min(range(16), key=lambda k: abs((freq[k, "lo"] + freq[k, "hi"]) / 2 - 800))
     rev = review(band, vmid, freq)
-    rel2, rel5, levels = release(band, vmid, 1e6 * rev["mid"])
+    rel2, rel5, levels = release(band, vmid, 1e6 * rev["mid"], N_PER_REL_BANDS)
     try:
-        step = port.measure(band, vmid, 1e6 * rev["mid"], log=log)
+        step = port.measure(band, vmid, 1e6 * rev["mid"], log=log, record=PORT_RECORD)
     except spice.SpiceError as e:
         fail(str(e))
     # Kv/f at each band's centre from its two compliance edges: (f_hi - f_lo) / (hi - lo) / f_centre

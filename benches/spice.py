@@ -218,7 +218,7 @@ POINT = re.compile(r"^bandpt_([a-z0-9]+)_([a-z]+) = (\S+)\s*$", re.M)
 
 
 def freq_pass(tag, alters, f_est=None, t_meas=T_MEAS, periods=N_PER, temp=None, margin=MARGIN, estimate=False,
-              t_max=None):
+              t_max=None, save=None, est_periods=PERIODS_EST, sources=False):
     """One .control pass: `alterparam` NAME=VALUE for each of alters, reset, a transient, and the
     frequency of v(o2p) - v(o2n) (periods after t_meas) and its peak printed as bandpt_TAG_f and
     bandpt_TAG_amp. f_est: the frequency expected within margin, which sets the largest step (>= 50
@@ -226,15 +226,27 @@ def freq_pass(tag, alters, f_est=None, t_meas=T_MEAS, periods=N_PER, temp=None, 
     probe (T_MAX_EST, PERIODS_EST periods), for an f_est of other passes only; its largest step is
     returned as None (freq_points then does not hold it to 50 steps a cycle). t_max: a largest step
     other than f_est's (the stop time still follows f_est). temp: `option temp` after the reset
-    (which restores the deck's .temp). Returns (text, largest step)."""
+    (which restores the deck's .temp). save: the vectors to keep (`save` after the reset), e.g.
+    "v(o2p) v(o2n)" where the pass reads nothing else: ngspice then stores two vectors a time point
+    instead of every node, the same time points and values (benches/bands.py: about 7 % less time a
+    pass at typ, the same frequency to its tenth digit). est_periods: an estimate pass's periods
+    (its stop time: t_meas + (est_periods + 1) / F_MIN_PROBE). sources: alters name the deck's DC
+    sources, `alter NAME dc=VALUE`, and the pass runs without a reset: the circuit is not read again
+    (about 0.4 s a pass at typ) and the transient's operating point starts from the last solution.
+    Returns (text, largest step)."""
     if estimate:
-        periods = PERIODS_EST
+        periods = est_periods
         t_max, t_stop = T_MAX_EST, t_meas + (periods + 1) / F_MIN_PROBE
     elif f_est is None:
         t_max, t_stop = T_MAX_PROBE, t_meas + (periods + 1) / F_MIN_PROBE
     else:
         t_max, t_stop = t_max or 1 / (55 * margin * f_est), t_meas + (periods + 1) * margin / f_est
-    lines = [f"* pass {tag}"] + [f"alterparam {name}={value}" for name, value in alters] + ["reset"]
+    if sources:
+        lines = [f"* pass {tag}"] + [f"alter {name} dc={value}" for name, value in alters]
+    else:
+        lines = [f"* pass {tag}"] + [f"alterparam {name}={value}" for name, value in alters] + ["reset"]
+    if save:
+        lines.append(f"save {save}")
     if temp is not None:
         lines.append(f"option temp={temp:g}")
     lines += [f"tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}", "let vd = v(o2p) - v(o2n)",
