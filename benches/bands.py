@@ -17,8 +17,11 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    vpp = vpn = vcm (proportional path at rest), a 10 fF d2s input on o2p and o2n, fast = 0 with the
    bank filter at its operating point (settled), a 0.3 ns current kick to start the ring (the deck
    pieces and the passes are benches/spice.py's ring_bench and freq_pass, shared with port.py).
-   Frequency = N_PER_BAND periods of v(o2p) - v(o2n) after T_MEAS_BAND. Bands 0 and 15 run first as
-   coarse estimates (18 ps, 2 periods); every point's stop time, and its step (>= 50 a cycle), follow
+   Frequency = N_PER_BAND periods of v(o2p) - v(o2n) after T_MEAS_BAND. The passes of these two decks
+   set the band bits' and vint's sources with `alter` and run without a reset (the kit's models are
+   not read again for each pass; the transient's operating point starts from the last solution: at
+   typ the same frequencies within 0.001 %, a by-hand deck of three passes each way). Bands 0 and 15
+   run first as coarse estimates (18 ps, one period); every point's stop time, and its step (>= 50 a cycle), follow
    from an estimate that interpolates those four over the band code, but bands 0 and 15 take 150
    steps a cycle of theirs, or the probe's 6 ps (spice.T_MAX_PROBE) where that is coarser (band 15
    above 1.1 GHz) (see band_sweep); a point that then has fewer than 50 steps a cycle fails the
@@ -33,20 +36,21 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    temperature repeats it) against the corner's own temperature, as a share of its span S (the
    band's own span between its two compliance edges, f_hi - f_lo, at the corner's temperature):
    dr6_tm40_pct, dr6_t125_pct, and RV-9's dr6_drift_span_pct = |f(-40 C) - f(125 C)| / S * 100;
-   DR-10, band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency T_AFTER = 100 ns after
-   the step against band 8 from its own operating point, read at the same time and with the same
-   time step (a reading at the start-up booked the start-up as band-step error: band 8 read at 6 ns
-   was 0.8 % off its own value 320 ns later at slow on the first cut's ring). Until attempt 4 of the
-   CI time it read 320 ns after the step; on the drawn ring the step's error still falls slowly
-   from 15 ns on (typ: 0.067 % at 10 ns after the step, 0.014 % at 95 ns, 0.011 % at 320 ns: a record by hand),
-   so the earlier reading is the stricter one.
+   DR-10, band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency T_AFTER = 60 ns after
+   the step against band 8 from its own operating point, read at T_B8 = 20 ns with the same time
+   step, after the ring's start-up (a reading within the start-up booked it as band-step error: band
+   8 read at 6 ns was 0.8 % off its own value 320 ns later at slow on the first cut's ring). Until
+   attempt 4 of the CI time both were read 320 ns after the step. On the drawn ring the step's error
+   still falls slowly from 10 ns after the step on (typ: 0.067 % at 10 ns, 0.017 % at 60 ns, 0.011 %
+   at 320 ns), and band 8 alone reads its 320 ns value within 0.004 % from 8 ns on (records of both
+   by hand at typ on the cells of 356ba5f, 2026-12-24): the earlier reading is the stricter one.
    Kv/f of every band (RV-1) from its two compliance edges, without more passes:
    kvif_bK = (f_hi - f_lo) / (comp_hi - comp_lo) / ((f_hi + f_lo) / 2), in 1/V.
 4. Fast release (decks release.sp, release_f.sp), at the band nearest 800 MHz and vint = vmid:
    ring_ctrl alone (vbn loaded by C_VBN for ring_core's gates), fast = 1 from the operating point and
    falling at T_REL; vbn read 2 us and 5 us later, and settled (the operating point with fast = 0).
-   ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL periods, one
-   time step for all three), and fast_release_pct_2us, _5us are the frequency's departures from the
+   ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL_BANDS periods,
+   one time step for all three; the model fit calls the same function with N_PER_REL), and fast_release_pct_2us, _5us are the frequency's departures from the
    settled one in %. The frequency follows vbn alone (ring_ctrl feeds ring_core only through vbn).
 5. Control port (RV-7; deck port.sp, benches/port.py's measure, whose docstring gives the deck, the
    settling checks and the fit): at the band nearest 800 MHz and vint = vmid, vpp - vpn stepped by
@@ -92,10 +96,13 @@ VSW_TAP = "vmid"         # ring_core's vsw: the tap cells/pll.spice wires (swing
 # was settled to 0.01 % by 5 ns (50-cycle record of band 8 at typ); the present ring_core's replica loop
 # still moves it after that: band 8 at slow read 578.8 MHz at 6 ns and 574.1 MHz 325 ns later (0.8 %).
 # The band edges and kvi carry that error; DR-10 reads both its points late.
-T_MEAS_BAND = 6e-9       # band and review passes: the first rise counted comes after this, and this
-N_PER_BAND = 2           # many periods are read (6 periods before attempt 4 of the CI time). The kicked
-                         # ring's start-up ends by about 7.5 ns at typ: 2 periods from 6 ns read 0.025 %
-                         # above its settled frequency, 6 periods 0.012 % (band 7 and 8 records by hand)
+T_MEAS_BAND = 8e-9       # band and review passes: the first rise counted comes after this, and this
+N_PER_BAND = 1           # many periods are read (6 ns and 6 periods before attempt 4 of the CI time). The
+                         # kicked ring's start-up is over by about 8 ns at typ and 12 ns at slow: from 6 ns
+                         # 6 periods read 0.013 % (typ), 0.015 % (slow) and 0.022 % (slow_cold) above the
+                         # settled frequency of the band nearest 800 MHz, one period from 8 ns 0.004 %,
+                         # 0.022 % and 0.027 % (the port decks' records, 5 ps, 356ba5f's cells); 2 periods
+                         # from 6 ns moved band points at slow by up to 0.13 % against 6 (a trial by hand)
 EST_PERIODS = 1          # the probe's estimate passes read this many periods after 6 ns (2 before attempt 4)
 K_EDGE = 150             # bands 0 and 15: a step of 1/(K_EDGE f_est), or spice.T_MAX_PROBE where that is coarser
 SAVE = "v(o2p) v(o2n)"   # every ring pass keeps these two vectors alone (the same points and values)
