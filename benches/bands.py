@@ -28,8 +28,8 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
    window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the bench fails (a
    first cut of a swing-tracking core read plausible "frequencies" from a decaying kick).
-3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges):
-   kvi from vint = vmid -+ 0.1 V; RV-11's supply pushing, push_mhz_mv, from vdd = corner -+ 20 mV
+3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges), each
+   read over 2 periods after 12 ns (REVIEW), when the start-up is over at every corner: kvi from vint = vmid -+ 0.1 V; RV-11's supply pushing, push_mhz_mv, from vdd = corner -+ 20 mV
    (the bias ladder, ring_ctrl, ring_core and the band bits on the moved supply, vint held at vmid
    by its source against vss); DR-6, its frequency at vmid at -40 C and at 125 C (`option temp`
    after the pass's reset; the step and stop of the pass at vmid, so the pass at the corner's own
@@ -103,6 +103,8 @@ N_PER_BAND = 1           # many periods are read (6 ns and 6 periods before atte
                          # settled frequency of the band nearest 800 MHz, one period from 8 ns 0.004 %,
                          # 0.022 % and 0.027 % (the port decks' records, 5 ps, 356ba5f's cells); 2 periods
                          # from 6 ns moved band points at slow by up to 0.13 % against 6 (a trial by hand)
+REVIEW = {"t_meas": 12e-9, "periods": 2}   # the review passes read 2 periods after 12 ns (the start-up is over
+                         # at band 10, vmid, at slow; one period from 8 ns moved push_mhz_mv 5.6 % at slow)
 EST_PERIODS = 1          # the probe's estimate passes read this many periods after 6 ns (2 before attempt 4)
 K_EDGE = 150             # bands 0 and 15: a step of 1/(K_EDGE f_est), or spice.T_MAX_PROBE where that is coarser
 SAVE = "v(o2p) v(o2n)"   # every ring pass keeps these two vectors alone (the same points and values)
@@ -365,21 +367,21 @@ def review(band, vmid, freq):
     late = {"t_meas": T_STEP + T_AFTER, "periods": N_PER_STEP, "margin": 1.1}   # f_est from band 8's own edges
     settled = late | {"t_meas": T_B8}
     return run_points("review", [
-        ("kvm", band, band, vmid - DV_KVI, f_mid, PASS),
-        ("kvp", band, band, vmid + DV_KVI, f_mid, PASS),
-        ("mid", band, band, vmid, f_mid, PASS),
+        ("kvm", band, band, vmid - DV_KVI, f_mid, REVIEW),
+        ("kvp", band, band, vmid + DV_KVI, f_mid, REVIEW),
+        ("mid", band, band, vmid, f_mid, REVIEW),
         ("step", 7, 8, vmid, f_b8, late),          # DR-10: band 7 -> 8 at T_STEP, read T_AFTER later
         ("b8", 8, 8, vmid, f_b8, settled),         # DR-10: band 8 from its operating point, with the same step,
                                                    # read at T_B8, after the ring's own start-up (read at 6 ns, vbp
                                                    # still settling, it differed by 0.8 % at slow on the first cut)
-        ("pushp", band, band, vmid, f_mid, PASS | {"dvdd": DV_PUSH}),    # RV-11: supply pushing, vdd + 20 mV ...
-        ("pushm", band, band, vmid, f_mid, PASS | {"dvdd": -DV_PUSH}),   # ... and - 20 mV, vint held against vss
+        ("pushp", band, band, vmid, f_mid, REVIEW | {"dvdd": DV_PUSH}),    # RV-11: supply pushing, vdd + 20 mV ...
+        ("pushm", band, band, vmid, f_mid, REVIEW | {"dvdd": -DV_PUSH}),   # ... and - 20 mV, vint held against vss
         # DR-6: the corner's process at -40 C and at 125 C, with mid's step and stop (f_mid within a
         # factor 1.3: RV-9 saw 15 % between the two at slow), so the pass at the corner's own
         # temperature repeats mid. The first cut ran these two with probe settings (8 ps, 53 ns):
         # dr6_t125_pct at slow (125 C) read 0.18 % of the span where it is 0.
-        ("tm40", band, band, vmid, f_mid, PASS | {"temp": -40}),
-        ("t125", band, band, vmid, f_mid, PASS | {"temp": 125})])
+        ("tm40", band, band, vmid, f_mid, REVIEW | {"temp": -40}),
+        ("t125", band, band, vmid, f_mid, REVIEW | {"temp": 125})])
 
 
 
