@@ -29,7 +29,8 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the bench fails (a
    first cut of a swing-tracking core read plausible "frequencies" from a decaying kick).
 3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges), each
-   read over 2 periods after 12 ns (REVIEW), when the start-up is over at every corner: kvi from vint = vmid -+ 0.1 V; RV-11's supply pushing, push_mhz_mv, from vdd = corner -+ 20 mV
+   read over 2 periods after 12 ns (REVIEW; the start-up there is over by about 8 ns at typ, 10 ns at
+   slow_cold and 12 ns at slow: the port decks' records): kvi from vint = vmid -+ 0.1 V; RV-11's supply pushing, push_mhz_mv, from vdd = corner -+ 20 mV
    (the bias ladder, ring_ctrl, ring_core and the band bits on the moved supply, vint held at vmid
    by its source against vss); DR-6, its frequency at vmid at -40 C and at 125 C (`option temp`
    after the pass's reset; the step and stop of the pass at vmid, so the pass at the corner's own
