@@ -7,6 +7,20 @@ ring_core), SIGNOFF_DIR (the run folder), SIGNOFF_VDD and SIGNOFF_TEMP set. It w
 decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its figures on stdout as
 `name = number`; it exits non-zero when a simulation fails or a value cannot be read.
 
+CPU time (CI time, attempt 4: docs/attempts/ci_time.md): 8.4 to 10.4 CPU-minutes a corner before
+(356ba5f's bench by hand on its cells and committed fits, 2026-12-24, build/byhand/bands_C_before),
+3.0 to 4.1 after (typ 3.7, slow 3.0, slow_cold 3.6, fast 4.1, fast_hot 3.4; commits c7b6c11 and
+7bfe54b, which differ in a docstring, on the same cells, build/byhand/bands_C_after), one run at a
+time on a machine at load 8 to 14.5 of its 8 cores; the budget is 4 a corner. The cuts, each named
+beside its setting below with what it was: the band passes read one period after 8 ns (T_MEAS_BAND,
+N_PER_BAND), bands 0 and 15 take 150 steps a cycle (K_EDGE), the probe reads one period
+(EST_PERIODS), the probe and band passes run without a reset and keep two vectors (SAVE), the review
+passes read two periods after 12 ns (REVIEW), DR-10 reads 60 ns after the step and band 8 at 20 ns
+(T_AFTER, T_B8), release_f reads 4 periods (N_PER_REL_BANDS) and the port step a shorter record at
+20 ps (PORT_RECORD). Every figure moved within its tolerance at the five corners (the attempt's
+table: band frequencies 0.2 %, overlap 1 point, DR-6 0.3 points of span, DR-10 0.01 points, port
+t50 0.05 ns and lag 0.05 deg, tau 3 %, a 0.05, pushing 2 %, kvi 1 %).
+
 1. Compliance (deck comp.sp): bias and cp_int, vint forced by a source and swept 0..vdd with the
    pump's up current on, then its dn current on (trim code 16, preset open). Each edge is the first
    point, searching outward from vmid, where either current leaves +-10 % of its value at vmid
@@ -17,42 +31,45 @@ decks into SIGNOFF_DIR, runs them one at a time in batch mode, and prints its fi
    vpp = vpn = vcm (proportional path at rest), a 10 fF d2s input on o2p and o2n, fast = 0 with the
    bank filter at its operating point (settled), a 0.3 ns current kick to start the ring (the deck
    pieces and the passes are benches/spice.py's ring_bench and freq_pass, shared with port.py).
-   Frequency = N_PER_BAND periods of v(o2p) - v(o2n) after T_MEAS_BAND. The passes of these two decks
-   set the band bits' and vint's sources with `alter` and run without a reset (the kit's models are
-   not read again for each pass; the transient's operating point starts from the last solution: at
-   typ the same frequencies within 0.001 %, a by-hand deck of three passes each way). Bands 0 and 15
-   run first as coarse estimates (18 ps, one period); every point's stop time, and its step (>= 50 a cycle), follow
-   from an estimate that interpolates those four over the band code, but bands 0 and 15 take 150
-   steps a cycle of theirs, or the probe's 6 ps (spice.T_MAX_PROBE) where that is coarser (band 15
-   above 1.1 GHz) (see band_sweep); a point that then has fewer than 50 steps a cycle fails the
-   bench. Every pass also reads the peak of v(o2p) - v(o2n) over its
-   window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the bench fails (a
-   first cut of a swing-tracking core read plausible "frequencies" from a decaying kick).
+   Frequency = N_PER_BAND periods of v(o2p) - v(o2n) after T_MEAS_BAND. The passes of these two
+   decks set the band bits' and vint's sources with `alter` and run without a reset (the kit's
+   models are not read again for each pass; the transient's operating point starts from the last
+   solution: at typ the same frequencies within 0.001 %, a by-hand deck of three passes each way).
+   Bands 0 and 15 run first as coarse estimates (18 ps, one period); every point's stop time, and
+   its step (>= 50 a cycle), follow from an estimate that interpolates those four over the band
+   code, but bands 0 and 15 take 150 steps a cycle of theirs, or the probe's 6 ps
+   (spice.T_MAX_PROBE) where that is coarser (band 15 above 1.1 GHz) (see band_sweep); a point that
+   then has fewer than 50 steps a cycle fails the bench. Every pass also reads the peak of v(o2p) -
+   v(o2n) over its window: below AMP_MIN the kicked ring is ringing down, not oscillating, and the
+   bench fails (a first cut of a swing-tracking core read plausible "frequencies" from a decaying
+   kick).
 3. Review runs (deck review.sp), at the band nearest 800 MHz (the midpoint of its two edges), each
-   read over 2 periods after 12 ns (REVIEW; the start-up there is over by about 8 ns at typ, 10 ns at
-   slow_cold and 12 ns at slow: the port decks' records): kvi from vint = vmid -+ 0.1 V; RV-11's supply pushing, push_mhz_mv, from vdd = corner -+ 20 mV
-   (the bias ladder, ring_ctrl, ring_core and the band bits on the moved supply, vint held at vmid
-   by its source against vss); DR-6, its frequency at vmid at -40 C and at 125 C (`option temp`
-   after the pass's reset; the step and stop of the pass at vmid, so the pass at the corner's own
-   temperature repeats it) against the corner's own temperature, as a share of its span S (the
-   band's own span between its two compliance edges, f_hi - f_lo, at the corner's temperature):
-   dr6_tm40_pct, dr6_t125_pct, and RV-9's dr6_drift_span_pct = |f(-40 C) - f(125 C)| / S * 100;
-   DR-10, band 7 -> 8 at vint = vmid (fast = 0, filter settled), the frequency T_AFTER = 60 ns after
-   the step against band 8 from its own operating point, read at T_B8 = 20 ns with the same time
-   step, after the ring's start-up (a reading within the start-up booked it as band-step error: band
-   8 read at 6 ns was 0.8 % off its own value 320 ns later at slow on the first cut's ring). Until
-   attempt 4 of the CI time both were read 320 ns after the step. On the drawn ring the step's error
-   still falls slowly from 10 ns after the step on (typ: 0.067 % at 10 ns, 0.017 % at 60 ns, 0.011 %
-   at 320 ns), and band 8 alone reads its 320 ns value within 0.004 % from 8 ns on (records of both
-   by hand at typ on the cells of 356ba5f, 2026-12-24): the earlier reading is the stricter one.
-   Kv/f of every band (RV-1) from its two compliance edges, without more passes:
-   kvif_bK = (f_hi - f_lo) / (comp_hi - comp_lo) / ((f_hi + f_lo) / 2), in 1/V.
+   read over 2 periods after 12 ns (REVIEW; the start-up there is over by about 8 ns at typ, 10 ns
+   at slow_cold and 12 ns at slow: the port decks' records): kvi from vint = vmid -+ 0.1 V; RV-11's
+   supply pushing, push_mhz_mv, from vdd = corner -+ 20 mV (the bias ladder, ring_ctrl, ring_core
+   and the band bits on the moved supply, vint held at vmid by its source against vss); DR-6, its
+   frequency at vmid at -40 C and at 125 C (`option temp` after the pass's reset; the step and stop
+   of the pass at vmid, so the pass at the corner's own temperature repeats it) against the corner's
+   own temperature, as a share of its span S (the band's own span between its two compliance edges,
+   f_hi - f_lo, at the corner's temperature): dr6_tm40_pct, dr6_t125_pct, and RV-9's
+   dr6_drift_span_pct = |f(-40 C) - f(125 C)| / S * 100; DR-10, band 7 -> 8 at vint = vmid (fast =
+   0, filter settled), the frequency T_AFTER = 60 ns after the step against band 8 from its own
+   operating point, read at T_B8 = 20 ns with the same time step, after the ring's start-up (a
+   reading within the start-up booked it as band-step error: band 8 read at 6 ns was 0.8 % off its
+   own value 320 ns later at slow on the first cut's ring). Until attempt 4 of the CI time both were
+   read 320 ns after the step. On the drawn ring the step's error still falls slowly from 10 ns
+   after the step on (typ: 0.067 % at 10 ns, 0.017 % at 60 ns, 0.011 % at 320 ns), and band 8 alone
+   reads its 320 ns value within 0.004 % from 8 ns on (records of both by hand at typ on the cells
+   of 356ba5f, 2026-12-24): the earlier reading is the stricter one. Kv/f of every band (RV-1) from
+   its two compliance edges, without more passes: kvif_bK = (f_hi - f_lo) / (comp_hi - comp_lo) /
+   ((f_hi + f_lo) / 2), in 1/V.
 4. Fast release (decks release.sp, release_f.sp), at the band nearest 800 MHz and vint = vmid:
-   ring_ctrl alone (vbn loaded by C_VBN for ring_core's gates), fast = 1 from the operating point and
-   falling at T_REL; vbn read 2 us and 5 us later, and settled (the operating point with fast = 0).
-   ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL_BANDS periods,
-   one time step for all three; the model fit calls the same function with N_PER_REL), and fast_release_pct_2us, _5us are the frequency's departures from the
-   settled one in %. The frequency follows vbn alone (ring_ctrl feeds ring_core only through vbn).
+   ring_ctrl alone (vbn loaded by C_VBN for ring_core's gates), fast = 1 from the operating point
+   and falling at T_REL; vbn read 2 us and 5 us later, and settled (the operating point with fast =
+   0). ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL_BANDS
+   periods, one time step for all three; the model fit calls the same function with N_PER_REL), and
+   fast_release_pct_2us, _5us are the frequency's departures from the settled one in %. The
+   frequency follows vbn alone (ring_ctrl feeds ring_core only through vbn).
 5. Control port (RV-7; deck port.sp, benches/port.py's measure, whose docstring gives the deck, the
    settling checks and the fit): at the band nearest 800 MHz and vint = vmid, vpp - vpn stepped by
    20 mV with a 50 ps edge, the frequency period by period, normalised to its settled final value;
@@ -104,21 +121,21 @@ N_PER_BAND = 1           # many periods are read (6 ns and 6 periods before atte
                          # settled frequency of the band nearest 800 MHz, one period from 8 ns 0.004 %,
                          # 0.022 % and 0.027 % (the port decks' records, 5 ps, 356ba5f's cells); 2 periods
                          # from 6 ns moved band points at slow by up to 0.13 % against 6 (a trial by hand)
-REVIEW = {"t_meas": 12e-9, "periods": 2}   # the review passes read 2 periods after 12 ns (the start-up is over
-                         # at band 10, vmid, at slow; one period from 8 ns moved push_mhz_mv 5.6 % at slow)
+REVIEW = {"t_meas": 12e-9, "periods": 2}   # the review passes: 2 periods after 12 ns (the start-up is
+                         # over at slow's band 10, vmid; one period from 8 ns moved push_mhz_mv 5.6 % at slow)
 EST_PERIODS = 1          # the probe's estimate passes read this many periods after 6 ns (2 before attempt 4)
-K_EDGE = 150             # bands 0 and 15: a step of 1/(K_EDGE f_est), or spice.T_MAX_PROBE where that is coarser
+K_EDGE = 150             # bands 0 and 15: a step of 1/(K_EDGE f_est), or spice.T_MAX_PROBE if coarser
 SAVE = "v(o2p) v(o2n)"   # every ring pass keeps these two vectors alone (the same points and values)
 T_STEP = 5e-9            # DR-10: band 7 -> 8 at this time
 T_AFTER = 60e-9          # DR-10: frequency read this long after the step (320 ns before attempt 4) ...
-T_B8 = 20e-9             # ... and band 8 from its operating point read at this time (with the step's 320 ns before)
+T_B8 = 20e-9             # ... and band 8 from its own operating point read at this time (325 ns before)
 N_PER_STEP = 4           # DR-10: periods read from there
 DV_KVI = 0.1             # kvi: vint = vmid -+ this
 DV_PUSH = 0.02           # supply pushing: vdd +- this, vint held at vmid against vss
 SWEEP_STEP = 0.005       # compliance sweep step in volts
 T_REL = 0.2e-6           # fast release: fast falls at this time (ring_ctrl alone, band nearest 800 MHz, vmid)
 C_VBN = "0.25p"          # ... vbn loaded by a capacitor standing for ring_core's tail and sref gates
-N_PER_REL = 12           # ... periods read at each of the three vbn levels (the model fit's call, model/fit.py) ...
+N_PER_REL = 12           # ... periods read at each of the three vbn levels (model/fit.py's call) ...
 N_PER_REL_BANDS = 4      # ... and this bench's own (12 before attempt 4 of the CI time)
 # control port (RV-7): benches/port.py's deck with the edge at 60 ns as there (where the edge falls in the
 # ring's period moves the fit's tau and a: an edge at 30 ns read tau 2.66 ns and a 0.34 against 2.25 and
@@ -292,7 +309,8 @@ def run_points(name, specs, ctl_params="", ring_params="", sources=False):
         for tag, band_a, band_b, vint, f_est, options in specs:
             if band_b != band_a or "dvdd" in options or "temp" in options:
                 fail(f"run_points: pass {tag} is not one for sources")
-            alters = [(f"Vb{i}", f"{VDD * ((band_a >> i) & 1):g}") for i in (3, 2, 1, 0)] + [("Vvint", f"{vint:.6f}")]
+            alters = [(f"Vb{i}", f"{VDD * ((band_a >> i) & 1):g}") for i in (3, 2, 1, 0)]
+            alters.append(("Vvint", f"{vint:.6f}"))
             passes.append((tag, alters, f_est, {"save": SAVE, "sources": True} | dict(options)))
         bench = spice.ring_bench(vint="0.6", bits={f"b{i}": "0" for i in range(4)}, ctl_params=ctl_params,
                                  ring_params=ring_params)
