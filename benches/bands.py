@@ -19,7 +19,11 @@ passes read two periods after 12 ns (REVIEW), DR-10 reads 60 ns after the step a
 (T_AFTER, T_B8), release_f reads 4 periods (N_PER_REL_BANDS) and the port step a shorter record at
 20 ps (PORT_RECORD). Every figure moved within its tolerance at the five corners (the attempt's
 table: band frequencies 0.2 %, overlap 1 point, DR-6 0.3 points of span, DR-10 0.01 points, port
-t50 0.05 ns and lag 0.05 deg, tau 3 %, a 0.05, pushing 2 %, kvi 1 %).
+t50 0.05 ns and lag 0.05 deg, tau 3 %, a 0.05, pushing 2 %, kvi 1 %), but for fast_hot's top bands'
+high edges, which moved up to 0.4 % toward their settled frequencies: there the kicked ring's
+start-up lasts 12 to 20 ns, and six periods from 6 ns read band 14's high edge 1.35 % above its
+settled frequency, one period from 8 ns 0.95 % (records to 40 ns by hand; slow_cold's low bands
+0.26 to 0.30 % before, 0.12 to 0.37 % now). The rows' margins are 25 % and more.
 
 1. Compliance (deck comp.sp): bias and cp_int, vint forced by a source and swept 0..vdd with the
    pump's up current on, then its dn current on (trim code 16, preset open). Each edge is the first
