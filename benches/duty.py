@@ -25,29 +25,59 @@ The deck is the output path of cells/pll.spice with ideal control inputs:
   benches/loop.py's band-curve deck has it: chain B of d2s is cross-coupled to chain A, so its
   load is part of clk_out's edges.
 
-The run, all in one ngspice process so the sample's mismatch holds throughout (alterparam and reset
-keep it), at most N_PASS transients from the operating point with the ring kicked:
+The run, all in one ngspice process so the sample's mismatch holds throughout, at most N_PASS
+transients, each from its own operating point with the ring kicked; between them `alter` sets vint's
+source, the load's capacitor and the kick in place (no new parse, and the circuit and its mismatch
+stay as they are):
 1. a short pass at the committed fit's band and vint (model/fits/CORNER.json; the band is the
-   calibration's at N = 19 by model/seq.py, vint the fit's vint of 950 MHz in it): the frequency
-   over N_PER_F periods of clk_out after T_FREQ, and cpin from a lone sg13g2_dfrbp_1 clocked by an
-   ideal source beside the ring (as benches/loop.py's CPIN_DECK measures it), which then sets the
-   load. It reads no duty: its load is a guess, and its window is early.
-2. full passes: vint moved by a secant step (the first on the fit's local Kvi at that band and
-   vint, then on the last two passes), T_SET of settling and N_PER periods of clk_out, whose
-   frequency and duty it reads. A pass within F_TOL of 950 MHz ends the search and its duty is the
-   figure; otherwise the next pass moves vint again. When N_PASS passes are run without one, the
-   bench fails: it never reports a duty at another frequency.
+   calibration's at N = 19 by model/seq.py, vint the fit's vint of 950 MHz in it), its kick
+   KICK_SHORT: the frequency over N_PER_F periods of clk_out after T_FREQ, and cpin from a lone
+   sg13g2_dfrbp_1 clocked by an ideal source beside the ring (one rising and one falling edge, as
+   benches/loop.py's CPIN_DECK measures it), which then sets the load. It reads no duty: its load
+   is a guess, and its window is early.
+2. full passes, with the kick KICK: vint moved by a secant step (the first on the fit's local Kvi
+   at that band and vint, then on the last two passes), T_SET of settling and N_PER periods of
+   clk_out, whose frequency and duty it reads. A pass within F_TOL of 950 MHz ends the search and
+   its duty is the figure; otherwise the next pass moves vint again. When N_PASS passes are run
+   without one, the bench fails: it never reports a duty at another frequency.
 Duty = the sum over N_PER periods of (falling - rising crossing) / (the time of N_PER periods),
 at vdd/2 of clk_out, with no correction of any kind; the frequency is N_PER over the same time.
 
-Settling and step (a nominal run by hand at slow, band 12, vint 0.544 V, 100 ns, the duty over 10
-periods from each start time; build/h24, 17:00 UTC): the duty reads 51.26 % from 6 ns, 51.10 from
-10, 51.02 from 15, 50.99 from 20 and 50.975 from 25 ns on (d2s's AC-coupled inverters settling on
-their 50 kOhm feedback, a time constant of about 5 ns); the frequency is within 0.01 % of its
-final value from 8 ns on. So T_FREQ = 8 ns, and T_SET = 15 ns leaves the duty 0.05 points above its
-settled value (from 20 ns, 0.02, for 5 ns more a pass). A 10 ps step reads the duty within 0.01
-points and the frequency within 0.02 % of a 5 ps step (50.975 against 50.983 %, 949.44 against
-949.62 MHz), at 0.56 of its CPU time; 20 ps moved the frequency 0.07 %.
+Settling (a nominal run by hand at slow, band 12, vint 0.544 V, 100 ns, the duty over 10 periods
+from each start time; build/h24, 17:00 UTC): the duty reads 51.26 % from 6 ns, 51.10 from 10, 51.02
+from 15, 50.99 from 20 and 50.975 from 25 ns on (d2s's AC-coupled inverters settling on their
+50 kOhm feedback, a time constant of about 5 ns). The figure is the duty over the window that the
+bench has read since it was built, 10 periods from 15 ns (its middle about 20 ns after the kick,
+0.05 points above the settled value); the window here, 4 periods (one cycle of presc45's divide by
+4 on clk_div) from 18 ns, has the same middle. A 10 ps step read the duty within 0.01 points and the
+frequency within 0.02 % of a 5 ps step at reltol 1e-4 (50.975 against 50.983 %, 949.44 against
+949.62 MHz).
+
+The CPU cut (issue 18; the bench took 0.6 to 0.8 CPU-minutes a sample in the CI run at 356ba5f): a
+17.9 ns short pass at the 50 uA kick (frequency from 8 ns) and a 27.7 ns full pass (10 periods from
+15 ns), each after its own parse, at a 10 ps step and reltol 1e-4, became an 8.1 ns short pass at a
+200 uA kick (the ring is on its final frequency within 0.1 % from 3.5 ns instead of 8), a 24.1 ns
+full pass (4 periods from 18 ns) after `alter` instead of a new parse, a 20 ps step and reltol 1e-3
+(the deck's own; the configuration's 1e-4 elsewhere), and a flop clock of two edges instead of one
+every 2 ns. Sample 2's accepted pass by hand (vint 0.6068 V, cpin 3.576 fF, one 40 ns transient, the
+duty over the old window; scratch copies of its deck from build/byhand/duty_slow_before10 at
+356ba5f, 2026-12-24 00:35 to 00:50 UTC, the machine's 8 cores busy with other runs): 10 ps and
+reltol 1e-4 50.859 % (the bench's figure at 356ba5f: 50.8585), the two flop edges 50.857, with
+reltol 1e-3 50.859, 20 ps and reltol 1e-4 50.848, 20 ps and reltol 1e-3 50.836 (its frequency 0.08 %
+low), 15 ps and 1e-3 50.848, 25 ps and 1e-3 50.814, 40 ps and 1e-3 50.680; CPU for the 40 ns: 32.0,
+27.8, 25.8, 23.0, 16.3, 20.0, 13.5 and 14.4 s. Device evaluation is 89 % of it (ngspice's rusage),
+so the time goes as the time points and their iterations. A larger kick in the full pass would not
+shorten its settling: at 200 uA the duty at a given time reads about 0.03 points higher, d2s's
+settling starting later.
+The evidence run: the 50 samples at slow by hand with this bench on 356ba5f's cells
+(build/byhand/duty_slow_after50, 2026-12-24 01:17 to 01:31 UTC, the machine's 8 cores busy with
+other runs): mean +- 3 sigma 50.168 to 51.718 % against 50.175 to 51.742 in the CI run at 356ba5f;
+samples 1 to 10 against the same samples by the bench at 356ba5f (build/byhand/duty_slow_before10,
+00:30 to 00:37 UTC): the duty 0.012 to 0.024 points lower each (the 20 ps step and reltol 1e-3),
+the frequency -0.62 to +0.79 MHz, cpin 0.015 to 0.032 fF lower, duty_div_pct (now over 4 periods)
+-0.12 to +0.03 points, two passes each as before; one
+sample of the 50 (19: 885 MHz at the fit's vint) took a third pass. CPU 0.21 to 0.38 minutes a
+sample, 12.8 for the 50 (at 356ba5f 0.57 to 0.78 a sample over those 10, 32 for 50 in the CI run).
 
 Figures: duty_pct (the row's), f_mhz (the accepted pass's frequency), vint_v, band, passes (the
 passes run, the short one included), f_err_pct (the accepted pass's departure from 950 MHz),
@@ -73,11 +103,15 @@ N_DIV = 19                # the top of the range: 19 x 50 MHz
 F_TARGET = 950e6          # Hz (architecture, d2s: duty at 950 MHz)
 F_TOL = 0.005             # a pass within 0.5 % of F_TARGET is accepted
 N_PASS = 4                # passes at most, the short one included (a count, not a time)
-T_FREQ = 8e-9             # the short pass: frequency from here (see the docstring) ...
-N_PER_F = 6               # ... over this many periods
-T_SET = 15e-9             # full passes: settling before the duty window (see the docstring) ...
-N_PER = 10                # ... and the periods of the duty and frequency window
-T_MAX = 10e-12            # largest time step: 105 a period at 950 MHz (see the docstring)
+T_FREQ = 3.5e-9           # the short pass: frequency from here (see the docstring) ...
+N_PER_F = 2               # ... over this many periods
+KICK_SHORT = 200e-6       # A, the short pass's kick: the ring on its final frequency from ~3.5 ns
+KICK = 50e-6              # A, a full pass's kick (as the bench had it from the start)
+T_SET = 18e-9             # full passes: settling before the duty window (see the docstring) ...
+N_PER = 4                 # ... and the periods of the duty and frequency window (one presc45 cycle)
+T_MAX = 20e-12            # largest time step: 53 a period at 950 MHz (see the docstring) ...
+RELTOL = 1e-3             # ... and the deck's reltol (the configuration's 1e-4 elsewhere)
+T_CPIN = 4.9e-9           # cpin's two edges are read by here
 F_LOW = 0.8               # the short pass's stop time leaves room for N_PER_F + 1.5 periods down to
 F_LOW_FULL = 0.95         # this share of 950 MHz, a full pass's for N_PER + 1.5 periods down to this
 CPIN_GUESS = 2.0          # fF, the load of the short pass, before it has measured cpin
@@ -116,15 +150,14 @@ def flop_include():
 
 DECK = """\
 .include {root}/cells/pll.spice
-{flop}.param vi={vint0:.6f} cpinf={cpin0}f
-* rshunt: presc45's TSPC nodes have no DC path while their clock is low (benches/loop.py, OPTIONS)
-.options method=trap rshunt=1e12
+{flop}* rshunt: presc45's TSPC nodes have no DC path while their clock is low (benches/loop.py, OPTIONS)
+.options method=trap reltol={reltol:g} rshunt=1e12
 Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
 * ---- the output path of cells/pll.spice, control inputs from sources
 xbias bias_en ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd 0 bias
 Cvcm vcm 0 3p                $ vcm decoupling: cp_prop's XCcm (45u x 45u MIM, about 3 pF)
-Vvint vint 0 {{vi}}          $ vint from a source: the secant moves it
+Vvint vint 0 {vint0:.6f}     $ vint from a source: the secant moves it (alter)
 Vb3 band3 0 {b3}
 Vb2 band2 0 {b2}
 Vb1 band1 0 {b1}
@@ -133,15 +166,17 @@ Vfast fast 0 0               $ fast = 0: the bank filter at its operating point 
 xctl vint vmid vcm vcm band3 band2 band1 band0 vr vbn fast ib2 vdd 0 ring_ctrl
 xring vbn vmid o0p o0n o1p o1n o2p o2n ib3 vdd 0 ring_core
 xd2s o2p o2n clk_out clk_div ib4 vdd 0 d2s cw_out=5f
-* clk_out into the serializer load (16 clock pins of cpinf each, or the real flops, and 150 fF)
-xload clk_out vdd 0 sload flops={flops} cpin={{cpinf}}
+* clk_out into the serializer load (16 clock pins of cpin each, or the real flops, and 150 fF)
+xload clk_out vdd 0 sload flops={flops} cpin={cpin0}f
 * clk_div into presc45 (mc = 0) and clk4 into divctl's input and wire
 Vmc mc 0 0
 xpre clk_div mc clk4 vdd 0 presc45
 Cclk4 clk4 0 10f
-Ikick o0p 0 PULSE(0 50u 0.5n 50p 50p 0.3n 1)   $ a 0.3 ns kick: the ring leaves its balanced op at once
-* ---- cpin: one flop's clock pin, from an ideal clock (benches/loop.py's CPIN_DECK)
-Vclkp clkp 0 pulse(0 {vdd} 1n 100p 100p 2n 4n)
+* a 0.3 ns kick: the ring leaves its balanced op at once (the short pass kicks harder: docstring)
+Ikick o0p 0 PULSE(0 {kick_short:.4g} 0.5n 50p 50p 0.3n 1)
+* ---- cpin: one flop's clock pin, from an ideal clock (benches/loop.py's CPIN_DECK): one rising and
+* one falling edge, at 1 and 3.1 ns, then no more (the full passes need no edges of it)
+Vclkp clkp 0 pulse(0 {vdd} 1n 100p 100p 2n 1)
 xfp qp qnp clkp qnp vdd vdd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
@@ -165,8 +200,10 @@ meas tran ta when v(clk_out)=$&vm rise=1 td={tfreq:.4g}
 meas tran tb when v(clk_out)=$&vm rise={nperf1} td={tfreq:.4g}
 let fnow = {nperf} / (tb - ta)
 echo "RES short 1 vint $&vnow f $&fnow"
-let cpnew = cpin_ff * 1e-15
-alterparam cpinf = $&cpnew
+* the full passes: the measured load, the first pass's kick; alter changes the circuit in place, so
+* each pass is a new transient from its own operating point, with no new parse
+let cpnew = 16 * cpin_ff * 1e-15
+{alter_load}alter @ikick[pulse] = [ 0 {kick:.4g} 0.5n 50p 50p 0.3n 1 ]
 * ---- full passes: secant on vint until within the tolerance
 while pass le {npass}
   if pass gt 2
@@ -186,8 +223,7 @@ while pass le {npass}
     let vnow = {vdd}
   end
   destroy all
-  alterparam vi = $&vnow
-  reset
+  alter vvint dc = $&vnow
   tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
   let hs = 0
   let hsd = 0
@@ -251,10 +287,14 @@ def main():
     log(f"band {band}, fit vint {vint0:.4f} V, Kvi {kvi0 / 1e6:.0f} MHz/V; load: "
         f"{'16 real flops' if FLOPS else '16 x cpin'}")
     b3, b2, b1, b0 = [((band >> i) & 1) * vdd for i in (3, 2, 1, 0)]
-    tstop1 = T_FREQ + (N_PER_F + 1.5) / (F_LOW * F_TARGET)
+    tstop1 = max(T_CPIN, T_FREQ + (N_PER_F + 1.5) / (F_LOW * F_TARGET))
     tstop = T_SET + (N_PER + 1.5) / (F_LOW_FULL * F_TARGET)
+    # the 16 pins' capacitor, c.xload.cpins in the expanded netlist (cells/pll.spice, sload); the
+    # real flops (by hand) have none
+    alter_load = "" if FLOPS else "alter c.xload.cpins = $&cpnew\n"
     body = DECK.format(root=ROOT, flop=flop_include(), vint0=vint0, cpin0=CPIN_GUESS, vdd=vdd,
                        half=vdd / 2, b3=b3, b2=b2, b1=b1, b0=b0, flops=1 if FLOPS else 0,
+                       reltol=RELTOL, kick_short=KICK_SHORT, kick=KICK, alter_load=alter_load,
                        tmax=T_MAX, tstop1=tstop1, tstop=tstop, tfreq=T_FREQ, nperf=N_PER_F,
                        nperf1=N_PER_F + 1, tset=T_SET, npass=N_PASS, nper=N_PER, nper1=N_PER + 1,
                        ftarget=F_TARGET, ftol=F_TOL, kvi0=kvi0)
