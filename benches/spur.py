@@ -24,10 +24,11 @@ For each N from 12 to 19:
    buffer as the reference (the real divider's fb is a kit-size inverter, cells/divctl.spice) and
    15 fF of wire and logic-counter load beside the PFD's own; th is fb's excess phase in radians.
 3. Offset probe (probe_nNN.sp): vint held at the calibration's vint by a source, th fixed at TH_A
-   for PROBE_A cycles, then at TH_B for PROBE_B; over the last two cycles of each, the integral
-   pump's net charge a cycle (the current into vint's source), fb - ref at the PFD's inputs, the
-   mean of vd = vpp - vpn and vpp, vpn 5 ns before the reference edges. Where the net charge is
-   zero (linear between the two) is the loop's static state to first order: th, vd and vpp, vpn there.
+   for PROBE_A cycles, then at TH_B for PROBE_B; over the last PROBE_READ cycle of each, the
+   integral pump's net charge a cycle (the current into vint's source), fb - ref at the PFD's
+   inputs, the mean of vd = vpp - vpn and vpp, vpn 5 ns before the reference edge. Where the net
+   charge is zero (linear between the two) is the loop's static state to first order: th, vd and
+   vpp, vpn there.
 4. The closed loop (spur_nNN.sp): the oscillator is a phase integrator,
 
        d th / dt = (2 pi / N) * [ Kvi * (vint - vint_lock) + Kvp * (vpp - vpn) ]
@@ -76,10 +77,32 @@ its up/dn mismatch over the PFD's reset pulse, the integral pump's up/dn mismatc
 (repaid each cycle by a static phase), the switches' charge injection and clock feed-through onto
 vint, vpp and vpn, and ring_ctrl's gate load there.
 
+The CPU cut (issue 18; the bench took 15 to 18 CPU-minutes at slow, 16 in the CI run at 356ba5f;
+budget 6): the probe's 7 + 7 cycles read over the last two of each became 6 + 6 read over the last
+one (566 -> 526 ns a N). Nothing else held, all by hand at slow on 356ba5f's cells
+(build/byhand/spur_*, 2026-12-24 00:50 to 02:03 UTC). The closed loop's record: 6 cycles (halves of
+3) after the same 4 cycles of settling read every figure within 0.43 dB and 0.27 ps of the old
+bench's, but N = 13 and 19's halves came 0.71 and 0.55 dB apart (the settled check's 0.5 dB:
+spur_slow_after); with 3 cycles of settling N = 12, 13 and 19 failed it (spur_s4); 5 + 5 probe
+cycles and 2 of settling failed it at N = 12, 13 and 19 as well (spur_s2). The time goes as the time
+points (~400 a reference cycle at the 50 ps cap, ~9 ms each), so the step was tried first: a 100 ps
+cap read N = 16 within 0.2 dB and 0.6 ps (spur_e4), but with shorter records the low spurs (N = 15
+and 18, -78 to -80 dBc) read 2 to 3 dB high and did not settle (spur_e7, spur_e9), and N = 15 did
+not settle with the old probe, settling and record either (fb - ref halves 1.3 ps apart: spur_e11);
+reltol 1e-3 at 100 ps read the probe's vd at N = 16 at 45 % of its value and did not settle
+(spur_e5); gear at 100 ps settled but cost as much as trap at 100 ps (spur_e12); chgtol 1e-16 at 200
+ps cost more than the 50 ps cap (spur_e13). The evidence run: this bench, 2026-12-24 02:04 to 02:18
+UTC (build/byhand/spur_slow_after2) against 356ba5f's (spur_slow_before, 00:38 to 01:01): spur_dbc
+-61.917 dBc against -61.892, every N's spur within 0.17 dB, static phase within 0.11 ps, probe_phase
+within 0.16 ps, probe_vd within 3.9 uV (2 %), segment a's charge the same to 1 aC, every N settled;
+CPU 13.9 against 15.1 minutes, the machine busier in the later run (load average 10 to 14 on 8
+cores).
+
 By hand only: MAJCLK_SPUR_NS (e.g. "16" or "12,19") runs some N; MAJCLK_SPUR_SETTLE sets the
-settling in reference cycles; MAJCLK_SPUR_TMAX_PS and MAJCLK_SPUR_OPTIONS the largest time step and
-the simulator options (the convergence check below); MAJCLK_SPUR_KEEP=1 keeps the whole run's
-waveforms (for plots). signoff's runs use the defaults.
+settling in reference cycles, MAJCLK_SPUR_RECORD the record's, MAJCLK_SPUR_PROBE ("a,b") the probe's
+two segments and MAJCLK_SPUR_PROBE_READ the cycles read at the end of each; MAJCLK_SPUR_TMAX_PS and
+MAJCLK_SPUR_OPTIONS the largest time step and the simulator options (the convergence check below);
+MAJCLK_SPUR_KEEP=1 keeps the whole run's waveforms (for plots). signoff's runs use the defaults.
 """
 import importlib.util
 import math
@@ -104,7 +127,7 @@ NS = [int(n) for n in os.environ.get("MAJCLK_SPUR_NS", "12,13,14,15,16,17,18,19"
 N_ROW = 16                 # the row's N: 800 MHz
 HARMONICS = (1, 2, 3)
 SETTLE_CYCLES = int(os.environ.get("MAJCLK_SPUR_SETTLE", "4"))
-RECORD_CYCLES = 10         # two halves of 5
+RECORD_CYCLES = int(os.environ.get("MAJCLK_SPUR_RECORD", "10"))   # two halves of 5
 HALF_AGREE_DB = 0.5
 HALF_AGREE_PS = 1.0
 RESIDUAL_PS = 1.0          # the static phase the record's vint drift says is still to go
@@ -121,13 +144,18 @@ FB_EDGE = 60e-12           # fb source's 10 to 90 % edge (divctl's fb inverter: 
 # with reltol 1e-4 read -61.69 to -61.74 dBc over records from 2 to 40 cycles after the start, 25 ps
 # with reltol 1e-5 -61.58 dBc (0.16 dB higher) at about twice the time
 TMAX = float(os.environ.get("MAJCLK_SPUR_TMAX_PS", "50")) * 1e-12
-# offset probe: PROBE_A cycles at fb phase TH_A, then PROBE_B at TH_B, each read over its last two
-# cycles: the pumps' amplifiers settle after en, and vd through Rp Cp (~22 ns at slow) needs 5 cycles
-# after the step (3 cycles left vd_b 30 to 50 % short, and where the zero lay near b the loop started
-# ~0.3 mV of vd off and ran 10 ps away in its first cycles: slow, N = 14, run by hand). The two phases
-# sit near the loop's static phases (-15 to +25 ps at slow): the net charge is not linear in the phase
-# over -53 .. +25 ps (an interpolation there missed the settled phase by 3 to 10 ps at N = 12 to 19)
-PROBE_A, PROBE_B = 7, 7
+# offset probe: PROBE_A cycles at fb phase TH_A, then PROBE_B at TH_B, each read over its last
+# PROBE_READ cycle: the pumps' amplifiers settle after en, and vd through Rp Cp (~22 ns at slow) needs
+# 5 cycles after the step (3 cycles left vd_b 30 to 50 % short, and where the zero lay near b the loop
+# started ~0.3 mV of vd off and ran 10 ps away in its first cycles: slow, N = 14, run by hand). At
+# slow, N = 16, vd's mean a cycle falls short of its settled value by a factor of ~0.4 a cycle (1 % in
+# a segment's 5th cycle, 3 % in its 4th); 5 + 5 cycles read at the 5th left the loop's start off
+# enough that N = 12, 13 and 19 had not settled after 2 cycles (issue 18, build/byhand/spur_s2). The
+# two phases sit near the loop's static phases (-15 to +25 ps at slow): the net charge is not linear in
+# the phase over -53 .. +25 ps (an interpolation there missed the settled phase by 3 to 10 ps at N = 12
+# to 19)
+PROBE_A, PROBE_B = (int(x) for x in os.environ.get("MAJCLK_SPUR_PROBE", "6,6").split(","))
+PROBE_READ = int(os.environ.get("MAJCLK_SPUR_PROBE_READ", "1"))
 TH_A, TH_B = -0.025, -0.012   # rad of fb: fb - ref about +25 and -15 ps at slow, N = 16
 OPTIONS = os.environ.get("MAJCLK_SPUR_OPTIONS", "method=trap reltol=1e-4") + " rshunt=1e12"
 
@@ -324,12 +352,12 @@ def one_n(n, p, mb, run, kit):
     pt = pr[:, 0]
     seg = {}
     for name, k_end in (("a", PROBE_A), ("b", PROBE_A + PROBE_B)):
-        lo, hi = T_REF0 + (k_end - 2) / FREF - 5e-9, T_REF0 + k_end / FREF - 5e-9
+        lo, hi = T_REF0 + (k_end - PROBE_READ) / FREF - 5e-9, T_REF0 + k_end / FREF - 5e-9
         tt, ii = window(pt, pr[:, 3], lo, hi)
         e = edge_phases(pt, pr[:, 1], pr[:, 2], vdd / 2, lo, hi, n)
         tv, vd = window(pt, pr[:, 4] - pr[:, 5], lo, hi)
-        before = [lo, lo + 1 / FREF]      # 5 ns before each of the two edges
-        seg[name] = {"q": float(np.trapezoid(ii, tt)) / 2, "e": float(np.mean(e)),
+        before = [lo + k / FREF for k in range(PROBE_READ)]      # 5 ns before each edge read
+        seg[name] = {"q": float(np.trapezoid(ii, tt)) / PROBE_READ, "e": float(np.mean(e)),
                      "vd": float(np.trapezoid(vd, tv)) / (hi - lo),
                      "vpp": float(np.mean(np.interp(before, pt, pr[:, 4]))),
                      "vpn": float(np.mean(np.interp(before, pt, pr[:, 5])))}
