@@ -73,11 +73,12 @@ The evidence run: the 50 samples at slow by hand with this bench on 356ba5f's ce
 (build/byhand/duty_slow_after50, 2026-12-24 01:17 to 01:31 UTC, the machine's 8 cores busy with
 other runs): mean +- 3 sigma 50.168 to 51.718 % against 50.175 to 51.742 in the CI run at 356ba5f;
 samples 1 to 10 against the same samples by the bench at 356ba5f (build/byhand/duty_slow_before10,
-00:30 to 00:37 UTC): the duty 0.012 to 0.024 points lower each (the 20 ps step and reltol 1e-3),
-the frequency -0.62 to +0.79 MHz, cpin 0.015 to 0.032 fF lower, duty_div_pct (now over 4 periods)
--0.12 to +0.03 points, two passes each as before; one
-sample of the 50 (19: 885 MHz at the fit's vint) took a third pass. CPU 0.21 to 0.38 minutes a
-sample, 12.8 for the 50 (at 356ba5f 0.57 to 0.78 a sample over those 10, 32 for 50 in the CI run).
+00:30 to 00:37 UTC): the duty 0.012 to 0.024 points lower each (the 20 ps step and reltol 1e-3), the
+frequency -0.62 to +0.79 MHz, cpin 0.015 to 0.032 fF lower, duty_div_pct (now over 4 periods) -0.12
+to +0.03 points, two passes each as before; one sample of the 50 (19: 885 MHz at the fit's vint)
+took a third pass, as 356ba5f's bench did on it (by hand, 02:19 UTC: 50.674 % there, 50.694 here).
+CPU 0.21 to 0.38 minutes a sample, 12.8 for the 50 (at 356ba5f 0.57 to 0.78 a sample over those 10,
+32 for 50 in the CI run).
 
 Figures: duty_pct (the row's), f_mhz (the accepted pass's frequency), vint_v, band, passes (the
 passes run, the short one included), f_err_pct (the accepted pass's departure from 950 MHz),
