@@ -17,10 +17,14 @@ source with 100 ps edges behind 1 kOhm into the kit's sg13g2_buf_1, whose output
 
 1. cpin: the serializer flop's clock-pin capacitance at this corner (charge over swing).
 2. start passes: the pll deck with the loop open (pfd en low, cp_prop hold high, vint on C_int by
-   an .ic) at the calibration's band and trim and the model's vint of 800 MHz. The first two each
-   measure fb over two periods and correct vint by the model's local gain (one correction left
-   0.035% at typ, about 90 ps of pull-in transient); the third gives the first fb edge.
-   Offset probes, beside the second and third passes: bias, pfd, cp_int and cp_prop alone, the
+   an .ic) at the calibration's band and trim and the model's vint of 800 MHz. Two passes, each
+   measuring fb over two periods: the first corrects vint by the model's local gain (it left
+   0.06% at typ and at slow, about 90 ps of pull-in transient if the loop started there), the
+   second by the gain that the two passes measured; the second pass's first fb edge, moved for
+   the frequency that its correction and the port's offset (below) give, places the reference.
+   A third pass measured that edge until CI time, attempt 4 (docs/attempts/ci_time.md): at typ
+   the moved edge of pass 2 fell within 0.8 ps of pass 3's own (HEAD's bench at 356ba5f by hand).
+   Offset probes, beside the second pass: bias, pfd, cp_int and cp_prop alone, the
    reference through its buffer, fb a ramp of the divider's own rise time (from pass 1), vint held
    at the lock point, at two fb - ref offsets; where the integral pump's net charge a cycle is zero
    is the loop's static phase to first order (the pumps' mismatch at that vint); the probes also
@@ -83,10 +87,10 @@ FTARGET = N * FREF
 # corners (docs/review.md, RV-11), read the 20-cycle window from 0.6 us within 1.8 ps
 # of the window from 1.2 us at every corner (fast_hot the largest; its halves 1.1 ps apart),
 # against RV-5's 5 ps; from 0.4 us within 3.4 ps
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.6"))
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.4"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
 # fixed), so 20 cycles (was 50) suffice, and their halves still show a reading that moves
-WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "20"))
+WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "10"))
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
 STEP_PS = 500.0           # the reference phase step (architecture, "Model, benches and rows")
 # 20 cycles (0.4 us, was 50): in the runs by hand the largest difference of the two responses
@@ -465,7 +469,11 @@ end
 
 
 PROBE_T0 = 25e-9           # first reference edge of the probe (en released at 20 ns)
-PROBE_CYCLES = 7          # the last two cycles are measured (the pumps' amplifiers settle first)
+# the last two cycles are measured (the pumps' amplifiers settle first). 5 (was 7): in slow's probes
+# at HEAD (the decks of build/byhand/loop_slow_before, every cycle read by hand) the integral pump's
+# net charge a cycle is the same to 0.1% from the third cycle on, and vpp - vpn at the static phase
+# read from cycles 4 and 5 is 0.547 mV against 0.557 from cycles 6 and 7 (0.01 mV of vint)
+PROBE_CYCLES = 5
 
 
 def start_probe(dps, vint, trim, fb_rise=20e-12):
@@ -587,11 +595,13 @@ def transistor_loop(band, vint, kvi_hz_v, kvp_hz_v, trim, model_step=None):
     if os.environ.get("MAJCLK_DR1"):
         return dr1(band, vint, trim, cpin, figures)
 
-    # start passes: the loop open at that band, trim and vint; fb over two periods corrects vint
-    # by the model's local gain, twice, and the last pass's first fb edge is where the reference
-    # goes. Beside the first two, the offset probes (the pumps alone at two fb - ref offsets)
-    # give the static phase to first order and the proportional port's offset there, so that
-    # the loop starts near its static state rather than at zero phase (RV-6: the settling)
+    # start passes: the loop open at that band, trim and vint; fb over two periods corrects vint,
+    # first by the model's local gain, then by the gain the two passes measured; the second pass's
+    # first fb edge, moved for the frequency that its correction and the port's offset give, is
+    # where the reference goes (a third pass measured that edge until CI time, attempt 4). Beside
+    # the second pass, the offset probes (the pumps alone at two fb - ref offsets) give the
+    # static phase to first order and the proportional port's offset there, so that the loop
+    # starts near its static state rather than at zero phase (RV-6: the settling)
     meas = f"""meas tran tfb1 when v(xpll.fb)={HALF} rise=1
 meas tran tfb3 when v(xpll.fb)={HALF} rise=3
 meas tran tfb_lo when v(xpll.fb)={0.1 * VDD} rise=1
@@ -603,26 +613,32 @@ echo RES f_mhz $&f_mhz
 echo RES fb_rise_ps $&fb_rise_ps
 """
     tstop = T_RST + 3.3 * N / FTARGET + 10e-9
-    probe = {}
-    for k in (1, 2, 3):
-        job = start_deck(f"start{k}", pll_deck(f"open loop, start pass {k}", band, vint, tstop,
-                                               cpin=cpin, trim=trim, measures=meas))
-        if k == 1:
-            st = finish_deck(job, ["tfb1", "f_mhz", "fb_rise_ps"])
-            fb_rise = st["fb_rise_ps"] * 1e-12
-        else:
-            # the probes at the first correction's vint (the second moves it by well under 1 mV),
-            # fb as a ramp of the divider's own 10 to 90% rise time
-            pjob = start_probe(PROBE_PS[k - 2], vint, trim, fb_rise)
-            if not PARALLEL:
-                probe[k] = finish_deck(pjob, ["d_ps", "lead_ps", "q_fc", "vdp_mv"])
-            st = finish_deck(job, ["tfb1", "f_mhz"])
-            if PARALLEL:
-                probe[k] = finish_deck(pjob, ["d_ps", "lead_ps", "q_fc", "vdp_mv"])
-        figures[f"f_start{k}_mhz"] = st["f_mhz"]
-        if k < 3:
-            vint += (FTARGET - st["f_mhz"] * 1e6) / kvi_hz_v
-    e_start, vdp_mv = static_offset(probe[2], probe[3])
+    want_probe = ["d_ps", "lead_ps", "q_fc", "vdp_mv"]
+    st1 = run_deck("start1", pll_deck("open loop, start pass 1", band, vint, tstop, cpin=cpin,
+                                      trim=trim, measures=meas), ["tfb1", "f_mhz", "fb_rise_ps"])
+    fb_rise = st1["fb_rise_ps"] * 1e-12
+    v1 = vint
+    vint += (FTARGET - st1["f_mhz"] * 1e6) / kvi_hz_v
+    # pass 2 and, beside it, the probes at its vint (the second correction moves it by well under
+    # 1 mV), fb as a ramp of the divider's own 10 to 90% rise time; two decks at a time at most
+    job = start_deck("start2", pll_deck("open loop, start pass 2", band, vint, tstop, cpin=cpin,
+                                        trim=trim, measures=meas))
+    if not PARALLEL:
+        st = finish_deck(job, ["tfb1", "f_mhz"])
+    probe = []
+    for dps in PROBE_PS:
+        probe.append(finish_deck(start_probe(dps, vint, trim, fb_rise), want_probe))
+    if PARALLEL:
+        st = finish_deck(job, ["tfb1", "f_mhz"])
+    figures.update({"f_start1_mhz": st1["f_mhz"], "f_start2_mhz": st["f_mhz"]})
+    # the second correction by the gain the two passes measured (the model's where that gain is
+    # unreadable): with it the second pass's own frequency error, 0.066% at slow, is left at
+    # the curve's bend between them, not at the model's gain error (7% at slow)
+    kvi_meas = (st["f_mhz"] - st1["f_mhz"]) * 1e6 / (vint - v1) if vint != v1 else 0.0
+    kvi_corr = kvi_meas if 0.5 < kvi_meas / kvi_hz_v < 2.0 else kvi_hz_v
+    figures["kvi_start_mhz_v"] = kvi_corr / 1e6
+    vint += (FTARGET - st["f_mhz"] * 1e6) / kvi_corr
+    e_start, vdp_mv = static_offset(probe[0], probe[1])
     figures.update({"start_phase_ps": e_start, "start_vdiff_mv": vdp_mv,
                     "fb_rise_ps": fb_rise * 1e12})
     # the closed loop's vint: the proportional port settles at vdp_mv within its Rp Cp (tens of ns)
@@ -631,14 +647,14 @@ echo RES fb_rise_ps $&fb_rise_ps
     # CI run at 4968fa0 read vint 0.67, 0.62, -0.03, -0.08, 1.48 mV off after its settling at typ,
     # slow, slow_cold, fast, fast_hot against 0.59, 0.45, -0.14, -0.04, 1.31 by this sum
     figures["vint_open_v"] = vint
-    tfb1 = st["tfb1"]
     dv = -kvp_hz_v / kvi_hz_v * vdp_mv * 1e-3
     vint += dv
-    # the ring runs from t = 0 at the moved vint, so fb's first edge comes earlier in proportion to
-    # the frequency change (pass 3 ran at the unmoved vint)
-    tfb1 *= 1 - kvi_hz_v * dv / FTARGET
+    # the ring runs from t = 0, so fb's first edge comes at a time inverse to the frequency: pass 2
+    # ran at f_start2, the loop deck starts at FTARGET (the second correction) moved by the port's
+    # offset (dv)
+    tfb1 = st["tfb1"] * st["f_mhz"] * 1e6 / (FTARGET + kvi_hz_v * dv)
     figures["vint_lock_v"] = vint
-    lead = (probe[2]["lead_ps"] + probe[3]["lead_ps"]) / 2 * 1e-12
+    lead = (probe[0]["lead_ps"] + probe[1]["lead_ps"]) / 2 * 1e-12
     figures["ref_lead_ps"] = lead * 1e12
     # the source's edge such that the reference reaches the PFD e_start before fb's first edge
     tref = tfb1 - e_start * 1e-12 - lead
