@@ -86,10 +86,16 @@ FTARGET = N * FREF
 # now moves vint by that amount (transistor_loop), and runs by hand with it at 1.2 us, five
 # corners (docs/review.md, RV-11), read the 20-cycle window from 0.6 us within 1.8 ps
 # of the window from 1.2 us at every corner (fast_hot the largest; its halves 1.1 ps apart),
-# against RV-5's 5 ps; from 0.4 us within 3.4 ps
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.4"))
+# against RV-5's 5 ps; from 0.4 us within 3.4 ps. 0.2 us and a 10-cycle window (were 0.6 us and 20;
+# CI time, attempt 4): what is left after the start's transient (over within 8 to 16 cycles) is a
+# tail of a few tenths of a ps a cycle at most, on which any window reads an earlier or later
+# point. On the cells of 356ba5f, runs by hand with the two-pass start (build/byhand, 2026-12-24):
+# cycles 10 to 19 read fast_hot 1.6 ps and slow_cold 1.7 ps from HEAD's window (cycles 30 to 49 of
+# the CI run), typ 0.5 ps (HEAD's own run's cycles), slow 2.3 ps from cycles 5 to 14; the runs
+# with the committed figures are in docs/attempts/ci_time.md, attempt 4. Halves at most 0.7 ps apart
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.2"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
-# fixed), so 20 cycles (was 50) suffice, and their halves still show a reading that moves
+# fixed), so 10 cycles (was 50, then 20) suffice, and their halves still show a reading that moves
 WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "10"))
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
 STEP_PS = 500.0           # the reference phase step (architecture, "Model, benches and rows")
@@ -98,7 +104,9 @@ STEP_PS = 500.0           # the reference phase step (architecture, "Model, benc
 # slow_cold (a 15-cycle record); beyond 50 cycles they differ by at most 3.4% of the step (DR-9).
 # With the moved start (runs by hand, five corners) it came at cycle 7 or 8 at slow, slow_cold
 # and fast, and in the record's last cycles at typ and fast_hot (6.6 and 5.7%; 6.4 and 3.0 over
-# the first 15): the record is not cut further
+# the first 15): the record is not cut further. On the cells of 356ba5f (CI time, attempt 4, runs by
+# hand) it comes at cycle 9 at typ, 8 at slow and slow_cold, and at the record's last cycle at
+# fast_hot (6.6% against 4.1% over the first 15): still not cut
 STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "20"))
 # offset probe: the pumps alone at two fb - ref offsets (ps), to start the loop at its static phase
 PROBE_PS = (0.0, 80.0)
