@@ -87,12 +87,11 @@ FTARGET = N * FREF
 # corners (docs/review.md, RV-11), read the 20-cycle window from 0.6 us within 1.8 ps
 # of the window from 1.2 us at every corner (fast_hot the largest; its halves 1.1 ps apart),
 # against RV-5's 5 ps; from 0.4 us within 3.4 ps. 0.2 us and a 10-cycle window (were 0.6 us and 20;
-# CI time, attempt 4): what is left after the start's transient (over within 8 to 16 cycles) is a
-# tail of a few tenths of a ps a cycle at most, on which any window reads an earlier or later
-# point. On the cells of 356ba5f, runs by hand with the two-pass start (build/byhand, 2026-12-24):
-# cycles 10 to 19 read fast_hot 1.6 ps and slow_cold 1.7 ps from HEAD's window (cycles 30 to 49 of
-# the CI run), typ 0.5 ps (HEAD's own run's cycles), slow 2.3 ps from cycles 5 to 14; the runs
-# with the committed figures are in docs/attempts/ci_time.md, attempt 4. Halves at most 0.7 ps apart
+# CI time, attempt 4): after the start's transient (over within 8 to 16 cycles) what is left is a
+# tail of 0.02 (typ) to about 0.2 ps a cycle, on which any window reads an earlier or later point.
+# Runs by hand at f0c7eba on the cells of 356ba5f (build/byhand/loop_C_after, 2026-12-24) against
+# the CI run at 1b9ca24, the row's figure moved: typ +0.4, slow -1.9, slow_cold +1.7, fast -2.9,
+# fast_hot +1.6 ps (fast the nearest RV-5's 5 ps; its halves 1.3 ps apart, the others' within 0.7)
 SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.2"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
 # fixed), so 10 cycles (was 50, then 20) suffice, and their halves still show a reading that moves
@@ -105,8 +104,8 @@ STEP_PS = 500.0           # the reference phase step (architecture, "Model, benc
 # With the moved start (runs by hand, five corners) it came at cycle 7 or 8 at slow, slow_cold
 # and fast, and in the record's last cycles at typ and fast_hot (6.6 and 5.7%; 6.4 and 3.0 over
 # the first 15): the record is not cut further. On the cells of 356ba5f (CI time, attempt 4, runs by
-# hand) it comes at cycle 9 at typ, 8 at slow and slow_cold, and at the record's last cycle at
-# fast_hot (6.6% against 4.1% over the first 15): still not cut
+# hand) it comes at cycle 9 at typ and fast, 8 at slow and slow_cold, and at the record's last
+# cycle at fast_hot (6.6% against 4.1% over the first 15): still not cut
 STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "20"))
 # offset probe: the pumps alone at two fb - ref offsets (ps), to start the loop at its static phase
 PROBE_PS = (0.0, 80.0)
