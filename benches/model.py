@@ -106,15 +106,16 @@ def calibrate(p, n, k0, seed=None, **kw):
 
 def fit_and_calibrate(n=16, k0=None, params=None):
     """One call for the loop bench: fit at this corner (unless params are given), calibrate at N.
-    Returns dict(params, result, band, vint, trim, kvi_hz_v, step(times_s) -> fb shift in ps)."""
+    Returns dict(params, result, band, vint, trim, kvi_hz_v, step(times_s, size_s) -> fb shift in ps
+    for a reference step of size_s, 0.5 ns unless given)."""
     p = params or fit.fit()
     res, vint = calibrate(p, n, k0_reset() if k0 is None else k0)
     if res.state != "LOCKED":
         raise RuntimeError(f"N = {n}: the sequence ended in {res.state} (unreachable {res.unreachable})")
 
-    def step(times):
+    def step(times, size=0.5e-9):
         t_end = max(times) + 1 / p.fref
-        r = zloop.step_response(p, n, res.band, vint, res.trim, t_end)
+        r = zloop.step_response(p, n, res.band, vint, res.trim, t_end, step=size)
         return [float(r["y_s"][min(int(round(t * p.fref)), len(r["y_s"]) - 1)]) * 1e12 for t in times]
     return {"params": p, "result": res, "band": res.band, "vint": vint, "trim": res.trim,
             "kvi_hz_v": p.kvi(res.band, vint), "step": step}
@@ -216,7 +217,7 @@ def main():
         except RuntimeError as e:
             fail(str(e))
         figures = loop.transistor_loop(fc["band"], fc["vint"], fc["kvi_hz_v"], p.kvp[fc["band"]],
-                                       fc["trim"], fc["step"])
+                                       fc["trim"], lambda t: fc["step"](t, loop.STEP_PS * 1e-12))
         loop.report(figures)
         return
 
