@@ -20,7 +20,8 @@ from small-signal noise, linear conversions and the model's linear loop, not a m
    what is there with the switches off (the filter's Rp, the dummy amplifiers) is always there.
    A gated noise of PSD S(f) has PSD d^2 S(f) at offsets below fref plus the folded white part
    (d - d^2) S_white (S_white: the PSD at 100 MHz, above flicker). A pump current i over a period is
-   the charge of a timing error e = i T / I (I the pump's current at the trim code, from the fit),
+   the charge of a timing error e = i T / I (I the pump's charge per second of phase near lock at the
+   trim code, the fit's DC current times gi_ratio or gp_ratio: RV-14),
    so S_e = S_i T^2 / I^2, taken to the output by that pump's own path: H_int/(1 + H) for cp_int,
    H_prop/(1 + H) for cp_prop (H = H_int + H_prop, the model's open loop). cp_prop's current is the
    half difference of its two sides' short-circuit currents (the model's charge q on each side).
@@ -403,7 +404,9 @@ def main():
     duty = reset_s / T
     white_idx = int(np.argmin(np.abs(grid - 1e8)))
     pump_parts = {}
-    for name, cur, hpath in (("cp_int", p.ii[code], Hi), ("cp_prop", p.ip[code], Hp)):
+    # a pump's noise charge i*T is the charge of a timing error i*T/(g*I): g*I the charge per second of
+    # phase near lock (Params gi_ratio, gp_ratio: RV-14), the gain that H_int and H_prop carry
+    for name, cur, hpath in (("cp_int", p.ii[code] * p.gi_ratio, Hi), ("cp_prop", p.ip[code] * p.gp_ratio, Hp)):
         s_on, s_off = res[name]
         own = np.maximum(s_on - s_off, 0)
         gated = duty ** 2 * own + (duty - duty ** 2) * own[white_idx]

@@ -40,6 +40,10 @@ band that falls elsewhere across compliance is kept as measured and named (prove
    tau_bank): through both points, tau_bank = 3 us/ln(r2/r5), release_step = r2*exp(2 us/tau_bank),
    when r2 and r5 have one sign and |r5| < |r2|; otherwise (no decay seen over 2 to 5 us)
    release_step = r5 and tau_bank = TAU_BANK_FLAT, said so in provenance.
+7. the PFD's and pumps' small-signal gain near lock (decks pdgain_find.sp, pdgain_slope.sp: RV-14,
+   benches/pdgain.py's measure): bias, pfd, cp_int and cp_prop at N = 16's calibration on this fit,
+   fb - ref within +-30 ps of the static phase; the charge per ps over Ii and Ip at that code,
+   gi_ratio and gp_ratio, which the loop model's gains take (model/zloop.py).
 Not measured here (first-cut values, said so in provenance): the bias's rdy delay and the preset's
 settling time.
 """
@@ -351,6 +355,19 @@ def bank_release(band, vint, f_mid):
     return pct2 / 100, pct5 / 100
 
 
+# ---- 7. the pumps' small-signal gain ---------------------------------------------------------------------
+def pd_gain(p):
+    """(gi_ratio, gp_ratio, note) at N = 16's calibration on Params p (benches/pdgain.py's measure)."""
+    import pdgain
+    t0 = time.time()
+    g = pdgain.measure(p, log=_log)
+    note = (f"N = 16, band {g['band']}, code {g['trim']}, vint {g['vint_v']:.4f} V, static phase "
+            f"{g['static_phase_ps']:.1f} ps: {g['qi_per_ps']:.2f} aC/ps (cp_int), {g['qp_per_ps']:.2f} aC/ps "
+            f"(cp_prop) over +-30 ps; over +-250 ps {g['gi_chord_ratio']:.3f}, {g['gp_chord_ratio']:.3f} of Ii, Ip")
+    _log(f"pdgain (step 7): {time.time() - t0:.1f} s")
+    return g["gi_ratio"], g["gp_ratio"], note
+
+
 # ---- all ---------------------------------------------------------------------------------------------
 class _Done:
     """A finished result with a future's result()."""
@@ -417,4 +434,6 @@ def fit():
                    "cp_int_up_dn_mismatch_max": mismatch,
                    "falling_bands": falling,
                    "seconds": round(time.time() - t0, 1)})
+    p.gi_ratio, p.gp_ratio, p.provenance["pd_gain"] = pd_gain(p)
+    p.provenance["seconds"] = round(time.time() - t0, 1)
     return p

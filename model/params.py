@@ -42,6 +42,11 @@ class Params:
     tau_preset: float = 50e-9   # vint preset settle
     drift_per_k: float = 0.0    # relative frequency drift per kelvin at fixed band and vint (DR-6)
     drift_pts: list = field(default_factory=list)  # [(temp C, f/f(temp) - 1)], measured; else drift_per_k
+    # the PFD's and pumps' small-signal gain near lock over the DC currents' (RV-14): charge per ps of
+    # phase within +-30 ps of the static phase over Ii(code), Ip(code), measured at N = 16's code
+    # (benches/pdgain.py, model/fit.py step 7); 1.0 (the DC currents) when a fit file predates it
+    gi_ratio: float = 1.0
+    gp_ratio: float = 1.0
     provenance: dict = field(default_factory=dict)
 
     # ---- oscillator ----

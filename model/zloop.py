@@ -1,12 +1,14 @@
 """The sampled loop (z domain) and its continuous-time check.
 
 The charge pumps deliver, at each reference edge k, a charge q = I*e_k (e_k = fb - ref edge time,
-s; the PFD's pulse is short against the period, so the charge is an impulse at the edge). The two
+s; the PFD's pulse is short against the period, so the charge is an impulse at the edge). I is the
+charge per second of phase near lock, g*I_dc: the DC current at the code (model/fit.py step 2) times
+the small-signal gain over it (Params gi_ratio, gp_ratio: RV-14, benches/pdgain.py). The two
 filters turn it into the oscillator's control:
 
-  integral path  C_int takes q: the control steps by Kvi*q/C_int         Ki = Kvi*Ii/(C_int*N)
+  integral path  C_int takes q: the control steps by Kvi*q/C_int         Ki = Kvi*gi*Ii/(C_int*N)
   proportional   Rp||Cp each side takes q: vpp - vpn = 2*(q/Cp)*exp(-t/tau_p),
-                 tau_p = Rp*Cp                                           Kp = 2*Kvp*Ip*Rp/N
+                 tau_p = Rp*Cp                                           Kp = 2*Kvp*gp*Ip*Rp/N
 
 and the oscillator follows its control through the control port (RV-7, fitted per corner: Params
 port_tau, port_a)
@@ -59,16 +61,24 @@ F_MIN = 1e3      # frequency grid for the searches (Hz); the upper end is fref/2
 PORT_NUDGE = 1e-6  # tau moved by this share of itself where it meets tau_p (a double pole)
 
 
-def gains(params, n, band, vint, code, k=None):
-    """(Ki [1/s^2], Kp [1/s], tau_p [s], T [s]) of the loop at band, vint and trim code; k, when
-    given, replaces the code: both pumps at k times their code-16 currents (a continuous trim,
-    for finding K0)."""
+def dc_gains(params, n, band, vint, code, k=None):
+    """(Ki [1/s^2], Kp [1/s], tau_p [s], T [s]) from the pumps' DC currents at the trim code; k, when
+    given, replaces the code: both pumps at k times their code-16 currents (a continuous trim)."""
     kvi = params.kvi(band, vint)
     ii = params.ii[code] if k is None else params.ii[16] * k
     ip = params.ip[code] if k is None else params.ip[16] * k
     ki = kvi * ii / (params.c_int * n)
     kp = 2 * params.kvp[band] * ip * params.rp / n
     return ki, kp, params.rp * params.cp, 1 / params.fref
+
+
+def gains(params, n, band, vint, code, k=None):
+    """(Ki [1/s^2], Kp [1/s], tau_p [s], T [s]) of the loop at band, vint and trim code (k as in
+    dc_gains: for finding K0): the DC currents' gains times the PFD's and pumps' small-signal gain
+    near lock over them, Params gi_ratio and gp_ratio (RV-14, benches/pdgain.py; measured at N = 16's
+    code and taken for every code and N)."""
+    ki, kp, tau_p, T = dc_gains(params, n, band, vint, code, k)
+    return ki * params.gi_ratio, kp * params.gp_ratio, tau_p, T
 
 
 def port(params, tau_p):
