@@ -43,7 +43,8 @@ band that falls elsewhere across compliance is kept as measured and named (prove
 7. the PFD's and pumps' small-signal gain near lock (decks pdgain_find.sp, pdgain_slope.sp: RV-14,
    benches/pdgain.py's measure): bias, pfd, cp_int and cp_prop at N = 16's calibration on this fit,
    fb - ref within +-30 ps of the static phase; the charge per ps over Ii and Ip at that code,
-   gi_ratio and gp_ratio, which the loop model's gains take (model/zloop.py).
+   gi_ratio and gp_ratio, which the loop model's gains take (model/zloop.py), and over +-250 ps,
+   gi_chord and gp_chord, which set the time model's excess charge per pulse (model/timemodel.py).
 Not measured here (first-cut values, said so in provenance): the bias's rdy delay and the preset's
 settling time.
 """
@@ -357,7 +358,8 @@ def bank_release(band, vint, f_mid):
 
 # ---- 7. the pumps' small-signal gain ---------------------------------------------------------------------
 def pd_gain(p):
-    """(gi_ratio, gp_ratio, note) at N = 16's calibration on Params p (benches/pdgain.py's measure)."""
+    """(gi_ratio, gp_ratio, gi_chord, gp_chord, note) at N = 16's calibration on Params p (benches/pdgain.py's
+    measure)."""
     import pdgain
     t0 = time.time()
     g = pdgain.measure(p, log=_log)
@@ -365,7 +367,7 @@ def pd_gain(p):
             f"{g['static_phase_ps']:.1f} ps: {g['qi_per_ps']:.2f} aC/ps (cp_int), {g['qp_per_ps']:.2f} aC/ps "
             f"(cp_prop) over +-30 ps; over +-250 ps {g['gi_chord_ratio']:.3f}, {g['gp_chord_ratio']:.3f} of Ii, Ip")
     _log(f"pdgain (step 7): {time.time() - t0:.1f} s")
-    return g["gi_ratio"], g["gp_ratio"], note
+    return g["gi_ratio"], g["gp_ratio"], g["gi_chord_ratio"], g["gp_chord_ratio"], note
 
 
 # ---- all ---------------------------------------------------------------------------------------------
@@ -434,6 +436,6 @@ def fit():
                    "cp_int_up_dn_mismatch_max": mismatch,
                    "falling_bands": falling,
                    "seconds": round(time.time() - t0, 1)})
-    p.gi_ratio, p.gp_ratio, p.provenance["pd_gain"] = pd_gain(p)
+    p.gi_ratio, p.gp_ratio, p.gi_chord, p.gp_chord, p.provenance["pd_gain"] = pd_gain(p)
     p.provenance["seconds"] = round(time.time() - t0, 1)
     return p

@@ -47,6 +47,10 @@ class Params:
     # (benches/pdgain.py, model/fit.py step 7); 1.0 (the DC currents) when a fit file predates it
     gi_ratio: float = 1.0
     gp_ratio: float = 1.0
+    # ... and the chord over +-250 ps about it (the same bench) over the DC currents: the time model's
+    # excess charge per pulse (model/timemodel.py pd_knee); 1.0 when a fit file predates them
+    gi_chord: float = 1.0
+    gp_chord: float = 1.0
     provenance: dict = field(default_factory=dict)
 
     # ---- oscillator ----

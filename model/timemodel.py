@@ -34,6 +34,10 @@ What it holds (each from params, see model/params.py):
            counts are quantised with the window's phase; the seed sets the initial phase.
   PFD      tri-state, event by event: ref sets up, fb sets dn, both reset; so cycle slips come
            out as they do in the circuit (a late fb keeps up on through the next ref edge).
+           A pulse of width e delivers I*e from each pump (the fit's DC currents) and, at its end,
+           (g - 1)*I*e_k*tanh(e/e_k) more (RV-14: the charge per ps of phase near lock is g*I, Params
+           gi_ratio and gp_ratio; over +-250 ps the chord ratio gi_chord, gp_chord, which sets e_k:
+           pd_knee; benches/pdgain.py). vint takes it on c_int, vpp - vpn on Cp each side.
            The logic's flops change en_pfd just after a reference edge, so the edge at the start
            of a period is seen with the previous period's en_pfd; en_pfd = 0 holds the PFD reset.
            lkd: up still on 1 ns after the ref edge, or dn set more than 1 ns before it.
@@ -53,6 +57,34 @@ LKD_WINDOW = 1e-9
 
 PORT_NUDGE = 1e-6      # a filter time constant within this share of port_tau is moved by it (double pole)
 DIV_SYNC = 2.0         # ring cycles from the releasing reference edge to the clk4 edge that takes rst_n in
+
+
+PD_CHORD_HALF = 250e-12   # benches/pdgain.py's chord: +-250 ps about the static phase
+
+
+def pd_knee(g, chord):
+    """e_k (s) of the PFD's and pumps' excess charge (g - 1)*I*e_k*tanh(e/e_k) from the small-signal
+    ratio g and the chord ratio over +-PD_CHORD_HALF (benches/pdgain.py): the chord is
+    1 + (g - 1)*tanh(x)/x with x = PD_CHORD_HALF/e_k. None: no excess (g = 1); inf: the excess stays
+    linear (a chord at g or above)."""
+    if abs(g - 1) < 1e-9:
+        return None
+    r = (chord - 1) / (g - 1)
+    if r >= 1:
+        return math.inf
+    r = max(r, 1e-3)
+    lo, hi = 1e-6, 1e4                   # tanh(x)/x falls from 1 to 0 over x
+    for _ in range(100):
+        x = math.sqrt(lo * hi)
+        if math.tanh(x) / x > r:
+            lo = x
+        else:
+            hi = x
+    return PD_CHORD_HALF / math.sqrt(lo * hi)
+
+
+def _sat(width, knee):
+    return width if math.isinf(knee) else knee * math.tanh(width / knee)
 
 
 @dataclass
@@ -104,8 +136,21 @@ class Analog:
         if self.port_tau < 0:
             raise ValueError(f"port_tau {self.port_tau} < 0")
         self.q = None                    # the control port's state (Hz); None: settled (see _segment)
+        self.knee_i = pd_knee(params.gi_ratio, params.gi_chord)
+        self.knee_p = pd_knee(params.gp_ratio, params.gp_chord)
 
     # ---- pieces ----
+    def _pd_excess(self, sign, width, ctl, code):
+        """RV-14: the charge the PFD and pumps deliver beyond the DC current's over a pulse of `width`
+        (s), each pump (g - 1)*I*e_k*tanh(width/e_k) (module docstring, "PFD"), at the pulse's end."""
+        p = self.p
+        if self.knee_i is not None:
+            qi = sign * (p.gi_ratio - 1) * p.ii[code] * _sat(width, self.knee_i)
+            v = self.vint + qi / p.c_int
+            self.vint = min(max(v, min(self.vint, p.comp_lo)), max(self.vint, p.comp_hi))
+        if self.knee_p is not None and not ctl["hold"]:
+            self.vd += 2 * sign * (p.gp_ratio - 1) * p.ip[code] * _sat(width, self.knee_p) / p.cp
+
     def _mult(self, t):
         drift = self.p.drift(self.temp_ramp(t)) if self.temp_ramp is not None else 0.0
         return (1 + self.bank) * (1 + drift)
@@ -246,6 +291,7 @@ class Analog:
                 if self.t - self.pfd_since > LKD_WINDOW:
                     lkd = 1
                 self.pfd = 0
+                self._pd_excess(-1, self.t - self.pfd_since, ctl, code)
             elif self.pfd == 0:
                 self.pfd, self.pfd_since = 1, self.t
             # pfd == +1: up stays on (fb missing: the error runs on past a period)
@@ -314,6 +360,7 @@ class Analog:
                 if self.pfd == 1:
                     self.last_err = t_abs - self.pfd_since
                     self.pfd = 0
+                    self._pd_excess(1, self.last_err, ctl, code)
                 elif self.pfd == 0:
                     self.pfd, self.pfd_since = -1, t_abs
             if t_evt <= 0.0 and dt <= 0.0:
