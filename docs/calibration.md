@@ -88,6 +88,67 @@ smallest 4P/Δcount4), which does not depend on K0; codes 2 to 29 hold at most (
 N at one corner: 4P/Δcount4 goes as N/Kvi, so it follows the bands' spread of Kv/f), so no K0 keeps
 every code within 2 to 29 there: the trim's range or that spread, not K0, is what RV-11 asks to change.
 
+## The pumps' gain near lock (RV-14)
+
+The model's loop gains were the pumps' DC currents per trim code (`model/fit.py` step 2). Near lock
+the PFD's pulses are the reset pulse plus a few ps, and the charge a ps of phase moves there is not
+the DC current times a ps: bench `pdgain` (`benches/pdgain.py`, by hand:
+`signoff sim signoff/majclk.toml pdgain --corner C`) drives bias, pfd, cp_int and cp_prop at N = 16's
+calibration (vint held at the lock point, vpp and vpn held on vcm, the reference through its kit
+buffer as in the loop deck, fb a 150 ps ramp), finds the static phase (where cp_int's net charge a
+cycle is zero), and reads the net charge a cycle at seven fb − ref offsets within ±30 ps of it and
+at ±250 ps. The least-squares slope over the seven points, over the fit's DC current at the code, is
+`gi_ratio` (cp_int) and `gp_ratio` (cp_prop, one side's charge, as Ip is one source's current); the
+chord over ±250 ps is `gi_chord_ratio`, `gp_chord_ratio`. `model/fit.py` step 7 runs the same
+measurement in every fit and stores `gi_ratio`, `gp_ratio`, `gi_chord`, `gp_chord` in the fit
+(a fit file without them reads 1.0: the DC currents, the model before RV-14).
+
+Runs by hand at d38a25b (the committed fits, the cells of 356ba5f), 24 Dec 2026, folders
+`build/byhand/pdgain_CORNER`; slopes in aC per ps of phase (= µA of gain):
+
+| corner | code | static phase (ps) | Ii, Ip at the code (µA) | qi_per_ps, qp_per_ps (aC/ps) | gi_ratio | gp_ratio | neighbour slopes over I (cp_int; cp_prop) | chord over ±250 ps, over I (cp_int, cp_prop) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 10 | −2.5 | 4.19, 5.26 | 9.28, 11.20 | 2.215 | 2.130 | 1.80 to 2.44; 1.70 to 2.35 | 1.357, 1.349 |
+| slow | 22 | 40.9 | 5.31, 6.64 | 11.91, 14.09 | 2.242 | 2.121 | 1.71 to 2.60; 1.67 to 2.43 | 1.451, 1.419 |
+| slow_cold | 7 | 26.5 | 3.14, 3.94 | 8.76, 10.46 | 2.787 | 2.654 | 2.40 to 3.02; 2.25 to 2.87 | 1.482, 1.442 |
+| fast | 4 | 10.3 | 3.73, 4.69 | 7.40, 9.09 | 1.984 | 1.937 | 1.49 to 2.28; 1.45 to 2.22 | 1.264, 1.274 |
+| fast_hot | 18 | −17.8 | 6.57, 8.22 | 12.39, 14.99 | 1.887 | 1.823 | 1.54 to 2.17; 1.46 to 2.16 | 1.239, 1.265 |
+
+(slow: the model fit's step 7 at b043b6d, `build/byhand/modelfit_slow`, which wrote the committed
+`model/fits/slow.json`; its ±30 ps points equal to the last digit those of the run by hand.) The
+large-signal figure is not the DC fit either: over ±250 ps the charge per ps is 1.24 to 1.48 times
+the DC current.
+
+The curve is not a line over ±30 ps: the slope between neighbouring points runs over the ranges
+given (at slow it peaks 20 to 30 ps before the static phase). The charge per pulse also has a slow
+tail: about a tenth of it arrives 1.5 to 9.5 ns after the pulse (slow), which the cycle's charge
+includes. fb's ramp is one value for every corner (the divider's own reads 126 ps at typ, 170 ps at
+slow in the loop bench's start pass).
+
+What takes them:
+- the sampled loop (`model/zloop.py` `gains()`: Ki and Kp times `gi_ratio`, `gp_ratio`; `dc_gains()`
+  keeps the DC currents' figures), so the bandwidth and phase margin rows, `k_for_bw` (the trim's aim,
+  `k0_design`), `ct_check` and the step response; one ratio per corner, measured at N = 16's code and
+  vint and taken for every code and N (not measured at other codes);
+- the jitter bench's closed loop, which goes through `zloop.open_loop_z`; its pump noise converts a
+  noise charge to a timing error through the same charge per ps (`benches/jitter.py` step 4);
+- the time model (`model/timemodel.py`): a PFD pulse of width e delivers I·e from each pump and, at
+  its end, (g − 1)·I·e_k·tanh(e/e_k) more, so that the charge per ps is g·I near lock and the chord
+  over ±250 ps is the measured one (`pd_knee`: e_k about 90 ps at slow). The lock time does not move
+  with it (30.7 µs at every corner and N with the ratios and without: the sequence's windows set it).
+
+STEP_CHECK
+
+What it does to the rows (`tools/regmap.py --k0-scan` and the model's calibration on the committed
+fits with the measured ratios, pure Python): at K0 217 the sampled loop's bandwidth is 4.06 to
+6.07 MHz over the corners and N (1.92 to 2.13 with the DC currents) and the least phase margin
+55.2° (slow_cold; 65.7° before), against 1.5 to 2.5 MHz and 55°. K0 does not restore it: the codes
+stay within 2 to 29 only for K0 215 to 230 (`k_spread` 2.616 of the 2.688 the codes hold), and the
+design K0 the fits ask for is 84 to 114. The trim's aim is K0 itself. The ratio also differs from
+corner to corner (1.82 to 2.79), which no trim from Δcount4 sees. What would hold the rows is a
+cell change (the pumps' unit currents, or the short-pulse gain itself), which this change does
+not make: signoff/pending, `cp_int.pd_gain`.
+
 ## The analog side of the time model
 
 The time model (`model/timemodel.py`) that the cocotb bench and the model bench run against the
