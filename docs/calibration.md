@@ -137,7 +137,19 @@ What takes them:
   over ±250 ps is the measured one (`pd_knee`: e_k about 90 ps at slow). The lock time does not move
   with it (30.7 µs at every corner and N with the ratios and without: the sequence's windows set it).
 
-STEP_CHECK
+The check against the transistors (RV-14's test): the loop bench with a 20 ps reference step
+(`MAJCLK_STEP_PS=20`, by hand; the model's response is computed for the same step), N = 16, against
+the model's response with the measured ratios and with the DC currents. The transistor deck does
+not depend on the ratios (band, trim code, vint and the oscillator's gains are the fit's), so one run
+gives both: the bench prints its figure for the fit it read, the other comes from its
+`step_record.txt` through `zloop.step_response`.
+
+| corner | run (folder, commit) | step_error_pct, measured ratios | step_error_pct, DC currents |
+|---|---|---|---|
+| typ | `build/byhand/loop20_typ_old`, 6e63dad, on the fit of 356ba5f | 8.7 (from its record) | 30.7 (printed) |
+| slow | `build/byhand/loop20_slow`, 52dc628, on the regenerated fit | 9.7 (printed) | 46.2 (from its record) |
+
+The transistors follow the small-signal gains (limit 20%).
 
 What it does to the rows (`tools/regmap.py --k0-scan` and the model's calibration on the committed
 fits with the measured ratios, pure Python): at K0 217 the sampled loop's bandwidth is 4.06 to
