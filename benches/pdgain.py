@@ -80,8 +80,10 @@ SETTLE_CHORD = 0.03        # ... and at the chord's points, this share of the po
 # time steps: at most FINE_PS from FINE_FROM before each reference edge to FINE_TO after it (the PFD's
 # pulses and the pumps' switching: a step cap of 50 ps throughout left the charge a cycle 10 to 20 aC
 # off a smooth curve at slow, 1 to 2 ps of phase), forced by breakpoints of an unconnected source;
-# at most TMAX elsewhere (the pumps' slow tails after a pulse); reltol 1e-4
-FINE_PS = float(os.environ.get("MAJCLK_PDGAIN_FINE_PS", "10"))
+# at most TMAX elsewhere (the pumps' slow tails after a pulse); reltol 1e-4. Runs by hand at slow and
+# fast_hot: FINE_PS 20 read gi_ratio and gp_ratio within 0.3% of FINE_PS 10 (the chords within 0.1%)
+# at 0.57 to 0.67 of its CPU time; TMAX 300 ps read every charge within 0.06 aC of 100 ps
+FINE_PS = float(os.environ.get("MAJCLK_PDGAIN_FINE_PS", "20"))
 FINE_FROM, FINE_TO = 0.3e-9, 1.0e-9
 TMAX = float(os.environ.get("MAJCLK_PDGAIN_TMAX_PS", "300")) * 1e-12
 OPTIONS = os.environ.get("MAJCLK_PDGAIN_OPTIONS", "method=trap reltol=1e-4") + " rshunt=1e12"
