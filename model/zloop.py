@@ -51,7 +51,9 @@ the average current is what exp(-sT/2) stands for, and |H(e^jwT)| departs from |
 
 The step response is the same loop in the time domain: the modes of g (the ramp, the constant,
 a^m, b^m) are the states of the filter chain in its modal basis, discretised exactly between
-reference edges (step_response).
+reference edges (step_response), with each pump's charge as the time model has it (RV-14: the
+small-signal gain near lock, the measured chord over +-250 ps), so that one model answers both the
+loop bench's 500 ps step and a 20 ps one.
 """
 import math
 
@@ -198,28 +200,45 @@ def step_response(params, n, band, vint, code, t, step=0.5e-9):
       t_s    edge times (s)
       y_s    the fb edge delay (s), 0 before the step, -> step in lock
       err_s  fb - ref edge time (s) = y_s - step: -step at t = 0, -> 0
-    The linear sampled loop above, by its difference equations: the fb advance at edge m is
+    The sampled loop above, by its difference equations: the fb advance at edge m is
     x_m = T * sum_{j<m} e_j * g((m - j)T), kept as the modal states of g, each exact from edge to
     edge (r = sum of (m - j)*e_j, sa = sum of a^(m-j)*e_j,
     sb = sum of b^(m-j)*e_j):
       x_m = T*{Ki*[T*r - c1*(s1 - sb)] + Kp*[s1 - cpa*sa + cpb*sb]}
     with s1 the sum of the errors before edge m; after e_m, one period on:
-      s1 += e_m, r += s1, sa = a*(sa + e_m), sb = b*(sb + e_m)."""
-    ki, kp, tau_p, T = gains(params, n, band, vint, code)
+      s1 += e_m, r += s1, sa = a*(sa + e_m), sb = b*(sb + e_m).
+    Each pump's charge is the time model's (RV-14, model/timemodel.py pd_knee): Ki and Kp from the
+    DC currents (dc_gains) and the error e_m taken as e + (g - 1)*e_k*tanh(e/e_k) in each path (its
+    own g and e_k), so that a small step sees the small-signal gains (gains()) and a large one the
+    measured chord; the integral path's states (s1, r, sb) and the proportional path's (s1, sa, sb)
+    are kept apart. With the ratios at 1 this is the linear loop of the DC currents."""
+    from .timemodel import pd_knee
+    ki, kp, tau_p, T = dc_gains(params, n, band, vint, code)
     c1, cpa, cpb, a, b = modes(params, tau_p, T)
+    knees = ((params.gi_ratio, pd_knee(params.gi_ratio, params.gi_chord)),
+             (params.gp_ratio, pd_knee(params.gp_ratio, params.gp_chord)))
+
+    def charge(e, path):
+        g, knee = knees[path]
+        if knee is None:
+            return e
+        return e + (g - 1) * (e if math.isinf(knee) else knee * math.tanh(e / knee))
     count = int(math.floor(t / T + 1e-9)) + 1
     y = np.zeros(count)
-    s1 = 0.0     # sum of past errors: the integral path's control, and the constant mode
-    r = 0.0      # sum of (m - j)*e_j: the integral path's ramp
-    sa = 0.0     # sum of a^(m - j)*e_j: the proportional filter's decay
-    sb = 0.0     # sum of b^(m - j)*e_j: the control port's pole
+    s1i = s1p = 0.0   # sums of past errors: the integral path's control, and each path's constant mode
+    r = 0.0           # sum of (m - j)*e_j: the integral path's ramp
+    sa = 0.0          # sum of a^(m - j)*e_j: the proportional filter's decay
+    sbi = sbp = 0.0   # sums of b^(m - j)*e_j: the control port's pole, each path
     for m in range(count):
-        x = T * (ki * (T * r - c1 * (s1 - sb)) + kp * (s1 - cpa * sa + cpb * sb))
+        x = T * (ki * (T * r - c1 * (s1i - sbi)) + kp * (s1p - cpa * sa + cpb * sbp))
         y[m] = -x        # advance taken as a negative delay
         e = y[m] - step  # fb - ref
         # the charge of edge m (up: fb late, e > 0, speeds the ring up), then one period on
-        s1 += e
-        r += s1
-        sa = a * (sa + e)
-        sb = b * (sb + e)
+        ei, ep = charge(e, 0), charge(e, 1)
+        s1i += ei
+        s1p += ep
+        r += s1i
+        sa = a * (sa + ep)
+        sbi = b * (sbi + ei)
+        sbp = b * (sbp + ep)
     return {"t_s": np.arange(count) * T, "y_s": y, "err_s": y - step}
