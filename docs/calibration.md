@@ -138,18 +138,23 @@ What takes them:
   with it (30.7 µs at every corner and N with the ratios and without: the sequence's windows set it).
 
 The check against the transistors (RV-14's test): the loop bench with a 20 ps reference step
-(`MAJCLK_STEP_PS=20`, by hand; the model's response is computed for the same step), N = 16, against
-the model's response with the measured ratios and with the DC currents. The transistor deck does
-not depend on the ratios (band, trim code, vint and the oscillator's gains are the fit's), so one run
-gives both: the bench prints its figure for the fit it read, the other comes from its
-`step_record.txt` through `zloop.step_response`.
+(`MAJCLK_STEP_PS=20`, by hand; the model's response is computed for the same step), N = 16, and with
+its own 500 ps step, against three models: the model as it now stands (`zloop.step_response`: each
+pump's charge e + (g − 1)·e_k·tanh(e/e_k) times the DC current, as the time model has it), the
+linear loop of the small-signal gains, and the linear loop of the DC currents (the model before
+RV-14). The transistor deck does not depend on the ratios (band, trim code, vint and the
+oscillator's gains are the fit's), so one run gives all three from its `step_record.txt`.
 
-| corner | run (folder, commit) | step_error_pct, measured ratios | step_error_pct, DC currents |
-|---|---|---|---|
-| typ | `build/byhand/loop20_typ_old`, 6e63dad, on the fit of 356ba5f | 8.7 (from its record) | 30.7 (printed) |
-| slow | `build/byhand/loop20_slow`, 52dc628, on the regenerated fit | 9.7 (printed) | 46.2 (from its record) |
+| corner, step | run (folder, commit) | step_error_pct: model (nonlinear charge) | linear, small-signal gains | linear, DC currents |
+|---|---|---|---|---|
+| typ, 20 ps | `build/byhand/loop20_typ_old`, 6e63dad | 8.4 | 8.7 | 30.7 (printed) |
+| slow, 20 ps | `build/byhand/loop20_slow`, 52dc628 | 10.0 | 9.7 (printed) | 46.2 |
+| typ, 500 ps | `build/byhand/loop500_typ`, 8ba3e16 | 5.4 | 33.6 (printed) | 8.6 |
 
-The transistors follow the small-signal gains (limit 20%).
+A 20 ps step follows the small-signal gains and a 500 ps step the DC currents' nearly (the chord);
+the model with the pumps' charge as measured meets both within the 20% limit. The sampled loop's
+bandwidth and phase margin, the trim's aim and the jitter bench take the small-signal gains
+(the loop's behaviour near lock).
 
 What it does to the rows (`tools/regmap.py --k0-scan` and the model's calibration on the committed
 fits with the measured ratios, pure Python): at K0 217 the sampled loop's bandwidth is 4.06 to
