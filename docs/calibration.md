@@ -147,9 +147,9 @@ oscillator's gains are the fit's), so one run gives all three from its `step_rec
 
 | corner, step | run (folder, commit) | step_error_pct: model (nonlinear charge) | linear, small-signal gains | linear, DC currents |
 |---|---|---|---|---|
-| typ, 20 ps | `build/byhand/loop20_typ_old`, 6e63dad | 8.4 | 8.7 | 30.7 (printed) |
-| slow, 20 ps | `build/byhand/loop20_slow`, 52dc628 | 10.0 | 9.7 (printed) | 46.2 |
-| typ, 500 ps | `build/byhand/loop500_typ`, 8ba3e16 | 5.4 | 33.6 (printed) | 8.6 |
+| typ, 20 ps | `build/byhand/loop20_typ_old`, 6e63dad with the fit of 356ba5f | 8.4 | 8.7 | 30.7 (printed) |
+| slow, 20 ps | `build/byhand/loop20_slow`, b043b6d with the fit of 52dc628 | 10.0 | 9.7 (printed) | 46.2 |
+| typ, 500 ps | `build/byhand/loop500_typ`, b043b6d with the fit of 52dc628 | 5.4 | 33.6 (printed) | 8.6 |
 
 A 20 ps step follows the small-signal gains and a 500 ps step the DC currents' nearly (the chord);
 the model with the pumps' charge as measured meets both within the 20% limit. The sampled loop's
