@@ -88,7 +88,7 @@ SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.6"))
 # fixed), so 20 cycles (was 50) suffice, and their halves still show a reading that moves
 WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "20"))
 HALF_AGREE_PS = 5.0       # the two halves of the window must agree this closely
-STEP_PS = float(os.environ.get("MAJCLK_STEP_PS", "500"))   # the reference phase step (architecture, "Model, benches and rows"); MAJCLK_STEP_PS by hand (RV-14: 20 ps)
+STEP_PS = float(os.environ.get("MAJCLK_STEP_PS", "500"))   # the phase step (architecture, "Model, benches and rows"); by hand: RV-14
 # 20 cycles (0.4 us, was 50): in the runs by hand the largest difference of the two responses
 # came at the 10th cycle at typ (the same 20.59% over 10, 20 and 50 cycles) and at the 12th at
 # slow_cold (a 15-cycle record); beyond 50 cycles they differ by at most 3.4% of the step (DR-9).
