@@ -150,6 +150,9 @@ def lock_point(p, n=N):
     if not s.calibrate():
         raise spice.SpiceError(f"N = {n}: the model's calibration ended in {s.res.state}")
     band, code = s.res.band, s.res.trim
+    # by hand only (RV-14's current-independence check): MAJCLK_PDGAIN_CODE forces the trim code
+    # at the calibration's band and vint
+    code = int(os.environ.get("MAJCLK_PDGAIN_CODE", code))
     return band, code, p.vint_for(band, n * p.fref)
 
 
