@@ -1,15 +1,19 @@
 * pfd: tri-state phase-frequency detector for majclk.
 * Two dynamic (TSPC-type) resettable flops with D = 1, rising-edge clocked by ref (up) and
 * fb (dn), cleared by rst = (up AND dn delayed) OR NOT en. Each flop output is split into
-* complementary up/upb (dn/dnb) by an inverter against an always-on transmission gate and
-* driven out by equal inverters, so the current-steering pumps see edges aligned to ~15 ps.
+* complementary up/upb (dn/dnb) by an inverter against an always-on transmission gate at a small
+* size, then driven out by three tapered inverters in each branch (up, upb, dn, dnb alike), so the
+* pumps' switch gates and wires (~35 fF an output) see edges of ~20 ps 20-80 % (RV-14: the first
+* cut's single 2u/1u driver gave ~100 ps, which set the pumps' charge per ps of phase near lock to
+* 2.2 times their current; the output chains, below, say how).
 * lkd: flop output clocked by ref delayed ~1 ns; D = (up OR dn) OR q_early, where q_early is
 * dn delayed ~1 ns sampled on the ref edge (fb early, second review case 3).
 * Sizes: from the delay sweep of this cell's bench (blk_pfd, typ): the reset path sets the
 * aligned up/dn pulse to 100-250 ps; minimum-length logic, since the PFD runs at 50 MHz only.
 * The reset NAND's series NMOS (Mr3/Mr4) and the yu restore (Mu4/Md4) were widened after the
 * first cut's pulse read 262 ps at slow and 141 ps at fast: a scratch sweep of the aligned pulse
-* (build/pump/pfd_sweep, slow and fast) gave 224.5 and 121.0 ps with 3u/3u.
+* (build/pump/pfd_sweep, slow and fast) gave 224.5 and 121.0 ps with 3u/3u. The wider u1/d1
+* inverters (RV-14) load yu/yd more: the aligned pulse reads 239.8 ps at slow (blk_pfd by hand).
 .subckt pfd ref fb en up upb dn dnb lkd vdd vss
 + cw_ref=5f cw_fb=5f cw_en=3f cw_up=8f cw_upb=8f cw_dn=8f cw_dnb=8f cw_lkd=5f
 
@@ -30,20 +34,34 @@ XMu3 xu  rst vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ reset discharge of xu:
 XMu4 yu  xu  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1   $ restores yu when xu falls (reset): 3u (was 2u) shortens the reset pulse at slow
 XMu5 yu  ref nu2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ evaluates yu on the ref edge: 2u settles yu well inside the reset pulse (delay sweep)
 XMu6 nu2 xu  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ series with Mu5, same width: symmetric stack
-XMu7 u1  yu  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ inverter: u1 is the up level inside the cell
-XMu8 u1  yu  vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ PMOS twice the NMOS: balanced edges
+XMu7 u1  yu  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1   $ inverter: u1 is the up level inside the cell; 3u (was 2u) drives the 1.2u split and settles the short pulse sooner (RV-14, scratch pfd_s6)
+XMu8 u1  yu  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ PMOS twice the NMOS: balanced edges
 * split into aligned complements: inverter against an always-on transmission gate (no latch:
 * a cross-coupled pair was tried and widened the up-dn transfer by 5 ps at 20 ps offset)
 XMu21 ur yu vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ separate tap for reset and lkd: keeps the NAND's state-dependent
 XMu22 ur yu vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ (Miller) load off u1, which set 5-9 ps of up/dn asymmetry
-XMu9  ub2 u1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ inverter branch (upb level)
-XMu10 ub2 u1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ half the TG's width: matches the TG delay (sweep)
-XMu11 ut2 vss u1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ always-on transmission gate (up level)
-XMu12 ut2 vdd u1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ TG nmos, gate at vdd: half of Mu11 like the logic nmos, minimum L for speed
-XMu17 up  ub2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ output drivers: 4 switch gates plus wire (~20 fF) in ~20 ps
-XMu18 up  ub2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ driver nmos, half the pmos: balanced edges into the switch gates (estimate)
-XMu19 upb ut2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ same as the up driver: equal edges
-XMu20 upb ut2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu18: upb driver equal to the up driver
+XMu9  ub2 u1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ inverter branch (up level after three more inversions): small, so that u1 and the split nodes settle fast
+XMu10 ub2 u1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ half the TG's width: matches the TG delay (sweep)
+XMu11 ut2 vss u1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ always-on transmission gate (upb level after three inversions): drives one small gate only
+XMu12 ut2 vdd u1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ TG nmos, gate at vdd: half of Mu11 like the logic nmos, minimum L for speed
+* output chains: three tapered inverters in each branch (fan-out about 2.5 a stage), equal in both
+* branches. The pumps' switch gates and wires load each output with ~35 fF (cp_int 2u, cp_prop 1u
+* and 0.5u gates, 18 fF of wire), not the 8 fF of the first estimate: the first cut's single 2u/1u
+* driver gave ~100 ps edges, and a TG straight into it smeared the short (later) pulse, so its
+* falling edge came early: the PFD's width difference was 1.27 ps a ps of phase near lock, and the
+* pumps' charge per ps of width 1.75x their current on the slow edges (RV-14, bench pdgain: gi_ratio 2.2)
+XMu13 ua1 ub2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ up chain, stage 1: light load on the split node
+XMu14 ua1 ub2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ nmos half the pmos: balanced edges
+XMu15 ua2 ua1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1  $ up chain, stage 2: fan-out ~2.5
+XMu16 ua2 ua1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ nmos half the pmos
+XMu17 up  ua2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1  $ up driver: ~35 fF of switch gates and wire in ~20 ps 20-80 %
+XMu18 up  ua2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  $ driver nmos, half the pmos: balanced edges into the switch gates
+XMu23 uc1 ut2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ upb chain: the same three stages as the up chain
+XMu24 uc1 ut2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ as Mu14
+XMu25 uc2 uc1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1  $ as Mu15
+XMu26 uc2 uc1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ as Mu16
+XMu19 upb uc2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1  $ upb driver, as Mu17: equal edges
+XMu20 upb uc2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  $ as Mu18
 
 * ---- dn flop (clock fb): a copy of the up flop
 XMd1 nd1 fb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu1
@@ -52,18 +70,26 @@ XMd3 xd  rst vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ as Mu3
 XMd4 yd  xd  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1   $ as Mu4
 XMd5 yd  fb  nd2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ as Mu5
 XMd6 nd2 xd  vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1   $ as Mu6
-XMd7 d1  yd  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1   $ as Mu7
-XMd8 d1  yd  vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1   $ as Mu8
+XMd7 d1  yd  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1   $ as Mu7
+XMd8 d1  yd  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ as Mu8
 XMd21 dr yd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as Mu21/Mu22
 XMd22 dr yd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ as Mu22
-XMd9  db2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu9
-XMd10 db2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ as Mu10
-XMd11 dt2 vss d1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as Mu11
-XMd12 dt2 vdd d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ as Mu12
-XMd17 dn  db2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ as Mu17..20
-XMd18 dn  db2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu18
-XMd19 dnb dt2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  $ as Mu19
-XMd20 dnb dt2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  $ as Mu20
+XMd9  db2 d1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as Mu9
+XMd10 db2 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ as Mu10
+XMd11 dt2 vss d1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ as Mu11
+XMd12 dt2 vdd d1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ as Mu12
+XMd13 da1 db2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ dn chain: as Mu13..18
+XMd14 da1 db2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ as Mu14
+XMd15 da2 da1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1  $ as Mu15
+XMd16 da2 da1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ as Mu16
+XMd17 dn  da2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1  $ as Mu17
+XMd18 dn  da2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  $ as Mu18
+XMd23 dc1 dt2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ dnb chain: as Mu23..26, Mu19, Mu20
+XMd24 dc1 dt2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ as Mu24
+XMd25 dc2 dc1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1  $ as Mu25
+XMd26 dc2 dc1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ as Mu26
+XMd19 dnb dc2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1  $ as Mu19
+XMd20 dnb dc2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  $ as Mu20
 
 * ---- reset: rst = NAND(NAND(ur,dr), en). The loop ur/dr -> NAND -> NAND -> xu/xd -> yu/yd -> ur/dr
 * is the reset delay: without extra inverters it gives the aligned pulse of blk_pfd (reset_ps).
