@@ -3,8 +3,8 @@
 * fb (dn), cleared by rst = (up AND dn delayed) OR NOT en. Each flop output is split into
 * complementary up/upb (dn/dnb) by an inverter against an always-on transmission gate at a small
 * size, then driven out by three tapered inverters in each branch (up, upb, dn, dnb alike), so the
-* pumps' switch gates and wires (~35 fF an output) see edges of ~20 ps 20-80 % (RV-14: the first
-* cut's single 2u/1u driver gave ~100 ps, which set the pumps' charge per ps of phase near lock to
+* pumps' switch gates and wires (~35 fF an output) see edges of 22 to 24 ps 20-80 % at typ (RV-14: the first
+* cut's single 2u/1u driver gave 64 to 65 ps, which set the pumps' charge per ps of phase near lock to
 * 2.2 times their current; the output chains, below, say how).
 * lkd: flop output clocked by ref delayed ~1 ns; D = (up OR dn) OR q_early, where q_early is
 * dn delayed ~1 ns sampled on the ref edge (fb early, second review case 3).
@@ -45,16 +45,18 @@ XMu10 ub2 u1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ half the TG's width: m
 XMu11 ut2 vss u1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ always-on transmission gate (upb level after three inversions): drives one small gate only
 XMu12 ut2 vdd u1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ TG nmos, gate at vdd: half of Mu11 like the logic nmos, minimum L for speed
 * output chains: three tapered inverters in each branch (fan-out about 2.5 a stage), equal in both
-* branches. The pumps' switch gates and wires load each output with ~35 fF (cp_int 2u, cp_prop 1u
-* and 0.5u gates, 18 fF of wire), not the 8 fF of the first estimate: the first cut's single 2u/1u
-* driver gave ~100 ps edges, and a TG straight into it smeared the short (later) pulse, so its
-* falling edge came early: the PFD's width difference was 1.27 ps a ps of phase near lock, and the
-* pumps' charge per ps of width 1.75x their current on the slow edges (RV-14, bench pdgain: gi_ratio 2.2)
+* branches. The pumps' switch gates and wires load each output with ~35 fF (estimate: cp_int 2u,
+* cp_prop 1u and 0.5u gates, 18 fF of wire), not the 8 fF of the first estimate: the first cut's
+* single 2u/1u driver gave 64 ps edges 20-80 %, and its TG straight into that driver smeared the
+* shorter (later) pulse, so its falling edge came early. Near lock (typ, scratch runs of the pdgain
+* deck, RV-14) the PFD's width difference was 1.28 ps a ps of phase and the pumps' charge per ps of
+* width 1.75x their current; now 1.05 and 1.10 (pumps' charge per ps of phase 1.16x, was 2.24x).
+* u1 and the split are wider too (s6 against s5: width difference 1.05 against 1.09 ps a ps).
 XMu13 ua1 ub2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ up chain, stage 1: light load on the split node
 XMu14 ua1 ub2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ nmos half the pmos: balanced edges
 XMu15 ua2 ua1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1  $ up chain, stage 2: fan-out ~2.5
 XMu16 ua2 ua1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ nmos half the pmos
-XMu17 up  ua2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1  $ up driver: ~35 fF of switch gates and wire in ~20 ps 20-80 %
+XMu17 up  ua2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1  $ up driver: ~35 fF of switch gates and wire in 22 to 24 ps 20-80 % (typ, scratch pfd_s6)
 XMu18 up  ua2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  $ driver nmos, half the pmos: balanced edges into the switch gates
 XMu23 uc1 ut2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ upb chain: the same three stages as the up chain
 XMu24 uc1 ut2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ as Mu14
