@@ -70,6 +70,7 @@ enough (a slower redesign fails the bench rather than bending the figures).
 
 import math
 import os
+from collections import namedtuple
 import sys
 import time
 
@@ -86,6 +87,13 @@ SETTLE_TOL = 0.03        # settled: the two halves of a window differ by less th
 FIT_POOR = 10.0          # rms residual (% of the step) above which the one-pole fit is called poor
 F_LAG = 2e6              # the lag's frequency (the loop's crossover aim)
 MARGIN = 1.3             # f_est must be within this factor of the measured f0
+
+
+class Record(namedtuple("Record", "t_max t_step t_end pre final")):
+    """A record's times: largest step, the edge, the end, the windows before the edge and at the end."""
+
+
+RECORD = Record(T_MAX, T_STEP, T_END, PRE, FINAL)   # this bench's (and the bands bench's) record
 
 PORT_DECK = """\
 .param vi={vint:.6f} b3={b3} b2={b2} b1={b1} b0={b0} vds={vd:g}
@@ -174,31 +182,36 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def remaining_drift(m1, m2, m3):
+def remaining_drift(m1, m2, m3, rec=None):
     """The drift still to come after the edge from the means of three like windows before it: a
     geometric tail, d2 r / (1 - r) with d1 = m2 - m1, d2 = m3 - m2, r = d2 / d1, where 0 < r < 0.9 (an
     exponential settling); else (noise, or no decay) d2 carried on linearly to T_END."""
+    rec = rec or RECORD
     d1, d2 = m2 - m1, m3 - m2
     if d1 != 0 and 0 < d2 / d1 < 0.9:
         return d2 * (d2 / d1) / (1 - d2 / d1)
-    return d2 * (T_END - T_STEP) / PRE
+    return d2 * (rec.t_end - rec.t_step) / rec.pre
 
 
-def measure(band, vint, f_est, name="port", log=None):
-    """The control-port step at `band` and `vint` (see the module's docstring): a PortStep."""
+def measure(band, vint, f_est, name="port", log=None, rec=None):
+    """The control-port step at `band` and `vint` (see the module's docstring): a PortStep. rec: the
+    record's times (Record; RECORD, this bench's, by default)."""
+    rec = rec or RECORD
     bits = {f"b{i}": (band >> i) & 1 for i in range(4)}
-    edge = f"PWL(0 0 {T_STEP:g} 0 {T_STEP + T_EDGE:g} {{vds/2}})"
+    edge = f"PWL(0 0 {rec.t_step:g} 0 {rec.t_step + T_EDGE:g} {{vds/2}})"
     body = PORT_DECK.format(vint=vint, vd=VD_STEP, bench=spice.ring_bench(vint="{vi}", vpp=edge, vpn=edge),
-                            t_max=T_MAX, t_end=T_END, name=name, **bits)
+                            t_max=rec.t_max, t_end=rec.t_end, name=name, **bits)
     text = spice.deck(name, body, title=f"port: control-port step, band {band}, vint {vint:.4f} V", log=log)
     amp = spice.values(text, ["port_amp"])["port_amp"]
     if amp < spice.AMP_MIN:
         raise spice.SpiceError(f"{name}: the ring is not oscillating (peak v(o2p) - v(o2n) {amp:.3g} V)")
-    return analyse(band, os.path.join(spice.run_dir(), f"{name}_vd.txt"), f_est, name)
+    return analyse(band, os.path.join(spice.run_dir(), f"{name}_vd.txt"), f_est, name, rec)
 
 
-def analyse(band, path, f_est, name="port"):
+def analyse(band, path, f_est, name="port", rec=None):
     """The PortStep of the record (time, vd) in path, with the settling checks (SpiceError)."""
+    rec = rec or RECORD
+    T_STEP, T_END, PRE, FINAL = rec.t_step, rec.t_end, rec.pre, rec.final    # noqa: N806
     cross = crossings(path)
     mid = [(a + b) / 2 for a, b in zip(cross, cross[1:])]
     freq = [1 / (b - a) for a, b in zip(cross, cross[1:])]
@@ -212,7 +225,7 @@ def analyse(band, path, f_est, name="port"):
     if not abs(f0 / f_est - 1) < MARGIN - 1:
         raise spice.SpiceError(f"{name}: {f0 / 1e6:.1f} MHz before the step, against {f_est / 1e6:.1f} MHz expected")
     dstep = f1 - f0
-    drift_pre = remaining_drift(*[mean(x) for x in thirds])
+    drift_pre = remaining_drift(*[mean(x) for x in thirds], rec=rec)
     half_fin = len(final) // 2
     drift_fin = mean(final[half_fin:]) - mean(final[:half_fin])
     if not abs(drift_pre) < SETTLE_TOL * abs(dstep):

@@ -18,22 +18,27 @@ in $SIGNOFF_DIR; any simulation failure raises SpiceError (the bench exits non-z
      C_int = Im(I/v(vint))/w at 1 MHz;  Rp = Re(zd)/2 at 10 kHz (zd = (v(vpp) - v(vpn))/I);
      Rp*Cp = -Im(zd)/Re(zd)/w at 5 MHz, Cp = (Rp*Cp)/Rp.
    So C_int, Rp and Cp carry the wire loads and the gates that hang on these nodes.
-4. oscillator (decks fit_probe.sp, fit_ring.sp): bias, ring_ctrl and ring_core as in cells/pll.spice
-   (vsw on vmid, a 10 fF d2s input on o2p and o2n, fast = 0 with the bank filter at its operating
-   point, a 0.3 ns kick), band bits and vint from sources, vpp = vcm + vd/2 and vpn = vcm - vd/2.
-   f(band, vint) at vint = comp_lo, vlo, vmid, vhi, comp_hi with vd = 0, for bands 0..15; Kvp
-   from vd = +-0.05 V at vmid for each band; drift (DR-6) from the band nearest 800 MHz at vmid at
-   -40 C and 125 C (`option temp` after reset, probe settings) against the corner's own temperature
-   (no pass at the corner's own temperature, where the drift is 0 by definition). Frequency =
-   N_PER periods of v(o2p) - v(o2n) after T_MEAS; each pass's time step is >= 50 a cycle of an
-   estimate from the probe deck (bands 0 and 15 at comp_lo and comp_hi); a pass whose frequency
-   came out above its estimate's margin is run again with its own frequency as the estimate.
+4. oscillator (decks fit_probe.sp, fit_ring.sp, fit_ring_b.sp, fit_ring_c.sp, fit_temp.sp): bias,
+   ring_ctrl and ring_core as in cells/pll.spice (vsw on vmid, a 10 fF d2s input on o2p and o2n,
+   fast = 0 with the bank filter at its operating point, a 0.3 ns kick), band bits and vint from
+   sources, vpp = vcm + vd/2 and vpn = vcm - vd/2, set between passes by `alter` on the sources.
+   f(band, vint) at vint = comp_lo, vlo, vmid, vhi, comp_hi with vd = 0, for bands 0..15 (80
+   passes); Kvp from vd = +-0.05 V at vmid at KVP_BANDS (0, 3, 6, 9, 12, 15), and at the bands between
+   them Kvp/Kvi(vmid) interpolated over the band code times the band's own Kvi at vmid from the table
+   (kvp_between); drift (DR-6) from the band nearest 800 MHz at vmid at -40 C and 125 C (`option
+   temp` after reset, probe settings) against the corner's own temperature (no pass at the
+   corner's own temperature, where the drift is 0 by definition). Frequency = N_PER periods of
+   v(o2p) - v(o2n) after T_MEAS; each pass's time step is >= 50 a cycle of an estimate from the
+   probe deck (bands 0 and 15 at comp_lo and comp_hi, estimate passes of PERIODS_EST periods at
+   T_MAX_EST, which set steps and stops only); a pass whose frequency came out above its estimate's
+   margin is run again with its own frequency as the estimate.
 A band that does not rise from vlo to vhi fails the fit (the calibration's gain windows need it); a
 band that falls elsewhere across compliance is kept as measured and named (provenance
 "falling_bands", the bench's fit_falling_bands).
 5. control port (deck fit_port.sp, benches/port.py's measure): at the band nearest 800 MHz and
    vint = vmid, vpp - vpn stepped by 20 mV, the frequency period by period, fitted to
    (1 - a*s*tau)/(1 + s*tau): port_tau, port_a (RV-7). One point stands for every band and vint.
+   The record is shorter than the port bench's (PORT_RECORD: 60 ns after the edge, 10 ps steps).
 6. bank filter's release (decks release.sp, release_f.sp, the bands bench's release measurement,
    second review case 2): at the same band and vint, fast falls; the frequency 2 us and 5 us later
    against the settled one, r2 and r5. The time model's release is r(t) = release_step*exp(-t/
@@ -55,7 +60,8 @@ import spice  # noqa: E402
 from .params import Params  # noqa: E402
 
 T_MEAS = 6e-9            # first rising crossing counted after this (benches/bands.py: settled by 5 ns)
-N_PER = 6                # periods averaged for one frequency
+N_PER = 4                # periods averaged for one frequency (6 before: within 0.012 % of it at typ and
+                         # slow_cold, by hand; the kicked ring still drifts down about 0.02 % from 6 to 12 ns)
 T_MAX_PROBE = 10e-12     # probe passes: largest step (50 a cycle to 2 GHz) ...
 F_MIN_PROBE = 150e6      # ... and stop time, 7 periods at 150 MHz (band 0 at comp_lo sits near 223 MHz at slow_cold)
 MARGIN = 1.4             # estimate known within this factor (time step) ...
@@ -67,11 +73,18 @@ STOP_KVP = 1.15          # vmid +-0.05 V of vpp - vpn: vmid's frequency (within 
 STOP_EDGE = 1.2          # comp_lo, comp_hi: extrapolated from the two nearest points (the measured
                          # point at least 0.93 of it on the committed fits)
 STOP_TEMP = 1.35         # -40 C, 125 C: the corner's own point at vmid (DR-6 moves it by a few %)
-DV_KVP = 0.05            # vpp - vpn = +-this for Kvp
+DV_KVP = 0.05            # vpp - vpn = +-this for Kvp ...
+KVP_BANDS = (0, 3, 6, 9, 12, 15)   # ... at these bands (kvp_between: Kvp/Kvi(vmid) interpolated between them)
+T_MAX_EST = 18e-12       # probe passes (estimates): 22 steps a cycle to 2.5 GHz, PERIODS_EST periods,
+PERIODS_EST = 2          # stop time at F_MIN_PROBE (benches/spice.py's estimate passes)
 SWEEP_STEP = 0.005       # compliance sweep step (V)
 LOAD_D2S = "10f"
 TEMPS = (-40.0, 125.0)   # DR-6 temperatures
 T_REL2, T_REL5 = 2e-6, 5e-6   # the release measurement's two times after fast falls (benches/bands.py)
+# the control port's record (benches/port.py's Record): its edge at 60 ns as the port bench's, 60 ns after
+# it (not 100) and a 10 ps step (not 5): tau -0.3 %, a +0.010, t50 +0.002 ns against the port bench's
+# record at typ, band 7 (by hand, 356ba5f's cells; an edge at 36 ns moved tau by +7 %, so it stays at 60)
+PORT_RECORD = (10e-12, 60e-9, 120e-9, 20e-9, 20e-9)   # t_max, t_step, t_end, pre, final
 TAU_BANK_FLAT = 1e-3     # tau_bank where no decay is seen from 2 to 5 us: longer than any model run
 BESIDE = os.environ.get("MAJCLK_FIT_BESIDE", "") not in ("", "0")   # MAJCLK_FIT_BESIDE=1: the port and
                          # release decks run beside the oscillator's last decks, a second ngspice process
@@ -213,38 +226,49 @@ option numdgt=10
 """
 
 
-def ring_pass(tag, band, vint, vdp, f_est, temp=None, stop=None):
+def ring_pass(tag, band, vint, vdp, f_est, temp=None, stop=None, estimate=False, vdd=None):
     """One pass. f_est sets the largest step (and the stop time); stop = (f, margin), when given,
     ends the pass earlier: after N_PER + 1 periods at f/margin (a better estimate than f_est, from
     passes already run). The time points up to the stop are the same either way (the step and
     the start do not depend on the stop time), so the frequency is the same to the last digit
-    as long as the last counted crossing comes before the stop."""
-    if f_est is None:
+    as long as the last counted crossing comes before the stop. estimate: a probe pass (T_MAX_EST,
+    PERIODS_EST periods, stop at 150 MHz), a frequency within a few % that sets other passes' steps.
+    The band bits, vint and vpp - vpn are set by `alter` on their sources (the tran's own operating
+    point starts the pass; no `reset`, which re-reads the whole circuit, about 0.6 s a pass at typ);
+    a pass at another temperature (temp) re-reads the circuit with `reset` and sets `option temp`.
+    vdd: the band bits' high level (V; the corner's supply, spice.vdd(), when None)."""
+    periods = PERIODS_EST if estimate else N_PER
+    if estimate:
+        t_max, t_stop = T_MAX_EST, T_MEAS + (periods + 1) / F_MIN_PROBE
+    elif f_est is None:
         t_max, t_stop = T_MAX_PROBE, T_MEAS + (N_PER + 1) / F_MIN_PROBE
     else:
         t_max, t_stop = 1 / (55 * MARGIN * f_est), T_MEAS + (N_PER + 1) * STOP_MARGIN / f_est
     if stop is not None:
-        t_stop = min(t_stop, T_MEAS + (N_PER + 1) * stop[1] / stop[0])
+        t_stop = min(t_stop, T_MEAS + (periods + 1) * stop[1] / stop[0])
     lines = [f"* pass {tag}"]
-    lines += [f"alterparam b{i}={(band >> i) & 1}" for i in (3, 2, 1, 0)]
-    lines += [f"alterparam vi={vint:.6f}", f"alterparam vdp={vdp:.6f}", "reset"]
     if temp is not None:
-        lines.append(f"option temp={temp:g}")
+        lines += [f"alterparam b{i}={(band >> i) & 1}" for i in (3, 2, 1, 0)]
+        lines += [f"alterparam vi={vint:.6f}", f"alterparam vdp={vdp:.6f}", "reset", f"option temp={temp:g}"]
+    else:
+        vdd = spice.vdd() if vdd is None else vdd
+        lines += [f"alter Vb{i} dc={vdd if (band >> i) & 1 else 0:g}" for i in (3, 2, 1, 0)]
+        lines += [f"alter Vvint dc={vint:.6f}", f"alter Vvpp dc={vdp / 2:.6f}", f"alter Vvpn dc={vdp / 2:.6f}"]
     lines += [f"tran {t_max:.4g} {t_stop:.4g} 0 {t_max:.4g}", "let vd = v(o2p) - v(o2n)",
               f"meas tran ta_{tag} when vd=0 rise=1 td={T_MEAS:g}",
-              f"meas tran tb_{tag} when vd=0 rise={N_PER + 1} td={T_MEAS:g}",
-              f"let fq_{tag} = {N_PER}/(tb_{tag} - ta_{tag})", f"print fq_{tag}", "destroy all"]
-    return "\n".join(lines), t_max
+              f"meas tran tb_{tag} when vd=0 rise={periods + 1} td={T_MEAS:g}",
+              f"let fq_{tag} = {periods}/(tb_{tag} - ta_{tag})", f"print fq_{tag}", "destroy all"]
+    return "\n".join(lines), (None if estimate else t_max)
 
 
-def ring_points(name, specs, vmid, stops=None):
+def ring_points(name, specs, vmid, stops=None, estimate=False):
     """specs: (tag, band, vint, vdp, f_est, temp); stops: {tag: (f, margin)} for ring_pass. Returns
     {tag: Hz}; a pass with fewer than 50 steps a cycle is run again once with its own frequency as
-    the estimate. A deck with early stops that fails (a ring slower than its stop allows) is run
-    again without them."""
+    the estimate (estimate passes aside). A deck with early stops that fails (a ring slower than
+    its stop allows) is run again without them."""
     passes, tmax = [], {}
     for tag, band, vint, vdp, f_est, temp in specs:
-        text, tmax[tag] = ring_pass(tag, band, vint, vdp, f_est, temp, (stops or {}).get(tag))
+        text, tmax[tag] = ring_pass(tag, band, vint, vdp, f_est, temp, (stops or {}).get(tag), estimate)
         passes.append(text)
     body = RING_DECK.format(vmid=vmid, supply=SUPPLY, bias=BIAS, ctl=CTL, ring=RING, load=LOAD_D2S,
                             passes="\n".join(passes))
@@ -255,15 +279,46 @@ def ring_points(name, specs, vmid, stops=None):
         if not stops:
             raise
         _log(f"{name}: {e}; run again with the full stop times")
-        return ring_points(name + "_full", specs, vmid)
+        return ring_points(name + "_full", specs, vmid, estimate=estimate)
     found = {s[0]: v[f"fq_{s[0]}"] for s in specs}
     redo = [(tag, b, vi, vdp, found[tag] * 1.05, temp) for tag, b, vi, vdp, _, temp in specs
-            if found[tag] * tmax[tag] * 50 > 1 or not found[tag] > 0]
+            if tmax[tag] is not None and (found[tag] * tmax[tag] * 50 > 1 or not found[tag] > 0)]
     if redo:
         if name.endswith("_redo"):
             raise spice.SpiceError(f"{name}: passes {[r[0] for r in redo]} still under 50 steps a cycle")
         found.update(ring_points(name + "_redo", redo, vmid))
     return found
+
+
+def kvi_vmid(pts, row):
+    """The table's slope at vint_pts[2] (vmid), as the model's monotone cubic takes it there
+    (model/params.py, Params.f_and_kvi: the Fritsch-Carlson weighted harmonic mean of the two
+    neighbouring secants, 0 where they differ in sign)."""
+    h0, h1 = pts[2] - pts[1], pts[3] - pts[2]
+    d0, d1 = (row[2] - row[1]) / h0, (row[3] - row[2]) / h1
+    if d0 * d1 <= 0:
+        return 0.0
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+    return (w1 + w2) / (w1 / d0 + w2 / d1)
+
+
+def kvp_between(pts, table, measured):
+    """Kvp at every band from the bands measured ({band: Hz/V}): at a measured band its own value; in
+    between, Kvp/Kvi(vmid) interpolated linearly over the band code times the band's own Kvi at vmid
+    (kvi_vmid). Kvp/Kvi(vmid) stayed within 0.96 to 1.06 over every band and corner of the fits at
+    356ba5f, where Kvp/f spread 0.34 to 1.18 /V: the proportional and integral inputs of ring_ctrl
+    steer the same tail current, so their ratio follows the band far better than either alone."""
+    known = sorted(measured)
+    ratio = {b: measured[b] / kvi_vmid(pts, table[b]) for b in known}
+    out = []
+    for b in range(16):
+        if b in measured:
+            out.append(measured[b])
+            continue
+        j = max(k for k in known if k < b)
+        k = min(k for k in known if k > b)
+        out.append((ratio[j] + (ratio[k] - ratio[j]) * (b - j) / (k - j)) * kvi_vmid(pts, table[b]))
+    return out
 
 
 def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner, beside=None):
@@ -272,16 +327,18 @@ def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner, beside=None):
     other oscillator decks."""
     vm = lad["lad_vmid"]
     pts = [comp_lo, lad["lad_vlo"], vm, lad["lad_vhi"], comp_hi]
+    # estimates only (steps and stops of the passes below): bands 0 and 15 at the compliance edges
     probe = ring_points("fit_probe", [(f"p{b}_{e}", b, v, 0.0, None, None)
-                                      for b in (0, 15) for e, v in (("a", pts[0]), ("e", pts[-1]))], vm)
+                                      for b in (0, 15) for e, v in (("a", pts[0]), ("e", pts[-1]))], vm,
+                        estimate=True)
 
     def est(b, v):
         lo = probe["p0_a"] + (probe["p15_a"] - probe["p0_a"]) * b / 15
         hi = probe["p0_e"] + (probe["p15_e"] - probe["p0_e"]) * b / 15
         return lo + (hi - lo) * (v - pts[0]) / (pts[-1] - pts[0])
-    # three decks, each pass's step from the probe's estimate as before; the stop times come from
-    # the passes already run (ring_pass: the same frequencies, shorter runs): vmid first; then vlo,
-    # vhi (the probe's shape over vint scaled to the band's vmid) and Kvp (vmid's own frequency);
+    # three decks, each pass's step from the probe's estimate; the stop times come from the passes
+    # already run (ring_pass: the same frequencies, shorter runs): vmid first; then vlo, vhi (the
+    # probe's shape over vint scaled to the band's vmid) and Kvp at KVP_BANDS (vmid's own frequency);
     # then the compliance edges (extrapolated from the two nearest points)
     def spec(tag, b, v, vdp=0.0, scale=1.0):
         return (tag, b, v, vdp, est(b, v) * scale, None)
@@ -293,21 +350,20 @@ def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner, beside=None):
         for i in (1, 3):
             specs.append(spec(f"b{b}_v{i}", b, pts[i]))
             stops[f"b{b}_v{i}"] = (found[f"b{b}_v2"] * est(b, pts[i]) / est(b, vm), STOP_SHAPE)
-        for s, dv in (("p", DV_KVP), ("m", -DV_KVP)):
-            specs.append(spec(f"b{b}_k{s}", b, vm, dv, 1.02))
-            stops[f"b{b}_k{s}"] = (found[f"b{b}_v2"], STOP_KVP)
+        if b in KVP_BANDS:
+            for s, dv in (("p", DV_KVP), ("m", -DV_KVP)):
+                specs.append(spec(f"b{b}_k{s}", b, vm, dv, 1.02))
+                stops[f"b{b}_k{s}"] = (found[f"b{b}_v2"], STOP_KVP)
     found.update(ring_points("fit_ring_b", specs, vm, stops))
     specs, stops = [], {}
-    for b in range(1, 15):
+    for b in range(16):
         for i, (j, k) in ((0, (1, 2)), (4, (3, 2))):
             fj, fk = found[f"b{b}_v{j}"], found[f"b{b}_v{k}"]
             specs.append(spec(f"b{b}_v{i}", b, pts[i]))
             stops[f"b{b}_v{i}"] = (max(fj + (fj - fk) * (pts[i] - pts[j]) / (pts[j] - pts[k]), 0.5 * fj), STOP_EDGE)
     found.update(ring_points("fit_ring_c", specs, vm, stops))
-    for b in (0, 15):
-        found[f"b{b}_v0"], found[f"b{b}_v4"] = probe[f"p{b}_a"], probe[f"p{b}_e"]
     table = [[found[f"b{b}_v{i}"] for i in range(5)] for b in range(16)]
-    kvp = [(found[f"b{b}_kp"] - found[f"b{b}_km"]) / (2 * DV_KVP) for b in range(16)]
+    kvp = kvp_between(pts, table, {b: (found[f"b{b}_kp"] - found[f"b{b}_km"]) / (2 * DV_KVP) for b in KVP_BANDS})
     # probe settings at the other temperatures (as benches/bands.py): the ring starts later there
     # a pass at the corner's own temperature would measure the table's point again (with probe
     # settings): the drift there is 0 by definition, so it is not run (slow_cold, slow, fast, fast_hot)
@@ -323,7 +379,7 @@ def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner, beside=None):
 def control_port(band, vint, f_est):
     """(tau s, a, t50 s, wrong-way %, fit rms %) of the control port at band and vint (benches/port.py)."""
     import port
-    step = port.measure(band, vint, f_est, name="fit_port", log=_log)
+    step = port.measure(band, vint, f_est, name="fit_port", log=_log, rec=port.Record(*PORT_RECORD))
     if not (step.tau > 0 and math.isfinite(step.a)):
         raise spice.SpiceError(f"control port: the fit gave tau {step.tau:g} s, a {step.a:g}")
     return step.tau, step.a, step.t50, step.wrong, step.rms
@@ -404,7 +460,8 @@ def fit():
                    "corner": corner, "vdd": vdd, "temp": temp,
                    "netlist": os.environ.get("SIGNOFF_NETLIST", ""),
                    "measured": "ladder, compliance (code 16), Ii and Ip per code (DC op), C_int, Rp, Cp (AC), "
-                               "f(band, vint) at comp_lo/vlo/vmid/vhi/comp_hi, Kvp (vd = +-0.05 V at vmid), "
+                               "f(band, vint) at comp_lo/vlo/vmid/vhi/comp_hi, Kvp (vd = +-0.05 V at vmid) at bands "
+                               f"{', '.join(map(str, KVP_BANDS))} (between them Kvp/Kvi(vmid) interpolated), "
                                f"drift at -40 C and 125 C (band {b800}, vmid), the control port and the bank "
                                f"filter's release (band {b800}, vmid)",
                    "port": f"control port (benches/port.py, deck fit_port.sp) at band {b800}, vint {vm:.4f} V: "

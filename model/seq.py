@@ -67,10 +67,11 @@ class Sequencer:
         self.ctl = dict(bias_en=0, fast=0, preset=0, psel=1, band=8, trim=16, en_pfd=0, hold=1, div_rst_n=1)
         self.res = Result(n=n)
         self.watch = None            # function(cycle, Cycle) called on every tick
+        self.clk4_edges = True       # False: the closed loop's clk4 edges are not solved for (timemodel)
 
     def tick(self, edges=False, **change):
         self.ctl.update(change)
-        c = self.a.cycle(self.ctl, edges=edges or bool(self.ctl["en_pfd"]))
+        c = self.a.cycle(self.ctl, edges=edges or bool(self.ctl["en_pfd"]), clk4=self.clk4_edges)
         self.cyc += 1
         if self.watch:
             self.watch(self.cyc, c)
@@ -219,6 +220,7 @@ def run(params, n, k0, *, seed=0, temp_ramp=None, fref_scale=1.0, max_cycles=400
     a = Analog(params, n, seed=seed, temp_ramp=temp_ramp, fref_scale=fref_scale)
     s = Sequencer(a, n, k0)
     s.watch = watch
+    s.clk4_edges = watch is not None     # the sequence itself reads fb alone once the loop is closed
     if run_cycles:
         s.keep_running = True
         max_cycles = run_cycles

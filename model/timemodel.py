@@ -41,7 +41,9 @@ What it holds (each from params, see model/params.py):
 With edges=False, cycle() skips solving for the edge times (fb_edges and clk4_edges stay empty)
 and gives only the counts n_fb and n_clk4 of the period; the state evolves the same way. The
 model's own sequencer uses it for the open-loop windows (model/seq.py); the cocotb bench uses
-the edges.
+the edges. With clk4=False (and edges on), the clk4 edges other than fb's own are not solved for
+(clk4_edges holds fb's edges, n_clk4 their count): they change no state, so every other output is
+the same to the last digit; the sequencer's closed loop reads fb alone (model/seq.py, run()).
   temp     temp_ramp(t) -> C (None: the corner's temperature).
 """
 import math
@@ -170,12 +172,21 @@ class Analog:
                 x += dk * exp(-t / lk)
             return x
 
-        v1 = v0 + slope * dt + (pe * (1 - math.exp(-dt / tp)) if pe else 0.0)
-        if not ctl["preset"]:
-            v1 = min(max(v1, min(v0, p.comp_lo)), max(v0, p.comp_hi))
-        vd1 = vd_inf + (vd0 - vd_inf) * math.exp(-dt / tau_d)
-        fs1 = c0 + c1 * dt + sum(ck * math.exp(-dt / lk) for ck, lk in terms)
-        return inc, freq, v1, vd1, freq(dt) + ap * fs1
+        preset = ctl["preset"]
+
+        def state(t):
+            """(vint, vd, q) at t in the segment."""
+            v1 = v0 + slope * t + (pe * (1 - math.exp(-t / tp)) if pe else 0.0)
+            if not preset:
+                v1 = min(max(v1, min(v0, p.comp_lo)), max(v0, p.comp_hi))
+            vd1 = vd_inf + (vd0 - vd_inf) * math.exp(-t / tau_d)
+            fs1 = c0 + c1 * t + sum(ck * math.exp(-t / lk) for ck, lk in terms)
+            return v1, vd1, freq(t) + ap * fs1
+
+        # the state at any t of the same segment, for the caller that cuts it at an fb edge: the same
+        # arithmetic as a second _segment call of length t would do, without solving it again
+        self._state_at = state
+        return (inc, freq) + state(dt)
 
     @staticmethod
     def _cross(inc, freq, target, dt):
@@ -208,7 +219,7 @@ class Analog:
         return m * self.P + sum(1 for c in self.clk4_pos if c <= r + 1e-12)
 
     # ---- one reference period ----
-    def cycle(self, ctl, ref_edge=True, period=None, edges=True):
+    def cycle(self, ctl, ref_edge=True, period=None, edges=True, clk4=True):
         p = self.p
         ctl = {"bias_en": 0, "fast": 0, "preset": 0, "psel": 1, "band": 8, "trim": 16, "en_pfd": 0,
                "hold": 1, "div_rst_n": 1, **ctl}
@@ -282,6 +293,7 @@ class Analog:
             s = self.pfd if en else 0
             dt = T - t_cur
             inc, freq, v1, vd1, q1 = self._segment(dt, s, ctl, self.vint, self.vd, self.q, m, band, code)
+            state_at = self._state_at
             f_end = freq(dt)
             if hold_div:
                 self.vint, self.vd, self.q = v1, vd1, q1
@@ -290,7 +302,7 @@ class Analog:
             t_evt = self._cross(inc, freq, k_fb * self.n - self.theta, dt)   # target <= 0: t = 0
             seg_end = t_evt if t_evt is not None else dt
             base = (k_fb - 1) * self.n
-            for j, c in enumerate(self.clk4_pos):
+            for j, c in enumerate(self.clk4_pos if clk4 else ()):
                 pos = base + c
                 if pos > self.theta + 1e-12 or (self.theta < 0 and j == 0 and pos >= self.theta):
                     tc = self._cross(inc, freq, pos - self.theta, seg_end)
@@ -300,7 +312,7 @@ class Analog:
                 self.theta += inc(dt)
                 self.vint, self.vd, self.q = v1, vd1, q1
                 break
-            _, _, v1e, vd1e, q1e = self._segment(t_evt, s, ctl, self.vint, self.vd, self.q, m, band, code)
+            v1e, vd1e, q1e = state_at(t_evt)
             self.theta = k_fb * self.n
             self.k_next = k_fb + 1
             self.vint, self.vd, self.q = v1e, vd1e, q1e

@@ -249,9 +249,9 @@ def test_release_fit():
 def test_ring_pass_early_stop_only_shortens():
     # the early stop keeps the pass's step and never runs longer than the estimate's own stop
     from model import fit
-    full, t_full = fit.ring_pass("x", 6, 0.6, 0.0, 800e6)
-    short, t_short = fit.ring_pass("x", 6, 0.6, 0.0, 800e6, stop=(800e6, 1.2))
-    longer, _ = fit.ring_pass("x", 6, 0.6, 0.0, 800e6, stop=(100e6, 1.2))
+    full, t_full = fit.ring_pass("x", 6, 0.6, 0.0, 800e6, vdd=1.2)
+    short, t_short = fit.ring_pass("x", 6, 0.6, 0.0, 800e6, stop=(800e6, 1.2), vdd=1.2)
+    longer, _ = fit.ring_pass("x", 6, 0.6, 0.0, 800e6, stop=(100e6, 1.2), vdd=1.2)
     tran = [t.split("\n")[[i for i, x in enumerate(t.split("\n")) if x.startswith("tran")][0]].split()
             for t in (full, short, longer)]
     assert t_full == t_short and tran[0][1] == tran[1][1] and float(tran[1][2]) < float(tran[0][2])
@@ -279,3 +279,32 @@ def test_fit_differences_finds_a_changed_number_and_ignores_the_run():
     b["ii"] = b["ii"][:-1]
     del b["drift_pts"]
     assert len(params.fit_differences(a, b)) == 2
+
+
+def test_kvp_between_keeps_the_measured_bands_and_the_ratio_between():
+    # model/fit.py measures Kvp at a few bands; between them Kvp/Kvi(vmid) goes linearly over the code
+    from model import fit
+    p = params.nominal()
+    pts, table = p.vint_pts, p.f_table
+    kvi = [fit.kvi_vmid(pts, row) for row in table]
+    measured = {b: 1.02 * kvi[b] if b < 8 else 1.06 * kvi[b] for b in (0, 5, 10, 15)}
+    kvp = fit.kvp_between(pts, table, measured)
+    assert all(kvp[b] == measured[b] for b in measured)
+    assert abs(kvp[7] / kvi[7] - (1.02 + 0.04 * 2 / 5)) < 1e-12
+    # kvi_vmid is the model's own slope at vmid
+    assert abs(kvi[6] / p.kvi(6, p.vmid) - 1) < 1e-12
+
+
+def test_closed_loop_without_clk4_edges_is_the_same_sequence():
+    # model/seq.py's run() skips the closed loop's clk4 edges (nothing reads them there): every result
+    # must be the same to the last digit as with them
+    p, band, v = nominal_lock_point()
+    a = seq.run(p, 17, 138, seed=3)
+    s = seq.Sequencer(timemodel.Analog(p, 17, seed=3), 17, 138)
+    assert s.clk4_edges
+    if s.calibrate():
+        s.release_and_acquire(4000)
+    b = s.res
+    assert a.locked and b.locked
+    assert (a.band, a.trim, a.lock_cycle, a.lock_us, a.vint_lock, a.vint_min, a.vint_max, a.lost) == \
+        (b.band, b.trim, b.lock_cycle, b.lock_us, b.vint_lock, b.vint_min, b.vint_max, b.lost)
