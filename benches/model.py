@@ -11,7 +11,10 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
    1e-4 of the larger, the provenance's run-only entries aside), since the loop bench and the
    cocotb bench read that file instead of fitting again: a file that differs, or none, fails the
    bench, naming the keys; regenerate it with `signoff sim signoff/majclk.toml modelfit --corner C`.
-   fit_file_differences = 0 is printed when they agree.
+   fit_file_differences = 0 is printed when they agree. What the fit measures (model/fit.py's
+   docstring): the ladder, compliance, pump currents, C_int, Rp, Cp, the oscillator's table at five
+   vint points at every band, Kvp at six bands (0, 3, 6, 9, 12, 15; Kvp/Kvi(vmid) interpolated over
+   the band code between them), the drift at -40 C and 125 C, the control port and the bank's release.
 2. for N = 12 .. 19: the sequencer model (model/seq.py) with the time model (model/timemodel.py)
    from enable: START, band search, nearest band, gain windows, reach, trim with the register
    table's reset K0 (model/regmap.py), release, acquisition, lock. Then the sampled loop
@@ -41,6 +44,9 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
    fit's -40 C and 125 C ring points): dr6_stays_locked (1/0 over every N), dr6_vint_margin_mv
    (vint against the compliance edges, worst over the run after lock), dr6_lost_windows (lock
    windows that read a loss of lock, summed over N).
+The sequences of 2, 4 and 6 run model/seq.py's run(), whose closed loop does not solve for the clk4
+edges it does not read (model/timemodel.py, clk4=False): the same figures to the last digit, in
+about 30 % less time (the typ fit at 356ba5f: DR-2 49 -> 37 s, DR-6 44 -> 30 s, by hand).
 
 Every run leaves its fitted parameters in its own folder as fit.json (a record: no bench reads it).
 --write-fit PATH writes the fitted parameters as JSON (first key "generated_by") with k0 (the design
