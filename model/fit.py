@@ -62,8 +62,9 @@ from .params import Params  # noqa: E402
 T_MEAS = 6e-9            # first rising crossing counted after this (benches/bands.py: settled by 5 ns)
 N_PER = 4                # periods averaged for one frequency (6 before: within 0.012 % of it at typ and
                          # slow_cold, by hand; the kicked ring still drifts down about 0.02 % from 6 to 12 ns)
-T_MAX_PROBE = 10e-12     # probe passes: largest step (50 a cycle to 2 GHz) ...
-F_MIN_PROBE = 150e6      # ... and stop time, 7 periods at 150 MHz (band 0 at comp_lo sits near 223 MHz at slow_cold)
+T_MAX_PROBE = 10e-12     # passes with no estimate (the temperature passes): largest step (50 a cycle to 2 GHz) ...
+F_MIN_PROBE = 150e6      # ... and stop time, N_PER + 1 periods at 150 MHz (band 0 at comp_lo sits near 223 MHz
+                         # at slow_cold); the probe's estimate passes stop after PERIODS_EST + 1 periods there
 MARGIN = 1.4             # estimate known within this factor (time step) ...
 STOP_MARGIN = 1.8        # ... and the stop time's allowance for a slower ring (a cheap tail)
 # early stops from the passes already run (ring_pass; a deck that misses one is run again in full):
