@@ -72,7 +72,7 @@ XMa1l a1d a1d vss vss sg13_lv_nmos w=1u l=2u ng=1      $ A1 mirror load
 XMa1m a1o a1d vss vss sg13_lv_nmos w=1u l=2u ng=1  $ A1 mirror load, output side: matches Ma1l
 XCa1 a1o vss cap_cmim w=8u l=8u                         $ ~100 fF: dominant pole of the V/R loop
 XMr  pd  a1o rs  vss sg13_lv_nmos w=4u l=1u ng=1       $ pass device of the V/R loop, 8 uA
-XRr  rs  vss vss rppd w=1u l=146.6u b=0                   $ Rr = vr/Iu ~ 0.2 V / 5.2 uA ~ 38 kOhm: 1.28x the previous stage's 114.5u (1.55x the first 94.6u at 8 uA), so that with the control port in the model the K0 that keeps every trim code within 2 to 29 (RV-11) also gives about 2.0 MHz (tools/regmap.py --k0-scan on the five fits of this stage's cells)
+XRr  rs  vss vss rppd w=1u l=168.6u b=0                   $ Rr = vr/Iu ~ 0.2 V / 4.5 uA ~ 44 kOhm: 1.15x the 146.6u of issue 7 (RV-14: with the PFD's faster outputs the pumps deliver 1.09 to 1.18x their DC current a ps near lock, bench pdgain; both pumps 1.15x lower keep K0 217 and codes 2 to 27 at 1.82 to 2.17 MHz, tools/regmap.py --k0-scan on the fits with the measured gains), 1.28x the 114.5u before that (1.55x the first 94.6u at 8 uA), so that with the control port in the model the K0 that keeps every trim code within 2 to 29 (RV-11) also gives about 2.0 MHz (tools/regmap.py --k0-scan on the five fits of this stage's cells)
 XMpd pd  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=30   $ reference diode: 30 units of Iu/30 (gm/ID ~ 9)
 * ---- trim DAC: units as Mpd, each segment through a PMOS switch (on for trim bit = 1)
 XMs0 ds  pd  vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=14   $ base: 14 units, always on
@@ -91,12 +91,12 @@ XMws ds vss dsa vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ always-on switch into t
 * the cascode gate ~0.1 V above the mirror gate, so every mirror device sits at Vds ~ 0.1 V plus
 * the cascode's Vgs difference, in the reference and in the outputs alike (the 2% up/dn match
 * over vint needs this: the plain L = 2u mirrors of the first cut gave 11.7%).
-XRcn dsa dsb vss rppd w=1u l=71.3u b=0                  $ 18.5 kOhm: k*Iu*Rcn ~ 0.1 V at code 16, scaled with Rr (1.28x with it) (at 12 kOhm and 8 uA, 15 kOhm left the dn side 2.3% low at 0.3 V, fast_hot)
+XRcn dsa dsb vss rppd w=1u l=82.0u b=0                  $ 21.3 kOhm: k*Iu*Rcn ~ 0.1 V at code 16, scaled with Rr (1.15x with it in issue 18, 1.28x in issue 13) (at 12 kOhm and 8 uA, 15 kOhm left the dn side 2.3% low at 0.3 V, fast_hot)
 XMndc dsb dsa dsc vss sg13_lv_nmos w=16u l=0.5u ng=1  $ reference cascode: 16u (was 8u), lower Vdsat: the dn side holds its current down to 0.3 V at fast_hot
 XMnd dsc dsb vss vss sg13_lv_nmos w=4u l=2u ng=1        $ NMOS reference: k*Iu (gm/ID ~ 10)
 XMn2 n2c dsb vss vss sg13_lv_nmos w=4u l=2u ng=1        $ copy to the up-side PMOS reference
 XMn2c pua dsa n2c vss sg13_lv_nmos w=16u l=0.5u ng=1  $ its cascode, as Mndc
-XRcp pub pua vss rppd w=1u l=71.3u b=0                  $ 18.5 kOhm, scaled with Rr (1.28x with it): PMOS cascode gate ~0.1 V below the mirror gate (at 8 uA, 15 kOhm left the up side 2.5% low at vdd - 0.3 V, fast_hot)
+XRcp pub pua vss rppd w=1u l=82.0u b=0                  $ 21.3 kOhm, scaled with Rr (1.15x with it in issue 18, 1.28x in issue 13): PMOS cascode gate ~0.1 V below the mirror gate (at 8 uA, 15 kOhm left the up side 2.5% low at vdd - 0.3 V, fast_hot)
 XMpuc pub pua puc vdd sg13_lv_pmos w=16u l=0.5u ng=1     $ PMOS reference cascode
 XMpu puc pub vdd vdd sg13_lv_pmos w=8u l=2u ng=1        $ PMOS reference: k*Iu (gm/ID ~ 9)
 * ---- output sources (cascoded) and steering switches

@@ -48,7 +48,7 @@ XMa1l a1d a1d vss vss sg13_lv_nmos w=1u l=2u ng=1       $ A1 mirror load
 XMa1m a1o a1d vss vss sg13_lv_nmos w=1u l=2u ng=1         $ A1 mirror load, output side: L=2u, matched to Ma1l, for A1 gain
 XCa1 a1o vss cap_cmim w=8u l=8u                          $ ~100 fF: dominant pole of the V/R loop
 XMr  pd  a1o rs  vss sg13_lv_nmos w=4u l=1u ng=1        $ pass device, 10 uA
-XRr  rs  vss vss rppd w=1u l=116.5u b=0                  $ R' = vr/Iu ~ 0.2 V / 6.5 uA: 1.28x the previous stage's 91.0u (1.55x the first 75.2u at 10 uA), as cp_int's Rr (RV-11: trim codes within 2 to 29 at about 2.0 MHz); same width as Rp
+XRr  rs  vss vss rppd w=1u l=134.0u b=0                  $ R' = vr/Iu ~ 0.2 V / 5.7 uA: 1.15x the 116.5u of issue 7, with cp_int's Rr (RV-14, the pumps' gain near lock), 1.28x the 91.0u before that (1.55x the first 75.2u at 10 uA), as cp_int's Rr (RV-11: trim codes within 2 to 29 at about 2.0 MHz); same width as Rp
 XMpd pd  pd  vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 m=30 $ reference diode: 30 units of Iu/30
 * ---- trim DAC, as cp_int
 XMs0 ds  pd  vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 m=14 $ base: 14 units
@@ -64,12 +64,12 @@ XMw1 ds t1b s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       $ trim1 switch, min L,
 XMw0 ds t0b s0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       $ trim0 switch, min L, near min W: 1 unit (0.3 uA), small drop (estimate)
 XMws ds vss dsa vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ always-on switch into the NMOS reference (matches the segment switches)
 * Cascoded mirrors self-biased by a resistor, as cp_int (cascode gate 0.12 V beyond the mirror gate)
-XRcn dsa dsb vss rppd w=1u l=71.6u b=0                   $ 18.6 kOhm, scaled with R' (1.28x with it): k*Iu*Rcn = 0.12 V at code 16
+XRcn dsa dsb vss rppd w=1u l=82.3u b=0                   $ 21.4 kOhm, scaled with R' (1.15x with it in issue 18, 1.28x in issue 13): k*Iu*Rcn = 0.12 V at code 16
 XMndc dsb dsa dsc vss sg13_lv_nmos w=10u l=0.5u ng=1     $ reference cascode
 XMnd dsc dsb vss vss sg13_lv_nmos w=5u l=2u ng=1         $ NMOS reference: k*Iu (gm/ID ~ 10)
 XMn2 n2c dsb vss vss sg13_lv_nmos w=5u l=2u ng=1         $ copy to the PMOS reference
 XMn2c pua dsa n2c vss sg13_lv_nmos w=10u l=0.5u ng=1     $ its cascode
-XRcp pub pua vss rppd w=1u l=71.6u b=0                   $ 18.6 kOhm, scaled with R' (1.28x with it)
+XRcp pub pua vss rppd w=1u l=82.3u b=0                   $ 21.4 kOhm, scaled with R' (1.15x with it in issue 18, 1.28x in issue 13)
 XMpuc pub pua puc vdd sg13_lv_pmos w=20u l=0.5u ng=1     $ PMOS reference cascode
 XMpu puc pub vdd vdd sg13_lv_pmos w=10u l=2u ng=1        $ PMOS reference: k*Iu (gm/ID ~ 9)
 * ---- the four sources (cascoded) and their steering switches
