@@ -559,3 +559,54 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
 - **The clash counter was cumulative**, so one clash failed every later test. Fix: counted from each
   reset.
 
+
+## issue 18: the pumps' gain near lock (RV-14) and the CI time (RV-17)
+
+- **The pumps' charge per ps near lock was about twice their current (RV-14).** Cause: the PFD's
+  output drivers (one 2u/1u inverter a signal, the complement through an always-on TG) were sized
+  for blk_pfd's 8 fF load but drive the pumps' switch gates and wires (~35 fF, an estimate): 64 ps
+  edges (20-80 %) on pulses of 150 to 160 ps near lock. (1) The later, shorter pulse had not settled
+  when the reset came, so it fell early: up − dn width moved 1.28 ps a ps of phase (the flops end
+  both pulses within 1 ps); (2) on such slow edges the pumps deliver 1.75x their current a ps of
+  width (ideal pulses into the same pumps: 1.02 to 1.07x with 20 ps edges, 1.36x with 100 ps).
+  Product: 2.2x at typ, 1.9 to 2.8x over the corners, the same ratio at trim codes 0 and 31 (bench
+  pdgain, by hand). The model had taken the DC currents, and the 500 ps step the loop bench compares
+  hid it (a chord of 1.24 to 1.48x); a 20 ps step in the transistor loop followed the small-signal
+  gain (8.7 % off it at typ, 30.7 % off the DC model). Fix: the PFD splits each flop output at a
+  small size and drives up, upb, dn, dnb each through three tapered inverters (2/1, 5/2.5, 12/6),
+  u1/d1 inverters 3/1.5: 22 to 24 ps edges, ratios 1.09 to 1.19 at five corners (pdgain by hand);
+  both pumps' unit currents 1.15x lower so that K0 217 keeps codes 2 to 27 near 2 MHz; the model
+  carries the measured gain (fit step 7). The block bench's 8 fF load hid it.
+- **A linear loop model could not match both step sizes.** Cause: with the first PFD the charge a ps
+  was ~2.2x the DC current within ±30 ps of the static phase and ~1.35x over ±250 ps (typ); a linear
+  model with the small-signal gains read the 500 ps step 33.6 % off at typ, one with the DC currents
+  the 20 ps step 30.7 % off. Fix: the model's step response and the time model take each pump's
+  charge a pulse as e + (g − 1) e_k tanh(e/e_k) times the DC current, e_k from the measured chord.
+- **A 50 ps step cap misread the pumps' charge a cycle** by 10 to 20 aC (1 to 2 ps of phase) in the
+  pdgain deck. Fix: fine steps forced around each reference edge by breakpoints of an unconnected
+  PWL source, coarse steps elsewhere.
+- **The band passes read the kicked ring's start-up, not its settled frequency**, at slow_cold's low
+  bands and fast_hot's top bands (found while cutting the bands bench). Cause: each pass starts the
+  ring with a 0.3 ns kick; on the drawn ring the start-up runs about 8 periods at slow_cold's low
+  bands and 12 to 20 ns at fast_hot's top bands (small swing), so band 3's high edge and bands 7 and
+  8's low edges at slow_cold read 0.26 to 0.30 % high and fast_hot's band 12 and 14 high edges 0.48
+  and 1.35 % (records to 40 ns by hand, 356ba5f's cells); the cut reading (one period from 8 ns)
+  has a like error (0.12 to 0.37 %; 0.29 and 0.95 %). Not fixed (it costs time points at every
+  band): the rows' margins are 25 % and more, but the tuning curve, span, pitch and Kv/f at those
+  bands carry it. Fix when the ring is redrawn: read from the 10th rising crossing.
+- **The jitter bench's kicked and base runs took different time steps** (the kicks' PWL corners are
+  breakpoints the base run lacked), so the crossings' difference carried integration error beside
+  the kick (the kicks' gamma_dc 3.3 % off at 100 steps a cycle). Fix: the base run carries the same
+  source at 0 A. At 50 steps a cycle the ISF cross-check moved 0.13 dB at typ (trap's phase error):
+  the base and kick runs stay at 100 steps, the injection records go to 50.
+- **The spur bench's halves check ties its record length**: halves of 3 cycles failed the 0.5 dB
+  check at N = 13 and 19 with every figure within 0.43 dB (the loop's slow integral tail). The
+  record stays 10 cycles.
+- **A modelfit run by hand timed out** at a 30-minute `minutes` set from its CPU time alone (12.4
+  CPU-minutes took 30 minutes of wall three at a time on an oversubscribed machine). Fix: `minutes`
+  stays 45 for model and modelfit.
+- **A profile read the wrong decks**: block decks were edited in the worktree while the "before"
+  pytest ran from it. Fix: HEAD's decks rerun on an exported copy; edits wait for the runs that read
+  them.
+- **The loop bench's MAJCLK_JOBS=1 still ran two decks at once** (each start pass was started before
+  its probe was waited for). Fix: one deck at a time with MAJCLK_JOBS=1 (benches/loop.py).
