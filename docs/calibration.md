@@ -163,8 +163,32 @@ fits with the measured ratios, pure Python): at K0 217 the sampled loop's bandwi
 stay within 2 to 29 only for K0 215 to 230 (`k_spread` 2.616 of the 2.688 the codes hold), and the
 design K0 the fits ask for is 84 to 114. The trim's aim is K0 itself. The ratio also differs from
 corner to corner (1.82 to 2.79), which no trim from Δcount4 sees. What would hold the rows is a
-cell change (the pumps' unit currents, or the short-pulse gain itself), which this change does
-not make: signoff/pending, `cp_int.pd_gain`.
+cell change (the pumps' unit currents, or the short-pulse gain itself), made next (below).
+
+**The mend (issue 18).** The excess was the PFD's, not the pumps': its output drivers, sized for
+blk_pfd's 8 fF load, drove the pumps' switch gates and wires with 64 ps edges, so near lock the later
+pulse fell early (up − dn width 1.28 ps a ps of phase) and the pumps gave 1.75x their current a ps
+of width on such edges (docs/failures.md). The ratio was the same at trim codes 0 and 31 (pdgain
+by hand at typ with `MAJCLK_PDGAIN_CODE`), so it multiplies the current. `cells/pfd.spice` now
+splits each flop output at a small size and drives up, upb, dn and dnb through three tapered
+inverters (22 to 24 ps edges); both pumps' unit currents went 1.15x lower (Rr, R' and the cascode
+resistors 1.15x longer) so that K0 217 keeps the codes and the bandwidth near 2 MHz. The fits,
+regenerated on these cells at all five corners (`signoff sim signoff/majclk.toml modelfit --corner
+C`, 2026-12-24 02:39 to 02:53 UTC, commit 2f13523), carry:
+
+| corner | gi_ratio | gp_ratio | chord over ±250 ps (cp_int, cp_prop) | bandwidth over N = 12..19 (MHz) | least PM (deg) | codes |
+|---|---|---|---|---|---|---|
+| typ | 1.173 | 1.170 | 1.054, 1.058 | 2.02 to 2.11 | 67.0 | 7 to 15 |
+| slow | 1.147 | 1.148 | 1.057, 1.059 | 1.97 to 2.05 | 67.2 | 15 to 27 |
+| slow_cold | 1.105 | 1.092 | 1.022, 1.030 | 1.83 to 2.03 | 65.7 | 2 to 11 |
+| fast | 1.182 | 1.173 | 1.050, 1.054 | 2.08 to 2.17 | 66.5 | 4 to 7 |
+| fast_hot | 1.165 | 1.195 | 1.045, 1.052 | 2.13 to 2.19 | 67.6 | 16 to 20 |
+
+`tools/regmap.py --k0-scan` on these fits: K0 215 to 219 give codes 2 to 27 and 1.83 to 2.19 MHz;
+K0 stays 217 (the register files unchanged). DR-2 locks every case with no false unreachable, DR-4
+within 3.35 %, DR-6 stays locked at every corner (the same runs). The 20 ps step check above was run
+on the first PFD; on the final cells the loop bench's 500 ps step (row step_agreement) is in the
+final CI run (README).
 
 ## The analog side of the time model
 

@@ -137,3 +137,779 @@ After attempt 3, issue 8 added the flow (and its planted fault, which reruns it)
 samples) and bring-up benches: `.ci/run` on a clean clone at 4c185e2 took 85.6 minutes and 471.8
 CPU-minutes (exit 0), a by-hand `--release` run beside it for its first 14 minutes. No attempt at
 the bound was made in issue 8; `ci.time` stays on signoff/pending with this figure.
+
+## Attempt 4 (issue 18, part 2): each bench cut to what its figures need, on two cores
+
+Bound (issue 18, design review RV-17): the whole `.ci/run` on a clean clone with an empty HOME,
+pinned to two cores (`taskset -c 0,1 bash .ci/run`), within 110 minutes of wall time and 180
+CPU-minutes (its own `times`: itself and its children). Every row, corner, sample count, bench and
+planted fault stays. The run at 356ba5f (tried as a new user) read 427.3 CPU-minutes; by bench,
+in CPU-minutes: loop 110, model 91, bands 52, flow 22 and its planted fault 29, jitter 40, duty 32,
+`make test` 29, spur 16, logic 8.
+
+How it was done: one worker a bench, each on its own branch from 356ba5f, each cut shown on the
+same cells and committed fits (356ba5f's) before it was merged: a table of each figure before,
+after, its tolerance and the run. All these runs were by hand on this project's 8-core machine on
+2026-12-24 between 00:28 and 02:45 UTC, with eight workers' runs side by side (load average 8 to 15),
+so their CPU-minutes read as a busy machine's (the loop bench's HEAD run at typ read 26.32 against
+the CI run's 26.6). The cells then changed (RV-14: the PFD's outputs and both pumps' unit currents;
+docs/calibration.md, "The pumps' gain near lock") and the fits were regenerated; the cuts' evidence
+stands on the cells it was taken on, and the final run below reads the new cells.
+
+Besides the cuts: `.ci/run` gives each sign-off run `-j $(nproc)` (two under the pin), and the
+planted fault `flow_ref_period` runs the flow only to the floorplan's setup slack. The start order
+of the benches is not the order of `[[bench]]` entries in `signoff/majclk.toml` (watched on
+throwaway copies: the first start follows the locked limits file's row order), so "the longest
+first" was not set from the project's side.
+
+Budgets set (CPU-minutes, in each bench's comment in signoff/majclk.toml) and reached by hand:
+
+| bench | before (CI at 4c185e2 / 356ba5f) | budget | after, by hand (busy machine) |
+|---|---|---|---|
+| loop, a corner | 22.8 to 26.6 | 10 | 12.3 to 16.8 (not met) |
+| model, a corner | 15.5 to 19.5 | 5 | 9.3 to 12.4 (not met); 11.9 to 14.1 with the pumps' gain step (fits' regeneration on the final cells) |
+| bands, a corner | 8.7 to 11.1 | 4 | 3.0 to 4.1 (fast 4.11, just over) |
+| jitter, a corner (slow, typ) | 18.1, 18.4 | 8 | 5.9, 6.3 |
+| duty, 50 samples | 32 | 10 | 12.8 (not met) |
+| spur (slow) | 15.1 to 16 | 6 | 13.9 (not met) |
+| `make test` | 29 | 8 | 7.0 by hand (about 9 to 10 at the CI run's ratio) |
+| flow's planted fault | 29 to 34 | - | 1.1 (two short runs: clean and patched) |
+| flow | 22.7 | - | 22.7 (unchanged: no step ran twice) |
+
+Each worker's record follows: what was cut, what was tried and not kept, the evidence table with
+its runs, and the CPU before and after. Run folders are under each worker's `build/byhand/` (not
+committed); commits are on the branches named, merged into main.
+
+### The loop bench (branch loopcut)
+
+
+Bound: the whole `.ci/run` within 180 CPU-minutes on two cores; the loop bench at most 10
+CPU-minutes a corner (it was 22.8 to 26.6 in the CI run at 1b9ca24, 110 for the five corners at
+4c185e2, the largest bench).
+
+What was changed (benches/loop.py; commits 5f38135, f0c7eba, b2ef666, 52ae783 on branch loopcut):
+- two start passes instead of three: the first corrects vint by the model's gain, the second by
+  the gain the two passes measured, and the second pass's first fb edge, moved for the frequency
+  its correction and the port's offset give (the ring runs from t = 0, so the edge goes as 1/f),
+  places the reference. HEAD's third pass only measured that edge: at typ the moved edge of pass
+  2 fell within 0.8 ps of pass 3's (HEAD's run by hand, loop_typ_before).
+- the offset probes: 5 reference cycles instead of 7, both beside pass 2. In slow's probes at
+  HEAD (every cycle read by hand) the integral pump's net charge a cycle is the same to 0.1% from
+  the third cycle on; vpp - vpn at the static phase from cycles 4-5 reads 0.547 against 0.557 mV
+  from cycles 6-7 (0.01 mV of vint).
+- settling 0.6 -> 0.2 us and the static-phase window 20 -> 10 cycles; the step record kept at 20
+  cycles (fast_hot's largest difference is at its last cycle).
+- MAJCLK_JOBS=1 now runs one deck at a time (HEAD's ran each start pass beside its probe anyway).
+- signoff/majclk.toml: the loop's CPU beside `minutes`; minutes 90 -> 60.
+
+What was tried and not kept:
+- a 50 or 100 ps step cap in the probes only (pumps, PFD and bias: 4 to 5x fewer points): at slow
+  the 80 ps probe's net charge went from +0.200 to -0.014 fC at 50 ps, which moves the start's
+  static phase estimate from 29.5 to 39.6 ps; 100 ps moved it 1.7 ps and vpp - vpn 0.35 mV (about
+  half the port's correction). The probes keep 25 ps.
+- one fb period instead of two in the start passes (24% of each pass): at slow, pass 2 reads
+  799.524 MHz over period 1-2 and 799.414 over period 2-3 (0.014%), so the start's vint would
+  move; not tried in a loop run.
+- a step record of 12 cycles (a 0.16 us cut): the maximum is at cycle 9 at typ, 8 at slow and
+  slow_cold, but at cycle 20 of 20 at fast_hot (6.6% against 4.1% over the first 15).
+- a looser cap during the settling only: ngspice sets the largest step once a transient (TRANinit
+  copies it from the .tran line on a resume too), so it can't change within the one closed-loop
+  run, and a second run can't take over the first's state.
+
+Evidence (same cells and fits: HEAD 356ba5f and its committed model/fits; "before" is the README's
+table from the CI run at 1b9ca24, equal to 4c185e2's, which HEAD's own run at typ reproduced to the
+last digit; "after" the runs by hand at f0c7eba, build/byhand/loop_C_after, MAJCLK_JOBS=1 except
+where said):
+
+| corner | static phase, row figure (ps): before → after (Δ; after's halves) | up − dn (ps) | step error (% of 0.5 ns), cycle of its maximum | step overshoot (ps) | power (mW) | CPU-minutes a corner: before (CI run at 1b9ca24) → after (by hand) |
+|---|---|---|---|---|---|---|
+| typ | 2.51 → 2.89 (+0.38; −2.91, −2.86) | 14.15 → 14.72 | 8.598 → 8.630, cycle 9 (9 before) | 41.7 → 42.0 | 5.18336 → 5.1837 (+0.007%) | 26.6 (26.32 at HEAD by hand) → 16.79 |
+| slow | 28.8 → 26.89 (−1.9; 26.65, 27.13) | 22.7 → 20.38 | 17.9 → 17.85, cycle 8 | 48.1 → 48.4 | | 22.8 → 12.58 |
+| slow_cold | 11.9 → 13.63 (+1.7; 13.90, 13.37) | 8.1 → 10.85 | 15.2 → 15.76, cycle 8 | 42.3 → 43.2 | | 23.8 → 14.20 (the default MAJCLK_JOBS: two decks at a time, as in CI) |
+| fast | 14.2 → 11.32 (−2.9; 10.68, 11.96) | 9.5 → 6.43 | 10.1 → 9.55, cycle 9 | 55.7 → 58.5 | | 26.1 → 14.14 |
+| fast_hot | 19.4 → 20.98 (+1.6; −21.31, −20.64) | 29.4 → 30.87 | 6.9 → 6.60, cycle 20 of 20 | 45.0 → 46.4 | | 23.6 → 12.30 |
+
+Tolerances: static phase within RV-5's 5 ps (its limit 100 ps): met at every corner, fast the
+nearest (−2.9 ps; its window's halves 1.3 ps apart, rising). up − dn is no row; RV-5's 5 ps too:
+met (fast −3.1, slow_cold +2.7). step error within about 1 point and never across 20%: met (+0.56 at slow_cold and −0.55 at fast the largest moves; slow 17.85, 2.15 under the limit). Power within 1%: 0.007%.
+Before figures: the README's table (CI run at 1b9ca24, rounded to 0.1 there; typ's to the last
+digit from HEAD's run by hand, build/byhand/loop_typ_before). Runs: build/byhand/loop_C_after,
+f0c7eba (b2ef666 and 52ae783 change only comments and signoff/majclk.toml), 2026-12-24 01:25 to 02:25 UTC.
+The step-record maxima of the runs at 0.4 us of settling (loop_fast_hot_t2, loop_slow_cold_t3, same
+code otherwise) were at the same cycles (fast_hot 20, slow_cold 8), and the run at 0.1 us
+(loop_slow_t1) at slow's cycle 8 too.
+
+CPU: how busy. Every figure above is `cpu_minutes` as the bench prints it (the script and its
+ngspice children). Beside them the other helpers' runs kept the machine at load 8 to 15 on 8
+cores (13 to 15 while typ and slow ran, 8 to 10 later); under that load a deck runs slower in CPU
+time too (shared cores), so the "after" figures read high against the "before" run: typ's after run
+(16.79) ran at load 13 to 15, HEAD's typ run (26.32) at 8 to 9. Load-free measure, the points the
+decks took at typ: loop deck 61,281 → 36,437, start passes 3 × 4,345 → 2 × 4,345, probes
+6,683 + 6,627 → 5,019 + 4,979 (about a third of a full-deck point each), power 5,352 → 5,351:
+weighting as that, about 35% less work at typ, about 40% at the other corners (no power pass).
+
+Outcome: **not met** (budget 10 CPU-minutes a corner): after, 12.3 to 14.1 at slow, fast and
+fast_hot, 14.2 at slow_cold, 16.8 at typ (with its power pass, about 2.5 of it), against 22.8 to
+26.6: 70.0 CPU-minutes for the five corners (by hand, summed) against 110 at 4c185e2. Wall times by hand:
+16.6 to 26.0 minutes with MAJCLK_JOBS=1, 13.8 at slow_cold with the default.
+
+Other run folders (build/byhand/): loop_typ_before (HEAD, typ), loop_slow_before (HEAD, slow,
+stopped after its start passes and probes to free a core), loop_slow_t1 (settling 0.1 us),
+loop_fast_hot_t2 and loop_slow_cold_t3 (settling 0.4 us), probecap/ (the probe decks by hand).
+
+
+### The model bench (branch modelfit)
+
+#### 2. What was cut (commit 0d6df35 and the fits' regeneration after it)
+
+model/fit.py (step 4, the oscillator; fit()'s top-level sequence untouched, the pumps' step untouched):
+- **No `reset` between ring passes**: band bits, vint and vpp - vpn are set by `alter` on their
+  sources; the tran's own op starts each pass. `alterparam ... reset` re-read and re-expanded the
+  whole circuit every pass (about 0.6 to 0.9 s a pass, ~110 passes). By hand at typ, five passes in
+  one deck: the same frequencies within 3e-6 (the op starts from the previous solution), 28.8 s
+  against 31.6 s. The temperature passes keep `reset` + `option temp`.
+- **Kvp measured at six bands** (KVP_BANDS = 0, 3, 6, 9, 12, 15: 12 passes instead of 32); at the
+  bands between, Kvp/Kvi(vmid) is interpolated linearly over the band code and multiplied by the
+  band's own Kvi at vmid from the table (fit.kvp_between; Kvi(vmid) as Params.f_and_kvi takes it).
+  On the HEAD fits Kvp/Kvi(vmid) spans 0.96 to 1.06 over every band and corner, where Kvp/f spans
+  0.34 to 1.18 /V; ratios tried: Kvp/Kvi(vmid), Kvp/chord(vlo..vhi), Kvp/f, at 4, 5, 6 and 8 bands;
+  Kvp/Kvi(vmid) at six bands was the best of them but for one outlier (table in section 3).
+- **N_PER 6 -> 4** periods a pass. By hand (exp decks, one pass read both ways at typ and
+  slow_cold): 4 periods read within 0.012 % of 6 (3 periods: 0.021 %); the kicked ring still drifts
+  down about 0.02 % from 6 ns to 12 ns, and the pass's own time-step error is about -0.05 % at 77
+  steps a cycle (-0.12 % at 55; a 5 ps step reads 785.13 MHz where the fit's pass reads 784.77 at
+  typ, band 7, vmid). The regenerated fits moved more than those six sampled passes said at
+  two corners: up to 0.15 % at slow_cold (bands 3 to 8) and 0.26 % at fast_hot (bands 13 to 15),
+  0.013 to 0.05 % elsewhere (section 3a); judged on the figures (3b).
+- **The probe passes are estimates** (18 ps, 2 periods, as benches/spice.py's estimate passes: 4 x
+  1465 points instead of 4 x 5287); they set steps and stops only, and bands 0 and 15 at the
+  compliance edges are measured in fit_ring_c like every other band (they were the probe's 10 ps
+  values before).
+- **The control port's record** (benches/port.py gained a Record argument; the port and bands
+  benches keep theirs): the edge at 60 ns as before, 60 ns after it (not 100) and a 10 ps step (not
+  5): 12k points instead of 32k. By hand at typ, band 7: tau 2.2419 against 2.2491 ns (-0.3 %),
+  a 0.680 against 0.671, t50 3.138 against 3.136 ns. Not kept: the edge at 36 ns (PRE 10 ns): tau
+  +6.7 %, a 0.53, at 5 ps and at 10 ps alike, so something still settles between 36 and 60 ns
+  that the frequency does not show (it reads within 0.0003 % of settled from 10 ns on).
+- Tried and not kept: the 64 pump ops as two DC sweeps of a code source driving the trim bits
+  through B sources (the same currents within 1e-8, but ngspice still went through gmin stepping
+  at every point: 26.7 s against 25.8); `option reltol=1e-3` after reset (no time saved); KLU
+  (7 % on one pass, not tried further); `save` of two vectors (no time saved).
+
+model/timemodel.py, model/seq.py (the same figures to the last digit):
+- seq.run()'s closed loop no longer solves for the clk4 edges (Analog.cycle(clk4=False); the
+  sequence reads fb alone there; the cocotb bench and regbus keep them), and the state at an fb
+  edge comes from the same segment's closed form instead of a second _segment call. On the typ
+  committed fit (build/byhand/figs.py, the bench's main() on that fit, both changes in): every
+  figure of the model bench equal to the HEAD run's to its last printed digit; DR-2 49 -> 39 s,
+  DR-6 44 -> 28 s (2026-12-24 02:24, two other runs of mine beside it).
+  tests/test_model.py checks a sequence with and without the clk4 edges.
+
+#### 3. Evidence: the new fits against the committed (HEAD) fits, and the model bench's figures
+
+Runs: the five fits regenerated by `signoff sim signoff/majclk.toml modelfit --corner C --out
+build/byhand/regen/modelfit_C` in the modelfit worktree at 0d6df35 (2026-12-24, 01:09 to about 02:05
+UTC, three at a time, the machine oversubscribed: load 10 to 12 on 8 cores with the other helpers;
+wall about twice CPU). "Before" is the committed fit at 356ba5f (model/fits/C.json, which is HEAD's
+fit to 1e-4 by construction) and the figures computed from it by the model bench's own code
+(build/byhand/figs_light.py: benches/model.py's calibrate, zloop.bw_pm, k0_design, ct_check, the
+per-N figures; at typ also the HEAD run by hand, model_typ_before, whose every printed figure the
+new code reproduces to the last digit on the committed fit). The DR-2/4/6 "before" figures at typ
+are the HEAD run's; at the other corners the README's (CI run at 4c185e2 / 1b9ca24: DR-2 every case
+locked, no false unreachable; DR-4 within 3.45 %; DR-6 stays locked at every corner).
+
+##### 3a. Fit entries (new / committed - 1)
+
+| corner | f at vlo, vmid, vhi (largest) | f at the compliance edges (largest) | f(vhi) - f(vlo) (largest) | Kvp at the 6 measured bands | Kvp, all 16 bands (largest) | port tau, a | Ii, Ip, C_int, Rp, Cp, ladder, compliance, release |
+|---|---|---|---|---|---|---|---|
+| typ | 0.013 % | 0.059 % (band 0: was the probe's 10 ps value) | 0.049 % | within 0.09 % | 0.59 % (band 1) | -0.32 %, +0.0095 | identical |
+| slow | 0.049 % | 0.061 % | 0.13 % | within 0.69 % | -2.55 % (band 14) | +0.04 %, +0.0015 | identical |
+| slow_cold | 0.15 % (band 4 vhi, band 7 vlo) | 0.15 % | 0.48 % (band 4) | within 0.13 % | -1.72 % (band 5) | -0.10 %, +0.0032 | identical |
+| fast | 0.005 % | 0.055 % (band 0) | 0.018 % | within 0.05 % | -0.66 % (band 5) | -0.30 %, +0.0032 | identical |
+| fast_hot | 0.26 % (bands 13 to 15, 1.4 to 1.7 GHz) | 0.25 % | 1.17 % (band 14) | within 1.4 % | +8.9 % (band 14, finds 4) | -0.20 %, +0.0038 | identical |
+
+Tolerances: the table's points move by less than the pass's own time-step error (about 0.05 % at 77
+steps a cycle, 0.12 % at 55, between which the fit's steps already vary with the estimate) except
+at slow_cold (0.15 %, where N_PER 4 reads a little earlier in the kicked ring's settling at the
+steep bands 4 to 8): what this moves is judged on the figures (3b). Kvp: the row figures go as Kvp
+through the proportional path (bw about in proportion); within 2.6 % at every band any N uses, at
+every corner (3d); the one larger change, fast_hot band 14 (+8.9 %, no N uses it), is where the
+committed value itself broke its neighbours' pattern (3c, finds 4). fast_hot's high bands (13 to 15,
+1.4 to 1.7 GHz) moved most (0.26 %): there 4 periods are under 3 ns after a 6 ns start, and only
+DR-2's sweep reaches them (every case locks).
+
+##### 3c. Kvp interpolated (kvp_between on HEAD's table and HEAD's Kvp at bands 0, 3, 6, 9, 12, 15) against HEAD's Kvp measured at every band (%, build/byhand/kvp_check.py)
+
+| corner | bands 0 to 15 | largest |
+|---|---|---|
+| typ | +0.0 +0.6 +0.5 +0.0 -0.5 -0.5 +0.0 +0.0 -0.1 +0.0 -0.0 +0.1 +0.0 +0.1 -0.0 +0.0 | +0.6 |
+| slow | +0.0 -0.5 +1.2 +0.0 +0.1 -0.4 +0.0 +0.0 -0.4 +0.0 -1.1 -1.6 +0.0 -1.6 -1.9 +0.0 | -1.9 |
+| slow_cold | +0.0 +1.1 +0.5 +0.0 +0.3 -2.0 +0.0 +0.9 +0.7 +0.0 +0.2 -0.1 +0.0 -0.2 -0.2 +0.0 | -2.0 |
+| fast | +0.0 +0.7 +0.7 +0.0 -0.6 -0.6 +0.0 +0.2 -0.0 +0.0 +0.0 -0.0 +0.0 -0.0 +0.0 +0.0 | +0.7 |
+| fast_hot | +0.0 -0.0 -0.1 +0.0 -0.1 +0.1 +0.0 +0.2 +0.2 +0.0 +0.3 -0.8 +0.0 -1.1 +7.0 +0.0 | +7.0 |
+
+Bands the eight N use (HEAD's fits): typ 4 to 9, slow 6 to 12, slow_cold 7 to 10, fast 2 to 6, fast_hot 1 to 7. Within them the interpolation is within 1.6 % (slow band 11) at every corner; fast_hot band 14 (1.57 GHz, reached only in DR-2's sweep) is the one larger difference, where the measured value itself breaks its neighbours' pattern (Kvp/Kvi(vmid) 0.96 against 1.01 to 1.03 at bands 0 to 13 and 1.03 at 15): a 0.1 % error in either of its two passes' frequencies is 3 % of Kvp there (0.1 V x 546 MHz/V is 3.5 % of 1565 MHz).
+
+##### 3d. What the loop, jitter, spur and duty benches read (the calibration at N from the fit)
+
+| corner | N = 16: band, trim, vint (mV), Kvi, Kvp at the band | N = 19 | N = 12 |
+|---|---|---|---|
+| typ | 7, 10 both; 628.61 -> 628.52; Kvi -0.00 %; Kvp -0.03 % | 9; trim 14 -> 15; vint -0.07 mV | 4, 7; Kvp -0.50 % |
+| slow | 10, 22 both; 488.59 -> 488.27; Kvi -0.27 %; Kvp -1.52 % | 12, 27; vint -0.22 mV; Kvp -0.53 % | 6, 15; Kvp 0.00 % |
+| slow_cold | 9, 7 both; 582.41 -> 582.28; Kvi -0.05 %; Kvp +0.01 % | 10, 11; Kvp +0.21 % | 7, 2; Kvp +0.73 % |
+| fast_hot | 4, 18 both; 694.53 -> 694.54; Kvi +0.01 %; Kvp -0.10 % | 7; trim 21 -> 20; Kvp +0.33 % | 1, 17; Kvp -0.04 % |
+
+Tolerance: the loop bench starts its transistor loop at this band, trim and vint (its settle rests on
+vint within a few mV: RV-11's 0.6 us settle); 0.3 mV at most here. Kvp at N = 16's band within 1.6 %
+(the spur bench's proportional ripple and the jitter bench's loop go as Kvp: 0.13 dB of spur).
+
+##### 3b. The model bench's figures, before (HEAD fit) -> after (new fit)
+
+Before: figs_light on the committed fits (benches/model.py's own per-N code; equal to the HEAD run
+at typ to the last digit) and the HEAD run at typ for DR-2/4/6. After: the modelfit runs (section 3's
+folders; the model bench's run at typ printed the same figures and fit_file_differences = 0).
+
+| corner | bw_mhz over N | pm_deg over N | lock_us over N | bands over N | trim codes over N | DR-2 (cases = locked, false unreachable, worst vint margin mV) | DR-4 k error % | DR-6 (stays, lost, margin mV) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.958..2.065 -> 1.972..2.064 (N = 19: 1.958 -> 2.031, its trim code) | 66.99..68.66 -> 66.99..68.62 | 30.7 -> 30.7 | 4 5 6 6 7 8 9 9, same | 7 7 8 9 10 12 13 14 -> N = 19: 15 | 1458, 0, 337.2 -> 1458, 0, 340.6 | 2.06 -> 2.70 | 1, 0, 393.3 -> 1, 0, 393.4 |
+| slow | 2.003..2.069 -> 1.963..2.043 (largest change -0.040, N = 18) | 67.30..68.04 -> 67.24..68.04 | 30.7 -> 30.7 | 6 7 8 9 10 10 11 12, same | 15 17 18 20 22 24 25 27, same | 1373, 0, 281.9 -> 1374, 0, 283.8 | 1.61 -> 1.63 | 1, 0, 92.5 -> 1, 0, 92.9 |
+| slow_cold | 1.919..2.120 -> 1.923..2.134 (N = 17: 2.067 -> 1.929, its band) | 65.70..68.48 -> 65.82..68.67 (N = 17: 65.70 -> 68.67) | 30.7 -> 30.7, N = 17: 31.98 | 7 8 8 9 9 10 10 10 -> N = 17: 10 -> 9 | 2 3 4 6 7 9 10 11 -> N = 17: 9 -> 8 | 1685, 0, 346.2 -> 1685, 0, 346.3 | 3.45 -> 3.18 | 1, 0, 302.9 -> 1, 0, 293.4 (N = 19 -> N = 17, its band) |
+| fast | 2.016..2.130 -> 2.028..2.121 (largest change 0.012) | 66.44..68.33 -> 66.56..68.34 | 30.7 -> 30.7 | 2 3 4 4 5 5 6 6, same | 7 5 4 5 4 6 6 7, same | 1453, 0, 387.3 -> 1453, 0, 387.4 | 2.92 -> 3.37 | 1, 0, 427.0 -> 1, 0, 427.0 |
+| fast_hot | 2.075..2.097 -> 2.038..2.095 (N = 19: 2.092 -> 2.038, its trim code) | 67.31..67.96, within 0.02 | 30.7 -> 30.7 | 1 2 3 4 4 5 6 7, same | 17 16 16 16 18 19 20 21 -> N = 19: 20 | 1202, 0, 313.5 -> 1205, 0, 313.6 | 1.76 -> 1.77 | 1, 0, 317.2 -> 1, 0, 306.0 (N = 18's -40 C calibration: band 6 -> 7, a tie) |
+
+DR-2's case count is the number of 0.1 % steps from band 0's vmid frequency to band 15's, so it
+follows those two table entries (slow +1, fast_hot +3); every case locks in every run.
+The "before" DR-2/4/6 figures at slow, slow_cold, fast and fast_hot: build/byhand/figs.py (the model
+bench's main() on the committed fit, by hand) - they agree with the README's CI figures (DR-2 1202
+to 1685 cases, DR-4 within 3.45 %).
+
+Other figures (every corner): vint at each N within 0.53 mV (slow_cold N = 17 aside: its band);
+port_tau within 0.32 %, port_a within 0.010; release_step and tau_bank unchanged (the same decks);
+k0_design typ 217.24 -> 216.46, slow 212.12 -> 215.01, slow_cold 223.74 -> 223.01, fast_hot 208.28
+-> 208.44; ct_bw/ct_pm at N = 16 within 0.04 MHz and 0.01 deg; fit_falling_bands 0.
+
+Tolerances and why:
+- bw, pm at an N whose band and trim code stay: 0.04 MHz and 0.12 deg at most (slow N = 18, from
+  Kvp -1.5 % at band 11 and Dcount4 +2): 2 % of bw, against the rows' margins of 0.46 MHz (1.5 to 2.5)
+  and 10 deg (pm >= 55).
+- A trim code moves by one where Dcount4 moves by a count at a tie between codes (typ N = 19,
+  fast_hot N = 19), a band by one at a tie between bands (slow_cold N = 17, finds 5): the same
+  happens between window phases on one fit (DR-4's 32 phases; at slow_cold N = 17 HEAD's fit picks
+  band 9 in 2 of them). Tolerance: one code (about 3.3 to 4 % of k, so bw within 4 %) and one band,
+  with every row still met: bw 1.92 to 2.13, pm >= 65.8, lock <= 31.98 us (limit 40), codes 2 to 27
+  (RV-11: 2 to 29).
+- lock_us: one lock window (64 cycles, 1.28 us) where the band moved (slow_cold N = 17).
+- DR-6 margin: moves where a calibration at -40 C picks the other band of a tie (fast_hot N = 18:
+  nearest-band counts 248, 264 -> 247, 264 against 256; slow_cold N = 17 as above): 293 mV at least,
+  against 0 (vint inside compliance); slow's 92.9 mV (RV-9.slow's margin) moved +0.4 mV.
+- DR-2: every case locked within 40 us, no false unreachable; worst margin within 3.4 mV. DR-4
+  within the trim's quantisation (a code is 3.3 to 4 %): at most 3.37 % (fast) against the 6 % limit.
+
+#### 4. CPU a corner, before and after
+
+| corner | before: CI run at 1b9ca24 (README) | before: by hand at 356ba5f | after: modelfit run (wall) | after: model bench run (wall), fit_file_differences |
+|---|---|---|---|---|
+| typ | 17.2 | 16.85 (16.93; load 8 to 11) | 10.68 (19.80) | 10.92 (26.95), 0 |
+| slow | 15.5 | | 9.60 (17.94) | 9.33 (16.78), 0 |
+| slow_cold | 17.9 | | 11.41 (21.62) | 11.52 (20.10), 0 |
+| fast | 19.5 | | 12.20 (20.92; modelfit2_fast, the first run timed out, section 6) | 12.39 (12.42; model2_fast, load lighter by then), 0 |
+| fast_hot | 16.8 | | 10.61 (26.57) | 10.54 (10.57; model2_fast_hot), 0 |
+
+All "after" runs three at a time beside the other helpers' runs (load 10 to 12 on 8 cores): CPU
+read that way is higher than alone (the typ fit's first trial, lighter load: 10.65 CPU-minutes,
+546 s of ngspice; DR-2 37 s and DR-6 30 s alone against 53 and 62 s in the regeneration). The fit's
+decks at typ (model_typ_after1, the same fit as the regenerated one to the last digit): comp 1.9,
+pumps 26.7, ac 2.7, probe 26.8, ring 73.2, port 48.0, release 18.5, ring_b 202.9 (44 passes),
+ring_c 131.2 (32 passes), temp 14.1: 546 s against 919.
+
+**Budget (5 CPU-minutes a corner, 1 of them kept for the pumps' gain step): not met.** About 10 to
+11.5 a corner on a busy machine, perhaps 9 alone: 35 to 40 % less than before. What is left: the
+80 table passes (16 vmid, 32 vlo/vhi, 32 edges) at 3.5 to 4.6 s each are 60 % of it; the port 48 s;
+the pumps 27 s; DR-2 and DR-6 about 70 s together.
+
+
+### The bands bench (branch bandscut)
+
+
+Budget: at most 4 CPU-minutes a corner (it was 8.7 to 11.1 in the CI run at 4c185e2).
+
+Where the time went (typ, before, 9.65 CPU-minutes; time points from the decks' logs): the band
+passes 211 s (43,800 points, a third of them on bands 0 and 15 at a fixed 6 ps: band 0's low edge
+ran 590 steps a cycle), DR-10's two passes 155 s (each 330 ns of ring for 4 periods), the port step
+127 s (160 ns at 5 ps, 32,000 points), the probe 36 s, the other seven review passes 34 s, release
+18 s. Every pass also re-read the kit's model files (`reset`, about 0.5 s) and stored every node.
+
+What was cut (benches/bands.py; benches/port.py and benches/spice.py gain options whose defaults
+leave the port bench's and the model fit's decks unchanged, text for text):
+
+1. Band passes: one period read after 8 ns instead of six after 6 ns (the stop time follows).
+2. Bands 0 and 15: 150 steps a cycle of their estimate, or 6 ps where that is coarser (band 15 above
+   1.1 GHz keeps 6 ps), instead of a fixed 6 ps.
+3. Probe and band passes without `reset`: the band bits' and vint's DC sources set with `alter`
+   (spice.freq_pass(sources=True)); every ring pass keeps v(o2p) and v(o2n) alone (`save`; the
+   same time points and the same frequency to the tenth digit, about 7 % less time a pass).
+4. Probe: one period after 6 ns instead of two (stop 19.3 ns instead of 26).
+5. The seven review passes (kvi, pushing, DR-6): two periods after 12 ns instead of six after 6 ns.
+6. DR-10: the step read 60 ns after it instead of 320 ns; band 8's reference read at 20 ns with the
+   same step instead of at 325 ns.
+7. release_f (ring_core at the three vbn levels): 4 periods instead of 12 in the bench's own call;
+   the model fit's call (model/fit.py, bands.release with its default) is unchanged.
+8. Port step (RV-7): benches/port.py's deck with a `port.Record`: the edge still at 60 ns, the record
+   to 120 ns (f1 from its last 30 ns) at a 20 ps step, instead of 160 ns (40 ns) at 5 ps. The port
+   bench and the model fit keep port.RECORD (the old values): the model's port_tau and port_a do not
+   change (no effect on the committed fits).
+
+What was tried and not kept: two periods from 6 ns (moved band points by up to 0.13 % at slow and
+0.50 % at slow_cold: the start-up, below); one period from 8 ns for the review passes too (moved the
+pushing 5.6 % at slow: two readings 1.2 % apart, each in the start-up's tail); the port's edge at
+30 ns (tau 2.25 → 2.66 ns and a 0.67 → 0.34 at typ: the fit depends on where the edge falls in the
+ring's period, below); `option reltol` and `option klu` inside the passes' `.control` (neither took
+effect: the same points and values, to the last digit).
+
+Per deck at typ (before → after, seconds of the deck's run, time points): probe 35.6 → 19.5
+(5,888 → 4,380), bands 211.0 → 112.3 (43,782 → 23,549), review 189.2 → 55.0 (40,005 → 11,764),
+release and release_f 18.1 → 9.9, port 126.5 → 27.3 (32,026 → 6,019); the whole 9.65 → 3.71
+CPU-minutes.
+
+Evidence (before: build/byhand/bands_C_before, 356ba5f's benches; after: build/byhand/bands_C_after,
+c7b6c11 for typ, slow, slow_cold and 7bfe54b for fast, fast_hot, which differ in a docstring; all on
+356ba5f's cells and committed fits, 2026-12-24 00:29 to 02:18 UTC; C = typ, slow, slow_cold, fast,
+fast_hot in that order):
+
+| figure | tolerance | before (typ, slow, slow_cold, fast, fast_hot) | after | largest change |
+|---|---|---|---|---|
+| low_mhz | 0.2 % | 283.66, 239.62, 217.59, 361.03, 405.83 | 283.61, 239.57, 217.80, 360.98, 405.78 | 0.097 % |
+| high_mhz | 0.2 % | 1642.7, 1260.2, 1518.7, 2123.7, 1841.8 | 1642.5, 1259.4, 1518.4, 2123.8, 1840.3 | 0.080 % |
+| overlap_pct | 1 | 68.24, 65.76, 64.13, 70.56, 69.70 | 68.23, 65.68, 63.89, 70.56, 69.66 | 0.2416 |
+| band points f_bK (32) | 0.2 % | (printed per band) | | 0.395 % |
+| span_min_pct | 0.2 | 26.34, 22.72, 25.57, 28.28, 26.33 | 26.35, 22.68, 25.58, 28.27, 26.37 | 0.0407 |
+| span_max_pct | 0.2 | 50.10, 43.12, 56.64, 54.16, 38.73 | 50.09, 43.10, 56.61, 54.16, 38.74 | 0.0286 |
+| pitch_max_pct | 1 | 38.99, 40.73, 42.82, 36.31, 35.80 | 39.05, 40.88, 42.94, 36.36, 35.85 | 0.1462 |
+| kvif_mean | 1 % | 0.4208, 0.4146, 0.4425, 0.4138, 0.3589 | 0.4207, 0.4144, 0.4424, 0.4138, 0.3583 | 0.172 % |
+| kvif_spread_pct | 2 | 90.2, 89.8, 121.5, 91.5, 47.1 | 90.1, 90.0, 121.3, 91.5, 46.9 | 0.2593 |
+| band_800 | 0 | 7, 10, 9, 4, 5 | 7, 10, 9, 4, 5 | 0 |
+| f800_mid_mhz | 0.2 % | 784.60, 832.97, 791.79, 738.47, 841.55 | 784.48, 832.82, 791.61, 738.46, 841.52 | 0.023 % |
+| kvi_mhz_v | 1 % | 530.7, 383.4, 646.2, 619.1, 403.2 | 530.7, 382.5, 646.0, 619.1, 403.2 | 0.238 % |
+| push_mhz_mv | 2 % | 0.1846, 0.2558, 0.1728, 0.1900, 0.2220 | 0.1849, 0.2572, 0.1739, 0.1901, 0.2222 | 0.637 % |
+| dr6_tm40_pct | 0.3 | 2.69, 28.55, 0.00, 0.00, -3.45 | 2.70, 28.60, 0.00, 0.00, -3.45 | 0.0552 |
+| dr6_t125_pct | 0.3 | 0.56, 0.00, -10.16, 8.61, 0.00 | 0.58, 0.00, -10.24, 8.61, 0.00 | 0.0815 |
+| dr6_drift_span_pct | 0.3 | 2.13, 28.55, 10.16, 8.61, 3.45 | 2.12, 28.60, 10.24, 8.61, 3.45 | 0.0815 |
+| dr10_settle_pct | 0.01 | 0.0123, 0.0336, 0.0133, 0.0000, 0.0050 | 0.0134, 0.0400, 0.0202, 0.0013, 0.0065 | 0.006966 |
+| fast_release_pct_2us | 0.01 | 0.4442, 0.2692, 0.1574, 0.4746, 1.4855 | 0.4443, 0.2691, 0.1579, 0.4763, 1.4855 | 0.001714 |
+| fast_release_pct_5us | 0.01 | 0.2737, 0.2059, 0.0871, 0.2262, 1.0636 | 0.2732, 0.2063, 0.0858, 0.2259, 1.0635 | 0.00131 |
+| port_t50_ns | 0.05 | 3.136, 4.266, 3.464, 2.577, 3.172 | 3.139, 4.270, 3.468, 2.585, 3.161 | 0.01106 |
+| port_wrong_pct | 0.5 | 0.0, 0.0, 0.0, 0.0, 0.0 | 0.0, 0.0, 0.0, 0.0, 0.0 | 0 |
+| port_tau_ns | 3 % | 2.249, 3.909, 2.973, 2.045, 2.468 | 2.212, 3.894, 2.947, 2.014, 2.443 | 1.642 % |
+| port_a | 0.05 | 0.671, 0.217, 0.326, 0.419, 0.455 | 0.710, 0.224, 0.342, 0.449, 0.476 | 0.03947 |
+| port_lag_deg | 0.05 | 2.705, 3.423, 2.837, 2.090, 2.584 | 2.723, 3.430, 2.847, 2.100, 2.595 | 0.01844 |
+| port_f0_mhz | 0.2 % | 785.03, 833.31, 792.15, 738.94, 842.01 | 784.36, 832.63, 791.42, 738.37, 841.30 | 0.092 % |
+| port_kvp_mhz_v | 1 % | 527.7, 376.7, 641.8, 624.3, 399.0 | 526.8, 376.3, 640.9, 623.0, 398.1 | 0.235 % |
+| port_fit_rms_pct | - | 2.68, 4.59, 3.89, 2.36, 2.97 | 3.30, 5.87, 4.93, 2.99, 3.82 | 1.288 |
+| comp_lo_v, comp_hi_v, iup_ua, idn_ua, rel_vbn_* | equal | | | equal at every corner |
+| cpu_minutes | - | 9.65, 8.38, 9.12, 10.40, 9.65 | 3.71, 2.99, 3.60, 4.11, 3.39 | 6.29 |
+| wall_minutes | - | 9.72, 8.41, 9.16, 10.45, 9.70 | 3.78, 3.05, 3.64, 4.15, 3.40 | 6.3 |
+
+
+Tolerances, and why:
+- Band frequencies (band points, low_mhz, high_mhz, f800_mid_mhz, port_f0): 0.2 %, or a move toward
+  the settled frequency where the before's own error is larger. The bench's own reading error is of
+  that size and more, before and after: the kicked ring's start-up, read by the six periods after
+  6 ns, put slow_cold's band 7 and 8 low edges and band 3's high edge 0.26 to 0.30 % above their
+  settled frequencies, and fast_hot's band 12 and 14 high edges 0.48 and 1.35 % above (records of
+  those passes to 40 ns by hand, the same decks; after the cut 0.12 to 0.37 % and 0.29 and 0.95 %);
+  the f_est step reads 0.04 to 0.08 % low (the module's docstring). The one band point over 0.2 %:
+  fast_hot's band 14 high edge, -0.395 % (1758.3 → 1751.3 MHz, settled 1734.8); bands 11 to 13 high
+  there -0.18 to -0.22 %, the same way; everything else within 0.17 %. The rows' margins: band_low 218 to 406 MHz against 600,
+  band_high at least 1260 MHz against 950 (25 % and more). low_mhz and high_mhz moved at most
+  0.097 % (low_mhz, slow_cold) and 0.080 % (high_mhz, fast_hot) at the five corners.
+- overlap_pct 1 point (54 points of margin against 10 %); span 0.2 points, pitch 1 point (RV-1's 50 %
+  limit, pitch at most 41 %), kvif_mean 1 %, kvif_spread 2 points (RV-1's spread, about 90 to 120 %,
+  is open against 15 %).
+- kvi 1 %, pushing 2 % (a difference of two readings 1 % apart: 0.005 % of reading moves it 0.5 %;
+  no limit, the datasheet prints it).
+- DR-6 (RV-9, RV-15): 0.3 points of the span (slow's 28.5 % is 3.5 points over the 25 % limit and
+  stays open; read noise about 0.02 points).
+- dr10_settle_pct: 0.01 points (5 % of DR-10's 0.2 % limit; the meas results carry 7 significant
+  digits, so a 4-period reading at 325 ns resolves 0.1 ps in 4.9 ns, 0.002 %).
+- fast_release: 0.01 points (0.27 to 0.86 %).
+- Port: t50 0.05 ns and lag 0.05° (1 % of RV-7's 5 ns and 5°; slow's margins 0.73 ns and 1.6°);
+  tau 3 %, a 0.05, the pole 3 %, the zero 10 % (the fit's own sensitivity to where the edge falls in
+  the ring's period is 18 % in tau and 0.33 in a at typ); wrong way 0.5 points (0 everywhere);
+  port_fit_rms is information (fewer flat points after the settling raise it).
+- comp_*, iup/idn, rel_vbn_*: the same decks, equal to the last digit.
+
+CPU a corner (cpu_minutes, the bench's own): before typ 9.65, slow 8.38, slow_cold 9.12, fast 10.40, fast_hot 9.65 (the CI run at 4c185e2: 9.9, 8.7, 9.9, 11.1, 9.4); after typ 3.71, slow 2.99, slow_cold 3.60, fast 4.11, fast_hot 3.39; 47.2 → 17.8 CPU-minutes for the five (52 in the CI run). fast is 0.11 over the budget of 4 at load 12.5 (the before runs read 2 to 8 % under the CI run's figures, so fast would read about 4.2 to 4.4 there): **met at four corners, not at fast** (budget 4).
+
+
+### The jitter bench (branch jittercut)
+
+
+Where the time went (by hand at 356ba5f, slow, `signoff sim signoff/majclk.toml jitter --corner slow
+--out build/byhand/jitter_slow_before`, 2026-12-24 00:29 to 00:43 UTC, deck logs in the run folder):
+the six ring transients 1,290 s of wall time (base 237, kick 241, d1 226, d2 223, t1 170, t2 168),
+the two probe frequency passes 74 s, the edge deck 76 s, everything else (pump, d2s, noise, vbp and
+tail decks) under 20 s. The step cap of the transients bound throughout (the base run: 34,821 points
+over 217 ns, 200 a cycle), so their cost went with the cap.
+
+What was cut (benches/ringnoise.py unless said):
+- the four injection records' step cap from 1/200 to 1/50 of a cycle (`STEPS_INJ`); a trial at 1/25
+  halved their points but not their CPU time (more iterations a step) and moved the phase indices
+  1.3 to 1.7 %;
+- the base and kick runs' step cap from 1/200 to 1/100 (`STEPS_ISF`); a trial at 1/50 moved the kicks'
+  gamma_rms 1.8 % at typ and the ISF cross-check 0.13 dB (see the failure note below);
+- the base run carries the kicks' PWL source at 0 A, so that the two runs have the same breakpoints
+  and so the same time points (checked: 15,471 rows each, equal times); the kicks' phase steps are
+  then differences of like with like;
+- the kicks 5 cycles apart instead of 6, read at cycles 3 and 4 instead of 3 to 5 (24 kicks kept):
+  the 200-step records of the before runs, read again both ways by a scratch script, agree in
+  gamma_dc within 0.06 % at slow and 0.004 % at typ; base and kick 217 -> 187 ns at slow;
+- the injection records' settling 40 -> 30 ns (the base run's period is within 1e-9 of its final
+  value by 30 ns at slow); each record 250 -> 240 ns;
+- one frequency pass at the fit's vint with 800 MHz as its estimate (spice.freq_pass: 17.5 ps steps,
+  17 ns) instead of two probe passes (6 ps steps to 53 ns): 74 -> 5 s; the probe settings and the
+  secant's second point only where needed (a failed pass, or more than 0.2 % off 800 MHz);
+- benches/jitter.py's edge deck (step 5): its transient 50 -> 32 ns (fb's first rise and fall at
+  24.8 and 29.8 ns and the PFDs' first reset at 25 ns; the slopes' medians move the PFD and divider
+  part 0.7 % at slow, 0.25 % at typ); 76 -> 53 s.
+Not cut: the tones (20, 60, 100 MHz) and records' length (k_tail falls 12 % from 20 to 100 MHz, so
+higher tones would change the tail path's figure, not only its cost), the two amplitudes (the
+bench's own linearity check), K_POINTS and the .noise grids (the noise deck is 3 to 8 s), the number
+of kicks (24: 20 sample the cycle at other phases and moved the kicks' gamma_dc 1.7 % in a trial).
+
+Evidence: the same cells and fits (356ba5f's), `signoff sim signoff/majclk.toml jitter --corner C
+--out build/byhand/jitter_C_before` at 356ba5f and `... jitter_C_after` at 4c29518, in the worktree
+/work/wt/jittercut, 2026-12-24 (slow before 00:29 to 00:43, typ before 00:44 to 00:58, slow after
+01:40 to 01:46, typ after 01:47 to 01:53 UTC). Tolerances: rj within 1 % or 0.5 ps (the brief);
+each source within 0.2 ps (the next oscillator cut aims rj at 10 ps with 2 to 5 ps a source, so a
+source must stay good to about 0.2 ps there); L(1 MHz) and FoM within 0.1 dB (1.2 % in power, under
+the 2 % that 0.2 ps of a 10 ps source allows); the ISF cross-check within 0.05 dB (it reads 0.24 dB:
+a fifth of it); the injection's against the kicks' gamma_dc within 0.2 dB (the kicks' gamma_dc is a
+mean 0.3 times the rms of a signed function and moved 1.7 % = 0.15 dB with the kicks' phases alone);
+linearity under the bench's own 10 %; sidebands over the reader's 40 dB.
+
+Slow (row jitter):
+
+| figure | before | after | difference | tolerance |
+|---|---|---|---|---|
+| rj, ps (row jitter) | 60.815 | 60.822 | +0.007 | 1 % or 0.5 ps |
+| replica path, ps | 57.806 | 57.830 | +0.023 | 0.2 ps |
+| stages' thermal, ps | 12.289 | 12.276 | -0.013 | 0.2 ps |
+| tail path, ps | 12.188 | 12.135 | -0.053 | 0.2 ps |
+| ring low-frequency, ps | 6.942 | 6.924 | -0.019 | 0.2 ps |
+| pumps, ps | 2.981 | 2.981 | 0 | 0.2 ps |
+| PFD and divider, ps | 0.317 | 0.319 | +0.002 | 0.2 ps |
+| reference, ps | 0.236 | 0.236 | 0 | 0.2 ps |
+| L(1 MHz) in the loop, dBc/Hz | -77.616 | -77.615 | +0.001 | 0.1 dB |
+| L(1 MHz) free-running, dBc/Hz | -74.775 | -74.774 | +0.001 | 0.1 dB |
+| FoM, dB | -128.635 | -128.634 | +0.001 | 0.1 dB |
+| ISF cross-check (isf_vs_nsf), dB | 0.242 | 0.259 | +0.017 | 0.05 dB |
+| injection vs kicks (inj_vs_isf), dB | 0.869 | 0.809 | -0.060 | 0.2 dB |
+| linearity drain / tail, % | 0.005 / 0.003 | 0.008 / 0.042 | | < 10 |
+| least sideband over floor, dB | 66.2 | 66.3 | +0.1 | > 40 |
+| ring f0, MHz | 801.48 | 801.29 | -0.19 | (record) |
+| **CPU-minutes** | **18.37** | **5.92** | -12.45 | budget 8 |
+| wall minutes | 13.27 | 5.49 | | |
+
+Typ (row ring_fom):
+
+| figure | before | after | difference | tolerance |
+|---|---|---|---|---|
+| FoM, dB (row ring_fom) | -126.030 | -126.028 | +0.002 | 0.1 dB |
+| rj, ps | 76.781 | 76.803 | +0.022 | 1 % or 0.5 ps |
+| replica path, ps | 74.231 | 74.245 | +0.014 | 0.2 ps |
+| stages' thermal, ps | 11.049 | 11.042 | -0.006 | 0.2 ps |
+| tail path, ps | 13.288 | 13.356 | +0.068 | 0.2 ps |
+| ring low-frequency, ps | 8.649 | 8.622 | -0.027 | 0.2 ps |
+| pumps, ps | 3.391 | 3.391 | 0 | 0.2 ps |
+| PFD and divider, ps | 0.204 | 0.204 | +0.001 | 0.2 ps |
+| reference, ps | 0.236 | 0.236 | 0 | 0.2 ps |
+| L(1 MHz) in the loop, dBc/Hz | -75.400 | -75.397 | +0.002 | 0.1 dB |
+| L(1 MHz) free-running, dBc/Hz | -72.655 | -72.652 | +0.002 | 0.1 dB |
+| ISF cross-check (isf_vs_nsf), dB | 0.111 | 0.127 | +0.016 | 0.05 dB |
+| injection vs kicks (inj_vs_isf), dB | 0.443 | 0.391 | -0.052 | 0.2 dB |
+| linearity drain / tail, % | 0.009 / 0.002 | 0.009 / 0.002 | | < 10 |
+| least sideband over floor, dB | 65.5 | 65.5 | 0 | > 40 |
+| ring f0, MHz | 800.20 | 799.98 | -0.22 | (record) |
+| **CPU-minutes** | **18.14** | **6.33** | -11.81 | budget 8 |
+| wall minutes | 12.97 | 5.48 | | |
+
+How busy the machine was: the before runs at a load average of about 9 on 8 cores (8.6 read during
+the slow run), the after runs at 12 to 15 (other helpers' runs); CPU-minutes read higher on a busier machine, so the after
+figures are if anything high. Deck by deck after (slow, wall s): base 125 and kick 125 (100 steps a
+cycle), d1 66, d2 69, t1 65, t2 63, edges 53, vbp 13, noise 6, frequency pass 6, pumps and d2s 2.
+
+The sideband reader's bench after (`signoff sim signoff/majclk.toml sideband --out
+build/byhand/sideband_after`, 8a55a66): row sideband_reader met, 0.0181 dB (at most 0.1); sideband.py
+itself is unchanged.
+
+README and review text to change after the next CI run: "the impulse-sensitivity cross-check within
+0.24 dB" reads 0.26 dB at slow after the cut (0.259); rj 60.8 ps and every source to 0.1 ps are
+unchanged; the jitter row of README's run-time table (18.9 and 18.6 CPU-minutes) and its sentence
+"(30 -> 19 CPU-minutes a corner)".
+
+
+### The duty and spur benches (branch dutyspur)
+
+
+##### duty (benches/duty.py), commit e41c9f5
+
+What was cut (each sample repeats all of it; the sample count stays 50):
+- the short pass 17.9 ns -> 8.1 ns: its kick 50 -> 200 uA (the ring is on its final frequency within
+  0.1 % from 3.5 ns instead of 8), frequency over 2 periods from 3.5 ns instead of 6 from 8;
+- the full pass 27.7 -> 24.1 ns: the duty window 10 periods from 15 ns -> 4 periods (one presc45
+  divide-by-4 cycle) from 18 ns, the same middle (~20 ns after the kick), so the same d2s settling
+  state is read; T_SET itself could not be cut: the duty falls ~0.01 point a ns there (d2s's
+  AC coupling), and a larger kick makes d2s settle later, not sooner;
+- passes by `alter` (vint's source, the load capacitor c.xload.cpins, the kick's pulse) and a new
+  `tran` instead of `alterparam` + `reset` (no new parse: ~1.7 s a pass less; the circuit and its
+  mismatch stay as they are);
+- time step 10 -> 20 ps and the deck's reltol 1e-4 -> 1e-3 (device evaluation is 89 % of the
+  CPU, so time goes as time points x iterations);
+- the cpin flop's ideal clock: two edges (1 and 3.1 ns, the only ones read) instead of one every 2 ns.
+
+Evidence (figure / before / after / tolerance / run):
+
+| figure | before | after | tolerance (why) | run |
+|---|---|---|---|---|
+| duty row, mean +- 3 sigma of 50 | 50.175 to 51.742 % | 50.168 to 51.718 % | 0.1 point (brief; the row's margin 3.26 points) | before: CI run at 356ba5f (README); after: build/byhand/duty_slow_after50 (01:17 to 01:31 UTC) |
+| duty_pct, samples 1 to 10 | 50.695 to 51.309 | each 0.012 to 0.024 lower (mean 0.019) | 0.05 point each (brief) | before: build/byhand/duty_slow_before10 (356ba5f's bench, 00:30 to 00:37); after: samples 1 to 10 of duty_slow_after50 |
+| f_mhz, samples 1 to 10 | 947.47 to 951.77 | -0.62 to +0.79 MHz | within F_TOL 0.5 % (the bench's own acceptance) | same |
+| cpin_ff, samples 1 to 10 | 3.543 to 3.605 | 0.015 to 0.032 fF lower (reltol) | load: 16 x 0.03 fF of ~207 fF | same |
+| f_fit_mhz (record) | 912.0 to 985.7 | -1.7 to -0.25 MHz | record only (the secant's start) | same |
+| duty_div_pct (record) | 49.15 to 50.20 | -0.12 to +0.03 (window 4 periods) | record only | same |
+| passes | 2 each | 2 each; sample 19 of 50 took 3 (885 MHz at the fit's vint) | - | same |
+
+Per sample (duty before / after / diff; CPU min before / after):
+1 51.270/51.247/-0.023 0.63/0.23; 2 50.858/50.837/-0.021 0.62/0.26; 3 50.695/50.678/-0.018 0.68/0.27;
+4 51.056/51.033/-0.023 0.61/0.29; 5 50.752/50.734/-0.018 0.57/0.23; 6 51.268/51.246/-0.022 0.62/0.22;
+7 51.082/51.069/-0.012 0.78/0.38; 8 50.867/50.851/-0.016 0.64/0.27; 9 51.309/51.293/-0.016 0.58/0.23;
+10 51.175/51.155/-0.020 0.60/0.22.
+Why 10 samples for the per-sample comparison: one core (HEAD's 50 would have cost 32 CPU-minutes);
+signoff seeds sample k (from 1) with k at --seed 0, so `--samples 10` runs the first 10 of the row's
+50 with the same seeds; the full 50 after, for the statistic, against the CI run's 50 before.
+
+Scratch decks behind the step/reltol choice (sample 2's accepted pass, one 40 ns transient, duty over
+the old window; /tmp/ds_exp, copies of build/byhand/duty_slow_before10's sample 2, 00:35 to 00:50):
+10 ps/1e-4 50.859 (the bench: 50.8585), two flop edges 50.857, 10 ps/1e-3 50.859, 20 ps/1e-4 50.848,
+20 ps/1e-3 50.836, 15 ps/1e-3 50.848, 25 ps/1e-3 50.814, 40 ps/1e-3 50.680; CPU 32.0, 27.8, 25.8,
+23.0, 16.3, 20.0, 13.5, 14.4 s. KLU: no gain (27.7 against 27.8 s); gear: slower (20.5 against 16.3 s).
+
+CPU: before 0.57 to 0.78 CPU-min a sample (10 samples, 6.33), 32 for 50 in the CI run;
+after 0.21 to 0.38 (50 samples, 12.76 CPU-min). Budget 10 for 50: NOT MET (12.8, 28 % over,
+on a busy machine). What is left: per sample ~3 s fixed (parse of the kit's mismatch libraries,
+~1.7 s, and two operating points), ~4 s the short pass (startup iterations), ~8 s the 24 ns full
+pass. The full pass's 18 ns of settling is the figure's own definition (the duty read ~20 ns after
+the kick); reading it earlier moves the duty by more than the tolerance (from 15 ns with 4 periods
++0.03, from 12 ns +0.10 on sample 2). A further cut would change what the row reads: e.g. reading
+the settled duty (~0.05 lower) from a continued transient. Not done.
+
+##### spur (benches/spur.py)
+
+Outcome: only the probe was cut (7 + 7 cycles read over the last two -> 6 + 6 read over the last
+one: 566 -> 526 ns a N, about 7 %). Budget 6 CPU-minutes: NOT MET, not close. Commit 53c8bfe.
+Evidence run: build/byhand/spur_slow_after2 (the committed defaults, 02:04 to 02:18 UTC): 13.86
+CPU-minutes (before 15.12; the machine busier in the later run, so the ~7 % fewer time points show
+only as ~8 %).
+
+| figure (slow) | before (spur_slow_before) | after (spur_slow_after2) | tolerance (why) |
+|---|---|---|---|
+| spur_dbc (row, N = 16) | -61.892 | -61.917 | 1 dB (brief; margin ~30 dB) |
+| spur_nNN_dbc, N = 12..19 | -80.09 .. -61.89 | each within 0.17 dB (N = 12 +0.17) | 1 dB |
+| spur_worst_dbc / _n | -61.892 / 16 | -61.917 / 16 | 1 dB |
+| static_phase_nNN_ps | -15.18 .. 22.77 | each within 0.11 ps | a few ps (brief; RV-5's 5 ps) |
+| probe_phase_nNN_ps | -15.11 .. 22.40 | each within 0.16 ps | a few ps; pdgain reads it |
+| probe_vd_nNN_uv | -738 .. 744 | each within 3.9 uV (2 %) | sets the loop's start; the loop settled at every N |
+| the probe's charges (log) | e.g. N = 16: 0.038 fC at 25.3 ps, -0.478 fC at -13.8 ps | 0.038 at 25.3, -0.471 at -13.4 | slope 13.2 aC/ps both |
+| residual_phase_nNN_ps | -0.57 .. 0.24 | within 0.10 ps | bench's check 1 ps |
+| halves (settled checks) | all settled | all settled | bench's own |
+
+Before: build/byhand/spur_slow_before (356ba5f's bench, by hand, 00:38 to 01:01 UTC, paused at times
+for scratch runs; 15.12 CPU-minutes on the busy machine), spur_dbc -61.8924 (the README's -61.892:
+the same to its last digit).
+
+What was tried (all at slow, by hand, on 356ba5f's cells; build/byhand/spur_*), and why each was
+not kept:
+
+| run | probe (a,b / read) | settle | record | step | result |
+|---|---|---|---|---|---|
+| spur_e3 (N = 16) | 6,6 / 1 | 2 | 6 | 50 ps | -61.84 dBc, static 22.85 ps: within tolerance; 89 s a N |
+| spur_e4 (N = 16) | 6,6 / 1 | 2 | 6 | 100 ps | -61.70, 23.41 ps; 62 s a N |
+| spur_e5 (N = 16) | 6,6 / 1 | 2 | 6 | 100 ps, reltol 1e-3 | probe_vd 331 against 744 uV; not settled |
+| spur_e7 (all N) | 5,5 / 1 | 2 | 4 | 100 ps | 6.4 CPU-min; N = 15, 18 +2.2 and +2.2 dB, N = 18 not settled |
+| spur_e9 (N = 15, 18) | 6,6 / 1 | 3 | 4 | 100 ps | both not settled (halves 1.3 to 3.6 dB apart) |
+| spur_e10 (N = 15) | 6,6 / 1 | 3 | 4 | 50 ps | -77.75 (+0.48 dB), settled; 71 s |
+| spur_e11 (N = 15) | 7,7 / 2 | 4 | 10 | 100 ps | not settled (fb - ref halves 8.42, 7.13 ps) |
+| spur_e12 (N = 15, 18) | 6,6 / 1 | 3 | 4 | 100 ps gear | settled, +0.9 and +0.5 dB, no faster than trap |
+| spur_e13 (N = 15) | 6,6 / 1 | 3 | 4 | 200 ps, chgtol 1e-16 | 125 s a N (slower) |
+| spur_s2 (all N) | 5,5 / 1 | 2 | 4 | 50 ps | 8.7 CPU-min; N = 12, 13, 19 not settled; N = 15 +1.8 dB |
+| spur_s4 (all N) | 6,6 / 1 | 3 | 6 | 50 ps | 10.2 CPU-min; N = 12, 13, 19 not settled (halves 0.75 to 1.3 dB); all figures within 0.85 dB, 0.5 ps |
+| spur_slow_after (all N) | 6,6 / 1 | 4 | 6 | 50 ps | 11.25 CPU-min; N = 13, 19 not settled (halves 0.71, 0.55 dB against 0.5); all figures within 0.43 dB, 0.27 ps |
+| spur_slow_after2 (all N) | 6,6 / 1 | 4 | 10 | 50 ps | the committed defaults: settled, all figures within 0.17 dB, 0.16 ps; 13.86 CPU-min |
+
+Why the budget cannot be met by the levers of the brief: the deck's time goes as its time points
+(~400 a reference cycle at the 50 ps cap, ~9 ms a point: 553 PSP devices), and the bench needs
+~26 reference cycles a N (the probe's two segments of 5 settling cycles each for vd through Rp Cp,
+the loop's 4 settling cycles and 10 of record for its own halves check) at 8 N. The 50 ps cap is
+needed (100 ps moved the low spurs by 2 to 3 dB and left N = 15 unsettled even with the old
+lengths); the halves check (0.5 dB) needs halves of 5 cycles at N = 13 and 19. 6 CPU-minutes is
+~45 s a N on this machine, i.e. ~12 cycles at 50 ps.
+
+What would meet it (each a decision for the lead, not taken):
+- ring_core as vbn's load is 139 of the deck's 553 PSP devices (25 %); it stands only as ring_ctrl's
+  output load (its outputs shorted) and also draws from vmid (its swing reference, DR-6) and ib3.
+  A measured equivalent load would cut ~25 % of every point; it changes what the bench covers.
+- The halves check over 3-cycle halves with a threshold scaled to the shorter halves (a 3-cycle
+  half is a noisier estimate); the figures themselves held within 0.43 dB and 0.27 ps with a
+  6-cycle record (spur_slow_after). Loosening a check is not mine to do.
+- Fewer N than 12..19 (the row reads N = 16 only; spur_worst reads all): a coverage decision.
+
+
+
+### make test and the flow's planted fault (branch testsflow)
+
+
+##### What was cut
+
+`make test` (pytest over tests/), the block benches of tests/test_blocks.py at typ:
+- **blk_ring**: the deck keeps the three passes its budgets read (band 0 at vint 0.3 V: f_b0_lo;
+  band 15 at 0.9 V: f_b15_hi; band 5 at vmid: power_mw, also the datasheet's power row). Its other
+  14 passes (band 0's high and band 15's low edge, Kvi and Kvp at band 8, the bounded top, Kvi/f at
+  both ends) move unchanged to `benches/blk_ring_gain.sp`, bench `blk_ring_gain` (by hand, listed in
+  signoff/majclk.toml). No budget, review row or tool reads those figures (grep of docs/, tools/,
+  tests/; RV-1 reads Kvi/f from the bands bench). blk_ring_gain keeps the 10 ps cap and 100 ns
+  passes; blk_ring keeps 10 ps at band 15 and takes 20 ps at bands 0 and 5 (170 and 77 steps a
+  cycle at typ).
+- **blk_d2s**: keeps its 950 MHz run (duty_pct, delay) and its 800 MHz run (power_mw); the 600 MHz,
+  0.4 V-low and small-swing (1950 MHz) runs move unchanged to `benches/blk_d2s_range.sp`, bench
+  `blk_d2s_range` (by hand; the small-swing case is the d2s repair's check at every corner,
+  docs/failures.md). blk_d2s's step 1/(200 f) -> 1/(100 f).
+- **blk_pfd**: `tran 5p 47n` (a fixed 5 ps cap over 47 ns, mostly idle) -> at most 50 ps with
+  `trtol=1` (ngspice's default 7), so the edges take small steps and the idle stretches large ones.
+  Tried and not kept: 20 ps at trtol 7 (reset_ps +1.39 ps, up_ps_m20 +0.24 ps), 10 ps at trtol 7
+  (reset_ps +0.70, up_ps_p20 +0.13).
+- **blk_cp_prop**: `tran 10p 320n` -> at most 100 ps a step (breakpoints at the pulse edges; tau is
+  18 ns).
+- Not cut, and why: **blk_div** (a 25 ps cap, with or without trtol 1, made div_n12 read 12.0005 or
+  11.9999, and the budget is exactly 12; power_divctl_mw moved 1.5%), **blk_cp_int** (its lock
+  transient is 44 of its 82 s; a 50 ps cap with trtol 1 moved q_fc_* by 0.13 to 0.18 fC, RV-4's
+  figures; the deck's own note already records that 50 ps failed), **blk_ring**'s 10 ps cap at band 15 (20 ps
+  moved f_b15_hi by -4.0 MHz, -0.25%). The RTL lint/synthesis (2.5 s), the short
+  cocotb run (8 s), test_behav (6 s) and test_model (under 1 s) repeat nothing worth cutting.
+
+The flow's planted fault `flow_ref_period`: `fails = "spec:flow_setup"` (the whole flow bench again
+in a copy: ORFS from scratch, STA at two corners, KLayout DRC and LVS; 29 to 34 CPU-minutes in the
+CI runs) -> `command = "python3 benches/flow.py --through floorplan"`, `says = "setup_slack_ns = -"`.
+`--through STAGE` (floorplan or place) is a documented option of the bench: ORFS from scratch
+up to that stage (`make -C flow UPTO=STAGE`, flow/Makefile's new variable, default finish), then
+flow/early.tcl at slow and fast on the stage's database with ideal clocks and no parasitics; prints
+setup_slack_ns etc. and exits 1 when the setup slack is negative. The full bench (no option) is
+unchanged. signoff runs a command fault twice (on a clean copy, which must exit 0 and not print
+`says`, and on the patched copy), so the fault now costs two short runs.
+
+##### Evidence: figures before / after at typ
+
+Before: HEAD 356ba5f's decks (blk_ring and blk_d2s by hand from a `git archive` of HEAD in
+build/byhand/head, `signoff sim ... --corner typ --out build/byhand/head_blk_{ring,d2s}`; the other
+decks from the profile `pytest -q --durations=0 tests` at HEAD, build/byhand/pytest_before.log).
+After: `pytest -q --durations=0 tests` at 34c154b's decks (build/byhand/pytest_after.log; logs
+copied to build/byhand/after/) and again at 901a796 (build/byhand/pytest_after2.log, after2/: only
+blk_ring's figures differ between the two, as listed). Same cells (cells/ untouched). All in the testsflow worktree.
+
+| figure | before | after | tolerance (why) |
+|---|---|---|---|
+| blk_ring.f_b0_lo (MHz) | 290.20373753 | 290.17679021 | 0.1% (RV-2 quotes band edges to 1 MHz; budget <= 540) |
+| blk_ring.f_b15_hi | 1614.9609987 | 1614.9609987 | equal |
+| blk_ring.power_mw | 2.73997332 | 2.739972 | 0.1% (datasheet 2.74; budget <= 4.6) |
+| blk_ring.amp_min_v (V) | 0.2718759 (min of 17 passes) | 0.2727453 (min of its 3) | 5 mV (2% of the value; budget >= 0.05, margin 0.22 V). The 14 moved passes' least is blk_ring_gain's amp_min_v |
+| blk_ring f_pwr_mhz, swing_v | 651.66798494, 0.3598938 | 651.35175845, 0.359818 | not budgets: 0.05%, 0.02% |
+| blk_d2s.duty_pct (%) | 50.1583 | 50.1581 | 0.01 points (budget 47.5 to 52.5, margin 2.34) |
+| blk_d2s.power_mw | 1.2768 | 1.27746 | 0.5% (datasheet quotes 1.28; budget <= 3.0) |
+| blk_d2s duty800_pct, duty_div_pct | 50.0382, 50.3516 | 50.0342, 50.3555 | 0.01 points |
+| blk_d2s delay_ps, power950_mw | 308.44, 1.39908 | 308.80, 1.39971 | not budgets: 0.1%, 0.05% |
+| blk_pfd.reset_ps (ps) | 164.496 | 164.562 | 0.2 ps (design review quotes to 0.1 ps; budget 100 to 250) |
+| blk_pfd.up_ps_p20 | 23.833 | 23.8106 | 0.1 ps (a tenth of the 1.17 ps margin to 25) |
+| blk_pfd.up_ps_m20 | -23.8854 | -23.9033 | 0.1 ps (a tenth of the 1.11 ps margin to -25) |
+| blk_pfd lkd_0, lkd_m3000, lkd_en0 | 0, 1, 0 | 0, 1, 0 | exact |
+| blk_pfd.power_mw | 0.0306448 | 0.0306597 | 1% (datasheet 0.0306; budget <= 0.2) |
+| blk_pfd up_ps_p500/m500, skew_* | 506.318/-507.683, 14.24/8.3/-0.03 | 506.315/-507.565, 14.26/8.28/-0.03 | not budgets |
+| blk_cp_prop.fp_mhz | 8.9441 | 8.94435 | 0.01 MHz (budget >= 7.8) |
+| blk_cp_prop.ip_ua (listed miss) | 6.55208 | 6.55208 | equal; still an expected failure |
+| blk_cp_prop.power_mw | 0.0657452 | 0.0657452 | equal |
+| blk_cp_prop vstep2_mv, vcm_dev_mv | 33.3268, 0.828 | 33.3278, 0.8281 | not budgets |
+| blk_cp_int (all 46 figures, iup_ua 5.22809 a listed miss) | | equal | unchanged deck |
+| blk_div, blk_bias (all figures) | | equal | unchanged decks |
+
+The moved passes and runs, by hand at 34c154b (`signoff sim signoff/majclk.toml blk_ring_gain
+--corner typ --out build/byhand/new_blk_ring_gain`, 483 s; blk_d2s_range likewise, 152 s): all 11
+of blk_ring_gain's figures (f_b0_hi 403.13579176, f_b15_lo 1287.9813629, f_b8_mid, kvi_mhz_v
+535.28818164, kvp_mhz_v, f_top_mhz 1816.0726974, kvif_b0/b8/b15, kvp_kvi, amp_min_v 0.2718759) and
+all 8 of blk_d2s_range's (duty600_pct 49.9428, duty_lo04_pct 50.1811, small_cycles 20.0002,
+small_div_cycles 20.0001, duty_small_pct 51.3555, ...) equal HEAD's joined decks to the last digit.
+So nothing the block decks printed is lost: `signoff sim ... blk_ring --corner C` plus
+`blk_ring_gain` print what blk_ring printed, likewise blk_d2s plus blk_d2s_range (blk_d2s's four
+kept duty/power/delay figures within the tolerances above).
+
+pytest: 88 passed, 2 xfailed (blk_cp_int.iup_ua, blk_cp_prop.ip_ua, the same figures) before and
+after.
+
+##### CPU before and after (`make test`'s pytest; user + system; seconds)
+
+| what | before | after |
+|---|---|---|
+| blk_ring | 594 (HEAD by hand, 17 passes) | 101 (3 passes at 10 ps), 79 (901a796) |
+| blk_d2s | 252 (HEAD by hand, 5 runs) | 59 |
+| blk_pfd | 142 in the profile (114 alone by ngspice) | 43 |
+| blk_cp_int | 87 | 82; 105 in the second run (unchanged deck: the load) |
+| blk_div | 86 | 89; 90 (unchanged deck) |
+| blk_cp_prop | 63 | 9 |
+| blk_bias, behav, cocotb short, RTL, model, rest | ~25 | ~25 |
+| **pytest over tests/ in all** | **about 20.7 CPU-minutes** (the profile's 9.87, whose blk_ring and blk_d2s had already read the split decks, plus HEAD's blk_ring and blk_d2s by hand) | **6.70 CPU-minutes** at 34c154b (6 min 45 s wall, load about 10); **6.99** at 901a796 (7 min 3 s, load 10 to 11: its unchanged decks read 5 to 28% higher than in the first run, so the run-to-run spread here is about 0.3 CPU-minutes) |
+
+The CI run at 356ba5f read 29 CPU-minutes for the same pytest beside the sign-off runs, about 1.4x
+this machine's by-hand figure; at that ratio the cut `make test` would read about 9 to 10 in CI,
+over the 8 it is held to (not met on that estimate; met on this machine's by-hand figure). Left for it: blk_div (89 s) and blk_cp_int (82 s), whose figures did not hold
+under the step caps tried, and blk_ring's three 100 ns passes (a shorter settle than 70 ns was not
+tried: it needs runs at every corner showing the frequency settled earlier).
+
+Profile note: the "before" profile was started at HEAD, but benches/blk_ring.sp and blk_d2s.sp were
+edited in the worktree while it ran, so its blk_ring and blk_d2s tests ran the split decks; HEAD's
+two decks were then run by hand on a `git archive` of HEAD (figures above).
+
+##### The fault flow_ref_period
+
+| run | result | wall, CPU |
+|---|---|---|
+| before: the whole flow bench on the patched copy (CI runs at 4c185e2 and 356ba5f) | flow_setup fails | 29 to 34 CPU-minutes |
+| clean copy (`git ls-files` of the worktree at 1fe7008 into build/byhand/fcopy_clean), `bash -eo pipefail -c "python3 benches/flow.py --through floorplan"` | setup_slack_ns = 0.0681 (slow; fast 1.4260), exit 0, no "setup_slack_ns = -" | 29 s wall, 0.50 CPU-minutes |
+| patched copy (`patch -p1 --batch --forward -i tests/faults/flow_ref_period.patch`, build/byhand/fcopy_fault) | setup_slack_ns = -2.8560 (slow; fast -0.6805), exit 1, prints "setup_slack_ns = -2.8560" | 35 s wall, 0.67 CPU-minutes |
+
+| again at 39ea2b1 (`git archive HEAD` into build/byhand/fcopy2_clean and fcopy2_fault, the latter patched as above) | clean 0.0681, exit 0; patched -2.8560, exit 1 with the line | 35 and 45 s wall, 0.40 and 0.59 CPU-minutes |
+
+`--through place` on the clean logic (by hand): +0.4436 ns, 72 s. Synthesis alone was tried and is
+not offered: the unrepaired netlist reads -0.172 ns at slow on the clean logic.
+
+So the fault costs about 1.0 to 1.2 CPU-minutes in all (signoff runs both), against 29 to 34. signoff's
+`--only faults` was not used: it plants every fault, and the two `fails = "spec:..."` faults would
+then run the whole spec check on the clean tree. The clean floorplan slack is small (+0.068 ns) by
+ORFS's own setup repair to SETUP_SLACK_MARGIN = 0.05 at floorplan; the early check is optimistic
+in wires and pessimistic on unbuffered high-fanout nets (the reset tree reads 3.8 ns at floorplan),
+both said in flow.py's docstring. If a later logic change made the clean floorplan slack negative,
+signoff would report the fault as unable to run ("the command fails without the fault"), not pass it.
+
+##### The flow bench itself
+
+Not changed: no step of it is repeated. A full run by hand at 34c154b (`SIGNOFF_DIR=build/byhand/flow_full
+python3 benches/flow.py` in the worktree, 01:28 to 01:50 UTC; flow/Makefile's new UPTO defaults to
+finish, so this is also the check that the full bench runs as before): 21.70 minutes wall, 22.66
+CPU-minutes (the bench's own figures; CI: 22.8). Figures: setup_slack_ns 0.2769, hold_slack_ns
+0.0686, violations 0, lvs_errors 0 (the CI run at 4c185e2: 0.277, 0.0686, 0, 0). Where the time
+goes: ORFS 617 s (detailed route 500 s of it, 5_1_grt 54, global place 16, 6_report 11, the rest
+under 10 each; ORFS's own per-stage STA reports are its only overlap with flow/report.tcl, seconds
+in all), the kit's KLayout DRC 561 s (its sg13g2_maximal deck 558 s in one process beside the
+tables' pool of two: the maximal deck's 272 rules and the tables' 110 share no rule name, so it
+is no repeat), LVS and the two report sessions the rest. Nothing in it runs twice; the fault no
+longer reruns it.
+
+### The final run
+
+TODO(lead): the pinned two-core run's figures.
