@@ -153,9 +153,12 @@ TMAX = float(os.environ.get("MAJCLK_SPUR_TMAX_PS", "50")) * 1e-12
 # enough that N = 12, 13 and 19 had not settled after 2 cycles (issue 18, build/byhand/spur_s2). The
 # two phases sit near the loop's static phases (-15 to +25 ps at slow): the net charge is not linear in
 # the phase over -53 .. +25 ps (an interpolation there missed the settled phase by 3 to 10 ps at N = 12
-# to 19)
-PROBE_A, PROBE_B = (int(x) for x in os.environ.get("MAJCLK_SPUR_PROBE", "6,6").split(","))
-PROBE_READ = int(os.environ.get("MAJCLK_SPUR_PROBE_READ", "1"))
+# to 19). Issue 18 cut the probe to 6 + 6 cycles read over the last one on 356ba5f's cells; on the
+# issue-18 cells (the PFD's new outputs, pumps 1.15x lower) that start left N = 12 unsettled after 4
+# cycles (-1.63 ps still to go, by hand 2026-12-24, build/check/spur_slow), where 7 + 7 read over the
+# last two left -0.77 ps (build/check/spur12_p7): the probe is back at 7 + 7 over two
+PROBE_A, PROBE_B = (int(x) for x in os.environ.get("MAJCLK_SPUR_PROBE", "7,7").split(","))
+PROBE_READ = int(os.environ.get("MAJCLK_SPUR_PROBE_READ", "2"))
 TH_A, TH_B = -0.025, -0.012   # rad of fb: fb - ref about +25 and -15 ps at slow, N = 16
 OPTIONS = os.environ.get("MAJCLK_SPUR_OPTIONS", "method=trap reltol=1e-4") + " rshunt=1e12"
 
