@@ -92,7 +92,12 @@ FTARGET = N * FREF
 # Runs by hand at f0c7eba on the cells of 356ba5f (build/byhand/loop_C_after, 2026-12-24) against
 # the CI run at 1b9ca24, the row's figure moved: typ +0.4, slow -1.9, slow_cold +1.7, fast -2.9,
 # fast_hot +1.6 ps (fast the nearest RV-5's 5 ps; its halves 1.3 ps apart, the others' within 0.7)
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.2"))
+# Issue 18 first cut this to 0.2 us on 356ba5f's cells (every corner's halves within 1.3 ps); on the
+# issue-18 cells (the PFD's new outputs, pumps 1.15x lower) fast_hot's window halves read 24.9 and
+# 17.4 ps after 0.2 us (no figure), 12.3 and 9.4 after 0.4, 7.7 and 6.2 after 0.6, and slow_cold's
+# 20.0 and 22.6 after 0.4 (runs by hand, 2026-12-24, build/check/loopfh_*, loopsc_0.4 in the lead's
+# tree): the static phase still creeps there, so the settling is back at 0.6 us
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.6"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
 # fixed), so 10 cycles (was 50, then 20) suffice, and their halves still show a reading that moves
 WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "10"))
