@@ -34,7 +34,7 @@ to two cores); the table is signoff's `spec/table.md` from its `signoff run sign
 
 The bandwidth and phase-margin rows include the oscillator's measured control-port response and
 the pumps' small-signal gain near lock, both measured at each corner and carried in the model's
-sampled loop (TODO(lead): true once issue 18's RV-14 work is in the final run; else say what is).
+sampled loop (model/fits, regenerated with them at every corner: docs/calibration.md).
 
 ring_core is simulated from its extraction and the other eight blocks from their schematics, hence
 signoff's "on the schematic". "Where" is the corner of the worst figure. The datasheet's tables
@@ -74,13 +74,12 @@ that every check that failed is on `signoff/pending`, so the run exits 0 but the
 off. The final run's verdicts: majclk TODO(lead), ring_core TODO(lead) (`signoff run
 signoff/ring_core.toml`: the drawn ring's DRC, LVS, extraction and its row).
 
-What is open, each with its reason and figure in `signoff/pending` (TODO(lead): check against the
-final run's pending):
+What is open, each with its reason and figure in `signoff/pending`:
 - the jitter row, an estimate at slow, most of it the ring's replica path (RV-12, RV-13 and RV-18
   to RV-21: issue 19);
 - RV-9.slow (RV-15, issue 19), RV-8.noise, RV-1.spread; DR-3.fast_hot and DR-7 (RV-16, issue 20);
 - DR-5.gatelevel, the pumps' unit-current budgets, cp_int's preset offset, d2s.rppd_vmax;
-- in issue 18: cp_int.pd_gain (RV-14) and `ci.time` (RV-17).
+- `ci.time` (RV-17): the run pinned to two cores is still over 110 minutes and 180 CPU-minutes.
 
 Per-corner figures, the oscillator's, the jitter by source and the runs behind them:
 `docs/datasheet.md`. Each design-review finding with its test and state: `docs/review.md`.

@@ -910,6 +910,34 @@ tables' pool of two: the maximal deck's 272 rules and the tables' 110 share no r
 is no repeat), LVS and the two report sessions the rest. Nothing in it runs twice; the fault no
 longer reruns it.
 
-### The final run
+### The runs on the merged cells, and the outcome
 
-TODO(lead): the pinned two-core run's figures.
+After the merge the cells changed (RV-14: the PFD's outputs, both pumps 1.15x lower) and the fits
+were regenerated with the pumps' gain step (modelfit, five corners at once on an otherwise idle
+machine: 11.9 to 14.1 CPU-minutes a corner). Runs by hand on those cells (2026-12-24, the lead's
+tree, `build/check/`): the loop bench at typ 16.6 CPU-minutes (static phase 17.4 ps, step error
+3.5 %, 5.20 mW), slow 12.7 (33.2 ps, 1.4 %); the spur bench failed its own settling check at N = 12
+(−1.63 ps still to go after 4 cycles) with the cut probe, and settles at every N with the probe back
+at 7 + 7 cycles read over two (−0.37 to −0.93 ps); the loop bench at fast_hot gave no static-phase
+figure after 0.2 µs of settling (its window's halves 24.9 and 17.4 ps): 12.3 and 9.4 after 0.4 µs,
+7.7 and 6.2 after 0.6 µs (20.99 and 23.15 CPU-minutes), so the settling is back at 0.6 µs. Both
+reverts cost CPU that attempt 4 had cut.
+
+The pinned run: `taskset -c 0,1 bash .ci/run` on a clean clone at f364901 with an empty HOME, from
+2026-12-24 03:18 UTC, stopped by hand at 04:18 (60 minutes) once the fast_hot finding above showed
+that commit would fail. By then: `make test` 14.4 minutes of wall (90 passed, 2 listed misses);
+ring_core's run (the ring bench 0.25 to 0.35 CPU-minutes a corner); bands 3.8 to 6.0 CPU-minutes a
+corner; the model bench 13.8, 15.0, 17.5, 17.6 CPU-minutes (slow, typ, fast, slow_cold; fast_hot
+unfinished); jitter at slow 7.4; no loop corner had started. About 110 CPU-minutes in 60 minutes of
+wall: the two cores were busy throughout. What was left, by the benches' by-hand CPU (loop about
+110 with the 0.6 µs settling, spur 15, duty 13, flow 24, logic 8, the rest about 15), puts the whole
+run near 300 CPU-minutes and 150 minutes on two cores: an estimate, not a run.
+
+Outcome: **not met.** Attempt 4 cut the benches' own CPU by a third to two thirds on the cells it
+was taken on (427 to about 240 CPU-minutes summed by bench), but the RV-14 mend added the pumps'
+gain step to every model run and took back the loop's settling and the spur probe's cut. `ci.time`
+stays on signoff/pending. What would meet it, from the workers' finds: the model fit's ring table
+from operating points and f(vbn) measured on ring_core alone (the ring's frequency is a function of
+vbn to 4 ppm at typ, band 7: perhaps 60 to 90 s of the fit's 450 s of ring passes), a loop start
+that leaves no slow tail (so the window can follow the release), and the spur's ring_core replaced
+by its measured load (25 % of that deck).
