@@ -187,8 +187,12 @@ C`, 2026-12-24 02:39 to 02:53 UTC, commit 2f13523), carry:
 `tools/regmap.py --k0-scan` on these fits: K0 215 to 219 give codes 2 to 27 and 1.83 to 2.19 MHz;
 K0 stays 217 (the register files unchanged). DR-2 locks every case with no false unreachable, DR-4
 within 3.35 %, DR-6 stays locked at every corner (the same runs). The 20 ps step check above was run
-on the first PFD; on the final cells the loop bench's 500 ps step (row step_agreement) is in the
-final CI run (README).
+on the first PFD; on the mended cells and these fits it was run again by hand (loop bench,
+`MAJCLK_STEP_PS=20 MAJCLK_JOBS=1`, commit d8c9b43, the lead's `build/byhand/loop20_typ` and
+`loop20_slow`, 2026-12-24 05:32 to 06:40 UTC): step_error_pct 3.15 at typ and 13.04 at slow against
+the model's response (the model as it stands), within the 20 % limit; the same runs read static
+phase 15.5 ps (typ) and 31.6 ps (slow). The loop bench's 500 ps step (row step_agreement) on the
+final cells is in the final CI run (README).
 
 ## The analog side of the time model
 
