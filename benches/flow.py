@@ -12,8 +12,18 @@ Steps, each a tool run whose failure stops the bench with a non-zero exit:
      antenna check, the signal nets left without a wire, and the routed netlist as CDL.
   3. The detailed router's DRC count (the route stage's metrics, cross-checked against its
      report file).
-  4. The kit's KLayout DRC (run_drc.py, deep mode, 2 parts) on 6_final.gds, density rules left
-     out: a block's metal density is judged on the chip with its fill, not here.
+  4. The kit's KLayout DRC (run_drc.py in flat mode, one part: `--run_mode=flat --mp=1`) on
+     6_final.gds, density rules left out: a block's metal density is judged on the chip with its
+     fill, not here. One part runs every rule table in one KLayout session (the kit's "main"),
+     then the sg13g2_maximal deck: the same 862 rules as two parts (`--mp=2`), which start one
+     session a table (38, each reading the GDS and deriving its layers again) beside the maximal
+     deck. Flat mode: the routed block is one flat top cell over 76 small cells, so the deep
+     (hierarchical) mode gains nothing and costs more. By hand on one GDS (2026-12-24, load 10 to
+     12 on 8 cores): the tables 193 CPU-seconds in one flat session, 237 in one deep session;
+     the maximal deck 437 flat against more than 570 deep; the same rules reported (590 and 272
+     categories) and no item either way (docs/attempts/ci_time.md, attempt 5). Prints
+     klayout_drc_rules, the rules that ran (the report's categories: a rule makes its category
+     when it runs, with or without items).
   5. The kit's KLayout LVS (run_lvs.py, deep mode) of 6_final.gds against the routed netlist
      (step 2's CDL, with the kit cells' CDL subcircuits).
 
@@ -35,6 +45,7 @@ Prints, one `name = number` a line:
   drt_drc_violations, klayout_drc_violations, antenna_violations, unrouted_nets,
   max_slew_violations, max_cap_violations, max_fanout_violations  (the last three summed over
                                          the corners, each corner also printed)
+  klayout_drc_rules                      the kit's DRC rules that ran (information)
   lvs_errors                             unmatched nets, devices, pins and subcircuits
   wall_minutes, cpu_minutes              (benches/runtime.py)
 """
@@ -196,26 +207,30 @@ def drt_drc(res, rep, logs):
 
 
 def klayout_drc(work, gds):
-    """Step 4: the kit's DRC; the count of items in its report databases."""
+    """Step 4: the kit's DRC; the count of items in its report databases and of the rules that
+    ran (their categories)."""
     deck = pathlib.Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
     d = work / "drc"
     if d.exists():
         shutil.rmtree(d)
     d.mkdir()
-    run([env("PYTHON_EXE"), str(deck), f"--path={gds}", f"--topcell={DESIGN}", "--run_mode=deep",
-         "--mp=2", "--no_density", f"--run_dir={d}"], work / "drc.log", cwd=d)
+    run([env("PYTHON_EXE"), str(deck), f"--path={gds}", f"--topcell={DESIGN}", "--run_mode=flat",
+         "--mp=1", "--no_density", f"--run_dir={d}"], work / "drc.log", cwd=d)
     dbs = sorted(d.glob("*.lyrdb"))
     if not dbs:
         die(f"the kit's DRC left no report in {d}")
     total = 0
+    rules = set()
     for db in dbs:
         try:
             root = ET.parse(db).getroot()
         except ET.ParseError as e:
             die(f"{db} unreadable: {e}")
         items = root.find("items")
-        if items is None:
-            die(f"{db} has no <items>")
+        cats = root.find("categories")
+        if items is None or cats is None:
+            die(f"{db} has no <items> or <categories>")
+        rules |= {(c.findtext("name") or "").strip("'") for c in cats.findall("category")}
         n = len(items.findall("item"))
         if n:
             cats = {}
@@ -224,7 +239,7 @@ def klayout_drc(work, gds):
                 cats[c] = cats.get(c, 0) + 1
             print(f"# klayout drc {db.name}: {cats}")
         total += n
-    return total
+    return total, len(rules)
 
 
 def lvs(work, gds):
@@ -279,7 +294,7 @@ def main():
     res, rep, logs = orfs(work)
     f = sta(work, res)
     drt = drt_drc(res, rep, logs)
-    kdrc = klayout_drc(work, res / "6_final.gds")
+    kdrc, kdrc_rules = klayout_drc(work, res / "6_final.gds")
     lvs_errors = lvs(work, res / "6_final.gds")
 
     setup = min(f[f"setup_slack_{c}_ns"] for c in CORNERS)
@@ -301,6 +316,7 @@ def main():
     for k in elec:
         for c in CORNERS:
             print(f"{k}_{c} = {int(f[f'{k}_{c}'])}")
+    print(f"klayout_drc_rules = {kdrc_rules}")
     print(f"lvs_errors = {lvs_errors}")
     print(f"instances = {int(f['instances'])}")
     print(f"die_area_um2 = {f['die_area_um2']:.1f}")
