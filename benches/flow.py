@@ -16,12 +16,13 @@ Steps, each a tool run whose failure stops the bench with a non-zero exit:
      6_final.gds, density rules left out: a block's metal density is judged on the chip with its
      fill, not here. One part runs every rule table in one KLayout session (the kit's "main"),
      then the sg13g2_maximal deck: the same 862 rules as two parts (`--mp=2`), which start one
-     session a table (38, each reading the GDS and deriving its layers again) beside the maximal
-     deck. Flat mode: the routed block is one flat top cell over 76 small cells, so the deep
-     (hierarchical) mode gains nothing and costs more. By hand on one GDS (2026-12-24, load 10 to
-     12 on 8 cores): the tables 193 CPU-seconds in one flat session, 237 in one deep session;
-     the maximal deck 437 flat against more than 570 deep; the same rules reported (590 and 272
-     categories) and no item either way (docs/attempts/ci_time.md, attempt 5). Prints
+     session a table (37, each reading the GDS and deriving its layers again) beside the maximal
+     deck. Flat mode: the routed block is one top cell holding every wire over 3,820 placements
+     of 76 small cells, so the deep (hierarchical) mode gains little and costs more. By hand on
+     one GDS (2026-12-24, load 8 to 12 on 8 cores): the tables 193 CPU-seconds in one flat
+     session, 237 in one deep session (the 37 deep sessions' spans added to 848 s); the maximal
+     deck 437 flat against 709 deep; this step as run here 504; the same rules reported (590 and
+     272 categories) and no item either way (docs/attempts/ci_time.md, attempt 5). Prints
      klayout_drc_rules, the rules that ran (the report's categories: a rule makes its category
      when it runs, with or without items).
   5. The kit's KLayout LVS (run_lvs.py, deep mode) of 6_final.gds against the routed netlist
