@@ -16,13 +16,27 @@ For each N from 12 to 19:
 2. The blocks, as cells/pll.spice wires them: bias; the reference at 50 MHz as benches/loop.py
    drives it (a source with 100 ps edges behind 1 kOhm into the kit's sg13g2_buf_1, RV-11); pfd;
    cp_int (its C_int) and cp_prop (its Rp || Cp) in transistors at the trim code; ring_ctrl on vint,
-   vpp and vpn at the band, as their load (what hangs on those nodes in pll); ring_core on vbn as
-   ring_ctrl's load, its three stage outputs shorted pairwise so that it holds its balanced operating
-   point and does not run (its tails' gates are vbn's load; the ring's own 800 MHz would set the
-   deck's time step). fb comes from an ideal divide-by-N: its source is
+   vpp and vpn at the band, as their load (what hangs on those nodes in pll); ring_core as its pins'
+   measured load (step 2a). fb comes from an ideal divide-by-N: its source is
    vdd/2 * (1 + tanh(K sin(2 pi fref (t - t0) + th))), edges of about 60 ps, through the same kit
    buffer as the reference (the real divider's fb is a kit-size inverter, cells/divctl.spice) and
    15 fF of wire and logic-counter load beside the PFD's own; th is fb's excess phase in radians.
+2a. ring_core's load (ringload.sp, one deck for every N): bias, ring_ctrl and the drawn ring_core
+   (its stage outputs shorted pairwise, so that it holds its balanced operating point), vint at
+   each N's calibration and band by `alter`, vpp = vpn = vcm; .op, then .ac at fref into each of
+   ring_core's pins vbn, vsw (vmid) and ib (ib3) in turn, through a 0 V source in series. The spur
+   decks then carry on vbn and vmid the capacitance read there, and on ib3 ring_core's own ib diode
+   (the leg's DC current and gm) beside that pin's capacitance. Until CI time's attempt 5 the decks
+   carried ring_core itself (its outputs shorted as here): 139 of the deck's 553 PSP devices, about a
+   quarter of every time point, for a load that sits on none of the nodes the spur reads. What the
+   model leaves out, by hand at slow (build/byhand/vbnload, 2026-12-24): vbn's capacitance is
+   1.032 pF at 1 MHz, 1.036 at fref, 1.05 at 100 MHz, peaks at 1.18 pF near 250 MHz and falls to
+   0.96 pF at 10 GHz (N = 12's point); the real part of its admittance falls as f^2 (-2 nS at 1 MHz,
+   -8 uS at fref, -88 uS at 160 MHz against a susceptance of 0.33 and 1.1 mS); its DC current is
+   0.14 nA (gate leakage). vmid: 4.0 to 5.5 fF, ib: 48 fF beside the diode's 87 uS. Across the N it
+   moves with vbn (1.036 pF at N = 12, 1.068 at N = 16, 1.106 at band 14 and vint 0.45 V), hence a
+   reading at each N. The spur figures with this load against ring_core itself: the CI time record
+   (docs/attempts/ci_time.md, attempt 5, the spur bench).
 3. Offset probe (probe_nNN.sp): vint held at the calibration's vint by a source, th fixed at TH_A
    for PROBE_A cycles, then at TH_B for PROBE_B; over the last PROBE_READ cycle of each, the
    integral pump's net charge a cycle (the current into vint's source), fb - ref at the PFD's
@@ -68,7 +82,9 @@ probe_phase_nNN_ps and probe_vd_nNN_uv (the probe's static state), ripple_vint_n
 ripple_vd_nNN_uv (peak to peak of the detrended ripple), df_nNN_kK_khz (dF_k), drift_vint_nNN_uv_us
 (the vint drift the detrend took out), residual_phase_nNN_ps (the phase it says is still to go),
 spur_nNN_k1_int_dbc and spur_nNN_k1_prop_dbc (the
-fundamental from Kvi dv_int alone and from Kvp dvd alone: which path sets it); port_db_kK (the
+fundamental from Kvi dv_int alone and from Kvp dvd alone: which path sets it), load_vbn_nNN_pf,
+load_vbn_g_nNN_us, load_vsw_nNN_ff and load_ib_nNN_ff (ring_core's pins' load read at fref, step
+2a; vbn's conductance is printed, not modelled); port_db_kK (the
 control port's response at k fref, left out); runtime.report() last (benches/runtime.py).
 
 The spur depends on what makes the control nodes move inside a reference cycle: the proportional
@@ -96,13 +112,23 @@ UTC (build/byhand/spur_slow_after2) against 356ba5f's (spur_slow_before, 00:38 t
 -61.917 dBc against -61.892, every N's spur within 0.17 dB, static phase within 0.11 ps, probe_phase
 within 0.16 ps, probe_vd within 3.9 uV (2 %), segment a's charge the same to 1 aC, every N settled;
 CPU 13.9 against 15.1 minutes, the machine busier in the later run (load average 10 to 14 on 8
-cores).
+cores). (On the issue-18 cells the probe went back to 7 + 7 cycles read over two: PROBE_A above.)
+
+CI time, attempt 5 (20 CPU-minutes in the CI run at 5061920): ring_core as its measured load (step
+2a) instead of its 139 PSP devices: the decks' equations 2444 -> 1848 at the same time points and
+iterations (N = 16's loop deck cut to 60 ns: 1451 points, 4026 iterations both ways; its transient
+26.6 to 30.6 s against 34.4 to 37.3 s in two pairs of runs one after the other at load 11). The whole
+bench at slow by hand at load 11 to 12 on 8 cores, two runs side by side (2026-12-24 05:32 to 06:27
+UTC): 33.6 CPU-minutes against 43.6 for the bench with ring_core (build/byhand/spur_slow_load and
+spur_slow_head); every figure at N = 13 to 19 the same to 4 or more digits, N = 12 0.10 dB lower
+(-79.27 against -79.17 dBc at k = 1, static phase 8.53 against 8.63 ps), spur_dbc -69.3254 both.
 
 By hand only: MAJCLK_SPUR_NS (e.g. "16" or "12,19") runs some N; MAJCLK_SPUR_SETTLE sets the
 settling in reference cycles, MAJCLK_SPUR_RECORD the record's, MAJCLK_SPUR_PROBE ("a,b") the probe's
 two segments and MAJCLK_SPUR_PROBE_READ the cycles read at the end of each; MAJCLK_SPUR_TMAX_PS and
 MAJCLK_SPUR_OPTIONS the largest time step and the simulator options (the convergence check below);
-MAJCLK_SPUR_KEEP=1 keeps the whole run's waveforms (for plots). signoff's runs use the defaults.
+MAJCLK_SPUR_KEEP=1 keeps the whole run's waveforms (for plots); MAJCLK_SPUR_RING_CORE=1 puts
+ring_core itself back as the load (the comparison of step 2a). signoff's runs use the defaults.
 """
 import importlib.util
 import math
@@ -192,13 +218,81 @@ xcpi up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 preset psel1 psel0 vlo vmid 
 + vdd 0 cp_int
 xcpp up upb dn dnb vr trim4 trim3 trim2 trim1 trim0 hold vcm vpp vpn ib1 vdd 0 cp_prop
 xctl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib2 vdd 0 ring_ctrl
-* ring_core as vbn's load: stage outputs shorted pairwise, so it holds its balanced operating point
-xring vbn vmid o0 o0 o1 o1 o2 o2 ib3 vdd 0 ring_core
-* ideal divide-by-N: fb's source rises where 2 pi fref (t - t0) + th crosses 0 upwards (th: fb's
+{ring_load}* ideal divide-by-N: fb's source rises where 2 pi fref (t - t0) + th crosses 0 upwards (th: fb's
 * excess phase in rad), through a kit buffer and the wire and logic-counter load beside the PFD's
 bfb fbsrc 0 v = {half} * (1 + tanh({kfb:.4f} * sin({wref:.9e} * (time - {t0:.9e}) + v(th))))
 xfbbuf fb fbsrc vdd 0 sg13g2_buf_1
 cwfb fb 0 15f
+"""
+
+# ring_core as its pins' load, measured in this run (ringload.sp) at each N's band and vint: vbn (its
+# tails', replica tail's and the swing reference's gates and the extraction's wiring) and vsw (the
+# vmid follower's gate) as the capacitance read at fref, ib3 as ring_core's own ib diode (its 10 uA
+# and its gm: bias's leg stays where ring_core holds it) beside the capacitance read on that pin (the
+# diode's own gate counted twice, ~15 fF on a leg the spur does not read). Their conductances: vbn's
+# and vsw's DC (gate) currents 0.1 nA and 1 pA at slow (0.3 nS, 2 pS), and the real part of vbn's
+# admittance falls as f^2 (-8 uS at fref, -0.1 of the susceptance at 2 fref): left out (see the
+# docstring: the figures with this load against the transistor ring_core)
+RING_LOAD = """\
+* ring_core as its pins' load (ringload.sp, this run): {c_vbn_pf:.5f} pF on vbn, {c_vsw_ff:.3f} fF on vmid,
+* its ib diode and {c_ib_ff:.3f} fF on ib3
+cring_vbn vbn 0 {c_vbn:.6e}
+cring_vsw vmid 0 {c_vsw:.6e}
+XMring_ib ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
+cring_ib ib3 0 {c_ib:.6e}
+"""
+
+# by hand only (MAJCLK_SPUR_RING_CORE=1): ring_core itself as the load, as before the load was measured
+RING_CORE = """\
+* ring_core as vbn's load: stage outputs shorted pairwise, so it holds its balanced operating point
+xring vbn vmid o0 o0 o1 o1 o2 o2 ib3 vdd 0 ring_core
+"""
+
+# the load measurement: bias, ring_ctrl and ring_core alone (wired as in BLOCKS), vpp and vpn on vcm,
+# each N's band and vint set by alter; a 0 V source in series with each of ring_core's pins vbn, vsw
+# and ib and an AC current of 1 A into the pin's side, one pin at a time: the pin's admittance is
+# (1 + i(series source)) / v(pin)
+RING_LOAD_DECK = """\
+.options {options}
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vfast fast 0 0
+{band_sources}vvint vint 0 {vint:.9f}
+vvpp vpp vcm 0
+vvpn vpn vcm 0
+xbias bias_en ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd 0 bias
+xctl vint vmid vpp vpn band3 band2 band1 band0 vr vbn fast ib2 vdd 0 ring_ctrl
+vxb vbn pvbn 0
+ixb 0 pvbn dc 0 ac 0
+vxs vmid pvsw 0
+ixs 0 pvsw dc 0 ac 0
+vxi ib3 pib 0
+ixi 0 pib dc 0 ac 0
+xring pvbn pvsw o0 o0 o1 o1 o2 o2 pib vdd 0 ring_core
+.control
+set num_threads=1
+{steps}.endc
+"""
+RING_LOAD_STEP = """\
+{alters}op
+let vbn_n{n} = v(vbn)
+print vbn_n{n}
+alter @ixb[acmag] = 1
+ac lin 1 {fref:.6e} {fref:.6e}
+let c_vbn_n{n} = imag((1 + i(vxb)) / v(pvbn)) / {w:.9e}
+let g_vbn_n{n} = real((1 + i(vxb)) / v(pvbn))
+print c_vbn_n{n} g_vbn_n{n}
+alter @ixb[acmag] = 0
+alter @ixs[acmag] = 1
+ac lin 1 {fref:.6e} {fref:.6e}
+let c_vsw_n{n} = imag((1 + i(vxs)) / v(pvsw)) / {w:.9e}
+print c_vsw_n{n}
+alter @ixs[acmag] = 0
+alter @ixi[acmag] = 1
+ac lin 1 {fref:.6e} {fref:.6e}
+let c_ib_n{n} = imag((1 + i(vxi)) / v(pib)) / {w:.9e}
+print c_ib_n{n}
+alter @ixi[acmag] = 0
 """
 
 # the offset probe: vint held at the calibration's vint by a source (the current into it is the
@@ -325,8 +419,30 @@ def edge_phases(t, ref, fb, level, a, b, n):
     return e
 
 
-def one_n(n, p, mb, run, kit):
-    fc = mb.fit_and_calibrate(n, params=p)
+def ring_loads(cals):
+    """{N: {c_vbn, c_vsw, c_ib (F), g_vbn (S), vbn (V)}}: ring_core's pins' load at each N's band and
+    vint, from one deck (ringload.sp) of bias, ring_ctrl and ring_core."""
+    vdd = spice.vdd()
+    steps = []
+    for n, fc in cals.items():
+        alters = "".join(f"alter v{nm} dc = {b * vdd}\n"
+                         for nm, b in zip(["band3", "band2", "band1", "band0"], bits(fc["band"], 4)))
+        alters += f"alter vvint dc = {fc['vint']:.9f}\n"
+        steps.append(RING_LOAD_STEP.format(alters=alters, n=n, fref=FREF, w=2 * math.pi * FREF))
+    first = next(iter(cals.values()))
+    text = spice.deck("ringload", RING_LOAD_DECK.format(
+        options=OPTIONS, vdd=vdd, band_sources=sources(["band3", "band2", "band1", "band0"], first["band"], vdd),
+        vint=first["vint"], steps="".join(steps)), title="spur: ring_core's pins' load at each N", log=log)
+    names = [f"{key}_n{n}" for n in cals for key in ("vbn", "c_vbn", "g_vbn", "c_vsw", "c_ib")]
+    v = spice.values(text, names)
+    loads = {n: {key: v[f"{key}_n{n}"] for key in ("vbn", "c_vbn", "g_vbn", "c_vsw", "c_ib")} for n in cals}
+    for n, ld in loads.items():
+        if not (0 < ld["c_vbn"] < 1e-10 and 0 <= ld["c_vsw"] < 1e-11 and 0 <= ld["c_ib"] < 1e-11):
+            raise spice.SpiceError(f"N = {n}: ring_core's load reads {ld} (ringload.log)")
+    return loads
+
+
+def one_n(n, p, fc, load, run, kit):
     band, code, vint = fc["band"], fc["trim"], fc["vint"]
     kvi, kvp = fc["kvi_hz_v"], p.kvp[band]
     vdd = spice.vdd()
@@ -340,7 +456,9 @@ def one_n(n, p, mb, run, kit):
         options=OPTIONS, vdd=vdd, ten=T_EN, ten_r=T_EN + 20e-12,
         band_sources=sources(["band3", "band2", "band1", "band0"], band, vdd) + "vfast fast 0 0\n",
         trim_sources=sources(["trim4", "trim3", "trim2", "trim1", "trim0"], code, vdd),
-        ref_sources=ref, kit_buffer=kit, half=vdd / 2, kfb=kfb, wref=2 * math.pi * FREF, t0=T_REF0)
+        ref_sources=ref, kit_buffer=kit, ring_load=RING_CORE if os.environ.get("MAJCLK_SPUR_RING_CORE") else RING_LOAD.format(
+            c_vbn=load["c_vbn"], c_vsw=load["c_vsw"], c_ib=load["c_ib"], c_vbn_pf=load["c_vbn"] * 1e12,
+            c_vsw_ff=load["c_vsw"] * 1e15, c_ib_ff=load["c_ib"] * 1e15), half=vdd / 2, kfb=kfb, wref=2 * math.pi * FREF, t0=T_REF0)
     res = {"band": band, "trim": code}
     t0 = time.time()
 
@@ -442,9 +560,12 @@ def main():
     mb = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mb)
     kit = kit_buffer_include(run)
+    cals = {n: mb.fit_and_calibrate(n, params=p) for n in NS}
+    loads = ring_loads(cals)
     results, failures = {}, []
     for n in NS:
-        r = one_n(n, p, mb, run, kit)
+        r = one_n(n, p, cals[n], loads[n], run, kit)
+        r["load"] = loads[n]
         results[n] = r
         log(f"N = {n}: {r['seconds']:.0f} s; spur " + ", ".join(f"{r['spur'][k]:.2f}" for k in HARMONICS)
             + f" dBc at k = 1, 2, 3; static phase {r['static_phase']:.1f} ps (probe: {r['probe_said']})")
@@ -463,6 +584,10 @@ def main():
         out(f"ripple_vd_n{n}_uv", r["ripple_vd"] * 1e6)
         out(f"drift_vint_n{n}_uv_us", r["drift"])
         out(f"residual_phase_n{n}_ps", r["residual"])
+        out(f"load_vbn_n{n}_pf", r["load"]["c_vbn"] * 1e12)     # ring_core's pins' load (ringload.sp)
+        out(f"load_vbn_g_n{n}_us", r["load"]["g_vbn"] * 1e6)
+        out(f"load_vsw_n{n}_ff", r["load"]["c_vsw"] * 1e15)
+        out(f"load_ib_n{n}_ff", r["load"]["c_ib"] * 1e15)
         out(f"spur_n{n}_k1_int_dbc", r["split"]["int"])      # from Kvi dv_int alone
         out(f"spur_n{n}_k1_prop_dbc", r["split"]["prop"])    # from Kvp dvd alone
         for k in HARMONICS:
