@@ -25,21 +25,23 @@ The deck is the output path of cells/pll.spice with ideal control inputs:
   benches/loop.py's band-curve deck has it: chain B of d2s is cross-coupled to chain A, so its
   load is part of clk_out's edges.
 
-The run, all in one ngspice process so the sample's mismatch holds throughout, at most N_PASS
-transients, each from its own operating point with the ring kicked; between them `alter` sets vint's
-source, the load's capacitor and the kick in place (no new parse, and the circuit and its mismatch
-stay as they are):
-1. a short pass at the committed fit's band and vint (model/fits/CORNER.json; the band is the
-   calibration's at N = 19 by model/seq.py, vint the fit's vint of 950 MHz in it), its kick
-   KICK_SHORT: the frequency over N_PER_F periods of clk_out after T_FREQ, and cpin from a lone
-   sg13g2_dfrbp_1 clocked by an ideal source beside the ring (one rising and one falling edge, as
-   benches/loop.py's CPIN_DECK measures it), which then sets the load. It reads no duty: its load
-   is a guess, and its window is early.
-2. full passes, with the kick KICK: vint moved by a secant step (the first on the fit's local Kvi
-   at that band and vint, then on the last two passes), T_SET of settling and N_PER periods of
-   clk_out, whose frequency and duty it reads. A pass within F_TOL of 950 MHz ends the search and
-   its duty is the figure; otherwise the next pass moves vint again. When N_PASS passes are run
-   without one, the bench fails: it never reports a duty at another frequency.
+The run, all in one ngspice process so the sample's mismatch holds throughout; between its
+transients `alter` sets vint's source, the load's capacitor and the kick in place (no new parse, and
+the circuit and its mismatch stay as they are):
+1. cpin: a lone sg13g2_dfrbp_1 beside the ring, clocked by an ideal source (one rising and one
+   falling edge, as benches/loop.py's CPIN_DECK measures it), in a 4.9 ns transient with the ring
+   unkicked at its operating point (nothing else moves); its charge over the swing sets the load's
+   16 pins (c.xload.cpins).
+2. passes, at most N_PASS, each a transient from its own operating point with the ring kicked by
+   KICK at 0.5 ns: the frequency over N_PER_F periods of clk_out after T_FREQ (the early reading),
+   then, the transient stopped at t_sw (T_FREQ + 3.5 periods at F_LOW of 950 MHz: 8.1 ns) and
+   resumed, vint moved by a secant step from that reading (in the first pass at the committed fit's
+   band and vint, model/fits/CORNER.json: the band is the calibration's at N = 19 by model/seq.py,
+   vint the fit's vint of 950 MHz in it; the step on the fit's local Kvi there, then on the last
+   two readings), and the window: N_PER periods of clk_out after T_SET, whose frequency and duty it
+   reads. A window within F_TOL of 950 MHz ends the search and its duty is the figure; otherwise the
+   next pass starts at the window's secant point. When N_PASS passes are run without one, the bench
+   fails: it never reports a duty at another frequency.
 Duty = the sum over N_PER periods of (falling - rising crossing) / (the time of N_PER periods),
 at vdd/2 of clk_out, with no correction of any kind; the frequency is N_PER over the same time.
 
@@ -80,9 +82,19 @@ took a third pass, as 356ba5f's bench did on it (by hand, 02:19 UTC: 50.674 % th
 CPU 0.21 to 0.38 minutes a sample, 12.8 for the 50 (at 356ba5f 0.57 to 0.78 a sample over those 10,
 32 for 50 in the CI run).
 
+CI time, attempt 5 (18 CPU-minutes for the 50 in the CI run at 5061920): a short pass at the fit's
+vint and a full pass at the secant's vint, each a transient from its own operating point with its own
+start-up and (the full pass) its 18 ns of settling, became one pass: the early reading and the
+window in one transient, vint stepped at 8.1 ns, so the window (18 ns after the kick, the same middle
+as before) reads d2s about 10 ns after the step. The kick is the short pass's 200 uA (the early
+reading needs the ring on its frequency by 3.5 ns; the full pass had 50 uA); cpin is read in its own
+unkicked transient before it. Transient iterations of sample 2's deck by hand 6226 -> 5297 (total
+7350 -> 6421 with the two operating points of each; time points 1661 -> 1508, 270 of them the quiet
+cpin transient). The evidence: docs/attempts/ci_time.md, attempt 5, the duty bench.
+
 Figures: duty_pct (the row's), f_mhz (the accepted pass's frequency), vint_v, band, passes (the
-passes run, the short one included), f_err_pct (the accepted pass's departure from 950 MHz),
-cpin_ff, vint_fit_v, f_fit_mhz (the short pass's frequency at the fit's vint: the sample's
+passes run; the short one included until attempt 5 of the CI time), f_err_pct (the accepted pass's departure from 950 MHz),
+cpin_ff, vint_fit_v, f_fit_mhz (the first pass's early frequency at the fit's vint: the sample's
 departure from the fit), duty_div_pct (clk_div's duty over the same window, for the record), then
 runtime.report().
 """
@@ -103,19 +115,19 @@ from model import params, seq  # noqa: E402
 N_DIV = 19                # the top of the range: 19 x 50 MHz
 F_TARGET = 950e6          # Hz (architecture, d2s: duty at 950 MHz)
 F_TOL = 0.005             # a pass within 0.5 % of F_TARGET is accepted
-N_PASS = 4                # passes at most, the short one included (a count, not a time)
-T_FREQ = 3.5e-9           # the short pass: frequency from here (see the docstring) ...
+N_PASS = 3                # passes at most (a count, not a time; each as long as a full pass was)
+T_FREQ = 3.5e-9           # a pass's early frequency from here (see the docstring) ...
 N_PER_F = 2               # ... over this many periods
-KICK_SHORT = 200e-6       # A, the short pass's kick: the ring on its final frequency from ~3.5 ns
-KICK = 50e-6              # A, a full pass's kick (as the bench had it from the start)
-T_SET = 18e-9             # full passes: settling before the duty window (see the docstring) ...
+KICK = float(os.environ.get("MAJCLK_DUTY_KICK_UA", "200")) * 1e-6   # A: the ring on its final
+                          # frequency within 0.1 % from ~3.5 ns (50 uA: from 8 ns); by hand only, the env
+T_SET = 18e-9             # the duty window from here (see the docstring) ...
 N_PER = 4                 # ... and the periods of the duty and frequency window (one presc45 cycle)
 T_MAX = 20e-12            # largest time step: 53 a period at 950 MHz (see the docstring) ...
 RELTOL = 1e-3             # ... and the deck's reltol (the configuration's 1e-4 elsewhere)
 T_CPIN = 4.9e-9           # cpin's two edges are read by here
-F_LOW = 0.8               # the short pass's stop time leaves room for N_PER_F + 1.5 periods down to
-F_LOW_FULL = 0.95         # this share of 950 MHz, a full pass's for N_PER + 1.5 periods down to this
-CPIN_GUESS = 2.0          # fF, the load of the short pass, before it has measured cpin
+F_LOW = 0.8               # the early reading's stop (vint's step) leaves room for N_PER_F + 1.5 periods down to
+F_LOW_FULL = 0.95         # this share of 950 MHz, a pass's for N_PER + 1.5 periods down to this
+CPIN_GUESS = 2.0          # fF, the load in the cpin transient (the ring is not running then)
 FLOPS = os.environ.get("MAJCLK_DUTY_FLOPS", "0") == "1"   # by hand: the 16 real flops
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -173,8 +185,8 @@ xload clk_out vdd 0 sload flops={flops} cpin={cpin0}f
 Vmc mc 0 0
 xpre clk_div mc clk4 vdd 0 presc45
 Cclk4 clk4 0 10f
-* a 0.3 ns kick: the ring leaves its balanced op at once (the short pass kicks harder: docstring)
-Ikick o0p 0 PULSE(0 {kick_short:.4g} 0.5n 50p 50p 0.3n 1)
+* a 0.3 ns kick: the ring leaves its balanced op at once; none in the cpin transient (docstring)
+Ikick o0p 0 PULSE(0 0 0.5n 50p 50p 0.3n 1)
 * ---- cpin: one flop's clock pin, from an ideal clock (benches/loop.py's CPIN_DECK): one rising and
 * one falling edge, at 1 and 3.1 ns, then no more (the full passes need no edges of it)
 Vclkp clkp 0 pulse(0 {vdd} 1n 100p 100p 2n 1)
@@ -185,47 +197,48 @@ set num_threads=1
 * belongs to that transient's plot, which the next pass's destroy removes
 let vm = {half}
 let vnow = {vint0:.6f}
-let vprev = 0
-let fprev = 0
+let vstart = {vint0:.6f}
 let fnow = 0
+let fearly = 0
+let cpin_ff = 0
 let cpnew = 0
 let slope = {kvi0:.6g}
-let pass = 2
-* ---- pass 1 (short): frequency at the fit's vint, and cpin; no duty
-tran {tmax:.4g} {tstop1:.4g} 0 {tmax:.4g}
+let pass = 1
+* ---- cpin: the flop's two clock edges with the ring unkicked at its operating point (nothing else
+* moves, so the clock's edges alone set the time steps); then the measured load and the kick
+tran {tmax:.4g} {tcpin:.4g} 0 {tmax:.4g}
 meas tran qr integ i(Vclkp) from=0.9n to=2.9n
 meas tran qf integ i(Vclkp) from=2.9n to=4.9n
 let cpin_ff = (abs(qr) + abs(qf)) / 2 / {vdd} * 1e15
 echo "RES cpin_ff $&cpin_ff"
-meas tran ta when v(clk_out)=$&vm rise=1 td={tfreq:.4g}
-meas tran tb when v(clk_out)=$&vm rise={nperf1} td={tfreq:.4g}
-let fnow = {nperf} / (tb - ta)
-echo "RES short 1 vint $&vnow f $&fnow"
-* the full passes: the measured load, the first pass's kick; alter changes the circuit in place, so
-* each pass is a new transient from its own operating point, with no new parse
 let cpnew = 16 * cpin_ff * 1e-15
 {alter_load}alter @ikick[pulse] = [ 0 {kick:.4g} 0.5n 50p 50p 0.3n 1 ]
-* ---- full passes: secant on vint until within the tolerance
+* ---- passes: from the operating point at vstart, kicked; the frequency over {nperf} periods from
+* {tfreq:.4g} s, a secant step of vint at {tsw:.4g} s (the transient stopped there and resumed), then the
+* duty window; a pass whose window is within the tolerance ends the search
 while pass le {npass}
-  if pass gt 2
-    let slope = (fnow - fprev) / (vnow - vprev)
-  end
+  destroy all
+  alter vvint dc = $&vstart
+  stop when time = {tsw:.4g}
+  tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
+  meas tran ta when v(clk_out)=$&vm rise=1 td={tfreq:.4g}
+  meas tran tb when v(clk_out)=$&vm rise={nperf1} td={tfreq:.4g}
+  let fearly = {nperf} / (tb - ta)
   if slope le 0
     echo "RES noslope $&pass"
     break
   end
-  let vprev = vnow
-  let fprev = fnow
-  let vnow = vnow + ({ftarget} - fnow) / slope
+  let vnow = vstart + ({ftarget} - fearly) / slope
   if vnow lt 0
     let vnow = 0
   end
   if vnow gt {vdd}
     let vnow = {vdd}
   end
-  destroy all
+  echo "RES early $&pass vint $&vstart f $&fearly"
   alter vvint dc = $&vnow
-  tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
+  resume
+  delete all
   let hs = 0
   let hsd = 0
   let k = 1
@@ -255,6 +268,22 @@ while pass le {npass}
   if abs(fnow / {ftarget} - 1) lt {ftol}
     echo "RES done $&pass"
     break
+  end
+  * the next pass starts at the window's secant point: the slope from the early reading at vstart
+  * and the window's at vnow (or the last one where vint hardly moved)
+  if abs(vnow - vstart) gt 1e-4
+    let slope = (fnow - fearly) / (vnow - vstart)
+  end
+  if slope le 0
+    echo "RES noslope $&pass"
+    break
+  end
+  let vstart = vnow + ({ftarget} - fnow) / slope
+  if vstart lt 0
+    let vstart = 0
+  end
+  if vstart gt {vdd}
+    let vstart = {vdd}
   end
   let pass = pass + 1
 end
@@ -288,15 +317,15 @@ def main():
     log(f"band {band}, fit vint {vint0:.4f} V, Kvi {kvi0 / 1e6:.0f} MHz/V; load: "
         f"{'16 real flops' if FLOPS else '16 x cpin'}")
     b3, b2, b1, b0 = [((band >> i) & 1) * vdd for i in (3, 2, 1, 0)]
-    tstop1 = max(T_CPIN, T_FREQ + (N_PER_F + 1.5) / (F_LOW * F_TARGET))
+    tsw = T_FREQ + (N_PER_F + 1.5) / (F_LOW * F_TARGET)
     tstop = T_SET + (N_PER + 1.5) / (F_LOW_FULL * F_TARGET)
     # the 16 pins' capacitor, c.xload.cpins in the expanded netlist (cells/pll.spice, sload); the
     # real flops (by hand) have none
     alter_load = "" if FLOPS else "alter c.xload.cpins = $&cpnew\n"
     body = DECK.format(root=ROOT, flop=flop_include(), vint0=vint0, cpin0=CPIN_GUESS, vdd=vdd,
                        half=vdd / 2, b3=b3, b2=b2, b1=b1, b0=b0, flops=1 if FLOPS else 0,
-                       reltol=RELTOL, kick_short=KICK_SHORT, kick=KICK, alter_load=alter_load,
-                       tmax=T_MAX, tstop1=tstop1, tstop=tstop, tfreq=T_FREQ, nperf=N_PER_F,
+                       reltol=RELTOL, kick=KICK, alter_load=alter_load, tcpin=T_CPIN,
+                       tmax=T_MAX, tsw=tsw, tstop=tstop, tfreq=T_FREQ, nperf=N_PER_F,
                        nperf1=N_PER_F + 1, tset=T_SET, npass=N_PASS, nper=N_PER, nper1=N_PER + 1,
                        ftarget=F_TARGET, ftol=F_TOL, kvi0=kvi0)
     try:
@@ -312,9 +341,11 @@ def main():
         try:
             if w[0] == "cpin_ff":
                 cpin = float(w[1])
-            elif w[0] == "short":
-                d = short = dict(zip(w[0::2], (float(x) for x in w[1::2])))
-                log(f"short pass: vint {d['vint']:.6f} V, {d['f'] / 1e6:.3f} MHz")
+            elif w[0] == "early":
+                d = dict(zip(w[0::2], (float(x) for x in w[1::2])))
+                log(f"pass {int(d['early'])}, early: vint {d['vint']:.6f} V, {d['f'] / 1e6:.3f} MHz")
+                if short is None:
+                    short = d          # the first pass's early reading: the frequency at the fit's vint
             elif w[0] == "pass":
                 d = dict(zip(w[0::2], (float(x) for x in w[1::2])))
                 passes.append(d)
@@ -327,9 +358,9 @@ def main():
     for d in passes:
         log(f"pass {int(d['pass'])}: vint {d['vint']:.6f} V, {d['f'] / 1e6:.3f} MHz, duty {d['duty']:.3f} %")
     if short is None or not short.get("f", 0) > 0:
-        fail("no frequency read in the short pass")
+        fail("no early frequency read in the first pass")
     if cpin is None or not cpin > 0:
-        fail("no clock-pin capacitance read in the short pass")
+        fail("no clock-pin capacitance read")
     if done is None or not passes or int(passes[-1]["pass"]) != done:
         last = passes[-1] if passes else None
         fail(f"950 MHz not reached within {F_TOL * 100:g} % in {N_PASS} passes"
