@@ -231,7 +231,7 @@ cwfb fb 0 15f
 # and its gm: bias's leg stays where ring_core holds it) beside the capacitance read on that pin (the
 # diode's own gate counted twice, ~15 fF on a leg the spur does not read). Their conductances: vbn's
 # and vsw's DC (gate) currents 0.1 nA and 1 pA at slow (0.3 nS, 2 pS), and the real part of vbn's
-# admittance falls as f^2 (-8 uS at fref, -0.1 of the susceptance at 2 fref): left out (see the
+# admittance falls as f^2 (-8 uS at fref, -0.05 of the susceptance at 2 fref): left out (see the
 # docstring: the figures with this load against the transistor ring_core)
 RING_LOAD = """\
 * ring_core as its pins' load (ringload.sp, this run): {c_vbn_pf:.5f} pF on vbn, {c_vsw_ff:.3f} fF on vmid,
@@ -452,13 +452,15 @@ def one_n(n, p, fc, load, run, kit):
     kfb = 2 * 1.0986 / (2 * math.pi * FREF * FB_EDGE)
     ref = (f"vref refsrc 0 pulse(0 {vdd} {T_REF0} 100p 100p {10e-9 - 100e-12:.6g} 20n)\n"
            "rsrc refsrc refin 1k\nxrefbuf ref refin vdd 0 sg13g2_buf_1\ncwref ref 0 10f")
+    ring_load = RING_CORE if os.environ.get("MAJCLK_SPUR_RING_CORE") else RING_LOAD.format(
+        c_vbn=load["c_vbn"], c_vsw=load["c_vsw"], c_ib=load["c_ib"], c_vbn_pf=load["c_vbn"] * 1e12,
+        c_vsw_ff=load["c_vsw"] * 1e15, c_ib_ff=load["c_ib"] * 1e15)
     blocks = BLOCKS.format(
         options=OPTIONS, vdd=vdd, ten=T_EN, ten_r=T_EN + 20e-12,
         band_sources=sources(["band3", "band2", "band1", "band0"], band, vdd) + "vfast fast 0 0\n",
         trim_sources=sources(["trim4", "trim3", "trim2", "trim1", "trim0"], code, vdd),
-        ref_sources=ref, kit_buffer=kit, ring_load=RING_CORE if os.environ.get("MAJCLK_SPUR_RING_CORE") else RING_LOAD.format(
-            c_vbn=load["c_vbn"], c_vsw=load["c_vsw"], c_ib=load["c_ib"], c_vbn_pf=load["c_vbn"] * 1e12,
-            c_vsw_ff=load["c_vsw"] * 1e15, c_ib_ff=load["c_ib"] * 1e15), half=vdd / 2, kfb=kfb, wref=2 * math.pi * FREF, t0=T_REF0)
+        ref_sources=ref, kit_buffer=kit, ring_load=ring_load, half=vdd / 2, kfb=kfb, wref=2 * math.pi * FREF,
+        t0=T_REF0)
     res = {"band": band, "trim": code}
     t0 = time.time()
 
