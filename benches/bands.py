@@ -23,7 +23,10 @@ t50 0.05 ns and lag 0.05 deg, tau 3 %, a 0.05, pushing 2 %, kvi 1 %), but for fa
 high edges, which moved up to 0.4 % toward their settled frequencies: there the kicked ring's
 start-up lasts 12 to 20 ns, and six periods from 6 ns read band 14's high edge 1.35 % above its
 settled frequency, one period from 8 ns 0.95 % (records to 40 ns by hand; slow_cold's low bands
-0.26 to 0.30 % before, 0.12 to 0.37 % now). The rows' margins are 25 % and more.
+0.26 to 0.30 % before, 0.12 to 0.37 % now). The rows' margins are 25 % and more. Attempt 5: DR-6's
+pass at the corner's own temperature (t125 at slow and fast_hot, tm40 at fast and slow_cold) is not
+run again; mid's frequency stands for it (review below), one review pass of nine fewer at four
+corners; every figure the same to its last digit (build/byhand/bands_slow_head, bands_slow_new).
 
 1. Compliance (deck comp.sp): bias and cp_int, vint forced by a source and swept 0..vdd with the
    pump's up current on, then its dn current on (trim code 16, preset open). Each edge is the first
@@ -54,7 +57,8 @@ settled frequency, one period from 8 ns 0.95 % (records to 40 ns by hand; slow_c
    and the band bits on the moved supply, vint held at vmid by its source against vss); DR-6, its
    frequency at vmid at -40 C and at 125 C (`option temp` after the pass's reset; the step and stop
    of the pass at vmid, so the pass at the corner's own temperature repeats it) against the corner's
-   own temperature, as a share of its span S (the band's own span between its two compliance edges,
+   own temperature (the pass at the corner's own temperature is mid's: not run twice), as a share
+   of its span S (the band's own span between its two compliance edges,
    f_hi - f_lo, at the corner's temperature): dr6_tm40_pct, dr6_t125_pct, and RV-9's
    dr6_drift_span_pct = |f(-40 C) - f(125 C)| / S * 100; DR-10, band 7 -> 8 at vint = vmid (fast =
    0, filter settled), the frequency T_AFTER = 60 ns after the step against band 8 from its own
@@ -389,7 +393,7 @@ def review(band, vmid, freq):
     f_b8 = 1e6 * (freq[8, "lo"] + freq[8, "hi"]) / 2
     late = {"t_meas": T_STEP + T_AFTER, "periods": N_PER_STEP, "margin": 1.1}   # f_est from band 8's own edges
     settled = late | {"t_meas": T_B8}
-    return run_points("review", [
+    passes = [
         ("kvm", band, band, vmid - DV_KVI, f_mid, REVIEW),
         ("kvp", band, band, vmid + DV_KVI, f_mid, REVIEW),
         ("mid", band, band, vmid, f_mid, REVIEW),
@@ -404,7 +408,17 @@ def review(band, vmid, freq):
         # temperature repeats mid. The first cut ran these two with probe settings (8 ps, 53 ns):
         # dr6_t125_pct at slow (125 C) read 0.18 % of the span where it is 0.
         ("tm40", band, band, vmid, f_mid, REVIEW | {"temp": -40}),
-        ("t125", band, band, vmid, f_mid, REVIEW | {"temp": 125})])
+        ("t125", band, band, vmid, f_mid, REVIEW | {"temp": 125})]
+    # DR-6's pass at the corner's own temperature (125 C at slow and fast_hot, -40 C at fast and
+    # slow_cold) is mid's pass again (the same step, stop and circuit: `option temp` restores the
+    # deck's own .temp), so mid's frequency stands for it instead of a second run of it (CI time,
+    # attempt 5: dr6_t125_pct at slow read 0 to the last digit when it ran)
+    temp = os.environ.get("SIGNOFF_TEMP")      # without it both passes run
+    own = [tag for tag, t in (("tm40", -40.0), ("t125", 125.0)) if temp is not None and float(temp) == t]
+    rev = run_points("review", [spec for spec in passes if spec[0] not in own])
+    for tag in own:
+        rev[tag] = rev["mid"]
+    return rev
 
 
 
