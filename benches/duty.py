@@ -29,11 +29,14 @@ The run, all in one ngspice process so the sample's mismatch holds throughout; b
 transients `alter` sets vint's source, the load's capacitor and the kick in place (no new parse, and
 the circuit and its mismatch stay as they are):
 1. cpin: a lone sg13g2_dfrbp_1 beside the ring, clocked by an ideal source (one rising and one
-   falling edge, as benches/loop.py's CPIN_DECK measures it), in a 4.9 ns transient with the ring
-   unkicked at its operating point (nothing else moves); its charge over the swing sets the load's
-   16 pins (c.xload.cpins).
+   falling edge, as benches/loop.py's CPIN_DECK measures it), in the first pass's first T_CPIN =
+   4.9 ns, the ring unkicked at its operating point (nothing else moves); the transient stopped
+   there, its charge over the swing sets the load's 16 pins (c.xload.cpins: `alter` keeps the
+   capacitor's charge, so clk_out takes a step that d2s drives back before the kick), and resumed.
 2. passes, at most N_PASS, each a transient from its own operating point with the ring kicked by
-   KICK at 0.5 ns: the frequency over N_PER_F periods of clk_out after T_FREQ (the early reading),
+   KICK at T_KICK0 + 0.5 ns (every time below is T_KICK0 = 5 ns later than written; a second or
+   third pass keeps the quiet start): the frequency over N_PER_F periods of clk_out after T_FREQ
+   (the early reading),
    then, the transient stopped at t_sw (T_FREQ + 3.5 periods at F_LOW of 950 MHz: 8.1 ns) and
    resumed, vint moved by a secant step from that reading (in the first pass at the committed fit's
    band and vint, model/fits/CORNER.json: the band is the calibration's at N = 19 by model/seq.py,
@@ -87,8 +90,8 @@ vint and a full pass at the secant's vint, each a transient from its own operati
 start-up and (the full pass) its 18 ns of settling, became one pass: the early reading and the
 window in one transient, vint stepped at 8.1 ns, so the window (18 ns after the kick, the same middle
 as before) reads d2s about 10 ns after the step. The kick is the short pass's 200 uA (the early
-reading needs the ring on its frequency by 3.5 ns; the full pass had 50 uA); cpin is read in its own
-unkicked transient before it. Transient iterations of sample 2's deck by hand 6226 -> 5297 (total
+reading needs the ring on its frequency by 3.5 ns; the full pass had 50 uA); cpin is read in the
+same transient's first 4.9 ns, before the kick, so a sample solves one operating point, not two. Transient iterations of sample 2's deck by hand 6226 -> 5297 (total
 7350 -> 6421 with the two operating points of each; time points 1661 -> 1508, 270 of them the quiet
 cpin transient). The evidence: docs/attempts/ci_time.md, attempt 5, the duty bench.
 
@@ -124,7 +127,8 @@ T_SET = 18e-9             # the duty window from here (see the docstring) ...
 N_PER = 4                 # ... and the periods of the duty and frequency window (one presc45 cycle)
 T_MAX = 20e-12            # largest time step: 53 a period at 950 MHz (see the docstring) ...
 RELTOL = 1e-3             # ... and the deck's reltol (the configuration's 1e-4 elsewhere)
-T_CPIN = 4.9e-9           # cpin's two edges are read by here
+T_CPIN = 4.9e-9           # cpin's two edges are read by here ...
+T_KICK0 = 5e-9            # ... and every time of a pass after the kick (0.5 ns) comes this much later
 F_LOW = 0.8               # the early reading's stop (vint's step) leaves room for N_PER_F + 1.5 periods down to
 F_LOW_FULL = 0.95         # this share of 950 MHz, a pass's for N_PER + 1.5 periods down to this
 CPIN_GUESS = 2.0          # fF, the load in the cpin transient (the ring is not running then)
@@ -186,7 +190,7 @@ Vmc mc 0 0
 xpre clk_div mc clk4 vdd 0 presc45
 Cclk4 clk4 0 10f
 * a 0.3 ns kick: the ring leaves its balanced op at once; none in the cpin transient (docstring)
-Ikick o0p 0 PULSE(0 0 0.5n 50p 50p 0.3n 1)
+Ikick o0p 0 PULSE(0 0 {tkick:.4g} 50p 50p 0.3n 1)
 * ---- cpin: one flop's clock pin, from an ideal clock (benches/loop.py's CPIN_DECK): one rising and
 * one falling edge, at 1 and 3.1 ns, then no more (the full passes need no edges of it)
 Vclkp clkp 0 pulse(0 {vdd} 1n 100p 100p 2n 1)
@@ -204,23 +208,27 @@ let cpin_ff = 0
 let cpnew = 0
 let slope = {kvi0:.6g}
 let pass = 1
-* ---- cpin: the flop's two clock edges with the ring unkicked at its operating point (nothing else
-* moves, so the clock's edges alone set the time steps); then the measured load and the kick
-tran {tmax:.4g} {tcpin:.4g} 0 {tmax:.4g}
-meas tran qr integ i(Vclkp) from=0.9n to=2.9n
-meas tran qf integ i(Vclkp) from=2.9n to=4.9n
-let cpin_ff = (abs(qr) + abs(qf)) / 2 / {vdd} * 1e15
-echo "RES cpin_ff $&cpin_ff"
-let cpnew = 16 * cpin_ff * 1e-15
-{alter_load}alter @ikick[pulse] = [ 0 {kick:.4g} 0.5n 50p 50p 0.3n 1 ]
-* ---- passes: from the operating point at vstart, kicked; the frequency over {nperf} periods from
-* {tfreq:.4g} s, a secant step of vint at {tsw:.4g} s (the transient stopped there and resumed), then the
-* duty window; a pass whose window is within the tolerance ends the search
+* ---- passes: each a transient from the operating point at vstart. Until {tcpin:.4g} s the ring sits
+* unkicked at its operating point and the flop's two clock edges alone move: the first pass reads
+* cpin there and sets the load's capacitor (the ring not running, clk_out takes the capacitor's
+* charge step and is back at its level before the kick); the kick at {tkick:.4g} s; the frequency over
+* {nperf} periods from {tfreq:.4g} s, a secant step of vint at {tsw:.4g} s (the transient stopped there and
+* resumed), then the duty window; a pass whose window is within the tolerance ends the search
 while pass le {npass}
   destroy all
   alter vvint dc = $&vstart
+  stop when time = {tcpin:.4g}
   stop when time = {tsw:.4g}
   tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
+  if pass eq 1
+    meas tran qr integ i(Vclkp) from=0.9n to=2.9n
+    meas tran qf integ i(Vclkp) from=2.9n to=4.9n
+    let cpin_ff = (abs(qr) + abs(qf)) / 2 / {vdd} * 1e15
+    echo "RES cpin_ff $&cpin_ff"
+    let cpnew = 16 * cpin_ff * 1e-15
+{alter_load}  end
+  alter @ikick[pulse] = [ 0 {kick:.4g} {tkick:.4g} 50p 50p 0.3n 1 ]
+  resume
   meas tran ta when v(clk_out)=$&vm rise=1 td={tfreq:.4g}
   meas tran tb when v(clk_out)=$&vm rise={nperf1} td={tfreq:.4g}
   let fearly = {nperf} / (tb - ta)
@@ -317,16 +325,16 @@ def main():
     log(f"band {band}, fit vint {vint0:.4f} V, Kvi {kvi0 / 1e6:.0f} MHz/V; load: "
         f"{'16 real flops' if FLOPS else '16 x cpin'}")
     b3, b2, b1, b0 = [((band >> i) & 1) * vdd for i in (3, 2, 1, 0)]
-    tsw = T_FREQ + (N_PER_F + 1.5) / (F_LOW * F_TARGET)
-    tstop = T_SET + (N_PER + 1.5) / (F_LOW_FULL * F_TARGET)
+    tsw = T_KICK0 + T_FREQ + (N_PER_F + 1.5) / (F_LOW * F_TARGET)
+    tstop = T_KICK0 + T_SET + (N_PER + 1.5) / (F_LOW_FULL * F_TARGET)
     # the 16 pins' capacitor, c.xload.cpins in the expanded netlist (cells/pll.spice, sload); the
     # real flops (by hand) have none
-    alter_load = "" if FLOPS else "alter c.xload.cpins = $&cpnew\n"
+    alter_load = "" if FLOPS else "    alter c.xload.cpins = $&cpnew\n"
     body = DECK.format(root=ROOT, flop=flop_include(), vint0=vint0, cpin0=CPIN_GUESS, vdd=vdd,
                        half=vdd / 2, b3=b3, b2=b2, b1=b1, b0=b0, flops=1 if FLOPS else 0,
-                       reltol=RELTOL, kick=KICK, alter_load=alter_load, tcpin=T_CPIN,
-                       tmax=T_MAX, tsw=tsw, tstop=tstop, tfreq=T_FREQ, nperf=N_PER_F,
-                       nperf1=N_PER_F + 1, tset=T_SET, npass=N_PASS, nper=N_PER, nper1=N_PER + 1,
+                       reltol=RELTOL, kick=KICK, alter_load=alter_load, tcpin=T_CPIN, tkick=T_KICK0 + 0.5e-9,
+                       tmax=T_MAX, tsw=tsw, tstop=tstop, tfreq=T_KICK0 + T_FREQ, nperf=N_PER_F,
+                       nperf1=N_PER_F + 1, tset=T_KICK0 + T_SET, npass=N_PASS, nper=N_PER, nper1=N_PER + 1,
                        ftarget=F_TARGET, ftol=F_TOL, kvi0=kvi0)
     try:
         text = spice.deck("duty", body, title=f"duty: clk_out at 950 MHz, {corner}, band {band}", log=log)
