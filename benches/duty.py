@@ -93,7 +93,8 @@ as before) reads d2s about 10 ns after the step. The kick is the short pass's 20
 reading needs the ring on its frequency by 3.5 ns; the full pass had 50 uA); cpin is read in the
 same transient's first 4.9 ns, before the kick, so a sample solves one operating point, not two. Transient iterations of sample 2's deck by hand 6226 -> 5297 (total
 7350 -> 6421 with the two operating points of each; time points 1661 -> 1508, 270 of them the quiet
-cpin transient). The evidence: docs/attempts/ci_time.md, attempt 5, the duty bench.
+cpin transient); with cpin in the first pass's first 4.9 ns (one operating point) 5846 in all.
+The evidence: docs/attempts/ci_time.md, attempt 5, the duty bench.
 
 Figures: duty_pct (the row's), f_mhz (the accepted pass's frequency), vint_v, band, passes (the
 passes run; the short one included until attempt 5 of the CI time), f_err_pct (the accepted pass's departure from 950 MHz),
