@@ -112,14 +112,19 @@ STEP_PS = float(os.environ.get("MAJCLK_STEP_PS", "500"))   # the phase step (arc
 # hand) it comes at cycle 9 at typ and fast, 8 at slow and slow_cold, and at the record's last
 # cycle at fast_hot (6.6% against 4.1% over the first 15): still not cut
 STEP_CYCLES = int(os.environ.get("MAJCLK_STEP_CYCLES", "20"))
-# offset probe: the pumps alone at two fb - ref offsets (ps), to start the loop at its static phase
-PROBE_PS = (0.0, 80.0)
+# offset probe: the pumps alone at two fb - ref offsets (ps) at the PFD, to start the loop at its
+# static phase: they bracket the static phases that benches/pdgain.py found in the fits (-8.2 ps at
+# fast_hot to 38.5 at slow_cold), and the line between them crosses zero within 0.3 ps of the line
+# between the nearest two (fast_hot, probes by hand at -16.7, 23.4 and 43.4 ps). Were 0 and 80 ps
+# from a fixed 175 ps of reference path (23 and 103 ps at fast_hot)
+PROBE_PS = (-25.0, 55.0)
 # decks at once inside the bench (start pass and probe, loop and power): 2; MAJCLK_JOBS=1 by hand
 # on a shared machine
 PARALLEL = os.environ.get("MAJCLK_JOBS", "2") != "1"
 # 50 steps a cycle at 800 MHz (RV-6)
 TSTEP_MAX = float(os.environ.get("MAJCLK_TSTEP_MAX_PS", "25")) * 1e-12
 T_RST = 30e-9             # divctl out of reset
+START_TREF = 5e-9         # the start passes' first reference edge (the source's)
 # the power pass's average, after the first reference edge: 40 to 80 ns (was 100 to 200 ns; the two
 # read 4.8429 and 4.8453 mW in one typ run by hand, the deck 80 ns long instead of 200)
 POWER_FROM, POWER_TO = 40e-9, 80e-9
@@ -217,6 +222,9 @@ PROBE_DECK = """* loop bench: offset probe, the pumps alone with fb {dps:.0f} ps
 {kit_buffer}.options {options}
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
+* breakpoints only (no circuit hangs on brk): fine steps around each reference edge (PROBE_FINE)
+vbrk brk 0 pwl({brk_pwl})
+rbrk brk 0 1meg
 * en rises after t = 0, as the sequencer releases it (the PFD's dynamic flops need it)
 ven en_pfd 0 pwl(0 0 20n 0 20.02n {vdd})
 vhold hold 0 0
@@ -412,7 +420,7 @@ def ring_point(band, vint, cpin):
     return run_deck(f"ring_b{band}_v{int(round(vint * 1000))}", deck, ["f_mhz"])["f_mhz"]
 
 
-def pll_deck(title, band, vint, tstop, en=False, preset=None, tref=5e-9, ten=None,
+def pll_deck(title, band, vint, tstop, en=False, preset=None, tref=START_TREF, ten=None,
              flops=0, cpin=2.0, measures="", trim=16, step_at=None, saves=""):
     """The pll deck. step_at: the time from which the reference's edges come STEP_PS later."""
     n4, n3, n2, n1, n0 = [x * VDD for x in bits(N, 5)]
@@ -486,22 +494,51 @@ PROBE_T0 = 25e-9           # first reference edge of the probe (en released at 2
 # net charge a cycle is the same to 0.1% from the third cycle on, and vpp - vpn at the static phase
 # read from cycles 4 and 5 is 0.547 mV against 0.557 from cycles 6 and 7 (0.01 mV of vint)
 PROBE_CYCLES = 5
+# the probes' numerics (CI time, attempt 5). The integral pump's net charge a cycle is the small
+# difference of two pulses' charges, and at the loop decks' numerics (reltol 2e-3, 25 ps cap) the
+# probe read it wrong by up to 0.9 fC over its two cycles, its sign too (fast_hot, HEAD's probe at
+# fb - ref = 23 ps: -0.505 fC against +0.421 at reltol 1e-4 with a 5 ps cap, +0.399 with these
+# numerics; six offsets from -37 to +103 ps gave a charge that went up and down). From that the
+# start aimed at 45 ps against a static phase of about -6 ps, its vint 0.8 mV off, which then
+# crept through the integral path's slow pole (C_int Rp Kvp Ip / (Kvi Ii), about 0.25 us), and the
+# window read the creep. As benches/pdgain.py: reltol 1e-4, steps of at most PROBE_FINE from
+# PROBE_FINE_FROM before to PROBE_FINE_TO after each reference edge at the PFD (breakpoints of an
+# unconnected source), PROBE_TMAX elsewhere
+PROBE_OPTIONS = "method=trap reltol=1e-4 rshunt=1e12"
+PROBE_FINE = 20e-12
+PROBE_FINE_FROM, PROBE_FINE_TO = 0.3e-9, 1.0e-9
+PROBE_TMAX = 300e-12
 
 
-def start_probe(dps, vint, trim, fb_rise=20e-12):
+def probe_breakpoints(lead):
+    """PWL points of the probe's breakpoint source: every PROBE_FINE from PROBE_FINE_FROM before
+    to PROBE_FINE_TO after each reference edge at the PFD (the source's edge plus lead); the values
+    alternate by 1 mV so that each point is a corner."""
+    pts = [(0.0, 0.0), (1e-9, 0.0)]
+    count = int(round((PROBE_FINE_FROM + PROBE_FINE_TO) / PROBE_FINE))
+    for k in range(PROBE_CYCLES):
+        t0 = PROBE_T0 + k / FREF + lead - PROBE_FINE_FROM
+        pts += [(t0 + j * PROBE_FINE, 1e-3 * (j & 1)) for j in range(count + 1)]
+    return " ".join(f"{t:.12e} {v:g}" for t, v in pts)
+
+
+def start_probe(dps, vint, trim, fb_rise=20e-12, lead=None):
     """The offset probe at fb - ref = dps (nominal): bias, pfd, cp_int and cp_prop as in pll,
-    the reference through the same path as the loop deck's, vint held at the lock point."""
-    # about the path's delay (typ); the deck measures the actual fb - ref
-    lead = 10e-12 if REF_IDEAL else 175e-12
+    the reference through the same path as the loop deck's, vint held at the lock point.
+    lead: the reference path's delay (start pass 1 measures it); the deck measures the actual
+    fb - ref"""
+    if lead is None:
+        lead = 10e-12 if REF_IDEAL else 175e-12      # about the path's delay at typ
     fe = fb_rise / 0.8                        # 10 to 90% in fb_rise: a ramp of fe
     tfb = PROBE_T0 + lead + dps * 1e-12 - fe / 2
     ta = PROBE_T0 + (PROBE_CYCLES - 2) / FREF - 5e-9
     deck = PROBE_DECK.format(dps=dps, header=HEADER, netlist=NETLIST,
-                             kit_buffer=kit_buffer_include(), options=OPTIONS, vdd=VDD,
+                             kit_buffer=kit_buffer_include(), options=PROBE_OPTIONS, vdd=VDD,
+                             brk_pwl=probe_breakpoints(lead),
                              trim_sources=trim_sources(trim),
                              ref_sources=REF_PLAIN.format(tref=PROBE_T0, **ref_format()),
                              tfb=tfb, fe=f"{fe:.4g}", fw=f"{10e-9 - fe:.6g}", vint=vint,
-                             tstop=ta + 2 / FREF + 1e-9, tmax=TSTEP_MAX,
+                             tstop=ta + 2 / FREF + 1e-9, tmax=PROBE_TMAX,
                              half=HALF, kmeas=PROBE_CYCLES - 1, ta=ta, tb=ta + 2 / FREF,
                              tr_src=PROBE_T0 + (PROBE_CYCLES - 2) / FREF)
     return start_deck(f"probe_{'m' if dps < 0 else 'p'}{abs(dps):.0f}", deck)
@@ -620,15 +657,23 @@ meas tran tfb_lo when v(xpll.fb)={0.1 * VDD} rise=1
 meas tran tfb_hi when v(xpll.fb)={0.9 * VDD} rise=1
 let f_mhz = {N} * 2 / (tfb3 - tfb1) / 1e6
 let fb_rise_ps = (tfb_hi - tfb_lo) * 1e12
+meas tran tref_pfd when v(ref)={HALF} rise=1
+let ref_lead_ps = (tref_pfd - {START_TREF}) * 1e12
 echo RES tfb1 $&tfb1
 echo RES f_mhz $&f_mhz
 echo RES fb_rise_ps $&fb_rise_ps
+echo RES ref_lead_ps $&ref_lead_ps
 """
     tstop = T_RST + 3.3 * N / FTARGET + 10e-9
     want_probe = ["d_ps", "lead_ps", "q_fc", "vdp_mv"]
     st1 = run_deck("start1", pll_deck("open loop, start pass 1", band, vint, tstop, cpin=cpin,
-                                      trim=trim, measures=meas), ["tfb1", "f_mhz", "fb_rise_ps"])
+                                      trim=trim, measures=meas),
+                  ["tfb1", "f_mhz", "fb_rise_ps", "ref_lead_ps"])
     fb_rise = st1["fb_rise_ps"] * 1e-12
+    # the reference path's delay (its first edge at the PFD after the source's): the probes place
+    # fb by it, so that PROBE_PS are fb - ref at the PFD at every corner (it was a fixed 175 ps,
+    # which put the probes 23 ps late at fast_hot and 43 ps early at slow)
+    ref_lead = st1["ref_lead_ps"] * 1e-12
     v1 = vint
     vint += (FTARGET - st1["f_mhz"] * 1e6) / kvi_hz_v
     # pass 2 and, beside it, the probes at its vint (the second correction moves it by well under
@@ -639,7 +684,7 @@ echo RES fb_rise_ps $&fb_rise_ps
         st = finish_deck(job, ["tfb1", "f_mhz"])
     probe = []
     for dps in PROBE_PS:
-        probe.append(finish_deck(start_probe(dps, vint, trim, fb_rise), want_probe))
+        probe.append(finish_deck(start_probe(dps, vint, trim, fb_rise, ref_lead), want_probe))
     if PARALLEL:
         st = finish_deck(job, ["tfb1", "f_mhz"])
     figures.update({"f_start1_mhz": st1["f_mhz"], "f_start2_mhz": st["f_mhz"]})
