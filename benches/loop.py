@@ -26,11 +26,15 @@ source with 100 ps edges behind 1 kOhm into the kit's sg13g2_buf_1, whose output
    the moved edge of pass 2 fell within 0.8 ps of pass 3's own (HEAD's bench at 356ba5f by hand).
    Offset probes, beside the second pass: bias, pfd, cp_int and cp_prop alone, the
    reference through its buffer, fb a ramp of the divider's own rise time (from pass 1), vint held
-   at the lock point, at two fb - ref offsets; where the integral pump's net charge a cycle is zero
-   is the loop's static phase to first order (the pumps' mismatch at that vint); the probes also
-   measure the reference path's delay. The reference is placed so that fb - ref starts there, the
-   loop locked in frequency (ideal reference, runs by hand: -47.7 ps against -35.1 ps settled at
-   typ; -92 ps at slow_cold against the CI run's figure of 54.7 ps). The probes also give vpp - vpn
+   at the lock point, at two fb - ref offsets (PROBE_PS at the PFD, placed by the reference path's
+   delay that pass 1 measures); where the integral pump's net charge a cycle is zero is the loop's
+   static phase to first order (the pumps' mismatch at that vint); the probes also measure the
+   reference path's delay. They run at reltol 1e-4 with fine steps around each reference edge
+   (PROBE_OPTIONS, PROBE_FINE: at the loop decks' numerics the net charge read up to 0.9 fC off, and
+   fast_hot's start aimed 51 ps off its static phase; CI time, attempt 5). The reference is placed
+   so that fb - ref starts there, the loop locked in frequency (fast_hot, by hand on the issue-18
+   cells: -4.1 ps aimed, -7.0 ps read after 0.2 us of settling, cycles 8 to 20 within 0.3 ps
+   of it). The probes also give vpp - vpn
    where the loop will sit, and the proportional port then moves the frequency by Kvp times it:
    vint starts lower by Kvp/Kvi times it (the model's gains at the band), and the reference's
    place allows for the earlier fb edge that the moved vint gives, so that vint's slow tail

@@ -369,6 +369,18 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   cells that the listed cells use. Fix: loop.py takes sg13g2_buf_1's definition from the kit's
   standard-cell SPICE into the run folder.
 - **ngspice rejects `meas avg v(a,b)`.** Fix: the difference as a vector first.
+- **After the RV-14 mend the static phase crept again at fast_hot** (window halves 24.9 / 17.4 ps
+  after 0.2 µs of settling), which took the settling back to 0.6 µs. A DC load on vint was
+  suspected and is not it: ring_ctrl draws 5 pA from vint at fast_hot, 0.016 ps of phase. Cause:
+  the offset probes integrated the integral pump's net charge at the loop decks' numerics
+  (reltol 2e-3, 25 ps cap), and that charge, the small difference of two pulses, read up to 0.9 fC
+  off over two cycles, its sign too (−0.505 against +0.421 fC at reltol 1e-4 with a 5 ps cap at
+  fb − ref = 23 ps); and a fixed 175 ps of reference path placed the probes 23 ps late at
+  fast_hot. The start aimed at +45 ps against −6 ps, its vint 0.8 mV off, and vint's offset
+  decayed through the integral path's slow pole (about 0.2 µs). The earlier finding that the
+  probe "did not shorten the settling" (above) may have had the same cause. Fix: the probes at
+  reltol 1e-4 with 20 ps steps forced around each reference edge, placed by the reference path's
+  delay measured in start pass 1, at −25 and +55 ps (CI time, attempt 5).
 
 ## logic (rtl/) and its cocotb bench (tb/)
 
