@@ -103,11 +103,12 @@ FTARGET = N * FREF
 # tree): the static phase still creeps there, so the settling is back at 0.6 us.
 # CI time, attempt 5: that creep was the start's (the probes' charge misread, see PROBE_OPTIONS).
 # With the probes mended, runs by hand at 0.2 us (MAJCLK_SETTLE_US=0.2, commit 5e89aab,
-# build/byhand/*_p5_s02 in branch loop5, 2026-12-24) read the halves -7.04 / -6.97 ps at fast_hot
-# and 9.22 / 9.55 at typ; against the CI run at 5061920 (0.6 us, the old start) typ's step error
-# moved +1.35 points (1.22 -> 2.56 %) and fast_hot's signed static phase 14 ps (+6.9 -> -7.0: that
-# run's own trace still fell 0.3 ps a cycle). No run at 0.6 us with the mended start was made, nor
-# any at slow_cold and fast, so the settling stays at 0.6 us until those runs show the cut
+# build/byhand/*_p5_s02 in branch loop5, 2026-12-24) read the halves -7.04 / -6.97 ps at fast_hot,
+# 9.22 / 9.55 at typ and 27.67 / 27.84 at slow (27.75 against the CI run's 31.04). Against the CI
+# run at 5061920 (0.6 us, the old start) typ's step error moved +1.35 points (1.22 -> 2.56 %) and
+# fast_hot's signed static phase 14 ps (+6.9 -> -7.0: that run's own trace still fell 0.3 ps a
+# cycle). No run at 0.6 us with the mended start was made, nor any at slow_cold and fast, so the
+# settling stays at 0.6 us until those runs show the cut
 SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.6"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
 # fixed), so 10 cycles (was 50, then 20) suffice, and their halves still show a reading that moves
