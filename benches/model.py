@@ -13,8 +13,8 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Figures go to std
    bench, naming the keys; regenerate it with `signoff sim signoff/majclk.toml modelfit --corner C`.
    fit_file_differences = 0 is printed when they agree. What the fit measures (model/fit.py's
    docstring): the ladder, compliance, pump currents, C_int, Rp, Cp, the oscillator's table at five
-   vint points at every band, Kvp at six bands (0, 3, 6, 9, 12, 15; Kvp/Kvi(vmid) interpolated over
-   the band code between them), the drift at -40 C and 125 C, the control port and the bank's release.
+   vint points at every band and Kvp at every band (from f(vbn), measured by 20 ring passes, and vbn
+   by DC sweeps at every point), the drift at -40 C and 125 C, the control port and the bank's release.
 2. for N = 12 .. 19: the sequencer model (model/seq.py) with the time model (model/timemodel.py)
    from enable: START, band search, nearest band, gain windows, reach, trim with the register
    table's reset K0 (model/regmap.py), release, acquisition, lock. Then the sampled loop

@@ -18,23 +18,28 @@ in $SIGNOFF_DIR; any simulation failure raises SpiceError (the bench exits non-z
      C_int = Im(I/v(vint))/w at 1 MHz;  Rp = Re(zd)/2 at 10 kHz (zd = (v(vpp) - v(vpn))/I);
      Rp*Cp = -Im(zd)/Re(zd)/w at 5 MHz, Cp = (Rp*Cp)/Rp.
    So C_int, Rp and Cp carry the wire loads and the gates that hang on these nodes.
-4. oscillator (decks fit_probe.sp, fit_ring.sp, fit_ring_b.sp, fit_ring_c.sp, fit_temp.sp): bias,
-   ring_ctrl and ring_core as in cells/pll.spice (vsw on vmid, a 10 fF d2s input on o2p and o2n,
-   fast = 0 with the bank filter at its operating point, a 0.3 ns kick), band bits and vint from
-   sources, vpp = vcm + vd/2 and vpn = vcm - vd/2, set between passes by `alter` on the sources.
-   f(band, vint) at vint = comp_lo, vlo, vmid, vhi, comp_hi with vd = 0, for bands 0..15 (80
-   passes); Kvp from vd = +-0.05 V at vmid at KVP_BANDS (0, 3, 6, 9, 12, 15), and at the bands between
-   them Kvp/Kvi(vmid) interpolated over the band code times the band's own Kvi at vmid from the table
-   (kvp_between); drift (DR-6) from the band nearest 800 MHz at vmid at -40 C and 125 C (`option
-   temp` after reset, probe settings) against the corner's own temperature (no pass at the
-   corner's own temperature, where the drift is 0 by definition). Frequency = N_PER periods of
-   v(o2p) - v(o2n) after T_MEAS; each pass's time step is >= 50 a cycle of an estimate from the
-   probe deck (bands 0 and 15 at comp_lo and comp_hi, estimate passes of PERIODS_EST periods at
-   T_MAX_EST, which set steps and stops only); a pass whose frequency came out above its estimate's
-   margin is run again with its own frequency as the estimate.
-A band that does not rise from vlo to vhi fails the fit (the calibration's gain windows need it); a
-band that falls elsewhere across compliance is kept as measured and named (provenance
-"falling_bands", the bench's fit_falling_bands).
+4. oscillator (decks fit_probe.sp, fit_ring.sp, fit_ring_b.sp, fit_vbn.sp, fit_temp.sp): bias, ring_ctrl
+   and ring_core as in cells/pll.spice (vsw on vmid, a 10 fF d2s input on o2p and o2n, fast = 0 with the
+   bank filter at its operating point, a 0.3 ns kick), band bits and vint from sources, vpp = vcm + vd/2
+   and vpn = vcm - vd/2, set between passes by `alter` on the sources.
+   At a corner the ring's frequency is a function of vbn alone: ring_core sees vbn, vsw (vmid), ib and
+   vdd, and the band bits, vint and vpp - vpn act only through ring_ctrl's vbn. So f(vbn) is measured
+   by ring passes at every band's vmid (16) and at the map's ends (MAP_ENDS: band 0 at comp_lo and
+   vlo, band 15 at vhi and comp_hi), and vbn at every point of the table by DC sweeps (vbn_points: vint
+   over compliance at every band, vpp - vpn = +-DV_KVP at vmid). f(band, vint) at vint = comp_lo,
+   vlo, vmid, vhi, comp_hi is the ring pass where there is one, else the map at that point's vbn (a
+   cubic spline of ln f over vbn through the passes: frequency_map); Kvp at every band is the
+   map's difference over vd = +-DV_KVP. On the fits at d8c9b43 the map read the table's other
+   entries within 0.16 % of their own ring passes and Kvp at the six bands measured there within
+   2.7 %; the short passes' own start-up reads 0.1 to 0.4 % off a settled ring at slow_cold and 1.8 %
+   of Kvp at slow's band 12, where the map read 0.2 % (docs/attempts/ci_time.md, attempt 5).
+   Drift (DR-6) from the band nearest 800 MHz at vmid at -40 C and 125 C (`option temp` after reset,
+   probe settings) against the corner's own temperature (no pass at the corner's own temperature,
+   where the drift is 0 by definition). Frequency = N_PER periods of v(o2p) - v(o2n) after T_MEAS;
+   each pass's time step is >= 50 a cycle of an estimate from the probe deck (bands 0 and 15 at
+   comp_lo and comp_hi, estimate passes of PERIODS_EST periods at T_MAX_EST, which set steps and stops
+   only); a pass whose frequency came out above its estimate's margin is run again with its own
+   frequency as the estimate.
 5. control port (deck fit_port.sp, benches/port.py's measure): at the band nearest 800 MHz and
    vint = vmid, vpp - vpn stepped by 20 mV, the frequency period by period, fitted to
    (1 - a*s*tau)/(1 + s*tau): port_tau, port_a (RV-7). One point stands for every band and vint.
@@ -53,11 +58,14 @@ band that falls elsewhere across compliance is kept as measured and named (prove
 Not measured here (first-cut values, said so in provenance): the bias's rdy delay and the preset's
 settling time.
 """
+import bisect
 import concurrent.futures
 import math
 import os
 import sys
 import time
+
+import numpy as np
 
 sys.path.append(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import spice  # noqa: E402
@@ -73,14 +81,14 @@ F_MIN_PROBE = 150e6      # ... and stop time, N_PER + 1 periods at 150 MHz (band
 MARGIN = 1.4             # estimate known within this factor (time step) ...
 STOP_MARGIN = 1.8        # ... and the stop time's allowance for a slower ring (a cheap tail)
 # early stops from the passes already run (ring_pass; a deck that misses one is run again in full):
-STOP_SHAPE = 1.45        # vlo, vhi: vmid's frequency times the probe's shape (within 0.79 to 1.31 of
+STOP_SHAPE = 1.45        # MAP_ENDS: vmid's frequency times the probe's shape (within 0.79 to 1.31 of
                          # the measured point on the committed fits, slow_cold the widest)
-STOP_KVP = 1.15          # vmid +-0.05 V of vpp - vpn: vmid's frequency (within 0.94 to 1.07)
-STOP_EDGE = 1.2          # comp_lo, comp_hi: extrapolated from the two nearest points (the measured
-                         # point at least 0.93 of it on the committed fits)
 STOP_TEMP = 1.35         # -40 C, 125 C: the corner's own point at vmid (DR-6 moves it by a few %)
-DV_KVP = 0.05            # vpp - vpn = +-this for Kvp ...
-KVP_BANDS = (0, 3, 6, 9, 12, 15)   # ... at these bands (kvp_between: Kvp/Kvi(vmid) interpolated between them)
+DV_KVP = 0.05            # vpp - vpn = +-this for Kvp (vbn by DC sweep, through the map f(vbn))
+MAP_ENDS = ((0, 0), (0, 1), (15, 3), (15, 4))   # ring passes besides every band's vmid: the map's two ends
+VBN_STEPS = 20           # vint sweep steps over compliance (vbn_points), about 47 mV each: at typ the
+                         # sweep read through its spline within 0.49 uV of an op at every table point
+                         # (0.44 uV with 40 steps, 19 uV with 10; by hand at d8c9b43)
 T_MAX_EST = 18e-12       # probe passes (estimates): 22 steps a cycle to 2.5 GHz, PERIODS_EST periods,
 PERIODS_EST = 2          # stop time at F_MIN_PROBE (benches/spice.py's estimate passes)
 SWEEP_STEP = 0.005       # compliance sweep step (V)
@@ -296,35 +304,76 @@ def ring_points(name, specs, vmid, stops=None, estimate=False):
     return found
 
 
-def kvi_vmid(pts, row):
-    """The table's slope at vint_pts[2] (vmid), as the model's monotone cubic takes it there
-    (model/params.py, Params.f_and_kvi: the Fritsch-Carlson weighted harmonic mean of the two
-    neighbouring secants, 0 where they differ in sign)."""
-    h0, h1 = pts[2] - pts[1], pts[3] - pts[2]
-    d0, d1 = (row[2] - row[1]) / h0, (row[3] - row[2]) / h1
-    if d0 * d1 <= 0:
-        return 0.0
-    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
-    return (w1 + w2) / (w1 / d0 + w2 / d1)
+def spline(xs, ys):
+    """The cubic spline through (xs, ys), xs strictly increasing, with not-a-knot ends (the first two
+    and the last two pieces are one cubic each; a natural spline's zero curvature at the ends read
+    band 0's Kvp at typ 0.53 % off the transient's, these ends 0.26 %, on the fit at d8c9b43): a
+    function of x (beyond the ends it goes on with the end pieces' cubics; the fit asks only inside)."""
+    n = len(xs)
+    if n < 4 or any(not xs[i + 1] > xs[i] for i in range(n - 1)):
+        raise spice.SpiceError(f"spline: knots not strictly increasing, or fewer than 4: {xs}")
+    h = [xs[i + 1] - xs[i] for i in range(n - 1)]
+    a = np.zeros((n, n))
+    r = np.zeros(n)
+    for i in range(1, n - 1):      # second derivatives m: continuity of the slope at the inner knots
+        a[i, i - 1], a[i, i], a[i, i + 1] = h[i - 1], 2 * (h[i - 1] + h[i]), h[i]
+        r[i] = 6 * ((ys[i + 1] - ys[i]) / h[i] - (ys[i] - ys[i - 1]) / h[i - 1])
+    a[0, :3] = h[1], -(h[0] + h[1]), h[0]               # not-a-knot: the third derivative continuous
+    a[-1, -3:] = h[-1], -(h[-2] + h[-1]), h[-2]          # at the second and the last but one knot
+    m = [float(v) for v in np.linalg.solve(a, r)]
+
+    def f(x):
+        i = min(max(bisect.bisect_right(xs, x) - 1, 0), n - 2)
+        t, hi = x - xs[i], h[i]
+        return (ys[i] + t * ((ys[i + 1] - ys[i]) / hi - hi * (2 * m[i] + m[i + 1]) / 6)
+                + t * t * m[i] / 2 + t ** 3 * (m[i + 1] - m[i]) / (6 * hi))
+    return f
 
 
-def kvp_between(pts, table, measured):
-    """Kvp at every band from the bands measured ({band: Hz/V}): at a measured band its own value; in
-    between, Kvp/Kvi(vmid) interpolated linearly over the band code times the band's own Kvi at vmid
-    (kvi_vmid). Kvp/Kvi(vmid) stayed within 0.96 to 1.06 over every band and corner of the fits at
-    356ba5f, where Kvp/f spread 0.34 to 1.18 /V: the proportional and integral inputs of ring_ctrl
-    steer the same tail current, so their ratio follows the band far better than either alone."""
-    known = sorted(measured)
-    ratio = {b: measured[b] / kvi_vmid(pts, table[b]) for b in known}
-    out = []
+def vbn_points(pts, vm, vdd):
+    """vbn (V) from DC sweeps of the oscillator's deck (RING_DECK, the same circuit as the ring passes):
+    per band, vint swept over compliance (pts[0] to pts[-1], VBN_STEPS steps; each point starts from
+    the last, so no gmin stepping after the first) and read at the table's five vint points by a cubic
+    spline of the sweep; and vpp - vpn = -DV_KVP and +DV_KVP at vmid (a 2 x 2 sweep of the two
+    half-sources, each -+DV_KVP/2: its first and last points). Returns ({(band, i): V},
+    {(band, 'kp' | 'km'): V})."""
+    run = spice.run_dir()
+    step = (pts[-1] - pts[0]) / VBN_STEPS
+    lines = ["set wr_singlescale", "set wr_vecnames"]
     for b in range(16):
-        if b in measured:
-            out.append(measured[b])
-            continue
-        j = max(k for k in known if k < b)
-        k = min(k for k in known if k > b)
-        out.append((ratio[j] + (ratio[k] - ratio[j]) * (b - j) / (k - j)) * kvi_vmid(pts, table[b]))
-    return out
+        lines += [f"alter Vb{i} dc={vdd if (b >> i) & 1 else 0:g}" for i in (3, 2, 1, 0)]
+        lines += [f"alter Vvint dc={vm:.6f}",
+                  f"dc Vvpp {-DV_KVP / 2:.6f} {0.75 * DV_KVP:.6f} {DV_KVP:.6f} Vvpn {-DV_KVP / 2:.6f} "
+                  f"{0.75 * DV_KVP:.6f} {DV_KVP:.6f}",
+                  f"wrdata {os.path.join(run, f'fit_vbn_k{b}.txt')} v(vbn)", "alter Vvpp dc=0", "alter Vvpn dc=0",
+                  f"dc Vvint {pts[0]:.9f} {pts[-1] + step / 2:.9f} {step:.9f}",
+                  f"wrdata {os.path.join(run, f'fit_vbn_s{b}.txt')} v(vbn)", "destroy all"]
+    body = RING_DECK.format(vmid=vm, supply=SUPPLY, bias=BIAS, ctl=CTL, ring=RING, load=LOAD_D2S,
+                            passes="\n".join(lines))
+    spice.deck("fit_vbn", body, "model fit: vbn by DC sweeps, every band", log=_log)
+    at, kv = {}, {}
+    for b in range(16):
+        rows = spice.read_sweep(os.path.join(run, f"fit_vbn_s{b}.txt"))
+        if len(rows) != VBN_STEPS + 1:
+            raise spice.SpiceError(f"fit_vbn: band {b}'s sweep holds {len(rows)} points, not {VBN_STEPS + 1}")
+        s = spline([v for v, _ in rows], [n for _, n in rows])
+        for i, v in enumerate(pts):
+            at[b, i] = s(v)
+        words = [ln.split() for ln in open(os.path.join(run, f"fit_vbn_k{b}.txt")).read().split("\n")[1:] if ln.split()]
+        if len(words) != 4:
+            raise spice.SpiceError(f"fit_vbn: band {b}'s vpp/vpn sweep holds {len(words)} points, not 4")
+        # points in order (Vvpp, Vvpn) = (-,-), (+,-), (-,+), (+,+); vpp - vpn = Vvpp + Vvpn
+        kv[b, "km"], kv[b, "kp"] = float(words[0][1]), float(words[3][1])
+    return at, kv
+
+
+def frequency_map(knots):
+    """f(vbn) from the ring passes' (vbn, Hz) points: a cubic spline of ln f over vbn. The ring's
+    frequency at a corner is a function of vbn alone (ring_core sees vbn, vsw = vmid, ib and vdd; the
+    band bits, vint and vpp - vpn act through ring_ctrl's vbn)."""
+    xy = sorted(knots)
+    s = spline([x for x, _ in xy], [math.log(y) for _, y in xy])
+    return lambda x: math.exp(s(x))
 
 
 def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner, beside=None):
@@ -342,34 +391,26 @@ def oscillator(lad, comp_lo, comp_hi, vdd, temp_corner, beside=None):
         lo = probe["p0_a"] + (probe["p15_a"] - probe["p0_a"]) * b / 15
         hi = probe["p0_e"] + (probe["p15_e"] - probe["p0_e"]) * b / 15
         return lo + (hi - lo) * (v - pts[0]) / (pts[-1] - pts[0])
-    # three decks, each pass's step from the probe's estimate; the stop times come from the passes
-    # already run (ring_pass: the same frequencies, shorter runs): vmid first; then vlo, vhi (the
-    # probe's shape over vint scaled to the band's vmid) and Kvp at KVP_BANDS (vmid's own frequency);
-    # then the compliance edges (extrapolated from the two nearest points)
+    # the ring passes that make the map f(vbn) (frequency_map), each pass's step from the probe's
+    # estimate: every band at vmid (which also names the band nearest 800 MHz), then the map's ends,
+    # band 0 at comp_lo and vlo and band 15 at vhi and comp_hi (MAP_ENDS), stopped early from the
+    # passes already run (ring_pass: the same frequencies, shorter runs)
     def spec(tag, b, v, vdp=0.0, scale=1.0):
         return (tag, b, v, vdp, est(b, v) * scale, None)
     found = ring_points("fit_ring", [spec(f"b{b}_v2", b, vm) for b in range(16)], vm)
     b800 = min(range(16), key=lambda b: abs(found[f"b{b}_v2"] - 800e6))
     side = beside(b800, found[f"b{b800}_v2"]) if beside else None
     specs, stops = [], {}
-    for b in range(16):
-        for i in (1, 3):
-            specs.append(spec(f"b{b}_v{i}", b, pts[i]))
-            stops[f"b{b}_v{i}"] = (found[f"b{b}_v2"] * est(b, pts[i]) / est(b, vm), STOP_SHAPE)
-        if b in KVP_BANDS:
-            for s, dv in (("p", DV_KVP), ("m", -DV_KVP)):
-                specs.append(spec(f"b{b}_k{s}", b, vm, dv, 1.02))
-                stops[f"b{b}_k{s}"] = (found[f"b{b}_v2"], STOP_KVP)
+    for b, i in MAP_ENDS:
+        specs.append(spec(f"b{b}_v{i}", b, pts[i]))
+        stops[f"b{b}_v{i}"] = (found[f"b{b}_v2"] * est(b, pts[i]) / est(b, vm), STOP_SHAPE)
     found.update(ring_points("fit_ring_b", specs, vm, stops))
-    specs, stops = [], {}
-    for b in range(16):
-        for i, (j, k) in ((0, (1, 2)), (4, (3, 2))):
-            fj, fk = found[f"b{b}_v{j}"], found[f"b{b}_v{k}"]
-            specs.append(spec(f"b{b}_v{i}", b, pts[i]))
-            stops[f"b{b}_v{i}"] = (max(fj + (fj - fk) * (pts[i] - pts[j]) / (pts[j] - pts[k]), 0.5 * fj), STOP_EDGE)
-    found.update(ring_points("fit_ring_c", specs, vm, stops))
-    table = [[found[f"b{b}_v{i}"] for i in range(5)] for b in range(16)]
-    kvp = kvp_between(pts, table, {b: (found[f"b{b}_kp"] - found[f"b{b}_km"]) / (2 * DV_KVP) for b in KVP_BANDS})
+    # vbn at every table point and Kvp point (DC sweeps), and the table from the map
+    at, kv = vbn_points(pts, vm, vdd)
+    measured = [(b, 2) for b in range(16)] + list(MAP_ENDS)
+    fmap = frequency_map([(at[b, i], found[f"b{b}_v{i}"]) for b, i in measured])
+    table = [[found[f"b{b}_v{i}"] if (b, i) in measured else fmap(at[b, i]) for i in range(5)] for b in range(16)]
+    kvp = [(fmap(kv[b, "kp"]) - fmap(kv[b, "km"])) / (2 * DV_KVP) for b in range(16)]
     # probe settings at the other temperatures (as benches/bands.py): the ring starts later there
     # a pass at the corner's own temperature would measure the table's point again (with probe
     # settings): the drift there is 0 by definition, so it is not run (slow_cold, slow, fast, fast_hot)
@@ -480,8 +521,9 @@ def fit():
                    "corner": corner, "vdd": vdd, "temp": temp,
                    "netlist": os.environ.get("SIGNOFF_NETLIST", ""),
                    "measured": "ladder, compliance (code 16), Ii and Ip per code (DC op), C_int, Rp, Cp (AC), "
-                               "f(band, vint) at comp_lo/vlo/vmid/vhi/comp_hi, Kvp (vd = +-0.05 V at vmid) at bands "
-                               f"{', '.join(map(str, KVP_BANDS))} (between them Kvp/Kvi(vmid) interpolated), "
+                               "f(vbn) by ring passes at every band's vmid and at band 0's comp_lo and vlo and band "
+                               "15's vhi and comp_hi; vbn by DC sweeps at every band: f(band, vint) at comp_lo/vlo/"
+                               "vmid/vhi/comp_hi and Kvp (vd = +-0.05 V at vmid) through f(vbn), "
                                f"drift at -40 C and 125 C (band {b800}, vmid), the control port and the bank "
                                f"filter's release (band {b800}, vmid)",
                    "port": f"control port (benches/port.py, deck fit_port.sp) at band {b800}, vint {vm:.4f} V: "

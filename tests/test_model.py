@@ -281,18 +281,28 @@ def test_fit_differences_finds_a_changed_number_and_ignores_the_run():
     assert len(params.fit_differences(a, b)) == 2
 
 
-def test_kvp_between_keeps_the_measured_bands_and_the_ratio_between():
-    # model/fit.py measures Kvp at a few bands; between them Kvp/Kvi(vmid) goes linearly over the code
+def test_frequency_map_goes_through_its_passes_and_follows_a_smooth_curve():
+    # model/fit.py takes the table and Kvp from f(vbn), a natural cubic spline of ln f over vbn through
+    # the ring passes: it must return each pass's frequency and follow a smooth f(vbn) between them
     from model import fit
-    p = params.nominal()
-    pts, table = p.vint_pts, p.f_table
-    kvi = [fit.kvi_vmid(pts, row) for row in table]
-    measured = {b: 1.02 * kvi[b] if b < 8 else 1.06 * kvi[b] for b in (0, 5, 10, 15)}
-    kvp = fit.kvp_between(pts, table, measured)
-    assert all(kvp[b] == measured[b] for b in measured)
-    assert abs(kvp[7] / kvi[7] - (1.02 + 0.04 * 2 / 5)) < 1e-12
-    # kvi_vmid is the model's own slope at vmid
-    assert abs(kvi[6] / p.kvi(6, p.vmid) - 1) < 1e-12
+    def f(x):
+        return 3e9 * (x - 0.3) ** 1.3
+    knots = [0.35 + 0.012 * k for k in range(20)]
+    fmap = fit.frequency_map([(x, f(x)) for x in reversed(knots)])
+    assert all(abs(fmap(x) / f(x) - 1) < 1e-12 for x in knots)
+    assert all(abs(fmap(x + 0.006) / f(x + 0.006) - 1) < 2e-4 for x in knots[2:-2])
+    # its difference over a few mV, as Kvp takes it
+    x, dx = knots[9] + 0.003, 0.002
+    assert abs((fmap(x + dx) - fmap(x - dx)) / (2 * dx) / (1.3 * f(x) / (x - 0.3)) - 1) < 2e-3
+    # a spline reproduces a straight line exactly; the knots must rise
+    line = fit.spline([0.0, 1.0, 2.5, 3.0], [1.0, 3.0, 6.0, 7.0])
+    assert abs(line(1.7) - 4.4) < 1e-12
+    try:
+        fit.spline([0.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+    except fit.spice.SpiceError:
+        pass
+    else:
+        raise AssertionError("a spline on knots that do not rise")
 
 
 def test_closed_loop_without_clk4_edges_is_the_same_sequence():
