@@ -941,3 +941,788 @@ from operating points and f(vbn) measured on ring_core alone (the ring's frequen
 vbn to 4 ppm at typ, band 7: perhaps 60 to 90 s of the fit's 450 s of ring passes), a loop start
 that leaves no slow tail (so the window can follow the release), and the spur's ring_core replaced
 by its measured load (25 % of that deck).
+
+## Attempt 5 (issue 18, part 2, again): the model's ring table from f(vbn), the loop's start mended, the flow's DRC in one flat session, spur's ring as its load
+
+Bound as in attempt 4 (RV-17): the whole `.ci/run` on a clean clone with an empty HOME, pinned to
+two cores, within 110 minutes and 180 CPU-minutes. The run before this attempt (clean clone at
+5061920, 8 cores, not pinned, 2026-12-24 04:18 to 05:07 UTC) read 330.1 CPU-minutes; by bench, in
+CPU-minutes: loop 123 (22.3 to 27.7 a corner), model 74 (13.5 to 16.5), flow 30.6, bands 24, spur
+19.9, duty 18, jitter 15.3, logic 11.3, `make test` about 12, ring 1.8.
+
+How it was done: four workers, one a bench group, each on its own branch from d8c9b43 (loop5,
+model5, flow5, ds5), runs by hand on this project's 8-core machine on 2026-12-24 from 05:32 UTC,
+four workers side by side (load average 5 to 13.5), so by-hand CPU-minutes read about 1.5 to 2.2
+times a CI run's for the same work; each record gives a load-free measure (points, iterations,
+transient steps) beside them. Each cut was shown on the same cells and fits before it was merged.
+The lead's runs (the loop's settling, section "The loop's settling with the mended start") were
+made on the merged tree.
+
+### The loop bench (branch loop5, attempt 5)
+
+Worker's brief: test the hypothesis that a DC load on vint (which the offset probes cannot see)
+makes the static phase creep at fast_hot after the RV-14 mend, aim the start where the loop
+settles, and bring the settling from 0.6 back to 0.2 us if the window's halves then agree.
+
+#### 1. The vint-load hypothesis: wrong, by three orders of magnitude
+
+Deck by hand (build/byhand/vintload/rc_fh.sp, fast_hot models, 2026-12-24 05:33 UTC): bias and
+ring_ctrl alone at fast_hot's calibration (band 4, fast = 0), vint, vpp and vpn held by sources at
+0.6944, 0.63, 0.63 V; `op`, then vint swept 0.6 to 0.8 V.
+
+| what | figure |
+|---|---|
+| DC current ring_ctrl draws from vint (op, 0.694 V; 0.6 to 0.8 V) | 5.2 pA (2.4 to 8.1 pA) |
+| charge a reference cycle (20 ns) | 0.10 aC |
+| cp_int's charge a ps of phase near lock (the fit's pdgain at fast_hot; probes below) | 6.7 aC/ps a cycle |
+| phase that the load moves the static phase by | 0.016 ps |
+| DC current into vpp, vpn (each into a 21.8 kOhm Rp) | 3.6, 3.2 pA: 0.08 uV |
+| rshunt = 1e12 of the loop deck on vint | 0.7 pA |
+
+Everything else on vint (C_int, A2's and A3's input gates, the preset switch) is inside cp_int,
+which the probe has. No DC load on vint explains a creep of tens of ps; the model needs no vint
+load (nothing for the lead to add to model/*.py).
+
+#### 2. What crept: the probes' charge, read at the loop decks' numerics
+
+The offset probes (bias, pfd, cp_int, cp_prop, vint held) integrate the current into vint over two
+cycles; the zero crossing between two offsets places the start, and vpp - vpn there sets the
+start's vint correction (Kvp/Kvi times it). They ran at the loop decks' numerics (reltol 2e-3,
+25 ps cap). At fast_hot that read the net charge wrong by up to 0.9 fC over two cycles, its
+sign too. Probe decks by hand at fast_hot (the HEAD run's probe deck, build/byhand/fh_head,
+vint 0.7249 V, fb - ref moved; build/byhand/vintload/, 05:38 to 05:58 UTC):
+
+| fb - ref (ps) | HEAD numerics (reltol 2e-3, 25 ps cap): q over 2 cycles (fC) | reltol 1e-4, 5 ps cap (fC) | reltol 1e-4, 20 ps steps around each edge, 300 ps cap (fC) | vpp - vpn (mV), HEAD numerics / fine |
+|---|---|---|---|---|
+| -37.3 | +0.083 | | | -0.768 / |
+| -16.6 | -1.012 | | -0.142 | -0.389 / -0.398 |
+| 3.5 | -0.238 | | | -0.019 / |
+| 23.05 (HEAD's probe) | -0.505 | +0.421 (its 4 cycles 210.6, 210.5, 210.5, 210.4 aC) | +0.399 (199.5, 199.3, 199.3, 199.2 aC) | 0.283 / 0.343 |
+| 43.4 | | | +0.646 | / 0.693 |
+| 64.0 | -0.150 | | | 0.969 / |
+| 103.2 (HEAD's probe) | +1.314 | | | 1.587 / |
+
+With HEAD's numerics the charge goes up and down; HEAD's two probes (23 and 103 ps, from a
+fixed 175 ps of reference path where fast_hot's is 152 ps) put the zero at +45.3 ps and
+vpp - vpn there at about +0.65 mV. With fine steps the charge is smooth (13.5 aC/ps over two
+cycles, 6.7 a cycle, as pdgain's 6.69), the zero is at -6 ps and vpp - vpn there -0.20 mV. The
+start was thus 51 ps and (Kvp/Kvi) 0.85 mV = 0.8 mV of vint off the loop's state. What the
+start leaves in vint goes only through the integral path's slow pole, which holds the phase off
+with it: in HEAD's run (build/byhand/fh_head, trace below) fb - ref starts at 47.4 ps and falls
+4.9 ps every 3 cycles at 0.24 us, 1.0 at 0.6 us and still 0.3 ps a cycle in the window's last
+cycles, while vint rises 0.6 mV over 0.8 us towards the 727.76 mV at which the new start's run
+sits from its first cycle. The start's error decaying, not a load pulling.
+
+What was changed (commit 5e89aab, benches/loop.py):
+- the probes at reltol 1e-4, steps of at most 20 ps from 0.3 ns before to 1.0 ns after each
+  reference edge at the PFD (breakpoints of an unconnected PWL source, as benches/pdgain.py),
+  300 ps elsewhere;
+- the probes placed by the reference path's delay measured in start pass 1 (its first edge at
+  the PFD; 150.2 ps at fast_hot, 175.1 at typ), at fb - ref = -25 and +55 ps, which bracket the
+  static phases pdgain found in the fits (-8.2 ps at fast_hot to 38.5 at slow_cold). Fast_hot:
+  the line between -16.6 and 43.4 ps crosses zero at -5.8 ps, between the nearest two at -6.1.
+
+#### 3. Runs with the mended probes, settling 0.2 us (MAJCLK_SETTLE_US=0.2), by hand
+
+All at commit 5e89aab (634a418 and later change comments and docs only), `signoff sim
+signoff/majclk.toml loop --corner C --out build/byhand/NAME` in /work/wt5/loop5, 2026-12-24. The
+machine was shared with four other workers' runs: load average 8 to 13 on 8 cores throughout, so
+the CPU figures read high (HEAD's fast_hot by hand: 46.8 CPU-minutes against the CI run's 23.75).
+
+| run folder | code | corner | settling | MAJCLK_JOBS | UTC | wall / CPU minutes | load |
+|---|---|---|---|---|---|---|---|
+| fh_head | HEAD d8c9b43 | fast_hot | 0.6 us | 2 | 05:32 to 06:40 | 67.96 / 46.83 | 2 rising to 12 |
+| fh_p5_s02 | 5e89aab | fast_hot | 0.2 us | 2 | 05:58 to 06:45 | 47.13 / 34.16 | 9 to 13 |
+| typ_p5_s02 | 5e89aab | typ | 0.2 us | 1 | 06:06 to 07:01 | 54.84 / 41.35 | 8 to 13 |
+| slow_p5_s02 | 5e89aab | slow | 0.2 us | 1 | 06:49 to 07:20 | 30.49 / 29.47 | 7 to 9 |
+
+Every cycle of fast_hot's settling (fb - ref at the PFD, ps; from each run's cycle_trace.txt):
+
+| cycle after release | 0 | 3 | 6 | 9 | 12 | 15 | 18 | 21 | 24 | 30 | 36 | 39 (window's end) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| HEAD (start aimed at +45.3 ps), 0.6 us | 47.40 | 44.25 | 37.12 | 30.49 | 24.69 | 19.81 | 16.08 | 13.07 | 10.72 | 8.37 | 6.56 | 5.45 |
+| mended probes (aimed at -4.1 ps), 0.2 us | -1.78 | -3.25 | -6.07 | -6.89 | -7.06 | -7.04 | -6.94 | (step) | | | | |
+
+With the mended start fast_hot's fb - ref lies within 0.3 ps of -7.0 from cycle 8 to cycle 20 and
+vint within 15 uV of 727.76 mV from release to the step (HEAD's vint rose 0.62 mV over its
+settling and ended 0.15 mV under it, still rising). Typ: within 0.4 ps of 9.4 from cycle 6 to 20,
+rising 0.07 ps a cycle in the window (vint falling 1.5 uV a cycle). Slow: within 0.4 ps of 27.8
+from cycle 9 to 20 (vint within 14 uV of 509.14 mV from release to the step).
+
+Evidence table. "Before": fast_hot HEAD's run by hand (fh_head; its step error 4.4079 % is the
+README's to the last digit); typ and slow the README's results table (the CI run at 5061920, 0.6 us,
+the old start; it prints only the worst corner and typ, so up - dn and the overshoot have no
+"before" there).
+
+| corner | figure | before | after (0.2 us, mended probes) | change | tolerance | within? |
+|---|---|---|---|---|---|---|
+| fast_hot | static phase, row figure (ps) | 6.912 (signed +6.912; halves 7.66, 6.17) | 7.005 (signed -7.005; halves -7.04, -6.97) | +0.09 (signed -13.9) | RV-5: 5 ps | the row figure yes; the signed reading no (HEAD's was unsettled) |
+| fast_hot | up - dn (ps) | 2.821 (signed +2.82) | 10.385 (signed -10.39) | +7.6 (signed -13.2) | 5 ps | no |
+| fast_hot | step error (% of 0.5 ns) | 4.408, maximum at cycle 6 | 3.340, maximum at cycle 6 | -1.07 points | about 1 point | just outside |
+| fast_hot | step overshoot (ps) | 60.03 (record's last cycle) | 69.88 (record's last cycle) | +9.9 | - | - |
+| typ | static phase, row figure (ps) | 4.840 | 9.383 (signed +9.383; halves 9.22, 9.55) | +4.54 | 5 ps | yes, by 0.46 |
+| typ | up - dn (ps) | n/a | 0.480 | | | |
+| typ | step error (%) | 1.216 | 2.564, maximum at cycle 7 | +1.35 points | about 1 point | no |
+| typ | step overshoot (ps) | n/a | 60.78 (record's last cycle) | | | |
+| typ | power (mW) | 5.2015 | 5.20165 | +0.003 % | 1 % | yes |
+| slow | static phase, row figure (ps) | 31.041 | 27.752 (signed +27.75; halves 27.67, 27.84) | -3.29 | 5 ps | yes |
+| slow | up - dn (ps) | n/a | 15.329 | | | |
+| slow | step error (%) | n/a | 0.977, maximum at cycle 10 | | | |
+| slow | step overshoot (ps) | n/a | 53.10 (record's last cycle) | | | |
+
+Reading: the mended start settles where HEAD's settling was heading (fast_hot: vint 727.76 mV in
+both, HEAD's fb - ref still falling through +5.5 ps at 0.3 ps a cycle), so the "before" figures at
+fast_hot are HEAD's unsettled readings, and the differences above are the start's correction and
+the settling cut together. They cannot be told apart without the mended start at 0.6 us, which
+was not run (no time left). **The settling cut is therefore not kept:** SETTLE_US stays 0.6 us
+in the branch; its comment records these runs. The probes' mend is kept (commit 5e89aab): it
+removes a numerical error from the start and costs less (below); its effect on the five corners'
+figures at 0.6 us has not been run, and the lead should see it before merging.
+
+#### 4. CPU
+
+| item | before | after | how measured |
+|---|---|---|---|
+| one offset probe (fast_hot) | 5,017 points, 11,354 iterations, 59.0 s user | 2,314 points (127 rejected), 7,844 iterations, 39.5 s user | the two decks by hand one after the other with `rusage all` and /usr/bin/time (build/byhand/vintload/cost_*), 06:49 to 06:53, load 9 |
+| loop deck, fast_hot (points) | 53,135 (0.6 us) | 36,516 (0.2 us) | rows of loop_wave.txt |
+| loop deck, typ (points) | not run at 0.6 us | 36,437 (0.2 us) | rows of loop_wave.txt |
+| bench, fast_hot (cpu_minutes) | 46.83 (load 10 to 12) | 34.16 (load 9 to 13) | the bench's own line |
+| bench, typ (cpu_minutes) | 27.71 (CI at 5061920) | 41.35 (load 8 to 13, MAJCLK_JOBS=1) | the bench's own line |
+| bench, slow (cpu_minutes) | 22.26 (CI at 5061920) | 29.47 (load 7 to 9, MAJCLK_JOBS=1) | the bench's own line |
+| loop deck, slow (points) | not run at 0.6 us | 36,321 (0.2 us) | rows of loop_wave.txt |
+
+At 0.2 us the loop deck takes 31 % fewer points at fast_hot; the probes take 31 % fewer Newton
+iterations (they run beside start pass 2, so no wall time either way). What the branch keeps
+(the probes' mend only, settling 0.6 us) saves only the probes' share: about 40 CPU-seconds a
+corner.
+
+#### 5. STEP_CYCLES
+
+Not cut. With the mended start the step error's maximum comes at cycle 6 (fast_hot) and 7 (typ),
+and 10 (slow), no longer at fast_hot's last cycle, but the overshoot figure (largest shift less the step) is at
+the record's last cycle in every run here (fast_hot 569.9 ps at cycle 19 of 0 to 19, typ 560.8,
+slow 553.1, HEAD's fast_hot 560.0): the response is still rising at 0.4 us, so a shorter record would lower
+that figure.
+
+#### 6. Tried and not kept, or not done
+
+- The vint-load hypothesis: measured, 5 pA, three orders of magnitude too small (section 1).
+- The settling 0.6 -> 0.2 us: fast_hot's, typ's and slow's halves agree (0.07, 0.33 and 0.17 ps)
+  with the mended start; slow_cold and fast were not run; but typ's step error moved 1.35 points from the CI run's and fast_hot's up - dn
+  13 ps; not kept until the mended start at 0.6 us is run as the "before" at every corner.
+- An open-loop drift of the pll's frequency (the bank filter's 9 us at fast_hot) as a second
+  creep: started by hand (build/byhand/vintload/drift_fh.sp), stopped for cores; the mended
+  start's run shows vint flat within 15 uV over 0.4 us, so no drift of that size is left.
+- The start passes' cost (76 + 70 s a corner unloaded): not looked at (no time).
+
+#### 7. For the lead
+
+- The model needs no vint load (section 1).
+- The probes' mend (5e89aab) changes the start at every corner and so every corner's loop figures
+  at 0.6 us; it was run only at 0.2 us (fast_hot, typ, slow). Before merging: the mended start at
+  0.6 us at all five corners (the new "before"), then 0.2 us at all five (the cut), same cells
+  and fits. Commands: `signoff sim signoff/majclk.toml loop --corner C --out build/byhand/NAME`,
+  with `MAJCLK_SETTLE_US=0.2` for the cut.
+- Typ's static phase with the mended start reads 9.4 ps after 0.2 us (still rising 0.07 ps a
+  cycle) against the CI run's 4.84 at 0.6 us; HEAD's typ reading may have been unsettled as
+  fast_hot's was (no HEAD trace at typ was run).
+- `step_overshoot_ps` is the record's last cycle in every run here (the response still rises at
+  0.4 us): it reads the record's length, not an overshoot peak.
+- `make layout` failed once (05:32) with FileNotFoundError on /tmp/bondpad_code_pre.py inside the
+  kit's sg13g2_pycell_lib (its __init__ writes and removes a fixed /tmp file, so helpers running
+  `make layout` at the same moment race); the rerun passed. The kit's file was not touched.
+
+### The model bench (branch model5)
+
+Bench: `model` (benches/model.py; the fit is model/fit.py; `modelfit` writes model/fits/CORNER.json).
+Worktree /work/wt5/model5, branch model5 from main's d8c9b43. All runs by hand on this project's
+8-core machine on 2026-12-24 between 05:33 and 07:33 UTC, with the other helpers' runs beside them
+(load average 9 to 13.5 on 8 cores until about 06:40, 7 to 10 after): every CPU figure below reads
+high against an idle machine (section 4 gives a load-free measure beside it). Run folders are under
+/work/wt5/model5/build/byhand/ (not committed).
+
+#### 1. What was cut (commit 68fd309; the fits regenerated with it, commit 31cd13c; the CPU comment in signoff/majclk.toml, 37487d2 and f040b55)
+
+model/fit.py, step 4 (the oscillator's table and Kvp):
+
+- **The premise.** At a corner the ring's frequency is a function of vbn alone. ring_core's ports are
+  vbn, vsw (the ladder's vmid), ib (from bias), vdd and vss (cells/ring_core.spice); vbp is its own
+  replica loop's node, driven from vbn and vsw; the band bits, vint and vpp - vpn act only inside
+  ring_ctrl (cells/ring_ctrl.spice: the bank's legs, band3's half diode, the two V-to-I pairs), whose
+  one output to the ring is vbn. So f(band, vint, vd) = F(vbn(band, vint, vd)).
+- **What the fit now measures**: ring passes at every band's vmid (16, the same deck and passes as
+  before; they also name the band nearest 800 MHz for the port and the release) and at the map's two
+  ends (band 0 at comp_lo and vlo, band 15 at vhi and comp_hi: 4 passes, deck fit_ring_b, stopped
+  early from the vmid passes as before); vbn by DC sweeps of the same oscillator deck (new deck
+  fit_vbn: per band one sweep of vint over compliance in 20 steps, read at the table's five points
+  by a cubic spline of the sweep, and one 2 x 2 sweep of vpp's and vpn's half-sources at vmid for
+  vd = +-0.05 V). The table's other 60 entries are F at their vbn, F a cubic spline (not-a-knot
+  ends) of ln f over vbn through the 20 passes (fit.frequency_map); Kvp at every band is
+  (F(vbn at +0.05 V) - F(vbn at -0.05 V)) / 0.1 V.
+- **What went**: the 32 vlo/vhi passes and the 12 Kvp passes (deck fit_ring_b, 44 passes) and the
+  32 compliance-edge passes (deck fit_ring_c); Kvp is no longer interpolated between six bands
+  (kvp_between and kvi_vmid are gone, their test replaced by one of the map). 98 transient passes
+  a corner become 26 (4 probe estimates, 16 vmid, 4 map ends, 2 temperatures) plus 32 DC sweeps.
+- Nothing else in the fit changed (the pumps, AC, port, release, temperature and pdgain decks are
+  text for text the same); the model's own closed-loop work (benches/model.py's calibration, DR-2,
+  DR-4, DR-6) is untouched.
+
+#### 2. The premise, checked before the cut (vbn by op, the committed fits' passes)
+
+By hand, build/byhand/ops_C (signoff sim of a throwaway copy of signoff/majclk.toml with one extra
+bench, build/byhand/scratch.toml; 05:33 to 05:45 UTC): a DC op of the oscillator deck (fit.RING_DECK:
+bias, ring_ctrl, ring_core's extraction) at every band and table point and at vd = +-0.05 V (112 ops
+a corner, 122 s at typ at load under 7); the map through the committed fit's 20 passes (every vmid, band 0 at
+comp_lo and vlo, band 15 at vhi and comp_hi) against the committed fit's other 60 transient-measured
+entries and its 6 transient-measured Kvp (build/byhand/check.py):
+
+| corner | vbn over the table (V) | other 60 entries: largest (where) | largest at the bands the eight N use | Kvp at bands 0, 3, 6, 9, 12, 15 (%) |
+|---|---|---|---|---|
+| typ | 0.408 to 0.623 | +0.018 % (band 5, vhi) | +0.018 % (bands 4 to 9) | +0.26 -0.13 +0.24 +0.10 +0.09 +0.09 |
+| slow | 0.411 to 0.672 | +0.108 % (band 13, comp_hi) | +0.068 % (bands 6 to 12: band 11, comp_lo) | +0.36 +0.12 -0.61 +1.12 +1.64 +2.60 |
+| slow_cold | 0.466 to 0.635 | +0.149 % (band 8, comp_lo) | +0.149 % (bands 7 to 10: band 8, comp_lo; band 7 at vlo -0.108 %) | +0.60 -0.17 -1.19 -0.04 +0.28 +0.21 |
+| fast | 0.391 to 0.582 | -0.021 % (band 3, vlo) | -0.021 % (bands 2 to 6) | +0.28 -0.00 +0.16 -0.04 +0.16 +0.07 |
+| fast_hot | 0.347 to 0.640 | -0.157 % (band 15, vlo) | +0.016 % (bands 1 to 7: band 7, vhi) | +0.08 +0.10 +0.05 -0.61 -0.20 +1.11 |
+
+The band 3 halving of ring_ctrl's diode (bands 7 and 8 sit 4 to 6 mV of vbn apart) leaves no step in
+the map: band 7's vhi and band 8's vlo, on either side of it, read within 0.04 % at every corner (slow_cold's
+band 8 vlo +0.039 %, the rest within 0.021 %).
+The interpolant: a not-a-knot spline of ln f (natural ends put typ's band 0 Kvp 0.53 % off, these
+0.26 %); ln f, f or sqrt f over vbn gave the same Kvp to 0.1 % (build/byhand/check2.py), so the Kvp
+differences at slow are not the interpolation's. vbn from the sweeps read through their spline is
+within 0.49 uV of the op at every point (20 steps; 0.44 uV with 40, 19 uV with 10: build/byhand/sw_typ).
+
+Which is nearer the settled ring, where they differ: fine passes (2 ps cap, counted from 10 ns,
+8 periods; build/byhand/truth_slow, truth_slow_cold, stopped after 3 passes each to free the cores):
+
+| point | settled (fine pass) | committed transient (6 ns, 4 periods, ~77 steps a cycle) | the map | the fine pass read at 6 ns, 4 periods |
+|---|---|---|---|---|
+| slow, band 12, Kvp | 395.42 MHz/V | 388.17 (-1.83 %) | 394.55 (-0.22 %) | 388.81 (-1.67 %) |
+| slow, band 10, vd = +0.05 V | 852.360 MHz | | 852.167 (-0.023 %) | 852.604 (+0.029 %) |
+| slow_cold, band 8, comp_lo | 506.794 MHz | 507.345 (+0.11 %) | 508.101 (+0.26 %) | 509.020 (+0.44 %) |
+| slow_cold, band 7, vlo | 491.750 MHz | 493.741 (+0.40 %) | 493.208 (+0.30 %) | 493.881 (+0.43 %) |
+
+So where the map and the committed passes differ most (slow's high bands' Kvp, slow_cold's steep
+bands 4 to 8) the difference is the short passes' own start-up: the kicked ring is still settling at
+6 ns by 0.1 to 0.4 % at slow_cold (attempt 4 saw the same, 3a), and a Kvp from two such passes takes
+the difference of two unlike settlings (1.7 % at slow band 12). The map, built from 20 passes of the
+same kind, carries their error too but not a pair's difference of it.
+
+#### 3. Evidence: the regenerated fits against the committed ones (d8c9b43), and the bench's figures
+
+Runs: the five fits regenerated with the cut's code by `signoff sim signoff/majclk.toml modelfit
+--corner C --out build/byhand/mf1_C` (05:47 to 07:00 UTC, three at a time; the working tree held
+68fd309's code, whose later edits before the commit were docstrings only), committed as 31cd13c. The
+model bench on them at typ: build/byhand/model_typ_after (06:31 to 06:56), **fit_file_differences = 0**.
+"Before": the committed fits at d8c9b43 (kept in build/byhand/fits_committed) through the model bench's
+own code, benches/model.py's main() with the fit read from the file instead of fitted
+(build/byhand/figs.py; folders build/byhand/figs_before_C, 06:51 to 07:08 UTC); "after": the modelfit
+runs' own printed figures (the same code on the new fit).
+
+##### 3a. Fit entries (new / committed - 1)
+
+| corner | bands the eight N use | the 60 entries from the map: largest (where) | largest within the N's bands | Kvp, largest (band) | Kvp within the N's bands | Kvp at bands 0, 3, 6, 9, 12, 15 (%) | anything else |
+|---|---|---|---|---|---|---|---|
+| typ | 4 to 9 | +0.018 % (band 5, vhi) | +0.018 % | +0.66 % (band 5) | +0.66 % (band 5) | +0.26 -0.13 +0.24 +0.10 +0.09 +0.09 | none |
+| slow | 6 to 12 | +0.107 % (band 13, comp_hi) | +0.068 % (band 11, comp_lo) | +3.31 % (band 14) | +1.77 % (band 11) | +0.36 +0.12 -0.61 +1.11 +1.64 +2.60 | gi/gp ratios and chords within 0.2 % (pdgain at code 21, below) |
+| slow_cold | 7 to 10 | +0.149 % (band 8, comp_lo) | +0.149 % (band 8, comp_lo), -0.117 % (band 7, vlo) | -1.19 % (band 6) | -0.94 % (band 8) | +0.55 -0.17 -1.19 -0.04 +0.28 +0.21 | gi_ratio -0.10 %, gp_ratio +0.04 % |
+| fast | 2 to 6 | -0.021 % (band 3, vlo) | -0.021 % | +0.75 % (band 5) | +0.75 % (band 5) | +0.28 -0.01 +0.16 -0.04 +0.16 +0.07 | chords within 0.02 % |
+| fast_hot | 1 to 7 | -0.158 % (band 15, vlo) | +0.016 % (band 7, vhi) | -3.37 % (band 14) | +0.21 % (band 2) | +0.07 +0.09 +0.05 -0.62 -0.21 +1.11 | chords within 0.02 % |
+
+The 20 passes' own entries (every vmid, band 0's comp_lo and vlo, band 15's vhi and comp_hi) are the
+same to the last digit (the same decks and passes); ladder, compliance, Ii, Ip, C_int, Rp, Cp, port
+tau and a, release and drift identical; provenance "measured" says what is measured now.
+
+Tolerances: the table's entries within the short passes' own error against a settled ring (section
+2: 0.1 to 0.4 % at slow_cold, the corner that moved most; attempt 4 took 0.15 % at slow_cold and
+0.26 % at fast_hot on the same argument) and within a pass's time-step error (about 0.05 % at 77 steps
+a cycle, 0.12 % at 55) at the bands any N uses but slow_cold's. Kvp: the rows go as Kvp through the
+proportional path; attempt 4 judged Kvp within 2.6 % at every band an N uses on the figures (3b there);
+here within 1.8 % at the bands the N use (slow band 11), the larger moves at bands no N uses (slow
+14: +3.3 %, fast_hot 14: -3.4 %, both reached only in DR-2's sweep) and the moves go toward the
+settled value where it was measured (slow band 12: section 2).
+
+##### 3b. The model bench's figures, before (committed fit) -> after (new fit)
+
+| corner | bw_mhz over N (largest change) | pm_deg over N (largest change) | lock_us over N | bands over N | trim codes over N | DR-2 (cases locked / all, false unreachable, worst vint margin mV) | DR-4 k error % | DR-6 (stays, lost windows, margin mV) | k0_design |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 2.018..2.111 -> 2.019..2.116 (+0.013, N = 13) | 66.96..68.57 -> 66.97..68.61 (+0.05) | 30.7 -> 30.7 | 4 5 6 6 7 8 9 9, same | 7 7 8 9 10 12 13 15, same | 1458/1458, 0, 348.4 -> 1458/1458, 0, 348.5 | 2.70 -> 2.73 | 1, 0, 398.0 -> 1, 0, 398.0 | 211.9 -> 211.7 |
+| slow | 1.971..2.052 -> 2.006..2.060 (-0.035, N = 16; +0.035, N = 18) | 67.22..68.02 -> 67.39..68.00 (+0.17, N = 16) | 30.7 -> 30.7, N = 16: 31.98 | 6 7 8 9 10 10 11 12, same | 15 17 18 20 22 24 25 27 -> N = 16: 21 | 1374/1374, 0, 291.9 -> 1374/1374, 0, 292.3 | 1.63 -> 1.61 | 1, 0, 98.0 -> 1, 0, 98.1 | 214.2 -> 212.7 |
+| slow_cold | 1.828..2.028 -> 1.827..2.020 (-0.017, N = 14) | 65.74..68.66 -> 65.71..68.64 (-0.10) | 30.7 / 31.98, same at every N | 7 8 8 9 9 9 10 10, same | 2 3 4 6 7 8 10 11, same | 1685/1685, 0, 353.0 -> 1685/1685, 0, 353.2 | 3.19 -> 3.50 | 1, 0, 300.1 -> 1, 0, 300.1 | 233.8 -> 233.9 |
+| fast | 2.080..2.175 -> 2.071..2.188 (+0.014, N = 15) | 66.52..68.30 -> 66.43..68.29 (+0.11) | 30.7 -> 30.7 | 2 3 4 4 5 5 6 6, same | 7 5 4 5 4 6 6 7, same | 1453/1453, 0, 395.0 -> 1453/1453, 0, 395.1 | 3.35 -> 2.97 | 1, 0, 434.5 -> 1, 0, 434.5 | 204.5 -> 203.3 |
+| fast_hot | 2.125..2.186 -> 2.123..2.190 (+0.004) | 67.63..68.27 -> 67.64..68.28 (+0.02) | 30.7 -> 30.7 | 1 2 3 4 4 5 6 7, same | 17 16 16 16 18 19 20 20, same | 1205/1205, 0, 322.7 -> 1205/1205, 0, 322.7 | 1.76 -> 1.76 | 1, 0, 312.4 -> 1, 0, 312.5 | 200.2 -> 199.9 |
+
+Other figures at every corner: vint at each N within 0.11 mV (slow_cold N = 12; 0.06 mV elsewhere);
+port_tau_ns, port_a, release_step_pct, tau_bank_us unchanged; fit_falling_bands 0; trim_min and
+trim_max unchanged (codes 2 to 27 over the corners, RV-11's 2 to 29); ct_bw/ct_pm at N = 16 within
+0.042 MHz and 0.24 deg (slow, its code).
+
+Tolerances and why (attempt 4's, on the same rows):
+- bw, pm where band and code stay: within 0.035 MHz (1.8 % of bw: slow N = 18, band 11, where Kvp
+  moved +1.77 % from kvp_between's interpolated value to the map's; N = 17 and 19 +0.028 and +0.032
+  likewise; 0.017 MHz at the other corners) and 0.11 deg; attempt 4 took 0.04 MHz and 0.12 deg at
+  the same N on the same argument. Against the rows' margins (bw 1.5 to 2.5: the nearest is
+  slow_cold's 1.827, 0.33 MHz over; pm >= 55: 65.7 the least).
+- slow N = 16: Dcount4 183 -> 184, code 22 -> 21, bw 2.047 -> 2.012, pm 67.22 -> 67.39, lock 30.7 ->
+  31.98 us (one lock window of 64 cycles more). A tie between two codes: over DR-4's 32 window phases
+  at N = 16 the committed fit itself picks code 21 (Dcount4 184) in 5 and the new fit in 6 (by hand,
+  seq.Sequencer at seeds 1000 + 37 N + phase); the bench's own seed (16) fell on the other side.
+  Tolerance: one code at a tie (3.3 to 4 % of k) and one lock window, with every row met (lock 31.98
+  is the rows' worst already, at slow_cold; limit 40).
+- DR-2: every case locked, no false unreachable, margins within 0.4 mV; DR-4 within the trim's
+  quantisation (3.50 % the largest, limit 6 %); DR-6 stays locked, margins within 0.2 mV.
+
+##### 3c. What the loop, jitter, spur, duty and logic benches read (N = 16's calibration from the fit)
+
+| corner | band | trim code | vint (mV) | Kvi at the band (MHz/V) | Kvp at the band (MHz/V) |
+|---|---|---|---|---|---|
+| typ | 7 -> 7 | 10 -> 10 | 628.48 -> 628.47 (-0.01) | 542.70 -> 542.89 (+0.03 %) | 531.17 -> 531.63 (+0.09 %) |
+| slow | 10 -> 10 | **22 -> 21** | 488.43 -> 488.47 (+0.04) | 417.80 -> 418.07 (+0.06 %) | 377.85 -> 382.89 (+1.33 %) |
+| slow_cold | 9 -> 9 | 7 -> 7 | 582.28 -> 582.27 (-0.00) | 651.47 -> 651.68 (+0.03 %) | 646.89 -> 646.64 (-0.04 %) |
+| fast | 5 -> 5 | 4 -> 4 | 585.54 -> 585.58 (+0.04) | 750.19 -> 750.96 (+0.10 %) | 673.33 -> 678.41 (+0.75 %) |
+| fast_hot | 4 -> 4 | 18 -> 18 | 694.40 -> 694.36 (-0.03) | 411.31 -> 411.55 (+0.06 %) | 386.40 -> 386.93 (+0.14 %) |
+
+(build/byhand/n16.py: benches/model.py's calibrate at N = 16 with the register's reset K0, seed 16.)
+The loop bench starts its transistor loop at this band, code and vint (vint within 0.04 mV: RV-11's
+settle rests on a few mV); slow's code 21 changes the loop bench's pump gain at slow by one code
+(about 4 % of k) and with it the jitter (slow) and spur (slow, every N's calibration: N = 16's code)
+benches' loop: their figures at slow will move by what one code moves them, not run here (the rows'
+worst figures in the CI run at 5061920: static phase 31.0 ps at slow against 100, spur -69.3 dBc at
+slow against -32, step difference 4.4 % at fast_hot against 20). The duty bench takes no calibration but N; the logic's cocotb bench reads the fits'
+tables (not run here). The bring-up bench on the new fits: row met, 0 wrong verdicts
+(build/byhand/bringup_after, 07:01). tests/test_model.py: 22 passed.
+
+#### 4. CPU a corner, before and after
+
+| corner | before: CI run at 5061920 (README) | before: HEAD (d8c9b43) by hand, same hour | after: modelfit run (wall) | after: model bench run (wall), fit_file_differences | ring decks' transient steps at the cap, before -> after |
+|---|---|---|---|---|---|
+| typ | 14.56 | **29.90** (30.0; 07:00 to 07:30, load 5.5 to 7.5; fit_file_differences = 0 on the committed fit) | 21.29 (39.1; load 9 to 13) | 20.56 (25.0; load 8 to 9), 0 | 99,622 -> 30,473 (-69 %) |
+| slow | 13.48 | **26.77** (26.8; 07:06 to 07:33, side by side with the cut's 15.85, load 5.5 to 7; fit_file_differences = 0 on the committed fit) | 19.02 (23.7) | **15.85 (15.9; load 5.5 to 7), 0** | 88,455 -> 27,165 (-69 %) |
+| slow_cold | 15.67 | | 22.40 (38.6) | | 96,693 -> 28,137 (-71 %) |
+| fast | 16.45 | | 22.01 (25.9) | | 109,329 -> 31,379 (-71 %) |
+| fast_hot | 14.14 | | 20.11 (35.0) | | 102,961 -> 30,471 (-70 %) |
+
+Runs: modelfit build/byhand/mf1_C (05:47 to 07:00 UTC); model build/byhand/model_typ_after (06:31 to
+06:56) and model_slow_after (07:06 to 07:22); HEAD: an export of d8c9b43 (`git archive`, with this
+worktree's build/layout/ring_core.gds, the same cells) run by hand from build/byhand/head_src,
+folders build/byhand/model_typ_head (from 07:00) and model_slow_head (from 07:06).
+
+**How busy.** Every run above ran beside the other helpers' (load average 9 to 13.5 on 8 cores until
+06:40, 5.5 to 10 after); the decks ran 3 to 7 times slower in wall time than alone (fit_ring at typ
+460 s in mf1_typ, 305 s in model_typ_after, 221 s in HEAD's run at 07:00, against 70.5 s in the
+morning's run by hand) and their CPU reads high too (shared cores): the "after" CPU-minutes are not
+comparable with the CI run's, and not with each other across the hour. Same-hour measures:
+- HEAD's run at typ (07:00, load about 7): fit_ring 220.6 s, fit_ring_b (44 passes) 454.9 s,
+  fit_ring_c (32 passes) 237.2 s: the two decks the cut replaces were 3.14 times fit_ring. After
+  (model_typ_after, load 8 to 9): fit_ring 305.1 s, fit_ring_b (4 passes) 39.1 s, fit_vbn 39.4 s:
+  0.26 times fit_ring. So the cut takes out about 2.9 fit_rings a corner: at the morning's by-hand
+  fit_ring (70.5 s at typ) about 3.4 CPU-minutes (200 s); as a share, 635 s of HEAD's run's decks
+  (the two decks less the new ones at HEAD's fit_ring), about 37 % of its wall time.
+- At slow, HEAD and the cut side by side from 07:06 (load 5.5 to 7): HEAD fit_ring 181.9 s, fit_ring_b
+  339.8 s and fit_ring_c 216.6 s (3.06 times fit_ring); the cut fit_ring 204.0 s, fit_ring_b 34.2 s
+  and fit_vbn 34.9 s (0.34 times). The whole fit ("model: fit at slow", wall): **HEAD 1293 s, the cut
+  759 s (-41 %)**, the same hour and load; the whole bench **HEAD 26.77, the cut 15.85 CPU-minutes
+  (-41 %)**.
+- Load-free: the ring decks' transient steps at the step cap, sum of t_stop / t_max over the passes
+  (build/byhand/steps.py: HEAD's model/fit.py and the new one replayed on the same probe and tables;
+  the probe, vmid and temperature decks unchanged), 69 to 71 % fewer a corner; the new vbn deck is
+  16 x 2 DC sweeps (400 points and 32 operating points through gmin stepping).
+Same hour at typ: HEAD 29.90 CPU-minutes (07:00 to 07:30, load 5.5 to 7.5), the cut 20.56 (06:31 to
+06:56, load 8 to 9): -31 % at the higher load. Estimate for a quiet machine: the CI run's 13.5 to 16.5
+less 3.4 a corner, or less 31 to 41 %: **about 8 to 12 CPU-minutes a corner** (not met: budget 5); the steps at the cap (below the same-hour figures)
+say more (69 to 71 % of the ring decks' steps, 4.1 fit_rings at typ against the wall time's 2.9),
+since every pass's own operating point (about 1 s of gmin stepping) does not scale with steps. What is left, by HEAD's same-hour run at typ: fit_ring
+(the 16 vmid passes) 221 s, the port 154 s, the pumps 56 s, the probe 82 s, release 52 s, the pumps'
+gain step (pdgain) about 270 s in model_typ_after, the model's own DR-2/DR-4/DR-6 about 3.4
+CPU-minutes under load (figs_before_typ: 3.36 CPU-minutes for the calibration at every N, DR-2, DR-4
+and DR-6 on a read fit).
+
+#### 5. Tried and not kept
+
+- The vbn sweeps with the band as the outer sweep of one `dc` (band bits from B sources of a swept
+  code, vpn's source mirrored from vpp's): 89.9 s against 66.2 s for one sweep per band
+  (build/byhand/sw4_typ, sw_typ): ngspice still went through gmin stepping at most band changes.
+- 112 separate `op`s instead of sweeps: 122 s at typ at load under 7 (every op through dynamic
+  gmin stepping: about 1.1 s each); the sweeps (32 `dc` commands) took 66 s at load 10 with 40 steps.
+- A natural spline for the map (zero curvature at the ends): typ band 0's Kvp 0.53 % off against
+  0.26 % with not-a-knot ends; ln f, f and sqrt f over vbn gave the same Kvp to 0.1 %.
+- Not tried (no time left for a regeneration): `option noopiter` (every op here goes to gmin
+  stepping after 100 failed Newton iterations: the pumps' 64 ops, every ring pass's own op, the
+  sweeps' first points); the port record, the pumps' step and DR-2/DR-6 (untouched).
+
+#### 6. Left half done, and files the worker may not touch
+
+- The "before" CPU at the same hour was read at typ (HEAD 29.90 CPU-minutes from 07:00 against the
+  cut's 20.56 from 06:31, at a higher load: -31 %) and at slow (side by side: 26.77 against 15.85,
+  -41 %). No run on a quiet machine: the CPU a corner there is an estimate until the pinned CI run
+  reads it.
+- The loop, jitter, spur and logic benches were not run on the new fits; at slow their calibration's
+  code at N = 16 moves 22 -> 21 (3c).
+- signoff/majclk.toml: the model bench's CPU comment updated (commits 37487d2, f040b55); its 45 minutes stay.
+
+### The flow bench, the logic bench and `make test` (branch flow5)
+
+Bound (issue 18, part 2; design review RV-17): the whole `.ci/run` within 180 CPU-minutes and 110
+minutes on two cores. This worker's benches: flow (30.58 CPU-minutes, 17.07 wall, in the CI run at
+5061920), logic (11.27), `make test` (about 12). Worktree /work/wt5/flow5, branch flow5 from main's
+d8c9b43. All runs below are by hand on this project's 8-core machine on 2026-12-24 between 05:32
+and 07:17 UTC, beside the other helpers' runs (load average 8 to 13), so every CPU figure reads
+high against an idle machine (the baseline flow bench read 62.96 CPU-minutes here against 22.66 by
+hand in attempt 4 and 30.58 in the CI run: the same work). Compare figures only within this record.
+Run folders are under /work/wt5/flow5/build/byhand/ (not committed).
+
+#### What was changed (commits 3e13915 and 2299dbf on flow5: benches/flow.py, signoff/majclk.toml's comment)
+
+The kit's KLayout DRC (step 4 of the flow bench): `run_drc.py --run_mode=deep --mp=2` ->
+`--run_mode=flat --mp=1`, the same rule decks and switches otherwise (`--no_density`, the default
+tables, the sg13g2_maximal deck). The bench now also prints `klayout_drc_rules`, the count of rules
+that ran (the report's categories: KLayout makes a rule's category when the rule runs, with or
+without items), as information.
+
+Why, read from the baseline run's logs (build/byhand/flow_before/drc, by hand):
+- `--mp=2` is not "two halves of the rules": run_drc.py then starts one KLayout session a rule
+  table (37 sessions: 14 FEOL tables, 19 BEOL, offgrid, angle, forbidden and pin) in a pool of two,
+  beside one session of the sg13g2_maximal deck. Every table session reads the GDS, counts every
+  layer (layers_def.drc) and derives its shared layers (pwell, n/p active, gates, contacts) again:
+  the smallest table (gatpolyfiller) took 8 s, most of it that overhead; the 37 sessions'
+  spans add to 848 s. `--mp=1` runs all tables in one session (the kit's "main" table) and
+  then the maximal deck: the same rules, the shared work once.
+- No rule runs twice, in either mode: the tables' 590 rule categories and the maximal deck's 272
+  share no name (862 in all, before and after), and the geometry tables (offgrid, angle) run only
+  as their own tables (their decks test `TABLES.include?('main')`).
+- The DRC reads 6_final.gds, which holds the filler cells (sg13g2_fill_1/2, no devices) but no
+  metal fill: ORFS's 6_1_fill step only copies the database (USE_FILL defaults to 0), and every
+  filler layer (Activ, GatPoly, Metal1 to Metal5, TopMetal1/2) holds 0 polygons in the DRC's own
+  log; the density rules stay off (`--no_density`, as before). Nothing changed there.
+- Flat against deep mode: the routed block is one top cell holding every wire over 3,820
+  placements of 76 small cells, so deep (hierarchical) mode has little hierarchy to exploit and
+  pays for its bookkeeping: the maximal deck ran in 437 CPU-seconds flat against 709 deep, the
+  tables in 193 flat against 237 deep, with the same rules and the same result. Flat mode is the
+  kit's reference semantics (deep mode is its speed-up), so it checks no less.
+- Threads: run_drc.py passes `-rd threads=$(--density_thr)`, whose default is `os.cpu_count()`
+  (8, even under the two-core pin, as the tool notes warn). Each deep session ran 9 to 17 threads
+  at 70 to 90 % of one core on this loaded machine. In flat mode without tiles KLayout runs
+  single-threaded, so the setting no longer matters; it was left at the kit's default.
+
+#### Evidence: the same GDS, the same rules, the same result
+
+All on the baseline run's 6_final.gds (HEAD d8c9b43, copied to build/byhand/drcx/6_final.gds),
+`run_drc.py` or the maximal deck by hand (`build/byhand/drcx/run.sh`, `maxonly.sh`: the switches
+run_drc.py passes), CPU by `/usr/bin/time` (user + sys), 2026-12-24 UTC:
+
+| run (build/byhand/drcx/) | what | wall s | CPU s | rules (categories) | items | time (UTC) |
+|---|---|---|---|---|---|---|
+| flow_before/drc (the bench at HEAD) | deep, `--mp=2`: 37 table sessions + maximal, two at a time | 1125 (05:54:22 to 06:13:07); the sessions' spans: tables 848 (8 to 147 each), maximal 1090 | not measured alone (see "CPU before and after") | 862 | 0 | 05:54 |
+| e1_main_deep | deep, `--mp=1`, tables only | 288 | 237.1 | 590 | 0 | 06:14 |
+| e5_main_flat | flat, `--mp=1`, tables only | 244 | 193.3 | 590, the same names | 0 | 06:27 |
+| e3_max_deep8 | the maximal deck alone, deep, threads 8 | 834 | 709.0 | 272 | 0 (292 rule lines, every one 0) | 06:22 |
+| e2_max_flat | the maximal deck alone, flat | 519 | 436.7 | 272 | 0 (the same 292 lines, same order) | 06:16 |
+| e6_mp1_flat | the new command: flat, `--mp=1`, tables then maximal | 531 | 503.9 | 862, the same names | 0 | 06:33 (load 8 to 10 by then) |
+
+Tolerance: the DRC result is a count; it must be 0 items, and the rules that ran (categories) must
+be the same 862 names. Met: both hold in every run above.
+
+The flow bench's figures (before: the bench by hand at HEAD d8c9b43, build/byhand/flow_before,
+05:32 to 06:16 UTC, load 10 to 13; the README's CI run at 5061920 reads the same figures; after:
+the bench by hand at 3e13915, `SIGNOFF_DIR=build/byhand/flow_after python3 benches/flow.py`,
+06:44 to 07:16 UTC, load 7 to 10, exit 0). ORFS left the same routed design in both runs (6_final.v,
+6_final.def and 6_final.spef equal, dates aside), so the DRC read the same layout:
+
+| figure | before (flow_before, HEAD d8c9b43) | README (CI at 5061920) | after | tolerance |
+|---|---|---|---|---|
+| setup_slack_ns | 0.2769 (slow; fast 1.5231) | 0.2769 | 0.2769 (slow; fast 1.5231) | equal |
+| hold_slack_ns | 0.0686 (fast; slow 0.0887) | 0.0686 | 0.0686 (fast; slow 0.0887) | equal |
+| violations (drt, klayout DRC, antennas, unrouted, slew, cap, fanout) | 0 (every one 0) | 0 | 0 (every one 0) | 0 |
+| lvs_errors | 0 | 0 | 0 | 0 |
+| instances, die_area_um2 | 20767, 142706.4 | | 20767, 142706.4 | equal |
+| klayout_drc_rules (new) | 862 (the report's categories, read by hand) | | 862 | not fewer |
+| cpu_minutes, wall_minutes | 62.96, 44.19 (load 10 to 13) | 30.58, 17.07 | 44.95, 31.88 (load 7 to 10) | |
+
+#### Where the flow bench's time goes (baseline, read by hand from the logs)
+
+ORFS 1,889 CPU-seconds (user + sys from each stage's log) of the bench's 3,778: detailed route
+1,534, global route 179, place and CTS under 80, synthesis 17. The kit's DRC 18.75 minutes of wall
+(its maximal deck's session 1,090 s of it), LVS 204 s, the two STA sessions 11 s.
+
+Detailed route: four iterations, 1,259 -> 565 -> 557 -> 0 violations (Metal2 spacing and shorts
+near the cells' Metal1 pins). Iterations 0 to 2 are the router's rip-up-everything passes and cost
+the same each (455, 385, 407 CPU-seconds here); iteration 3 (DRC-only rip-up) cleans the rest
+in 134. So the time is not spent on a tail of violations, and neither the iteration cap (64) nor
+`-droute_end_iter` would change it. The die (378 um square at 45 % core utilisation; global
+routing used 32 % of Metal2 and 21 % of Metal3) is not congested. The tracks (flow/make_tracks.tcl)
+lie on the rows' grid: row origin (17.76, 18.90) um = 37 x 0.48 and 45 x 0.42. Pin access runs
+twice: once in global routing (ORFS's global_route.tcl, 141 CPU-seconds) and again in detailed
+routing (130 CPU-seconds); `detailed_route -no_pin_access` would reuse the first, but global
+routing's repair resizes a cell after it (one SizeUpMove and a pin swap in this run), so the stored
+access points are stale: not tried.
+
+#### Tried and not kept, and not tried
+
+- Deep mode with `--mp=1` (e1): the same rules and result, 237 against 193 CPU-seconds for the
+  tables; flat kept.
+- A floorplan change for the router (a higher CORE_UTILIZATION or PLACE_DENSITY, fewer and
+  shorter wires): not tried. A full ORFS run to route took 22 minutes of wall on this loaded
+  machine and every figure (slack at both corners, antennas, DRC, LVS, and the gate-level bench's
+  routed netlist) would need a rerun; it did not fit the time box. It is the one lever left on
+  the route's 1,534 CPU-seconds.
+- LVS (run_lvs.py deep, 204 s): not changed or measured in flat mode.
+- logic (benches/logic.py, Icarus, 22 tests): read, not run (cocotb is not installed on this
+  machine and a profile plus a full rerun did not fit). Its cost is per reference cycle in Python
+  (the time model and a dozen or more signal reads a cycle); seven tests (lock detection, the four DR-5
+  tests, the two case-3 tests) each calibrate and lock N = 16 at the nominal parameters from reset
+  before their own part, and the five DR-2 corner tests calibrate up to 165 targets each (15 band pairs, 8 + 3 points). Every
+  test and case stays; Icarus to Verilator was not tried (tb_top's run-time real delays would need
+  `--timing`, and a changed simulator needs the whole bench's figures shown equal).
+- `make test`: no deck runs twice (tests/test_blocks.py runs each block bench once, lru_cache);
+  tests/test_cocotb_short.py repeats the logic bench's test_sequencer and test_trim (about 8 s),
+  kept as `make test`'s quick check. Nothing cut beyond attempt 4's decks.
+
+#### CPU before and after
+
+| what | before | after |
+|---|---|---|
+| the kit's DRC step, wall (the bench's own runs) | 1,125 s (05:54:22 to 06:13:07) | 633 s (07:03:03 to 07:13:36) |
+| the kit's DRC step, CPU (same GDS) | not measured alone: the maximal deck deep 709 CPU-s (e3) plus 37 deep table sessions whose spans add to 848 s; from the two runs' totals, about 1,500 to 1,600 CPU-s (below) | 504 CPU-s (e6, by `/usr/bin/time`) |
+| ORFS (user + sys of its stage logs) | 1,888.8 CPU-s (route 1,534.1) | 1,808.5 CPU-s (route 1,464.5): the same work, less load |
+| the rest of the bench (DRC, LVS, STA, the script) = cpu_minutes less ORFS | 1,888.8 CPU-s | 888.5 CPU-s |
+| the flow bench, cpu_minutes | 62.96 (load 10 to 13) | 44.95 (load 7 to 10) |
+| the flow bench, wall_minutes | 44.19 | 31.88 |
+
+Reading: the rest of the bench fell by 1,000 CPU-seconds between the two runs, and the DRC step is
+the only step that changed; the load fell too (13 to 7), which lowers every figure a little (ORFS
+by 4 %), so the DRC's own saving is about 900 to 1,000 CPU-seconds here. On the CI run's scale
+(the flow bench read 30.58 there against 62.96 here, a ratio of about 0.49) that is about 7 to 8
+CPU-minutes of the flow bench's 30.6: an estimate, not a run. The flow bench keeps every step,
+rule and figure; it now prints klayout_drc_rules = 862 besides.
+
+Outcome: the flow bench's kit DRC cut to about a third of its CPU (flat mode, one part), with the
+same 862 rules and 0 items on the same layout; every flow figure equal (setup 0.2769 ns, hold
+0.0686 ns, 0 violations, 0 LVS errors). Detailed routing (about half the bench now) is unchanged:
+its cost is three full rip-up passes, not a tail of violations; the floorplan lever was not tried.
+The logic bench and `make test`: read, nothing changed (above).
+
+### The spur, duty, bands and jitter benches (branch ds5)
+
+Worker ds5, from main at d8c9b43, worktree /work/wt5/ds5. All runs by hand at slow (bands also at
+fast) on d8c9b43's cells and committed fits, 2026-12-24 05:32 to 07:22 UTC, with `make layout`
+first; at most two ngspice processes of this worker at a time (but for a few seconds of scratch .ac
+decks), the machine's 8 cores shared with other workers (load average 3.8 to 12.4, read with
+`uptime` at each start), so every CPU-minute below reads
+high against a CI run's (the spur bench at HEAD: 43.6 by hand against 19.9 in the CI run at
+5061920). Where the load makes CPU time noisy, the load-free measure is given beside it: time
+points, Newton iterations and equations from ngspice's `rusage all` on copies of the decks.
+Run folders are under /work/wt5/ds5/build/byhand/ (not committed).
+
+Summary (CPU-minutes; "CI" is the README's run at 5061920 on 8 cores; the by-hand figures read
+about 2.2x a CI run's on this loaded machine, so the ratio is the measure):
+
+| bench | CI at 5061920 | budget | what was cut | by hand before -> after | load-free | estimate for a CI run |
+|---|---|---|---|---|---|---|
+| spur (slow) | 19.9 | 6 | ring_core -> its measured pin load | 43.6 -> 33.6 (side by side, load 10 to 12) | equations 2444 -> 1848, PSP 553 -> 415, equal points and iterations | about 15: not met |
+| duty (50 samples) | 18 | 10 | short + full pass -> one transient with cpin, the early reading, a vint step and the window | samples 1 to 10: 7.08 -> 6.38 (457abb3) -> 3.80 (4edfdfc), loads 10-11, 7-9, 4-5 | sample 2: iterations 7350 -> 6421 -> 5846 (-20 %) | about 14.3: not met |
+| bands (a corner) | 4.15 to 5.58 | 4 | DR-6's pass at the corner's own temperature run once (slow, fast, slow_cold, fast_hot) | slow 9.66 -> 9.55, fast 11.79 -> 11.81 (noise) | review passes 9 -> 8; review.sp 153 -> 135 s, 179 -> 152 s | 0.1 to 0.15 less a corner: not met at four corners |
+| jitter (slow, typ) | 7.16, 8.10 | 8 | nothing | - | - | unchanged: typ 0.1 over |
+
+Commits on branch ds5 (from d8c9b43): c5ef470 and 8655dbf (spur), 457abb3, 4edfdfc and 863b678
+(duty), 15800d1 (bands). Each bench's comment in signoff/majclk.toml and its docstring say what
+was cut; no time-out was changed.
+
+Tried and not kept: the duty bench's cpin transient at a 100 ps or 40 ps cap (cpin 1.5 and 1.0 %
+high). Not tried (leads): ring_ctrl's input load in the spur decks modelled the same way (about
+20 % more of that deck, if its ripple path is shown not to matter); bands' and jitter's repeats
+listed in their sections were judged not cuttable without changing what they read.
+
+#### spur (benches/spur.py), commits c5ef470 and 8655dbf (the same deck text, a comment): ring_core as its pins' measured load
+
+What was cut. Each N's two decks (the offset probe, 7 + 7 cycles, and the closed loop, 4 + 10
+cycles) carried the drawn ring_core, outputs shorted pairwise, only as the load of vbn (ring_ctrl's
+output), vmid and ib3: 139 of the deck's 553 PSP devices and 389 extracted capacitors, on no node
+that the spur reads (vint, vpp, vpn). Now one deck a run (ringload.sp: bias, ring_ctrl and the drawn
+ring_core, vint and the band of each N set by `alter`, vpp = vpn = vcm) reads ring_core's
+admittance at fref at each of its three pins (.op, then .ac with 1 A into the pin behind a 0 V
+series source, one pin at a time), and the spur decks carry on vbn and vmid the capacitance read
+there and on ib3 ring_core's own ib diode (its DC current and gm) beside that pin's capacitance.
+ring_ctrl stays transistors (it is the read nodes' own load and its ripple path). The run prints the
+load at each N (load_vbn_nNN_pf etc.). MAJCLK_SPUR_RING_CORE=1 (by hand) puts ring_core back.
+
+The load, measured (build/byhand/vbnload, scratch .ac decks at N = 12's point, and the bench's own
+ringload.sp):
+
+| pin | at fref | over frequency and N | DC |
+|---|---|---|---|
+| vbn | 1.036 pF (N = 12) to 1.091 pF (N = 19), following vbn | 1.032 pF at 1 MHz, 1.05 at 100 MHz, a peak of 1.18 pF near 250 MHz, 0.96 pF at 10 GHz; real part -2 nS at 1 MHz, -8 uS at fref, -88 uS at 160 MHz (susceptance 0.33 and 1.1 mS): left out, printed | 0.14 nA (gate leakage; 0.3 nS): left out |
+| vmid (vsw) | 4.34 fF | 4.0 to 5.5 fF | 1 pA |
+| ib3 | 48.5 fF | 43 to 49 fF, G 87 to 113 uS | the diode's 11.7 uA: kept as the diode (2u/1u, ring_core's XMib) |
+
+The diode's own gate is counted twice on ib3 (about 15 fF on a bias leg the spur does not read).
+
+Evidence (before: build/byhand/spur_slow_head, the bench at d8c9b43, `signoff sim
+signoff/majclk.toml spur --corner slow`, 05:32 to 06:27 UTC; after: build/byhand/spur_slow_load,
+this commit's bench before its docstring was finished, 05:41 to 06:23 UTC; side by side, load 9.6 to
+12.4):
+
+| figure (slow) | before | after | change | tolerance (why) |
+|---|---|---|---|---|
+| spur_dbc (row ref_spur, N = 16) | -69.3254 | -69.3254 | 0 | 0.5 dB (the bench's own halves check is 0.5 dB; the row's margin 37 dB) |
+| spur_worst_dbc / _n | -69.3254 / 16 | -69.3254 / 16 | 0 | 0.5 dB |
+| spur_nNN_dbc, N = 13..19 | -78.515, -88.554, -73.569, -69.325, -78.238, -72.315, -69.422 | the same to 4 digits after the point | 0 | 0.5 dB (1 dB under FLOOR_DBC -75, where the halves need not agree) |
+| spur_n12_dbc | -79.169 | -79.273 | -0.104 | 1 dB (under FLOOR_DBC) |
+| every harmonic k = 1..3 and each half, N = 12 | | | -0.08 to -0.12 dB | 1 dB |
+| static_phase_nNN_ps, N = 13..19 | 8.573, 1.977, 13.264, 18.543, 7.026, 13.044, 16.511 | within 1e-5 ps | 0 | 0.5 ps (the bench's halves and residual checks are 1 ps) |
+| static_phase_n12_ps | 8.631 | 8.534 | -0.097 | 0.5 ps |
+| probe_phase_nNN_ps | N = 12: 7.653 | 7.502 | -0.152; N = 13..19 0 | 0.5 ps |
+| probe_vd_nNN_uv | N = 12: 108.07 | 106.38 | -1.7 (1.6 %); N = 13..19 within 0.001 | 5 % (sets the loop's start) |
+| residual_phase_nNN_ps | -0.37 .. -0.93 | the same but N = 12 -0.766 -> -0.655 | +0.11 | bench's check 1 ps |
+| ripple_vint, ripple_vd, df_k, drift, split int/prop | | N = 13..19 within 1e-4 relative; N = 12 within 1.7 uV, 0.1 dB | | as their spur |
+| halves (settled checks) | all settled | all settled | | bench's own |
+| port_db_kK | | equal | | |
+
+Why N = 12 alone moved: it is the N whose settling was marginal in attempt 4 (it failed the check
+with the cut probe); its probe read 0.15 ps and 1.7 uV differently, the loop started from there.
+At the other seven N the figures agree to 4 to 6 digits, so vbn's load reaches the read nodes
+not at all at this resolution.
+
+CPU (the bench's cpu_minutes): before 43.62, after 33.62 (-23 %), the two runs side by side at
+load 9.6 to 12.4; a N's wall time 331 to 421 s before, 269 to 329 s after. Load-free: N = 16's loop
+deck cut to 60 ns, run twice each way one after the other (build/byhand/rus, 06:27 to 06:30 UTC,
+load 11): 1451 time points and 4026 transient iterations both ways, 2444 -> 1848 circuit
+equations, PSP devices 553 -> 415; transient time 34.4 and 37.3 s -> 30.6 and 26.6 s. At the CI
+run's 19.9 for the bench this is about 15 CPU-minutes. Budget 6: **not met**.
+
+What would take more (not done, a lead): ring_ctrl's input load on vint, vpp and vpn modelled the
+same way (82 PSP devices more, about 20 % of what is left); the brief keeps ring_ctrl in
+transistors where its ripple path matters, and whether it does was not measured here (the result
+above says the path through vbn does not).
+
+#### duty (benches/duty.py), commits 457abb3 and 4edfdfc: the early reading, the window and cpin in one transient
+
+What was cut (each sample repeated it; the sample count stays 50). A sample ran two transients, each
+from its own operating point: the short pass (8.1 ns, kicked at 200 uA: the frequency over 2 periods
+from 3.5 ns at the fit's vint, and cpin) and the full pass at the secant's vint (24.1 ns, kicked at
+50 uA: the window of 4 periods from 18 ns). The full pass repeated the ring's start-up and d2s's
+settling that the short pass had already begun. Now:
+- cpin is read in its own 4.9 ns transient with the ring unkicked at its operating point (the flop's
+  two clock edges alone move; 270 quiet points at the deck's 20 ps cap);
+- each pass is one transient: kicked at 200 uA at 0.5 ns, the early frequency over 2 periods from
+  3.5 ns, `stop when time = 8.1 ns`, vint stepped by the secant (`alter` of its DC source), `resume`,
+  the window 4 periods from 18 ns as before (so d2s is read at the same time after the kick, about
+  10 ns after the step). A window off by more than F_TOL starts the next pass from the window's
+  secant point (N_PASS 3 such passes; before: the short one and three full ones).
+What it reads differently: the kick before the window is 200 uA instead of 50 uA (attempt 4 read
+about +0.03 points at a given time from the larger kick), and the ring runs 8 ns at the fit's vint
+before the step.
+
+Evidence (samples 1 to 10 of the row's 50, the same seeds: `signoff sim signoff/majclk.toml duty
+--corner slow --samples 10 -j 1`; before build/byhand/duty_head10, the bench at d8c9b43, 06:24 to
+06:32 UTC, load 10 to 11; after build/byhand/duty_new10, this commit's bench, 06:40 to 06:47 UTC,
+load 7.4 to 9.0):
+
+| sample | duty before | after | change | f (MHz) before / after | cpin (fF) before / after | CPU-min before / after |
+|---|---|---|---|---|---|---|
+| 1 | 51.2483 | 51.2554 | +0.007 | 947.08 / 946.41 | 3.5205 / 3.5200 | 0.62 / 0.43 |
+| 2 | 50.8356 | 50.8545 | +0.019 | 947.17 / 946.51 | 3.5469 / 3.5465 | 0.49 / 0.62 |
+| 3 | 50.6786 | 50.7042 | +0.026 | 949.87 / 949.97 | 3.5207 / 3.5147 | 0.59 / 0.63 |
+| 4 | 51.0324 | 51.0499 | +0.018 | 948.58 / 948.30 | 3.5506 / 3.5480 | 0.77 / 0.82 |
+| 5 | 50.7332 | 50.7423 | +0.009 | 948.22 / 947.59 | 3.5350 / 3.5291 | 0.65 / 0.48 |
+| 6 | 51.2463 | 51.2566 | +0.010 | 947.30 / 946.88 | 3.5745 / 3.5765 | 0.62 / 0.44 |
+| 7 | 51.0666 | 51.0944 | +0.028 | 952.63 / 953.40 | 3.5446 / 3.5437 | 1.17 / 0.96 |
+| 8 | 50.8505 | 50.8475 | -0.003 | 948.79 / 948.16 | 3.5654 / 3.5641 | 0.75 / 0.61 |
+| 9 | 51.2930 | 51.3050 | +0.012 | 950.20 / 950.20 | 3.5489 / 3.5493 | 0.73 / 0.74 |
+| 10 | 51.1547 | 51.1857 | +0.031 | 951.45 / 952.10 | 3.5282 / 3.5198 | 0.69 / 0.65 |
+
+Tolerances: 0.05 points a sample (attempt 4's; the row's margin 3.3 points), the frequency within
+F_TOL (0.5 %, the bench's own acceptance), cpin 0.5 %. Every sample within them: the duty +0.016 on
+average (-0.003 to +0.031), the frequency -0.67 to +0.77 MHz, cpin -0.008 to +0.002 fF; one pass each
+(before: the short one and one full). f_fit_mhz within 0.14 MHz, vint_v within 0.0003 V,
+duty_div_pct -0.03 to +0.20 (a record). The ten's mean +- 3 sigma: 50.336 to 51.692 % before, 50.352
+to 51.707 % after. The row's 50 samples after (build/byhand/duty_new50, `--samples 50 -j 1`, 06:47
+to 07:19 UTC, load 7 to 9): mean +- 3 sigma 50.172 to 51.742 % (mean 50.957, sigma 0.262) against
+50.168 to 51.718 in the README's results table (the CI run at 5061920): +0.004 and +0.024 (tolerance
+0.1 point on the statistic, attempt 4's); samples 19 and 20 took two passes, the rest one. Sample 50
+of that run started after the next change (below) was written into the file, so it ran that
+version; without it, 49 samples: 50.171 to 51.750 %. CPU of the 50: 31.2 minutes (0.37 to 1.08 a
+sample) at load 7 to 9.
+
+CPU: the ten 7.08 -> 6.38 CPU-minutes (-10 %; the before run at a higher load). Load-free, sample
+2's deck by hand with `rusage all` (build/byhand/dh and dx, 06:36 to 06:40 UTC): transient iterations
+6226 -> 5297, total iterations with the two operating points each 7350 -> 6421 (-13 %), time points
+1661 -> 1508 (270 of them the quiet cpin transient). At the CI run's 18 for the 50 this is about 16.
+Budget 10: **not met**.
+
+Tried and not kept: the cpin transient at a 100 ps or 40 ps cap (88 or 154 points instead of 270):
+cpin read 1.5 % and 1.0 % high (3.601 and 3.583 against 3.546 fF), so it keeps the deck's 20 ps.
+
+Then (commit 4edfdfc) the cpin transient and the first pass as one transient: the first pass
+stops at 4.9 ns, reads cpin, sets the load's capacitor and the kick's amplitude by `alter`, and
+resumes; the kick at 5.5 ns and every time of a pass 5 ns later (a second or third pass keeps the
+quiet start). `alter` of a capacitor mid-run keeps its charge (a scratch RC deck: the node jumps by
+C_old/C_new), so clk_out takes a step while the ring is not running, which d2s drives back before
+the kick. One operating point a sample instead of two. Sample 2's deck by hand (build/byhand/dm,
+07:17 UTC): total iterations 5846 (6421 at 457abb3, 7350 at d8c9b43), transient iterations 5284,
+time points 1508, duty 50.8539, cpin 3.54647 (as at 457abb3).
+Evidence, samples 1 to 10 (build/byhand/duty_opm10, `--samples 10 -j 2`, 07:18 to 07:22 UTC, load
+3.8 to 5.3), against d8c9b43's bench (duty_head10):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| duty before | 51.2483 | 50.8356 | 50.6786 | 51.0324 | 50.7332 | 51.2463 | 51.0666 | 50.8505 | 51.2930 | 51.1547 |
+| duty after (4edfdfc) | 51.2548 | 50.8422 | 50.7053 | 51.0506 | 50.7442 | 51.2569 | 51.0938 | 50.8465 | 51.3034 | 51.1894 |
+| change | +0.007 | +0.007 | +0.027 | +0.018 | +0.011 | +0.011 | +0.027 | -0.004 | +0.010 | +0.035 |
+| f (MHz) after | 946.31 | 946.68 | 950.01 | 948.33 | 947.56 | 946.93 | 953.50 | 948.20 | 950.21 | 952.26 |
+| CPU-min after | 0.38 | 0.38 | 0.42 | 0.38 | 0.31 | 0.30 | 0.47 | 0.37 | 0.34 | 0.45 |
+
+All within 0.05 points; frequencies within F_TOL; cpin equal to 457abb3's (3.5147 to 3.5765 fF); one
+pass each; the ten's mean +- 3 sigma 50.348 to 51.709 % (50.336 to 51.692 before). CPU of the ten
+3.80 minutes at load 4 to 5 (7.08 at d8c9b43 at load 10 to 11: the loads differ too much to read the
+ratio from these; the iterations say -20 %). At the CI run's 18 for the 50, by the iterations about
+14.3. The row's 50 samples were not run again on 4edfdfc (duty_new50 is 457abb3's, but for its
+sample 50): **not done**, for the lead's next run.
+
+#### bands (benches/bands.py), commit 15800d1: DR-6's pass at the corner's own temperature run once
+
+What was cut. The review deck ran DR-6's two passes at -40 C and 125 C beside mid, with mid's step,
+stop and circuit, and `option temp` after the pass's reset. At slow and fast_hot (125 C) and at
+fast and slow_cold (-40 C) one of the two is mid again: the same deck, the same temperature, and
+(attempt 4's table) dr6_t125_pct 0.00 at slow and fast_hot, dr6_tm40_pct 0.00 at fast and slow_cold.
+That pass is no longer run: mid's frequency stands for it (SIGNOFF_TEMP says the corner's own
+temperature; without it both passes run). One review pass of nine fewer at four corners; typ (27 C)
+runs both. The passes of that deck are independent (each after `alterparam` and `reset`), so no other
+figure can move.
+
+Evidence at slow (before build/byhand/bands_slow_head, the bench at d8c9b43, 06:30 to 06:41 UTC,
+load 9 to 11; after build/byhand/bands_slow_new, 06:42 to 06:52 UTC, load 7.7 to 9.1): all 86
+figures equal to the last printed digit, among them dr6_tm40_pct 28.5243, dr6_t125_pct 0,
+dr6_drift_span_pct 28.5243, low_mhz, high_mhz, overlap_pct, the 32 band points and the port's fit;
+review.sp 153.4 -> 134.5 s of wall (9 -> 8 passes), the whole bench 612 -> 588 s of wall, cpu_minutes
+9.66 -> 9.55 (inside the load's noise; at the CI run's 4.2 for slow, about 0.1 to 0.15 CPU-minutes a
+corner). At fast (the -40 C pass; before build/byhand/bands_fast_head, 06:52 to 07:05 UTC, after
+bands_fast_new, 07:05 to 07:17, load 6.8 to 9): all 86 figures equal to the last printed digit
+(dr6_tm40_pct 0, dr6_t125_pct 8.60785), review.sp 178.7 -> 151.5 s, cpu_minutes 11.79 -> 11.81
+(noise). Tolerance: equal (the same deck less one independent pass). Commit 15800d1.
+
+Budget 4 a corner: the CI run at 5061920 read 4.15 (slow) to 5.58 (fast); this cut takes about
+0.1 to 0.15 of that at four corners: **not met** at fast, slow_cold, typ, fast_hot by the CI run's
+figures.
+
+Other repeats looked at in bands, not cut: seven decks each read the kit's models (the comp deck's
+whole run is 5.5 to 6.1 s with its two DC sweeps, release.sp 2.7 to 3.9 s: a parse is a few seconds,
+about 3 % of the bench); the review's mid and the port deck's f0 are the same band and vint but read
+differently (2 periods after 12 ns at 50 steps a cycle against the port's settled record at 20 ps),
+and DR-6's differences need mid read with its own step and stop, so neither stands for the other;
+release.sp's C_VBN (0.25 pF, "ring_core's tail and sref gates") is about a quarter of the load
+ringload.sp measures on vbn at slow (1.04 to 1.09 pF): vbn is a diode's low-impedance node (a pole
+near 30 MHz with either value), so the microsecond release figures should not see it, but the
+comment's value is off; not changed here (a figure change, not a cut: for the lead).
+
+#### jitter (benches/jitter.py, benches/ringnoise.py): nothing cut
+
+Looked at: the six ring transients are nearly all of it (attempt 4: base 125 s and kick 125 s at
+100 steps a cycle, d1, d2, t1, t2 about 65 s each at 50, at slow). Each starts from its operating
+point and settles 30 ns (about 180 of their 1,330 ns); sharing that start would need a saved state
+(ngspice keeps none for its OSDI devices; `.ic` on every node would change the base and kick runs'
+shared time points, which attempt 4 found worth 1 % of gamma_dc). The base and kick runs are the
+same transient up to the first kick, but ngspice cannot fork one. The two amplitudes are the bench's
+own linearity check and the tones' frequencies set k_tail (12 % from 20 to 100 MHz), so the drain
+and tail records cannot share a record at other tones. No run was made; the bench is unchanged.
+The CI run at 5061920 read 7.16 (slow) and 8.10 (typ) CPU-minutes against a budget of 8.
+
