@@ -107,9 +107,12 @@ FTARGET = N * FREF
 # 9.22 / 9.55 at typ and 27.67 / 27.84 at slow (27.75 against the CI run's 31.04). Against the CI
 # run at 5061920 (0.6 us, the old start) typ's step error moved +1.35 points (1.22 -> 2.56 %) and
 # fast_hot's signed static phase 14 ps (+6.9 -> -7.0: that run's own trace still fell 0.3 ps a
-# cycle). No run at 0.6 us with the mended start was made, nor any at slow_cold and fast, so the
-# settling stays at 0.6 us until those runs show the cut
-SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.6"))
+# cycle). The mended start at 0.6 us and at 0.2 us on the same commit at all five corners (the lead's
+# runs by hand, build/byhand/s06_C and s02_C at 3c8fdf0, the regenerated fits, 2026-12-24 07:23 to
+# 08:20 UTC; docs/attempts/ci_time.md, attempt 5): the static phase within 3.6 ps (fast; 0.45 to
+# 1.2 ps elsewhere) of RV-5's 5, up - dn within 3.0 ps, the step error within 0.6 points, the
+# window's halves within 0.7 ps at 0.2 us: the settling is 0.2 us again
+SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.2"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
 # fixed), so 10 cycles (was 50, then 20) suffice, and their halves still show a reading that moves
 WINDOW_CYCLES = int(os.environ.get("MAJCLK_WINDOW_CYCLES", "10"))
