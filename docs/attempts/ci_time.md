@@ -1132,6 +1132,58 @@ that figure.
   kit's sg13g2_pycell_lib (its __init__ writes and removes a fixed /tmp file, so helpers running
   `make layout` at the same moment race); the rerun passed. The kit's file was not touched.
 
+### The loop's settling with the mended start (the lead's runs on the merged tree)
+
+The loop worker's runs could not separate the mended start from the settling cut (its section 3).
+On the merged tree (commit 3c8fdf0: the mended probes, and the fits regenerated from f(vbn)), the
+loop bench by hand at every corner, once at 0.6 us and once at 0.2 us of settling
+(`MAJCLK_SETTLE_US=0.6` or `0.2`, `MAJCLK_JOBS=1`, `signoff sim signoff/majclk.toml loop --corner C
+--out build/byhand/s06_C` and `s02_C` in the lead's tree), all ten side by side from 07:23 UTC on
+2026-12-24 (load about 10 on 8 cores until 08:05, then falling; the last ended 08:18):
+
+| corner | figure | 0.6 us (s06_C) | 0.2 us (s02_C) | change | tolerance | within? |
+|---|---|---|---|---|---|---|
+| typ | static phase, signed (ps) | 10.55 | 9.32 | -1.23 | RV-5: 5 ps | yes |
+| typ | window halves (ps) | 10.31 / 10.79 | 9.153 / 9.488 | | HALF_AGREE_PS 5 | yes |
+| typ | up - dn, signed (ps) | 1.799 | 0.4093 | -1.39 | 5 ps | yes |
+| typ | step error (% of 0.5 ns) | 2.762 | 2.61 | -0.152 | about 1 point | yes |
+| typ | step overshoot (ps) | 60.33 | 60.78 | +0.453 | - (the record's last cycle) | - |
+| typ | power (mW) | 5.202 | 5.202 | +0 | 1 % | yes |
+| typ | wall / CPU minutes | 55.0 / 45.94 | 46.83 / 36.82 | | | |
+| slow | static phase, signed (ps) | 28.75 | 27.79 | -0.97 | RV-5: 5 ps | yes |
+| slow | window halves (ps) | 28.67 / 28.84 | 27.71 / 27.86 | | HALF_AGREE_PS 5 | yes |
+| slow | up - dn, signed (ps) | 16.51 | 15.37 | -1.14 | 5 ps | yes |
+| slow | step error (% of 0.5 ns) | 1.389 | 1.322 | -0.0665 | about 1 point | yes |
+| slow | step overshoot (ps) | 52.22 | 52.69 | +0.473 | - (the record's last cycle) | - |
+| slow | wall / CPU minutes | 47.02 / 37.63 | 37.0 / 28.12 | | | |
+| slow_cold | static phase, signed (ps) | 39.28 | 39.73 | +0.453 | RV-5: 5 ps | yes |
+| slow_cold | window halves (ps) | 39.35 / 39.21 | 39.5 / 39.97 | | HALF_AGREE_PS 5 | yes |
+| slow_cold | up - dn, signed (ps) | 33.05 | 33.32 | +0.276 | 5 ps | yes |
+| slow_cold | step error (% of 0.5 ns) | 2.19 | 2.135 | -0.0548 | about 1 point | yes |
+| slow_cold | step overshoot (ps) | 46.75 | 46.69 | -0.06 | - (the record's last cycle) | - |
+| slow_cold | wall / CPU minutes | 49.09 / 39.29 | 40.22 / 29.56 | | | |
+| fast | static phase, signed (ps) | 7.053 | 3.418 | -3.63 | RV-5: 5 ps | yes |
+| fast | window halves (ps) | 6.653 / 7.454 | 3.09 / 3.746 | | HALF_AGREE_PS 5 | yes |
+| fast | up - dn, signed (ps) | 1.547 | -1.423 | -2.97 | 5 ps | yes |
+| fast | step error (% of 0.5 ns) | 3.204 | 2.625 | -0.579 | about 1 point | yes |
+| fast | step overshoot (ps) | 73.96 | 75.98 | +2.02 | - (the record's last cycle) | - |
+| fast | wall / CPU minutes | 51.9 / 42.2 | 42.3 / 32.92 | | | |
+| fast_hot | static phase, signed (ps) | -6.54 | -7.572 | -1.03 | RV-5: 5 ps | yes |
+| fast_hot | window halves (ps) | -6.628 / -6.453 | -7.699 / -7.444 | | HALF_AGREE_PS 5 | yes |
+| fast_hot | up - dn, signed (ps) | -9.963 | -10.91 | -0.948 | 5 ps | yes |
+| fast_hot | step error (% of 0.5 ns) | 3.436 | 3.417 | -0.0183 | about 1 point | yes |
+| fast_hot | step overshoot (ps) | 69.63 | 70.24 | +0.611 | - (the record's last cycle) | - |
+| fast_hot | wall / CPU minutes | 47.82 / 38.79 | 39.21 / 29.85 | | | |
+
+Every figure moves within its tolerance; the window's halves agree within 0.7 ps at 0.2 us at
+every corner (fast the widest, 3.09 / 3.75 ps, and its static phase the largest move, 3.6 ps
+against RV-5's 5: fast and typ are still settling by a few tenths of a ps a cycle at 0.6 us too,
+their halves 0.8 and 0.5 ps apart). So the settling is 0.2 us again (commit 7c6e418). CPU: 28.1 to
+36.8 CPU-minutes a corner at 0.2 us against 37.6 to 45.9 at 0.6 us, the same load: 22 to 25 % less
+(the loop deck 36.5k points against 53k at fast_hot). The 20 ps check of RV-14 (the lead's
+`build/byhand/loop20_typ` and `loop20_slow` at d8c9b43, 0.6 us and the old start) is in
+docs/calibration.md.
+
 ### The model bench (branch model5)
 
 Bench: `model` (benches/model.py; the fit is model/fit.py; `modelfit` writes model/fits/CORNER.json).
