@@ -1778,3 +1778,6 @@ own linearity check and the tones' frequencies set k_tail (12 % from 20 to 100 M
 and tail records cannot share a record at other tones. No run was made; the bench is unchanged.
 The CI run at 5061920 read 7.16 (slow) and 8.10 (typ) CPU-minutes against a budget of 8.
 
+### The run on the merged tree, and the outcome
+
+@@RUN@@
