@@ -1780,4 +1780,4 @@ The CI run at 5061920 read 7.16 (slow) and 8.10 (typ) CPU-minutes against a budg
 
 ### The run on the merged tree, and the outcome
 
-@@RUN@@
+The whole `.ci/run` on a clean clone at 7c6e418 with an empty HOME, on this project's 8 cores, not pinned (a pinned run at this CPU would not have ended within the session), was started at 08:19 UTC on 2026-12-24 and had not ended when this was written (09:02 UTC): by then `make test` had passed (90 passed, 2 listed misses, 21.9 minutes of wall) and the bands (9.1 to 12.3 CPU-minutes a corner), model (18.8 to 21.2) and jitter (16.5 slow, 18.2 typ) benches had ended, each about twice its CPU in the run at 5061920 (the machine read 2 to 3.6 times slower per deck under this load than in the morning: model fit_ring.sp at typ 254.8 s against 70.5 s), so no CPU figure of this run is comparable with that run's. The bound is not met.
