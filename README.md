@@ -29,9 +29,11 @@ code. The datasheet is `docs/datasheet.md`.
 
 ## Results
 
-The run: `.ci/run` on a clean clone at 5061920 with an empty HOME on this project's 8-core
-machine (2026-12-24, 04:18 to 05:07 UTC, 49.3 minutes, 330.1 CPU-minutes, exit 0), not pinned: the run pinned
-to two cores was stopped (docs/attempts/ci_time.md, attempt 4). The table is signoff's
+The run: `.ci/run` on a clean clone at 7c6e418 with an empty HOME, on this project's 8 cores, not
+pinned (2026-12-24, 08:19 to 09:37 UTC: 78.0 minutes, 497.2 CPU-minutes, exit 0). This machine ran
+about 2.7 times slower per CPU-second than that of the run before (5061920, 330.1 CPU-minutes): the
+pdgain bench at typ read 2.88 CPU-minutes here against 1.06 there (docs/attempts/ci_time.md, attempt 5).
+The table is signoff's
 `spec/table.md` from its `signoff run signoff/majclk.toml`.
 
 The bandwidth and phase-margin rows include the oscillator's measured control-port response and
@@ -40,24 +42,24 @@ sampled loop (model/fits, regenerated with them at every corner: docs/calibratio
 
 ring_core is simulated from its extraction and the other eight blocks from their schematics, hence
 signoff's "on the schematic". "Where" is the corner of the worst figure. The datasheet's tables
-per corner are still those of the run at 4c185e2 (`tools/datasheet.py` was not rerun on this one).
+per corner come from the same run (`tools/datasheet.py`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 405.4 | MHz | fast_hot | 217.8 | 405.4 | met on the schematic |
 | highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1259.8 | MHz | slow | 1259.8 | 2124.2 | met on the schematic |
 | least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 63.909 | % | slow_cold | 63.909 | 70.575 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.1856 | MHz | fast_hot | 1.8281 | 2.1856 | met on the schematic |
-| phase margin after trim, every N from 12 to 19 | at least 55 | 65.737 | deg | slow_cold | 65.737 | 68.662 | met on the schematic |
-| enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 31.98 | us | slow_cold | 30.7 | 31.98 | met on the schematic |
-| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 61.18 | ps | slow | 61.18 | 61.18 | missed on the schematic |
-| integrated random jitter, stretch limit | at most 7 | 61.18 | ps | slow | 61.18 | 61.18 | missed on the schematic (stretch) |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.1899 | MHz | fast_hot | 1.8267 | 2.1899 | met on the schematic |
+| phase margin after trim, every N from 12 to 19 | at least 55 | 65.711 | deg | slow_cold | 65.711 | 68.644 | met on the schematic |
+| enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 31.98 | us | slow | 30.7 | 31.98 | met on the schematic |
+| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 61.697 | ps | slow | 61.697 | 61.697 | missed on the schematic |
+| integrated random jitter, stretch limit | at most 7 | 61.697 | ps | slow | 61.697 | 61.697 | missed on the schematic (stretch) |
 | oscillator figure of merit at 1 MHz offset | at most -140 | -126.03 | dB | typ | -126.03 | -126.03 | missed on the schematic (stretch) |
-| reference spur, PFD and pumps with the measured oscillator gain | at most -32 | -69.325 | dBc | slow | -69.325 | -69.325 | met on the schematic |
-| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 31.041 | ps | slow | 4.8399 | 31.041 | met on the schematic |
-| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 4.4079 | % | fast_hot | 1.2161 | 4.4079 | met on the schematic |
-| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.2015 | mW | typ | 5.2015 | 5.2015 | met on the schematic |
-| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 | 51.718 | % | slow, 3sigma of 50 samples | 50.168 | 51.718 | met on the schematic |
+| reference spur, PFD and pumps with the measured oscillator gain | at most -32 | -69.434 | dBc | slow | -69.434 | -69.434 | met on the schematic |
+| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 39.734 | ps | slow_cold | 3.4184 | 39.734 | met on the schematic |
+| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 3.4174 | % | fast_hot | 1.3224 | 3.4174 | met on the schematic |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.2017 | mW | typ | 5.2017 | 5.2017 | met on the schematic |
+| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 | 51.743 | % | slow, 3sigma of 50 samples | 50.171 | 51.743 | met on the schematic |
 | sideband reading error on phase-modulated carriers of known index | at most 0.1 | 0.0181 | dB | typ | 0.0181 | 0.0181 | met |
 | failed cocotb tests of the logic against the loop model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 | 22 |  | typ | 22 | 22 | met |
@@ -126,26 +128,26 @@ Ports follow the architecture's table, with two additions explained in `docs/blo
 
 ## Run times
 
-From the run named in "Results" (8 cores, not pinned; the pinned run's partial figures and the
-estimate for two cores are in `docs/attempts/ci_time.md`, attempt 4). Each bench prints its own wall
+From the run named in "Results" (8 cores, not pinned, on a machine about 2.7 times slower per CPU-second than
+the run before it; the cuts' load-free measures are in `docs/attempts/ci_time.md`, attempts 4 and 5). Each bench prints its own wall
 and CPU time (`wall_minutes`, `cpu_minutes`: benches/runtime.py); `.ci/run` lists them and its own
 CPU time (the shell's `times`).
 
 | what | wall time (minutes) | CPU time (minutes) |
 |---|---|---|
-| the whole `.ci/run` | 49.3 (two-core bound: 110) | 330.1 (bound: 180) |
-| `make test` (90 passed, 2 xfailed in 619.90s (0:10:19)) | 10.4 | in the whole |
-| `signoff run signoff/ring_core.toml` | 0.8 | in the whole |
-| `signoff run signoff/majclk.toml` | 49.2 | in the whole |
-| `bands`, by corner | fast 6.58, fast_hot 5.44, slow 4.92, slow_cold 5.73, typ 5.72 | fast 5.58, fast_hot 4.57, slow 4.15, slow_cold 4.79, typ 4.86 |
-| `model`, by corner | fast 18.81, fast_hot 16.53, slow 15.94, slow_cold 18.35, typ 16.93 | fast 16.45, fast_hot 14.14, slow 13.48, slow_cold 15.67, typ 14.56 |
-| `loop`, by corner | fast 25.54, fast_hot 23.38, slow 22.45, slow_cold 23.61, typ 24.30 | fast 25.63, fast_hot 23.75, slow 22.26, slow_cold 23.84, typ 27.71 |
-| `jitter`, by corner | slow 5.55, typ 5.97 | slow 7.16, typ 8.10 |
-| `spur`, by corner | slow 22.31 | slow 19.93 |
-| `duty`, by corner | slow_sample_1 0.28, slow_sample_10 0.24, slow_sample_11 0.29, slow_sample_12 0.43, slow_sample_13 0.31, slow_sample_14 0.32, slow_sample_15 0.34, slow_sample_16 0.44, slow_sample_17 0.32, slow_sample_18 0.29, slow_sample_19 0.44, slow_sample_2 0.29, slow_sample_20 0.28, slow_sample_21 0.44, slow_sample_22 0.39, slow_sample_23 0.32, slow_sample_24 0.45, slow_sample_25 0.41, slow_sample_26 0.36, slow_sample_27 0.37, slow_sample_28 0.38, slow_sample_29 0.40, slow_sample_3 0.33, slow_sample_30 0.35, slow_sample_31 0.45, slow_sample_32 0.38, slow_sample_33 0.31, slow_sample_34 0.47, slow_sample_35 0.32, slow_sample_36 0.28, slow_sample_37 0.41, slow_sample_38 0.41, slow_sample_39 0.41, slow_sample_4 0.41, slow_sample_40 0.26, slow_sample_41 0.51, slow_sample_42 0.29, slow_sample_43 0.27, slow_sample_44 0.35, slow_sample_45 0.40, slow_sample_46 0.37, slow_sample_47 0.34, slow_sample_48 0.36, slow_sample_49 0.41, slow_sample_5 0.25, slow_sample_50 0.47, slow_sample_6 0.24, slow_sample_7 0.50, slow_sample_8 0.33, slow_sample_9 0.42 | slow_sample_1 0.28, slow_sample_10 0.24, slow_sample_11 0.29, slow_sample_12 0.42, slow_sample_13 0.31, slow_sample_14 0.32, slow_sample_15 0.33, slow_sample_16 0.44, slow_sample_17 0.31, slow_sample_18 0.29, slow_sample_19 0.43, slow_sample_2 0.29, slow_sample_20 0.27, slow_sample_21 0.43, slow_sample_22 0.39, slow_sample_23 0.32, slow_sample_24 0.45, slow_sample_25 0.40, slow_sample_26 0.35, slow_sample_27 0.37, slow_sample_28 0.38, slow_sample_29 0.40, slow_sample_3 0.32, slow_sample_30 0.35, slow_sample_31 0.45, slow_sample_32 0.38, slow_sample_33 0.31, slow_sample_34 0.46, slow_sample_35 0.32, slow_sample_36 0.28, slow_sample_37 0.40, slow_sample_38 0.40, slow_sample_39 0.41, slow_sample_4 0.41, slow_sample_40 0.26, slow_sample_41 0.51, slow_sample_42 0.28, slow_sample_43 0.27, slow_sample_44 0.35, slow_sample_45 0.40, slow_sample_46 0.37, slow_sample_47 0.33, slow_sample_48 0.36, slow_sample_49 0.41, slow_sample_5 0.25, slow_sample_50 0.46, slow_sample_6 0.23, slow_sample_7 0.50, slow_sample_8 0.33, slow_sample_9 0.42 |
-| `logic`, by corner | typ 11.29 | typ 11.27 |
-| `sideband` | not printed by the bench | not printed by the bench |
-| `flow`, by corner | typ 17.07 | typ 30.58 |
-| `bringup`, by corner | typ 0.06 | typ 0.06 |
-| `ring`, by corner | fast 0.70, fast_hot 0.63, slow 0.61, slow_cold 0.70, typ 0.66 | fast 0.39, fast_hot 0.34, slow 0.32, slow_cold 0.39, typ 0.35 |
+| the whole `.ci/run` | 78.0 (two-core bound: 110) | 497.2 (bound: 180) |
+| `make test` (90 passed, 2 xfailed in 1300.39s (0:21:40)) | 21.9 | in the whole |
+| `signoff run signoff/ring_core.toml` | 1.8 | in the whole |
+| `signoff run signoff/majclk.toml` | 77.7 | in the whole |
+| `bands`, by corner | fast 14.64, fast_hot 12.08, slow 10.76, slow_cold 12.53, typ 12.85 | fast 12.32, fast_hot 10.19, slow 9.08, slow_cold 10.69, typ 10.84 (53.1 in all) |
+| `model`, by corner | fast 25.47, fast_hot 22.81, slow 23.45, slow_cold 25.93, typ 24.44 | fast 21.18, fast_hot 18.86, slow 18.84, slow_cold 21.08, typ 19.97 (99.9 in all) |
+| `loop`, by corner | fast 34.96, fast_hot 31.00, slow 31.82, slow_cold 32.40, typ 34.41 | fast 34.50, fast_hot 30.44, slow 30.81, slow_cold 31.79, typ 41.03 (168.6 in all) |
+| `jitter`, by corner | slow 12.69, typ 12.97 | slow 16.49, typ 18.22 (34.7 in all) |
+| `spur`, by corner | slow 34.70 | slow 30.52 |
+| `duty`, 50 samples at slow | 0.38 to 1.20 a sample, 33.0 summed | 0.38 to 1.19 a sample, 31.6 in all |
+| `logic`, by corner | typ 17.06 | typ 17.05 |
+| `flow`, by corner | typ 24.72 | typ 34.61 |
+| `bringup` (typ), and its planted fault's run | 0.12; 0.26 | 0.11; 0.25 |
+| the planted fault flow_ref_period (the flow to its floorplan) | 0.89 | 1.20 |
+| `ring`, by corner | fast 1.59, fast_hot 1.28, slow 1.10, slow_cold 1.38, typ 1.54 | fast 0.86, fast_hot 0.73, slow 0.58, slow_cold 0.76, typ 0.84 (3.8 in all) |
 

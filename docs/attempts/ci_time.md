@@ -1780,4 +1780,10 @@ The CI run at 5061920 read 7.16 (slow) and 8.10 (typ) CPU-minutes against a budg
 
 ### The run on the merged tree, and the outcome
 
-The whole `.ci/run` on a clean clone at 7c6e418 with an empty HOME, on this project's 8 cores, not pinned (a pinned run at this CPU would not have ended within the session), was started at 08:19 UTC on 2026-12-24 and had not ended when this was written (09:02 UTC): by then `make test` had passed (90 passed, 2 listed misses, 21.9 minutes of wall) and the bands (9.1 to 12.3 CPU-minutes a corner), model (18.8 to 21.2) and jitter (16.5 slow, 18.2 typ) benches had ended, each about twice its CPU in the run at 5061920 (the machine read 2 to 3.6 times slower per deck under this load than in the morning: model fit_ring.sp at typ 254.8 s against 70.5 s), so no CPU figure of this run is comparable with that run's. The bound is not met.
+The whole `.ci/run` on a clean clone at 7c6e418 with an empty HOME, on this project's 8 cores and not pinned, ran on 2026-12-24 from 08:19 to 09:37 UTC. It exited 0 in 78.0 minutes of wall time and 497.2 CPU-minutes; ring_core read SIGNOFF PASS and majclk SIGNOFF OPEN (jitter the one missed row), with all six planted faults caught. A pinned run was not made: at this machine's speed it would not have ended within the session.
+
+This machine (the project's, after a restart at 05:23 UTC) ran about 2.7 times slower per CPU-second than the one the run at 5061920 (330.1 CPU-minutes) and the attempt-4 figures ran on. The pdgain bench at typ (the same deck, cells and calibration; gi_ratio 1.1728 both times) read 2.88 CPU-minutes by hand at a load of 3 here (the lead's build/byhand/pdgain_cal, 09:24 UTC), against 1.06 by hand on the earlier machine in the previous session (its folder was lost with that machine). No CPU figure of this run is therefore comparable with the 5061920 run's.
+
+CPU by bench in this run, in CPU-minutes: loop 168.6 (30.4 to 41.0 a corner), model 99.9 (18.8 to 21.2), bands 53.1, jitter 34.7, flow 34.6, duty 31.6, spur 30.5, logic 17.1, ring 3.8, and `make test` 21.9 minutes of wall time. Divided by the 2.7 of the pdgain comparison, the whole comes to about 185 CPU-minutes on the earlier machine. That is an estimate, not a run.
+
+The bound (180 CPU-minutes and 110 minutes pinned to two cores) is not met on this machine. It is not shown met on any machine.
