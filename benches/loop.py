@@ -101,17 +101,11 @@ FTARGET = N * FREF
 # 17.4 ps after 0.2 us (no figure), 12.3 and 9.4 after 0.4, 7.7 and 6.2 after 0.6, and slow_cold's
 # 20.0 and 22.6 after 0.4 (runs by hand, 2026-12-24, build/check/loopfh_*, loopsc_0.4 in the lead's
 # tree): the static phase still creeps there, so the settling is back at 0.6 us.
-# CI time, attempt 5: that creep was the start's (the probes' charge misread, see PROBE_OPTIONS).
-# With the probes mended, runs by hand at 0.2 us (MAJCLK_SETTLE_US=0.2, commit 5e89aab,
-# build/byhand/*_p5_s02 in branch loop5, 2026-12-24) read the halves -7.04 / -6.97 ps at fast_hot,
-# 9.22 / 9.55 at typ and 27.67 / 27.84 at slow (27.75 against the CI run's 31.04). Against the CI
-# run at 5061920 (0.6 us, the old start) typ's step error moved +1.35 points (1.22 -> 2.56 %) and
-# fast_hot's signed static phase 14 ps (+6.9 -> -7.0: that run's own trace still fell 0.3 ps a
-# cycle). The mended start at 0.6 us and at 0.2 us on the same commit at all five corners (the lead's
-# runs by hand, build/byhand/s06_C and s02_C at 3c8fdf0, the regenerated fits, 2026-12-24 07:23 to
-# 08:20 UTC; docs/attempts/ci_time.md, attempt 5): the static phase within 3.6 ps (fast; 0.45 to
-# 1.2 ps elsewhere) of RV-5's 5, up - dn within 3.0 ps, the step error within 0.6 points, the
-# window's halves within 0.7 ps at 0.2 us: the settling is 0.2 us again
+# CI time, attempt 5 (docs/attempts/ci_time.md): that creep was the start's (the probes' charge
+# misread, see PROBE_OPTIONS). With the probes mended, the bench at 0.6 and at 0.2 us on the same
+# commit at all five corners (the lead's runs by hand, build/byhand/s06_C and s02_C at 3c8fdf0,
+# 2026-12-24): static phase within 3.6 ps (fast; 0.45 to 1.2 elsewhere) against RV-5's 5, up - dn
+# within 3.0 ps, step error within 0.6 points, the window's halves within 0.7 ps at 0.2 us: 0.2 us again
 SETTLE_US = float(os.environ.get("MAJCLK_SETTLE_US", "0.2"))
 # the static phase is the mean over the window; once settled each reference cycle repeats (N is
 # fixed), so 10 cycles (was 50, then 20) suffice, and their halves still show a reading that moves
