@@ -232,3 +232,96 @@ and the bands bench with RV-9's drift at all five corners.
 4. The row itself needs the stage thermal (12.4 ps) and the tail path (13.7 ps) down as well:
    more ring current (the ring is at 2.5 mW against the architecture's 4 to 8 mW for ring_core) and
    RV-8's tail-path work; this attempt did not touch them.
+
+## Attempt 2 (issue 19, part 1, 2026-12-24): the third cut's topology on study copies at slow — incomplete
+
+Three helpers worked on copies of the cells outside the repository (a study folder, with a private
+signoff configuration that points its schematic at the copies and drops ring_core's layout entry),
+from 11:03 UTC with a time box of 13:45 UTC. The machine was suspended from about 12:50 to 14:28
+UTC (no file anywhere in the work folders changed in that window) and the helpers' sessions broke
+off from about 11:50; each stopped at 14:29 to 14:35 UTC with its part unfinished. **No jitter figure
+was made on the third cut**, so this attempt has no figure by source yet; it goes on in the next
+session. What was built and measured, each figure read by hand from the named run's log (run
+folders under each study's build/byhand/, not committed):
+
+**ring_core, first pass** (docs/attempts/jitter_attempt2/ring_core_study.spice; ports `vbn vtune vsw
+vbp_fast o0p o0n o1p o1n o2p o2n ib vdd vss`, no `vtc` port):
+- stages 6× today's (pair 192u/0.26u ng=24, tail 192u/1u ng=48, loads 72u/0.26u ng=12, load MIM
+  6 × 118 fF); a tuning share of 48u/0.26u ng=8 a side beside each bias load, gate vtune, the same
+  6u/0.26u finger as ring_ctrl's vtune diode (docs/attempts/jitter_attempt2/interface.md);
+- the replica half stage at today's size (1/6 of a stage), its share (8u/0.26u) at a fixed gate vtc
+  made inside the cell (an nmos 2.4u/1u on vbn sinks I_tail/80 from one diode finger: vtc read
+  0.5916 V against vtune's centre 0.5864 V at slow, band 10);
+- vbp behind rhigh 0.5u/440u (about 1.4 MΩ at slow) into an hv pmos MOS capacitor to vdd (84 × 8u/8u,
+  about 20 pF at slow) plus the stages' 12 bias-load gates (about 2.5 pF): a corner of about 5 kHz
+  at slow; an nmos switch across the resistor while vbp_fast = 1; the replica loop's own output
+  `vbpr` with 0.5 pF to vdd for its dominant pole (its stability not checked);
+- the drawn ring's slow extraction (Magic, capacitance only, the run s02_slow of 2026-12-24) summed by
+  net and scaled ×6 on the stage nets (outputs 22.2 to 22.5 → 133 to 135 fF), as if the 6× stage
+  were drawn as six rows of today's stage in parallel.
+
+Probes (slow unless named, build/byhand/probe, about 11:25 UTC): an lv pmos 8u/8u as a MOS capacitor
+is 736 fF and leaks 0.53 nA at slow, 2.2 nA at fast; across a filter at a 10 kHz corner that is
+about 12 mV (slow) and 42 mV (fast) of offset whatever its area, so an lv MOS capacitor can't serve.
+The hv pmos 8u/8u is 243 fF at slow with no gate current in the model. rhigh 0.5u/400u reads 1.29 MΩ
+at slow and 1.13 MΩ at fast.
+
+f against vint with an ideal stand-in for ring_ctrl (vbn from an ideal I_tail into a diode equal to
+a stage tail, I_tail 2.204 mA at slow band 10; vtune from a 48u/0.26u ng=8 pmos diode fed
+I_t = 8·I_tail·(1/80 + 0.0241·(vint − vmid)); vbp_fast = 0):
+
+| run (slow) | f over vint 0.30 → 0.90 V | Kvi | single-ended swing (pp) |
+|---|---|---|---|
+| s2_fv_slow_b10 (band 10, 11:50 to 12:05 UTC) | 731.0 → 989.5 MHz (833.5 at 0.57 V) | 430 MHz/V averaged; 356 to 509 by segment | 0.310 → 0.086 V |
+| s2_fv_slow_b0 (band 0, same time) | 250.2 → 282.9 MHz | about 55 MHz/V | 0.41 to 0.47 V |
+
+- df/dvtune about −1.9 GHz/V at band 10's centre; ring_core's supply 7.09 mA there (8.1 mW at 1.14 V).
+- vbp − vbpr (the load gates' leakage across the filter resistor): 1.19 mV at band 10, 0.32 mV at
+  band 0 (op, slow). At fast one 72u load leaks 1.17 nA, so about 10 mV of offset is expected there
+  (an estimate from one device, not a run).
+
+**ring_ctrl, a draft** (docs/attempts/jitter_attempt2/ring_ctrl_draft.spice, new ports; not put
+into the study's copy): the bank's structure kept with a cell of 12u/1u ng=2 (a quarter of today's
+gate area, so a ~3× bank keeps about 25 pF on preff and DR-3's quick start), a unit of 8 cells, the
+vbn diode as two halves of 64u/1u ng=16 (mirror ratio 3 with band3 = 1, 1.5 with band3 = 0); the
+V-to-I as two nmos pairs cut into band slices (8, 1, 2, 4) switched under their tails so that G and
+the standing current go as 8 + band[2:0], side 1 into vtune and side 2 back through a degenerated
+1:1 pmos copy; vmid through a triode filter onto 1.5 pF; the vtune diode a placeholder, not the
+interface's device. Run once at slow (n1_slow, 11:43 to 11:49 UTC: three 192u/1u tail copies, band 5,
+vint 0.56 V, ideal vr, vmid and vcm, 1 pF on vtune):
+- tail-current relative noise at 1 MHz 5.8e−16 /Hz (target about 7e−16 for the tail path's 3 ps at
+  a sensitivity of −0.4; today 2.0e−15), at 1.36 mA a tail, not yet re-centred on the interface's
+  2.20 mA at band 10;
+- the V-to-I's noise referred to the input, both pairs: 49.3 nV/√Hz at 1 MHz, 28.0 at 10 MHz
+  (target 15 at 1 MHz: **3.3× over**); dvtune/dvint 0.242;
+- ring_ctrl's own supply 1.81 mA at slow (2.07 mW), the tail copies apart.
+
+**Benches**: the private configuration was checked on the unchanged copies (schematic, old ports):
+`signoff sim <study configuration> jitter --corner slow` at 11:09 to 11:16 UTC read rj 66.96 ps
+(replica 63.85, thermal 12.50, tail 13.57, low-frequency 7.54, pumps 3.01, PFD and divider 0.30,
+reference 0.23; kvbp −5513 MHz/V; fom −128.11 dB; 6.97 minutes of wall time, 10.68 CPU-minutes),
+within about 1.5 % of attempt 1's schematic baseline (66.0). `benches/spice.py`'s ring_bench was
+rewritten to wire both cells by the names of their ports (branch bench3, commit 6fd4339, not merged:
+it lands with the cells); ringnoise.py's tuning-path and gain passes are half written (not
+committed); jitter.py (rj_tuning_ps, the budget by source) and port.py are not changed yet.
+
+**Not run**: band 15 and the band pitch against the fine range, the port step (RV-7), vbp's noise
+and df/dvbp, the start and vbp_fast's release step, RV-9's drift, slow_cold and fast, the two copies
+together, and every jitter source on the third cut.
+
+**Findings so far** (to settle in the rest of this attempt):
+1. With the share's standing current a fixed fraction of the tail current, band 0 tunes only about
+   55 MHz/V (Kvi/f 0.21 /V against band 10's 0.52 /V): RV-1's fine range as a fixed share of the band
+   does not hold, because at band 0 vbp sits high and the share is a small part of the load's
+   conductance. To try: the share sized against the bias load's conductance; the standing current
+   set against vbp's level.
+2. At band 10 the swing falls from 0.31 to 0.09 V as vint rises, since the share adds load
+   conductance at a fixed tail current; near vint 0.9 V the ring is close to stopping, and Kvi rises
+   356 → 509 MHz/V over the range. The V-to-I's saturation must bound I_t at about 1.6 I_c.
+3. The stages' lv gates leak across vbp's filter resistor (about 1 mV at slow, about 10 mV at fast
+   estimated): a lower resistor on more capacitance (MIM stacked over the hv MOS capacitor), or a slow
+   replica loop with the filter inside it (RV-19's alternative), which absorbs the leakage.
+4. The V-to-I's white floor goes as 1/current: 15 nV/√Hz needs about 3 to 4× the draft's pair
+   current (an estimate from gm arithmetic, no split run), which presses on ring_ctrl's 3.5 mW. The
+   interface's vtune diode alone is about 12.8 nV/√Hz referred to the input at 8 fingers and about 9
+   at 16 (gm arithmetic).
