@@ -622,3 +622,19 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   them.
 - **The loop bench's MAJCLK_JOBS=1 still ran two decks at once** (each start pass was started before
   its probe was waited for). Fix: one deck at a time with MAJCLK_JOBS=1 (benches/loop.py).
+
+## issue 19: the oscillator's third cut, study copies at slow (attempt 2 in docs/attempts/jitter.md)
+
+- **An lv MOS capacitor can't hold vbp behind a 10 kHz filter**: its gate leakage (0.53 nA per
+  8u/8u at slow, 2.2 nA at fast) across the filter's resistor gives about 12 mV (slow) and 42 mV
+  (fast) of offset whatever its area, since the offset goes as J/(2π·fc·Cox). Fix in the study: an hv
+  pmos MOS capacitor (no gate current in the model). Still open: the stages' own lv bias-load gates
+  leak about 1 nA at slow (1 mV of vbp − vbpr) and about 14 nA at fast (about 10 mV, estimated).
+  Next: a lower resistor on more capacitance, or a slow replica loop with the filter inside it.
+- **A tuning share fed a fixed fraction of the tail current barely tunes band 0**: 55 MHz/V at slow
+  against band 10's 430 (Kvi/f 0.21 against 0.52 /V), because vbp sits high at band 0 and the share
+  is a small part of the load's conductance (RV-1). Not fixed yet: size the share's current against
+  the bias load's conductance or vbp's level.
+- **The share's current collapses the swing at the top of vint**: band 10's single-ended swing fell
+  0.31 → 0.09 V over vint 0.30 → 0.90 V at a fixed tail current, and Kvi rose 356 → 509 MHz/V. Not
+  fixed yet: the V-to-I must saturate at about 1.6 times the share's standing current.
