@@ -53,7 +53,7 @@ made in this call; nothing is cached.
    replica: vbp's noise voltage at the balanced point (.noise, vbp free) times df/dvbp, measured by two
    frequency passes with +-DC currents into vbp (the replica loop holds vbp against them: the
    passes read the vbp they got). Needs ring_core's internal node vbp by name (REPLICA_NODE);
-   without it the source is left out and the log says so.
+   without it the bench fails (a source left out would lower rj).
 4. ISF cross-check. J_KICKS charge kicks of Q_KICK at o0p in one transient, M_CYCLES cycles apart,
    stepping through the cycle, against the base run: gamma(x) = dphi/dq. isf_l1m_dbc: the
    cyclostationary estimate sum over the three stages of <gamma_p^2 S_p + gamma_n^2 S_n + 2 gamma_p
@@ -330,7 +330,11 @@ def measure(band, vint, log=None):
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is not 0..15")
     vdd = spice.vdd()
-    replica = REPLICA_NODE.split(".", 1)[1] in open(spice.netlist()).read()
+    # the replica source needs vbp by name: a netlist without it fails here (a source left out would
+    # lower rj silently)
+    if REPLICA_NODE.split(".", 1)[1] not in open(spice.netlist()).read():
+        raise spice.SpiceError(f"the netlist has no node {REPLICA_NODE}: the replica source can't be measured")
+    replica = True
 
     # 1. frequency at vint, then secant onto F_TARGET inside VINT_RANGE
     lo, hi = VINT_RANGE
@@ -554,8 +558,6 @@ def measure(band, vint, log=None):
         l_rep = kvbp ** 2 * nz["vbp"] / (2 * FREQS ** 2)
         sources["replica"] = l_rep
         figures["kvbp_mhz_v"] = kvbp / 1e6
-    else:
-        _log(log, f"replica not measured: the netlist has no node {REPLICA_NODE}")
 
     def db(x):
         return 10 * math.log10(x) if x > 0 else -400.0
