@@ -32,7 +32,7 @@ every corner), the last two not started. "Today" is the design as of the CI run 
 | RV-15 the drawn ring drifts 28.5% of a span at slow | the swing reference's slope set on the scaled, drawn ring against slow and typ together; the review's test: bands prints the drift ≤ 25% at every corner, and the model's DR-6 ramp stays locked at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **not started; issue 19.** Today: typ 2.1%, slow **28.5%**, slow_cold 10.2%, fast 8.6%, fast_hot 3.4% (bands in the CI run at 1b9ca24); the DR-6 ramp stays locked at slow with vint 92 mV inside compliance (model bench, same run). `RV-9.slow` in signoff/pending |
 | RV-16 the start and the top are not run at every corner | the startup bench (with the new bypass), the divider at the ring's top and the jitter bench by hand at all five corners after each change to the oscillator, each figure in the datasheet with its run; the jitter row stays at slow in the sign-off run | `benches/startup.py`, `benches/div_sweep.py` and DR-7's own test (not built), `benches/jitter.py` | **not started; issue 20.** Today: startup by hand at slow (−0.46) and slow_cold (+0.34) only, fast_hot +1.10 in a scratch deck (docs/attempts/dr3_startup.md); div_sweep on the 2.85 GHz grid at typ, fast and slow_cold only; the jitter bench at slow and typ only. `DR-3.fast_hot` and `DR-7` in signoff/pending |
 | RV-17 CI cannot land on a two-core machine | the whole `.ci/run` ≤ 180 CPU-minutes, each bench with a CPU budget in its comment in `signoff/majclk.toml`, every cut shown to move no figure beyond its tolerance, no row, corner, sample count or planted fault removed; the review's test: `.ci/run` prints its CPU time ≤ 180, and the run pinned to two cores (`taskset -c 0,1`) ends within 110 minutes | `.ci/run`, `signoff/majclk.toml`, the benches; docs/attempts/ci_time.md | **open after issue 18's attempts 4 and 5** (docs/attempts/ci_time.md): attempt 5 took the model fit's ring table from f(vbn) (98 transient passes a corner -> 26), mended the loop's start (its probes' numerics) and put its settling back at 0.2 us, ran the flow's DRC in one flat session, the spur's ring as its measured load, duty's sample in one transient; each with its table on the same cells. The whole `.ci/run` on a clean clone at 7c6e418 with an empty HOME, on this project's 8 cores and not pinned, ran on 2026-12-24 from 08:19 to 09:37 UTC. It exited 0 in 78.0 minutes of wall time and 497.2 CPU-minutes; ring_core read SIGNOFF PASS and majclk SIGNOFF OPEN (jitter the one missed row), with all six planted faults caught. A pinned run was not made: at this machine's speed it would not have ended within the session. This machine (the project's, after a restart at 05:23 UTC) ran about 2.7 times slower per CPU-second than the one the run at 5061920 (330.1 CPU-minutes) and the attempt-4 figures ran on. The pdgain bench at typ (the same deck, cells and calibration; gi_ratio 1.1728 both times) read 2.88 CPU-minutes by hand at a load of 3 here (the lead's build/byhand/pdgain_cal, 09:24 UTC), against 1.06 by hand on the earlier machine in the previous session (its folder was lost with that machine). No CPU figure of this run is therefore comparable with the 5061920 run's. CPU by bench in this run, in CPU-minutes: loop 168.6 (30.4 to 41.0 a corner), model 99.9 (18.8 to 21.2), bands 53.1, jitter 34.7, flow 34.6, duty 31.6, spur 30.5, logic 17.1, ring 3.8, and `make test` 21.9 minutes of wall time. Divided by the 2.7 of the pdgain comparison, the whole comes to about 185 CPU-minutes on the earlier machine. That is an estimate, not a run. The bound (180 CPU-minutes and 110 minutes pinned to two cores) is not met on this machine. It is not shown met on any machine. `ci.time` in signoff/pending |
-| RV-18 one `fast` cannot both release the bank filter before the search and keep vbp fast through it | vbp's bypass on a signal of its own, `vbp_fast`, held through band search and nearest band and released at the start of the gain step, with a release step ≤ 1 mV of vbp; the time model carries the release; the review's test: a cocotb test that `vbp_fast` is high through search and nearest band and low before the first gain count, and the startup bench at every corner (RV-16) reads the first count within 1 and the release step | `rtl/`, `tb/test_majclk.py`, `cells/ring_core.spice`, `model/timemodel.py`, `benches/startup.py` | **open; issue 19.** Logic part built on branch logic6 (not merged: the whole logic bench and `.ci/run` not yet run on it): `vbp_fast` from rtl/seq.sv, high from reset through start, search and nearest band, low from the gain step to lock, high again on every restart; the time model carries the release from the fit (none for today's ring, which has no vbp_fast port); test_vbp_fast passed alone (branch logic6's build/byhand/logic_t2, 2026-12-24); the flow on it: setup 0.296 ns, hold 0.0742 ns, 0 violations, 0 LVS errors (build/byhand/flow_vbp). The oscillator's bypass: a first pass on a study copy (docs/attempts/jitter.md, attempt 2); the startup bench not run |
+| RV-18 one `fast` cannot both release the bank filter before the search and keep vbp fast through it | vbp's bypass on a signal of its own, `vbp_fast`, held through band search and nearest band and released at the start of the gain step, with a release step ≤ 1 mV of vbp; the time model carries the release; the review's test: a cocotb test that `vbp_fast` is high through search and nearest band and low before the first gain count, and the startup bench at every corner (RV-16) reads the first count within 1 and the release step | `rtl/`, `tb/test_majclk.py`, `cells/ring_core.spice`, `model/timemodel.py`, `benches/startup.py` | **open; issue 19.** Logic part built on branch logic6 (not merged: `.ci/run` not yet run on it; its logic bench read failures 0 of 23 tests, build/byhand/logic_full in that worktree, 14:49 to 15:13 UTC, and make test's four logic files 32 passed): `vbp_fast` from rtl/seq.sv, high from reset through start, search and nearest band, low from the gain step to lock, high again on every restart; the time model carries the release from the fit (none for today's ring, which has no vbp_fast port); test_vbp_fast passed alone (branch logic6's build/byhand/logic_t2, 2026-12-24); the flow on it: setup 0.296 ns, hold 0.0742 ns, 0 violations, 0 LVS errors (build/byhand/flow_vbp). The oscillator's bypass: a first pass on a study copy (docs/attempts/jitter.md, attempt 2); the startup bench not run |
 | RV-19 a vbp filter "under 100 kHz" is not quiet | the replica path budgeted as ≤ 3 ps integrated, not as a spot density: ≥ 20 pF to vdd at ≤ 10 kHz (about 2.8 ps in power, the filter's resistor and today's sources); the review's test: the jitter bench's replica path ≤ 3 ps at slow with the filter in the deck | `cells/ring_core.spice`, `benches/jitter.py` | **open; issue 19.** Study copy (docs/attempts/jitter.md, attempt 2): rhigh about 1.4 MΩ into about 20 pF of hv MOS capacitor, a corner of about 5 kHz at slow; the stages' gate leakage puts about 1 mV across the resistor at slow (about 10 mV at fast, estimated); the replica path's jitter not yet run on it |
 | RV-20 the tuning path has no room in the ports' 3 ps | the tuning path as a line of its own, ≤ 2 ps: the V-to-I of both ports ≤ 15 nV/√Hz at 1 MHz at slow referred to the input (Rd about 4× lower at 4× the pairs' current, a narrower share to keep Kvi); the review's test: the jitter bench prints the tuning path apart from the pumps, and a .noise run of ring_ctrl's V-to-I prints its input-referred density at 1 MHz at slow | `cells/ring_ctrl.spice`, `benches/jitter.py`, the V-to-I's noise bench (not built) | **open; issue 19.** A ring_ctrl draft into a vtune diode read 49.3 nV/√Hz at 1 MHz at slow referred to the input, both pairs, ideal vmid and vcm (docs/attempts/jitter.md, attempt 2: 3.3× over 15). In the product the fine path is still part of the tail path (12.32 ps at slow, the jitter bench in the run at 7c6e418) and of `RV-8.noise` |
 | RV-21 the power budgets did not add up | ring_ctrl about 3.5 mW, the PLL ≤ 18 mW at typ (limit 20), the other blocks at their measured 2.5 mW; the review's test: the loop bench's power at typ ≤ 18 mW, and the datasheet's power by block | the cells, bench `loop`, `tools/datasheet.py` | **not started; issue 19.** Today: 5.18 mW at typ (loop bench in the CI run at 4c185e2; docs/datasheet.md, section 7) |
