@@ -91,6 +91,7 @@ at typ; the bench's CPU 18.4 -> 5.9 minutes at slow and 18.1 -> 6.3 at typ.
 import concurrent.futures
 import math
 import os
+import re
 import time
 
 import numpy as np
@@ -330,10 +331,13 @@ def measure(band, vint, log=None):
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is not 0..15")
     vdd = spice.vdd()
-    # the replica source needs vbp by name: a netlist without it fails here (a source left out would
-    # lower rj silently)
-    if REPLICA_NODE.split(".", 1)[1] not in open(spice.netlist()).read():
-        raise spice.SpiceError(f"the netlist has no node {REPLICA_NODE}: the replica source can't be measured")
+    # the replica source needs vbp by name inside ring_core: a netlist without it fails here (a source
+    # left out would lower rj silently; other cells have nets of that name too, so only ring_core's body counts)
+    body = re.search(r"^\.subckt\s+ring_core\b(.*?)^\.ends", open(spice.netlist()).read(),
+                     re.I | re.M | re.S)
+    node = REPLICA_NODE.split(".", 1)[1]
+    if body is None or not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", body.group(1)):
+        raise spice.SpiceError(f"ring_core in the netlist has no node {node}: the replica source can't be measured")
     replica = True
 
     # 1. frequency at vint, then secant onto F_TARGET inside VINT_RANGE
