@@ -35,7 +35,7 @@ every corner), the last two not started. "Today" is the design as of the CI run 
 | RV-18 one `fast` cannot both release the bank filter before the search and keep vbp fast through it | vbp's bypass on a signal of its own, `vbp_fast`, held through band search and nearest band and released at the start of the gain step, with a release step ≤ 1 mV of vbp; the time model carries the release; the review's test: a cocotb test that `vbp_fast` is high through search and nearest band and low before the first gain count, and the startup bench at every corner (RV-16) reads the first count within 1 and the release step | `rtl/`, `tb/test_majclk.py`, `cells/ring_core.spice`, `model/timemodel.py`, `benches/startup.py` | **open; issue 19.** Logic part built on branch logic6 (not merged: `.ci/run` not yet run on it; its logic bench read failures 0 of 23 tests, build/byhand/logic_full in that worktree, 14:49 to 15:13 UTC, and make test's four logic files 32 passed): `vbp_fast` from rtl/seq.sv, high from reset through start, search and nearest band, low from the gain step to lock, high again on every restart; the time model carries the release from the fit (none for today's ring, which has no vbp_fast port); test_vbp_fast passed alone (branch logic6's build/byhand/logic_t2, 2026-12-24); the flow on it: setup 0.296 ns, hold 0.0742 ns, 0 violations, 0 LVS errors (build/byhand/flow_vbp). The oscillator's bypass: a first pass on a study copy (docs/attempts/jitter.md, attempt 2); the startup bench not run |
 | RV-19 a vbp filter "under 100 kHz" is not quiet | the replica path budgeted as ≤ 3 ps integrated, not as a spot density: ≥ 20 pF to vdd at ≤ 10 kHz (about 2.8 ps in power, the filter's resistor and today's sources); the review's test: the jitter bench's replica path ≤ 3 ps at slow with the filter in the deck | `cells/ring_core.spice`, `benches/jitter.py` | **open; issue 19.** Study copy (docs/attempts/jitter.md, attempt 2): rhigh about 1.4 MΩ into about 20 pF of hv MOS capacitor, a corner of about 5 kHz at slow; the stages' gate leakage puts about 1 mV across the resistor at slow (about 10 mV at fast, estimated); the replica path's jitter not yet run on it |
 | RV-20 the tuning path has no room in the ports' 3 ps | the tuning path as a line of its own, ≤ 2 ps: the V-to-I of both ports ≤ 15 nV/√Hz at 1 MHz at slow referred to the input (Rd about 4× lower at 4× the pairs' current, a narrower share to keep Kvi); the review's test: the jitter bench prints the tuning path apart from the pumps, and a .noise run of ring_ctrl's V-to-I prints its input-referred density at 1 MHz at slow | `cells/ring_ctrl.spice`, `benches/jitter.py`, the V-to-I's noise bench (not built) | **open; issue 19.** A ring_ctrl draft into a vtune diode read 49.3 nV/√Hz at 1 MHz at slow referred to the input, both pairs, ideal vmid and vcm (docs/attempts/jitter.md, attempt 2: 3.3× over 15). In the product the fine path is still part of the tail path (12.32 ps at slow, the jitter bench in the run at 7c6e418) and of `RV-8.noise` |
-| RV-21 the power budgets did not add up | ring_ctrl about 3.5 mW, the PLL ≤ 18 mW at typ (limit 20), the other blocks at their measured 2.5 mW; the review's test: the loop bench's power at typ ≤ 18 mW, and the datasheet's power by block | the cells, bench `loop`, `tools/datasheet.py` | **not started; issue 19.** Today: 5.18 mW at typ (loop bench in the CI run at 4c185e2; docs/datasheet.md, section 7) |
+| RV-21 the power budgets did not add up | ring_ctrl about 3.5 mW, the PLL ≤ 18 mW at typ (limit 20), the other blocks at their measured 2.5 mW; the review's test: the loop bench's power at typ ≤ 18 mW, and the datasheet's power by block | the cells, bench `loop`, `tools/datasheet.py` | **not started; issue 19.** Today: 5.20 mW at typ (loop bench in the run at 7c6e418; docs/datasheet.md, section 7) |
 
 ## Review of the drawn ring (issue 7)
 
