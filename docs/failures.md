@@ -631,10 +631,67 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   pmos MOS capacitor (no gate current in the model). Still open: the stages' own lv bias-load gates
   leak about 1 nA at slow (1 mV of vbp − vbpr) and about 14 nA at fast (about 10 mV, estimated).
   Next: a lower resistor on more capacitance, or a slow replica loop with the filter inside it.
+  Fixed in the study's v3 (session 23): a slow thick-oxide servo sinks the loads' leakage at vbp
+  (the note below on the filter resistor): vbp − vbpr 27 µV at slow, 23 µV at fast.
 - **A tuning share fed a fixed fraction of the tail current barely tunes band 0**: 55 MHz/V at slow
   against band 10's 430 (Kvi/f 0.21 against 0.52 /V), because vbp sits high at band 0 and the share
-  is a small part of the load's conductance (RV-1). Not fixed yet: size the share's current against
-  the bias load's conductance or vbp's level.
+  is a small part of the load's conductance (RV-1). The cause, found in session 23 (below, "The
+  tuning share alone collapsed the swing"): at band 0 the bias load is saturated and the share's
+  current comes out of the diode load near its threshold. Mostly fixed in the study by tail adders
+  (Kvi/f 0.34 /V at band 0 against 0.53 at band 10); band 0 still needs about 1.45× G (not built).
 - **The share's current collapses the swing at the top of vint**: band 10's single-ended swing fell
-  0.31 → 0.09 V over vint 0.30 → 0.90 V at a fixed tail current, and Kvi rose 356 → 509 MHz/V. Not
-  fixed yet: the V-to-I must saturate at about 1.6 times the share's standing current.
+  0.31 → 0.09 V over vint 0.30 → 0.90 V at a fixed tail current, and Kvi rose 356 → 509 MHz/V.
+  Fixed in the study's v4 by tail adders (below): band 10's swing 0.345 → 0.249 V over the same vint
+  with ring_ctrl's copy (session 23, run t2_fvctrl_b10).
+
+Session 23 (the study's second pass on copies at slow; records in docs/attempts/jitter.md, attempt 2):
+
+- **vbp's MOS capacitor made noise of its own** (third cut, study copy, slow): 84 hv pmos fingers of
+  8u/8u put a floor of about 1.5 nV/√Hz on vbp above 300 kHz (1.83 nV/√Hz at 1 MHz against 0.95 with
+  an ideal capacitor; .noise, ring held still). The channel's noise reaches the gate and grows as
+  the finger's length squared over the area; the capacitor's AC impedance does not show it. Fix: 336
+  fingers of 8u/2u in the same area: 1.01 nV/√Hz.
+- **The filter resistor carried the loads' gate leakage** (third cut): vbp − vbpr was 1.19 mV at slow
+  and 4.19 mV at fast, and appeared at vbp_fast's release. A slow transconductor into the capacitor
+  instead of the resistor would not help: with one integrator its offset is I_leak / (ω_u C), the
+  resistor's at the same bandwidth (worked by hand, not simulated). Fix: a thick-oxide servo (2.5 nA)
+  that sinks the leakage at vbp: 27 µV at slow, 23 µV at fast. Open: the first release after power-up
+  still sees I_leak·R for a few ms.
+- **Thin-oxide devices can't bias nanoamp circuits at 125 C**: a thin-oxide nmos 10u/10u passes 27 nA
+  at Vgs = 0 at slow (1u/4u: 2 nA at 8 mV), more than the servo's whole current. Fix: hv devices.
+- **The tuning share alone collapsed the swing** (third cut, stand-in, slow): the share's current came
+  out of the diode and bias loads at a fixed tail, so band 10's swing fell from 0.23 to 0.13 V between
+  I_t = 1.0 and 1.5 I_c and the ring stopped at 2 I_c; Kvi/f ran 0.2 /V at band 0 (saturated bias load,
+  diode near threshold) to 0.5 /V at band 10. Fix: a copy of I_t added to each tail: the swing holds
+  (0.31 V at band 10's centre, 0.25 at its top) and one weight gives Kvi/f 0.49..0.53 /V over bands 5..15
+  (band 0 0.36).
+- **Doubling the share fingers doubled the replica's share** (third cut, v4, stand-in and ring_ctrl's copy,
+  slow): moving the shares and adders to 16 fingers with vtc's centre at 0.2 I_tail also sized the replica's
+  share as ns x 1u, so it took 20 % of the replica's tail instead of 10 %. vbp rose 0.334 -> 0.361 V, the
+  stages swung 0.39 V at the centre and band 10 ran 14 % slow (710 against 836 MHz at vint = vmid). Fix: the
+  replica share's part of its tail is its own parameter (kr = 0.1, w = ns*1u*kr/kc = 8u): vbp 0.334 V and
+  band 10 at 836 MHz, 2 % below ns = 8 at the same share current (the shares' drain width).
+- **ring_ctrl third cut (study copy): the integral pair's side 1 runs out of vds at the top.** Side 1
+  drains into vtune (0.55 V at band 10's top, slow) while its source follows vint (0.9 V) down by one
+  vgs: the tuning current compresses above vint ~0.75 V (band 10 stops at 927 MHz, not the stand-in's
+  990). Not fixed; it also bounds I_t at ~1.5 I_c, which the ring's swing needs.
+- **The vtune diode's flicker sets the V-to-I's noise.** With 16 fingers of 6u/0.26u it gives 29 of
+  the 33 nV/sqrt(Hz) at 1 MHz at slow (15 allowed). Longer fingers (24u/1.04u) give 14; the shares
+  must use the same finger, so the fix belongs to ring_core and ring_ctrl together (interface file).
+- **A filtered tail line still reached vtune.** Once the integral pair's standing current fed I_c
+  (single-ended), the tail line's two triode nmos on 1 pF put ~10 to 19 nV/sqrt(Hz) at the input at
+  1 MHz. Fix: 4 MOhm of rhigh onto ~10 pF of hv MOS capacitance and degenerated tails (0.5 nV).
+- **The jitter bench's frequency passes counted from 6 ns** (third cut, study copies, slow): the 6× ring
+  still grows then (829 MHz at 6 ns, a steady 796.5 MHz from 13.5 ns on a stub ring_ctrl), so the
+  kicks placed by that frequency drifted off the cycle (the ISF check read +6.4 dB off) and df/dvbp
+  and df/dvtune read about 14 % high. Fix (branch bench3, lands with the cells): ringnoise's passes
+  count from 20 ns and a kick set that leaves part of the cycle unsampled fails the bench.
+- **A DC probe current sized from vbp's resistance met the leakage servo** (ring_core v3): −0.41 µA put
+  vbp at −0.19 V. Fix (branch bench3): df/dvbp and df/dvtune with the node forced through 1 Ω at its op
+  value ± 3 mV.
+- **k_tail counted the third cut's tail adders as tail current** (ring_core v4, study copies, slow):
+  I_tails was ring_core's supply less its supply with vbn = 0, and the adders still conduct there
+  through the forced outputs: 8.00 against the bank's 6.86 mA, so rj_tail read about 1.17× high (6.31
+  against 5.41 ps, runs s2_jit3 and s2_jit4). Fix (branch bench3): I_tails is ring_core's ground
+  current at the balanced point less its value with vbn = 0, all else held; the devices on the tail
+  nodes are classed by name and node, and one that can't be classed fails the bench.

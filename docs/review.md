@@ -26,15 +26,15 @@ every corner), the last two not started. "Today" is the design as of the CI run 
 
 | finding | test or run | where | state |
 |---|---|---|---|
-| RV-12 the replica path puts 58 ps of jitter on the ring at slow | the review's test: the jitter bench prints the replica path ≤ 3 ps at slow; the port step at every corner still reaches 50% within 5 ns with ≤ 5° of lag at 2 MHz; the start and a band step settle within the sequence's counts with the bypass (DR-3). The fix it asks for: the ports act on a tuning share of each load (gate vtune from ring_ctrl's V-to-I through a pmos diode), and vbp only holds the swing, filtered, with its own bypass (RV-18, RV-19) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, `benches/ringnoise.py` | **not started; issue 19.** Today: the replica path 57.8 ps of rj 60.8 ps at slow (jitter bench in the CI run at 1b9ca24, equal at 4c185e2); attempt 1 (docs/attempts/jitter.md): a trial on a schematic copy read 32.1 ps against the copy's 66.0, not adopted. `majclk:spec:jitter` in signoff/pending |
-| RV-13 the ring is under-powered for its noise | the jitter bench prints each source against a budget by source at slow, summed in power to about 8.3 ps: replica path ≤ 3 ps, stages' thermal ≤ 5, tail path ≤ 3, ring low-frequency ≤ 3, pumps and Rp ≤ 3, tuning path ≤ 2 (RV-20), PFD, divider and reference ≤ 2; the ring scaled about six times in width, load capacitance and current; power ≤ 18 mW at typ (RV-21) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, bench `loop` (power) | **not started; issue 19.** Today: stages' thermal noise 12.3 ps, tail path 12.2, ring low-frequency part 6.9 at slow (jitter bench in the CI run at 1b9ca24); the PLL 5.18 mW at typ (loop bench), ring_ctrl and ring_core 2.74 mW (blk_ring), both in the CI run at 4c185e2 (docs/datasheet.md, section 7) |
+| RV-12 the replica path puts 58 ps of jitter on the ring at slow | the review's test: the jitter bench prints the replica path ≤ 3 ps at slow; the port step at every corner still reaches 50% within 5 ns with ≤ 5° of lag at 2 MHz; the start and a band step settle within the sequence's counts with the bypass (DR-3). The fix it asks for: the ports act on a tuning share of each load (gate vtune from ring_ctrl's V-to-I through a pmos diode), and vbp only holds the swing, filtered, with its own bypass (RV-18, RV-19) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, `benches/ringnoise.py` | **open; issue 19.** Study (docs/attempts/jitter.md, attempt 2, session 23; schematic copies at slow with the drawn ring's extraction scaled 6×, jitter bench on branch bench3, run s2_jit5): the replica path 2.08 ps, rj 8.55 ps, the ports acting at the loads through vtune (port step with ring_ctrl's copy: t50 1.90 ns, lag 1.87° at 2 MHz, slow, band 10). Not yet in cells/; the product's run at 7c6e418 still reads the replica path 58.66 ps of rj 61.70. Earlier: Today: the replica path 57.8 ps of rj 60.8 ps at slow (jitter bench in the CI run at 1b9ca24, equal at 4c185e2); attempt 1 (docs/attempts/jitter.md): a trial on a schematic copy read 32.1 ps against the copy's 66.0, not adopted. `majclk:spec:jitter` in signoff/pending |
+| RV-13 the ring is under-powered for its noise | the jitter bench prints each source against a budget by source at slow, summed in power to about 8.3 ps: replica path ≤ 3 ps, stages' thermal ≤ 5, tail path ≤ 3, ring low-frequency ≤ 3, pumps and Rp ≤ 3, tuning path ≤ 2 (RV-20), PFD, divider and reference ≤ 2; the ring scaled about six times in width, load capacitance and current; power ≤ 18 mW at typ (RV-21) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, bench `loop` (power) | **open; issue 19.** Study (attempt 2, run s2_jit5, slow, copies): stages' thermal 4.92 ps, tail path 4.02, ring low-frequency part 3.17, pumps 3.01, tuning path 3.01, replica path 2.08, PFD/divider/reference 0.38; rj 8.55 against the budget's 8.3 and the row's 10; ring_core about 10.2 to 11.9 mA at slow band 10 and ring_ctrl 3.48 mW at typ band 10 (by hand); not yet in cells/. Earlier: Today: stages' thermal noise 12.3 ps, tail path 12.2, ring low-frequency part 6.9 at slow (jitter bench in the CI run at 1b9ca24); the PLL 5.18 mW at typ (loop bench), ring_ctrl and ring_core 2.74 mW (blk_ring), both in the CI run at 4c185e2 (docs/datasheet.md, section 7) |
 | RV-14 the pumps' gain near lock is not the gain the model uses | a small-signal bench of the PFD and both pumps at phase offsets within ±30 ps of the static phase, at every corner, whose charge per ps goes into the model; the review's test: a reference phase step of ≤ 20 ps (or a small phase modulation at 1 to 3 MHz) in the loop deck at typ and slow against the model's H/(1 + H), within 20% | bench `pdgain` (`benches/pdgain.py`, by hand) and the model fit's step 7 (`model/fit.py`, every model-bench run); `model/zloop.py` `gains()` and `step_response`, `model/timemodel.py` (charge a pulse), `benches/jitter.py`; the loop bench's `MAJCLK_STEP_PS`; `cells/pfd.spice` (the mend), `cells/cp_int.spice`, `cells/cp_prop.spice` | **done in issue 18** (docs/calibration.md, "The pumps' gain near lock"). On the first PFD the charge per ps near lock was 1.89 to 2.79× the DC current (pdgain by hand, five corners, d38a25b) and 1.24 to 1.48× over ±250 ps; a 20 ps reference step in the loop deck followed it: step error 8.7 % (typ) and 9.7 % (slow) against the model with the measured gains, 30.7 % and 46.2 % against the DC model (loop bench by hand, `build/byhand/loop20_*` in the pdgain worktree). With the model taking it, bandwidth read 4.1 to 6.1 MHz and no K0 held it. Cause: the PFD's slow output drivers (docs/failures.md). Mend: three tapered inverters a PFD output, both pumps 1.15× lower. The fits regenerated on the mended cells (modelfit, five corners, commit 2f13523): gi_ratio 1.10 to 1.18, gp_ratio 1.09 to 1.19, chord 1.02 to 1.06; bandwidth 1.83 to 2.19 MHz, least PM 65.7°, codes 2 to 27 at K0 217. The 20 ps check on the mended cells (loop bench by hand with MAJCLK_STEP_PS=20 at d8c9b43, committed fits, `build/byhand/loop20_typ` and `loop20_slow` in the lead's tree, 2026-12-24 05:32 to 06:40 UTC): step error 3.15 % at typ and 13.04 % at slow against the model's response, within 20 %; static phase 15.5 and 31.6 ps in the same runs; step_agreement's 500 ps step on the final cells and fits: 1.32 % (slow) to 3.42 % (fast_hot), typ 2.61, slow_cold 2.14, fast 2.62 (loop bench by hand at 3c8fdf0 with the 0.2 us settling that 7c6e418 made the default, the lead's build/byhand/s02_C, 2026-12-24 07:23 to 08:10 UTC; limit 20); the run at 7c6e418 read the same figures to the last digit (worst 3.4174 % at fast_hot). `cp_int.pd_gain` and the bandwidth row left signoff/pending |
 | RV-15 the drawn ring drifts 28.5% of a span at slow | the swing reference's slope set on the scaled, drawn ring against slow and typ together; the review's test: bands prints the drift ≤ 25% at every corner, and the model's DR-6 ramp stays locked at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **not started; issue 19.** Today: typ 2.1%, slow **28.5%**, slow_cold 10.2%, fast 8.6%, fast_hot 3.4% (bands in the CI run at 1b9ca24); the DR-6 ramp stays locked at slow with vint 92 mV inside compliance (model bench, same run). `RV-9.slow` in signoff/pending |
 | RV-16 the start and the top are not run at every corner | the startup bench (with the new bypass), the divider at the ring's top and the jitter bench by hand at all five corners after each change to the oscillator, each figure in the datasheet with its run; the jitter row stays at slow in the sign-off run | `benches/startup.py`, `benches/div_sweep.py` and DR-7's own test (not built), `benches/jitter.py` | **not started; issue 20.** Today: startup by hand at slow (−0.46) and slow_cold (+0.34) only, fast_hot +1.10 in a scratch deck (docs/attempts/dr3_startup.md); div_sweep on the 2.85 GHz grid at typ, fast and slow_cold only; the jitter bench at slow and typ only. `DR-3.fast_hot` and `DR-7` in signoff/pending |
 | RV-17 CI cannot land on a two-core machine | the whole `.ci/run` ≤ 180 CPU-minutes, each bench with a CPU budget in its comment in `signoff/majclk.toml`, every cut shown to move no figure beyond its tolerance, no row, corner, sample count or planted fault removed; the review's test: `.ci/run` prints its CPU time ≤ 180, and the run pinned to two cores (`taskset -c 0,1`) ends within 110 minutes | `.ci/run`, `signoff/majclk.toml`, the benches; docs/attempts/ci_time.md | **open after issue 18's attempts 4 and 5** (docs/attempts/ci_time.md): attempt 5 took the model fit's ring table from f(vbn) (98 transient passes a corner -> 26), mended the loop's start (its probes' numerics) and put its settling back at 0.2 us, ran the flow's DRC in one flat session, the spur's ring as its measured load, duty's sample in one transient; each with its table on the same cells. The whole `.ci/run` on a clean clone at 7c6e418 with an empty HOME, on this project's 8 cores and not pinned, ran on 2026-12-24 from 08:19 to 09:37 UTC. It exited 0 in 78.0 minutes of wall time and 497.2 CPU-minutes; ring_core read SIGNOFF PASS and majclk SIGNOFF OPEN (jitter the one missed row), with all six planted faults caught. A pinned run was not made: at this machine's speed it would not have ended within the session. This machine (the project's, after a restart at 05:23 UTC) ran about 2.7 times slower per CPU-second than the one the run at 5061920 (330.1 CPU-minutes) and the attempt-4 figures ran on. The pdgain bench at typ (the same deck, cells and calibration; gi_ratio 1.1728 both times) read 2.88 CPU-minutes by hand at a load of 3 here (the lead's build/byhand/pdgain_cal, 09:24 UTC), against 1.06 by hand on the earlier machine in the previous session (its folder was lost with that machine). No CPU figure of this run is therefore comparable with the 5061920 run's. CPU by bench in this run, in CPU-minutes: loop 168.6 (30.4 to 41.0 a corner), model 99.9 (18.8 to 21.2), bands 53.1, jitter 34.7, flow 34.6, duty 31.6, spur 30.5, logic 17.1, ring 3.8, and `make test` 21.9 minutes of wall time. Divided by the 2.7 of the pdgain comparison, the whole comes to about 185 CPU-minutes on the earlier machine. That is an estimate, not a run. The bound (180 CPU-minutes and 110 minutes pinned to two cores) is not met on this machine. It is not shown met on any machine. `ci.time` in signoff/pending |
-| RV-18 one `fast` cannot both release the bank filter before the search and keep vbp fast through it | vbp's bypass on a signal of its own, `vbp_fast`, held through band search and nearest band and released at the start of the gain step, with a release step ≤ 1 mV of vbp; the time model carries the release; the review's test: a cocotb test that `vbp_fast` is high through search and nearest band and low before the first gain count, and the startup bench at every corner (RV-16) reads the first count within 1 and the release step | `rtl/`, `tb/test_majclk.py`, `cells/ring_core.spice`, `model/timemodel.py`, `benches/startup.py` | **open; issue 19.** Logic part built on branch logic6 (not merged: `.ci/run` not yet run on it; its logic bench read failures 0 of 23 tests, build/byhand/logic_full in that worktree, 14:49 to 15:13 UTC, and make test's four logic files 32 passed): `vbp_fast` from rtl/seq.sv, high from reset through start, search and nearest band, low from the gain step to lock, high again on every restart; the time model carries the release from the fit (none for today's ring, which has no vbp_fast port); test_vbp_fast passed alone (branch logic6's build/byhand/logic_t2, 2026-12-24); the flow on it: setup 0.296 ns, hold 0.0742 ns, 0 violations, 0 LVS errors (build/byhand/flow_vbp). The oscillator's bypass: a first pass on a study copy (docs/attempts/jitter.md, attempt 2); the startup bench not run |
-| RV-19 a vbp filter "under 100 kHz" is not quiet | the replica path budgeted as ≤ 3 ps integrated, not as a spot density: ≥ 20 pF to vdd at ≤ 10 kHz (about 2.8 ps in power, the filter's resistor and today's sources); the review's test: the jitter bench's replica path ≤ 3 ps at slow with the filter in the deck | `cells/ring_core.spice`, `benches/jitter.py` | **open; issue 19.** Study copy (docs/attempts/jitter.md, attempt 2): rhigh about 1.4 MΩ into about 20 pF of hv MOS capacitor, a corner of about 5 kHz at slow; the stages' gate leakage puts about 1 mV across the resistor at slow (about 10 mV at fast, estimated); the replica path's jitter not yet run on it |
-| RV-20 the tuning path has no room in the ports' 3 ps | the tuning path as a line of its own, ≤ 2 ps: the V-to-I of both ports ≤ 15 nV/√Hz at 1 MHz at slow referred to the input (Rd about 4× lower at 4× the pairs' current, a narrower share to keep Kvi); the review's test: the jitter bench prints the tuning path apart from the pumps, and a .noise run of ring_ctrl's V-to-I prints its input-referred density at 1 MHz at slow | `cells/ring_ctrl.spice`, `benches/jitter.py`, the V-to-I's noise bench (not built) | **open; issue 19.** A ring_ctrl draft into a vtune diode read 49.3 nV/√Hz at 1 MHz at slow referred to the input, both pairs, ideal vmid and vcm (docs/attempts/jitter.md, attempt 2: 3.3× over 15). In the product the fine path is still part of the tail path (12.32 ps at slow, the jitter bench in the run at 7c6e418) and of `RV-8.noise` |
+| RV-18 one `fast` cannot both release the bank filter before the search and keep vbp fast through it | vbp's bypass on a signal of its own, `vbp_fast`, held through band search and nearest band and released at the start of the gain step, with a release step ≤ 1 mV of vbp; the time model carries the release; the review's test: a cocotb test that `vbp_fast` is high through search and nearest band and low before the first gain count, and the startup bench at every corner (RV-16) reads the first count within 1 and the release step | `rtl/`, `tb/test_majclk.py`, `cells/ring_core.spice`, `model/timemodel.py`, `benches/startup.py` | **open; issue 19.** Study, session 23: on ring_core's study copy vbp settles within 1 mV 0.36 µs after a band step with vbp_fast = 1, and the release moves vbp −0.07 mV once the servo has learned the leakage (attempt 2). Logic: branch logic6 now also carries the calibration contract and the datasheet's start-up table. Session 22: Logic part built on branch logic6 (not merged: `.ci/run` not yet run on it; its logic bench read failures 0 of 23 tests, build/byhand/logic_full in that worktree, 14:49 to 15:13 UTC, and make test's four logic files 32 passed): `vbp_fast` from rtl/seq.sv, high from reset through start, search and nearest band, low from the gain step to lock, high again on every restart; the time model carries the release from the fit (none for today's ring, which has no vbp_fast port); test_vbp_fast passed alone (branch logic6's build/byhand/logic_t2, 2026-12-24); the flow on it: setup 0.296 ns, hold 0.0742 ns, 0 violations, 0 LVS errors (build/byhand/flow_vbp). The oscillator's bypass: a first pass on a study copy (docs/attempts/jitter.md, attempt 2); the startup bench not run |
+| RV-19 a vbp filter "under 100 kHz" is not quiet | the replica path budgeted as ≤ 3 ps integrated, not as a spot density: ≥ 20 pF to vdd at ≤ 10 kHz (about 2.8 ps in power, the filter's resistor and today's sources); the review's test: the jitter bench's replica path ≤ 3 ps at slow with the filter in the deck | `cells/ring_core.spice`, `benches/jitter.py` | **open; issue 19.** Study, session 23 (attempt 2): the leakage offset removed by a thick-oxide servo at vbp (vbp − vbpr 27 µV at slow, 23 µV at fast), the capacitor in 8u/2u fingers (vbp 1.01 nV/√Hz at 1 MHz), the replica path 2.08 ps in the jitter bench at slow (run s2_jit5). Session 22: Study copy (docs/attempts/jitter.md, attempt 2): rhigh about 1.4 MΩ into about 20 pF of hv MOS capacitor, a corner of about 5 kHz at slow; the stages' gate leakage puts about 1 mV across the resistor at slow (about 10 mV at fast, estimated); the replica path's jitter not yet run on it |
+| RV-20 the tuning path has no room in the ports' 3 ps | the tuning path as a line of its own, ≤ 2 ps: the V-to-I of both ports ≤ 15 nV/√Hz at 1 MHz at slow referred to the input (Rd about 4× lower at 4× the pairs' current, a narrower share to keep Kvi); the review's test: the jitter bench prints the tuning path apart from the pumps, and a .noise run of ring_ctrl's V-to-I prints its input-referred density at 1 MHz at slow | `cells/ring_ctrl.spice`, `benches/jitter.py`, the V-to-I's noise bench (not built) | **open; issue 19.** Study, session 23 (attempt 2): ring_ctrl's copy reads 33.1 nV/√Hz at 1 MHz at slow referred to the input, both ports with the bias cell's vmid and vcm, 29.2 of it the vtune diode's flicker; the jitter bench's tuning line 3.01 ps at slow (run s2_jit5) against 2. Session 22: A ring_ctrl draft into a vtune diode read 49.3 nV/√Hz at 1 MHz at slow referred to the input, both pairs, ideal vmid and vcm (docs/attempts/jitter.md, attempt 2: 3.3× over 15). In the product the fine path is still part of the tail path (12.32 ps at slow, the jitter bench in the run at 7c6e418) and of `RV-8.noise` |
 | RV-21 the power budgets did not add up | ring_ctrl about 3.5 mW, the PLL ≤ 18 mW at typ (limit 20), the other blocks at their measured 2.5 mW; the review's test: the loop bench's power at typ ≤ 18 mW, and the datasheet's power by block | the cells, bench `loop`, `tools/datasheet.py` | **not started; issue 19.** Today: 5.20 mW at typ (loop bench in the run at 7c6e418; docs/datasheet.md, section 7) |
 
 ## Review of the drawn ring (issue 7)

@@ -233,9 +233,9 @@ and the bands bench with RV-9's drift at all five corners.
    more ring current (the ring is at 2.5 mW against the architecture's 4 to 8 mW for ring_core) and
    RV-8's tail-path work; this attempt did not touch them.
 
-## Attempt 2 (issue 19, part 1, 2026-12-24): the third cut's topology on study copies at slow — incomplete
+## Attempt 2 (issue 19, part 1, 2026-12-24): the third cut's topology on study copies at slow
 
-Three helpers worked on copies of the cells outside the repository (a study folder, with a private
+Session 22 (11:03 to 15:45 UTC). Three helpers worked on copies of the cells outside the repository (a study folder, with a private
 signoff configuration that points its schematic at the copies and drops ring_core's layout entry),
 from 11:03 UTC with a time box of 13:45 UTC. The machine was suspended from about 12:50 to 14:28
 UTC (no file anywhere in the work folders changed in that window) and the helpers' sessions broke
@@ -309,7 +309,7 @@ committed); jitter.py (rj_tuning_ps, the budget by source) and port.py are not c
 and df/dvbp, the start and vbp_fast's release step, RV-9's drift, slow_cold and fast, the two copies
 together, and every jitter source on the third cut.
 
-**Findings so far** (to settle in the rest of this attempt):
+**Findings of session 22** (settled in session 23, below):
 1. With the share's standing current a fixed fraction of the tail current, band 0 tunes only about
    55 MHz/V (Kvi/f 0.21 /V against band 10's 0.52 /V): RV-1's fine range as a fixed share of the band
    does not hold, because at band 0 vbp sits high and the share is a small part of the load's
@@ -325,3 +325,155 @@ together, and every jitter source on the third cut.
    current (an estimate from gm arithmetic, no split run), which presses on ring_ctrl's 3.5 mW. The
    interface's vtune diode alone is about 12.8 nV/√Hz referred to the input at 8 fingers and about 9
    at 16 (gm arithmetic).
+
+### Session 23 (2026-12-24, 17:05 to 21:30 UTC): the second pass, and the first figure by source
+
+Helpers worked on the study copies again, each in its own worktree, one ngspice thread a run, at
+slow (ss, 1.14 V, 125 C, passives wcs) unless named; their run folders are under each worktree's
+build/byhand/ and are not committed. The copies as they stood at the end are in
+docs/attempts/jitter_attempt2/ (ring_core_v4.spice, ring_ctrl_study.spice, the interface file as
+interface.md); the first pass's copies stay beside them. The benches' changes are on branches
+bench3 and ripple3 (not merged: they land with the cells). Nothing in cells/ changed.
+
+**ring_core v3, then v4** (ports unchanged; the stand-in for ring_ctrl as in the first pass):
+- **vbp's leakage**: a slow servo of thick-oxide devices (about 2.5 nA, integrating on 2 pF) sinks the
+  stages' load-gate leakage at vbp, so the filter resistor carries none: vbp − vbpr at DC 27 µV at slow
+  and 23 µV at fast (1.19 and 4.19 mV before; op runs s5_op_v2/v3 at slow and fast). The slow
+  transconductor into the capacitor that the brief preferred was not built: with one integrator its
+  offset is I_leak/(ω_u·C), the resistor's at the same bandwidth (worked by hand, not simulated).
+  After a 1 nA leakage step vbp − vbpr is back within 10 % in 3.4 ms at slow and 0.32 ms at fast
+  (s8_istep_v3_slow/fast). vbp's step at vbp_fast's release once the servo has learned the
+  leakage: −0.07 mV, +0.03 mV after 300 µs (s8_release_v3_slow). Open: the first release after
+  power-up, before the servo has learned, still sees 1.2 mV at slow for a few ms.
+- **vbp's MOS capacitor in short fingers**: 336 hv pmos fingers of 8u/2u in place of 84 of 8u/8u
+  (same area, about 20 pF at slow). The long fingers' channel noise put a floor on vbp: 1.83 nV/√Hz at
+  1 MHz before, 1.01 after, 0.95 with an ideal capacitor (.noise with the ring held still, runs
+  s7_noise_v2_slow, s7_noise_v3b_slow).
+- **Tail adders (v4)**: a split of a static half stage (s4_split) showed the share's current coming
+  out of the diode and bias loads at a fixed tail: at band 0 the bias load is saturated and the diode
+  near threshold, so the share barely moves the swing; at band 10 the swing collapses at the top.
+  Each stage's tail now gets a copy of I_t (a pmos at vtune the size of a side's share into an nmos
+  diode, node vta), so the share's current adds to the stage's instead: the swing holds and f rises
+  about linearly with I_t. One weight gives Kvi/f 0.49 to 0.53 /V over bands 5 to 15 and 0.34 to 0.36
+  at band 0 (needs about 1.45× G there; not built).
+- **The diode's finger count**: ring_ctrl's helper needed 16 fingers of 6u/0.26u in the vtune diode
+  for the V-to-I's headroom; the lead settled N_d = 16, and v4's shares and adders went to 16 fingers
+  (ns = ndr = 16), kc = 0.2 (vtc's sink the same 2.4u/1u device ring_ctrl's I_c copies), and a new
+  parameter kr = 0.1 that keeps the replica's share at 10 % of its tail (at kr = kc = 0.2 band 10 ran
+  14 % slow: docs/failures.md).
+- **With ring_ctrl's copy** (v4 at ns = 16, slow, runs t2_fvctrl_b10, t2_fvctrl_b15, t2_fvctrl_b0):
+
+| band | f at vint 0.30 / 0.57 / 0.90 V (MHz) | Kvi by segment (MHz/V) | single-ended swing pp (V) |
+|---|---|---|---|
+| 0 | 261.1 / 288.0 / 320.7 | about 99 | 0.48 → 0.46 |
+| 10 | 720.6 / 840.1 / 946.6 | 433 to 454 up to 0.70 V, then 341 and 149 | 0.345 → 0.249 |
+| 15 | 1039.2 / 1197.9 / 1316.7 | 588, then 360 | 0.309 → 0.186 |
+
+  The top of band 10 compresses above vint 0.70 V: ring_ctrl's integral pair runs out of drain
+  voltage (below). ring_core's supply at band 10 is 10.2 to 11.9 mA at slow over vint.
+- Port step with ring_ctrl's copy at band 10 (t3_portctrl_b10): Kvp 433.7 MHz/V, t50 1.90 ns, lag at
+  2 MHz 1.87°, no wrong-way start (limits 5 ns and 5°).
+- Band 10 over temperature with the stand-in at vint = vmid (currents and vsw held; the ring alone,
+  not RV-9's check): 770.5 / 812.1 / 835.9 MHz at −40 / 27 / 125 C.
+
+**ring_ctrl, the copy in the new ports** (installed 18:01 UTC, last netlist change 18:03):
+- the bank as the first pass's draft with iunit 2.85u: band 10's vbn diode carries 734.7 µA
+  (2.204 mA a stage at ratio 3); diode halves 64u/1u (ratio 3 or 1.5);
+- the vtune diode 16 fingers of 6u/0.26u; band3 doubles the V-to-I slices;
+- the integral port single-ended nmos pair slices whose standing current makes about 0.8 of I_c (the
+  rest 3.4 copies of ring_core's vtc sink on vbn); the proportional port differential slices (a = 1);
+  tails degenerated by 0.15 V of rppd; the tail line and vmid filtered by 4 MΩ of rhigh on about
+  10 pF of hv MOS capacitance;
+- centre I_t = 16 vtc-sink currents within −2.4 to +2.5 % over bands 0, 7, 8, 10, 15 at slow
+  (−4.5 to +3.6 % over typ, fast and slow_cold, op only); G 834 µA/V at band 10, both ports within
+  1 %; I_t tops out at 1.47 I_c (the integral pair's side 1 runs out of vds against vtune);
+- the V-to-I's noise at 1 MHz referred to the input, both ports, the bias cell's vmid and vcm: 33.2
+  nV/√Hz against RV-20's 15. By device: the vtune diode 29.2 (82 % flicker), the proportional mirror
+  8.9, Rd 7.1, the bank through the vbn copies 6.7, the pairs 5.0, the I_c copies 5.0, the pair
+  tails 4.7 (ngspice's `.noise` with one point per summary lists each of the kit's devices' parts;
+  their sum equals inoise). 16 fingers of 24u/1.04u would give 14.2 for the diode, but the shares
+  must use the same finger;
+- the tail current's relative noise at 1 MHz, band 10, vr from the ladder: 6.13e−16 /Hz (vbn diode
+  46 %, preff's filter nmos 18 %);
+- power 2.74 mW at slow band 10, 3.40 mW at typ band 10, 4.19 mW at typ band 15 (about 3.5 allowed);
+- DR-3's start at slow without the ring: at fast's release the tail current is 0.42 % below its
+  settled value.
+
+**The benches** (branch bench3): ringnoise holds vtune at its operating value in the thermal part,
+reads vbp's noise with the filter and servo in the deck, and forces vbp and vtune by ±3 mV through
+1 Ω for df/dvbp and df/dvtune (a DC current sized for the filter put vbp at −0.19 V once the servo was
+in); its frequency passes count from 20 ns (the 6× ring still grows at 6 ns, and kicks placed by the
+early frequency drifted off the cycle: the ISF check read +6.4 dB before, +0.36 after). jitter.py adds
+the tuning path (ring_ctrl's .noise on vtune with ring_core's gates as its load, times df/dvtune,
+through 1/(1 + H)) as rj_tuning_ps, and prints each source beside its budget.
+
+**The figure by source at slow** (`signoff sim <study configuration> jitter --corner slow`, the
+schematic copies with the drawn ring's extraction scaled 6× inside ring_core; the copies named by
+their md5 in each run's record):
+
+| source (budget, ps) | stub ring_ctrl (stub_jit2, 17:14 UTC) | v3 + ring_ctrl (s2_jit2, 18:40 UTC) | v4 + ring_ctrl (s2_jit3, 19:45 UTC) |
+|---|---|---|---|
+| replica path, vbp with its filter (3) | 3.00 | 2.23 | 2.08 |
+| stages' thermal noise (5) | 5.18 | 5.18 | 4.92 |
+| tail path (3) | 3.15 | 6.57 | 6.31 |
+| ring's low-frequency part (3) | 3.03 | 3.02 | 3.17 |
+| pumps and Rp (3) | 3.01 | 3.01 | 3.01 |
+| tuning path (2) | 3.76 | 2.82 | 3.01 |
+| PFD, divider, reference (2) | 0.38 | 0.38 | 0.38 |
+| **rj_ps** (row ≤ 10) | 8.85 | 10.06 | **9.83** |
+| fom_db (stretch −140 at typ) | −140.05 | −139.53 | −139.12 |
+
+The stub column is an ideal ring_ctrl (an ideal V/R bank and V-to-I into the 16-finger diode), not
+a design. In s2_jit3: ring f0 800.3 MHz at vint 0.484 V, band 10, trim 21, df/dvtune −1666 MHz/V,
+df/dvbp −4978 MHz/V, Kvp 432.9 MHz/V (port bench). The loop's model is still the second cut's fit.
+Read against its physics by splitting copies of the decks by hand (bench3's record):
+- the tail path lies mostly below 1 MHz: the bank's reference about 2.6 ps, the bank filter's triode
+  resistor about 3.5, the legs and the vbn diode at ratio 3 about 4.4, the tails' own noise about 2.2;
+  and ringnoise counted the tail adders' current as tail current on v4 (8.00 against 6.82 mA), which
+  makes rj_tail_ps about 1.17× high;
+- the tuning path is mostly the vtune diode's flicker (about 28 nV/√Hz at the input from it alone);
+- the tail and tuning paths share the bank, but their correlation is worth only ±0.25 ps (a .noise of
+  both together with each sign of the coupling).
+
+**Second round (20:10 to 21:30 UTC).**
+- The bench's miscount was mended on bench3: ringnoise now tells ring_core's tail adders from the
+  stage tails, so the tail path's sensitivity is the bank's own tail current. Run s2_jit4 (the same
+  copies as s2_jit3): rj 9.28 ps, the tail path 5.41.
+- ring_ctrl's tail path cut (copy of 20:44 UTC; the 18:34 copy kept beside it in the study folder):
+  20 pF of hv MOS capacitance on the bank's gate preff (the cells' gates gave only about 12 pF), the
+  reference amplifier's pair 32u/2u and mirror 4u/2u for flicker, 0.3 V of degeneration in the bank
+  cells, the reference diode and the tail line (was 0.15), the reference at twice its current into 8
+  diode cells so that preff still settles within fast's 0.8 µs, iunit 2.865u. By hand at slow, band
+  10 (ctrl3 worktree, t5): the tail current's relative noise 4.48e−15 /Hz at 100 kHz (was 2.07e−14)
+  and 4.34e−16 at 1 MHz (was 6.13e−16); the centre and G unchanged within 0.2 % over five corners;
+  3.48 mW at typ band 10, 4.29 at band 15; the tail current at fast's release 0.80 % below its
+  settled value (was 0.42 %; a count with the ring and divider not run).
+- **Run s2_jit5** (20:50 to 21:02 UTC, ring_core v4 md5 e39792c5…, ring_ctrl md5 dde13491…):
+
+| source (budget, ps) | s2_jit5 |
+|---|---|
+| replica path (3) | 2.08 |
+| stages' thermal noise (5) | 4.92 |
+| tail path (3) | 4.02 |
+| ring's low-frequency part (3) | 3.17 |
+| pumps and Rp (3) | 3.01 |
+| tuning path (2) | 3.01 |
+| PFD, divider, reference (2) | 0.38 |
+| **rj_ps** (row ≤ 10) | **8.55** |
+| fom_db | −139.93 |
+
+- At typ (the FoM's stretch row is judged there): s2_jit_typ1 (20:36 to 20:49 UTC, ring_ctrl of
+  18:34, the miscount mended) rj 10.81 ps, fom_db −137.72; **s2_jit_typ2** (21:04 to 21:17 UTC, the
+  same copies as s2_jit5) rj 9.42 ps (replica 2.46, thermal 5.10, tail 4.04, low-frequency 3.75,
+  pumps 3.36, tuning 3.86, PFD/divider/reference 0.31), fom_db −138.43 against −140.
+- What stands in the way of the budget: the tail path, now mostly the vbn diode at mirror ratio 3
+  (76 % at 1 MHz; ratio 1.5 estimated at about 3.2 ps for about 1 mW more at typ); the tuning path,
+  the vtune diode's flicker (longer fingers for the diode and the shares together); the ring's
+  low-frequency part. The power: ring_core 10.2 to 11.9 mA at slow band 10 and ring_ctrl 3.48 mW at
+  typ put the PLL near the 18 mW planned at typ (not measured on the copies).
+
+**Outcome of attempt 2 so far.** The topology meets the jitter row on schematic copies at slow (8.55
+ps against 10), with four of the seven sources over their budgets. It is not the product: the cells,
+their drawing, the loop's fits and the five corners are issue 19's parts 2 and 3 and issue 20, and
+the row stays on signoff/pending until the sign-off run reads it met. Not run on the copies: every
+corner but slow and typ for jitter, the loop, model, duty, spur and startup benches.
