@@ -466,6 +466,31 @@ Read against its physics by splitting copies of the decks by hand (bench3's reco
   18:34, the miscount mended) rj 10.81 ps, fom_db −137.72; **s2_jit_typ2** (21:04 to 21:17 UTC, the
   same copies as s2_jit5) rj 9.42 ps (replica 2.46, thermal 5.10, tail 4.04, low-frequency 3.75,
   pumps 3.36, tuning 3.86, PFD/divider/reference 0.31), fom_db −138.43 against −140.
+  The typ point is off-centre: jitter.py took band 7 from the second cut's typ fit and moved vint
+  to 0.77 to 0.80 V to reach 800 MHz, where the tuning gain is about 1.7× slow's; a centred band at
+  typ was not run, so how much of the FoM's miss that explains is not known.
+- The port bench on the copies (ring_ctrl of 18:34): fast, band 6 at vmid, Kvp 410.5 MHz/V, t50
+  1.74 ns, lag 1.59° at 2 MHz (s2_port_f1); fast_hot, band 4, Kvp 278.4 MHz/V, t50 2.19 ns, lag 1.93°
+  (s2_port_fh1); no wrong-way start (limits 5 ns and 5°).
+- The bands bench on the copies (branch ripple3: the third cut's ports, and every frequency pass
+  read in a late window after a settling check, since the 6× ring starts slowly where its swing is
+  small and the edges of bands 9 to 13 read up to 4.7 % high before; the edges now agree with a
+  late reading by hand within 0.07 % at slow). ring_core e39792c5…, ring_ctrl dde13491…:
+
+| figure | slow (bands7_slow) | fast (bands6_fast) | slow_cold |
+|---|---|---|---|
+| band 0 low / band 15 high edge (MHz) | 253.95 / 1317.09 | 399.18 / 2108.37 | 252.31 / 1464.0 (bands6_slow_cold, failed at DR-10's step pass; read from its log) |
+| least overlap (%) | 58.87 | 64.10 | 70.92 (ring_ctrl of 18:34, by hand) |
+| span, least / most (% of f) | 24.06 / 34.40 | 23.04 / 37.02 | 2.09 / 50.51 (the same) |
+| band nearest 800 MHz, its Kvi (MHz/V) | 10, 442.8 | 5, 360.5 | 10, 725.1 |
+| drift −40..125 C (% of a span; RV-9 ≤ 25) | 17.73 | **31.11** | about 12.2 |
+| DR-10 (%) | 8.20 | 5.52 | failed |
+| port t50 / lag at 2 MHz | 2.167 ns / 1.911° | 1.774 ns / 1.608° | not measured |
+
+  At slow_cold band 0 barely tunes (4.3 % of its centre) and its low edge lies above band 1's: not
+  explained yet. DR-10's shortfall is vbp's: after a band step with vbp_fast = 1 vbp moves with a
+  time constant of about 100 ns (the bypass switch or the replica amplifier's drive into about 22 pF;
+  not split). The bands bench costs 13.3 CPU-minutes at slow with the settling check (8.5 before).
 - What stands in the way of the budget: the tail path, now mostly the vbn diode at mirror ratio 3
   (76 % at 1 MHz; ratio 1.5 estimated at about 3.2 ps for about 1 mW more at typ); the tuning path,
   the vtune diode's flicker (longer fingers for the diode and the shares together); the ring's
