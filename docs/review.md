@@ -26,8 +26,8 @@ every corner), the last two not started. "Today" is the design as of the CI run 
 
 | finding | test or run | where | state |
 |---|---|---|---|
-| RV-12 the replica path puts 58 ps of jitter on the ring at slow | the review's test: the jitter bench prints the replica path ≤ 3 ps at slow; the port step at every corner still reaches 50% within 5 ns with ≤ 5° of lag at 2 MHz; the start and a band step settle within the sequence's counts with the bypass (DR-3). The fix it asks for: the ports act on a tuning share of each load (gate vtune from ring_ctrl's V-to-I through a pmos diode), and vbp only holds the swing, filtered, with its own bypass (RV-18, RV-19) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, `benches/ringnoise.py` | **open; issue 19.** Study (docs/attempts/jitter.md, attempt 2, session 23; schematic copies at slow with the drawn ring's extraction scaled 6×, jitter bench on branch bench3, run s2_jit5): the replica path 2.08 ps, rj 8.55 ps, the ports acting at the loads through vtune (port step with ring_ctrl's copy: t50 1.90 ns, lag 1.87° at 2 MHz, slow, band 10). Not yet in cells/; the product's run at 7c6e418 still reads the replica path 58.66 ps of rj 61.70. Earlier: Today: the replica path 57.8 ps of rj 60.8 ps at slow (jitter bench in the CI run at 1b9ca24, equal at 4c185e2); attempt 1 (docs/attempts/jitter.md): a trial on a schematic copy read 32.1 ps against the copy's 66.0, not adopted. `majclk:spec:jitter` in signoff/pending |
-| RV-13 the ring is under-powered for its noise | the jitter bench prints each source against a budget by source at slow, summed in power to about 8.3 ps: replica path ≤ 3 ps, stages' thermal ≤ 5, tail path ≤ 3, ring low-frequency ≤ 3, pumps and Rp ≤ 3, tuning path ≤ 2 (RV-20), PFD, divider and reference ≤ 2; the ring scaled about six times in width, load capacitance and current; power ≤ 18 mW at typ (RV-21) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, bench `loop` (power) | **open; issue 19.** Study (attempt 2, run s2_jit5, slow, copies): stages' thermal 4.92 ps, tail path 4.02, ring low-frequency part 3.17, pumps 3.01, tuning path 3.01, replica path 2.08, PFD/divider/reference 0.38; rj 8.55 against the budget's 8.3 and the row's 10; ring_core about 10.2 to 11.9 mA at slow band 10 and ring_ctrl 3.48 mW at typ band 10 (by hand); not yet in cells/. Earlier: Today: stages' thermal noise 12.3 ps, tail path 12.2, ring low-frequency part 6.9 at slow (jitter bench in the CI run at 1b9ca24); the PLL 5.18 mW at typ (loop bench), ring_ctrl and ring_core 2.74 mW (blk_ring), both in the CI run at 4c185e2 (docs/datasheet.md, section 7) |
+| RV-12 the replica path puts 58 ps of jitter on the ring at slow | the review's test: the jitter bench prints the replica path ≤ 3 ps at slow; the port step at every corner still reaches 50% within 5 ns with ≤ 5° of lag at 2 MHz; the start and a band step settle within the sequence's counts with the bypass (DR-3). The fix it asks for: the ports act on a tuning share of each load (gate vtune from ring_ctrl's V-to-I through a pmos diode), and vbp only holds the swing, filtered, with its own bypass (RV-18, RV-19) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, `benches/ringnoise.py` | **open; issue 19.** Study (docs/attempts/jitter.md, attempt 2, session 23; schematic copies at slow with the drawn ring's extraction scaled 6×, jitter bench on branch bench3, run s2_jit5): the replica path 2.08 ps, rj 8.55 ps, the ports acting at the loads through vtune (port step with ring_ctrl's copy: t50 1.90 ns, lag 1.87° at 2 MHz, slow, band 10). Not yet in cells/; the product's run at 7c6e418 still reads the replica path 58.66 ps of rj 61.70. Before the study, today: the replica path 57.8 ps of rj 60.8 ps at slow (jitter bench in the CI run at 1b9ca24, equal at 4c185e2); attempt 1 (docs/attempts/jitter.md): a trial on a schematic copy read 32.1 ps against the copy's 66.0, not adopted. `majclk:spec:jitter` in signoff/pending |
+| RV-13 the ring is under-powered for its noise | the jitter bench prints each source against a budget by source at slow, summed in power to about 8.3 ps: replica path ≤ 3 ps, stages' thermal ≤ 5, tail path ≤ 3, ring low-frequency ≤ 3, pumps and Rp ≤ 3, tuning path ≤ 2 (RV-20), PFD, divider and reference ≤ 2; the ring scaled about six times in width, load capacitance and current; power ≤ 18 mW at typ (RV-21) | `cells/ring_core.spice`, `cells/ring_ctrl.spice`, `layout/ring_core.py`, `benches/jitter.py`, bench `loop` (power) | **open; issue 19.** Study (attempt 2, run s2_jit5, slow, copies): stages' thermal 4.92 ps, tail path 4.02, ring low-frequency part 3.17, pumps 3.01, tuning path 3.01, replica path 2.08, PFD/divider/reference 0.38; rj 8.55 against the budget's 8.3 and the row's 10; ring_core about 10.2 to 11.9 mA at slow band 10 and ring_ctrl 3.48 mW at typ band 10 (by hand); not yet in cells/. Before the study, today: stages' thermal noise 12.3 ps, tail path 12.2, ring low-frequency part 6.9 at slow (jitter bench in the CI run at 1b9ca24); the PLL 5.18 mW at typ (loop bench), ring_ctrl and ring_core 2.74 mW (blk_ring), both in the CI run at 4c185e2 (docs/datasheet.md, section 7) |
 | RV-14 the pumps' gain near lock is not the gain the model uses | a small-signal bench of the PFD and both pumps at phase offsets within ±30 ps of the static phase, at every corner, whose charge per ps goes into the model; the review's test: a reference phase step of ≤ 20 ps (or a small phase modulation at 1 to 3 MHz) in the loop deck at typ and slow against the model's H/(1 + H), within 20% | bench `pdgain` (`benches/pdgain.py`, by hand) and the model fit's step 7 (`model/fit.py`, every model-bench run); `model/zloop.py` `gains()` and `step_response`, `model/timemodel.py` (charge a pulse), `benches/jitter.py`; the loop bench's `MAJCLK_STEP_PS`; `cells/pfd.spice` (the mend), `cells/cp_int.spice`, `cells/cp_prop.spice` | **done in issue 18** (docs/calibration.md, "The pumps' gain near lock"). On the first PFD the charge per ps near lock was 1.89 to 2.79× the DC current (pdgain by hand, five corners, d38a25b) and 1.24 to 1.48× over ±250 ps; a 20 ps reference step in the loop deck followed it: step error 8.7 % (typ) and 9.7 % (slow) against the model with the measured gains, 30.7 % and 46.2 % against the DC model (loop bench by hand, `build/byhand/loop20_*` in the pdgain worktree). With the model taking it, bandwidth read 4.1 to 6.1 MHz and no K0 held it. Cause: the PFD's slow output drivers (docs/failures.md). Mend: three tapered inverters a PFD output, both pumps 1.15× lower. The fits regenerated on the mended cells (modelfit, five corners, commit 2f13523): gi_ratio 1.10 to 1.18, gp_ratio 1.09 to 1.19, chord 1.02 to 1.06; bandwidth 1.83 to 2.19 MHz, least PM 65.7°, codes 2 to 27 at K0 217. The 20 ps check on the mended cells (loop bench by hand with MAJCLK_STEP_PS=20 at d8c9b43, committed fits, `build/byhand/loop20_typ` and `loop20_slow` in the lead's tree, 2026-12-24 05:32 to 06:40 UTC): step error 3.15 % at typ and 13.04 % at slow against the model's response, within 20 %; static phase 15.5 and 31.6 ps in the same runs; step_agreement's 500 ps step on the final cells and fits: 1.32 % (slow) to 3.42 % (fast_hot), typ 2.61, slow_cold 2.14, fast 2.62 (loop bench by hand at 3c8fdf0 with the 0.2 us settling that 7c6e418 made the default, the lead's build/byhand/s02_C, 2026-12-24 07:23 to 08:10 UTC; limit 20); the run at 7c6e418 read the same figures to the last digit (worst 3.4174 % at fast_hot). `cp_int.pd_gain` and the bandwidth row left signoff/pending |
 | RV-15 the drawn ring drifts 28.5% of a span at slow | the swing reference's slope set on the scaled, drawn ring against slow and typ together; the review's test: bands prints the drift ≤ 25% at every corner, and the model's DR-6 ramp stays locked at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **not started; issue 19.** Today: typ 2.1%, slow **28.5%**, slow_cold 10.2%, fast 8.6%, fast_hot 3.4% (bands in the CI run at 1b9ca24); the DR-6 ramp stays locked at slow with vint 92 mV inside compliance (model bench, same run). `RV-9.slow` in signoff/pending |
 | RV-16 the start and the top are not run at every corner | the startup bench (with the new bypass), the divider at the ring's top and the jitter bench by hand at all five corners after each change to the oscillator, each figure in the datasheet with its run; the jitter row stays at slow in the sign-off run | `benches/startup.py`, `benches/div_sweep.py` and DR-7's own test (not built), `benches/jitter.py` | **not started; issue 20.** Today: startup by hand at slow (−0.46) and slow_cold (+0.34) only, fast_hot +1.10 in a scratch deck (docs/attempts/dr3_startup.md); div_sweep on the 2.85 GHz grid at typ, fast and slow_cold only; the jitter bench at slow and typ only. `DR-3.fast_hot` and `DR-7` in signoff/pending |
