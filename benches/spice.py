@@ -76,14 +76,15 @@ def subckt_params(name, path=None):
     return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
 
 
-def deck(name, body, title=None, log=None):
+def deck(name, body, title=None, log=None, models=None):
     """Write NAME.sp (title, header, netlist, body, .end) in the run folder, run ngspice -b on it
-    there, return the log text. Raises SpiceError on any failure."""
+    there, return the log text. Raises SpiceError on any failure. models: a header file of the
+    bench's own in place of the corner's (benches/bias_start.py's crossings)."""
     run = run_dir()
     path = os.path.join(run, f"{name}.sp")
     logp = os.path.join(run, f"{name}.log")
     with open(path, "w") as out:
-        out.write(f"* {title or name}\n.include {header()}\n.include {netlist()}\n{body}\n.end\n")
+        out.write(f"* {title or name}\n.include {models or header()}\n.include {netlist()}\n{body}\n.end\n")
     t0 = time.time()
     errp = os.path.join(run, f"{name}.err")
     with open(logp, "w") as out, open(errp, "w") as err:

@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # (docs/blocks.md) at typ, 800 MHz unless the bench says otherwise.
 BUDGETS = {
     "blk_bias": [
-        ("startup_ok", 1, 1),           # the core leaves its zero state
+        ("startup_ok", 1, 1),           # the legs end within 3 % of the operating point's current
+        ("rdy_up", 1, 1),               # rdy high at the end
         ("rdy_us", None, 3.0),          # up in <= 3 us
         ("ib_ua", 8.0, 12.0),           # a 10 uA leg
         ("power_mw", None, 0.2),
