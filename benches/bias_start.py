@@ -19,10 +19,10 @@ cp_prop w=2u l=2u, ring_ctrl, ring_core and d2s w=2u l=1u) through 0 V ammeters,
 1. the DC operating point, en at vdd: each leg's current, vbn;
 2. the equilibria: in a third copy vbn is forced by a source swept from 0 to 0.8 V in 2 mV steps;
    every other node follows vbn (the core's loop closes only through it), so each sign change of
-   the source's current is an equilibrium of the cell. A cell with one operating point has one;
-   the fault of the last cut (a partial-current state of the kick and the zero-state hold, at ff
-   and cold with wcs passives) showed three, though a pair closer than the step can hide between
-   two points (one such crossing was seen only by the transient);
+   the source's current is an equilibrium of the cell. A cell with one operating point has one; a
+   start-up kick and a zero-state hold on together at a partial current make three (issue 27),
+   though a pair closer than the step can hide between two points, which the starts below then
+   show;
 3. a 6 us transient from a settled supply with en low: en rises at 0.1 us (as the sequencer's
    START), falls at 3 us (a power-down) and rises again at 4 us; beside it a copy whose supply
    steps from 0 to vdd in 1 ns at 0.1 us with en tied to the supply.
@@ -33,12 +33,13 @@ and every leg ends within LEG_TOL of the operating point's current after each st
 averaged before 3, 6 and 6 us).
 
 Figures: ok_<crossing> (1 or 0) for each crossing, named PROCESS_VDD_TEMP_PASSIVES as in
-ok_ff_v126_tm40_wcs; crossings, failed; and over the passed and failed crossings alike, the
-worst leg error leg_err_max_pct, the most equilibria equilibria_max, the latest rdy rdy_max_us,
-the op's leg current range ib_min_ua and ib_max_ua, and the start-up device's
-gate-source voltage at the op, stk - vbn, kick_vgs_max_v (negative: the kick is off). Each failed
-crossing also prints a line `fail <crossing>: ...` with what it missed. CPU: about 1.8 s a crossing by hand (45 at slow and fast,
-61 at typ), 1.4 to 1.9 CPU-minutes a corner; budget 2.5 CPU-minutes a corner.
+ok_ff_v126_tm40_wcs; crossings, failed; and over the passed and failed crossings alike:
+leg_err_max_pct (the worst leg error), equilibria_max, rdy_max_us (the latest rdy), ib_min_ua and
+ib_max_ua (the op's leg currents), vbn_min_v and vbn_max_v (the op's vbn), and kick_vgs_max_v, the
+start-up device's gate-source voltage stk - vbn at the op (negative: the kick is off). Each failed
+crossing also prints a line `fail <crossing>: ...` with what it missed. CPU: about 1.6 s a
+crossing (45 at slow and fast, 61 at typ): 1.2 to 1.7 CPU-minutes a corner by hand (2026-12-25,
+beside five model fits); budget 2.5 CPU-minutes a corner.
 """
 import os
 import re
@@ -203,7 +204,7 @@ def run_crossing(base, process, vdd, temp, passive):
                           f"start, against {min(ref) * 1e6:.2f} to {max(ref) * 1e6:.2f} uA at the operating point")
     ib = [v[f"ib_op{k}"] for k in range(len(LEGS))]
     return tag, misses, {"err": err, "eq": len(eq), "rdy": rdy_worst, "kick": v["kick_op"],
-                         "ibmin": min(ib), "ibmax": max(ib)}
+                         "vbn": v["vbn_op"], "ibmin": min(ib), "ibmax": max(ib)}
 
 
 def grid(process):
@@ -234,6 +235,8 @@ def main():
     print(f"equilibria_max = {max(f['eq'] for f in figs)}")
     print(f"rdy_max_us = {max(f['rdy'] for f in figs):.4g}")
     print(f"kick_vgs_max_v = {max(f['kick'] for f in figs):.4g}")
+    print(f"vbn_min_v = {min(f['vbn'] for f in figs):.4g}")
+    print(f"vbn_max_v = {max(f['vbn'] for f in figs):.4g}")
     print(f"ib_min_ua = {min(f['ibmin'] for f in figs) * 1e6:.4g}")
     print(f"ib_max_ua = {max(f['ibmax'] for f in figs) * 1e6:.4g}")
     runtime.report()

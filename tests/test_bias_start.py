@@ -13,18 +13,10 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from test_blocks import pending_keys  # the pending file's own keys (no colon)
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["typ", "slow", "fast"]
-
-
-def pending_keys():
-    keys = set()
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        tok = line.split()
-        if tok and not tok[0].startswith("#") and ":" not in tok[0]:
-            keys.add(tok[0])
-    return keys
 
 
 @pytest.mark.parametrize("corner", CORNERS)

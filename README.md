@@ -120,7 +120,7 @@ Other commands:
 | `model/` | the loop model: one corner's fit (`params`, `fit`), the sampled loop (`zloop`), the calibration arithmetic (`calib`), the time model (`timemodel`, `seq`), the register model (`regbus`); `fits/` and `regmap.py` generated |
 | `tb/` | the cocotb bench (`tb_top.sv`, `harness.py`, `test_majclk.py`) and its gate-level copies (`*_gl.*`) |
 | `sw/` | the C bring-up code (`bringup.c`, `bringup.h`) and its generated register header |
-| `benches/` | one script or deck a bench, named as in `signoff/majclk.toml` (bands, model and loop, port, jitter with ringnoise and sideband, spur, duty, bringup, flow, logic and logic_gl, ring, startup, div_sweep, acquire, `blk_*.sp`); `spice.py` runs the decks, `runtime.py` times them |
+| `benches/` | one script or deck a bench, named as in `signoff/majclk.toml` (bands, model and loop, port, jitter with ringnoise and sideband, spur, duty, bringup, flow, logic and logic_gl, ring, startup, bias_start, div_sweep, acquire, `blk_*.sp`); `spice.py` runs the decks, `runtime.py` times them |
 | `signoff/` | `majclk.toml` and `ring_core.toml` (cells, benches, faults), their locked limits, `pending` |
 | `tests/` | the project's tests; `faults/` the planted faults |
 | `tools/` | `datasheet.py` (the datasheet's row and power tables), `regmap.py` (the register table's generated files), `plots.py` and `plot_phase_noise.py` (the PNGs) |

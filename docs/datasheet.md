@@ -69,6 +69,13 @@ ERROR (loop open, flags set; left by en = 0, a CTRL write or restart). An N outs
 refused (bad_n) with no lock claimed; a target outside every band's reach sets unreachable and
 goes to ERROR.
 
+The bias has one operating point and starts from bias_en at every crossing of supply (1.14, 1.20,
+1.26 V), temperature (−40, −20, 0, 27, 125 C) and rppd and cap_cmim (bcs, typical, wcs) at tt, ss
+and ff transistors, and at sf and fs at the grid's ends. After en, after a power-down and after a
+1 ns supply step with en high, rdy rises at most 0.14 µs after the start, and the legs end within
+0.001 % of the operating point's 6.3 to 17.1 µA (`bias_start` at typ, slow and fast by hand,
+2026-12-25, on the cell of this stage; tests/test_bias_start.py runs it in `make test`).
+
 Start-up from en = 1, in cycles of the 50 MHz reference (docs/calibration.md is the contract):
 
 | step | what | cycles |

@@ -18,6 +18,25 @@ private sweep deck outside the repository; every other figure names its bench.
 - **The first hold latched the core at 1.4 to 2.9 µA** at typ, fast and slow_cold. Cause: a
   resistive hold (24 µS) gated by the analog start-up node fought the kick and settled in a
   partial state. Fix: the current-limited hold above.
+- **The bias started into a second, partial-current state at ff and cold with wcs or typical
+  passives** (issue 27): legs 2.9 to 3.4 µA against 7.2 to 9.0 at the operating point, rdy low,
+  after en, after a power-down and after a supply step; `bias_start` at fast failed 6 of its 45
+  crossings (1.26 V at −40, −20 and 0 C with wcs passives, −40 and −20 C with typical ones, 1.20 V
+  at −40 C with wcs), and its sweep of forced vbn showed three equilibria at five of them. blk_bias
+  missed it: it ran at the locked corners only, which pair ff with bcs passives, and counted any
+  leg current over 1 µA as started. Cause: at vbn ≈ 0.28 V the sense XMsn1 could not pull stk
+  below its pull-up, so the kick XMstart and the current-limited hold XMh1/XMh2 stayed on together
+  and balanced. Fix: the hold is gone; the kick only adds current to the loop, so the cell has one
+  equilibrium. The zero state is unstable by the loop's gain of 4 but slow to leave by leakage (39
+  pA in the legs 5 µs after en at typ without XMstart, blk_bias by hand), so the kick stays needed
+  and the planted fault still reads startup_ok = 0. After the fix every crossing of `bias_start`
+  passes at typ, slow and fast (tests/test_bias_start.py), and blk_bias's figures at the operating
+  point move by at most 0.009 % (fast_hot) at the five corners, by hand. The model fits still moved
+  past the model bench's 1e-4 (gi_ratio at typ 1.1728 to 1.1752, where the bias's operating point
+  did not move in six digits: the pumps' small-signal decks see the smaller circuit's own time
+  steps), so all five were regenerated with `modelfit` on the repaired cell; the old cell's
+  `modelfit` at typ and fast_hot reproduced the committed fits exactly. Bandwidth and phase margin
+  moved by at most 0.03 % (modelfit's figures, by hand, 2026-12-25).
 
 ## d2s
 

@@ -14,6 +14,12 @@ bench writing model/fits/C.json; the same script and figures as bench `model`), 
 this stage's cells, K0 = 157 (the first repairs). Where a row says "model bench in the CI run", the figure is from
 the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minutes, exit 0), K0 = 204.
 
+## Findings filed as issues
+
+| finding | test or run | where | state |
+|---|---|---|---|
+| issue 27: the bias starts into a partial-current state (ff, cold, wcs passives) | `bias_start`: equilibria, rdy, legs after en, power-down, supply step, every crossing | `cells/bias.spice`, `tests/test_bias_start.py` | **met**: the zero-state hold removed; every crossing passes at typ, slow, fast (by hand, 2026-12-25) |
+
 ## Review of the whole brief (RV-12 to RV-17) and one reviewer on the revision (RV-18 to RV-21)
 
 From the design review's sections "Review of the whole brief" and "One reviewer on the revision";
@@ -115,7 +121,7 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (that stage's R
 
 No row reads these benches, so `signoff run` leaves them out; each serves a finding above and runs
 with `signoff sim signoff/majclk.toml BENCH --corner C` (or `make sim BENCH=... CORNER=...`):
-`port` (RV-7), `blk_ctrl_noise` (RV-8), `startup` (DR-3), `div_sweep` (RV-3, DR-7), `acquire`,
+`port` (RV-7), `blk_ctrl_noise` (RV-8), `bias_start` (issue 27; tests/test_bias_start.py also runs it), `startup` (DR-3), `div_sweep` (RV-3, DR-7), `acquire`,
 `modelfit` (writes `model/fits/CORNER.json`, the cocotb bench's per-corner parameters; commit the
 file), `logic_gl` (DR-5 at gate level) and the `blk_*` block benches (`blk_ring_gain` and
 `blk_d2s_range` hold the block passes that no budget reads, split off `blk_ring` and `blk_d2s` in
