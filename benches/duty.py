@@ -41,7 +41,7 @@ the circuit and its mismatch stay as they are):
    resumed, vint moved by a secant step from that reading (in the first pass at the committed fit's
    band and vint, model/fits/CORNER.json: the band is the calibration's at N = 19 by model/seq.py,
    vint the fit's vint of 950 MHz in it; the step on the fit's local Kvi there, then on the last
-   two readings), and the window: N_PER periods of clk_out after T_SET, whose frequency and duty it
+   two readings while their slope is within a factor of 4 of that Kvi), and the window: N_PER periods of clk_out after T_SET, whose frequency and duty it
    reads. A window within F_TOL of 950 MHz ends the search and its duty is the figure; otherwise the
    next pass starts at the window's secant point. When N_PASS passes are run without one, the bench
    fails: it never reports a duty at another frequency.
@@ -279,9 +279,15 @@ while pass le {npass}
     break
   end
   * the next pass starts at the window's secant point: the slope from the early reading at vstart
-  * and the window's at vnow (or the last one where vint hardly moved)
+  * and the window's at vnow, kept only within a factor of 4 of the fit's Kvi (else the last one): a
+  * window that has not yet followed the step gives a slope near 0, which throws vint to a rail
   if abs(vnow - vstart) gt 1e-4
-    let slope = (fnow - fearly) / (vnow - vstart)
+    let snew = (fnow - fearly) / (vnow - vstart)
+    if snew gt {kvi_lo:.6g}
+      if snew lt {kvi_hi:.6g}
+        let slope = snew
+      end
+    end
   end
   if slope le 0
     echo "RES noslope $&pass"
@@ -336,7 +342,8 @@ def main():
                        reltol=RELTOL, kick=KICK, alter_load=alter_load, tcpin=T_CPIN, tkick=T_KICK0 + 0.5e-9,
                        tmax=T_MAX, tsw=tsw, tstop=tstop, tfreq=T_KICK0 + T_FREQ, nperf=N_PER_F,
                        nperf1=N_PER_F + 1, tset=T_KICK0 + T_SET, npass=N_PASS, nper=N_PER, nper1=N_PER + 1,
-                       ftarget=F_TARGET, ftol=F_TOL, kvi0=kvi0)
+                       ftarget=F_TARGET, ftol=F_TOL, kvi0=kvi0,
+                       kvi_lo=kvi0 / 4, kvi_hi=4 * kvi0)
     try:
         text = spice.deck("duty", body, title=f"duty: clk_out at 950 MHz, {corner}, band {band}", log=log)
     except spice.SpiceError as e:

@@ -540,6 +540,11 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
 - **The same trial's replica stage ×4 and larger amplifier put the port's t50 at 4.98 ns** (limit
   5 ns; 4.28 before), since vbp carries 10 load gates instead of 7 and the inputs are twice as long.
   Fix (not adopted yet): more amplifier current or a lighter vbp before the cell is drawn.
+- **The jitter bench's edges deck found no operating point at slow after the bias repair of issue
+  27** (the CI run on a clean clone at c20f96c): with d2s's feedback resistors forced for the AC
+  passes, gmin and source stepping both failed from a start with the bias at 0 (the same deck
+  with the old cell converged; the plain op with the new one needed source stepping). Fix: a nodeset for the bias (vbn 0.45 V, stk 0) in the
+  bench's decks; the forced op then converges in one gmin stepping (by hand on the run's deck).
 
 ## bring-up code (sw/) and its register model (model/regbus.py)
 
@@ -555,6 +560,13 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   after a transient belong to that transient's plot, so the `destroy all` before the next pass
   removed vint and the pass count; only the runner's "no such variable" caught it. Fix: every
   value that lives across passes is made before the first transient, in the constant plot.
+- **Sample 29 at slow ended with no duty after the bias repair of issue 27** (the CI run on a clean
+  clone at c20f96c): the bias lost two devices, so every later device's mismatch draw moved and
+  sample 29 became a new chip, 924 MHz at the fit's vint. Its window read 0.5 MHz for a 60 mV step
+  of vint, so the secant's slope was near 0 and threw vint to the rails (1064 MHz at 1.14 V, 800
+  at 0 V) for three passes. Fix: a window's slope is kept only within a factor of 4 of the fit's
+  Kvi, else the last one; the sample's deck by hand then ends in its second pass at 952.6 MHz,
+  duty 51.04 %.
 
 
 ## spur bench (benches/spur.py)
