@@ -29,10 +29,10 @@ code. The datasheet is `docs/datasheet.md`.
 
 ## Results
 
-The run: `.ci/run` on a clean clone at 7c6e418 with an empty HOME, on this project's 8 cores, not
-pinned (2026-12-24, 08:19 to 09:37 UTC: 78.0 minutes, 497.2 CPU-minutes, exit 0). This machine ran
-about 2.7 times slower per CPU-second than that of the run before (5061920, 330.1 CPU-minutes): the
-pdgain bench at typ read 2.88 CPU-minutes here against 1.06 there (docs/attempts/ci_time.md, attempt 5).
+The run: `.ci/run` on a clean clone at d0b6702 with an empty HOME, on this project's 8 cores, not
+pinned (2026-12-25, 09:46 to 10:27 UTC: 40.7 minutes, 255.8 CPU-minutes, exit 0). The machine ran
+faster per CPU-second than that of the run before it (7c6e418, 497.2 CPU-minutes): the model bench
+read 8.3 to 9.8 CPU-minutes a corner here against 18.8 to 21.2 there, on the same benches.
 The table is signoff's
 `spec/table.md` from its `signoff run signoff/majclk.toml`.
 
@@ -48,18 +48,18 @@ per corner come from the same run (`tools/datasheet.py`).
 |---|---|---|---|---|---|---|---|
 | lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 405.4 | MHz | fast_hot | 217.8 | 405.4 | met on the schematic |
 | highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1259.8 | MHz | slow | 1259.8 | 2124.2 | met on the schematic |
-| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 63.909 | % | slow_cold | 63.909 | 70.575 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.1899 | MHz | fast_hot | 1.8267 | 2.1899 | met on the schematic |
-| phase margin after trim, every N from 12 to 19 | at least 55 | 65.711 | deg | slow_cold | 65.711 | 68.644 | met on the schematic |
+| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 63.909 | % | slow_cold | 63.909 | 70.576 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.1898 | MHz | fast_hot | 1.8268 | 2.1898 | met on the schematic |
+| phase margin after trim, every N from 12 to 19 | at least 55 | 65.709 | deg | slow_cold | 65.709 | 68.642 | met on the schematic |
 | enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 31.98 | us | slow | 30.7 | 31.98 | met on the schematic |
-| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 61.697 | ps | slow | 61.697 | 61.697 | missed on the schematic |
-| integrated random jitter, stretch limit | at most 7 | 61.697 | ps | slow | 61.697 | 61.697 | missed on the schematic (stretch) |
+| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 61.698 | ps | slow | 61.698 | 61.698 | missed on the schematic |
+| integrated random jitter, stretch limit | at most 7 | 61.698 | ps | slow | 61.698 | 61.698 | missed on the schematic (stretch) |
 | oscillator figure of merit at 1 MHz offset | at most -140 | -126.03 | dB | typ | -126.03 | -126.03 | missed on the schematic (stretch) |
 | reference spur, PFD and pumps with the measured oscillator gain | at most -32 | -69.434 | dBc | slow | -69.434 | -69.434 | met on the schematic |
-| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 39.734 | ps | slow_cold | 3.4184 | 39.734 | met on the schematic |
-| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 3.4174 | % | fast_hot | 1.3224 | 3.4174 | met on the schematic |
-| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.2017 | mW | typ | 5.2017 | 5.2017 | met on the schematic |
-| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 | 51.743 | % | slow, 3sigma of 50 samples | 50.171 | 51.743 | met on the schematic |
+| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 39.877 | ps | slow_cold | 1.5046 | 39.877 | met on the schematic |
+| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 3.4076 | % | fast_hot | 1.318 | 3.4076 | met on the schematic |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.2023 | mW | typ | 5.2023 | 5.2023 | met on the schematic |
+| output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 | 51.755 | % | slow, 3sigma of 50 samples | 50.399 | 51.755 | met on the schematic |
 | sideband reading error on phase-modulated carriers of known index | at most 0.1 | 0.0181 | dB | typ | 0.0181 | 0.0181 | met |
 | failed cocotb tests of the logic against the loop model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | cocotb tests run: sequencer, band search, trim, lock detection, registers | at least 5 | 22 |  | typ | 22 | 22 | met |
@@ -130,26 +130,26 @@ Ports follow the architecture's table, with two additions explained in `docs/blo
 
 ## Run times
 
-From the run named in "Results" (8 cores, not pinned, on a machine about 2.7 times slower per CPU-second than
-the run before it; the cuts' load-free measures are in `docs/attempts/ci_time.md`, attempts 4 and 5). Each bench prints its own wall
-and CPU time (`wall_minutes`, `cpu_minutes`: benches/runtime.py); `.ci/run` lists them and its own
-CPU time (the shell's `times`).
+From the run named in "Results" (8 cores, not pinned; the cuts' load-free measures are in
+`docs/attempts/ci_time.md`, attempts 4 and 5). Each bench prints its own wall and CPU time
+(`wall_minutes`, `cpu_minutes`: benches/runtime.py); `.ci/run` lists them and its own CPU time (the
+shell's `times`).
 
 | what | wall time (minutes) | CPU time (minutes) |
 |---|---|---|
-| the whole `.ci/run` | 78.0 (two-core bound: 110) | 497.2 (bound: 180) |
-| `make test` (90 passed, 2 xfailed in 1300.39s (0:21:40)) | 21.9 | in the whole |
-| `signoff run signoff/ring_core.toml` | 1.8 | in the whole |
-| `signoff run signoff/majclk.toml` | 77.7 | in the whole |
-| `bands`, by corner | fast 14.64, fast_hot 12.08, slow 10.76, slow_cold 12.53, typ 12.85 | fast 12.32, fast_hot 10.19, slow 9.08, slow_cold 10.69, typ 10.84 (53.1 in all) |
-| `model`, by corner | fast 25.47, fast_hot 22.81, slow 23.45, slow_cold 25.93, typ 24.44 | fast 21.18, fast_hot 18.86, slow 18.84, slow_cold 21.08, typ 19.97 (99.9 in all) |
-| `loop`, by corner | fast 34.96, fast_hot 31.00, slow 31.82, slow_cold 32.40, typ 34.41 | fast 34.50, fast_hot 30.44, slow 30.81, slow_cold 31.79, typ 41.03 (168.6 in all) |
-| `jitter`, by corner | slow 12.69, typ 12.97 | slow 16.49, typ 18.22 (34.7 in all) |
-| `spur`, by corner | slow 34.70 | slow 30.52 |
-| `duty`, 50 samples at slow | 0.38 to 1.20 a sample, 33.0 summed | 0.38 to 1.19 a sample, 31.6 in all |
-| `logic`, by corner | typ 17.06 | typ 17.05 |
-| `flow`, by corner | typ 24.72 | typ 34.61 |
-| `bringup` (typ), and its planted fault's run | 0.12; 0.26 | 0.11; 0.25 |
-| the planted fault flow_ref_period (the flow to its floorplan) | 0.89 | 1.20 |
-| `ring`, by corner | fast 1.59, fast_hot 1.28, slow 1.10, slow_cold 1.38, typ 1.54 | fast 0.86, fast_hot 0.73, slow 0.58, slow_cold 0.76, typ 0.84 (3.8 in all) |
-
+| the whole `.ci/run` | 40.7 (two-core bound: 110) | 255.8 (bound: 180) |
+| `make test` (94 passed, 2 xfailed in 1097.12s (0:18:17)) | 18.4 | in the whole |
+| `bias_start` in `make test`, by corner (pytest's durations) | typ 2.71, slow 1.75, fast 2.10 | in the whole |
+| `signoff run signoff/ring_core.toml` | 0.8 | in the whole |
+| `signoff run signoff/majclk.toml` | 40.6 | in the whole |
+| `bands`, by corner | fast 6.35, fast_hot 5.09, slow 4.69, slow_cold 5.40, typ 5.71 | fast 5.40, fast_hot 4.30, slow 3.92, slow_cold 4.57, typ 4.85 (23.0 in all) |
+| `model`, by corner | fast 12.18, fast_hot 11.21, slow 10.14, slow_cold 11.91, typ 10.94 | fast 9.81, fast_hot 8.78, slow 8.30, slow_cold 9.22, typ 8.75 (44.9 in all) |
+| `loop`, by corner | fast 19.47, fast_hot 18.22, slow 17.74, slow_cold 18.71, typ 19.61 | fast 18.77, fast_hot 17.05, slow 16.22, slow_cold 17.65, typ 22.70 (92.4 in all) |
+| `jitter`, by corner | slow 5.79, typ 6.18 | slow 7.43, typ 8.15 (15.6 in all) |
+| `spur`, by corner | slow 17.44 | slow 14.76 |
+| `duty`, 50 samples at slow | 0.19 to 0.47 a sample, 15.3 summed | 0.19 to 0.46 a sample, 13.9 in all |
+| `logic`, by corner | typ 10.13 | typ 10.12 |
+| `flow`, by corner | typ 15.14 | typ 21.31 |
+| `bringup` (typ), and its planted fault's run | 0.04; 0.16 | 0.04; 0.16 |
+| the planted fault flow_ref_period (the flow to its floorplan) | 0.70 | 0.91 |
+| `ring`, by corner | fast 0.70, fast_hot 0.61, slow 0.57, slow_cold 0.63, typ 0.63 | fast 0.39, fast_hot 0.31, slow 0.32, slow_cold 0.38, typ 0.36 (1.8 in all) |
