@@ -18,7 +18,7 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 
 | finding | test or run | where | state |
 |---|---|---|---|
-| issue 27: the bias starts into a partial-current state (ff, cold, wcs passives) | `bias_start`: equilibria, rdy, legs after en, power-down, supply step, every crossing | `cells/bias.spice`, `tests/test_bias_start.py` | **met**: the zero-state hold removed; every crossing passes at typ, slow, fast (by hand, 2026-12-25) |
+| issue 27: bias starts into a partial-current state (ff, cold, wcs) | `bias_start`: equilibria, rdy, legs after en, power-down, supply step, every crossing | `cells/bias.spice`, `tests/test_bias_start.py` | **met**: hold removed; every crossing passes at typ, slow, fast (run at d0b6702) |
 
 ## Review of the whole brief (RV-12 to RV-17) and one reviewer on the revision (RV-18 to RV-21)
 
