@@ -41,9 +41,10 @@ the circuit and its mismatch stay as they are):
    resumed, vint moved by a secant step from that reading (in the first pass at the committed fit's
    band and vint, model/fits/CORNER.json: the band is the calibration's at N = 19 by model/seq.py,
    vint the fit's vint of 950 MHz in it; the step on the fit's local Kvi there, then on the last
-   two readings while their slope is within a factor of 4 of that Kvi), and the window: N_PER periods of clk_out after T_SET, whose frequency and duty it
-   reads. A window within F_TOL of 950 MHz ends the search and its duty is the figure; otherwise the
-   next pass starts at the window's secant point. When N_PASS passes are run without one, the bench
+   two readings while their slope is within a factor of 4 of that Kvi), and the window: N_PER
+   periods of clk_out after T_SET, whose frequency and duty it reads. A window within F_TOL of
+   950 MHz ends the search and its duty is the figure; otherwise the next pass starts at the
+   window's secant point. When N_PASS passes are run without one, the bench
    fails: it never reports a duty at another frequency.
 Duty = the sum over N_PER periods of (falling - rising crossing) / (the time of N_PER periods),
 at vdd/2 of clk_out, with no correction of any kind; the frequency is N_PER over the same time.

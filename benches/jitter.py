@@ -161,7 +161,7 @@ def tail_devices(text):
 # ---- decks ---------------------------------------------------------------------------------------
 # the bias cell, en at vdd. The nodeset is a first guess for its operating point (vbn 0.36 to 0.51 V
 # over the corners and crossings of benches/bias_start.py, the kick off): with vbn and stk started
-# at 0, the edges deck's forced op fails at slow (gmin and source stepping both) on the cell of issue 27
+# at 0, the edges deck's forced op fails at slow (gmin and source stepping both)
 BIAS = ("Xbias vdd ib7 ib6 ib5 ib4 ib3 ib2 ib1 ib0 rdy vlo vmid vhi vcm vr vdd vss bias\n"
         ".nodeset v(xbias.vbn)=0.45 v(xbias.stk)=0\n")
 SUPPLY = "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
