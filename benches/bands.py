@@ -71,13 +71,15 @@ corners; every figure the same to its last digit (build/byhand/bands_slow_head, 
    of 356ba5f, 2026-12-24): the earlier reading is the stricter one. Kv/f of every band (RV-1) from
    its two compliance edges, without more passes: kvif_bK = (f_hi - f_lo) / (comp_hi - comp_lo) /
    ((f_hi + f_lo) / 2), in 1/V.
-4. Fast release (decks release.sp, release_f.sp), at the band nearest 800 MHz and vint = vmid:
-   ring_ctrl alone (vbn loaded by C_VBN for ring_core's gates), fast = 1 from the operating point
-   and falling at T_REL; vbn read 2 us and 5 us later, and settled (the operating point with fast =
-   0). ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL_BANDS
-   periods, one time step for all three; the model fit calls the same function with N_PER_REL), and
-   fast_release_pct_2us, _5us are the frequency's departures from the settled one in %. The
-   frequency follows vbn alone (ring_ctrl feeds ring_core only through vbn).
+4. Fast release (decks release_rdy.sp, release.sp, release_set.sp, release_e.sp, release_f.sp), at
+   the band nearest 800 MHz and vint = vmid: bias and ring_ctrl from the power-up state, vbn into
+   four copies of ring_core's tails, `fast` falling on START's schedule (benches/powerup.py); vbn
+   read T_REL2 = 2 us and T_REL5 = 5 us later, and settled (the operating point with fast = 0).
+   ring_core alone then runs with vbn forced to each of the three levels (N_PER_REL_BANDS periods;
+   the model fit calls the same function with N_PER_REL; the two levels after the release each
+   with an estimate pass first), and fast_release_pct_2us, _5us are the frequency's departures from
+   the settled one in %. The frequency follows vbn alone (ring_ctrl feeds ring_core only through
+   vbn).
 5. Control port (RV-7; deck port.sp, benches/port.py's measure, whose docstring gives the deck, the
    settling checks and the fit): at the band nearest 800 MHz and vint = vmid, vpp - vpn stepped by
    20 mV with a 50 ps edge, the frequency period by period, normalised to its settled final value;
@@ -108,6 +110,7 @@ import sys
 import time
 
 import port   # benches/port.py: the control-port step (RV-7)
+import powerup  # benches/powerup.py: the power-up deck (the bank filter's release from the power-up state)
 import runtime  # benches/runtime.py: the bench's own wall and CPU time as figures
 import spice  # benches/spice.py: the deck runner, ring bench, frequency passes, compliance edges and netlist readers
 
@@ -141,10 +144,12 @@ N_PER_STEP = 4           # DR-10: periods read from there
 DV_KVI = 0.1             # kvi: vint = vmid -+ this
 DV_PUSH = 0.02           # supply pushing: vdd +- this, vint held at vmid against vss
 SWEEP_STEP = 0.005       # compliance sweep step in volts
-T_REL = 0.2e-6           # fast release: fast falls at this time (ring_ctrl alone, band nearest 800 MHz, vmid)
-C_VBN = "0.25p"          # ... vbn loaded by a capacitor standing for ring_core's tail and sref gates
+T_REL2, T_REL5 = 2e-6, 5e-6   # fast release: vbn read this long after `fast` falls (benches/powerup.py) ...
 N_PER_REL = 12           # ... periods read at each of the three vbn levels (model/fit.py's call) ...
-N_PER_REL_BANDS = 4      # ... and this bench's own (12 before attempt 4 of the CI time)
+N_PER_REL_BANDS = 4      # ... and this bench's own (12 before attempt 4 of the CI time); the two levels after the
+                         # release get an estimate pass each (deck release_e.sp) for their step and stop: a
+                         # bank that START leaves unsettled puts them far from f_mid (35 % slow 5 us after the
+                         # release at slow_cold with ring_ctrl's first bypass switch)
 # control port (RV-7): benches/port.py's deck with the edge at 60 ns as there (where the edge falls in the
 # ring's period moves the fit's tau and a: an edge at 30 ns read tau 2.66 ns and a 0.34 against 2.25 and
 # 0.67 at typ), 60 ns after it (f1 from the last 30 ns) and a 20 ps step (port.py: 100 ns, 40 ns, 5 ps)
@@ -235,39 +240,6 @@ alter Vdn dc={vdd}
 alter Vdnb dc=0
 dc Vvint 0 {vdd} {step}
 wrdata comp_dn.txt i(Vvint)
-.endc
-"""
-
-RELEASE_DECK = """\
-* fast release: ring_ctrl alone (vbn loaded by C_VBN), fast = 1 from the operating point, falling at t_rel;
-* settled: the operating point with fast = 0 (gate leakage leaves the filtered node a little off the
-* reference's, so the state before the release is not the settled one)
-.param fl=0
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{bias}\
-Xctl vint vmid vcm vcm band3 band2 band1 band0 vr vbn fast ib2 vdd vss ring_ctrl
-Cvcm vcm vss 2p
-Cvbn vbn vss {cvbn}
-Vvint vint 0 {vint:.6f}
-Vb3 band3 0 {b3}
-Vb2 band2 0 {b2}
-Vb1 band1 0 {b1}
-Vb0 band0 0 {b0}
-Vfast fast 0 PWL(0 {{fl*vdd}} {t_rel:g} {{fl*vdd}} {t_rel2:g} 0)
-.control
-set num_threads=1
-option numdgt=10
-op
-let bandpt_relset_v = v(vbn)
-print bandpt_relset_v
-destroy all
-alterparam fl=1
-reset
-tran 5n {t_end:g} 0 20n
-meas tran bandpt_rel2_v find v(vbn) at={t2:g}
-meas tran bandpt_rel5_v find v(vbn) at={t5:g}
-print bandpt_rel2_v bandpt_rel5_v
 .endc
 """
 
@@ -423,24 +395,27 @@ def review(band, vmid, freq):
 
 
 # ---- fast release ---------------------------------------------------------------------------------
-def release(band, vmid, f_mid, periods=N_PER_REL):
-    """The bank filter's bypass released (fast 1 -> 0) at T_REL: vbn 2 us and 5 us later and settled
-    (the operating point with fast = 0), then the ring's frequency at those three vbn levels. Returns (pct at 2 us, pct at
-    5 us), each the frequency's departure from the settled one in %."""
-    bits = {f"b{i}": f"{{{(band >> i) & 1}*vdd}}" for i in range(4)}
-    text = ngspice("release", RELEASE_DECK.format(
-        bias=BIAS, cvbn=C_VBN, vint=vmid, t_rel=T_REL, t_rel2=T_REL + 1e-9, t2=T_REL + 2e-6, t5=T_REL + 5e-6,
-        t_end=T_REL + 5.2e-6, **bits))
-    levels = {}
-    for key in ("rel2", "rel5", "relset"):
-        match = re.search(rf"^bandpt_{key}_v = (\S+)\s*$", text, re.M)
-        if not match:
-            fail(f"release.sp printed no bandpt_{key}_v")
-        levels[key] = float(match[1])
+def release(band, f_mid, periods=N_PER_REL):
+    """The bank filter's bypass released (fast 1 -> 0) on START's schedule from the power-up state
+    (benches/powerup.py: the supply ramped with bias_en low, bias_en, rdy, 32 cycles), at `band` with
+    vint on the bias's vmid: vbn 2 us and 5 us after `fast` falls and settled (the operating point
+    with fast = 0), then the ring's frequency at those three vbn levels. Returns (pct at 2 us, pct at
+    5 us, levels), each pct the frequency's departure from the settled one in %."""
     try:
-        freq = spice.freq_deck("release_f", [(key, [("vb", f"{levels[key]:.9f}")], f_mid, {"periods": periods})
-                                             for key in ("rel2", "rel5", "relset")],
-                               VBN_CIRCUIT.format(bias=BIAS, vsw=VSW_TAP, kick=spice.KICK), "vb=0.5", log=log)
+        t_fast = powerup.t_fast(powerup.t_rdy("release_rdy", log=log))
+        wave = powerup.run("release", band, t_fast, t_fast + T_REL5 + 0.2e-6, log=log)
+        levels = {"rel2": powerup.at(wave, "vbn", t_fast + T_REL2),
+                  "rel5": powerup.at(wave, "vbn", t_fast + T_REL5),
+                  "relset": powerup.settled("release_set", band, log=log)["vbn"]}
+    except spice.SpiceError as e:
+        fail(str(e))
+    circuit = VBN_CIRCUIT.format(bias=BIAS, vsw=VSW_TAP, kick=spice.KICK)
+    try:
+        est = spice.freq_deck("release_e", [(key, [("vb", f"{levels[key]:.9f}")], None, {"estimate": True})
+                                            for key in ("rel2", "rel5")], circuit, "vb=0.5", log=log)
+        est["relset"] = f_mid
+        freq = spice.freq_deck("release_f", [(key, [("vb", f"{levels[key]:.9f}")], est[key], {"periods": periods})
+                                             for key in ("rel2", "rel5", "relset")], circuit, "vb=0.5", log=log)
     except spice.SpiceError as e:
         fail(str(e))
     return ((freq["rel2"] - freq["relset"]) / freq["relset"] * 100,
@@ -515,7 +490,7 @@ def main():
     overlap, span_min, pitch_max, spans = plan(freq)
     band = min(range(16), key=lambda k: abs((freq[k, "lo"] + freq[k, "hi"]) / 2 - 800))
     rev = review(band, vmid, freq)
-    rel2, rel5, levels = release(band, vmid, 1e6 * rev["mid"], N_PER_REL_BANDS)
+    rel2, rel5, levels = release(band, 1e6 * rev["mid"], N_PER_REL_BANDS)
     try:
         step = port.measure(band, vmid, 1e6 * rev["mid"], log=log, record=PORT_RECORD)
     except spice.SpiceError as e:

@@ -44,12 +44,14 @@ in $SIGNOFF_DIR; any simulation failure raises SpiceError (the bench exits non-z
    vint = vmid, vpp - vpn stepped by 20 mV, the frequency period by period, fitted to
    (1 - a*s*tau)/(1 + s*tau): port_tau, port_a (RV-7). One point stands for every band and vint.
    The record is shorter than the port bench's (PORT_RECORD: 60 ns after the edge, 10 ps steps).
-6. bank filter's release (decks release.sp, release_f.sp, the bands bench's release measurement,
-   second review case 2): at the same band and vint, fast falls; the frequency 2 us and 5 us later
-   against the settled one, r2 and r5. The time model's release is r(t) = release_step*exp(-t/
-   tau_bank): through both points, tau_bank = 3 us/ln(r2/r5), release_step = r2*exp(2 us/tau_bank),
-   when r2 and r5 have one sign and |r5| < |r2|; otherwise (no decay seen over 2 to 5 us)
-   release_step = r5 and tau_bank = TAU_BANK_FLAT, said so in provenance.
+6. bank filter's release (decks release_rdy.sp, release.sp, release_set.sp, release_e.sp and
+   release_f.sp, the bands bench's release measurement, second review case 2): at the same band,
+   vint on vmid, from the power-up state (benches/powerup.py: the supply ramped with bias_en low,
+   bias_en, `fast` falling on START's schedule), the frequency 2 us and 5 us after `fast`
+   falls against the settled one, r2 and r5. The time model's release is r(t) = release_step*
+   exp(-t/tau_bank): through both points, tau_bank = 3 us/ln(r2/r5), release_step =
+   r2*exp(2 us/tau_bank), when r2 and r5 have one sign and |r5| < |r2|; otherwise (no decay seen
+   over 2 to 5 us) release_step = r5 and tau_bank = TAU_BANK_FLAT, said so in provenance.
 7. the PFD's and pumps' small-signal gain near lock (decks pdgain_find.sp, pdgain_slope.sp: RV-14,
    benches/pdgain.py's measure): bias, pfd, cp_int and cp_prop at N = 16's calibration on this fit,
    fb - ref within +-30 ps of the static phase; the charge per ps over Ii and Ip at that code,
@@ -441,16 +443,17 @@ def release_fit(r2, r5):
     return r5, TAU_BANK_FLAT, f"no decay from 2 to 5 us: the 5 us value held (tau_bank {TAU_BANK_FLAT:g} s)"
 
 
-def bank_release(band, vint, f_mid):
+def bank_release(band, f_mid):
     """(r2, r5): the frequency's relative departures 2 us and 5 us after fast falls (the bands bench's
     measurement: spice.release when benches/spice.py has it, else benches/bands.py's release)."""
     if hasattr(spice, "release"):
-        pct2, pct5, _ = spice.release(band, vint, f_mid, log=_log)
+        pct2, pct5, _ = spice.release(band, f_mid, log=_log)
     else:
         import bands
         t0 = time.time()
-        pct2, pct5, _ = bands.release(band, vint, f_mid)
-        _log(f"release.sp, release_f.sp (benches/bands.py): {time.time() - t0:.1f} s")
+        pct2, pct5, _ = bands.release(band, f_mid)
+        _log(f"release_rdy.sp, release.sp, release_set.sp, release_e.sp, release_f.sp (benches/bands.py): "
+             f"{time.time() - t0:.1f} s")
     return pct2 / 100, pct5 / 100
 
 
@@ -494,7 +497,7 @@ def fit():
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         def beside(band, f_mid):
             def work():
-                return control_port(band, vm, f_mid), bank_release(band, vm, f_mid)
+                return control_port(band, vm, f_mid), bank_release(band, f_mid)
             return pool.submit(work) if BESIDE else _Done(work())
         pts, table, kvp, drift, b800, side = oscillator(lad, comp_lo, comp_hi, vdd, temp, beside)
         (port_tau, port_a, port_t50, port_wrong, port_rms), (r2, r5) = side.result()
