@@ -58,19 +58,22 @@
 *        doubles ring_core's mirror ratio: band 8 = 16 units follows band 7 = 15 units.
 * Filter: the bank's gate reference goes through a long nmos in triode (gate at vdd, ~0.6 MOhm at
 *        typ) onto 2 pF and the legs' ~25 pF of gates (corner ~9 kHz typ, below 30 kHz); fast = 1
-*        shorts that resistor for a quick start; a half-size dummy switch on the filtered side takes
-*        back the bypass switch's charge at release.
-* Start (DR-3): while fast = 1 the ~27 pF of the filtered gates hang on pref through the bypass, so
-*        pref's own impedance (the degenerated diode's 1/gm + Rs) sets the start. One reference cell
-*        gave a ~0.4 us time constant at slow (deck A, scratch): at fast's release (0.80 us after en)
-*        the gates were still 24 mV (slow) and 32 mV (slow_cold) off, which the filter then kept
-*        (tau 11 and 5 us): the first band search's window read -6.7 % and -9.8 % of frequency (fb in
-*        the DR-3 runs by hand). Four cells: ~0.13 us; the window's count -0.09 (slow) and -0.18
-*        (slow_cold) against the settled deck (scratch deck with the ring running; 3 cells: -0.25 and
-*        -0.31 % of tail current, 2 cells -1.5 %). At fast_hot +1.10 counts: the bank's gate leakage
-*        puts preff 6.6 mV over pref across XMrf, which the bypass removes until release.
-*        Cost: 12 iunit more standing current; the reference's noise falls (4x the area and current)
-*        and is filtered as before.
+*        shorts that resistor for a quick start (XMfs, see Start); a half-size dummy switch on the
+*        filtered side takes back the bypass switch's charge at release.
+* Start (DR-3): after the supply's ramp with the bias off, pref and the ~27 pF of filtered bank gates
+*        sit near vdd when bias_en rises, and the reference amplifier's output near 0 V. While fast = 1
+*        the bypass XMfs joins the gates to pref: its width sets how fast they come down (it carries
+*        them in saturation: w=2u passed about 27 uA at slow_cold), and the reference's four cells
+*        (m=4 on XMpr, XRpr, XMref, XRref) set the end of the settling through 1/gm + Rs. With
+*        w=16u, when fast falls (rdy + 2 + 32 cycles, 0.76 to 0.84 us after bias_en), the gates are
+*        within 0.05 mV of pref and pref within 1.0 mV of its settled level at every corner, and
+*        the first search window's fb count reads -0.13 (slow_cold) to +0.23 (fast) against the
+*        settled ring (startup from power-up, every corner, by hand on these cells, 2026-12-25 11:36
+*        UTC). At fast_hot it reads +0.96: leakage into the bank's gates settles preff 5.2 mV over
+*        pref across XMrf, which the bypass removes until the release, and that step decays with the
+*        filter (tau_bank about 9 us there).
+*        The four cells cost 12 iunit of standing current; the reference's noise falls (4x the
+*        area and current) and is filtered as before.
 * Power: the bank's 15 units and both fine copies always flow (steered, never switched off):
 *        1.43 mW at typ (vdd 1.2 V, ideal vr, 10 uA ib), the same in every band. The reference's
 *        four cells: 1.417 -> 1.467 mW at typ, band 8 (scratch deck, the bias cell's vr).
@@ -99,8 +102,10 @@ XCa ga vss cap_cmim w=10u l=10u                         $ 150 fF: dominant pole 
 XMrf pref vdd preff vss sg13_lv_nmos w=0.15u l=10u      $ triode, gate at vdd: ~0.6 MOhm typ. A pmos with its gate at vss (first cut)
 *                                                         turns off at slow_cold once pref is 0.14 V lower (degeneration): preff sat 38 mV off
 *                                                         pref; and the legs' gate leakage through 10 MOhm moved preff by 11 mV at slow
-XMfs pref fast preff vss sg13_lv_nmos w=2u l=0.13u      $ fast = 1: bypass (~5 kOhm)
-XMfc preff fastb preff vss sg13_lv_nmos w=1u l=0.13u    $ half-size dummy on the filtered side, driven by fast's complement:
+XMfs pref fast preff vss sg13_lv_nmos w=16u l=0.13u     $ fast = 1: bypass. w=16u: from power-up (gates near vdd) it carries the bank's
+*                                                         ~27 pF down to pref within START's 32 cycles at every corner; w=2u saturated
+*                                                         near 27 uA at slow_cold and left preff 73 mV over pref when fast fell
+XMfc preff fastb preff vss sg13_lv_nmos w=8u l=0.13u    $ half-size dummy on the filtered side, driven by fast's complement:
 *                                                         takes back the half of XMfs's channel charge that goes to preff at release
 XIfp fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u       $ fast's complement
 XIfn fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u

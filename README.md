@@ -79,7 +79,7 @@ What is open, each with its reason and figure in `signoff/pending`:
   to RV-21: issue 19; attempt 2 in `docs/attempts/jitter.md` studies the third cut on copies of
   the cells: 8.55 ps at slow on the schematic copies, not yet in `cells/`);
 - RV-9.slow (RV-15, issue 19), RV-8.noise, RV-1.spread; DR-3.fast_hot and DR-7 (RV-16, issue 20);
-- DR-5.gatelevel, the pumps' unit-current budgets, cp_int's preset offset, d2s.rppd_vmax, bands.c_vbn,
+- DR-5.gatelevel, the pumps' unit-current budgets, cp_int's preset offset, d2s.rppd_vmax,
   and the finds toolnotes.noise_split, spice.t_meas_third_cut and third_cut.landing;
 - `ci.time` (RV-17): the run pinned to two cores is still over 110 minutes and 180 CPU-minutes.
 

@@ -102,7 +102,9 @@ OTA tail at typ), which has no capacitor on vbp: the control port reaches half i
 by rppd (about 0.14 V), the V-to-I outputs are taken differentially, and the vbn diode and the
 ring's tails are at l = 1 µm (RV-8). Its relative tail-current noise at slow, 1 MHz, is 2.01e−15 /Hz
 at slow's lock point against the 8e−16 budget (blk_ctrl_noise; docs/attempts/ring_ctrl_noise.md).
-Its reference is four cells, so that the bank's filtered gates settle before `fast` falls (DR-3);
+From power-up (the supply ramped with the bias off) its 16 µm bypass switch and four-cell reference
+bring the bank's filtered gates within 0.05 mV of the reference, and the reference within 1.0 mV of
+its settled level, before `fast` falls at every corner (DR-3; `startup`, by hand on these cells);
 its power is 1.47 mW at typ (budget 1.5 mW; a scratch operating-point deck at band 8).
 
 ## Wire loads

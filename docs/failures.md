@@ -207,6 +207,16 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   24 to 32 mV high, and after the release that error leaves only through the 9 kHz filter (tau_bank
   5 to 11 µs). The previous stage's bank had about 60 µm² of gate on that node, this one about
   2,700 µm². Fix: see DR-3 in docs/review.md.
+- **From power-up the bank's gates were still far from the reference when `fast` fell** (issue 28).
+  The startup bench and the model's release had started from ngspice's DC operating point with
+  bias_en low, where the unbiased reference amplifier floats at about 0.4 V and holds the reference
+  partly on. After a supply ramp the reference and the ~27 pF of bank gates sit near vdd instead.
+  The 2 µm bypass switch then carried the gates down in saturation (about 27 µA at slow_cold): 0.84 µs
+  after bias_en, preff was 0.568 V against pref's 0.495 V (0.453 V settled). The first search count
+  read −25.3 at slow_cold and −8.3 at typ (startup from power-up, by hand, 2026-12-25 11:31 UTC), and
+  the model fit's own calibration ended in ERROR at slow_cold. Fix: the bypass at 16 µm (its dummy
+  8 µm). The count now reads −0.13 to +0.23, and +0.96 at fast_hot, where the leakage step remains.
+  Both benches start from the supply's ramp, and start_count judges the count at every corner.
 
 ## presc45 and divctl
 
