@@ -46,9 +46,11 @@ ib5 to ib7 are spare legs (later comparators); `pll` leaves them open: a PMOS le
 - divctl is hand TSPC flops and static gates in sg13_lv transistors (85 devices; RV-6: the kit's
   reset flops cost 388 devices and most of the loop deck's time). It reads P from n2 alone (n2 = 1:
   P = 3), exact for N 12..19; n4 and n3 carry only their wire loads.
-- PFD: rising-edge triggered; lkd is a flop output, updated once a reference cycle, high when at
-  ref + 1 ns either up or dn is still high, or when a copy of dn delayed by 1 ns was high at the
-  ref edge (second review, case 3: fb early).
+- PFD: rising-edge triggered; lkd is a flop output, updated once a reference cycle. It samples up
+  after a delay of about 1 ns from the ref edge, and a copy of dn delayed by about 1 ns at the ref
+  edge (second review, case 3: fb early). The 1 ns is that delay, not the phase error that sets
+  lkd: the error must be wider than it, by an amount that depends on the corner (blk_pfd at typ,
+  which make test runs: lkd clear with fb aligned, set with fb 3 ns early).
 
 ## First-cut loop numbers (typical, 800 MHz, N = 16, trim code 16)
 

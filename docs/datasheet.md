@@ -29,7 +29,7 @@ without layout. The jitter figure is an estimate (section 6).
 | block | file | does |
 |---|---|---|
 | bias | cells/bias.spice | beta multiplier on rppd with start-up and a ready flag (rdy); ladder vlo, vmid, vhi, vcm, vr as fractions of vdd |
-| pfd | cells/pfd.spice | tri-state PFD with a delayed reset; en holds both flops reset; lkd samples up or dn 1 ns after ref |
+| pfd | cells/pfd.spice | tri-state PFD with a delayed reset; en holds both flops reset; lkd samples up, and dn delayed by about 1 ns, after a delay of about 1 ns from ref. That delay is not the phase error that sets lkd: the error must be wider, by an amount that depends on the corner (blk_pfd at typ, which make test runs: clear with fb aligned, set with fb 3 ns early) |
 | cp_int | cells/cp_int.spice | current-steering integral pump onto C_int (MIM), trim DAC, preset to vlo, vmid, vhi |
 | cp_prop | cells/cp_prop.spice | differential proportional pump into Rp‖Cp on each side; hold shorts vpp, vpn to vcm |
 | ring_ctrl | cells/ring_ctrl.spice | V/R band bank (filtered, with a fast-start bypass) and the V-to-I of both control ports |

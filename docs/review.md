@@ -20,6 +20,7 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 |---|---|---|---|
 | issue 27: bias starts into a partial-current state (ff, cold, wcs) | `bias_start`: equilibria, rdy, legs after en, power-down, supply step, every crossing | `cells/bias.spice`, `tests/test_bias_start.py` | **met**: hold removed; every crossing passes at typ, slow, fast (run at d0b6702) |
 | issue 28: from power-up the bank reference was unsettled when `fast` fell | `startup` and the model's release from the supply's ramp, five corners | `cells/ring_ctrl.spice` (bypass 16 µm), `benches/powerup.py` | **met**: first count −0.13 to +0.96 (−25.3 at slow_cold before) |
+| issue 29: lkd's 1 ns read as its phase window | the datasheet's block table and blocks.md's Levels reworded: 1 ns is the delay, the window is wider and set by the corner | `docs/datasheet.md`, `docs/blocks.md` | **done**: documents only |
 
 ## Review of the whole brief (RV-12 to RV-17) and one reviewer on the revision (RV-18 to RV-21)
 
