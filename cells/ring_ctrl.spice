@@ -68,8 +68,8 @@
 *        w=16u, when fast falls (rdy + 2 + 32 cycles, 0.76 to 0.84 us after bias_en), the gates are
 *        within 0.05 mV of pref and pref within 1.0 mV of its settled level at every corner, and
 *        the first search window's fb count reads -0.13 (slow_cold) to +0.23 (fast) against the
-*        settled ring (startup from power-up, every corner, by hand on these cells, 2026-12-25 11:36
-*        UTC). At fast_hot it reads +0.96: leakage into the bank's gates settles preff 5.2 mV over
+*        settled ring (startup from power-up, every corner, in the clean-clone run at 61d64e6).
+*        At fast_hot it reads +0.96: leakage into the bank's gates settles preff 5.2 mV over
 *        pref across XMrf, which the bypass removes until the release, and that step decays with the
 *        filter (tau_bank about 9 us there).
 *        The four cells cost 12 iunit of standing current; the reference's noise falls (4x the

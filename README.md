@@ -29,12 +29,12 @@ code. The datasheet is `docs/datasheet.md`.
 
 ## Results
 
-The run: `.ci/run` on a clean clone at d0b6702 with an empty HOME, on this project's 8 cores, not
-pinned (2026-12-25, 09:46 to 10:27 UTC: 40.7 minutes, 255.8 CPU-minutes, exit 0). The machine ran
-faster per CPU-second than that of the run before it (7c6e418, 497.2 CPU-minutes): the model bench
-read 8.3 to 9.8 CPU-minutes a corner here against 18.8 to 21.2 there, on the same benches.
+The run: `.ci/run` on a clean clone at 61d64e6 with an empty HOME, on this project's 8 cores, not
+pinned (2026-12-25, 12:38 to 13:22 UTC: 44.7 minutes, 265.8 CPU-minutes, exit 0). A by-hand
+startup bench on the whole pll deck (fast_hot, at nice 19) shared the cores with it.
 The table is signoff's
-`spec/table.md` from its `signoff run signoff/majclk.toml`.
+`spec/table.md` from its `signoff run signoff/majclk.toml`. Its last row, start_count, is the
+project's own bound from the design review (DR-3), not a row of the specification.
 
 The bandwidth and phase-margin rows include the oscillator's measured control-port response and
 the pumps' small-signal gain near lock, both measured at each corner and carried in the model's
@@ -46,19 +46,19 @@ per corner come from the same run (`tools/datasheet.py`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 405.4 | MHz | fast_hot | 217.8 | 405.4 | met on the schematic |
-| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1259.8 | MHz | slow | 1259.8 | 2124.2 | met on the schematic |
-| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 63.909 | % | slow_cold | 63.909 | 70.576 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.1898 | MHz | fast_hot | 1.8268 | 2.1898 | met on the schematic |
-| phase margin after trim, every N from 12 to 19 | at least 55 | 65.709 | deg | slow_cold | 65.709 | 68.642 | met on the schematic |
+| lowest frequency reached, band 0 at the integral pump's low compliance edge | at most 600 | 405.41 | MHz | fast_hot | 217.8 | 405.41 | met on the schematic |
+| highest frequency reached, band 15 at the integral pump's high compliance edge | at least 950 | 1259.8 | MHz | slow | 1259.8 | 2124.1 | met on the schematic |
+| least overlap of two adjacent bands, as a share of a band's span within compliance | at least 10 | 63.909 | % | slow_cold | 63.909 | 70.575 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim, every N from 12 to 19 | at least 1.5, at most 2.5 | 2.19 | MHz | fast_hot | 1.8267 | 2.19 | met on the schematic |
+| phase margin after trim, every N from 12 to 19 | at least 55 | 65.601 | deg | slow_cold | 65.601 | 68.618 | met on the schematic |
 | enable to lock, band search and trim included, every N from 12 to 19 | at most 40 | 31.98 | us | slow | 30.7 | 31.98 | met on the schematic |
-| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 61.698 | ps | slow | 61.698 | 61.698 | missed on the schematic |
-| integrated random jitter, stretch limit | at most 7 | 61.698 | ps | slow | 61.698 | 61.698 | missed on the schematic (stretch) |
+| integrated random jitter, 10 kHz to 25 MHz, 800 MHz, extracted ring (estimate) | at most 10 | 61.68 | ps | slow | 61.68 | 61.68 | missed on the schematic |
+| integrated random jitter, stretch limit | at most 7 | 61.68 | ps | slow | 61.68 | 61.68 | missed on the schematic (stretch) |
 | oscillator figure of merit at 1 MHz offset | at most -140 | -126.03 | dB | typ | -126.03 | -126.03 | missed on the schematic (stretch) |
-| reference spur, PFD and pumps with the measured oscillator gain | at most -32 | -69.434 | dBc | slow | -69.434 | -69.434 | met on the schematic |
-| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 39.877 | ps | slow_cold | 1.5046 | 39.877 | met on the schematic |
-| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 3.4076 | % | fast_hot | 1.318 | 3.4076 | met on the schematic |
-| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.2023 | mW | typ | 5.2023 | 5.2023 | met on the schematic |
+| reference spur, PFD and pumps with the measured oscillator gain | at most -32 | -69.433 | dBc | slow | -69.433 | -69.433 | met on the schematic |
+| static phase error at lock, nominal devices, before any trim, 800 MHz | at most 100 | 39.841 | ps | slow_cold | 6.9641 | 39.841 | met on the schematic |
+| largest difference of transistor and model phase-step responses, share of the step | at most 20 | 3.4146 | % | fast_hot | 1.3051 | 3.4146 | met on the schematic |
+| supply power of the locked PLL with its output load, 800 MHz | at most 20 | 5.2019 | mW | typ | 5.2019 | 5.2019 | met on the schematic |
 | output duty cycle at 950 MHz into the serializer load, mean +/- 3 sigma, no correction | at least 45, at most 55 | 51.755 | % | slow, 3sigma of 50 samples | 50.399 | 51.755 | met on the schematic |
 | sideband reading error on phase-modulated carriers of known index | at most 0.1 | 0.0181 | dB | typ | 0.0181 | 0.0181 | met |
 | failed cocotb tests of the logic against the loop model | at most 0 | 0 |  | typ | 0 | 0 | met |
@@ -68,6 +68,7 @@ per corner come from the same run (`tools/datasheet.py`).
 | DRC, antenna, routing and slew, capacitance or fanout violations of the routed logic | at most 0 | 0 |  | typ | 0 | 0 | met |
 | layout-versus-schematic mismatches of the routed logic | at most 0 | 0 |  | typ | 0 | 0 | met |
 | bring-up cases whose verdict is wrong, an unreachable band among them | at most 0 | 0 |  | typ | 0 | 0 | met |
+| design review DR-3: the first band-search window's fb count from power-up against the settled count | at least -1, at most 1 | 0.9616 | counts | fast_hot | -0.13483 | 0.9616 | met on the schematic |
 
 The verdict is signoff's last line. Only **SIGNOFF PASS** is signed off; **SIGNOFF OPEN** means
 that every check that failed is on `signoff/pending`, so the run exits 0 but the IP is not signed
@@ -137,19 +138,20 @@ shell's `times`).
 
 | what | wall time (minutes) | CPU time (minutes) |
 |---|---|---|
-| the whole `.ci/run` | 40.7 (two-core bound: 110) | 255.8 (bound: 180) |
-| `make test` (94 passed, 2 xfailed in 1097.12s (0:18:17)) | 18.4 | in the whole |
-| `bias_start` in `make test`, by corner (pytest's durations) | typ 2.71, slow 1.75, fast 2.10 | in the whole |
-| `signoff run signoff/ring_core.toml` | 0.8 | in the whole |
-| `signoff run signoff/majclk.toml` | 40.6 | in the whole |
-| `bands`, by corner | fast 6.35, fast_hot 5.09, slow 4.69, slow_cold 5.40, typ 5.71 | fast 5.40, fast_hot 4.30, slow 3.92, slow_cold 4.57, typ 4.85 (23.0 in all) |
-| `model`, by corner | fast 12.18, fast_hot 11.21, slow 10.14, slow_cold 11.91, typ 10.94 | fast 9.81, fast_hot 8.78, slow 8.30, slow_cold 9.22, typ 8.75 (44.9 in all) |
-| `loop`, by corner | fast 19.47, fast_hot 18.22, slow 17.74, slow_cold 18.71, typ 19.61 | fast 18.77, fast_hot 17.05, slow 16.22, slow_cold 17.65, typ 22.70 (92.4 in all) |
-| `jitter`, by corner | slow 5.79, typ 6.18 | slow 7.43, typ 8.15 (15.6 in all) |
-| `spur`, by corner | slow 17.44 | slow 14.76 |
-| `duty`, 50 samples at slow | 0.19 to 0.47 a sample, 15.3 summed | 0.19 to 0.46 a sample, 13.9 in all |
-| `logic`, by corner | typ 10.13 | typ 10.12 |
-| `flow`, by corner | typ 15.14 | typ 21.31 |
-| `bringup` (typ), and its planted fault's run | 0.04; 0.16 | 0.04; 0.16 |
-| the planted fault flow_ref_period (the flow to its floorplan) | 0.70 | 0.91 |
-| `ring`, by corner | fast 0.70, fast_hot 0.61, slow 0.57, slow_cold 0.63, typ 0.63 | fast 0.39, fast_hot 0.31, slow 0.32, slow_cold 0.38, typ 0.36 (1.8 in all) |
+| the whole `.ci/run` | 44.7 (two-core bound: 110) | 265.8 (bound: 180) |
+| `make test` (94 passed, 2 xfailed in 1398.21s (0:23:18)) | 23.5 | in the whole |
+| `bias_start` in `make test`, by corner (pytest's durations) | typ 4.41, slow 3.15, fast 2.35 | in the whole |
+| `signoff run signoff/ring_core.toml` | 1.6 | in the whole |
+| `signoff run signoff/majclk.toml` | 44.3 | in the whole |
+| `bands`, by corner | fast 10.80, fast_hot 9.24, slow 8.72, slow_cold 10.05, typ 9.75 | fast 8.42, fast_hot 7.28, slow 6.81, slow_cold 7.61, typ 7.56 (37.7 in all) |
+| `model`, by corner | fast 14.59, fast_hot 12.77, slow 15.59, slow_cold 16.97, typ 16.69 | fast 9.99, fast_hot 9.08, slow 11.39, slow_cold 12.33, typ 12.08 (54.9 in all) |
+| `loop`, by corner | fast 18.86, fast_hot 17.07, slow 17.33, slow_cold 17.84, typ 18.54 | fast 15.86, fast_hot 14.35, slow 13.94, slow_cold 14.42, typ 18.51 (77.1 in all) |
+| `startup`, by corner | fast 1.22, fast_hot 0.80, slow 0.96, slow_cold 1.08, typ 0.90 | fast 0.92, fast_hot 0.78, slow 0.83, slow_cold 0.86, typ 0.80 (4.2 in all) |
+| `jitter`, by corner | slow 7.42, typ 8.06 | slow 8.38, typ 9.27 (17.7 in all) |
+| `spur`, by corner | slow 19.17 | slow 13.78 |
+| `duty`, 50 samples at slow | 0.19 to 0.49 a sample, 13.8 summed | 0.17 to 0.40 a sample, 11.2 in all |
+| `logic`, by corner | typ 9.44 | typ 8.75 |
+| `flow`, by corner | typ 13.61 | typ 17.36 |
+| `bringup` (typ), and its planted fault's run | 0.06; 0.12 | 0.04; 0.11 |
+| the planted fault flow_ref_period (the flow to its floorplan) | 0.52 | 0.70 |
+| `ring`, by corner | fast 1.42, fast_hot 1.22, slow 1.20, slow_cold 1.38, typ 1.27 | fast 0.76, fast_hot 0.64, slow 0.62, slow_cold 0.73, typ 0.70 (3.5 in all) |

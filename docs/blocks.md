@@ -130,8 +130,8 @@ These bind the logic (`rtl/`) and the model (`model/`) when they are built; they
   Δcount4 stays at least 50 with clk4 at f/5.
 - **The bank filter settles before the search** (case 2). The sequencer drives ring_ctrl's
   `fast` high from enable until the gate reference has settled, releases it before the band
-  search with time for the release step (the bypass switch's charge moves the frequency 0.1 to
-  0.25% for microseconds at typ), and the time model holds the filter and that step.
+  search with time for the release step (at typ the frequency steps 0.31% and decays with
+  6.2 µs: the model fit at typ), and the time model holds the filter and that step.
 - **Nearest band by clk4** (case 4). Between the two candidate bands the logic counts clk4 over
   64 reference cycles for each, against 64·P, and keeps the nearer (about 84 cycles more).
 - **lkd cases** (case 3): the cocotb bench drives fb 3 ns early and the ring 1% fast with vint at

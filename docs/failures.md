@@ -215,7 +215,8 @@ Issue 13 (the oscillator's second cut; scratch decks outside the repository unle
   after bias_en, preff was 0.568 V against pref's 0.495 V (0.453 V settled). The first search count
   read −25.3 at slow_cold and −8.3 at typ (startup from power-up, by hand, 2026-12-25 11:31 UTC), and
   the model fit's own calibration ended in ERROR at slow_cold. Fix: the bypass at 16 µm (its dummy
-  8 µm). The count now reads −0.13 to +0.23, and +0.96 at fast_hot, where the leakage step remains.
+  8 µm). The count now reads −0.13 to +0.23, and +0.96 at fast_hot, where the leakage step remains
+  (startup in the run at 61d64e6).
   Both benches start from the supply's ramp, and start_count judges the count at every corner.
 
 ## presc45 and divctl

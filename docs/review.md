@@ -19,7 +19,7 @@ the bench `model` in `.ci/run` on a clean clone of this stage's end (54.7 minute
 | finding | test or run | where | state |
 |---|---|---|---|
 | issue 27: bias starts into a partial-current state (ff, cold, wcs) | `bias_start`: equilibria, rdy, legs after en, power-down, supply step, every crossing | `cells/bias.spice`, `tests/test_bias_start.py` | **met**: hold removed; every crossing passes at typ, slow, fast (run at d0b6702) |
-| issue 28: from power-up the bank reference was unsettled when `fast` fell | `startup` and the model's release from the supply's ramp, five corners | `cells/ring_ctrl.spice` (bypass 16 µm), `benches/powerup.py` | **met**: first count −0.13 to +0.96 (−25.3 at slow_cold before) |
+| issue 28: after power-up the bank reference was unsettled when `fast` fell | `startup` and the model's release from power-up, five corners | `cells/ring_ctrl.spice` (bypass 16 µm), `benches/powerup.py` | **met**: first count −0.13 to +0.96 (was −25.3 at slow_cold; run at 61d64e6) |
 | issue 29: lkd's 1 ns read as its phase window | the datasheet's block table and blocks.md's Levels reworded: 1 ns is the delay, the window is wider and set by the corner | `docs/datasheet.md`, `docs/blocks.md` | **done**: documents only |
 
 ## Review of the whole brief (RV-12 to RV-17) and one reviewer on the revision (RV-18 to RV-21)
@@ -77,8 +77,8 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (that stage's R
 | RV-9 a band drifts 54 to 65% of its span at slow | ring_core's swing reference as a |vgs| multiplier (pmos 7u/1u, Ra 288u, Rb 74u of rppd): the swing's level spreads across process so each corner sits on the temperature slope it needs; `bands` prints the band nearest 800 MHz at −40 and 125 C against the corner's own temperature and `dr6_drift_span_pct`; the model bench's temperature ramp (DR-6) at every corner and N | `cells/ring_core.spice`, `benches/bands.py`, bench `model` | **met.** bands by hand, drift from −40 to 125 C as a share of the span: typ 5.8%, slow 7.1%, slow_cold 4.6%, fast 4.3%, fast_hot 6.6% (limit 25%; slow was 53.8%). DR-6 ramp, model bench in the CI run: dr6_stays_locked = 1 and 0 lost windows at all five corners, every N (least vint margin 257 mV, fast_hot) On the final cells, CI run at 7e543b6: typ 2.0%, slow **19.1%**, slow_cold 3.9%, fast 0.4%, fast_hot 0.7% (the tails at l = 1 µm moved slow's the most; not looked into); DR-6 stays locked at every corner and N (least vint margin 191 mV, slow) |
 | RV-10 after extraction the ring can't reach 950 MHz at slow | lighter stage (32u pairs, 12u/0.26u loads); `MAJCLK_DR8=1` bands at slow | `cells/ring_core.spice` | **met.** `MAJCLK_DR8=1 signoff sim signoff/majclk.toml bands --corner slow` by hand: at the 0.45/0.6 end (cw_o ×1.62, ratio 0.750) band 15's high edge reads 1091.3 MHz at iunit 3.6 µA (1072.8 at 4.8 µA) against 1.0 GHz (was 909 MHz). vbp there was 32 mV at 1093 MHz on a scratch deck of the core before its swing reference's last change (attempt 2), so the top sits at vbp's floor; the bench's own aim at that end (1312.5 MHz) is not reached, so it prints no dr8_iunit045 On the final cells (RV-8's attempt 2, by hand with the same command, before the four-cell reference, which moves no band figure at slow): 1104.4 MHz at iunit 3.6 µA, 1085.6 at 4.8 µA; vbp 29 mV in a scratch copy of that deck |
 | RV-11 smaller items | the loop bench's reference through a kit `sg13g2_buf_1` from a 1 kΩ source with 100 ps edges (the step switched before it); `bands` prints the supply pushing (`push_mhz_mv`); the trim codes within 2 to 29: both pumps' unit currents 1.28× lower and K0 217 from `tools/regmap.py --k0-scan`; `.ci/run` prints its CPU time and each bench's wall and CPU time (benches/runtime.py); the loop bench cut to 1.2 µs of settling, a 20-cycle window and a 20-cycle step record; then (CI time, attempt 2) the loop bench on the committed fit, which the model bench compares with its own, and a start that moves vint by Kvp/Kvi times the proportional port's offset, with 0.6 µs of settling | `benches/loop.py`, `benches/bands.py`, `cells/cp_int.spice`, `cells/cp_prop.spice`, `tools/regmap.py`, `.ci/run` | **done.** Pushing by hand: 0.245 MHz/mV typ, 0.286 slow, 0.223 slow_cold, 0.250 fast, 0.264 fast_hot (was 0.33 at slow). Trim codes 2 to 28 over every corner and N at K0 217 (the scan). Cuts (by hand at 8170d41's cells, ideal reference, against that stage's CI run): typ static phase 32.9 against 35.1 ps and step error 20.59 against 20.59% (cycles of the long run read in the new windows), slow_cold 51.7 against 54.7 ps and 30.68 against 30.0%: within 5 ps and 2 points; a 0.8 µs settle read 7.6 ps off and was dropped. The buffered reference moves the static phase itself (typ 6.3, slow_cold 11.5 ps on those cells): its edge is slower than fb's at the PFD. Times: docs/attempts/ci_time.md. Attempt 2 of the CI time (docs/attempts/ci_time.md): runs by hand of the loop bench with the moved start and 1.2 µs of settling, five corners, on the cells of the CI run at 4968fa0 (`MAJCLK_JOBS=1 signoff sim signoff/majclk.toml loop --corner C`): the 20-cycle window from 0.6 µs reads within 1.8 ps of the window from 1.2 µs at every corner (typ 1.1, slow 1.2, slow_cold 0.6, fast 0.0, fast_hot 1.8 ps; halves at most 1.1 ps apart), against RV-5's 5 ps; before the moved start the same reading was 4.7, 3.6, 0.3, 0.3 and 10.0 ps off (the CI run at 4968fa0's own cycles). vint ended 0.12, 0.21, 0.09, −0.04, 0.28 mV from its start (0.67, 0.62, −0.03, −0.08, 1.48 mV before). The cut loop bench then ran in the CI run at 7e543b6: static phase 0.8 to 28.4 ps, step error 6.0 to 13.9%, every window's halves within 1.2 ps; the whole `.ci/run` 34.5 minutes and 193.1 CPU-minutes (docs/attempts/ci_time.md, attempt 2). A 50 ps step cap moved typ's static phase 6.3 ps and was not kept |
-| DR-3 (rerun on the new cells) | `startup` at every corner from power-up (row start_count); the cause of the earlier misses located with scratch decks of the bank alone and of the oscillator alone (docs/attempts/dr3_startup.md) | `cells/ring_ctrl.spice`, `benches/startup.py`, `benches/powerup.py` | **met at every corner** (−0.13 at slow_cold to +0.96 at fast_hot; by hand on this stage's cells, 2026-12-25 11:36 UTC). What holds it: the reference as four cells (m = 4 on the reference diode, its Rs, the pass device and Rref; +0.05 mW) and the 16 µm bypass switch, which together bring the ~27 pF of filtered gates from near vdd to the reference within START's 32 cycles. fast_hot's +0.96 is the bank's leakage step across the filter resistor, which the bypass removes until the release: `DR-3.fast_hot` |
-| case 2 the bank filter's release | the model fit measures vbn 2 and 5 µs after `fast` falls (the bands bench's release decks) and fits release_step and tau_bank into the time model | `model/fit.py`, `model/timemodel.py` | **done.** Model bench in the CI run: release step 0.72% typ, 0.41% slow, 0.28% slow_cold, 0.86% fast, 2.30% fast_hot; tau_bank 6.3, 11.1, 5.2, 4.2, 9.0 µs; with them the time model's DR-2 sweep locks every case within 40 µs at every corner (typ 1278 of 1278, slow 1132, slow_cold 1557, fast 1285, fast_hot 1058; no false unreachable) and the lock time is 30.7 to 32.0 µs |
+| DR-3 (rerun on the new cells) | `startup` at every corner from power-up (row start_count); the cause of the earlier misses located with scratch decks of the bank alone and of the oscillator alone (docs/attempts/dr3_startup.md) | `cells/ring_ctrl.spice`, `benches/startup.py`, `benches/powerup.py` | **met at every corner** (−0.13 at slow_cold to +0.96 at fast_hot; startup in the run at 61d64e6). What holds it: the reference as four cells (m = 4 on the reference diode, its Rs, the pass device and Rref; +0.05 mW) and the 16 µm bypass switch, which together bring the ~27 pF of filtered gates from near vdd to the reference within START's 32 cycles. fast_hot's +0.96 is the bank's leakage step across the filter resistor, which the bypass removes until the release: `DR-3.fast_hot` |
+| case 2 the bank filter's release | the model fit measures vbn 2 and 5 µs after `fast` falls (the bands bench's release decks, from power-up) and fits release_step and tau_bank into the time model | `model/fit.py`, `model/timemodel.py` | **done.** Model bench in the run at 61d64e6: release step 0.31% typ, 0.24% slow, −0.37% slow_cold, 0.68% fast, 1.93% fast_hot; tau_bank 6.2, 11.2, 5.1, 4.1, 9.0 µs; with them the time model's DR-2 sweep locks every case within 40 µs at every corner (typ 1458 of 1458, slow 1374, slow_cold 1685, fast 1453, fast_hot 1205; no false unreachable) and the lock time is 30.7 to 32.0 µs |
 
 ## Review of the first cut
 
@@ -114,7 +114,7 @@ reference); "CI run" is `.ci/run` on a clean clone of this stage (that stage's R
 | case | what was checked | state |
 |---|---|---|
 | 1 clk4 is f·P/N | the logic's gain windows count clk4 against 256·P, k = (K0/16)·4P/Δ (docs/calibration.md); the time model generates clk4 as f·P/N; cocotb `test_trim` checks the code bit-exact against model/calib.py at N 12..19 (P = 3 and 4) | **done**: `test_trim` passes (CI run) |
-| 2 the bank filter still settling in the search | the sequencer holds `fast` until rdy + 32 cycles and waits SETTLE (100 cycles) after it; the bands bench measures the release step: 0.31 to 0.84% 2 µs after `fast` falls, 0.24 to 0.77% at 5 µs (bands in the CI run; slow_cold the largest), larger than the counts' resolution, and the time model's release step is a first-cut parameter | **done** (this stage): the model fit measures the release at every corner and the time model carries it (release step 0.28 to 2.30%, tau_bank 4.2 to 11.1 µs: model bench in the CI run); DR-2's sweep locks every case within 40 µs with it |
+| 2 the bank filter still settling in the search | the sequencer holds `fast` until rdy + 32 cycles and waits SETTLE (100 cycles) after it; the bands bench measures the release step: −0.25 to +1.49% 2 µs after `fast` falls, −0.14 to +1.06% at 5 µs (bands in the run at 61d64e6; fast_hot the largest), larger than the counts' resolution, and the time model's release step is a first-cut parameter | **done** (this stage): the model fit measures the release at every corner and the time model carries it (release step −0.37 to +1.93%, tau_bank 4.1 to 11.2 µs: model bench in the run at 61d64e6); DR-2's sweep locks every case within 40 µs with it |
 | 3 lkd blind to an early fb | pfd's lkd (blk_pfd: lkd_m3000 = 1 at every corner); cocotb `test_case3_fb_early` and `test_case3_ring_fast` (vint at 0.300 V, ring 1% fast: locked clears) | **done**: both pass (CI run) |
 | 4 nearest band too coarse | the logic counts clk4 over 64 cycles in the band found and its neighbour against 64·P; cocotb `test_case4_nearest` at N 12..19 | **done**: passes, and the RTL's clk4 counts equal the bench's own count of delivered edges (CI run) |
 | 5 the static-phase window averages the settling | the loop bench starts locked (the open-loop start passes), settles 0.5 µs, and fails unless both readings' halves agree within 5 ps | done in the first cut; kept |
