@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """startup_pll: design review DR-3 on the whole pll deck, from power-up to the first band-search count.
 
-benches/startup.py runs this with MAJCLK_STARTUP_PLL=1, by hand (about an hour a corner). It follows
+benches/startup.py runs this with MAJCLK_STARTUP_PLL=1, by hand (more than 90 minutes a corner: at
+typ, slow_cold and fast_hot it outlasted signoff's 90-minute time-out, and its start deck run alone
+at slow_cold and fast_hot had not ended after 150 CPU-minutes, 2026-12-25). It follows
 docs/calibration.md's START state on the `pll` deck (cells/pll.spice) with the loop open as the
 logic holds it (pfd en low, cp_prop hold high, cp_int preset to vmid, trim 16, band 8, N = 16, the
 divider running), from the power-up state of benches/powerup.py: the supply ramped from 0 V with
